@@ -1,0 +1,36 @@
+* clock-to-output of <<CELL>>, a write of 1 then a write of 0 per point
+.include model.pm
+.include cell.sp
+.temp <<TEMP>>
+.param vdd=<<VDD>> sl=<<SLEW0>> cl=<<LOAD0>>
+.param c0=<<CLOCK_IDLE>> c1=<<CLOCK_ACTIVE>>
+.param tr={sl/0.8} tf=<<FAST_RAMP>> tw={<<SETTLE_BASE>> + <<SETTLE_PER_FARAD>>*cl}
+.param t1={tw} t2={t1+tf+tw} t3={t2+tf+tw} t4={t3+tr+tw} t5={t4+tf+tw}
+.param td1={t2+tf+tw/2} td2={t4+tf+tw/2}
+
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vclk clk 0 pwl(0 {c0} {t1} {c0} {t1+tf} {c1} {t2} {c1} {t2+tf} {c0} {t3} {c0}
++ {t3+tr} {c1} {t4} {c1} {t4+tf} {c0} {t5} {c0} {t5+tr} {c1})
+vd d 0 pwl(0 0 {td1} 0 {td1+tf} {vdd} {td2} {vdd} {td2+tf} 0)
+x1 vss vdd clk d <<OUTPUT>> <<CELL>>
+cload <<OUTPUT>> 0 {cl}
+.save v(clk) v(<<OUTPUT>>)
+
+.control
+set filetype=binary
+set appendwrite
+foreach sl <<SLEWS>>
+  foreach cl <<LOADS>>
+    alterparam sl = $sl
+    alterparam cl = $cl
+    reset
+    let stop = 6*(<<SETTLE_BASE>> + <<SETTLE_PER_FARAD>>*$cl) + 3*<<FAST_RAMP>> + 2.5*$sl
+    tran <<STEP>> $&stop 0 <<STEP>> uic
+    write clk2q.raw v(clk) v(<<OUTPUT>>)
+    destroy all
+  end
+end
+quit 0
+.endc
+.end

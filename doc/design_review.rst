@@ -1,0 +1,189 @@
+Design review
+=============
+
+This is the project's own table of the design review's findings (the design
+review, section Findings) and the status of each in the current build. The
+status is that of the first part built: clock-to-Q delay and slew tables and
+pin capacitance of DFFHQNx1 and DFFLQNx2 at ``tt_0p70v_25c``, with the job
+pool, raw reader, measurements, Liberty writer, CI sample and ``signoff run``.
+Where a fix is not built yet, the row names its row in the misses list, and
+you can follow that row until it is removed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1. CI time on 2 cores
+     - Priced from the measured run times, the sample alone needed about
+       26 minutes and the whole CI job 47 to 63 minutes on 2 cores, which
+       is past the 60 minutes allowed.
+     - Serious
+     - The sample is two whole units at the typical corner. Playback uses
+       one unseen point per model, and each planted fault rebuilds only the
+       unit it touches.
+     - The CI wall time measured on 2 cores (``taskset -c 0,1``) and
+       recorded in ``reports/runs.md``. Playback and the faults are not
+       built yet (``spec:playback`` and the ``spec:fault/...`` rows).
+   * - R2. Strike runs too short
+     - A 300 ps run with a 60 ps fall constant ends before the pulse has
+       delivered its charge (92 to 95%), so the 1% charge rule removes
+       every 60 ps point.
+     - Serious
+     - A run lasts the strike time plus five fall constants plus recovery,
+       and the closed-form charge is taken over the same window as the
+       integral.
+     - Not built yet, pending row ``spec:qcrit``.
+   * - R3. Bisection too coarse for the timestep rule and rise claims
+     - At a 1% bracket, a true move of 2.5% can be reported as 1.5% and
+       pass the 2% rule. A claimed rise of 1.5% can also be contradicted by
+       its own test strike.
+     - Serious
+     - The halving pair is bisected to 0.1% and passes only when the move
+       plus 0.2% is below 2%. A claim is written only when the bracket ends
+       resolve the rise.
+     - Not built yet, pending row ``spec:qcrit`` (the claims under
+       ``spec:rise-claims``).
+   * - R4. Deck memory
+     - A deck looping over 98 points of 1 ns at 0.1 ps keeps every plot,
+       about 2.7 GB, and eight workers then exceed 24 GiB.
+     - Serious
+     - A deck saves only the vectors it measures (``.save``) and runs
+       ``destroy all`` after each ``write``.
+     - The deck-memory run ``python -m ocf memory``, one 49-point
+       clock-to-output deck of DFFHQNx1 at ``tt_0p70v_25c``, with its peak
+       memory recorded in ``reports/runs.md``.
+   * - R5. Negative and zero constraints
+     - The kit's DFFHQNx1 has 22 negative setup and 34 negative hold
+       entries at the typical corner. A bracket that only halves or doubles
+       cannot reach zero or a negative offset.
+     - Serious
+     - The bisection engine has a signed offset axis with an additive
+       bracket and an absolute stop at 0.5 ps.
+     - Not built yet, pending row ``spec:constraints``.
+   * - R6. Node map on finger-split cells
+     - DFFLQNx2, DLLx2 and ICGx2 have more extracted devices than schematic
+       devices (26, 18 and 28 against 24, 16 and 24), so SH of DFFLQNx2 and
+       MH of DLLx2 and ICGx2 find no one-to-one match.
+     - Serious
+     - Each ``PM_`` network is collapsed into one net and parallel devices
+       are merged by summing ``nfin`` before the match.
+     - Not built yet, pending row ``spec:storage-node-map``.
+   * - R7. Planted faults not caught
+     - With the polarity inverted, the bracket climbs to 4096 times
+       ``peak_ua`` and the point is listed as a miss. The build still exits
+       0, and the fault passes unnoticed.
+     - Serious
+     - The direction rule, the charge rule and the 50 fC bracket limit stop
+       ``ocf qcrit`` with a non-zero exit and a message naming the cell and
+       node. Physical misses are still listed.
+     - Not built yet, pending row ``spec:qcrit`` (the faults under the
+       ``spec:fault/...`` rows).
+   * - R8. Partial rebuild of a whole file
+     - Rebuilding the critical charge of two nodes and comparing it with a
+       committed file of four nodes fails ``[[rebuilt]]`` on every landing.
+     - Serious
+     - The sample rebuilds whole (cell, corner) units. The run identity goes
+       only to ``reports/runs.md``, and a partial run does not rewrite the
+       misses list.
+     - Partly covered. The CI sample rebuilds whole units and ``[[rebuilt]]``
+       in ``signoff/ocf.toml`` compares them with ``lib/``.
+       ``python -m ocf misses`` (no ``--write``) compares the sample's misses
+       with the pending rows and leaves the list unchanged. Critical charge
+       is not built yet (``spec:qcrit``).
+   * - R9. No window for a flip-flop node
+     - A master node is opaque over one whole side of the edge, where
+       Qcrit(t) stays at its static value. A window cut at the strike's
+       charge is then clipped at +60 ps or empty. The flag and the bisection
+       also used different upset rules.
+     - Serious
+     - One upset rule decides every strike, and the window is where Qcrit(t)
+       falls below the node's own opaque-phase value.
+     - Not built yet, pending row ``spec:window-profile``.
+   * - R10. Cache key without the measuring code
+     - A corrected crossing interpolation keeps every cached result, so the
+       committed library goes stale. A fault planted in the measuring code
+       is also missed in a copy that inherits the build folder.
+     - Serious
+     - The key holds the content hashes of the measuring modules,
+       ``bsimcmg.osdi`` and the ngspice version in place of paths.
+     - ``tests/test_pool.py::test_changed_module_changes_key`` and
+       ``tests/test_pool.py::test_same_content_two_paths_same_key``.
+   * - R11. x1 load index on x2 cells
+     - DFFLQNx2, DLLx2 and ICGx2 are rated to 92.16 fF. An index that ends
+       at 46.08 fF leaves the upper half of their load range to
+       extrapolation.
+     - Minor
+     - Loads follow the drive strength, and ``max_capacitance`` is the
+       largest load of the index.
+     - ``tests/test_liberty.py::test_x2_cell_load_index`` (DFFLQNx2's index
+       runs from 1.44 to 92.16 fF and ``max_capacitance`` is 92.16).
+   * - R12. Full-library budget too low
+     - Recomputed per corner, constraints alone take 1.7 to 3 CPU hours,
+       and the planned total was three to five times too low.
+     - Minor
+     - The budget is restated, and each constraint bracket starts from the
+       neighbouring grid point's result.
+     - Not built yet. The full run's time is recorded in ``reports/runs.md``
+       when the full library is built, and the constraint budget waits on
+       ``spec:constraints``.
+
+Cases from the second review of the plan
+----------------------------------------
+
+These cases were found later by reading the plan, and nothing was simulated
+for them. Each fix is the rule that the part must follow when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1. Setup and hold at the edge of metastability
+     - A trial passes whenever the output settles to the new value inside
+       the settle window, so the written setup can sit within 0.5 ps of
+       capture failure. There, clock-to-Q is far longer than the delay table
+       says, and STA still times the next stage with the table delay.
+     - Serious
+     - A trial passes only when the final value is right and the
+       clock-to-output delay (D-to-Q for latches) is within a stated limit
+       (for example 10%) of its value with generous setup and hold.
+     - Not built yet, pending row ``spec:constraints``.
+   * - S2. Runt pulse on GCLK of the clock gate
+     - ENA falling just before CLK rises leaves GCLK low at the end of the
+       run, and the trial passes although GCLK glitched. A late rising ENA
+       passes in the same way with a shortened pulse.
+     - Serious
+     - For ICGx2 a trial fails when a gated GCLK leaves its low level by
+       more than a stated fraction of VDD, or when an enabled GCLK pulse is
+       late or shortened beyond a stated limit.
+     - Not built yet, pending row ``spec:constraints/ICGx2``.
+   * - S3. Zero window on slave nodes
+     - The sweep runs from -60 to +60 ps around the active clock edge. A
+       slave node struck before that edge is rewritten by the master after
+       it, no point upsets, and the zero width reads as an immune node. The
+       slave retains its value only after the other edge, which closes its
+       latch.
+     - Serious
+     - Each node is swept around the closing edge of its own latch, that
+       edge is named in the CSV, and one slave point is checked by a direct
+       strike.
+     - Not built yet, pending row ``spec:window-profile``.
+   * - S4. CI passes with stale committed files
+     - CI rebuilds only the two flip-flops at the reference corner. A change
+       to another cell's deck, or anything that moves a product corner,
+       leaves the committed ``lib/`` files unchecked against the sources.
+     - Serious
+     - CI re-runs a few fixed delay, constraint and critical-charge points
+       of every cell, spread over the product corners, from the current
+       decks, and fails when they differ from the committed tables.
+     - Not built yet, as only two cells at one corner exist. Pending row
+       ``spec:ci-spot-points``.

@@ -1,0 +1,7 @@
+"""Entry point"""
+
+import sys
+
+from ocf.cli import main
+
+sys.exit(main())

@@ -1,0 +1,134 @@
+"""Characterisation of one cell at one corner"""
+
+import json
+import sys
+from pathlib import Path
+
+from ocf import kit, liberty, pool, qa, timing
+
+GENERATOR = "python -m ocf characterise"
+
+
+def write_netlist(cell, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell.name}.sp"
+    text = kit.extract_cell(cell.name)
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
+    return path
+
+
+def clk2q_decks(cell, corner, netlist, thresholds):
+    loads = timing.loads_ff(cell.drive)
+    return [timing.clk2q_deck(cell, corner, netlist, thresholds, [slew], loads, f"slew{slew}")
+            for slew in timing.SLEWS_PS]
+
+
+def pincap_decks(cell, corner, netlist):
+    load = timing.loads_ff(cell.drive)[0]
+    return [timing.pincap_deck(cell, corner, netlist, cell.clock, cell.data, load),
+            timing.pincap_deck(cell, corner, netlist, cell.data, cell.clock, load)]
+
+
+def assemble_arc(cell, results):
+    """The 7x7 tables of the clock-to-output arc, or the reasons it misses."""
+    slews = list(timing.SLEWS_PS)
+    loads = list(timing.loads_ff(cell.drive))
+    errors = [f"{r.name}: {r.error}" for r in results if r.error]
+    if errors:
+        return None, errors
+    points = {}
+    for result in results:
+        for point in result.values["points"]:
+            points[(point["slew_ps"], point["load_ff"])] = point
+    arc = {"slews": slews, "loads": loads}
+    faults = []
+    for name in liberty.TABLES:
+        try:
+            arc[name] = [[points[(s, c)][name] for c in loads] for s in slews]
+        except KeyError as err:
+            return None, [f"no measurement for point {err}"]
+        faults += qa.table_faults(name, arc[name], is_slew=name.endswith("transition"))
+    if faults:
+        return None, faults
+    return arc, []
+
+
+def assemble_capacitance(cell, results):
+    """Pin capacitance, the larger of the two side states for each edge."""
+    capacitance = {}
+    errors = []
+    for pin, result in zip((cell.clock, cell.data), results):
+        if result.error:
+            errors.append(f"{result.name}: {result.error}")
+            continue
+        rise = max(p["rise_ff"] for p in result.values["points"])
+        fall = max(p["fall_ff"] for p in result.values["points"])
+        if not (rise > 0 and fall > 0):
+            errors.append(f"{cell.name} pin {pin}: capacitance {rise:g} / {fall:g} fF is not positive")
+            continue
+        capacitance[pin] = {"rise_capacitance": rise, "fall_capacitance": fall,
+                            "capacitance": max(rise, fall)}
+    return capacitance, errors
+
+
+def _unit_decks(cell, corner, build):
+    header_path = liberty.shipped_seq_library(corner.process)
+    header = liberty.read_header(header_path)
+    thresholds = liberty.thresholds_from_header(header)
+    netlist = write_netlist(cell, build / "netlists")
+    return header_path, header, clk2q_decks(cell, corner, netlist, thresholds), pincap_decks(cell, corner, netlist)
+
+
+def characterise(units, build, workers):
+    """Run every deck of the (cell, corner) units in one pool, then write each unit."""
+    plans = []
+    decks = []
+    for cell, corner in units:
+        header_path, header, arc_decks, cap_decks = _unit_decks(cell, corner, build)
+        plans.append((cell, corner, header_path, header, len(decks), len(arc_decks), len(cap_decks)))
+        decks += arc_decks + cap_decks
+        print(f"ocf: {cell.name} at {corner.name}: {len(arc_decks) + len(cap_decks)} decks planned",
+              file=sys.stderr)
+    results = pool.run(decks, workers=workers, cache_dir=build / "cache", run_root=build / "runs")
+    summaries = []
+    for cell, corner, header_path, header, first, n_arc, n_cap in plans:
+        arc_results = results[first:first + n_arc]
+        cap_results = results[first + n_arc:first + n_arc + n_cap]
+        summaries.append(_write_unit(cell, corner, header_path, header, arc_results, cap_results, build))
+    return summaries
+
+
+def _write_unit(cell, corner, header_path, header, arc_results, cap_results, build):
+    arc, arc_misses = assemble_arc(cell, arc_results)
+    capacitance, cap_errors = assemble_capacitance(cell, cap_results)
+    results = arc_results + cap_results
+
+    misses = {}
+    if arc_misses:
+        misses[f"arc:{cell.name}/{corner.name}/{cell.clock}_to_{cell.output}"] = "; ".join(arc_misses)
+    if cap_errors:
+        misses[f"ocf:liberty:{cell.name}/{corner.name}/present"] = "; ".join(cap_errors)
+
+    lib_path = build / "lib" / corner.name / f"{cell.name}.lib"
+    lib_path.parent.mkdir(parents=True, exist_ok=True)
+    if cap_errors:
+        lib_path.unlink(missing_ok=True)
+    else:
+        area = kit.cell_area(cell.name)
+        text = liberty.library_text(corner, header, [
+            liberty.cell_text(cell, area, capacitance, timing.loads_ff(cell.drive), arc)], GENERATOR)
+        lib_path.write_text(text)
+
+    summary = {
+        "cell": cell.name, "corner": corner.name, "header_from": header_path.name,
+        "decks": len(results), "cached": sum(r.cached for r in results),
+        "cpu_s": round(sum(r.cpu_s if not r.cached else (r.cpu_s_stored or 0.0) for r in results), 1),
+        "misses": misses,
+    }
+    summary_path = build / "units" / corner.name / f"{cell.name}.json"
+    summary_path.parent.mkdir(parents=True, exist_ok=True)
+    summary_path.write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
+    for key, reason in misses.items():
+        print(f"ocf: miss {key}: {reason}", file=sys.stderr)
+    return summary

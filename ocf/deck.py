@@ -1,0 +1,36 @@
+"""Deck templates"""
+
+import re
+from pathlib import Path
+
+DECK_DIR = Path(__file__).resolve().parent.parent / "decks"
+PLACEHOLDER = re.compile(r"<<([A-Z0-9_]+)>>")
+
+
+class DeckError(Exception):
+    pass
+
+
+def template_path(name):
+    return DECK_DIR / f"{name}.sp"
+
+
+def fill(name, values):
+    """The template with every <<KEY>> replaced; a missing or unused key is an error."""
+    path = template_path(name)
+    if not path.is_file():
+        raise DeckError(f"deck template not found: {path}")
+    text = path.read_text()
+    wanted = set(PLACEHOLDER.findall(text))
+    missing = wanted - set(values)
+    if missing:
+        raise DeckError(f"{path.name}: no value for {', '.join(sorted(missing))}")
+    unused = set(values) - wanted
+    if unused:
+        raise DeckError(f"{path.name}: no placeholder for {', '.join(sorted(unused))}")
+    return PLACEHOLDER.sub(lambda m: str(values[m.group(1)]), text)
+
+
+def spice_number(value):
+    """A number in plain exponent form, which ngspice reads in netlists and in alterparam."""
+    return f"{value:.6g}"

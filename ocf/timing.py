@@ -1,0 +1,209 @@
+"""Clock-to-output and pin capacitance"""
+
+from dataclasses import dataclass
+from functools import partial
+from pathlib import Path
+
+import numpy as np
+
+from ocf import kit
+from ocf.deck import fill, spice_number
+from ocf.measure import MeasureError, crossing, integrate, slew
+from ocf.pool import Deck
+from ocf.raw import read_raw
+
+SLEWS_PS = (5, 10, 20, 40, 80, 160, 320)
+FAST_RAMP_PS = 5 / 0.8
+CAP_SLEW_PS = 20
+STEP_PS = 1
+SETTLE_BASE_PS = 200
+SETTLE_PS_PER_FF = 14
+SETTLED_FRACTION = 0.02
+TIMING_MODULE = Path(__file__).resolve()
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    slew_lower_rise: float
+    slew_upper_rise: float
+    slew_lower_fall: float
+    slew_upper_fall: float
+
+
+def loads_ff(drive):
+    return tuple(round(0.72 * drive * 2**k, 4) for k in range(7))
+
+
+def settle_scale(corner):
+    # the wait after an edge grows as the supply drops; a point that has not
+    # settled inside it is an error, so a generous wait only costs run time
+    scale = max(1.0, (0.70 / corner.vdd) ** 3)
+    if corner.process == "ss":
+        scale *= 2
+    return scale
+
+
+def settle_ps(corner, load_ff=0.0):
+    """Wait after each clock ramp of the clock-to-output deck, in ps."""
+    return settle_scale(corner) * (SETTLE_BASE_PS + SETTLE_PS_PER_FF * load_ff)
+
+
+def clk2q_times(slew_ps, settle):
+    """Start of every clock ramp of the clock-to-output deck, in ps."""
+    tr = slew_ps / 0.8
+    t1 = settle
+    t2 = t1 + FAST_RAMP_PS + settle
+    t3 = t2 + FAST_RAMP_PS + settle
+    t4 = t3 + tr + settle
+    t5 = t4 + FAST_RAMP_PS + settle
+    return {"t1": t1, "t2": t2, "t3": t3, "t4": t4, "t5": t5, "stop": t5 + tr + settle}
+
+
+def _deck_files(cell_netlist, corner):
+    return (("model.pm", str(kit.model_card(corner.process))), ("cell.sp", str(cell_netlist)))
+
+
+def clk2q_deck(cell, corner, cell_netlist, thresholds, slews, loads, label):
+    scale = settle_scale(corner)
+    idle, active = (0.0, corner.vdd) if cell.active_edge == "rise" else (corner.vdd, 0.0)
+    text = fill("clk2q", {
+        "CELL": cell.name,
+        "TEMP": spice_number(corner.temp),
+        "VDD": spice_number(corner.vdd),
+        "SLEW0": spice_number(slews[0] * 1e-12),
+        "LOAD0": spice_number(loads[0] * 1e-15),
+        "CLOCK_IDLE": spice_number(idle),
+        "CLOCK_ACTIVE": spice_number(active),
+        "FAST_RAMP": spice_number(FAST_RAMP_PS * 1e-12),
+        "SETTLE_BASE": spice_number(scale * SETTLE_BASE_PS * 1e-12),
+        "SETTLE_PER_FARAD": spice_number(scale * SETTLE_PS_PER_FF * 1e3),
+        "OUTPUT": cell.output.lower(),
+        "SLEWS": " ".join(spice_number(s * 1e-12) for s in slews),
+        "LOADS": " ".join(spice_number(c * 1e-15) for c in loads),
+        "STEP": spice_number(STEP_PS * 1e-12),
+    })
+    points = tuple((s, c) for s in slews for c in loads)
+    settles = tuple(settle_ps(corner, c) for s, c in points)
+    measure = partial(measure_clk2q, points=points, settles=settles, vdd=corner.vdd,
+                      active_edge=cell.active_edge, output=cell.output.lower(),
+                      output_inverted=cell.output_inverted, thresholds=thresholds)
+    return Deck(name=f"{cell.name}/{corner.name}/clk2q/{label}", text=text,
+                files=_deck_files(cell_netlist, corner), measure=measure,
+                measure_modules=(str(TIMING_MODULE),))
+
+
+def _level_at(t, v, at):
+    return float(np.interp(at, t, v))
+
+
+def _expect_level(t, v, at, level, vdd, what):
+    value = _level_at(t, v, at)
+    if abs(value - level) > SETTLED_FRACTION * vdd:
+        raise MeasureError(f"{what}: output at {value:.4f} V at {at * 1e12:.1f} ps, not settled at {level:.3f} V")
+
+
+def _edge(t, clock, out, start, end, clock_edge, out_edge, vdd, th):
+    clock_pct = th.input_rise if clock_edge == "rise" else th.input_fall
+    out_pct = th.output_rise if out_edge == "rise" else th.output_fall
+    low, high = ((th.slew_lower_rise, th.slew_upper_rise) if out_edge == "rise"
+                 else (th.slew_lower_fall, th.slew_upper_fall))
+    t_in = crossing(t, clock, vdd * clock_pct / 100, clock_edge, after=start, before=end)
+    t_out = crossing(t, out, vdd * out_pct / 100, out_edge, after=start, before=end)
+    transition = slew(t, out, vdd * low / 100, vdd * high / 100, out_edge, after=start, before=end)
+    return (t_out - t_in) * 1e12, transition * 1e12
+
+
+def measure_clk2q(run_dir, deck, *, points, settles, vdd, active_edge, output, output_inverted, thresholds):
+    plots = read_raw(Path(run_dir) / "clk2q.raw")
+    if len(plots) != len(points):
+        raise MeasureError(f"{len(plots)} plots for {len(points)} points")
+    results = []
+    for (slew_ps, load), settle, plot in zip(points, settles, plots):
+        t = plot["time"]
+        clock = plot["v(clk)"]
+        out = plot[f"v({output})"]
+        times = {k: v * 1e-12 for k, v in clk2q_times(slew_ps, settle).items()}
+        high_after_one = 0.0 if output_inverted else vdd
+        high_after_zero = vdd - high_after_one
+        where = f"slew {slew_ps} ps, load {load} fF"
+
+        # check each written state before the next edge
+        _expect_level(t, out, times["t3"], high_after_zero, vdd, f"{where}, before the write of 1")
+        _expect_level(t, out, times["t4"], high_after_one, vdd, f"{where}, after the write of 1")
+        _expect_level(t, out, times["t5"], high_after_one, vdd, f"{where}, before the write of 0")
+        _expect_level(t, out, times["stop"], high_after_zero, vdd, f"{where}, after the write of 0")
+
+        # measure the write of 1 and the write of 0
+        edge_one = "fall" if output_inverted else "rise"
+        edge_zero = "rise" if output_inverted else "fall"
+        d1, s1 = _edge(t, clock, out, times["t3"], times["t4"], active_edge, edge_one, vdd, thresholds)
+        d0, s0 = _edge(t, clock, out, times["t5"], times["stop"], active_edge, edge_zero, vdd, thresholds)
+        by_edge = {edge_one: (d1, s1), edge_zero: (d0, s0)}
+        results.append({
+            "slew_ps": slew_ps, "load_ff": load,
+            "cell_rise": by_edge["rise"][0], "rise_transition": by_edge["rise"][1],
+            "cell_fall": by_edge["fall"][0], "fall_transition": by_edge["fall"][1],
+        })
+    return {"points": results}
+
+
+def pincap_deck(cell, corner, cell_netlist, pin, side_pin, load):
+    settle = settle_ps(corner)
+    tr = CAP_SLEW_PS / 0.8
+    stop = settle + 4 * (tr + settle)
+    ports = []
+    for port in kit.cell_ports(cell.name):
+        lower = port.lower()
+        if port == pin:
+            ports.append("pin")
+        elif port == side_pin:
+            ports.append("side")
+        else:
+            ports.append(lower)
+    text = fill("pincap", {
+        "CELL": cell.name,
+        "PIN": pin,
+        "TEMP": spice_number(corner.temp),
+        "VDD": spice_number(corner.vdd),
+        "SLEW": spice_number(CAP_SLEW_PS * 1e-12),
+        "SETTLE": spice_number(settle * 1e-12),
+        "PORTS": " ".join(ports),
+        "OUTPUT": cell.output.lower(),
+        "LOAD": spice_number(load * 1e-15),
+        "SIDE_LEVELS": f"0 {spice_number(corner.vdd)}",
+        "STEP": spice_number(STEP_PS * 1e-12),
+        "STOP": spice_number(stop * 1e-12),
+    })
+    measure = partial(measure_pincap, vdd=corner.vdd, settle=settle, sides=(0.0, corner.vdd))
+    return Deck(name=f"{cell.name}/{corner.name}/pincap/{pin}", text=text,
+                files=_deck_files(cell_netlist, corner), measure=measure,
+                measure_modules=(str(TIMING_MODULE),))
+
+
+def pincap_times(settle):
+    tr = CAP_SLEW_PS / 0.8
+    t1 = settle
+    t2 = t1 + tr + settle
+    t3 = t2 + tr + settle
+    t4 = t3 + tr + settle
+    return {"t3": t3, "t4": t4, "stop": t4 + tr + settle}
+
+
+def measure_pincap(run_dir, deck, *, vdd, settle, sides):
+    plots = read_raw(Path(run_dir) / "pincap.raw")
+    if len(plots) != len(sides):
+        raise MeasureError(f"{len(plots)} plots for {len(sides)} side levels")
+    times = {k: v * 1e-12 for k, v in pincap_times(settle).items()}
+    results = []
+    for side, plot in zip(sides, plots):
+        t = plot["time"]
+        # a source's current flows into its positive node, so the pin takes -i
+        current = -plot["i(vpin)"]
+        rise = integrate(t, current, times["t3"], times["t4"]) / vdd
+        fall = -integrate(t, current, times["t4"], times["stop"]) / vdd
+        results.append({"side": side, "rise_ff": rise * 1e15, "fall_ff": fall * 1e15})
+    return {"points": results}

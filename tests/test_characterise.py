@@ -1,0 +1,65 @@
+"""Table and capacitance assembly tests"""
+
+from ocf import characterise, timing
+from ocf.pool import Result
+from ocf.specs import Cell
+
+DFFH = Cell("DFFHQNx1_ASAP7_75t_R", "flip-flop", "CLK", "rise", "D", "QN", True, 1)
+
+
+def cap_result(name, sides):
+    points = [{"side": side, "rise_ff": rise, "fall_ff": fall} for side, rise, fall in sides]
+    return Result(name, "k", {"points": points}, None, False, 1.0)
+
+
+def test_capacitance_takes_the_larger_side_state_in_both_orders():
+    first = cap_result("clk", [(0.0, 0.40, 0.45), (0.7, 0.50, 0.42)])
+    second = cap_result("d", [(0.0, 0.50, 0.42), (0.7, 0.40, 0.45)])
+    caps, errors = characterise.assemble_capacitance(DFFH, [first, second])
+    assert errors == []
+    for pin in ("CLK", "D"):
+        assert caps[pin]["rise_capacitance"] == 0.50
+        assert caps[pin]["fall_capacitance"] == 0.45
+        assert caps[pin]["capacitance"] == 0.50
+
+
+def test_failed_or_negative_capacitance_is_a_miss():
+    failed = Result("clk", "k", None, "ngspice exited 1", False, 1.0)
+    negative = cap_result("d", [(0.0, -0.1, 0.4), (0.7, -0.2, 0.4)])
+    caps, errors = characterise.assemble_capacitance(DFFH, [failed, negative])
+    assert caps == {}
+    assert len(errors) == 2
+
+
+def arc_results(change=None):
+    results = []
+    for i, slew in enumerate(timing.SLEWS_PS):
+        points = []
+        for j, load in enumerate(timing.loads_ff(1)):
+            value = 10.0 + i + j
+            point = {"slew_ps": slew, "load_ff": load, "cell_rise": value, "rise_transition": value,
+                     "cell_fall": value, "fall_transition": value}
+            if change and (i, j) == change[0]:
+                point[change[1]] = change[2]
+            points.append(point)
+        results.append(Result(f"row{i}", "k", {"points": points}, None, False, 1.0))
+    return results
+
+
+def test_arc_tables_are_indexed_by_slew_then_load():
+    arc, misses = characterise.assemble_arc(DFFH, arc_results())
+    assert misses == []
+    assert arc["cell_rise"][2][5] == 17.0
+    assert arc["loads"][-1] == 46.08
+
+
+def test_failed_row_removes_the_arc():
+    results = arc_results()
+    results[3] = Result("row3", "k", None, "ngspice reported 'doAnalyses: TRAN: Timestep too small'", False, 1.0)
+    arc, misses = characterise.assemble_arc(DFFH, results)
+    assert arc is None and "row3" in misses[0]
+
+
+def test_delay_falling_with_load_removes_the_arc():
+    arc, misses = characterise.assemble_arc(DFFH, arc_results(((4, 3), "cell_fall", 12.9)))
+    assert arc is None and "cell_fall[4]" in misses[0]

@@ -1,0 +1,180 @@
+"""Job pool tests"""
+
+import functools
+import json
+import os
+import shutil
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ocf import kit, pool
+
+RC_DECK = """rc step
+.include rc.sp
+v1 in 0 pulse(0 0.7 20p 5p 5p 1n 2n)
+.tran 1p 200p
+.control
+run
+wrdata out.txt v(out)
+quit
+.endc
+.end
+"""
+
+RC_NETLIST = "r1 in out 1k\nc1 out 0 {cap}f\n"
+
+
+def delay(run_dir, deck):
+    time_s, volts = np.loadtxt(run_dir / "out.txt", unpack=True)
+    crossing = np.argmax(volts >= 0.35)
+    return {"t50_ps": float(time_s[crossing] - 20e-12) * 1e12}
+
+
+def delay_counted(marker, run_dir, deck):
+    with open(marker, "a") as stream:
+        stream.write(f"{deck.name}\n")
+    return delay(run_dir, deck)
+
+
+def where(run_dir, deck):
+    time.sleep(1.0)
+    return {"pid": os.getpid(), "run_dir": str(run_dir)}
+
+
+def broken(run_dir, deck):
+    raise ValueError("no crossing")
+
+
+def rc_deck(tmp_path, name="rc", cap=10, measure=delay, text=RC_DECK):
+    netlist = tmp_path / f"rc_{cap}.sp"
+    netlist.write_text(RC_NETLIST.format(cap=cap))
+    return pool.Deck(name, text, (("rc.sp", str(netlist)),), measure)
+
+
+# keys
+
+def test_changed_module_changes_key(tmp_path):
+    module = tmp_path / "measure_copy.py"
+    shutil.copyfile(Path(kit.__file__), module)
+    deck = pool.Deck("rc", RC_DECK, (), delay, (str(module),))
+    before = pool.cache_key(deck)
+
+    # flip one byte in place
+    content = bytearray(module.read_bytes())
+    content[-2] ^= 0x01
+    module.write_bytes(bytes(content))
+    assert pool.cache_key(deck) != before
+
+
+def test_same_content_two_paths_same_key(tmp_path):
+    first = tmp_path / "a" / "model.pm"
+    second = tmp_path / "b" / "other_name.pm"
+    for path in (first, second):
+        path.parent.mkdir()
+        path.write_text("* model card\n")
+    key_first = pool.cache_key(pool.Deck("rc", RC_DECK, (("model.pm", str(first)),), delay, (str(first),)))
+    key_second = pool.cache_key(pool.Deck("rc", RC_DECK, (("model.pm", str(second)),), delay, (str(second),)))
+    assert key_first == key_second
+
+
+# cache
+
+def test_cache_hit_skips_ngspice(tmp_path):
+    marker = tmp_path / "marker.txt"
+    deck = rc_deck(tmp_path, measure=functools.partial(delay_counted, str(marker)))
+    first, = pool.run([deck], 1, tmp_path / "cache", tmp_path / "runs")
+    second, = pool.run([deck], 1, tmp_path / "cache", tmp_path / "runs")
+
+    assert first.error is None and not first.cached
+    assert 5 < first.values["t50_ps"] < 15
+    assert second.cached and second.values == first.values
+    assert second.cpu_s == 0.0 and second.cpu_s_stored == first.cpu_s
+    assert marker.read_text().splitlines() == ["rc"]
+
+
+@pytest.mark.parametrize("damage", ["truncated", "garbled", "fields", "key"])
+def test_bad_entry_is_rerun(tmp_path, capsys, damage):
+    deck = rc_deck(tmp_path)
+    first, = pool.run([deck], 1, tmp_path / "cache", tmp_path / "runs")
+    entry = tmp_path / "cache" / f"{first.key}.json"
+    text = entry.read_text()
+
+    # damage the entry
+    if damage == "truncated":
+        entry.write_text(text[: len(text) // 2])
+    elif damage == "garbled":
+        entry.write_bytes(b"\x00\xff" + text.encode()[2:])
+    elif damage == "fields":
+        entry.write_text(json.dumps({"key": first.key, "name": "rc"}))
+    else:
+        entry.write_text(text.replace(first.key, "0" * 64))
+
+    capsys.readouterr()
+    second, = pool.run([deck], 1, tmp_path / "cache", tmp_path / "runs")
+    assert f"cache entry {entry.name}" in capsys.readouterr().err
+    assert not second.cached and second.values == first.values
+    assert json.loads(entry.read_text())["key"] == first.key
+
+
+# failures
+
+MISSING_MODEL = """missing model
+v1 in 0 0.7
+m1 out in 0 0 nosuchmodel
+r1 in out 1k
+.tran 1p 10p
+.control
+run
+quit
+.endc
+.end
+"""
+
+TIMESTEP = """timestep too small
+v1 in 0 pulse(0 1 1n 1f 1f 5n 10n)
+b1 out 0 v = v(in) > 0.5 ? 1 : 0
+r1 out x 1k
+c1 x 0 1p
+.options reltol=1e-9 abstol=1e-20 vntol=1e-15 chgtol=1e-25 method=gear
+.tran 1p 5n 0 1p
+.control
+run
+wrdata out.txt v(out)
+quit
+.endc
+.end
+"""
+
+
+# the timestep deck exits 0 because of its quit, so only the output shows the failure
+@pytest.mark.parametrize("text, first", [(MISSING_MODEL, "'Error on line 3"), (TIMESTEP, "'doAnalyses: TRAN:")],
+                         ids=["missing_model", "timestep"])
+def test_failed_run_is_error(tmp_path, text, first):
+    deck = rc_deck(tmp_path, text=text)
+    result, = pool.run([deck], 1, tmp_path / "cache", tmp_path / "runs")
+    assert result.values is None and not result.cached
+    assert result.error.startswith(f"ngspice reported {first}")
+    assert not list((tmp_path / "cache").glob("*.json"))
+
+
+def test_measure_raises_is_error(tmp_path):
+    result, = pool.run([rc_deck(tmp_path, measure=broken)], 1, tmp_path / "cache", tmp_path / "runs")
+    assert result.values is None and "ValueError: no crossing" in result.error
+    assert not list((tmp_path / "cache").glob("*.json"))
+
+
+# workers
+
+def test_two_workers_own_folders(tmp_path):
+    decks = [rc_deck(tmp_path, f"rc{cap}", cap, where) for cap in (10, 20)]
+    results = pool.run(decks, 2, tmp_path / "cache", tmp_path / "runs")
+    assert [result.name for result in results] == ["rc10", "rc20"]
+
+    pids = {result.values["pid"] for result in results}
+    assert len(pids) == 2 and os.getpid() not in pids
+    for result in results:
+        assert Path(result.values["run_dir"]).name == f"w{result.values['pid']}"
+        assert (Path(result.values["run_dir"]) / ".spiceinit").read_text().startswith("osdi /")

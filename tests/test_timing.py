@@ -1,0 +1,113 @@
+"""Clock-to-output measurement tests"""
+
+import subprocess
+
+import numpy as np
+import pytest
+
+from ocf import characterise, kit, liberty, pool, timing
+from ocf.measure import MeasureError
+from ocf.specs import Cell, Corner
+
+CORNER = Corner("tt_0p70v_25c", "tt", 0.70, 25.0, True)
+DFFH = Cell("DFFHQNx1_ASAP7_75t_R", "flip-flop", "CLK", "rise", "D", "QN", True, 1)
+DFFL = Cell("DFFLQNx2_ASAP7_75t_R", "flip-flop", "CLK", "fall", "D", "QN", True, 2)
+THRESHOLDS = timing.Thresholds(50, 50, 50, 50, 10, 90, 10, 90)
+VDD = 0.70
+
+
+class FakePlot(dict):
+    pass
+
+
+def synthetic_plot(slew_ps, settle_ps, level_after_one):
+    """An ideal rising-edge flop with an inverted output, every time in seconds."""
+    times = {k: v * 1e-12 for k, v in timing.clk2q_times(slew_ps, settle_ps).items()}
+    tr = slew_ps / 0.8 * 1e-12
+    tf = timing.FAST_RAMP_PS * 1e-12
+    clock_points = [(0, 0), (times["t1"], 0), (times["t1"] + tf, VDD), (times["t2"], VDD),
+                    (times["t2"] + tf, 0), (times["t3"], 0), (times["t3"] + tr, VDD),
+                    (times["t4"], VDD), (times["t4"] + tf, 0), (times["t5"], 0),
+                    (times["t5"] + tr, VDD), (times["stop"], VDD)]
+    fall_start = times["t3"] + tr / 2 + 30e-12
+    rise_start = times["t5"] + tr / 2 + 30e-12
+    out_points = [(0, VDD), (fall_start, VDD), (fall_start + 50e-12, level_after_one),
+                  (rise_start, level_after_one), (rise_start + 50e-12, VDD), (times["stop"], VDD)]
+    t = np.linspace(0, times["stop"], 200001)
+    plot = FakePlot()
+    plot["time"] = t
+    plot["v(clk)"] = np.interp(t, *zip(*clock_points))
+    plot["v(qn)"] = np.interp(t, *zip(*out_points))
+    return plot
+
+
+def measure_synthetic(monkeypatch, level):
+    settle = timing.settle_ps(CORNER, 2.88)
+    monkeypatch.setattr(timing, "read_raw", lambda path: [synthetic_plot(20, settle, level)])
+    return timing.measure_clk2q("unused", None, points=((20, 2.88),), settles=(settle,), vdd=VDD,
+                                active_edge="rise", output="qn", output_inverted=True,
+                                thresholds=THRESHOLDS)
+
+
+def test_ideal_edges_measure_exactly(monkeypatch):
+    point = measure_synthetic(monkeypatch, 0.0)["points"][0]
+    # output ramps 50 ps rail to rail, 30 ps after the clock's 50% point
+    assert point["cell_fall"] == pytest.approx(30 + 25, abs=1e-3)
+    assert point["cell_rise"] == pytest.approx(30 + 25, abs=1e-3)
+    assert point["fall_transition"] == pytest.approx(40, abs=1e-3)
+    assert point["rise_transition"] == pytest.approx(40, abs=1e-3)
+
+
+def test_settle_limit(monkeypatch):
+    measure_synthetic(monkeypatch, 0.0199 * VDD)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure_synthetic(monkeypatch, 0.0201 * VDD)
+
+
+def test_plot_count_must_match(monkeypatch):
+    monkeypatch.setattr(timing, "read_raw", lambda path: [])
+    with pytest.raises(MeasureError, match="0 plots for 1 points"):
+        timing.measure_clk2q("unused", None, points=((20, 2.88),), settles=(100.0,), vdd=VDD,
+                             active_edge="rise", output="qn", output_inverted=True,
+                             thresholds=THRESHOLDS)
+
+
+def measure_lines(cell, slew, load):
+    settle = timing.settle_ps(CORNER, load)
+    times = timing.clk2q_times(slew, settle)
+    clock = cell.active_edge
+    td3 = f"{times['t3'] * 1e-12:.6g}"
+    td5 = f"{times['t5'] * 1e-12:.6g}"
+    return "\n".join([
+        f"    meas tran dfall trig v(clk) val=0.35 td={td3} {clock}=1 targ v(qn) val=0.35 td={td3} fall=1",
+        f"    meas tran sfall trig v(qn) val=0.63 td={td3} fall=1 targ v(qn) val=0.07 td={td3} fall=1",
+        f"    meas tran drise trig v(clk) val=0.35 td={td5} {clock}=1 targ v(qn) val=0.35 td={td5} rise=1",
+        f"    meas tran srise trig v(qn) val=0.07 td={td5} rise=1 targ v(qn) val=0.63 td={td5} rise=1",
+        "    echo MEAS $&dfall $&sfall $&drise $&srise",
+    ])
+
+
+@pytest.mark.parametrize("cell, slew, load", [(DFFH, 20, 2.88), (DFFL, 80, 11.52)])
+def test_table_point_against_ngspice_measure(tmp_path, cell, slew, load):
+    netlist = characterise.write_netlist(cell, tmp_path / "netlists")
+    deck = timing.clk2q_deck(cell, CORNER, netlist, THRESHOLDS, [slew], [load], "one")
+    result = pool.run([deck], workers=1, cache_dir=tmp_path / "cache", run_root=tmp_path / "runs")[0]
+    assert result.error is None, result.error
+    ours = result.values["points"][0]
+
+    # second simulation of the same deck, measured by ngspice
+    folder = tmp_path / "second"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(f"osdi {kit.osdi_path()}\nset num_threads=1\n")
+    (folder / "model.pm").symlink_to(kit.model_card("tt"))
+    (folder / "cell.sp").symlink_to(netlist)
+    text = deck.text.replace("    write clk2q.raw v(clk) v(qn)", measure_lines(cell, slew, load))
+    (folder / "deck.sp").write_text(text)
+    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
+    lines = [line.split()[1:] for line in out.splitlines() if line.startswith("MEAS")]
+    assert len(lines) == 1, out[-2000:]
+    theirs = dict(zip(("cell_fall", "fall_transition", "cell_rise", "rise_transition"),
+                      (float(v) * 1e12 for v in lines[0])))
+    for name, value in theirs.items():
+        print(f"{cell.name} {name}: ocf {ours[name]:.4f} ps, ngspice .measure {value:.4f} ps")
+        assert ours[name] == pytest.approx(value, abs=max(0.1, 1e-3 * abs(value)))
