@@ -11,7 +11,7 @@ SAMPLE_CORNER = tt_0p70v_25c
 SAMPLE_CELLS = DFFHQNx1_ASAP7_75t_R DFFLQNx2_ASAP7_75t_R
 WORKERS ?= 0
 
-.PHONY: all characterise merge check test sample sample-merge misses signoff pending memory clean
+.PHONY: all characterise merge check test sample sample-merge misses signoff pending memory report clean
 
 # full run: characterise, commit-ready copies in lib/, merged libraries
 all: characterise merge
@@ -19,15 +19,15 @@ all: characterise merge
 characterise:
 	$(OCF) characterise --corners $(CORNER_SPECS) --corner $(CORNERS) --workers $(WORKERS)
 	$(OCF) misses --write --corner $(CORNERS)
-	for corner in $(CORNERS); do \
-	  mkdir -p lib/$$corner && cp build/lib/$$corner/*.lib lib/$$corner/ || exit 1; \
-	done
+	for corner in $(CORNERS); do $(OCF) publish --corner $$corner || exit 1; done
 
 merge:
-	for corner in $(CORNERS); do $(OCF) merge --corner $$corner build/lib lib || exit 1; done
+	for corner in $(CORNERS); do $(OCF) merge --corner $$corner --rebuilt build || exit 1; done
 
-# every test, the CI sample, sign-off and the open items
-check: test sample sample-merge misses signoff pending
+# every test, the CI sample, sign-off and the open items; the list is printed whatever failed
+check:
+	status=0; $(MAKE) -k test sample sample-merge misses signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q
@@ -38,7 +38,7 @@ sample:
 	  --corner $(SAMPLE_CORNER) --cell $(SAMPLE_CELLS) --workers $(WORKERS)
 
 sample-merge:
-	$(OCF) merge --corner $(SAMPLE_CORNER) build/sample/lib lib
+	$(OCF) merge --corner $(SAMPLE_CORNER) --rebuilt build/sample
 
 misses:
 	$(OCF) --build build/sample misses --corner $(SAMPLE_CORNER)
@@ -52,6 +52,9 @@ pending:
 
 memory:
 	$(OCF) memory
+
+report:
+	$(OCF) report
 
 clean:
 	rm -rf build

@@ -13,9 +13,9 @@ vvss vss 0 0
 vclk clk 0 pwl(0 {c0} {t1} {c0} {t1+tf} {c1} {t2} {c1} {t2+tf} {c0} {t3} {c0}
 + {t3+tr} {c1} {t4} {c1} {t4+tf} {c0} {t5} {c0} {t5+tr} {c1})
 vd d 0 pwl(0 0 {td1} 0 {td1+tf} {vdd} {td2} {vdd} {td2+tf} 0)
-x1 vss vdd clk d <<OUTPUT>> <<CELL>>
-cload <<OUTPUT>> 0 {cl}
-.save v(clk) v(<<OUTPUT>>)
+x1 <<PORTS>> <<CELL>>
+cload out 0 {cl}
+.save v(clk) v(out)
 
 .control
 set filetype=binary
@@ -27,7 +27,7 @@ foreach sl <<SLEWS>>
     reset
     let stop = 6*(<<SETTLE_BASE>> + <<SETTLE_PER_FARAD>>*$cl) + 3*<<FAST_RAMP>> + 2.5*$sl
     tran <<STEP>> $&stop 0 <<STEP>> uic
-    write clk2q.raw v(clk) v(<<OUTPUT>>)
+    write clk2q.raw v(clk) v(out)
     destroy all
   end
 end

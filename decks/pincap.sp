@@ -12,7 +12,7 @@ vpin pin 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0
 + {t3} 0 {t3+tr} {vdd} {t4} {vdd} {t4+tr} 0)
 vside side 0 {side}
 x1 <<PORTS>> <<CELL>>
-cload <<OUTPUT>> 0 <<LOAD>>
+cload out 0 <<LOAD>>
 .save v(pin) i(vpin)
 
 .control

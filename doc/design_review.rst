@@ -187,3 +187,111 @@ for them. Each fix is the rule that the part must follow when it is built.
        decks, and fails when they differ from the committed tables.
      - Not built yet, as only two cells at one corner exist. Pending row
        ``spec:ci-spot-points``.
+
+Review of the first part as built
+---------------------------------
+
+The first part (clock-to-output tables and pin capacitance of the two
+flip-flops at ``tt_0p70v_25c``) was reviewed against the architecture by a
+reviewer who had only the architecture, the part's task and the change. The
+rows marked "shown" were reproduced by running the code; the others were
+found by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1. Merge fails in a fresh clone (shown)
+     - The sample writes only under ``build/sample/``, and the merge wrote
+       ``build/lib/ocf_<corner>.lib`` without making ``build/lib/``, so CI
+       stopped before ``signoff run``.
+     - Serious
+     - The merge makes its output folder, and the command line reports file
+       and kit errors as errors instead of tracebacks.
+     - The clean-clone CI run in ``reports/runs.md``.
+   * - C2. A failed deck's output spills into the pending list (shown)
+     - A miss reason carried the tail of ngspice's output over several lines,
+       which the list then read as rows with the key ``|``.
+     - Serious
+     - A reason is the first line of the error, a row whose key is not one of
+       the list's key forms is refused, and a multi-line miss is refused on
+       writing.
+     - ``tests/test_characterise.py::test_failed_row_removes_the_arc_with_a_one_line_reason``,
+       ``tests/test_misses.py::test_unknown_key_fails`` and
+       ``test_multi_line_reason_is_refused``.
+   * - C3. A cell that missed came back from ``lib/`` (shown)
+     - When a rebuilt cell was left out, the merge took its old committed
+       file, and ``make`` never removed a committed file.
+     - Serious
+     - The merge takes every unit with a build summary from the build only,
+       and leaves out a unit without a built file. ``python -m ocf publish``
+       copies built units to ``lib/`` and removes the file of a unit that
+       missed.
+     - ``tests/test_cli.py``.
+   * - C4. Recorded figures missing
+     - The worst arc errors, the kit median, the CI wall time on 2 cores and
+       the deck's peak memory were not recorded.
+     - Serious
+     - They are recorded in ``reports/runs.md`` with the run that made each.
+     - ``reports/runs.md``.
+   * - C5. A cell the kit lacks stops the run (shown)
+     - A ``cells.toml`` naming a cell that is not in the kit's netlist
+       raised an error, and no other cell was characterised.
+     - Minor
+     - Such a cell is the miss ``cell:<name>``, and the other cells go on.
+       Other kit errors (a missing netlist or ``PDK_ROOT``) still stop the run.
+     - ``tests/test_characterise.py::test_cell_missing_from_the_kit_is_a_miss_and_others_go_on``.
+   * - C6. A transient cut short could give a value (shown)
+     - Levels were read with ``np.interp``, which holds the last sample past
+       the end, and ``tran simulation(s) aborted`` was not matched.
+     - Minor
+     - Levels are read with the bounds-checked ``value_at``, a plot must
+       reach its stop time, and any ``... simulation(s) aborted`` line fails
+       the run.
+     - ``tests/test_timing.py::test_run_cut_short_is_an_error``.
+   * - C7. Other parts' rows claimed by substring (shown)
+     - A ``qcrit:<cell>/<corner>/...`` row was reported as stale and removed
+       by the rewrite of the timing unit.
+     - Minor
+     - A unit owns only ``arc:<cell>/<corner>/...``,
+       ``ocf:liberty:<cell>/<corner>/present`` and ``cell:<cell>``.
+     - ``tests/test_misses.py::test_other_kinds_of_rows_of_the_same_unit_are_not_claimed``.
+   * - C8. The pending list not printed after a failure
+     - ``make check`` stopped at the first failing step, so a misses
+       difference skipped ``signoff run`` and the print of the list.
+     - Minor
+     - ``make check`` runs its steps with ``make -k`` and prints the list
+       whatever failed, then exits with the first failure's status.
+     - The ``check`` target of the Makefile.
+   * - C9. Failure detection outside the cache key
+     - A value cached from a run whose failure was missed would survive a
+       later fix of the pool's failure test.
+     - Minor
+     - ``ocf/pool.py`` is hashed into the key with the measuring modules.
+     - ``tests/test_pool.py::test_changed_module_changes_key`` (same path).
+   * - C10. The model is re-processed at every point
+     - ``reset`` rebuilds the circuit from the parsed deck at each point, so
+       the model parameters are processed once per point.
+     - Minor
+     - None. The model card is read from disk once per deck (one open of
+       the file in a three-point deck, seen with ``strace``), and ``reset``
+       is the architecture's way to apply ``alterparam``. The README says so.
+     - No test.
+   * - C11. No grid points are added
+     - The mechanism that adds points where signoff's check between grid
+       points needs them does not exist.
+     - Minor
+     - None yet. Every between-point item of ``signoff run`` passed at this
+       corner (worst 1.3%), so no point is needed. The rule stands for later
+       corners.
+     - ``reports/runs.md``.
+   * - C12. Port order fixed in the clock-to-output deck
+     - The deck wrote ``vss vdd clk d qn`` for every cell.
+     - Minor
+     - Both decks take the instance's ports in the kit's order.
+     - ``tests/test_timing.py::test_table_point_against_ngspice_measure``.

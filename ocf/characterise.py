@@ -30,11 +30,15 @@ def pincap_decks(cell, corner, netlist):
             timing.pincap_deck(cell, corner, netlist, cell.data, cell.clock, load)]
 
 
+def _first_line(result):
+    return f"{result.name}: {result.error.splitlines()[0]}"
+
+
 def assemble_arc(cell, results):
     """The 7x7 tables of the clock-to-output arc, or the reasons it misses."""
     slews = list(timing.SLEWS_PS)
     loads = list(timing.loads_ff(cell.drive))
-    errors = [f"{r.name}: {r.error}" for r in results if r.error]
+    errors = [_first_line(r) for r in results if r.error]
     if errors:
         return None, errors
     points = {}
@@ -60,7 +64,7 @@ def assemble_capacitance(cell, results):
     errors = []
     for pin, result in zip((cell.clock, cell.data), results):
         if result.error:
-            errors.append(f"{result.name}: {result.error}")
+            errors.append(_first_line(result))
             continue
         rise = max(p["rise_ff"] for p in result.values["points"])
         fall = max(p["fall_ff"] for p in result.values["points"])
@@ -84,19 +88,40 @@ def characterise(units, build, workers):
     """Run every deck of the (cell, corner) units in one pool, then write each unit."""
     plans = []
     decks = []
+    summaries = []
     for cell, corner in units:
-        header_path, header, arc_decks, cap_decks = _unit_decks(cell, corner, build)
+        try:
+            header_path, header, arc_decks, cap_decks = _unit_decks(cell, corner, build)
+        except kit.CellMissing as err:
+            # a cell the kit lacks is a miss, and the other cells go on
+            summaries.append(_write_absent(cell, corner, str(err), build))
+            continue
         plans.append((cell, corner, header_path, header, len(decks), len(arc_decks), len(cap_decks)))
         decks += arc_decks + cap_decks
         print(f"ocf: {cell.name} at {corner.name}: {len(arc_decks) + len(cap_decks)} decks planned",
               file=sys.stderr)
     results = pool.run(decks, workers=workers, cache_dir=build / "cache", run_root=build / "runs")
-    summaries = []
     for cell, corner, header_path, header, first, n_arc, n_cap in plans:
         arc_results = results[first:first + n_arc]
         cap_results = results[first + n_arc:first + n_arc + n_cap]
         summaries.append(_write_unit(cell, corner, header_path, header, arc_results, cap_results, build))
     return summaries
+
+
+def _write_summary(build, summary):
+    path = build / "units" / summary["corner"] / f"{summary['cell']}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
+    for key, reason in summary["misses"].items():
+        print(f"ocf: miss {key}: {reason}", file=sys.stderr)
+    return summary
+
+
+def _write_absent(cell, corner, reason, build):
+    (build / "lib" / corner.name / f"{cell.name}.lib").unlink(missing_ok=True)
+    return _write_summary(build, {"cell": cell.name, "corner": corner.name, "header_from": None,
+                                  "decks": 0, "cached": 0, "cpu_s": 0.0,
+                                  "misses": {f"cell:{cell.name}": reason}})
 
 
 def _write_unit(cell, corner, header_path, header, arc_results, cap_results, build):
@@ -126,9 +151,4 @@ def _write_unit(cell, corner, header_path, header, arc_results, cap_results, bui
         "cpu_s": round(sum(r.cpu_s if not r.cached else (r.cpu_s_stored or 0.0) for r in results), 1),
         "misses": misses,
     }
-    summary_path = build / "units" / corner.name / f"{cell.name}.json"
-    summary_path.parent.mkdir(parents=True, exist_ok=True)
-    summary_path.write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
-    for key, reason in misses.items():
-        print(f"ocf: miss {key}: {reason}", file=sys.stderr)
-    return summary
+    return _write_summary(build, summary)

@@ -6,7 +6,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from ocf import characterise, liberty, misses, pool, specs, timing
+from ocf import characterise, kit, liberty, misses, pool, report, specs, timing
 
 
 def _workers(value):
@@ -37,19 +37,41 @@ def cmd_characterise(args):
     return 0
 
 
+def _unit_files(build, corner):
+    """The rebuilt units of a corner: cell name to its built file, or None where it was left out."""
+    units = {}
+    for summary in misses.unit_summaries(build, [corner]):
+        path = Path(build) / "lib" / corner / f"{summary['cell']}.lib"
+        units[summary["cell"]] = path if path.is_file() else None
+    return units
+
+
 def cmd_merge(args):
-    build = Path(args.build)
-    paths = []
-    for folder in args.lib_dirs:
-        paths += sorted(Path(folder, args.corner).glob("*.lib"))
-    by_cell = {}
-    for path in paths:
-        by_cell.setdefault(path.name, path)
-    out = build / "lib" / f"ocf_{args.corner}.lib"
-    liberty.merge(list(by_cell.values()), out, args.corner, "python -m ocf merge")
-    for name, path in sorted(by_cell.items()):
-        print(f"ocf: {args.corner}: {name[:-4]} from {path.parent.parent}", file=sys.stderr)
+    rebuilt = _unit_files(args.rebuilt, args.corner)
+    chosen = {cell: path for cell, path in rebuilt.items() if path}
+    committed = sorted(Path(args.committed, args.corner).glob("*.lib"))
+    for path in committed:
+        chosen.setdefault(path.stem, None if path.stem in rebuilt else path)
+    paths = [path for _, path in sorted(chosen.items()) if path]
+    out = Path(args.build) / "lib" / f"ocf_{args.corner}.lib"
+    liberty.merge(paths, out, args.corner, "python -m ocf merge")
+    for cell, path in sorted(chosen.items()):
+        source = "left out, it missed" if path is None else ("rebuilt" if cell in rebuilt else f"from {args.committed}/")
+        print(f"ocf: {args.corner}: {cell} {source}", file=sys.stderr)
     print(f"ocf: wrote {out}", file=sys.stderr)
+    return 0
+
+
+def cmd_publish(args):
+    target = Path(args.committed, args.corner)
+    target.mkdir(parents=True, exist_ok=True)
+    for cell, path in sorted(_unit_files(args.build, args.corner).items()):
+        if path is None:
+            (target / f"{cell}.lib").unlink(missing_ok=True)
+            print(f"ocf: {target}/{cell}.lib removed, the cell missed", file=sys.stderr)
+        else:
+            shutil.copyfile(path, target / f"{cell}.lib")
+            print(f"ocf: {target}/{cell}.lib written", file=sys.stderr)
     return 0
 
 
@@ -87,6 +109,16 @@ def cmd_misses(args):
     return 1 if problems else 0
 
 
+def cmd_report(args):
+    data = report.load(args.signoff)
+    print(f"| figure | value | item |\n|---|---|---|")
+    for kind, (name, error_pct, error_ps, status) in sorted(report.worst_arc_errors(data).items()):
+        print(f"| worst {kind} error against ngspice | {error_pct:+.2f}% ({error_ps:+.2f} ps, {status}) | {name} |")
+    for name in args.figure:
+        print(f"| {name} | {report.figure(data, name):.3f} | |")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ocf")
     parser.add_argument("--build", default="build")
@@ -100,10 +132,16 @@ def main(argv=None):
     run.add_argument("--workers", type=int, default=0)
     run.set_defaults(func=cmd_characterise)
 
-    merge = sub.add_parser("merge", help="merge per-cell libraries of a corner")
+    merge = sub.add_parser("merge", help="merge the per-cell libraries of a corner")
     merge.add_argument("--corner", required=True)
-    merge.add_argument("lib_dirs", nargs="+", help="folders holding <corner>/<cell>.lib, first wins")
+    merge.add_argument("--rebuilt", required=True, help="build folder of the units just characterised")
+    merge.add_argument("--committed", default="lib", help="committed libraries, for the other units")
     merge.set_defaults(func=cmd_merge)
+
+    publish = sub.add_parser("publish", help="copy the built units of a corner to the committed libraries")
+    publish.add_argument("--corner", required=True)
+    publish.add_argument("--committed", default="lib")
+    publish.set_defaults(func=cmd_publish)
 
     memory = sub.add_parser("memory", help="peak memory of one 49-point clock-to-output deck")
     memory.add_argument("--cells", default="cells.toml")
@@ -117,9 +155,15 @@ def main(argv=None):
     check.add_argument("--write", action="store_true", help="rewrite the built units' rows")
     check.set_defaults(func=cmd_misses)
 
+    summary = sub.add_parser("report", help="worst arc errors and figures from signoff's report.json")
+    summary.add_argument("--signoff", default="build/signoff/ocf/report.json")
+    summary.add_argument("--figure", nargs="*", default=["kit_median_error_tt_0p70v_25c_plain_pct"])
+    summary.set_defaults(func=cmd_report)
+
     args = parser.parse_args(argv)
     try:
         return args.func(args)
-    except (specs.SpecError, liberty.LibertyError, misses.MissesError) as err:
+    except (specs.SpecError, liberty.LibertyError, misses.MissesError, report.ReportError,
+            kit.KitError, OSError) as err:
         print(f"ocf: error: {err}", file=sys.stderr)
         return 2

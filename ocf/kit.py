@@ -12,6 +12,10 @@ class KitError(Exception):
     pass
 
 
+class CellMissing(KitError):
+    pass
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -98,7 +102,7 @@ def extract_cell(cell, netlist=None):
         raise KitError(f"kit netlist not found: {path}")
     blocks = _subckts(_logical_lines(path.read_text()))
     if cell not in blocks:
-        raise KitError(f"cell {cell} is not in {path.name}")
+        raise CellMissing(f"cell {cell} is not in the kit's {path.name}")
 
     prefix = f"PM_{cell}%"
     out = [f"* {cell} from {path.name}, devices renamed N*, W dropped"]

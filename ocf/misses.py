@@ -1,7 +1,10 @@
 """Misses list"""
 
 import json
+import re
 from pathlib import Path
+
+KEY = re.compile(r"^(ocf:[a-z]+(:\S+)?|(arc|qcrit|cell|spec):\S+)$")
 
 
 class MissesError(Exception):
@@ -17,6 +20,8 @@ def read_pending(path):
         parts = line.split(None, 1)
         if len(parts) < 2:
             raise MissesError(f"{path}:{number}: row '{line.strip()}' has no reason")
+        if not KEY.match(parts[0]):
+            raise MissesError(f"{path}:{number}: '{parts[0]}' is not a key of the misses list")
         rows.append((parts[0], parts[1].strip()))
     return rows
 
@@ -38,7 +43,10 @@ def unit_summaries(build, corners):
 
 
 def _belongs(key, summary):
-    return f"{summary['cell']}/{summary['corner']}/" in key
+    """Whether the unit's build writes this key: its arcs, its presence, or its cell's absence from the kit."""
+    unit = f"{summary['cell']}/{summary['corner']}/"
+    return (key.startswith(f"arc:{unit}") or key == f"ocf:liberty:{unit}present"
+            or key == f"cell:{summary['cell']}")
 
 
 def compare(summaries, rows):
@@ -65,5 +73,7 @@ def rewrite(path, summaries):
         kept.append(line)
     for summary in summaries:
         for key, reason in sorted(summary["misses"].items()):
+            if not KEY.match(key) or "\n" in reason:
+                raise MissesError(f"miss {key!r} is not a one-line row of the misses list")
             kept.append(f"{key}  {reason}")
     Path(path).write_text("\n".join(kept) + "\n")

@@ -18,14 +18,14 @@ from joblib import Parallel, delayed
 
 from ocf import kit
 
-BUILTIN_MODULES = ("raw.py", "measure.py")
+BUILTIN_MODULES = ("raw.py", "measure.py", "pool.py")
 ENTRY_FIELDS = ("key", "name", "values", "cpu_s")
 TAIL_LINES = 8
 
 # ngspice 45 exits 0 after a failed "run" when the control block ends in quit,
 # so the output is scanned as well as the exit code. Patterns are anchored at
 # the line start because ngspice echoes the deck title as "Circuit: <title>".
-FAILURE_LINE = re.compile(r"^\s*(error\b|doanalyses:|run simulation\(s\) aborted|simulation interrupted)", re.I)
+FAILURE_LINE = re.compile(r"^\s*(error\b|doanalyses:|\w+ simulation\(s\) aborted|simulation interrupted)", re.I)
 
 
 @dataclass(frozen=True)
@@ -79,7 +79,7 @@ def _key(deck, osdi, memo):
     # hash measuring modules by content only, so install paths do not matter
     modules = [Path(path) for path in deck.measure_modules]
     here = Path(__file__).parent
-    modules += [here / name for name in BUILTIN_MODULES if (here / name).is_file()]
+    modules += [here / name for name in BUILTIN_MODULES]
     document = {
         "deck": deck.text,
         "files": sorted([name, _hash(source, memo)] for name, source in deck.files),

@@ -8,7 +8,7 @@ import numpy as np
 
 from ocf import kit
 from ocf.deck import fill, spice_number
-from ocf.measure import MeasureError, crossing, integrate, slew
+from ocf.measure import MeasureError, crossing, integrate, slew, value_at
 from ocf.pool import Deck
 from ocf.raw import read_raw
 
@@ -63,6 +63,11 @@ def clk2q_times(slew_ps, settle):
     return {"t1": t1, "t2": t2, "t3": t3, "t4": t4, "t5": t5, "stop": t5 + tr + settle}
 
 
+def instance_ports(cell_name, renamed):
+    """The instance's nodes in the kit's port order, each port by its lower-case name unless renamed."""
+    return " ".join(renamed.get(port, port.lower()) for port in kit.cell_ports(cell_name))
+
+
 def _deck_files(cell_netlist, corner):
     return (("model.pm", str(kit.model_card(corner.process))), ("cell.sp", str(cell_netlist)))
 
@@ -81,7 +86,7 @@ def clk2q_deck(cell, corner, cell_netlist, thresholds, slews, loads, label):
         "FAST_RAMP": spice_number(FAST_RAMP_PS * 1e-12),
         "SETTLE_BASE": spice_number(scale * SETTLE_BASE_PS * 1e-12),
         "SETTLE_PER_FARAD": spice_number(scale * SETTLE_PS_PER_FF * 1e3),
-        "OUTPUT": cell.output.lower(),
+        "PORTS": instance_ports(cell.name, {cell.clock: "clk", cell.data: "d", cell.output: "out"}),
         "SLEWS": " ".join(spice_number(s * 1e-12) for s in slews),
         "LOADS": " ".join(spice_number(c * 1e-15) for c in loads),
         "STEP": spice_number(STEP_PS * 1e-12),
@@ -89,19 +94,14 @@ def clk2q_deck(cell, corner, cell_netlist, thresholds, slews, loads, label):
     points = tuple((s, c) for s in slews for c in loads)
     settles = tuple(settle_ps(corner, c) for s, c in points)
     measure = partial(measure_clk2q, points=points, settles=settles, vdd=corner.vdd,
-                      active_edge=cell.active_edge, output=cell.output.lower(),
-                      output_inverted=cell.output_inverted, thresholds=thresholds)
+                      active_edge=cell.active_edge, output_inverted=cell.output_inverted, thresholds=thresholds)
     return Deck(name=f"{cell.name}/{corner.name}/clk2q/{label}", text=text,
                 files=_deck_files(cell_netlist, corner), measure=measure,
                 measure_modules=(str(TIMING_MODULE),))
 
 
-def _level_at(t, v, at):
-    return float(np.interp(at, t, v))
-
-
 def _expect_level(t, v, at, level, vdd, what):
-    value = _level_at(t, v, at)
+    value = value_at(t, v, at)
     if abs(value - level) > SETTLED_FRACTION * vdd:
         raise MeasureError(f"{what}: output at {value:.4f} V at {at * 1e12:.1f} ps, not settled at {level:.3f} V")
 
@@ -117,7 +117,7 @@ def _edge(t, clock, out, start, end, clock_edge, out_edge, vdd, th):
     return (t_out - t_in) * 1e12, transition * 1e12
 
 
-def measure_clk2q(run_dir, deck, *, points, settles, vdd, active_edge, output, output_inverted, thresholds):
+def measure_clk2q(run_dir, deck, *, points, settles, vdd, active_edge, output_inverted, thresholds):
     plots = read_raw(Path(run_dir) / "clk2q.raw")
     if len(plots) != len(points):
         raise MeasureError(f"{len(plots)} plots for {len(points)} points")
@@ -125,8 +125,12 @@ def measure_clk2q(run_dir, deck, *, points, settles, vdd, active_edge, output, o
     for (slew_ps, load), settle, plot in zip(points, settles, plots):
         t = plot["time"]
         clock = plot["v(clk)"]
-        out = plot[f"v({output})"]
+        out = plot["v(out)"]
         times = {k: v * 1e-12 for k, v in clk2q_times(slew_ps, settle).items()}
+        if t[-1] < times["stop"] * (1 - 1e-9):
+            raise MeasureError(f"slew {slew_ps} ps, load {load} fF: run ends at {t[-1] * 1e12:.1f} ps, "
+                               f"before its stop at {times['stop'] * 1e12:.1f} ps")
+        times["stop"] = min(times["stop"], t[-1])
         high_after_one = 0.0 if output_inverted else vdd
         high_after_zero = vdd - high_after_one
         where = f"slew {slew_ps} ps, load {load} fF"
@@ -155,15 +159,6 @@ def pincap_deck(cell, corner, cell_netlist, pin, side_pin, load):
     settle = settle_ps(corner)
     tr = CAP_SLEW_PS / 0.8
     stop = settle + 4 * (tr + settle)
-    ports = []
-    for port in kit.cell_ports(cell.name):
-        lower = port.lower()
-        if port == pin:
-            ports.append("pin")
-        elif port == side_pin:
-            ports.append("side")
-        else:
-            ports.append(lower)
     text = fill("pincap", {
         "CELL": cell.name,
         "PIN": pin,
@@ -171,8 +166,7 @@ def pincap_deck(cell, corner, cell_netlist, pin, side_pin, load):
         "VDD": spice_number(corner.vdd),
         "SLEW": spice_number(CAP_SLEW_PS * 1e-12),
         "SETTLE": spice_number(settle * 1e-12),
-        "PORTS": " ".join(ports),
-        "OUTPUT": cell.output.lower(),
+        "PORTS": instance_ports(cell.name, {pin: "pin", side_pin: "side", cell.output: "out"}),
         "LOAD": spice_number(load * 1e-15),
         "SIDE_LEVELS": f"0 {spice_number(corner.vdd)}",
         "STEP": spice_number(STEP_PS * 1e-12),
@@ -197,10 +191,14 @@ def measure_pincap(run_dir, deck, *, vdd, settle, sides):
     plots = read_raw(Path(run_dir) / "pincap.raw")
     if len(plots) != len(sides):
         raise MeasureError(f"{len(plots)} plots for {len(sides)} side levels")
-    times = {k: v * 1e-12 for k, v in pincap_times(settle).items()}
     results = []
     for side, plot in zip(sides, plots):
         t = plot["time"]
+        times = {k: v * 1e-12 for k, v in pincap_times(settle).items()}
+        if t[-1] < times["stop"] * (1 - 1e-9):
+            raise MeasureError(f"side {side} V: run ends at {t[-1] * 1e12:.1f} ps, "
+                               f"before its stop at {times['stop'] * 1e12:.1f} ps")
+        times["stop"] = min(times["stop"], t[-1])
         # a source's current flows into its positive node, so the pin takes -i
         current = -plot["i(vpin)"]
         rise = integrate(t, current, times["t3"], times["t4"]) / vdd

@@ -2,7 +2,9 @@
 
 from ocf import characterise, timing
 from ocf.pool import Result
-from ocf.specs import Cell
+from ocf.specs import Cell, Corner
+
+CORNER = Corner("tt_0p70v_25c", "tt", 0.70, 25.0, True)
 
 DFFH = Cell("DFFHQNx1_ASAP7_75t_R", "flip-flop", "CLK", "rise", "D", "QN", True, 1)
 
@@ -53,13 +55,23 @@ def test_arc_tables_are_indexed_by_slew_then_load():
     assert arc["loads"][-1] == 46.08
 
 
-def test_failed_row_removes_the_arc():
+def test_failed_row_removes_the_arc_with_a_one_line_reason():
     results = arc_results()
-    results[3] = Result("row3", "k", None, "ngspice reported 'doAnalyses: TRAN: Timestep too small'", False, 1.0)
+    error = "ngspice reported 'doAnalyses: TRAN: Timestep too small'\n  | tail line"
+    results[3] = Result("row3", "k", None, error, False, 1.0)
     arc, misses = characterise.assemble_arc(DFFH, results)
-    assert arc is None and "row3" in misses[0]
+    assert arc is None and "row3" in misses[0] and "\n" not in misses[0]
 
 
 def test_delay_falling_with_load_removes_the_arc():
     arc, misses = characterise.assemble_arc(DFFH, arc_results(((4, 3), "cell_fall", 12.9)))
     assert arc is None and "cell_fall[4]" in misses[0]
+
+
+def test_cell_missing_from_the_kit_is_a_miss_and_others_go_on(tmp_path, monkeypatch):
+    absent = Cell("nokit_DFF", "flip-flop", "CLK", "rise", "D", "QN", True, 1)
+    monkeypatch.setattr(characterise.pool, "run", lambda decks, **kw: [])
+    summaries = characterise.characterise([(absent, CORNER)], tmp_path, 1)
+    assert summaries[0]["misses"] == {"cell:nokit_DFF": summaries[0]["misses"]["cell:nokit_DFF"]}
+    assert "nokit_DFF" in summaries[0]["misses"]["cell:nokit_DFF"]
+    assert (tmp_path / "units" / "tt_0p70v_25c" / "nokit_DFF.json").is_file()

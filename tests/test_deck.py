@@ -6,7 +6,7 @@ from ocf.deck import DeckError, fill
 
 
 def test_fill_replaces_every_placeholder():
-    values = {k: "1" for k in ("CELL", "PIN", "TEMP", "VDD", "SLEW", "SETTLE", "PORTS", "OUTPUT",
+    values = {k: "1" for k in ("CELL", "PIN", "TEMP", "VDD", "SLEW", "SETTLE", "PORTS",
                                "LOAD", "SIDE_LEVELS", "STEP", "STOP")}
     text = fill("pincap", values)
     assert "<<" not in text and ">>" not in text
@@ -18,7 +18,7 @@ def test_missing_value_fails():
 
 
 def test_unused_value_fails():
-    values = {k: "1" for k in ("CELL", "PIN", "TEMP", "VDD", "SLEW", "SETTLE", "PORTS", "OUTPUT",
+    values = {k: "1" for k in ("CELL", "PIN", "TEMP", "VDD", "SLEW", "SETTLE", "PORTS",
                                "LOAD", "SIDE_LEVELS", "STEP", "STOP", "EXTRA")}
     with pytest.raises(DeckError, match="EXTRA"):
         fill("pincap", values)

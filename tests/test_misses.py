@@ -56,3 +56,29 @@ def test_missing_or_garbled_summaries_fail(tmp_path):
     (folder / "x.json").write_text(json.dumps({"cell": "x"}))
     with pytest.raises(misses.MissesError, match="unreadable"):
         misses.unit_summaries(tmp_path, ["tt_0p70v_25c"])
+
+
+def test_other_kinds_of_rows_of_the_same_unit_are_not_claimed(tmp_path):
+    text = ("arc:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/CLK_to_QN  falls\n"
+            "qcrit:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/MH/101  out of reach\n")
+    path = pending(tmp_path, text)
+    assert misses.compare([UNIT], misses.read_pending(path)) == []
+    misses.rewrite(path, [UNIT])
+    assert "qcrit:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/MH/101" in path.read_text()
+
+
+def test_absent_cell_row_belongs_to_its_unit(tmp_path):
+    absent = {"cell": "nokit_DFF", "corner": "tt_0p70v_25c", "misses": {"cell:nokit_DFF": "not in the kit"}}
+    rows = misses.read_pending(pending(tmp_path, "cell:nokit_DFF  not in the kit\n"))
+    assert misses.compare([absent], rows) == []
+
+
+def test_unknown_key_fails(tmp_path):
+    with pytest.raises(misses.MissesError, match="not a key"):
+        misses.read_pending(pending(tmp_path, "| doAnalyses: TRAN: Timestep too small\n"))
+
+
+def test_multi_line_reason_is_refused(tmp_path):
+    unit = dict(UNIT, misses={"arc:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/CLK_to_QN": "first\n  | second"})
+    with pytest.raises(misses.MissesError, match="one-line"):
+        misses.rewrite(pending(tmp_path, "spec:qcrit  not built yet\n"), [unit])

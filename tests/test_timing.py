@@ -37,7 +37,7 @@ def synthetic_plot(slew_ps, settle_ps, level_after_one):
     plot = FakePlot()
     plot["time"] = t
     plot["v(clk)"] = np.interp(t, *zip(*clock_points))
-    plot["v(qn)"] = np.interp(t, *zip(*out_points))
+    plot["v(out)"] = np.interp(t, *zip(*out_points))
     return plot
 
 
@@ -45,7 +45,7 @@ def measure_synthetic(monkeypatch, level):
     settle = timing.settle_ps(CORNER, 2.88)
     monkeypatch.setattr(timing, "read_raw", lambda path: [synthetic_plot(20, settle, level)])
     return timing.measure_clk2q("unused", None, points=((20, 2.88),), settles=(settle,), vdd=VDD,
-                                active_edge="rise", output="qn", output_inverted=True,
+                                active_edge="rise", output_inverted=True,
                                 thresholds=THRESHOLDS)
 
 
@@ -64,11 +64,23 @@ def test_settle_limit(monkeypatch):
         measure_synthetic(monkeypatch, 0.0201 * VDD)
 
 
+def test_run_cut_short_is_an_error(monkeypatch):
+    settle = timing.settle_ps(CORNER, 2.88)
+    plot = synthetic_plot(20, settle, 0.0)
+    keep = plot["time"] < 0.9 * plot["time"][-1]
+    for name in list(plot):
+        plot[name] = plot[name][keep]
+    monkeypatch.setattr(timing, "read_raw", lambda path: [plot])
+    with pytest.raises(MeasureError, match="before its stop"):
+        timing.measure_clk2q("unused", None, points=((20, 2.88),), settles=(settle,), vdd=VDD,
+                             active_edge="rise", output_inverted=True, thresholds=THRESHOLDS)
+
+
 def test_plot_count_must_match(monkeypatch):
     monkeypatch.setattr(timing, "read_raw", lambda path: [])
     with pytest.raises(MeasureError, match="0 plots for 1 points"):
         timing.measure_clk2q("unused", None, points=((20, 2.88),), settles=(100.0,), vdd=VDD,
-                             active_edge="rise", output="qn", output_inverted=True,
+                             active_edge="rise", output_inverted=True,
                              thresholds=THRESHOLDS)
 
 
@@ -79,10 +91,10 @@ def measure_lines(cell, slew, load):
     td3 = f"{times['t3'] * 1e-12:.6g}"
     td5 = f"{times['t5'] * 1e-12:.6g}"
     return "\n".join([
-        f"    meas tran dfall trig v(clk) val=0.35 td={td3} {clock}=1 targ v(qn) val=0.35 td={td3} fall=1",
-        f"    meas tran sfall trig v(qn) val=0.63 td={td3} fall=1 targ v(qn) val=0.07 td={td3} fall=1",
-        f"    meas tran drise trig v(clk) val=0.35 td={td5} {clock}=1 targ v(qn) val=0.35 td={td5} rise=1",
-        f"    meas tran srise trig v(qn) val=0.07 td={td5} rise=1 targ v(qn) val=0.63 td={td5} rise=1",
+        f"    meas tran dfall trig v(clk) val=0.35 td={td3} {clock}=1 targ v(out) val=0.35 td={td3} fall=1",
+        f"    meas tran sfall trig v(out) val=0.63 td={td3} fall=1 targ v(out) val=0.07 td={td3} fall=1",
+        f"    meas tran drise trig v(clk) val=0.35 td={td5} {clock}=1 targ v(out) val=0.35 td={td5} rise=1",
+        f"    meas tran srise trig v(out) val=0.07 td={td5} rise=1 targ v(out) val=0.63 td={td5} rise=1",
         "    echo MEAS $&dfall $&sfall $&drise $&srise",
     ])
 
@@ -101,7 +113,7 @@ def test_table_point_against_ngspice_measure(tmp_path, cell, slew, load):
     (folder / ".spiceinit").write_text(f"osdi {kit.osdi_path()}\nset num_threads=1\n")
     (folder / "model.pm").symlink_to(kit.model_card("tt"))
     (folder / "cell.sp").symlink_to(netlist)
-    text = deck.text.replace("    write clk2q.raw v(clk) v(qn)", measure_lines(cell, slew, load))
+    text = deck.text.replace("    write clk2q.raw v(clk) v(out)", measure_lines(cell, slew, load))
     (folder / "deck.sp").write_text(text)
     out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
     lines = [line.split()[1:] for line in out.splitlines() if line.startswith("MEAS")]
@@ -111,3 +123,38 @@ def test_table_point_against_ngspice_measure(tmp_path, cell, slew, load):
     for name, value in theirs.items():
         print(f"{cell.name} {name}: ocf {ours[name]:.4f} ps, ngspice .measure {value:.4f} ps")
         assert ours[name] == pytest.approx(value, abs=max(0.1, 1e-3 * abs(value)))
+
+
+def capacitor_plot(settle_ps, capacitance, keep=1.0):
+    """Pin voltage and source current of an ideal capacitor on the capacitance deck's pulses."""
+    times = timing.pincap_times(settle_ps)
+    tr = timing.CAP_SLEW_PS / 0.8
+    t1 = settle_ps
+    t2 = t1 + tr + settle_ps
+    edges = [(t1, VDD), (t2, 0.0), (times["t3"], VDD), (times["t4"], 0.0)]
+    points = [(0.0, 0.0)]
+    for start, level in edges:
+        points += [(start, points[-1][1]), (start + tr, level)]
+    points.append((times["stop"], 0.0))
+    t = np.linspace(0, times["stop"], 400001) * 1e-12
+    v = np.interp(t, [p[0] * 1e-12 for p in points], [p[1] for p in points])
+    plot = FakePlot()
+    plot["time"] = t[: int(len(t) * keep)]
+    plot["v(pin)"] = v[: len(plot["time"])]
+    # the source's current flows into its positive node, so it is -C dv/dt
+    plot["i(vpin)"] = -capacitance * np.gradient(v, t)[: len(plot["time"])]
+    return plot
+
+
+def test_capacitance_of_an_ideal_capacitor(monkeypatch):
+    monkeypatch.setattr(timing, "read_raw", lambda path: [capacitor_plot(200, 0.5e-15)] * 2)
+    values = timing.measure_pincap("unused", None, vdd=VDD, settle=200, sides=(0.0, VDD))
+    for point in values["points"]:
+        assert point["rise_ff"] == pytest.approx(0.5, rel=1e-3)
+        assert point["fall_ff"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_capacitance_run_cut_short_is_an_error(monkeypatch):
+    monkeypatch.setattr(timing, "read_raw", lambda path: [capacitor_plot(200, 0.5e-15, keep=0.95)] * 2)
+    with pytest.raises(MeasureError, match="before its stop"):
+        timing.measure_pincap("unused", None, vdd=VDD, settle=200, sides=(0.0, VDD))

@@ -19,8 +19,9 @@ You also need `signoff`, the sign-off command of the machine. It is the project'
 
 | command | what it does |
 |---|---|
-| `make` | characterises every cell of `cells.toml` at the corners in `CORNERS` (default `tt_0p70v_25c`), copies each cell's Liberty to `lib/<corner>/`, rewrites the misses of those units in `signoff/pending`, and merges one library per corner |
-| `make check` | runs every test, the CI sample from an empty cache, the merge, the misses comparison, `signoff run signoff/ocf.toml`, and prints `signoff/pending` |
+| `make` | characterises every cell of `cells.toml` at the corners in `CORNERS` (default `tt_0p70v_25c`), rewrites the misses of those units in `signoff/pending`, copies each cell's Liberty to `lib/<corner>/` (and removes the file of a cell that missed), and merges one library per corner |
+| `make check` | runs every test, the CI sample from an empty cache, the merge, the misses comparison and `signoff run signoff/ocf.toml`, then prints `signoff/pending` whatever failed |
+| `make report` | the worst delay and slew errors and the kit median from the last `signoff run` |
 | `make CORNERS=tt_0p70v_25c WORKERS=4` | one corner, on four worker processes (default: every core the process may use) |
 | `make memory` | peak memory and CPU time of one 49-point clock-to-output deck |
 
@@ -32,7 +33,7 @@ The locked specification file `signoff/ocf.limits.toml` is a copy of the shared 
 
 Each cell is taken from the kit's `asap7sc7p5t_28_R.sp` together with its `PM_` parasitic subcircuits. Devices are renamed with an `N` prefix and lose their `W` parameter, because the BSIM-CMG model is loaded through OSDI (`bsimcmg.osdi`) and takes `nfin`.
 
-The decks in `decks/` are templates. One deck loads the model card once and loops over its points in a `.control` block. Each point resets the circuit, runs a transient from a `uic` start, writes only the measured vectors to a binary raw file and destroys the plot.
+The decks in `decks/` are templates. One deck reads the model card once and loops over its points in a `.control` block. Each point sets its parameters with `alterparam`, rebuilds the circuit from the parsed deck with `reset` (which processes the model parameters again, but does not read the file again), runs a transient from a `uic` start, writes only the measured vectors to a binary raw file and destroys the plot. A clock-to-output deck holds one slew row of seven loads, so that the decks of a corner spread over the cores.
 
 | deck | per point | measured |
 |---|---|---|
@@ -60,4 +61,4 @@ Read a timing group as the kit's are read. `index_1` is the clock slew in ps and
 
 ## The CI sample
 
-CI cannot afford the whole library. It rebuilds the two flip-flops at `tt_0p70v_25c` from an empty cache in `build/sample/`, merges them with the committed `lib/` (a rebuilt file wins), and `signoff run` judges the merged library. `[[rebuilt]]` in `signoff/ocf.toml` holds the rebuilt files equal to the committed ones, and `python -m ocf misses` fails when the sample's misses differ from the rows of `signoff/pending` for those units. The sample never rewrites the misses list.
+CI cannot afford the whole library. It rebuilds the two flip-flops at `tt_0p70v_25c` from an empty cache in `build/sample/`, merges them with the committed `lib/` (a rebuilt unit is taken from the build only, and left out if it missed), and `signoff run` judges the merged library. `[[rebuilt]]` in `signoff/ocf.toml` holds the rebuilt files equal to the committed ones, and `python -m ocf misses` fails when the sample's misses differ from the rows of `signoff/pending` for those units. The sample never rewrites the misses list.
