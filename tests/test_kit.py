@@ -1,11 +1,13 @@
 """Kit netlist tests"""
 
 import subprocess
+from pathlib import Path
 
 import pytest
 
 from ocf import kit
 
+CASES = Path(__file__).parent / "cases"
 CELL = "DFFHQNx1_ASAP7_75t_R"
 
 
@@ -53,24 +55,8 @@ def test_inverter_switches_both_ways(tmp_path):
     # an OSDI card that lost its type would make the PMOS an NMOS and leave Y low for A low
     (tmp_path / ".spiceinit").write_text(f"osdi {kit.osdi_path()}\nset num_threads=1\n")
     (tmp_path / "cell.sp").write_text(kit.extract_cell("INVx1_ASAP7_75t_R"))
-    (tmp_path / "deck.sp").write_text(f"""inverter levels
-.include {kit.model_card('tt')}
-.include cell.sp
-.temp 25
-vvdd vdd 0 0.7
-vvss vss 0 0
-va a 0 0
-x1 vss vdd a y INVx1_ASAP7_75t_R
-.control
-op
-echo LEVEL low $&v(y)
-alter va dc = 0.7
-op
-echo LEVEL high $&v(y)
-quit 0
-.endc
-.end
-""")
+    deck = (CASES / "invx1_levels.sp").read_text().format(card=kit.model_card("tt"))
+    (tmp_path / "deck.sp").write_text(deck)
     out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
     levels = dict(line.split()[1:3] for line in out.splitlines() if line.startswith("LEVEL"))
     print(f"Y for A low: {levels.get('low')} V, for A high: {levels.get('high')} V")

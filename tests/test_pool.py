@@ -12,17 +12,9 @@ import pytest
 
 from ocf import kit, pool
 
-RC_DECK = """rc step
-.include rc.sp
-v1 in 0 pulse(0 0.7 20p 5p 5p 1n 2n)
-.tran 1p 200p
-.control
-run
-wrdata out.txt v(out)
-quit
-.endc
-.end
-"""
+CASES = Path(__file__).parent / "cases"
+
+RC_DECK = (CASES / "rc_step.sp").read_text()
 
 RC_NETLIST = "r1 in out 1k\nc1 out 0 {cap}f\n"
 

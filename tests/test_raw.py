@@ -1,37 +1,20 @@
 """Raw file reader against ngspice output"""
 
-import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ocf.raw import RawError, read_raw
 
+CASES = Path(__file__).parent / "cases"
+
 RESISTORS = (1e3, 2e3, 3e3)
 CAPACITANCE = 10e-15
 
-DECK = """\
-* RC plots for the raw reader
-vin in 0 pulse(0 1 10p 20p 20p 100p 240p) ac 1
-r1 in out 1k
-c1 out 0 10f
-.control
-set filetype=binary
-set appendwrite
-foreach rv 1k 2k 3k
-  alter r1 = $rv
-  tran 1p 200p
-  meas tran vprobe find v(out) at=47.5p
-  echo probe $&vprobe
-  write rc.raw v(in) v(out) i(vin)
-  destroy all
-end
-ac dec 5 1e6 1e12
-write rc.raw v(out) v(in)
-.endc
-.end
-"""
+DECK = (CASES / "rc_plots.sp").read_text()
+
 
 @pytest.fixture(scope="module")
 def rc_run(tmp_path_factory):
@@ -159,20 +142,7 @@ def test_ascii_file_refused(tmp_path):
         read_raw(path)
 
 
-SHORT_DECK = """\
-* short vectors for the raw reader
-v1 a 0 1
-r1 a 0 1k
-.control
-set filetype=binary
-dc v1 0 1 0.25
-let short = vector(3)
-write padded.raw v(a) short V(A)
-set nopadding
-write unpadded.raw v(a) short
-.endc
-.end
-"""
+SHORT_DECK = (CASES / "rc_short_vectors.sp").read_text()
 
 
 def test_short_vectors(tmp_path):

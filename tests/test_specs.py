@@ -1,9 +1,12 @@
 """Corner spec and cell list tests"""
 
+from pathlib import Path
+
 import pytest
 
 from ocf import specs
 
+ROOT = Path(__file__).resolve().parents[1]
 GOOD = """[[corner]]
 name = "tt_0p70v_25c"
 process = "tt"
@@ -20,7 +23,7 @@ def write(tmp_path, text, name="corners.toml"):
 
 
 def test_reference_spec_reads():
-    corners = specs.read_corners("corners/reference.toml")
+    corners = specs.read_corners(ROOT / "corners" / "reference.toml")
     assert corners == [specs.Corner("tt_0p70v_25c", "tt", 0.70, 25.0, True)]
 
 
@@ -51,13 +54,13 @@ def test_unparsable_or_missing_file_fails(tmp_path):
 
 
 def test_cell_list_reads_and_checks():
-    cells = specs.read_cells("cells.toml")
+    cells = specs.read_cells(ROOT / "cells.toml")
     assert [c.drive for c in cells] == [1, 2]
     assert [c.active_edge for c in cells] == ["rise", "fall"]
 
 
 def test_bad_cell_fails(tmp_path):
-    text = open("cells.toml").read().replace('active_edge = "rise"', 'active_edge = "both"')
+    text = (ROOT / "cells.toml").read_text().replace('active_edge = "rise"', 'active_edge = "both"')
     with pytest.raises(specs.SpecError, match="active_edge"):
         specs.read_cells(write(tmp_path, text, "cells.toml"))
     with pytest.raises(specs.SpecError, match="unexpected keyword"):
