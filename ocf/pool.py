@@ -212,7 +212,8 @@ def _run_one(index, deck, key, cache_dir, run_root, osdi):
             raise TypeError(f"returned {type(values).__name__}, not dict")
         json.dumps(values, allow_nan=False)
     except Exception as exc:
-        error = f"measure {_callable_name(deck.measure)} failed: {type(exc).__name__}: {exc}\n{_tail(output)}"
+        function = getattr(deck.measure, "func", deck.measure)
+        error = f"measure {function.__qualname__} failed: {type(exc).__name__}: {exc}\n{_tail(output)}"
         return index, Result(deck.name, key, None, error, False, cpu_s, peak_mb=peak_mb)
 
     _store(cache_dir, key, deck.name, values, cpu_s)

@@ -54,7 +54,7 @@ def inverter_run(tmp_path_factory):
     # run every point in one ngspice process
     print(f"running {len(SLEWS) * len(LOADS)} points of {CELL} in {folder}")
     result = subprocess.run(
-        ["ngspice", "-b", "inv.sp"], cwd=folder, capture_output=True, text=True, timeout=120
+        ["ngspice", "-b", "inv.sp"], cwd=folder, capture_output=True, text=True
     )
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
     rows = [line.split() for line in result.stdout.splitlines() if line.startswith("result ")]

@@ -154,7 +154,7 @@ def test_failed_run_is_error(tmp_path, text, first):
 
 def test_measure_raises_is_error(tmp_path):
     result, = pool.run([rc_deck(tmp_path, measure=broken)], 1, tmp_path / "cache", tmp_path / "runs")
-    assert result.values is None and "ValueError: no crossing" in result.error
+    assert result.values is None and "measure broken failed: ValueError: no crossing" in result.error
     assert not list((tmp_path / "cache").glob("*.json"))
 
 

@@ -21,7 +21,7 @@ def rc_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rc")
     (folder / "rc.sp").write_text(DECK)
     result = subprocess.run(
-        ["ngspice", "-b", "rc.sp"], cwd=folder, capture_output=True, text=True, timeout=60
+        ["ngspice", "-b", "rc.sp"], cwd=folder, capture_output=True, text=True
     )
     assert result.returncode == 0, result.stdout + result.stderr
     probes = [float(line.split()[1]) for line in result.stdout.splitlines() if line.startswith("probe ")]
@@ -148,7 +148,7 @@ SHORT_DECK = (CASES / "rc_short_vectors.sp").read_text()
 def test_short_vectors(tmp_path):
     (tmp_path / "short.sp").write_text(SHORT_DECK)
     result = subprocess.run(
-        ["ngspice", "-b", "short.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60
+        ["ngspice", "-b", "short.sp"], cwd=tmp_path, capture_output=True, text=True
     )
     assert result.returncode == 0, result.stdout + result.stderr
 

@@ -25,7 +25,7 @@ You also need `signoff`, the sign-off command of the machine. It is the project'
 | `make CORNERS=tt_0p70v_25c WORKERS=4` | one corner, on four worker processes (default: every core the process may use) |
 | `make memory` | peak memory and CPU time of one 49-point clock-to-output deck |
 
-`make check` is the test command, and CI (`.ci/run`) installs the venv and calls it.
+`make check` is the test command, and CI (`.ci/run`) installs the venv and calls it. Run `signoff run signoff/ocf.toml` by itself only after `make check`, because its `[[rebuilt]]` check compares the committed libraries with the sample in `build/sample/`.
 
 The locked specification file `signoff/ocf.limits.toml` is a copy of the shared lock. `scripts/copy-lock.sh` copies it again, and `signoff run` fails its lock check when the two differ.
 
