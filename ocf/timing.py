@@ -4,8 +4,6 @@ from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
 
-import numpy as np
-
 from ocf import kit
 from ocf.deck import fill, spice_number
 from ocf.measure import MeasureError, crossing, integrate, slew, value_at
@@ -100,6 +98,13 @@ def clk2q_deck(cell, corner, cell_netlist, thresholds, slews, loads, label):
                 measure_modules=(str(TIMING_MODULE),))
 
 
+def _reached_stop(t, stop, where):
+    """The stop time, once the run is known to have reached it within rounding."""
+    if t[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"{where}: run ends at {t[-1] * 1e12:.1f} ps, before its stop at {stop * 1e12:.1f} ps")
+    return min(stop, t[-1])
+
+
 def _expect_level(t, v, at, level, vdd, what):
     value = value_at(t, v, at)
     if abs(value - level) > SETTLED_FRACTION * vdd:
@@ -126,14 +131,11 @@ def measure_clk2q(run_dir, deck, *, points, settles, vdd, active_edge, output_in
         t = plot["time"]
         clock = plot["v(clk)"]
         out = plot["v(out)"]
+        where = f"slew {slew_ps} ps, load {load} fF"
         times = {k: v * 1e-12 for k, v in clk2q_times(slew_ps, settle).items()}
-        if t[-1] < times["stop"] * (1 - 1e-9):
-            raise MeasureError(f"slew {slew_ps} ps, load {load} fF: run ends at {t[-1] * 1e12:.1f} ps, "
-                               f"before its stop at {times['stop'] * 1e12:.1f} ps")
-        times["stop"] = min(times["stop"], t[-1])
+        times["stop"] = _reached_stop(t, times["stop"], where)
         high_after_one = 0.0 if output_inverted else vdd
         high_after_zero = vdd - high_after_one
-        where = f"slew {slew_ps} ps, load {load} fF"
 
         # check each written state before the next edge
         _expect_level(t, out, times["t3"], high_after_zero, vdd, f"{where}, before the write of 1")
@@ -157,8 +159,7 @@ def measure_clk2q(run_dir, deck, *, points, settles, vdd, active_edge, output_in
 
 def pincap_deck(cell, corner, cell_netlist, pin, side_pin, load):
     settle = settle_ps(corner)
-    tr = CAP_SLEW_PS / 0.8
-    stop = settle + 4 * (tr + settle)
+    stop = pincap_times(settle)["stop"]
     text = fill("pincap", {
         "CELL": cell.name,
         "PIN": pin,
@@ -195,10 +196,7 @@ def measure_pincap(run_dir, deck, *, vdd, settle, sides):
     for side, plot in zip(sides, plots):
         t = plot["time"]
         times = {k: v * 1e-12 for k, v in pincap_times(settle).items()}
-        if t[-1] < times["stop"] * (1 - 1e-9):
-            raise MeasureError(f"side {side} V: run ends at {t[-1] * 1e12:.1f} ps, "
-                               f"before its stop at {times['stop'] * 1e12:.1f} ps")
-        times["stop"] = min(times["stop"], t[-1])
+        times["stop"] = _reached_stop(t, times["stop"], f"side {side} V")
         # a source's current flows into its positive node, so the pin takes -i
         current = -plot["i(vpin)"]
         rise = integrate(t, current, times["t3"], times["t4"]) / vdd

@@ -19,12 +19,16 @@ def unit(build, cell, misses=None):
                                                       "misses": misses or {}}))
 
 
-def test_merge_takes_rebuilt_units_first_and_leaves_out_a_missed_cell(tmp_path):
-    build = tmp_path / "sample"
-    committed = tmp_path / "lib"
+def rebuilt_a_missed_b(build):
     lib(build / "lib" / "tt_0p70v_25c", "A")
     unit(build, "A")
     unit(build, "B", {"ocf:liberty:B/tt_0p70v_25c/present": "capacitance missed"})
+
+
+def test_merge_takes_rebuilt_units_first_and_leaves_out_a_missed_cell(tmp_path):
+    build = tmp_path / "sample"
+    committed = tmp_path / "lib"
+    rebuilt_a_missed_b(build)
     for cell in ("A", "B", "C"):
         lib(committed / "tt_0p70v_25c", cell)
     (committed / "tt_0p70v_25c" / "A.lib").write_text("stale")
@@ -44,9 +48,7 @@ def test_merge_without_rebuilt_units_fails(tmp_path):
 def test_publish_copies_and_removes(tmp_path):
     build = tmp_path / "build"
     committed = tmp_path / "lib"
-    lib(build / "lib" / "tt_0p70v_25c", "A")
-    unit(build, "A")
-    unit(build, "B", {"ocf:liberty:B/tt_0p70v_25c/present": "capacitance missed"})
+    rebuilt_a_missed_b(build)
     lib(committed / "tt_0p70v_25c", "B")
     assert main(["--build", str(build), "publish", "--corner", "tt_0p70v_25c", "--committed", str(committed)]) == 0
     assert (committed / "tt_0p70v_25c" / "A.lib").is_file()
