@@ -1,59 +1,87 @@
 # OpenCornerFlops flow
 
-PYTHON ?= .venv/bin/python
+SHELL := /bin/bash
+VENV = .venv
+PYTHON ?= $(VENV)/bin/python
 OCF = $(PYTHON) -m ocf
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
+export TIMEFORMAT = make: step took %R s wall, %U s user
 
-CORNER_SPECS = corners/reference.toml
-CORNERS ?= tt_0p70v_25c
+CORNER_SPECS = corners/reference.toml corners/default.toml
+ALL_CORNERS = tt_0p70v_25c ss_0p63v_m40c ss_0p63v_125c ff_0p77v_125c tt_0p50v_25c
+CORNERS ?= $(ALL_CORNERS)
 SAMPLE_CORNER = tt_0p70v_25c
 SAMPLE_CELLS = DFFHQNx1_ASAP7_75t_R DFFLQNx2_ASAP7_75t_R
 WORKERS ?= 0
 
-.PHONY: all characterise merge check test sample sample-merge misses signoff pending memory report clean
+.PHONY: all venv characterise merge check test sample sample-merge misses stale signoff units pending memory report clean
 
 # full run: characterise, commit-ready copies in lib/, merged libraries
-all: characterise merge
+all: venv
+	$(MAKE) characterise merge
 
-characterise:
+# the venv holds the packages that pyproject.toml lists, from PyPI
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	time ( python3 -m venv $(VENV) && \
+	  $(VENV)/bin/pip install --quiet $$(python3 -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))') )
+	touch $@
+
+characterise: venv
 	$(OCF) characterise --corners $(CORNER_SPECS) --corner $(CORNERS) --workers $(WORKERS)
 	$(OCF) misses --write --corner $(CORNERS)
 	for corner in $(CORNERS); do $(OCF) publish --corner $$corner || exit 1; done
 
-merge:
+merge: venv
 	for corner in $(CORNERS); do $(OCF) merge --corner $$corner --rebuilt build || exit 1; done
 
-# every test, the CI sample, sign-off and the open items; the list is printed whatever failed
-check:
-	status=0; $(MAKE) -k test sample sample-merge misses signoff || status=$$?; \
+# every test, the CI sample, stale units, sign-off and the open items; the list is printed whatever failed
+check: venv
+	rm -rf build/reports
+	status=0; $(MAKE) -k test sample sample-merge misses stale signoff || status=$$?; \
+	$(MAKE) --no-print-directory units || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 test:
-	$(PYTHON) -m pytest -q
+	time $(PYTHON) -m pytest -q
 
+# the sample is rebuilt one cell at a time, so that each cell's time is measured
 sample:
 	rm -rf build/sample
-	$(OCF) --build build/sample characterise --corners $(CORNER_SPECS) \
-	  --corner $(SAMPLE_CORNER) --cell $(SAMPLE_CELLS) --workers $(WORKERS)
+	for cell in $(SAMPLE_CELLS); do \
+	  time $(OCF) --build build/sample characterise --corners $(CORNER_SPECS) \
+	    --corner $(SAMPLE_CORNER) --cell $$cell --workers $(WORKERS) || exit 1; \
+	done
 
+# the sample corner takes its rebuilt units from the sample, every other unit comes from lib/
 sample-merge:
-	$(OCF) merge --corner $(SAMPLE_CORNER) --rebuilt build/sample
+	for corner in $(ALL_CORNERS); do \
+	  if [ $$corner = $(SAMPLE_CORNER) ]; then rebuilt="--rebuilt build/sample"; else rebuilt=""; fi; \
+	  $(OCF) merge --corner $$corner $$rebuilt || exit 1; \
+	done
 
 misses:
 	$(OCF) --build build/sample misses --corner $(SAMPLE_CORNER)
 
+stale:
+	time $(OCF) stale --corners $(CORNER_SPECS) --workers $(WORKERS)
+
 signoff:
-	signoff run signoff/ocf.toml
+	time signoff run signoff/ocf.toml
+
+units:
+	@$(OCF) units --corner $(ALL_CORNERS)
 
 pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending || echo "  none"
 
-memory:
+memory: venv
 	$(OCF) memory
 
-report:
+report: venv
 	$(OCF) report
 
 clean:

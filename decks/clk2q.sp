@@ -25,7 +25,8 @@ foreach sl <<SLEWS>>
     alterparam sl = $sl
     alterparam cl = $cl
     reset
-    let stop = 6*(<<SETTLE_BASE>> + <<SETTLE_PER_FARAD>>*$cl) + 3*<<FAST_RAMP>> + 2.5*$sl
+    * tran takes the stop with six digits, so the run goes on 1 ps past the last window
+    let stop = 6*(<<SETTLE_BASE>> + <<SETTLE_PER_FARAD>>*$cl) + 3*<<FAST_RAMP>> + 2.5*$sl + 1e-12
     tran <<STEP>> $&stop 0 <<STEP>> uic
     write clk2q.raw v(clk) v(out)
     destroy all

@@ -3,9 +3,10 @@ Design review
 
 This is the project's own table of the design review's findings (the design
 review, section Findings) and the status of each in the current build. The
-status is that of the first part built: clock-to-Q delay and slew tables and
-pin capacitance of DFFHQNx1 and DFFLQNx2 at ``tt_0p70v_25c``, with the job
-pool, raw reader, measurements, Liberty writer, CI sample and ``signoff run``.
+status is that of the second part built: clock-to-Q delay and slew tables and
+pin capacitance of DFFHQNx1 and DFFLQNx2 at all five corners, with the corner
+specs, the shipped-corner guard, the temperature flag, the CI sample and the
+stale-unit check (input manifests and spot points), judged by ``signoff run``.
 Where a fix is not built yet, the row names its row in the misses list, and
 you can follow that row until it is removed.
 
@@ -26,9 +27,9 @@ you can follow that row until it is removed.
      - The sample is two whole units at the typical corner. Playback uses
        one unseen point per model, and each planted fault rebuilds only the
        unit it touches.
-     - The CI wall time measured on 2 cores (``taskset -c 0,1``) and
-       recorded in ``reports/runs.md``. Playback and the faults are not
-       built yet (``spec:playback`` and the ``spec:fault/...`` rows).
+     - The CI wall time measured on 2 cores (``taskset -c 0,1``), step by
+       step, in run E of ``reports/runs.md``. Playback and the faults are
+       not built yet (``spec:playback`` and the ``spec:fault/...`` rows).
    * - R2. Strike runs too short
      - A 300 ps run with a 60 ps fall constant ends before the pulse has
        delivered its charge (92 to 95%), so the 1% charge rule removes
@@ -128,9 +129,9 @@ you can follow that row until it is removed.
      - Minor
      - The budget is restated, and each constraint bracket starts from the
        neighbouring grid point's result.
-     - Not built yet. The full run's time is recorded in ``reports/runs.md``
-       when the full library is built, and the constraint budget waits on
-       ``spec:constraints``.
+     - Partly covered. The wall and CPU time of the timing part at every
+       corner is recorded in run D of ``reports/runs.md``. The constraint
+       budget waits on ``spec:constraints``.
 
 Cases from the second review of the plan
 ----------------------------------------
@@ -182,11 +183,17 @@ for them. Each fix is the rule that the part must follow when it is built.
        to another cell's deck, or anything that moves a product corner,
        leaves the committed ``lib/`` files unchecked against the sources.
      - Serious
-     - CI re-runs a few fixed delay, constraint and critical-charge points
-       of every cell, spread over the product corners, from the current
-       decks, and fails when they differ from the committed tables.
-     - Not built yet, as only two cells at one corner exist. Pending row
-       ``spec:ci-spot-points``.
+     - Every committed unit has an input manifest, compared exactly with the
+       decks filled from the current sources, and spot points (one
+       clock-to-output point and the capacitance runs of each input pin)
+       re-run from the current decks and measuring code and compared with
+       the committed Liberty at 1% (``python -m ocf stale``, see T4, T6, T7).
+     - ``tests/test_stale.py``: a one-character change of a deck and a
+       changed settle scale of one product corner fail the manifest check
+       naming the unit; a committed delay edited by 1.1% at its spot point
+       fails and one edited by 0.9% passes (ngspice at ``ff_0p77v_125c``);
+       a missing or garbled manifest or Liberty fails. The ``stale`` step
+       of ``make check`` over all ten units in CI run E.
 
 Review of the first part as built
 ---------------------------------
@@ -295,3 +302,127 @@ found by reading.
      - Minor
      - Both decks take the instance's ports in the kit's order.
      - ``tests/test_timing.py::test_table_point_against_ngspice_measure``.
+
+Findings of the second reading that bind this part
+--------------------------------------------------
+
+The second reading of the plan (the design review, section Second reading)
+added T1 to T8. These three bind the corners part and the stale-unit check.
+The others bind constraints, the clock gate and the window profile, which are
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T4. CI budget over 60 minutes
+     - With constraints and critical charge in both sample units, CI was
+       recomputed at about 70 minutes on 2 cores.
+     - Serious
+     - Stale units are caught by exact manifests and one spot point per
+       table kind, not by many spot runs. Every CI step prints its time,
+       and each line of the architecture's budget that exists so far is
+       measured on 2 cores. DFFLQNx2 leaves the sample when CI passes 45
+       minutes, which it does not today.
+     - Run E of ``reports/runs.md``, line by line.
+   * - T6. Stale windows, capacitances and critical-charge CSVs
+     - None of these is in the sample, so a changed deck left them stale.
+     - Minor
+     - The manifest hashes every deck that ``characterise.unit_decks``
+       returns for a unit, so the capacitance decks are covered now and the
+       constraint, critical-charge and window decks join when those parts
+       add them there. Capacitance has its spot runs. The window spot point
+       and the CSV comparison come with ``spec:window-profile`` and
+       ``spec:qcrit``.
+     - ``tests/test_stale.py::test_manifest_names_generator_and_every_deck``
+       and ``test_one_character_of_a_deck_outside_the_sample_fails`` (a
+       capacitance deck). Not built yet for windows and CSVs.
+   * - T7. One comparison with two bounds
+     - A sample unit is also a spot point, and the two bounds were 1% and
+       0.1%.
+     - Minor
+     - Spot points compare at 1%. ``signoff``'s ``[[rebuilt]]`` also admits
+       0.5 ps on a time, which is looser than 1% below 50 ps. The spot
+       points keep 1% alone, because a 1.1% change of any committed table
+       value must fail (K4).
+     - ``tests/test_stale.py::test_spot_bound_is_one_percent`` (0.9% and
+       1.1% in both directions on a delay, a transition and a capacitance).
+
+Review of the corners part as built
+-----------------------------------
+
+The corners part was reviewed by a fresh reviewer who had only the
+architecture, the part's task and the change. The rows marked "shown" were
+reproduced by running the code; the others were found by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1. Clock-to-output fails at a scaled settle window (shown)
+     - ngspice takes ``tran ... $&stop`` with six significant digits, so at
+       ``ss_0p63v_m40c``, ``ss_0p63v_125c`` and ``tt_0p50v_25c`` most runs
+       ended up to 0.003 ps before the measurement's stop and every arc
+       missed ("run ends at 3842.8 ps, before its stop at 3842.8 ps").
+     - Serious
+     - The deck runs 1 ps past the last window, and deck numbers are
+       written with twelve significant digits.
+     - ``tests/test_timing.py::test_deck_runs_reach_the_measured_stop_at_every_corner``
+       (models the six-digit stop at all five corners) and
+       ``test_point_at_a_scaled_settle_window_is_measured`` (ngspice at
+       ``ss_0p63v_m40c``); run D.
+   * - K2. A unit whose arc missed can never pass the spot points (shown)
+     - A committed Liberty without its clock-to-output arc made the spot
+       check fail on the missing timing group, although the issue allows an
+       arc that misses to stand in ``signoff/pending``.
+     - Serious
+     - Without the arc the spot runs compare capacitance only, and only
+       when ``signoff/pending`` holds an ``arc:<cell>/<corner>/`` row.
+     - ``tests/test_stale.py::test_spot_points_of_a_product_corner_against_ngspice``
+       (the last two checks).
+   * - K3. The issue's outputs were not in the tree (shown)
+     - ``lib/`` held only the two typical-corner files, without manifests,
+       so the merges of the product corners, the stale check and
+       ``[[rebuilt]]`` failed.
+     - Serious
+     - Run D made all ten units with their manifests, and the pending rows,
+       ``reports/runs.md`` and this table were brought up to date.
+     - Run E.
+   * - K4. The 0.5 ps floor let a 1.1% change pass (shown)
+     - A transition of 31.09 ps at ``ff_0p77v_125c`` could be edited by up
+       to 1.6% and still pass the spot comparison.
+     - Minor
+     - Spot points compare at 1% alone.
+     - ``tests/test_stale.py::test_spot_bound_is_one_percent``.
+   * - K5. The unit table could mislead (shown)
+     - A unit that failed only its spot points showed as run, an old record
+       could be printed after a failed step, and a Liberty error hid the
+       manifest's differences.
+     - Minor
+     - Input and spot results are recorded apart, ``make check`` removes
+       the old records first, and each kind of finding is kept.
+     - ``tests/test_cli.py::test_units_table_names_source_inputs_and_spot_points``
+       and ``test_units_table_without_records_fails``.
+   * - K6. ``reference = true`` honoured in any spec file (shown)
+     - A user's spec marked the kit's slow corner as a reference and would
+       have been characterised.
+     - Minor
+     - ``reference`` is allowed only in ``corners/reference.toml``.
+     - ``tests/test_specs.py::test_reference_is_read_from_the_reference_spec_only``.
+   * - K7. The manifest left out the shipped header
+     - A changed threshold or unit in the shipped SS or FF library left the
+       manifests of those corners equal.
+     - Minor
+     - The manifest holds the hash of the shipped SEQ RVT library whose
+       header the unit copies.
+     - ``tests/test_stale.py::test_changed_shipped_header_fails_its_process_only``.

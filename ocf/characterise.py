@@ -4,7 +4,7 @@ import json
 import sys
 from pathlib import Path
 
-from ocf import kit, liberty, pool, qa, timing
+from ocf import kit, liberty, pool, qa, stale, timing
 
 GENERATOR = "python -m ocf characterise"
 
@@ -76,12 +76,52 @@ def assemble_capacitance(cell, results):
     return capacitance, errors
 
 
-def _unit_decks(cell, corner, build):
+def unit_decks(cell, corner, build):
+    """Header source, header and every deck of one unit, the clock-to-output decks first."""
     header_path = liberty.shipped_seq_library(corner.process)
     header = liberty.read_header(header_path)
     thresholds = liberty.thresholds_from_header(header)
     netlist = write_netlist(cell, build / "netlists")
-    return header_path, header, clk2q_decks(cell, corner, netlist, thresholds), pincap_decks(cell, corner, netlist)
+    return header_path, header, clk2q_decks(cell, corner, netlist, thresholds) + pincap_decks(cell, corner, netlist)
+
+
+def run_longest_first(decks, workers, build, progress):
+    """Run the decks in reverse and return the results in deck order."""
+    # decks are planned cell by cell with the slew rising, and the x2 cells' loads are
+    # larger, so the reverse order starts the longest decks first and the pool ends together
+    order = list(reversed(range(len(decks))))
+    ordered = pool.run([decks[index] for index in order], workers=workers, cache_dir=build / "cache",
+                       run_root=build / "runs", progress=lambda index, result: progress(order[index], result))
+    results = [None] * len(decks)
+    for position, index in enumerate(order):
+        results[index] = ordered[position]
+    return results
+
+
+class Progress:
+    """Points done of points planned, per unit, printed as each deck ends."""
+
+    def __init__(self, decks, units):
+        self.points = [deck.points for deck in decks]
+        self.unit_of = {}
+        self.planned = {}
+        self.done = {}
+        for label, first, count in units:
+            self.planned[label] = sum(self.points[first:first + count])
+            self.done[label] = 0
+            for index in range(first, first + count):
+                self.unit_of[index] = label
+        self.total = sum(self.points)
+        self.finished = 0
+
+    def __call__(self, index, result):
+        label = self.unit_of[index]
+        self.done[label] += self.points[index]
+        self.finished += self.points[index]
+        source = "cached" if result.cached else ("failed" if result.error else "run")
+        print(f"ocf: {label}: {self.done[label]}/{self.planned[label]} points "
+              f"({'/'.join(result.name.split('/')[-2:])} {source}); all units {self.finished}/{self.total}",
+              file=sys.stderr)
 
 
 def characterise(units, build, workers):
@@ -91,21 +131,40 @@ def characterise(units, build, workers):
     summaries = []
     for cell, corner in units:
         try:
-            header_path, header, arc_decks, cap_decks = _unit_decks(cell, corner, build)
+            header_path, header, unit_deck_list = unit_decks(cell, corner, build)
         except kit.CellMissing as err:
             # a cell the kit lacks is a miss, and the other cells go on
             summaries.append(_write_absent(cell, corner, str(err), build))
             continue
-        plans.append((cell, corner, header_path, header, len(decks), len(arc_decks), len(cap_decks)))
-        decks += arc_decks + cap_decks
-        print(f"ocf: {cell.name} at {corner.name}: {len(arc_decks) + len(cap_decks)} decks planned",
+        plans.append((cell, corner, header_path, header, unit_deck_list, len(decks)))
+        decks += unit_deck_list
+        points = sum(deck.points for deck in unit_deck_list)
+        print(f"ocf: {cell.name} at {corner.name}: {len(unit_deck_list)} decks, {points} points planned",
               file=sys.stderr)
-    results = pool.run(decks, workers=workers, cache_dir=build / "cache", run_root=build / "runs")
-    for cell, corner, header_path, header, first, n_arc, n_cap in plans:
-        arc_results = results[first:first + n_arc]
-        cap_results = results[first + n_arc:first + n_arc + n_cap]
-        summaries.append(_write_unit(cell, corner, header_path, header, arc_results, cap_results, build))
+    progress = Progress(decks, [(f"{cell.name} at {corner.name}", first, len(unit_deck_list))
+                                for cell, corner, _, _, unit_deck_list, first in plans])
+    results = run_longest_first(decks, workers, build, progress)
+    arc_count = len(timing.SLEWS_PS)
+    for cell, corner, header_path, header, unit_deck_list, first in plans:
+        unit_results = results[first:first + len(unit_deck_list)]
+        summaries.append(_write_unit(cell, corner, header_path, header, unit_deck_list,
+                                     unit_results[:arc_count], unit_results[arc_count:], build))
     return summaries
+
+
+def slowest_points(arc_results):
+    """The point with the longest clock-to-output delay, and the one that used most of its settle window."""
+    points = [p for r in arc_results if not r.error for p in r.values["points"]]
+    if not points:
+        return None
+    delay = max(points, key=lambda p: (max(p["cell_rise"], p["cell_fall"]), p["slew_ps"], p["load_ff"]))
+    settle = max(points, key=lambda p: (p["settle_used_ps"] / p["settle_window_ps"], p["slew_ps"], p["load_ff"]))
+    return {
+        "delay": {"slew_ps": delay["slew_ps"], "load_ff": delay["load_ff"],
+                  "delay_ps": round(max(delay["cell_rise"], delay["cell_fall"]), 3)},
+        "settle": {"slew_ps": settle["slew_ps"], "load_ff": settle["load_ff"],
+                   "used_ps": round(settle["settle_used_ps"], 1), "window_ps": round(settle["settle_window_ps"], 1)},
+    }
 
 
 def _write_summary(build, summary):
@@ -118,13 +177,15 @@ def _write_summary(build, summary):
 
 
 def _write_absent(cell, corner, reason, build):
-    (build / "lib" / corner.name / f"{cell.name}.lib").unlink(missing_ok=True)
+    lib_path = build / "lib" / corner.name / f"{cell.name}.lib"
+    lib_path.unlink(missing_ok=True)
+    stale.manifest_path(lib_path).unlink(missing_ok=True)
     return _write_summary(build, {"cell": cell.name, "corner": corner.name, "header_from": None,
                                   "decks": 0, "cached": 0, "cpu_s": 0.0,
                                   "misses": {f"cell:{cell.name}": reason}})
 
 
-def _write_unit(cell, corner, header_path, header, arc_results, cap_results, build):
+def _write_unit(cell, corner, header_path, header, unit_deck_list, arc_results, cap_results, build):
     arc, arc_misses = assemble_arc(cell, arc_results)
     capacitance, cap_errors = assemble_capacitance(cell, cap_results)
     results = arc_results + cap_results
@@ -139,14 +200,17 @@ def _write_unit(cell, corner, header_path, header, arc_results, cap_results, bui
     lib_path.parent.mkdir(parents=True, exist_ok=True)
     if cap_errors:
         lib_path.unlink(missing_ok=True)
+        stale.manifest_path(lib_path).unlink(missing_ok=True)
     else:
         area = kit.cell_area(cell.name)
         text = liberty.library_text(corner, header, [
-            liberty.cell_text(cell, area, capacitance, timing.loads_ff(cell.drive), arc)], GENERATOR)
+            liberty.cell_text(cell, area, capacitance, timing.loads_ff(cell.drive), arc)], GENERATOR, cell.name)
         lib_path.write_text(text)
+        stale.write_manifest(lib_path, stale.manifest(cell, corner, unit_deck_list, GENERATOR, header_path))
 
     summary = {
         "cell": cell.name, "corner": corner.name, "header_from": header_path.name,
+        "slowest": slowest_points(arc_results),
         "decks": len(results), "cached": sum(r.cached for r in results),
         "cpu_s": round(sum(r.cpu_s if not r.cached else (r.cpu_s_stored or 0.0) for r in results), 1),
         "misses": misses,

@@ -1,12 +1,13 @@
 """Command line"""
 
 import argparse
+import json
 import os
 import shutil
 import sys
 from pathlib import Path
 
-from ocf import characterise, kit, liberty, misses, pool, report, specs, timing
+from ocf import characterise, kit, liberty, misses, pool, report, specs, stale, timing
 
 
 def _workers(value):
@@ -25,12 +26,22 @@ def _select(cells, corners, only_cells, only_corners):
     return [(cell, corner) for corner in chosen_corners for cell in chosen_cells]
 
 
+def read_checked_corners(paths):
+    """Corners of the spec files, after the shipped-corner guard."""
+    corners = specs.read_corner_files(paths)
+    specs.check_shipped(corners, specs.shipped_corners(), paths)
+    return corners
+
+
 def cmd_characterise(args):
     cells = specs.read_cells(args.cells)
-    corners = []
-    for path in args.corners:
-        corners += specs.read_corners(path)
+    corners = read_checked_corners(args.corners)
     units = _select(cells, corners, args.cell, args.corner)
+    for corner in sorted({corner for _, corner in units}, key=lambda c: c.name):
+        if specs.extrapolated(corner):
+            low, high = specs.TEMP_RANGE_C
+            print(f"ocf: warning: {corner.name} at {corner.temp:g} C lies outside {low:g} to {high:g} C, "
+                  "the models are extrapolated", file=sys.stderr)
     summaries = characterise.characterise(units, Path(args.build), _workers(args.workers))
     missed = sum(len(s["misses"]) for s in summaries)
     print(f"ocf: {len(summaries)} units written, {missed} misses", file=sys.stderr)
@@ -47,7 +58,7 @@ def _unit_files(build, corner):
 
 
 def cmd_merge(args):
-    rebuilt = _unit_files(args.rebuilt, args.corner)
+    rebuilt = _unit_files(args.rebuilt, args.corner) if args.rebuilt else {}
     chosen = {cell: path for cell, path in rebuilt.items() if path}
     committed = sorted(Path(args.committed, args.corner).glob("*.lib"))
     for path in committed:
@@ -55,10 +66,36 @@ def cmd_merge(args):
     paths = [path for _, path in sorted(chosen.items()) if path]
     out = Path(args.build) / "lib" / f"ocf_{args.corner}.lib"
     liberty.merge(paths, out, args.corner, "python -m ocf merge")
+    sources = {}
     for cell, path in sorted(chosen.items()):
-        source = "left out, it missed" if path is None else ("rebuilt" if cell in rebuilt else f"from {args.committed}/")
-        print(f"ocf: {args.corner}: {cell} {source}", file=sys.stderr)
+        sources[cell] = "left out, it missed" if path is None else ("rebuilt" if cell in rebuilt else f"from {args.committed}/")
+        print(f"ocf: {args.corner}: {cell} {sources[cell]}", file=sys.stderr)
+    record = Path(args.build) / "reports" / f"merge_{args.corner}.json"
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text(json.dumps(sources, indent=1, sort_keys=True) + "\n")
     print(f"ocf: wrote {out}", file=sys.stderr)
+    return 0
+
+
+def cmd_units(args):
+    reports = Path(args.build) / "reports"
+    try:
+        spot = json.loads((reports / "stale.json").read_text())
+    except (OSError, ValueError) as err:
+        raise report.ReportError(f"{reports / 'stale.json'}: no stale-unit record ({err})") from None
+    print("| corner | cell | library | inputs | spot points |\n|---|---|---|---|---|")
+    for corner in args.corner:
+        try:
+            sources = json.loads((reports / f"merge_{corner}.json").read_text())
+        except (OSError, ValueError) as err:
+            raise report.ReportError(f"{reports}/merge_{corner}.json: no merge record ({err})") from None
+        for cell, source in sorted(sources.items()):
+            unit = f"{cell} at {corner}"
+            inputs = ("stale" if unit in spot["inputs_stale"] else
+                      "current" if unit in spot["checked"] else "not compared")
+            spotted = ("failed" if unit in spot["spot_failed"] else
+                       "passed" if unit in spot["spot_checked"] else "not run")
+            print(f"| {corner} | {cell} | {source} | {inputs} | {spotted} |")
     return 0
 
 
@@ -66,12 +103,18 @@ def cmd_publish(args):
     target = Path(args.committed, args.corner)
     target.mkdir(parents=True, exist_ok=True)
     for cell, path in sorted(_unit_files(args.build, args.corner).items()):
+        lib_path = target / f"{cell}.lib"
         if path is None:
-            (target / f"{cell}.lib").unlink(missing_ok=True)
-            print(f"ocf: {target}/{cell}.lib removed, the cell missed", file=sys.stderr)
-        else:
-            shutil.copyfile(path, target / f"{cell}.lib")
-            print(f"ocf: {target}/{cell}.lib written", file=sys.stderr)
+            lib_path.unlink(missing_ok=True)
+            stale.manifest_path(lib_path).unlink(missing_ok=True)
+            print(f"ocf: {lib_path} removed, the cell missed", file=sys.stderr)
+            continue
+        manifest = stale.manifest_path(path)
+        if not manifest.is_file():
+            raise stale.StaleError(f"{manifest}: the built unit has no manifest")
+        shutil.copyfile(path, lib_path)
+        shutil.copyfile(manifest, stale.manifest_path(lib_path))
+        print(f"ocf: {lib_path} and its manifest written", file=sys.stderr)
     return 0
 
 
@@ -109,6 +152,36 @@ def cmd_misses(args):
     return 1 if problems else 0
 
 
+def cmd_summary(args):
+    print("| corner | cell | decks | ngspice CPU (s) | longest clock-to-output | most of its settle window used |")
+    print("|---|---|---|---|---|---|")
+    for summary in misses.unit_summaries(args.build, args.corner):
+        slowest = summary.get("slowest")
+        if not slowest:
+            delay = settle = "none, the arc missed"
+        else:
+            d, w = slowest["delay"], slowest["settle"]
+            delay = f"{d['delay_ps']:.1f} ps at slew {d['slew_ps']:g} ps, load {d['load_ff']:g} fF"
+            settle = (f"{w['used_ps']:.0f} of {w['window_ps']:.0f} ps ({100 * w['used_ps'] / w['window_ps']:.0f}%) "
+                      f"at slew {w['slew_ps']:g} ps, load {w['load_ff']:g} fF")
+        print(f"| {summary['corner']} | {summary['cell']} | {summary['decks']} | {summary['cpu_s']:.0f} | "
+              f"{delay} | {settle} |")
+    return 0
+
+
+def cmd_stale(args):
+    cells = specs.read_cells(args.cells)
+    corners = read_checked_corners(args.corners)
+    pending = [key for key, _ in misses.read_pending(args.pending)]
+    record = stale.check(cells, corners, args.committed, Path(args.build) / "stale", _workers(args.workers),
+                         pending, spot=not args.no_spot)
+    stale.report(record)
+    out = Path(args.build) / "reports" / "stale.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    return 1 if stale.failed(record) else 0
+
+
 def cmd_report(args):
     data = report.load(args.signoff)
     print(f"| figure | value | item |\n|---|---|---|")
@@ -126,7 +199,7 @@ def main(argv=None):
 
     run = sub.add_parser("characterise", help="characterise cells at corners")
     run.add_argument("--cells", default="cells.toml")
-    run.add_argument("--corners", nargs="+", default=["corners/reference.toml"])
+    run.add_argument("--corners", nargs="+", default=["corners/reference.toml", "corners/default.toml"])
     run.add_argument("--cell", nargs="*", help="only these cells")
     run.add_argument("--corner", nargs="*", help="only these corners")
     run.add_argument("--workers", type=int, default=0)
@@ -134,7 +207,7 @@ def main(argv=None):
 
     merge = sub.add_parser("merge", help="merge the per-cell libraries of a corner")
     merge.add_argument("--corner", required=True)
-    merge.add_argument("--rebuilt", required=True, help="build folder of the units just characterised")
+    merge.add_argument("--rebuilt", help="build folder of the units just characterised; without it every unit comes from the committed libraries")
     merge.add_argument("--committed", default="lib", help="committed libraries, for the other units")
     merge.set_defaults(func=cmd_merge)
 
@@ -155,6 +228,23 @@ def main(argv=None):
     check.add_argument("--write", action="store_true", help="rewrite the built units' rows")
     check.set_defaults(func=cmd_misses)
 
+    runs = sub.add_parser("summary", help="decks, CPU time and slowest points of the built units")
+    runs.add_argument("--corner", nargs="+", required=True)
+    runs.set_defaults(func=cmd_summary)
+
+    check_stale = sub.add_parser("stale", help="compare every committed unit with the current decks")
+    check_stale.add_argument("--cells", default="cells.toml")
+    check_stale.add_argument("--corners", nargs="+", default=["corners/reference.toml", "corners/default.toml"])
+    check_stale.add_argument("--committed", default="lib")
+    check_stale.add_argument("--pending", default="signoff/pending")
+    check_stale.add_argument("--workers", type=int, default=0)
+    check_stale.add_argument("--no-spot", action="store_true", help="compare the manifests only")
+    check_stale.set_defaults(func=cmd_stale)
+
+    units = sub.add_parser("units", help="where each unit of the merged libraries came from, and its checks")
+    units.add_argument("--corner", nargs="+", required=True)
+    units.set_defaults(func=cmd_units)
+
     summary = sub.add_parser("report", help="worst arc errors and figures from signoff's report.json")
     summary.add_argument("--signoff", default="build/signoff/ocf/report.json")
     summary.add_argument("--figure", nargs="*", default=["kit_median_error_tt_0p70v_25c_plain_pct"])
@@ -164,6 +254,6 @@ def main(argv=None):
     try:
         return args.func(args)
     except (specs.SpecError, liberty.LibertyError, misses.MissesError, report.ReportError,
-            kit.KitError, OSError) as err:
+            kit.KitError, stale.StaleError, OSError) as err:
         print(f"ocf: error: {err}", file=sys.stderr)
         return 2

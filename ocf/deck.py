@@ -33,4 +33,5 @@ def fill(name, values):
 
 def spice_number(value):
     """A number in plain exponent form, which ngspice reads in netlists and in alterparam."""
-    return f"{value:.6g}"
+    # twelve digits, so that a scaled settle window keeps the stop time that the measurement expects
+    return f"{value:.12g}"

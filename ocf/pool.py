@@ -36,6 +36,7 @@ class Deck:
     measure: Callable
     measure_modules: tuple = ()
     expected_errors: tuple = ()
+    points: int = 1
 
 
 @dataclass(frozen=True)
@@ -220,8 +221,22 @@ def _run_one(index, deck, key, cache_dir, run_root, osdi):
     return index, Result(deck.name, key, values, None, False, cpu_s, peak_mb=peak_mb)
 
 
-def _print_progress(done, total, cached):
-    print(f"pool: {done}/{total} decks done ({cached} cached)", file=sys.stderr)
+class _DeckCount:
+    """Default progress: decks done of decks planned, at most once a second."""
+
+    def __init__(self, total):
+        self.total = total
+        self.done = 0
+        self.cached = 0
+        self.last = 0.0
+
+    def __call__(self, index, result):
+        self.done += 1
+        self.cached += result.cached
+        now = time.monotonic()
+        if self.done == self.total or now - self.last >= 1.0:
+            print(f"pool: {self.done}/{self.total} decks done ({self.cached} cached)", file=sys.stderr)
+            self.last = now
 
 
 def run(decks, workers, cache_dir, run_root, progress=None) -> list[Result]:
@@ -244,26 +259,18 @@ def run(decks, workers, cache_dir, run_root, progress=None) -> list[Result]:
         if results[index] is None:
             misses.append((index, deck, key))
 
-    total = len(decks)
-    cached = total - len(misses)
-    done = cached
-    last = 0.0
-    report = progress or _print_progress
-    if cached:
-        report(done, total, cached)
-
-    # run misses as results come in
+    # report cache hits, then runs as they come in
+    report = progress or _DeckCount(len(decks))
+    for index, result in enumerate(results):
+        if result is not None:
+            report(index, result)
     if misses:
         parallel = Parallel(n_jobs=workers, backend="loky", return_as="generator_unordered")
         jobs = (delayed(_run_one)(index, deck, key, cache_dir, run_root, osdi) for index, deck, key in misses)
         for index, result in parallel(jobs):
             results[index] = result
-            done += 1
             if result.error:
                 first = result.error.splitlines()[0]
                 print(f"pool: {result.name} failed: {first}", file=sys.stderr)
-            now = time.monotonic()
-            if progress or done == total or now - last >= 1.0:
-                report(done, total, cached)
-                last = now
+            report(index, result)
     return results

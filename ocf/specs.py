@@ -1,11 +1,21 @@
 """Corner specs and the cell list"""
 
+import gzip
 import math
+import re
 import tomllib
+import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ocf import kit
 from ocf.kit import PROCESS_CARDS
+
+REFERENCE_SPEC = Path(__file__).resolve().parent.parent / "corners" / "reference.toml"
+TEMP_RANGE_C = (-40.0, 125.0)
+SAME_VDD_V = 0.001
+SAME_TEMP_C = 0.5
+HEADER_BYTES = 1 << 20
 
 
 class SpecError(Exception):
@@ -19,6 +29,14 @@ class Corner:
     vdd: float
     temp: float
     reference: bool = False
+
+
+@dataclass(frozen=True)
+class Shipped:
+    process: str
+    vdd: float
+    temp: float
+    path: Path
 
 
 @dataclass(frozen=True)
@@ -57,19 +75,23 @@ def read_corners(path):
         raise SpecError(f"{path}: no [[corner]] table")
     corners = []
     for index, table in enumerate(tables):
+        if not isinstance(table, dict):
+            raise SpecError(f"{path}: corner {index + 1} is not a table")
         for key in ("name", "process", "vdd", "temp"):
             if key not in table:
                 raise SpecError(f"{path}: corner {index + 1}, key '{key}' is missing")
         unknown = set(table) - {"name", "process", "vdd", "temp", "reference"}
         if unknown:
             raise SpecError(f"{path}: corner {index + 1}, unknown key '{sorted(unknown)[0]}'")
-        if not isinstance(table["name"], str) or not table["name"]:
-            raise SpecError(f"{path}: corner {index + 1}, key 'name' must be a string")
-        if table["process"] not in PROCESS_CARDS:
+        if not isinstance(table["name"], str) or not re.fullmatch(r"[A-Za-z0-9_]+", table["name"]):
+            raise SpecError(f"{path}: corner {index + 1}, key 'name' must be a string of letters, digits and _")
+        if not isinstance(table["process"], str) or table["process"] not in PROCESS_CARDS:
             raise SpecError(f"{path}: corner {index + 1}, key 'process' is '{table['process']}', not tt, ff or ss")
         reference = table.get("reference", False)
         if not isinstance(reference, bool):
             raise SpecError(f"{path}: corner {index + 1}, key 'reference' must be true or false")
+        if reference and Path(path).resolve() != Path(REFERENCE_SPEC).resolve():
+            raise SpecError(f"{path}: corner {index + 1}, key 'reference' is allowed only in {REFERENCE_SPEC}")
         vdd = _number(path, index, table, "vdd")
         if vdd <= 0:
             raise SpecError(f"{path}: corner {index + 1}, key 'vdd' must be positive")
@@ -78,6 +100,109 @@ def read_corners(path):
             raise SpecError(f"{path}: corner {index + 1}, key 'name' repeats '{corner.name}'")
         corners.append(corner)
     return corners
+
+
+def read_corner_files(paths):
+    """Corners of several spec files, a name repeated across files being an error too."""
+    corners = []
+    seen = {}
+    for path in paths:
+        for corner in read_corners(path):
+            if corner.name in seen:
+                raise SpecError(f"{path}: key 'name' repeats '{corner.name}' of {seen[corner.name]}")
+            seen[corner.name] = path
+            corners.append(corner)
+    return corners
+
+
+def extrapolated(corner):
+    """Whether the corner's temperature lies outside the model cards' range."""
+    low, high = TEMP_RANGE_C
+    return not low <= corner.temp <= high
+
+
+def _liberty_head(path):
+    """The text of a Liberty file up to its first cell, compressed or not."""
+    try:
+        if path.name.endswith(".gz"):
+            with gzip.open(path, "rb") as handle:
+                data = handle.read(HEADER_BYTES)
+        else:
+            with open(path, "rb") as handle:
+                data = handle.read(HEADER_BYTES)
+        text = data.decode("utf-8")
+    except (OSError, EOFError, zlib.error, UnicodeDecodeError) as err:
+        raise SpecError(f"{path}: shipped library cannot be read ({err})") from None
+    match = re.search(r"^\s*(cell|macro)\s*\(", text, re.M)
+    return text[:match.start()] if match else text
+
+
+def _header_number(path, head, name):
+    match = re.search(rf"^\s*{name}\s*:\s*([^;\s]+)\s*;", head, re.M)
+    if not match:
+        raise SpecError(f"{path}: shipped library has no {name} in its header")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise SpecError(f"{path}: shipped library's {name} '{match.group(1)}' is not a number") from None
+    if not math.isfinite(value):
+        raise SpecError(f"{path}: shipped library's {name} is not finite")
+    return value
+
+
+def _process_of(path, head):
+    # the kit's names carry the process (asap7sc7p5t_SEQ_RVT_TT_nldm_...); the
+    # platform's RAM models do not, and their operating conditions name it instead
+    tokens = {t.lower() for t in re.split(r"[_.]", path.name)} & set(PROCESS_CARDS)
+    if len(tokens) == 1:
+        return tokens.pop()
+    if len(tokens) > 1:
+        raise SpecError(f"{path}: shipped library's name gives more than one process")
+    match = re.search(r"^\s*default_operating_conditions\s*:\s*\"?([A-Za-z]+)_", head, re.M)
+    if match and match.group(1).lower() in PROCESS_CARDS:
+        return match.group(1).lower()
+    raise SpecError(f"{path}: shipped library's process is named neither in the file name nor in "
+                    "default_operating_conditions")
+
+
+def shipped_corners(lib_dir=None):
+    """Process, supply and temperature of every Liberty file the kit ships."""
+    folder = Path(lib_dir) if lib_dir else kit.flow_home() / "platforms" / "asap7" / "lib"
+    if not folder.is_dir():
+        raise SpecError(f"{folder}: folder of shipped libraries not found")
+    paths = sorted(p for p in folder.rglob("*") if p.name.endswith((".lib", ".lib.gz")))
+    if not paths:
+        raise SpecError(f"{folder}: no shipped Liberty files")
+    shipped = []
+    for path in paths:
+        if not path.is_file():
+            raise SpecError(f"{path}: shipped library is missing (not a readable file)")
+        head = _liberty_head(path)
+        if not re.search(r"^\s*library\s*\(", head, re.M):
+            raise SpecError(f"{path}: shipped library has no library group")
+        shipped.append(Shipped(_process_of(path, head), _header_number(path, head, "nom_voltage"),
+                               _header_number(path, head, "nom_temperature"), path))
+    return shipped
+
+
+def same_corner(corner, shipped):
+    return (corner.process == shipped.process and abs(corner.vdd - shipped.vdd) < SAME_VDD_V
+            and abs(corner.temp - shipped.temp) < SAME_TEMP_C)
+
+
+def check_shipped(corners, shipped, spec_paths):
+    """Refuse a corner the kit ships unless it is a reference, and a reference it does not ship."""
+    where = ", ".join(str(p) for p in spec_paths)
+    for corner in corners:
+        matches = [s for s in shipped if same_corner(corner, s)]
+        if matches and not corner.reference:
+            others = f" and {len(matches) - 1} other files" if len(matches) > 1 else ""
+            raise SpecError(f"{where}: corner '{corner.name}' ({corner.process}, {corner.vdd:g} V, "
+                            f"{corner.temp:g} C) is shipped by the kit in {matches[0].path}{others}; "
+                            "only a reference corner may repeat it")
+        if corner.reference and not matches:
+            raise SpecError(f"{where}: corner '{corner.name}' has key 'reference' set, but the kit ships "
+                            f"no {corner.process} library at {corner.vdd:g} V and {corner.temp:g} C")
 
 
 def read_cells(path):

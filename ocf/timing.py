@@ -4,6 +4,8 @@ from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
 
+import numpy as np
+
 from ocf import kit
 from ocf.deck import fill, spice_number
 from ocf.measure import MeasureError, crossing, integrate, slew, value_at
@@ -95,7 +97,7 @@ def clk2q_deck(cell, corner, cell_netlist, thresholds, slews, loads, label):
                       active_edge=cell.active_edge, output_inverted=cell.output_inverted, thresholds=thresholds)
     return Deck(name=f"{cell.name}/{corner.name}/clk2q/{label}", text=text,
                 files=_deck_files(cell_netlist, corner), measure=measure,
-                measure_modules=(str(TIMING_MODULE),))
+                measure_modules=(str(TIMING_MODULE),), points=len(points))
 
 
 def _reached_stop(t, stop, where):
@@ -109,6 +111,20 @@ def _expect_level(t, v, at, level, vdd, what):
     value = value_at(t, v, at)
     if abs(value - level) > SETTLED_FRACTION * vdd:
         raise MeasureError(f"{what}: output at {value:.4f} V at {at * 1e12:.1f} ps, not settled at {level:.3f} V")
+
+
+def _settle_time(t, v, start, end, level, vdd):
+    """Time from start until v last leaves the settled band around level before end."""
+    t = np.asarray(t)
+    v = np.asarray(v)
+    inside = (t >= start) & (t <= end)
+    outside = np.flatnonzero(inside & (np.abs(v - level) > SETTLED_FRACTION * vdd))
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(t) or t[last + 1] > end:
+        raise MeasureError(f"output not settled at {level:.3f} V by {end * 1e12:.1f} ps")
+    return float(t[last + 1] - start)
 
 
 def _edge(t, clock, out, start, end, clock_edge, out_edge, vdd, th):
@@ -148,11 +164,17 @@ def measure_clk2q(run_dir, deck, *, points, settles, vdd, active_edge, output_in
         edge_zero = "rise" if output_inverted else "fall"
         d1, s1 = _edge(t, clock, out, times["t3"], times["t4"], active_edge, edge_one, vdd, thresholds)
         d0, s0 = _edge(t, clock, out, times["t5"], times["stop"], active_edge, edge_zero, vdd, thresholds)
+
+        # time each write took to settle, against its window
+        used = max(_settle_time(t, out, times["t3"], times["t4"], high_after_one, vdd),
+                   _settle_time(t, out, times["t5"], times["stop"], high_after_zero, vdd))
+        window = min(times["t4"] - times["t3"], times["stop"] - times["t5"])
         by_edge = {edge_one: (d1, s1), edge_zero: (d0, s0)}
         results.append({
             "slew_ps": slew_ps, "load_ff": load,
             "cell_rise": by_edge["rise"][0], "rise_transition": by_edge["rise"][1],
             "cell_fall": by_edge["fall"][0], "fall_transition": by_edge["fall"][1],
+            "settle_used_ps": used * 1e12, "settle_window_ps": window * 1e12,
         })
     return {"points": results}
 
@@ -176,7 +198,7 @@ def pincap_deck(cell, corner, cell_netlist, pin, side_pin, load):
     measure = partial(measure_pincap, vdd=corner.vdd, settle=settle, sides=(0.0, corner.vdd))
     return Deck(name=f"{cell.name}/{corner.name}/pincap/{pin}", text=text,
                 files=_deck_files(cell_netlist, corner), measure=measure,
-                measure_modules=(str(TIMING_MODULE),))
+                measure_modules=(str(TIMING_MODULE),), points=2)
 
 
 def pincap_times(settle):

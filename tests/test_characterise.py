@@ -1,7 +1,9 @@
 """Table and capacitance assembly tests"""
 
+from pathlib import Path
+
 from ocf import characterise, timing
-from ocf.pool import Result
+from ocf.pool import Deck, Result
 from ocf.specs import Cell, Corner
 
 CORNER = Corner("tt_0p70v_25c", "tt", 0.70, 25.0, True)
@@ -75,3 +77,40 @@ def test_cell_missing_from_the_kit_is_a_miss_and_others_go_on(tmp_path, monkeypa
     assert summaries[0]["misses"] == {"cell:nokit_DFF": summaries[0]["misses"]["cell:nokit_DFF"]}
     assert "nokit_DFF" in summaries[0]["misses"]["cell:nokit_DFF"]
     assert (tmp_path / "units" / "tt_0p70v_25c" / "nokit_DFF.json").is_file()
+
+
+def test_longest_first_returns_results_in_deck_order_with_progress(monkeypatch):
+    decks = [Deck(f"d{i}", "", (), None, points=i + 1) for i in range(4)]
+    seen = []
+
+    def fake_run(ordered, workers, cache_dir, run_root, progress):
+        assert [d.name for d in ordered] == ["d3", "d2", "d1", "d0"]
+        results = [Result(d.name, "k", {"points": []}, None, False, 1.0) for d in ordered]
+        for index in (2, 0, 3, 1):
+            progress(index, results[index])
+        return results
+
+    monkeypatch.setattr(characterise.pool, "run", fake_run)
+    progress = characterise.Progress(decks, [("A", 0, 2), ("B", 2, 2)])
+    results = characterise.run_longest_first(decks, 1, Path("unused"), lambda i, r: (seen.append(i), progress(i, r)))
+    assert [r.name for r in results] == ["d0", "d1", "d2", "d3"]
+    assert sorted(seen) == [0, 1, 2, 3]
+    assert progress.done == {"A": 3, "B": 7} and progress.planned == {"A": 3, "B": 7}
+
+
+def point(slew, load, delay, used, window):
+    return {"slew_ps": slew, "load_ff": load, "cell_rise": delay, "cell_fall": delay - 1,
+            "settle_used_ps": used, "settle_window_ps": window}
+
+
+def test_slowest_points_pick_the_greatest_in_both_orders():
+    first = point(5, 0.72, 80.0, 100.0, 500.0)
+    second = point(320, 46.08, 300.0, 90.0, 900.0)
+    for points in ([first, second], [second, first]):
+        slowest = characterise.slowest_points([Result("r", "k", {"points": points}, None, False, 1.0)])
+        assert slowest["delay"] == {"slew_ps": 320, "load_ff": 46.08, "delay_ps": 300.0}
+        assert slowest["settle"] == {"slew_ps": 5, "load_ff": 0.72, "used_ps": 100.0, "window_ps": 500.0}
+
+
+def test_slowest_points_of_a_missed_arc_are_none():
+    assert characterise.slowest_points([Result("r", "k", None, "ngspice exited 1", False, 1.0)]) is None

@@ -19,8 +19,10 @@ def unit(build, cell, misses=None):
                                                       "misses": misses or {}}))
 
 
-def rebuilt_a_missed_b(build):
+def rebuilt_a_missed_b(build, manifest=True):
     lib(build / "lib" / "tt_0p70v_25c", "A")
+    if manifest:
+        (build / "lib" / "tt_0p70v_25c" / "A.inputs.json").write_text("{}\n")
     unit(build, "A")
     unit(build, "B", {"ocf:liberty:B/tt_0p70v_25c/present": "capacitance missed"})
 
@@ -50,6 +52,46 @@ def test_publish_copies_and_removes(tmp_path):
     committed = tmp_path / "lib"
     rebuilt_a_missed_b(build)
     lib(committed / "tt_0p70v_25c", "B")
+    (committed / "tt_0p70v_25c" / "B.inputs.json").write_text("{}\n")
     assert main(["--build", str(build), "publish", "--corner", "tt_0p70v_25c", "--committed", str(committed)]) == 0
     assert (committed / "tt_0p70v_25c" / "A.lib").is_file()
+    assert (committed / "tt_0p70v_25c" / "A.inputs.json").is_file()
     assert not (committed / "tt_0p70v_25c" / "B.lib").exists()
+    assert not (committed / "tt_0p70v_25c" / "B.inputs.json").exists()
+
+
+def test_publish_refuses_a_unit_without_its_manifest(tmp_path, capsys):
+    build = tmp_path / "build"
+    rebuilt_a_missed_b(build, manifest=False)
+    code = main(["--build", str(build), "publish", "--corner", "tt_0p70v_25c", "--committed", str(tmp_path / "lib")])
+    assert code == 2 and "A.inputs.json: the built unit has no manifest" in capsys.readouterr().err
+
+
+def test_merge_without_a_rebuilt_folder_takes_every_committed_unit(tmp_path):
+    committed = tmp_path / "lib"
+    for cell in ("A", "C"):
+        lib(committed / "tt_0p70v_25c", cell)
+    code = main(["--build", str(tmp_path / "out"), "merge", "--corner", "tt_0p70v_25c", "--committed", str(committed)])
+    assert code == 0
+    sources = json.loads((tmp_path / "out" / "reports" / "merge_tt_0p70v_25c.json").read_text())
+    assert sources == {"A": f"from {committed}/", "C": f"from {committed}/"}
+
+
+def test_units_table_names_source_inputs_and_spot_points(tmp_path, capsys):
+    reports = tmp_path / "reports"
+    reports.mkdir()
+    (reports / "merge_tt_0p70v_25c.json").write_text(json.dumps({"A": "rebuilt", "B": "from lib/", "C": "from lib/"}))
+    (reports / "stale.json").write_text(json.dumps({
+        "checked": ["A at tt_0p70v_25c", "B at tt_0p70v_25c", "C at tt_0p70v_25c"],
+        "spot_checked": ["A at tt_0p70v_25c", "B at tt_0p70v_25c"],
+        "inputs_stale": {"C at tt_0p70v_25c": ["deck x differs from its manifest"]},
+        "spot_failed": {"B at tt_0p70v_25c": ["cell_rise ... (+1.10%)"]}}))
+    assert main(["--build", str(tmp_path), "units", "--corner", "tt_0p70v_25c"]) == 0
+    rows = capsys.readouterr().out.splitlines()
+    assert "| tt_0p70v_25c | A | rebuilt | current | passed |" in rows
+    assert "| tt_0p70v_25c | B | from lib/ | current | failed |" in rows
+    assert "| tt_0p70v_25c | C | from lib/ | stale | not run |" in rows
+
+
+def test_units_table_without_records_fails(tmp_path):
+    assert main(["--build", str(tmp_path), "units", "--corner", "tt_0p70v_25c"]) == 2

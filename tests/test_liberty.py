@@ -1,6 +1,8 @@
 """Liberty writer tests"""
 
 import gzip
+import shutil
+import subprocess
 
 import pytest
 from liberty.parser import parse_liberty
@@ -9,6 +11,7 @@ from ocf import liberty, timing
 from ocf.specs import Cell, Corner
 
 CORNER = Corner("tt_0p70v_25c", "tt", 0.70, 25.0, True)
+EXTRAPOLATED = Corner("ss_0p63v_125p1c", "ss", 0.63, 125.1)
 DFFH = Cell("DFFHQNx1_ASAP7_75t_R", "flip-flop", "CLK", "rise", "D", "QN", True, 1)
 DFFL = Cell("DFFLQNx2_ASAP7_75t_R", "flip-flop", "CLK", "fall", "D", "QN", True, 2)
 CAPS = {pin: {"capacitance": 0.5, "rise_capacitance": 0.49, "fall_capacitance": 0.5} for pin in ("CLK", "D")}
@@ -31,6 +34,42 @@ def write(tmp_path, cell):
     path = tmp_path / f"{cell.name}.lib"
     path.write_text(text)
     return path
+
+
+def write_unit(folder, cell, corner=CORNER):
+    """A one-cell library named after its cell, as characterise writes it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = liberty.library_text(corner, header(), [
+        liberty.cell_text(cell, 0.3, CAPS, timing.loads_ff(cell.drive), arc(cell))], "pytest", cell.name)
+    path = folder / f"{cell.name}.lib"
+    path.write_text(text)
+    return path
+
+
+def run_tool(command, cwd):
+    assert shutil.which(command[0]), f"{command[0]} is not on PATH"
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    print(f"{' '.join(command)}:\n{output}")
+    assert result.returncode == 0, output
+    return output
+
+
+def opensta(folder, libraries):
+    """Read the libraries into one OpenSTA session and list what it holds."""
+    script = folder / "read.tcl"
+    lines = [f"read_liberty {path}" for path in libraries]
+    lines += ['foreach library [get_libs *] { puts "library [get_full_name $library]" }',
+              'foreach cell [get_lib_cells */*] { puts "cell [get_full_name $cell]" }',
+              "exit"]
+    script.write_text("\n".join(lines) + "\n")
+    return run_tool(["sta", "-no_init", "-no_splash", str(script)], folder)
+
+
+def assert_quiet(output):
+    # OpenSTA exits 0 after a failed command, so its report is the only sign
+    for word in ("warning", "error"):
+        assert word not in output.lower(), output
 
 
 def test_header_is_read_from_the_shipped_library():
@@ -124,3 +163,100 @@ def test_merge_refuses_a_foreign_file(tmp_path):
     foreign.write_text("library (nokit) { }\n")
     with pytest.raises(liberty.LibertyError, match="not a one-cell library"):
         liberty.merge([foreign], tmp_path / "merged.lib", CORNER.name, "pytest")
+
+
+@pytest.mark.parametrize("corner, flag", [(CORNER, "false"), (EXTRAPOLATED, "true")])
+def test_temperature_flag_is_written(tmp_path, corner, flag):
+    text = write_unit(tmp_path, DFFH, corner).read_text()
+    assert "  define (ocf_temperature_extrapolated, library, boolean);\n" in text
+    assert f"  ocf_temperature_extrapolated : {flag};\n" in text
+    library = parse_liberty(text)
+    define = library.defines[0]
+    assert (define.attribute_name, define.group_name, define.attribute_type) == (
+        "ocf_temperature_extrapolated", "library", "boolean")
+    assert library["ocf_temperature_extrapolated"] == flag
+    print(f"{corner.name} at {corner.temp:g} C: ocf_temperature_extrapolated {flag}")
+
+
+@pytest.mark.parametrize("corner", [CORNER, EXTRAPOLATED], ids=lambda c: c.name)
+def test_opensta_reads_the_flag_quietly(tmp_path, corner):
+    path = write_unit(tmp_path, DFFH, corner)
+    output = opensta(tmp_path, [path])
+    assert_quiet(output)
+    name = liberty.library_name(corner, DFFH.name)
+    assert f"library {name}\ncell {name}/{DFFH.name}\n" in output
+
+
+@pytest.mark.parametrize("corner", [CORNER, EXTRAPOLATED], ids=lambda c: c.name)
+def test_yosys_reads_the_flag_quietly(tmp_path, corner):
+    path = write_unit(tmp_path, DFFH, corner)
+    output = run_tool(["yosys", "-p", f"read_liberty -lib {path}"], tmp_path)
+    assert "warning" not in output.lower(), output
+    assert "Imported 1 cell types" in output
+
+
+def test_two_cell_files_share_one_opensta_session(tmp_path):
+    paths = [write_unit(tmp_path / CORNER.name, cell) for cell in (DFFH, DFFL)]
+    names = [parse_liberty(path.read_text()).args[0] for path in paths]
+    assert names == ["ocf_tt_0p70v_25c_DFFHQNx1_ASAP7_75t_R", "ocf_tt_0p70v_25c_DFFLQNx2_ASAP7_75t_R"]
+
+    # read both files into one session
+    output = opensta(tmp_path, paths)
+    assert "already exists" not in output
+    assert_quiet(output)
+    assert all(f"library {name}\n" in output for name in names)
+    assert f"cell {names[0]}/{DFFH.name}\n" in output and f"cell {names[1]}/{DFFL.name}\n" in output
+
+
+def test_merge_of_cell_files_names_the_corner(tmp_path):
+    paths = [write_unit(tmp_path / CORNER.name, cell) for cell in (DFFH, DFFL)]
+    out = liberty.merge(paths, tmp_path / "ocf_tt_0p70v_25c.lib", CORNER.name, "pytest")
+    text = out.read_text()
+    assert text.count("library (") == 1
+    assert "\nlibrary (ocf_tt_0p70v_25c) {\n" in text
+    assert "  ocf_temperature_extrapolated : false;\n" in text
+
+    # read the merged library back
+    library = parse_liberty(text)
+    assert [g.args[0] for g in library.get_groups("cell")] == [DFFH.name, DFFL.name]
+    output = opensta(tmp_path, [out])
+    assert_quiet(output)
+    assert "library ocf_tt_0p70v_25c\n" in output
+
+
+def test_merge_refuses_cell_files_whose_headers_differ(tmp_path):
+    first = write_unit(tmp_path / CORNER.name, DFFH)
+    second = write_unit(tmp_path / CORNER.name, DFFL)
+    second.write_text(second.read_text().replace("ocf_temperature_extrapolated : false;",
+                                                 "ocf_temperature_extrapolated : true;"))
+    with pytest.raises(liberty.LibertyError, match="header differs") as err:
+        liberty.merge([first, second], tmp_path / "merged.lib", CORNER.name, "pytest")
+    print(err.value)
+    assert str(second) in str(err.value)
+    assert not (tmp_path / "merged.lib").exists()
+
+
+def corner_table():
+    # every corner of every cell differs, so a swapped axis or a wrong cell shows
+    return [1.0, 2.0, 4.0], [10.0, 20.0, 40.0], [[1.0, 2.0, 5.0], [3.0, 7.0, 11.0], [13.0, 17.0, 29.0]]
+
+
+def test_interpolation_on_the_grid_and_off_it_in_both_axes():
+    slews, loads, values = corner_table()
+    assert liberty.interpolate(slews, loads, values, 2.0, 20.0) == 7.0
+    assert liberty.interpolate(slews, loads, values, 4.0, 40.0) == 29.0
+    # last interval of both axes, by hand: (7 + 11 + 17 + 29) / 4 at the midpoint
+    assert liberty.interpolate(slews, loads, values, 3.0, 30.0) == pytest.approx(16.0)
+    # off the grid in the first axis only, then the second only
+    assert liberty.interpolate(slews, loads, values, 1.5, 10.0) == pytest.approx(2.0)
+    assert liberty.interpolate(slews, loads, values, 1.0, 15.0) == pytest.approx(1.5)
+    # a quarter into both first intervals, by hand
+    expected = 0.75 * 0.75 * 1 + 0.25 * 0.75 * 3 + 0.75 * 0.25 * 2 + 0.25 * 0.25 * 7
+    assert liberty.interpolate(slews, loads, values, 1.25, 12.5) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("x, y", [(0.9, 20.0), (4.1, 20.0), (2.0, 9.0), (2.0, 41.0)])
+def test_interpolation_outside_the_index_fails(x, y):
+    slews, loads, values = corner_table()
+    with pytest.raises(liberty.LibertyError, match="outside"):
+        liberty.interpolate(slews, loads, values, x, y)

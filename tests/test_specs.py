@@ -1,10 +1,13 @@
 """Corner spec and cell list tests"""
 
+import gzip
+import os
+import re
 from pathlib import Path
 
 import pytest
 
-from ocf import specs
+from ocf import cli, specs
 
 ROOT = Path(__file__).resolve().parents[1]
 GOOD = """[[corner]]
@@ -12,8 +15,15 @@ name = "tt_0p70v_25c"
 process = "tt"
 vdd = 0.70
 temp = 25
-reference = true
+reference = false
 """
+SHIPPED_SS = """[[corner]]
+name = "ss_0p63v_100c"
+process = "ss"
+vdd = 0.63
+temp = 100
+"""
+SS_KIT_FILE = "asap7sc7p5t_SEQ_RVT_SS_nldm_nokit.lib.gz"
 
 
 def write(tmp_path, text, name="corners.toml"):
@@ -22,35 +32,206 @@ def write(tmp_path, text, name="corners.toml"):
     return path
 
 
+def liberty_head(vdd, temp, extra=""):
+    return (f"library (nokit) {{\n  nom_temperature : {temp};\n  nom_voltage : {vdd};\n{extra}"
+            "  cell (nokit) {\n  }\n}\n")
+
+
+def fake_kit(tmp_path):
+    """A lib folder shipping ss 0.63 V 100 C compressed, ff 0.77 V 0 C plain and a RAM model at tt."""
+    folder = tmp_path / "lib"
+    (folder / "NLDM").mkdir(parents=True)
+    (folder / "NLDM" / SS_KIT_FILE).write_bytes(gzip.compress(liberty_head(0.63, 100).encode()))
+    (folder / "NLDM" / "asap7sc7p5t_SEQ_RVT_FF_nldm_nokit.lib").write_text(liberty_head(0.77, 0))
+    (folder / "NLDM" / "fakeram_nokit.lib").write_text(
+        liberty_head(0.7, 25, "  default_operating_conditions : tt_1.0_25.0;\n"))
+    return folder
+
+
+@pytest.fixture(scope="module")
+def kit_shipped():
+    shipped = specs.shipped_corners()
+    print(f"{len(shipped)} shipped libraries in the kit")
+    return shipped
+
+
 def test_reference_spec_reads():
     corners = specs.read_corners(ROOT / "corners" / "reference.toml")
     assert corners == [specs.Corner("tt_0p70v_25c", "tt", 0.70, 25.0, True)]
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('process = "tt"', 'process = "nokit"', "key 'process'"),
-    ("vdd = 0.70", 'vdd = "0.70"', "key 'vdd'"),
+    ('name = "tt_0p70v_25c"\n', "", "key 'name' is missing"),
+    ('process = "tt"\n', "", "key 'process' is missing"),
+    ("vdd = 0.70\n", "", "key 'vdd' is missing"),
     ("temp = 25\n", "", "key 'temp' is missing"),
-    ("reference = true", 'reference = "yes"', "key 'reference'"),
+    ('process = "tt"', 'process = "nokit"', "key 'process' is 'nokit'"),
+    ("vdd = 0.70", 'vdd = "0.70"', "key 'vdd'"),
+    ("temp = 25", "temp = true", "key 'temp'"),
+    ('name = "tt_0p70v_25c"', "name = 7", "key 'name'"),
+    ("reference = false", 'reference = "yes"', "key 'reference'"),
+    ("reference = false", "reference = true", "key 'reference' is allowed only in"),
     ("vdd = 0.70", "vdd = 0.0", "key 'vdd' must be positive"),
 ])
 def test_bad_corner_names_file_and_key(tmp_path, old, new, message):
     path = write(tmp_path, GOOD.replace(old, new))
     with pytest.raises(specs.SpecError, match=message) as err:
         specs.read_corners(path)
+    print(err.value)
+    assert str(path) in str(err.value)
+
+
+def test_reference_is_read_from_the_reference_spec_only(tmp_path, monkeypatch):
+    path = write(tmp_path, GOOD.replace("reference = false", "reference = true"), "reference.toml")
+    with pytest.raises(specs.SpecError, match="allowed only in"):
+        specs.read_corners(path)
+    monkeypatch.setattr(specs, "REFERENCE_SPEC", path)
+    assert specs.read_corners(path)[0].reference
+
+
+def test_corner_that_is_not_a_table_names_file(tmp_path):
+    path = write(tmp_path, "corner = [1]\n")
+    with pytest.raises(specs.SpecError) as err:
+        specs.read_corners(path)
     assert str(path) in str(err.value)
 
 
 def test_duplicate_name_fails(tmp_path):
-    with pytest.raises(specs.SpecError, match="repeats"):
-        specs.read_corners(write(tmp_path, GOOD + "\n" + GOOD))
+    path = write(tmp_path, GOOD + "\n" + GOOD)
+    with pytest.raises(specs.SpecError, match="key 'name' repeats 'tt_0p70v_25c'") as err:
+        specs.read_corners(path)
+    assert str(path) in str(err.value)
+
+
+def test_duplicate_name_across_files_fails(tmp_path):
+    first = write(tmp_path, GOOD, "first.toml")
+    second = write(tmp_path, GOOD.replace("reference = false", ""), "second.toml")
+    with pytest.raises(specs.SpecError, match="key 'name' repeats 'tt_0p70v_25c'") as err:
+        specs.read_corner_files([first, second])
+    print(err.value)
+    assert str(second) in str(err.value) and str(first) in str(err.value)
 
 
 def test_unparsable_or_missing_file_fails(tmp_path):
-    with pytest.raises(specs.SpecError, match="not valid TOML"):
-        specs.read_corners(write(tmp_path, "[[corner]\nname ="))
+    path = write(tmp_path, "[[corner]\nname =")
+    with pytest.raises(specs.SpecError, match="not valid TOML") as err:
+        specs.read_corners(path)
+    assert str(path) in str(err.value)
     with pytest.raises(specs.SpecError, match="not found"):
         specs.read_corners(tmp_path / "nokit.toml")
+
+
+def test_fake_kit_is_read(tmp_path):
+    folder = fake_kit(tmp_path)
+    found = {(s.process, s.vdd, s.temp, s.path.name) for s in specs.shipped_corners(folder)}
+    assert found == {("ss", 0.63, 100.0, SS_KIT_FILE), ("ff", 0.77, 0.0, "asap7sc7p5t_SEQ_RVT_FF_nldm_nokit.lib"),
+                     ("tt", 0.7, 25.0, "fakeram_nokit.lib")}
+
+
+@pytest.mark.parametrize("vdd, temp", [(0.6309, 100), (0.6291, 100), (0.63, 100.4), (0.63, 99.6)])
+def test_guard_refuses_a_near_corner(tmp_path, vdd, temp):
+    shipped = specs.shipped_corners(fake_kit(tmp_path))
+    spec = tmp_path / "corners.toml"
+    with pytest.raises(specs.SpecError, match="shipped by the kit") as err:
+        specs.check_shipped([specs.Corner("ss_near", "ss", vdd, temp)], shipped, [spec])
+    print(err.value)
+    assert str(tmp_path / "lib" / "NLDM" / SS_KIT_FILE) in str(err.value)
+    assert str(spec) in str(err.value)
+
+
+@pytest.mark.parametrize("vdd, temp", [(0.6311, 100), (0.6289, 100), (0.63, 100.6), (0.63, 99.4)])
+def test_guard_accepts_a_corner_past_the_limits(tmp_path, vdd, temp):
+    shipped = specs.shipped_corners(fake_kit(tmp_path))
+    specs.check_shipped([specs.Corner("ss_apart", "ss", vdd, temp)], shipped, ["corners.toml"])
+    print(f"ss {vdd} V {temp} C accepted")
+
+
+def test_other_process_at_a_shipped_supply_and_temperature_passes(tmp_path):
+    shipped = specs.shipped_corners(fake_kit(tmp_path))
+    specs.check_shipped([specs.Corner("tt_0p63v_100c", "tt", 0.63, 100.0),
+                         specs.Corner("ss_0p77v_0c", "ss", 0.77, 0.0)], shipped, ["corners.toml"])
+
+
+def test_reference_must_be_shipped(tmp_path):
+    shipped = specs.shipped_corners(fake_kit(tmp_path))
+    specs.check_shipped([specs.Corner("ss_0p63v_100c", "ss", 0.63, 100.0, True)], shipped, ["corners.toml"])
+    with pytest.raises(specs.SpecError, match="'ss_0p63v_125c' has key 'reference' set") as err:
+        specs.check_shipped([specs.Corner("ss_0p63v_125c", "ss", 0.63, 125.0, True)], shipped, ["corners.toml"])
+    print(err.value)
+
+
+def truncated_gzip():
+    return gzip.compress(liberty_head(0.7, 25).encode(), mtime=0)[:20]
+
+
+@pytest.mark.parametrize("name, content, message", [
+    ("asap7sc7p5t_SEQ_RVT_TT_nldm_nokit.lib", None, "missing"),
+    ("asap7sc7p5t_SEQ_RVT_TT_nldm_nokit.lib.gz", b"not gzip at all", "cannot be read"),
+    ("asap7sc7p5t_SEQ_RVT_TT_nldm_nokit.lib.gz", truncated_gzip(), "cannot be read"),
+    ("asap7sc7p5t_SEQ_RVT_TT_nldm_nokit.lib", b"nokit\n", "no library group"),
+    ("asap7sc7p5t_SEQ_RVT_TT_nldm_nokit.lib", b"library (nokit) {\n  nom_temperature : 25;\n}\n",
+     "no nom_voltage"),
+    ("asap7sc7p5t_SEQ_RVT_TT_nldm_nokit.lib", liberty_head("0.7V", 25).encode(), "nom_voltage '0.7V' is not a number"),
+], ids=["broken_link", "not_gzip", "truncated_gzip", "no_library", "no_nom_voltage", "garbled_nom_voltage"])
+def test_bad_shipped_library_fails(tmp_path, name, content, message):
+    folder = fake_kit(tmp_path)
+    path = folder / "NLDM" / name
+    if content is None:
+        os.symlink(tmp_path / "nokit.lib", path)
+    else:
+        path.write_bytes(content)
+    with pytest.raises(specs.SpecError, match=message) as err:
+        specs.shipped_corners(folder)
+    print(err.value)
+    assert str(path) in str(err.value)
+
+
+def test_empty_or_missing_lib_folder_fails(tmp_path):
+    with pytest.raises(specs.SpecError, match="no shipped Liberty files"):
+        specs.shipped_corners(tmp_path)
+    with pytest.raises(specs.SpecError, match="not found"):
+        specs.shipped_corners(tmp_path / "nokit")
+
+
+def test_kit_ships_three_corners(kit_shipped):
+    found = {(s.process, s.vdd, s.temp) for s in kit_shipped}
+    assert found == {("tt", 0.7, 25.0), ("ff", 0.77, 0.0), ("ss", 0.63, 100.0)}
+
+
+def test_kit_corner_is_refused(tmp_path, kit_shipped):
+    spec = write(tmp_path, SHIPPED_SS)
+    with pytest.raises(specs.SpecError, match="is shipped by the kit") as err:
+        specs.check_shipped(specs.read_corners(spec), kit_shipped, [spec])
+    print(err.value)
+    assert any(str(s.path) in str(err.value) for s in kit_shipped if s.process == "ss")
+
+
+def test_project_specs_pass_the_guard(kit_shipped):
+    paths = [ROOT / "corners" / "reference.toml", ROOT / "corners" / "default.toml"]
+    corners = specs.read_corner_files(paths)
+    specs.check_shipped(corners, kit_shipped, paths)
+    print(f"{len(corners)} corners pass")
+
+
+@pytest.mark.parametrize("temp, flagged", [(-40.0, False), (125.0, False), (-40.1, True), (125.1, True)])
+def test_extrapolated_temperature(temp, flagged):
+    assert specs.extrapolated(specs.Corner("tt_0p70v", "tt", 0.70, temp)) is flagged
+
+
+def test_characterise_refuses_a_shipped_corner(tmp_path, capsys, monkeypatch, kit_shipped):
+    spec = write(tmp_path, SHIPPED_SS)
+    build = tmp_path / "b"
+
+    # stop short of ngspice should the guard let the corner through
+    monkeypatch.setattr(cli.characterise, "characterise", lambda *args: pytest.fail("shipped corner let through"))
+    code = cli.main(["--build", str(build), "characterise", "--cells", str(ROOT / "cells.toml"),
+                     "--corners", str(spec)])
+    message = capsys.readouterr().err
+    print(message.strip())
+    assert code != 0
+    assert re.search(r"corner 'ss_0p63v_100c' .* is shipped by the kit in ", message)
+    assert any(str(s.path) in message for s in kit_shipped if s.process == "ss")
+    assert not build.exists()
 
 
 def test_cell_list_reads_and_checks():

@@ -1,13 +1,17 @@
 """Clock-to-output measurement tests"""
 
+import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ocf import characterise, kit, liberty, pool, timing
 from ocf.measure import MeasureError
-from ocf.specs import Cell, Corner
+from ocf.specs import Cell, Corner, read_corner_files
+
+ROOT = Path(__file__).resolve().parents[1]
 
 CORNER = Corner("tt_0p70v_25c", "tt", 0.70, 25.0, True)
 DFFH = Cell("DFFHQNx1_ASAP7_75t_R", "flip-flop", "CLK", "rise", "D", "QN", True, 1)
@@ -84,6 +88,37 @@ def test_plot_count_must_match(monkeypatch):
                              thresholds=THRESHOLDS)
 
 
+@pytest.mark.parametrize("corner", read_corner_files([ROOT / "corners" / "reference.toml",
+                                                     ROOT / "corners" / "default.toml"]), ids=lambda c: c.name)
+def test_deck_runs_reach_the_measured_stop_at_every_corner(tmp_path, corner):
+    netlist = characterise.write_netlist(DFFL, tmp_path / "netlists")
+    deck = timing.clk2q_deck(DFFL, corner, netlist, THRESHOLDS, list(timing.SLEWS_PS), timing.loads_ff(2), "all")
+    settle, per_farad, ramp, margin = (float(v) for v in re.search(
+        r"let stop = 6\*\((\S+) \+ (\S+)\*\$cl\) \+ 3\*(\S+) \+ 2\.5\*\$sl \+ (\S+)", deck.text).groups())
+    for slew in timing.SLEWS_PS:
+        for load in timing.loads_ff(2):
+            # tran reads the stop as $&stop prints it, with six significant digits
+            deck_stop = float(f"{6 * (settle + per_farad * load * 1e-15) + 3 * ramp + 2.5 * slew * 1e-12 + margin:.5e}")
+            stop = timing.clk2q_times(slew, timing.settle_ps(corner, load))["stop"] * 1e-12
+            assert stop <= deck_stop <= stop + 1.5e-12
+
+    cap = timing.pincap_deck(DFFL, corner, netlist, "CLK", "D", 1.44)
+    deck_stop = float(re.search(r"^\s*tran \S+ (\S+)", cap.text, re.M).group(1))
+    assert deck_stop == pytest.approx(timing.pincap_times(timing.settle_ps(corner))["stop"] * 1e-12, rel=1e-10)
+
+
+def test_point_at_a_scaled_settle_window_is_measured(tmp_path):
+    corner = Corner("ss_0p63v_m40c", "ss", 0.63, -40.0)
+    netlist = characterise.write_netlist(DFFH, tmp_path / "netlists")
+    deck = timing.clk2q_deck(DFFH, corner, netlist, THRESHOLDS, [160], [0.72], "one")
+    result = pool.run([deck], workers=1, cache_dir=tmp_path / "cache", run_root=tmp_path / "runs")[0]
+    assert result.error is None, result.error
+    point = result.values["points"][0]
+    print(f"DFFHQNx1 at ss_0p63v_m40c: clock-to-output {point['cell_rise']:.1f} ps, "
+          f"settled after {point['settle_used_ps']:.0f} of {point['settle_window_ps']:.0f} ps")
+    assert 0 < point["settle_used_ps"] < point["settle_window_ps"]
+
+
 def measure_lines(cell, slew, load):
     settle = timing.settle_ps(CORNER, load)
     times = timing.clk2q_times(slew, settle)
@@ -95,7 +130,9 @@ def measure_lines(cell, slew, load):
         f"    meas tran sfall trig v(out) val=0.63 td={td3} fall=1 targ v(out) val=0.07 td={td3} fall=1",
         f"    meas tran drise trig v(clk) val=0.35 td={td5} {clock}=1 targ v(out) val=0.35 td={td5} rise=1",
         f"    meas tran srise trig v(out) val=0.07 td={td5} rise=1 targ v(out) val=0.63 td={td5} rise=1",
-        "    echo MEAS $&dfall $&sfall $&drise $&srise",
+        f"    meas tran ufall when v(out)=0.014 td={td3} fall=last",
+        f"    meas tran urise when v(out)=0.686 td={td5} rise=last",
+        "    echo MEAS $&dfall $&sfall $&drise $&srise $&ufall $&urise",
     ])
 
 
@@ -118,11 +155,17 @@ def test_table_point_against_ngspice_measure(tmp_path, cell, slew, load):
     out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
     lines = [line.split()[1:] for line in out.splitlines() if line.startswith("MEAS")]
     assert len(lines) == 1, out[-2000:]
-    theirs = dict(zip(("cell_fall", "fall_transition", "cell_rise", "rise_transition"),
-                      (float(v) * 1e12 for v in lines[0])))
+    values = [float(v) * 1e12 for v in lines[0]]
+    theirs = dict(zip(("cell_fall", "fall_transition", "cell_rise", "rise_transition"), values))
     for name, value in theirs.items():
         print(f"{cell.name} {name}: ocf {ours[name]:.4f} ps, ngspice .measure {value:.4f} ps")
         assert ours[name] == pytest.approx(value, abs=max(0.1, 1e-3 * abs(value)))
+
+    # settle time: ours is the first sample back inside the band, so at most one step later
+    times = timing.clk2q_times(slew, timing.settle_ps(CORNER, load))
+    settle = max(values[4] - times["t3"], values[5] - times["t5"])
+    print(f"{cell.name} settle: ocf {ours['settle_used_ps']:.3f} ps, ngspice .measure {settle:.3f} ps")
+    assert 0 <= ours["settle_used_ps"] - settle <= timing.STEP_PS * 1.01
 
 
 def capacitor_plot(settle_ps, capacitance, keep=1.0):

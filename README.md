@@ -2,16 +2,39 @@
 
 OpenCornerFlops re-characterises sequential cells of the ASAP7 kit at operating corners that the kit's Liberty files do not ship. It simulates the kit's extracted transistor netlists in ngspice 45 and writes Liberty timing for each cell and corner, so that you can sign off flip-flops at a supply or temperature that the kit lacks. Every number in the written libraries comes from the project's own ngspice runs.
 
-The project is built in parts. This release characterises DFFHQNx1_ASAP7_75t_R (rising-edge flip-flop) and DFFLQNx2_ASAP7_75t_R (falling-edge flip-flop) at the reference corner `tt_0p70v_25c`, with clock-to-output delay and slew tables and pin capacitance. Everything that is not built yet stands in `signoff/pending`.
+The project is built in parts. This release characterises DFFHQNx1_ASAP7_75t_R (rising-edge flip-flop) and DFFLQNx2_ASAP7_75t_R (falling-edge flip-flop) at the reference corner `tt_0p70v_25c` and at the four product corners, with clock-to-output delay and slew tables and pin capacitance. Everything that is not built yet stands in `signoff/pending`.
+
+## Corners
+
+You name the corners in a spec file, one `[[corner]]` table each. `corners/default.toml` holds the four product corners and `corners/reference.toml` the kit's typical corner, which is characterised only to compare the method with the kit's own tables.
+
+| key | type | meaning |
+|---|---|---|
+| `name` | string | corner name, `<process>_<volts>v_<temp>c` |
+| `process` | `tt`, `ff` or `ss` | selects `7nm_TT.pm`, `7nm_FF.pm` or `7nm_SS.pm` |
+| `vdd` | number | supply in volts |
+| `temp` | number | temperature in Celsius |
+| `reference` | bool | optional, true only for a corner that the kit ships |
+
+| corner | process | vdd (V) | temp (C) | role |
+|---|---|---|---|---|
+| `tt_0p70v_25c` | tt | 0.70 | 25 | reference, the kit's typical corner |
+| `ss_0p63v_m40c` | ss | 0.63 | -40 | product, cold slow |
+| `ss_0p63v_125c` | ss | 0.63 | 125 | product, hot slow |
+| `ff_0p77v_125c` | ff | 0.77 | 125 | product, fast hot |
+| `tt_0p50v_25c` | tt | 0.50 | 25 | product, low supply |
+
+A missing key, an unknown process, a value of the wrong type, a repeated name or a file that is not TOML stops the run with a message naming the file and the key, before anything is simulated or written.
+
+The kit's shipped corners are read from the header (`nom_voltage`, `nom_temperature`) of every Liberty file under `$FLOW_HOME/platforms/asap7/lib`, compressed or not. The process comes from the file name (`..._TT_...`), or, for the platform's RAM models whose names carry none, from their `default_operating_conditions`. A shipped file that is missing, unreadable or lacks these attributes stops the run. A corner of the same process within 1 mV and 0.5 C of a shipped one is refused with a message naming the shipped file, unless it is marked `reference = true`, and a reference corner that the kit does not ship is refused too. For example, a spec for `ss` at 0.63 V and 100 C is refused, because the kit ships `asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib` and others at that corner.
+
+A temperature outside -40 to 125 C is accepted, but the run prints a warning and the library carries `ocf_temperature_extrapolated : true`, a library attribute declared with `define`. Every library carries the attribute, `false` inside the range.
 
 ## Requirements
 
-You need the tools of the `chip` machine: ngspice 45, OpenSTA (`sta`), Yosys, GNU make, Python 3.11, the ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`) and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), whose shipped ASAP7 libraries give the header thresholds and units. The Python packages are numpy, scipy, pandas, joblib, liberty-parser, matplotlib and pytest, all from PyPI:
+You need the tools of the `chip` machine: ngspice 45, OpenSTA (`sta`), Yosys, GNU make, Python 3.11, the ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`) and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), whose shipped ASAP7 libraries give the header thresholds, units and shipped corners.
 
-```
-python3 -m venv .venv
-.venv/bin/pip install -e .
-```
+`make` and `make check` create the venv `.venv` when it is missing and install the packages that `pyproject.toml` lists from PyPI. These are the packages that the code imports today, each pinned to the version that made the committed libraries: numpy, joblib, liberty-parser and pytest. The project is run from its folder (`python -m ocf`) and is not installed into the venv. scipy and pandas join with the critical-charge part, which fits and tabulates the critical charge, and matplotlib with the error histograms.
 
 You also need `signoff`, the sign-off command of the machine. It is the project's sign-off: it reads the written Liberty with OpenSTA and Yosys, re-simulates the cells in ngspice, and compares the reference corner with the kit's own tables. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -19,13 +42,16 @@ You also need `signoff`, the sign-off command of the machine. It is the project'
 
 | command | what it does |
 |---|---|
-| `make` | characterises every cell of `cells.toml` at the corners in `CORNERS` (default `tt_0p70v_25c`), rewrites the misses of those units in `signoff/pending`, copies each cell's Liberty to `lib/<corner>/` (and removes the file of a cell that missed), and merges one library per corner |
-| `make check` | runs every test, the CI sample from an empty cache, the merge, the misses comparison and `signoff run signoff/ocf.toml`, then prints `signoff/pending` whatever failed |
+| `make` | characterises every cell of `cells.toml` at every corner of the two spec files, rewrites the misses of those units in `signoff/pending`, copies each cell's Liberty and input manifest to `lib/<corner>/` (and removes the files of a cell that missed), and merges one library per corner |
+| `make CORNERS=ss_0p63v_m40c WORKERS=4` | the same for one corner (or a list), on four worker processes (default: every core the process may use) |
+| `make check` | runs every test, the CI sample from an empty cache, the merges, the misses comparison, the stale-unit check and `signoff run signoff/ocf.toml`, then prints where each unit came from and `signoff/pending`, whatever failed |
 | `make report` | the worst delay and slew errors and the kit median from the last `signoff run` |
-| `make CORNERS=tt_0p70v_25c WORKERS=4` | one corner, on four worker processes (default: every core the process may use) |
 | `make memory` | peak memory and CPU time of one 49-point clock-to-output deck |
+| `python -m ocf summary --corner ss_0p63v_m40c` | decks, CPU time and slowest points of the units of the last run |
 
-`make check` is the test command, and CI (`.ci/run`) installs the venv and calls it. Run `signoff run signoff/ocf.toml` by itself only after `make check`, because its `[[rebuilt]]` check compares the committed libraries with the sample in `build/sample/`.
+While it runs, `make` prints the points done of the points planned for each cell and corner.
+
+`make check` is the test command, and CI (`.ci/run`) checks the machine's tools and calls it. Run `signoff run signoff/ocf.toml` by itself only after `make check`, because its `[[rebuilt]]` check compares the committed libraries with the sample in `build/sample/`.
 
 The locked specification file `signoff/ocf.limits.toml` is a copy of the shared lock. `scripts/copy-lock.sh` copies it again, and `signoff run` fails its lock check when the two differ.
 
@@ -40,6 +66,8 @@ The decks in `decks/` are templates. One deck reads the model card once and loop
 | `clk2q.sp` | a write of 0 (to set the state), a write of 1 and a write of 0, the last two with the index slew on the clock | delay from the clock's 50% crossing to the output's 50% crossing, and the output's 10-90% slew, for both output edges |
 | `pincap.sp` | two pulses on the pin, with the other input low and then high | charge drawn over the second rising and falling edge, divided by the swing |
 
+A deck's numbers are written with twelve significant digits, so that the stop time of a scaled settle window at a product corner is the one that the measurement expects. The settle window grows as the supply drops and doubles at the slow process. `python -m ocf summary` names, for each unit, the point with the longest clock-to-output delay and the point that used the largest part of its settle window, so you can see that the window holds at every corner.
+
 Delay and slew tables are 7x7. The clock slew index is 5 to 320 ps, and the load index follows the drive strength (0.72 to 46.08 fF for x1 cells, 1.44 to 92.16 fF for x2 cells), with `max_capacitance` the largest load. Input edges are straight ramps whose 10-90% time is the index slew, so the library carries no driver waveform. A point whose output has not settled within 2% of the rail before the next edge is an error for that point, never a value. The pin capacitance is the larger of the two side states for each edge, and `capacitance` is the larger of the rise and fall values.
 
 The job pool runs the decks with joblib, one ngspice thread per run and one run folder per worker. Results are cached under `build/cache/` by the SHA-256 of the filled deck, the contents of the model card, the cell netlist and `bsimcmg.osdi`, the ngspice version and the measuring modules, so a changed measurement reruns its decks.
@@ -48,17 +76,27 @@ The job pool runs the decks with joblib, one ngspice thread per run and one run 
 
 | file | content |
 |---|---|
-| `build/lib/<corner>/<cell>.lib` | one cell at one corner, a complete library with its header |
-| `lib/<corner>/<cell>.lib` | the committed copy of the same file |
-| `build/lib/ocf_<corner>.lib` | the merged library of a corner, read by `signoff` |
+| `build/lib/<corner>/<cell>.lib` | one cell at one corner, a complete library named `ocf_<corner>_<cell>` with its header |
+| `build/lib/<corner>/<cell>.inputs.json` | the input manifest of the same unit |
+| `lib/<corner>/<cell>.lib`, `lib/<corner>/<cell>.inputs.json` | the committed copies of both |
+| `build/lib/ocf_<corner>.lib` | the merged library `ocf_<corner>` of a corner, read by `signoff` |
 | `build/units/<corner>/<cell>.json` | decks run, CPU time and misses of one unit |
 | `signoff/pending` | every open item, a row each |
 | `reports/runs.md` | the runs that made the committed files and the measured figures |
 
-The header of each library copies the units, thresholds and `slew_derate_from_library` of the kit's shipped SEQ RVT library of the same process. Voltage, temperature, `nom_*`, `operating_conditions` and `voltage_map` come from the corner.
+Each per-cell library has its own name, so that you can read several per-cell files of one corner into one OpenSTA session. The merged library keeps the corner's name. The header of each library copies the units, thresholds and `slew_derate_from_library` of the kit's shipped SEQ RVT library of the same process. Voltage, temperature, `nom_*`, `operating_conditions` and `voltage_map` come from the corner.
 
 Read a timing group as the kit's are read. `index_1` is the clock slew in ps and `index_2` the output load in fF. `cell_rise` and `rise_transition` belong to the rising output, which for the QN output is a write of 0.
 
 ## The CI sample
 
-CI cannot afford the whole library. It rebuilds the two flip-flops at `tt_0p70v_25c` from an empty cache in `build/sample/`, merges them with the committed `lib/` (a rebuilt unit is taken from the build only, and left out if it missed), and `signoff run` judges the merged library. `[[rebuilt]]` in `signoff/ocf.toml` holds the rebuilt files equal to the committed ones, and `python -m ocf misses` fails when the sample's misses differ from the rows of `signoff/pending` for those units. The sample never rewrites the misses list.
+CI cannot afford the whole library. It rebuilds the two flip-flops at `tt_0p70v_25c` from an empty cache in `build/sample/`, one cell after the other so that each cell's time is measured. The merge of that corner takes the rebuilt units from the sample only (and leaves out a unit that missed), and every other unit of the five corners enters its merged library from the committed `lib/`. `signoff run` judges all five merged libraries. `[[rebuilt]]` in `signoff/ocf.toml` holds the rebuilt files equal to the committed ones, and `python -m ocf misses` fails when the sample's misses differ from the rows of `signoff/pending` for those units. The sample never rewrites the misses list.
+
+The sample alone would let a stale committed unit pass, so `python -m ocf stale` checks every committed unit in two ways.
+
+| check | what is compared | bound |
+|---|---|---|
+| inputs | the unit's manifest against the decks filled from the current sources: the SHA-256 of every filled deck, of the model card and cell netlist, of `bsimcmg.osdi`, and the ngspice version | exact, no simulation |
+| spot points | one clock-to-output point (clock slew 40 ps, third load) and the capacitance runs of each input pin, run from the current decks and measuring code, against the committed Liberty | 1% (0.5 ps for a time), the bound of `[[rebuilt]]` |
+
+Either check fails `make check` with a message naming the unit and the deck or table. Measuring code is left out of the manifest, because it changes results only through the sample and the spot points. At the end, `make check` prints a table of every unit of the merged libraries: whether it was rebuilt or taken from `lib/`, whether its inputs are current and whether its spot points were run.
