@@ -82,7 +82,7 @@ memory: venv
 	$(OCF) memory
 
 report: venv
-	$(OCF) report
+	$(OCF) report --corner $(ALL_CORNERS)
 
 clean:
 	rm -rf build

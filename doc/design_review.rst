@@ -426,3 +426,39 @@ reproduced by running the code; the others were found by reading.
      - The manifest holds the hash of the shipped SEQ RVT library whose
        header the unit copies.
      - ``tests/test_stale.py::test_changed_shipped_header_fails_its_process_only``.
+
+Cases found while building the corners part
+-------------------------------------------
+
+These cases were found by running the part, not by a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1. signoff cannot simulate the flops at ``ss_0p63v_m40c``
+     - signoff's benches start from an operating point, which does not
+       converge for either flop at the cold slow corner (every node NaN),
+       so its logic and arcs items fail to run there.
+     - Serious
+     - ``start`` in ``signoff/ocf.toml`` gives the power-up state, and
+       DFFHQNx1 then passes. DFFLQNx2 still does not converge, so its two
+       items stand in ``signoff/pending`` as ``tool:`` rows and an own check
+       stands in. ``signoff`` itself is not changed.
+     - ``tests/test_standin.py`` (logic levels, and the tables within 5% or
+       2 ps at a grid point and between grid points, by ngspice
+       ``.measure``); run E.
+   * - P2. A killed run leaves its workers running
+     - Stopping ``make`` with a signal ends the parent process, but joblib's
+       worker processes finish the decks already handed to them and their
+       ngspice runs go on for minutes.
+     - Minor
+     - None. The workers write only complete cache entries, by an atomic
+       rename, and a later run reuses or reruns them as for any cache
+       entry. Stop a run with ``pkill -f loky`` as well.
+     - No test.

@@ -185,8 +185,10 @@ def cmd_stale(args):
 def cmd_report(args):
     data = report.load(args.signoff)
     print(f"| figure | value | item |\n|---|---|---|")
-    for kind, (name, error_pct, error_ps, status) in sorted(report.worst_arc_errors(data).items()):
-        print(f"| worst {kind} error against ngspice | {error_pct:+.2f}% ({error_ps:+.2f} ps, {status}) | {name} |")
+    for corner in [None] + (args.corner or []):
+        where = f" at {corner}" if corner else ""
+        for kind, (name, error_pct, error_ps, status) in sorted(report.worst_arc_errors(data, corner).items()):
+            print(f"| worst {kind} error against ngspice{where} | {error_pct:+.2f}% ({error_ps:+.2f} ps, {status}) | {name} |")
     for name in args.figure:
         print(f"| {name} | {report.figure(data, name):.3f} | |")
     return 0
@@ -248,6 +250,7 @@ def main(argv=None):
     summary = sub.add_parser("report", help="worst arc errors and figures from signoff's report.json")
     summary.add_argument("--signoff", default="build/signoff/ocf/report.json")
     summary.add_argument("--figure", nargs="*", default=["kit_median_error_tt_0p70v_25c_plain_pct"])
+    summary.add_argument("--corner", nargs="*", help="also the worst errors of each of these corners")
     summary.set_defaults(func=cmd_report)
 
     args = parser.parse_args(argv)

@@ -20,8 +20,8 @@ def load(path):
     return report
 
 
-def worst_arc_errors(report):
-    """The worst table-to-ngspice error of each kind (delay, slew) among signoff's arcs items."""
+def worst_arc_errors(report, corner=None):
+    """The worst table-to-ngspice error of each kind (delay, slew) among signoff's arcs items, of one corner or all."""
     arcs = report["checks"].get("arcs")
     if not isinstance(arcs, dict) or not isinstance(arcs.get("items"), list):
         raise ReportError("signoff report has no arcs items")
@@ -29,7 +29,7 @@ def worst_arc_errors(report):
     for item in arcs["items"]:
         name = item.get("name", "")
         parts = name.split("/")
-        if len(parts) < 3 or parts[2] not in ("delay", "slew"):
+        if len(parts) < 3 or parts[2] not in ("delay", "slew") or (corner and parts[1] != corner):
             continue
         try:
             table = float(item["table_ps"])
@@ -45,7 +45,8 @@ def worst_arc_errors(report):
         if kind not in worst or abs(error_pct) > abs(worst[kind][1]):
             worst[kind] = (name, error_pct, error_ps, item.get("status"))
     if not worst:
-        raise ReportError("signoff report has no delay or slew items")
+        where = f" at {corner}" if corner else ""
+        raise ReportError(f"signoff report has no delay or slew items{where}")
     return worst
 
 

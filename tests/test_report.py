@@ -51,3 +51,14 @@ def test_missing_or_garbled_sections_fail(tmp_path):
         report.load(path)
     with pytest.raises(report.ReportError, match="no signoff report"):
         report.load(tmp_path / "nokit.json")
+
+
+def test_worst_error_of_one_corner_leaves_the_others_out():
+    here = item("delay/CLK-QN/rise", 101.0, [100.0])
+    there = dict(item("delay/CLK-QN/fall", 90.0, [100.0]), name="DFFHQNx1_ASAP7_75t_R/ss_0p63v_m40c/delay/CLK-QN/fall")
+    for items in ([here, there], [there, here]):
+        assert report.worst_arc_errors(data(items), "tt_0p70v_25c")["delay"][1] == pytest.approx(1.0)
+        assert report.worst_arc_errors(data(items), "ss_0p63v_m40c")["delay"][1] == pytest.approx(-10.0)
+        assert report.worst_arc_errors(data(items))["delay"][1] == pytest.approx(-10.0)
+    with pytest.raises(report.ReportError, match="at ff_0p77v_125c"):
+        report.worst_arc_errors(data([here, there]), "ff_0p77v_125c")

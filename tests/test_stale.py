@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from ocf import characterise, deck, liberty, stale, timing
+from ocf.pool import Deck
 from ocf.specs import read_cells, read_corner_files
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -213,3 +214,18 @@ def test_spot_points_of_a_product_corner_against_ngspice(tmp_path):
     assert "no pending row" in record["spot_failed"][unit][0]
     record = stale.check([DFFH], CORNERS.values(), root, build, 2, pending=[f"arc:{DFFH.name}/{SPOT_UNIT[0]}/CLK_to_QN"])
     assert not stale.failed(record) and record["spot_checked"] == [unit]
+
+
+def test_manifest_refuses_two_decks_of_one_name_or_two_files_of_one_name(tmp_path):
+    first, second = tmp_path / "a.pm", tmp_path / "b.pm"
+    first.write_text("* a\n")
+    second.write_text("* b\n")
+    header = tmp_path / "header.lib"
+    header.write_text("library (nokit) {\n}\n")
+    corner = CORNERS["ff_0p77v_125c"]
+    same_name = [Deck("d", "x", (("model.pm", str(first)),), None), Deck("d", "y", (("model.pm", str(first)),), None)]
+    with pytest.raises(stale.StaleError, match="two decks share a name"):
+        stale.manifest(DFFH, corner, same_name, "pytest", header)
+    two_files = [Deck("d1", "x", (("model.pm", str(first)),), None), Deck("d2", "y", (("model.pm", str(second)),), None)]
+    with pytest.raises(stale.StaleError, match="two different model.pm"):
+        stale.manifest(DFFH, corner, two_files, "pytest", header)

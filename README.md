@@ -45,13 +45,15 @@ You also need `signoff`, the sign-off command of the machine. It is the project'
 | `make` | characterises every cell of `cells.toml` at every corner of the two spec files, rewrites the misses of those units in `signoff/pending`, copies each cell's Liberty and input manifest to `lib/<corner>/` (and removes the files of a cell that missed), and merges one library per corner |
 | `make CORNERS=ss_0p63v_m40c WORKERS=4` | the same for one corner (or a list), on four worker processes (default: every core the process may use) |
 | `make check` | runs every test, the CI sample from an empty cache, the merges, the misses comparison, the stale-unit check and `signoff run signoff/ocf.toml`, then prints where each unit came from and `signoff/pending`, whatever failed |
-| `make report` | the worst delay and slew errors and the kit median from the last `signoff run` |
+| `make report` | the worst delay and slew errors, overall and per corner, and the kit median from the last `signoff run` |
 | `make memory` | peak memory and CPU time of one 49-point clock-to-output deck |
 | `python -m ocf summary --corner ss_0p63v_m40c` | decks, CPU time and slowest points of the units of the last run |
 
 While it runs, `make` prints the points done of the points planned for each cell and corner.
 
 `make check` is the test command, and CI (`.ci/run`) checks the machine's tools and calls it. Run `signoff run signoff/ocf.toml` by itself only after `make check`, because its `[[rebuilt]]` check compares the committed libraries with the sample in `build/sample/`.
+
+The flip-flops have no reset, and signoff's benches start from an operating point. At `ss_0p63v_m40c` that operating point converges only from a given power-up state, so `signoff/ocf.toml` sets `start` on one latch node of each flop (the state that Liberty calls 0). DFFLQNx2 still does not converge there, so its logic and arcs items at that corner stand in `signoff/pending` as `tool:` rows, and `tests/test_standin.py` checks its logic and tables at that corner with a `uic` run measured by ngspice `.measure` (5% or 2 ps at a grid point and between grid points).
 
 The locked specification file `signoff/ocf.limits.toml` is a copy of the shared lock. `scripts/copy-lock.sh` copies it again, and `signoff run` fails its lock check when the two differ.
 

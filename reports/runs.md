@@ -1,6 +1,6 @@
 # Runs
 
-This file records the runs that made the committed libraries and the figures quoted in the project's documents. Every run was made on the `chip` machine (Intel Xeon at 2.0 GHz, 8 cores, 24 GiB) with ngspice 45, the kit's `asap7sc7p5t_28_R.sp` and the typical card `7nm_TT.pm`.
+This file records the runs that made the committed libraries and the figures quoted in the project's documents. Every run was made on the `chip` machine (Intel Xeon at 2.0 GHz, 8 cores, 24 GiB) with ngspice 45, the kit's `asap7sc7p5t_28_R.sp` and the model cards `7nm_TT.pm`, `7nm_SS.pm` and `7nm_FF.pm`.
 
 ## Runs
 
@@ -9,26 +9,87 @@ This file records the runs that made the committed libraries and the figures quo
 | A | `make WORKERS=6` under `taskset -c 2-7` | the tree committed as 0ddf1e3 | 6 | not recorded | DFFHQNx1 233 s, DFFLQNx2 454 s (ngspice) |
 | B | `env HOME=$(mktemp -d) bash .ci/run` in a fresh clone, under `taskset -c 0,1` | commit 0ddf1e3 | 2 | 6 min 44 s, of which `make check` 343 s | 668 s user; the sample's ngspice runs DFFHQNx1 182 s, DFFLQNx2 386 s |
 | C | `python -m ocf memory` under `taskset -c 7` | commit 0ddf1e3 | 1 | | 190 s |
+| D | `make characterise CORNERS=<corner> WORKERS=6` under `taskset -c 2-7`, one corner after the other, from an empty cache | the tree committed as 98d21e3 (see below) | 6 | per corner in the table below | per corner in the table below |
+| E | `env HOME=$(mktemp -d) bash .ci/run` in a fresh clone, under `taskset -c 0,1` | commit 98d21e3 | 2 | 15 min 59 s, nearly all of it `make check` (959 s) | per step in the table below |
 
-Run A wrote `lib/tt_0p70v_25c/DFFHQNx1_ASAP7_75t_R.lib` and `lib/tt_0p70v_25c/DFFLQNx2_ASAP7_75t_R.lib`. Run B rebuilt both from an empty cache, and the rebuilt files are byte for byte equal to the committed ones (`[[rebuilt]]` passed, and `cmp` found no difference).
+Run D made every ngspice result of the ten committed units. Its runs used the deck templates, measuring modules (`raw.py`, `measure.py`, `pool.py`, `timing.py`) and kit files of commit 98d21e3, while the writer and the command line were still being finished. `make` at 98d21e3 then took every result from run D's cache (38 s, no ngspice run) and wrote the committed `lib/<corner>/<cell>.lib` and `.inputs.json` files. The cache key covers the deck text and the measuring modules, so a cache hit shows that the decks and measurements were those of the commit, and the manifests, compared in run E, show that the decks still are. The two typical-corner files differ from run A's only in the library name and the temperature flag; every table value and capacitance is unchanged.
+
+### Run D per corner
+
+| corner | wall time | CPU time (user, all processes) | ngspice CPU, DFFHQNx1 | ngspice CPU, DFFLQNx2 |
+|---|---|---|---|---|
+| `ss_0p63v_m40c` | 524 s | 2674 s | 1030 s | 1646 s |
+| `tt_0p50v_25c` | 671 s | 3042 s | 1203 s | 1842 s |
+| `ss_0p63v_125c` | 439 s | 2363 s | 717 s | 1647 s |
+| `ff_0p77v_125c` | 147 s | 757 s | 213 s | 535 s |
+| `tt_0p70v_25c` | 148 s | 755 s | 227 s | 520 s |
+
+The timing part of both flops at all five corners took 32 minutes of wall time and 2.6 CPU hours on 6 cores. The product corners at the slow process and the low supply cost three to four times the typical corner, because their settle windows are 2.7 times longer and each step is slower.
+
+### Slowest points (run D)
+
+`python -m ocf summary` names, for each unit, the point with the longest clock-to-output delay and the point that used the largest part of its settle window. Every point settled inside its window at every corner, so no point is an error.
+
+| corner | cell | longest clock-to-output | most of its settle window used |
+|---|---|---|---|
+| `tt_0p70v_25c` | DFFHQNx1 | 288.8 ps at slew 320 ps, load 46.08 fF | 710 of 851 ps (83%) at slew 5 ps, load 46.08 fF |
+| `tt_0p70v_25c` | DFFLQNx2 | 316.2 ps at slew 320 ps, load 92.16 fF | 354 of 640 ps (55%) at slew 320 ps, load 2.88 fF |
+| `ss_0p63v_m40c` | DFFHQNx1 | 420.3 ps at slew 320 ps, load 46.08 fF | 1218 of 2719 ps (45%) at slew 320 ps, load 46.08 fF |
+| `ss_0p63v_m40c` | DFFLQNx2 | 453.3 ps at slew 320 ps, load 92.16 fF | 414 of 1004 ps (41%) at slew 320 ps, load 1.44 fF |
+| `ss_0p63v_125c` | DFFHQNx1 | 453.9 ps at slew 320 ps, load 46.08 fF | 1448 of 2719 ps (53%) at slew 320 ps, load 46.08 fF |
+| `ss_0p63v_125c` | DFFLQNx2 | 478.1 ps at slew 320 ps, load 92.16 fF | 398 of 1004 ps (40%) at slew 320 ps, load 1.44 fF |
+| `ff_0p77v_125c` | DFFHQNx1 | 212.4 ps at slew 320 ps, load 46.08 fF | 598 of 895 ps (67%) at slew 40 ps, load 46.08 fF |
+| `ff_0p77v_125c` | DFFLQNx2 | 234.5 ps at slew 320 ps, load 92.16 fF | 306 of 620 ps (49%) at slew 320 ps, load 1.44 fF |
+| `tt_0p50v_25c` | DFFHQNx1 | 607.4 ps at slew 320 ps, load 46.08 fF | 1640 of 2719 ps (60%) at slew 320 ps, load 46.08 fF |
+| `tt_0p50v_25c` | DFFLQNx2 | 644.6 ps at slew 320 ps, load 92.16 fF | 504 of 1004 ps (50%) at slew 320 ps, load 1.44 fF |
+
+## CI on 2 cores (run E)
+
+Each step of `make check` prints its own time. The lines follow the CI budget table of the architecture, as far as its parts exist.
+
+| CI line | what ran | wall time | CPU time (user) |
+|---|---|---|---|
+| install | the venv from PyPI (`make venv`) | 32 s | 29 s |
+| unit tests | `pytest`, 204 tests, with the ngspice cross-checks, the spot test at `ff_0p77v_125c` and the stand-in at `ss_0p63v_m40c` | 131 s | 121 s |
+| sample, DFFHQNx1 at the reference corner | timing and capacitance from an empty cache (ngspice 249 s) | 145 s | 252 s |
+| sample, DFFLQNx2 at the reference corner | timing and capacitance from an empty cache (ngspice 600 s) | 343 s | 602 s |
+| spot points and input manifests, 10 units | `python -m ocf stale` | 182 s | 317 s |
+| input manifests alone, 10 units | `python -m ocf stale --no-spot`, run again in run E's clone on the same 2 cores | 26 s | 22 s |
+| `signoff run`, 10 cell-corners | `signoff run signoff/ocf.toml` | 114 s | 215 s |
+| whole `make check` | | 959 s | |
+
+Constraints and critical charge are not in the sample yet, and playback, timed paths and the Yosys counters are not built, so their lines are not measured. At 16 minutes CI is well under the 45 minutes at which DFFLQNx2 would leave the sample.
 
 ## Figures
 
 | figure | value | bound | run |
 |---|---|---|---|
-| signoff's worst delay error against ngspice | -0.60% (-0.51 ps), DFFLQNx2 CLK to QN rising, between grid points (clock slew 60 ps, load 4.32 fF) | 5% or 2 ps | B |
-| signoff's worst slew error against ngspice | -1.31% (-0.49 ps), DFFLQNx2 QN rising, between grid points (clock slew 60 ps, load 4.32 fF) | 5% or 2 ps | B |
-| kit median at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_plain_pct`) | 3.80%, over 392 delay and slew entries | 25% | B |
-| CI wall time on 2 cores | 6 min 44 s | 60 min | B |
+| signoff's worst delay error against ngspice, all corners | -0.97% (-1.54 ps), DFFLQNx2 CLK to QN rising at `ss_0p63v_125c`, between grid points | 5% or 2 ps | E |
+| signoff's worst slew error against ngspice, all corners | -1.52% (-0.80 ps), DFFHQNx1 QN falling at `ss_0p63v_125c`, between grid points | 5% or 2 ps | E |
+| worst delay and slew error at `tt_0p70v_25c` | -0.60% (-0.52 ps), DFFLQNx2 rising; -1.31% (-0.49 ps), DFFLQNx2 rising; both between grid points | 5% or 2 ps | E |
+| worst delay and slew error at `ss_0p63v_m40c` (DFFHQNx1 only) | -0.20% (-0.25 ps), falling; +0.16% (+0.16 ps), falling; both between grid points | 5% or 2 ps | E |
+| worst delay and slew error at `ss_0p63v_125c` | -0.97% (-1.54 ps), DFFLQNx2 rising; -1.52% (-0.80 ps), DFFHQNx1 falling; both between grid points | 5% or 2 ps | E |
+| worst delay and slew error at `ff_0p77v_125c` | -0.89% (-0.64 ps), DFFHQNx1 falling; -1.08% (-0.28 ps), DFFHQNx1 falling; both between grid points | 5% or 2 ps | E |
+| worst delay and slew error at `tt_0p50v_25c` | -0.59% (-1.56 ps), DFFLQNx2 falling; -1.22% (-0.93 ps), DFFLQNx2 falling; both between grid points | 5% or 2 ps | E |
+| kit median at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_plain_pct`) | 3.80% | 25% | E |
+| CI wall time on 2 cores | 15 min 59 s | 60 min | E |
 | peak memory of one 49-point clock-to-output deck (DFFHQNx1, every slew and load of the index) | 76 MB | | C |
-| `signoff run`, whole | SIGNOFF OPEN; liberty, logic, arcs, reference and rebuilt pass for both cells, and the four product corners without a library are the open items | | B |
+| `signoff run`, whole | SIGNOFF OPEN. liberty (50 items), reference and rebuilt pass, logic passes 9 of 10 items and arcs 90 of 91, and the two open items are DFFLQNx2 at `ss_0p63v_m40c` (see below). The lock check is N/A in a clone, which has no `../shared` | | E |
 
-The worst errors are read from `build/signoff/ocf/report.json` with `python -m ocf report`, which takes the largest difference between a table value and signoff's ngspice value for each kind of item.
+Run E's sample rebuilt both typical-corner files byte for byte equal to the committed ones (`[[rebuilt]]` passed, and `cmp` found no difference), and the spot points of all ten units passed at 1%.
+
+The worst errors are read from `build/signoff/ocf/report.json` with `python -m ocf report --corner ...`, which takes the largest difference between a table value and signoff's ngspice value for each kind of item. At `ss_0p63v_m40c` they cover DFFHQNx1 only, because signoff's benches could not simulate DFFLQNx2 there (see below).
+
+## DFFLQNx2 at `ss_0p63v_m40c`
+
+signoff's benches start each run from an operating point. At `ss_0p63v_m40c` that operating point does not converge for either flop (gmin and source stepping fail and every node is NaN), while every other corner converges. With `start` in `signoff/ocf.toml` giving the power-up state, DFFHQNx1 converges and passes logic and arcs there, but DFFLQNx2 still does not, with the power-up state on its master node or on all four of its latch nodes, and with `rshunt`, `cshunt`, `gmin` or `gminsteps` tried on a copy of signoff's deck. The same deck converges with the SS card at 25 C and 125 C and with the TT card at -40 C. The project's own decks start from `uic` and need no operating point.
+
+The items stand in `signoff/pending` as `tool:` rows, and `tests/test_standin.py` stands in for them in CI: a `uic` run of DFFLQNx2 at `ss_0p63v_m40c`, measured by ngspice `.measure`, checks that QN takes the value written on the falling edge and holds it over the rising edge, and that the committed tables agree within 5% or 2 ps at a grid point (clock slew 40 ps, 5.76 fF) and between grid points (60 ps, 8 fF). The test ran in run E. Run again with `-s` in run E's clone to print its figures, its largest difference was -0.49% (cell_fall between grid points, 145.49 ps in the table against 146.21 ps), and at the grid point every value agreed within 0.01 ps.
 
 ## Grid points
 
-No grid point was added. Every item of signoff's arcs check between grid points passed at `tt_0p70v_25c` (worst 1.31% in run B), so the 7x7 index of the kit is kept.
+No grid point was added. Every item of signoff's arcs check between grid points passed at every corner where signoff could simulate (worst 1.52% in run E), so the 7x7 index of the kit is kept.
 
 ## Not measured yet
 
-Constraint tables are not built, so the kit median of constraints (`kit_median_error_tt_0p70v_25c_constraints_pct`) and the CPU time of constraints are not recorded. The product corners and the other four cells are listed in `signoff/pending`.
+Constraint tables are not built, so the kit median of constraints (`kit_median_error_tt_0p70v_25c_constraints_pct`) and the CPU time of constraints are not recorded. The other four cells are listed in `signoff/pending`.
