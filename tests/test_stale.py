@@ -45,7 +45,7 @@ def test_every_committed_unit_has_a_current_manifest(tmp_path):
     print("filling the decks of every committed unit")
     record = inputs_check(CELLS.values(), ROOT / "lib", tmp_path)
     assert record["inputs_stale"] == {} and record["spot_checked"] == []
-    assert len(record["checked"]) == len(list((ROOT / "lib").glob("*/*.lib"))) == 10
+    assert len(record["checked"]) == len(list((ROOT / "lib").glob("*/*.lib")))
 
 
 def test_manifest_names_generator_and_every_deck(tmp_path):

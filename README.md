@@ -14,7 +14,7 @@ You name the corners in a spec file, one `[[corner]]` table each. `corners/defau
 | `process` | `tt`, `ff` or `ss` | selects `7nm_TT.pm`, `7nm_FF.pm` or `7nm_SS.pm` |
 | `vdd` | number | supply in volts |
 | `temp` | number | temperature in Celsius |
-| `reference` | bool | optional, true only for a corner that the kit ships |
+| `reference` | bool | optional, true only in `corners/reference.toml` and only for a corner that the kit ships |
 
 | corner | process | vdd (V) | temp (C) | role |
 |---|---|---|---|---|
@@ -68,7 +68,7 @@ The decks in `decks/` are templates. One deck reads the model card once and loop
 | `clk2q.sp` | a write of 0 (to set the state), a write of 1 and a write of 0, the last two with the index slew on the clock | delay from the clock's 50% crossing to the output's 50% crossing, and the output's 10-90% slew, for both output edges |
 | `pincap.sp` | two pulses on the pin, with the other input low and then high | charge drawn over the second rising and falling edge, divided by the swing |
 
-A deck's numbers are written with twelve significant digits, so that the stop time of a scaled settle window at a product corner is the one that the measurement expects. The settle window grows as the supply drops and doubles at the slow process. `python -m ocf summary` names, for each unit, the point with the longest clock-to-output delay and the point that used the largest part of its settle window, so you can see that the window holds at every corner.
+A deck's numbers are written with twelve significant digits, and the clock-to-output deck runs 1 ps past its last window, because ngspice takes the stop time of `tran` from a vector with six significant digits. Without the extra picosecond, a run at a product corner, whose scaled settle window is not a round number, could end just before the measurement's stop. The settle window grows as the supply drops and doubles at the slow process. `python -m ocf summary` names, for each unit, the point with the longest clock-to-output delay and the point that used the largest part of its settle window, so you can see that the window holds at every corner.
 
 Delay and slew tables are 7x7. The clock slew index is 5 to 320 ps, and the load index follows the drive strength (0.72 to 46.08 fF for x1 cells, 1.44 to 92.16 fF for x2 cells), with `max_capacitance` the largest load. Input edges are straight ramps whose 10-90% time is the index slew, so the library carries no driver waveform. A point whose output has not settled within 2% of the rail before the next edge is an error for that point, never a value. The pin capacitance is the larger of the two side states for each edge, and `capacitance` is the larger of the rise and fall values.
 
@@ -98,7 +98,9 @@ The sample alone would let a stale committed unit pass, so `python -m ocf stale`
 
 | check | what is compared | bound |
 |---|---|---|
-| inputs | the unit's manifest against the decks filled from the current sources: the SHA-256 of every filled deck, of the model card and cell netlist, of `bsimcmg.osdi`, and the ngspice version | exact, no simulation |
-| spot points | one clock-to-output point (clock slew 40 ps, third load) and the capacitance runs of each input pin, run from the current decks and measuring code, against the committed Liberty | 1% (0.5 ps for a time), the bound of `[[rebuilt]]` |
+| inputs | the unit's manifest against the decks filled from the current sources: the SHA-256 of every filled deck, of the model card, the cell netlist, the shipped library whose header the unit copies and `bsimcmg.osdi`, and the ngspice version | exact, no simulation |
+| spot points | one clock-to-output point (clock slew 40 ps, third load) and the capacitance runs of each input pin, run from the current decks and measuring code, against the committed Liberty | 1% |
 
-Either check fails `make check` with a message naming the unit and the deck or table. Measuring code is left out of the manifest, because it changes results only through the sample and the spot points. At the end, `make check` prints a table of every unit of the merged libraries: whether it was rebuilt or taken from `lib/`, whether its inputs are current and whether its spot points were run.
+Either check fails `make check` with a message naming the unit and the deck or table. Measuring code is left out of the manifest, because it changes results only through the sample and the spot points. At the end, `make check` prints a table of every unit of the merged libraries: whether it was rebuilt or taken from `lib/`, whether its inputs are current, and whether its spot points passed, failed or were not run.
+
+A unit whose clock-to-output arc missed is committed without the arc. Its spot runs then compare capacitance only, and only while `signoff/pending` holds the arc's row. The spot bound is 1% alone. `signoff`'s `[[rebuilt]]` also admits 0.5 ps on a time, which is looser below 50 ps, so a 1.1% change of a small committed value is caught by the spot points and not by `[[rebuilt]]`.
