@@ -2,10 +2,10 @@
 
 import gzip
 import re
+import zlib
 from pathlib import Path
 
-from ocf import kit
-from ocf.specs import extrapolated
+from ocf import kit, specs
 
 HEADER_ATTRIBUTES = (
     "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit",
@@ -16,6 +16,7 @@ HEADER_ATTRIBUTES = (
     "slew_derate_from_library",
 )
 QUOTED = {"time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"}
+HEAD_BYTES = 1 << 20
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
@@ -32,22 +33,23 @@ def shipped_seq_library(process, lib_dir=None):
     return matches[0]
 
 
-def _read_text(path):
+def read_head(path):
+    """The text of a Liberty file before its first cell or macro group, compressed or not."""
     path = Path(path)
     try:
-        if path.suffix == ".gz":
-            with gzip.open(path, "rt") as handle:
-                return handle.read()
-        return path.read_text()
-    except (OSError, EOFError, UnicodeDecodeError) as err:
+        opener = gzip.open if path.name.endswith(".gz") else open
+        with opener(path, "rb") as handle:
+            text = handle.read(HEAD_BYTES).decode("utf-8")
+    except (OSError, EOFError, zlib.error, UnicodeDecodeError) as err:
         raise LibertyError(f"{path}: cannot be read ({err})") from None
+    match = re.search(r"^\s*(cell|macro)\s*\(", text, re.M)
+    return text[:match.start()] if match else text
 
 
 def read_header(path):
     """Units, thresholds and slew derate from a library's header, as written there."""
-    text = _read_text(path)
-    head = text.split("cell (", 1)[0]
-    if "library" not in head:
+    head = read_head(path)
+    if not re.search(r"^\s*library\s*\(", head, re.M):
         raise LibertyError(f"{path}: no library group before the first cell")
     header = {}
     for name in HEADER_ATTRIBUTES:
@@ -131,7 +133,7 @@ def header_text(corner, header, generator, cell=None):
         if name not in QUOTED:
             lines.append(f"  {name} : {header[name]};")
     conditions = operating_conditions_name(corner)
-    flag = "true" if extrapolated(corner) else "false"
+    flag = "true" if specs.extrapolated(corner) else "false"
     lines += [
         "  define (ocf_temperature_extrapolated, library, boolean);",
         f"  ocf_temperature_extrapolated : {flag};",

@@ -1,21 +1,18 @@
 """Corner specs and the cell list"""
 
-import gzip
 import math
 import re
 import tomllib
-import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ocf import kit
+from ocf import kit, liberty
 from ocf.kit import PROCESS_CARDS
 
 REFERENCE_SPEC = Path(__file__).resolve().parent.parent / "corners" / "reference.toml"
 TEMP_RANGE_C = (-40.0, 125.0)
 SAME_VDD_V = 0.001
 SAME_TEMP_C = 0.5
-HEADER_BYTES = 1 << 20
 
 
 class SpecError(Exception):
@@ -121,22 +118,6 @@ def extrapolated(corner):
     return not low <= corner.temp <= high
 
 
-def _liberty_head(path):
-    """The text of a Liberty file up to its first cell, compressed or not."""
-    try:
-        if path.name.endswith(".gz"):
-            with gzip.open(path, "rb") as handle:
-                data = handle.read(HEADER_BYTES)
-        else:
-            with open(path, "rb") as handle:
-                data = handle.read(HEADER_BYTES)
-        text = data.decode("utf-8")
-    except (OSError, EOFError, zlib.error, UnicodeDecodeError) as err:
-        raise SpecError(f"{path}: shipped library cannot be read ({err})") from None
-    match = re.search(r"^\s*(cell|macro)\s*\(", text, re.M)
-    return text[:match.start()] if match else text
-
-
 def _header_number(path, head, name):
     match = re.search(rf"^\s*{name}\s*:\s*([^;\s]+)\s*;", head, re.M)
     if not match:
@@ -177,7 +158,10 @@ def shipped_corners(lib_dir=None):
     for path in paths:
         if not path.is_file():
             raise SpecError(f"{path}: shipped library is missing (not a readable file)")
-        head = _liberty_head(path)
+        try:
+            head = liberty.read_head(path)
+        except liberty.LibertyError as err:
+            raise SpecError(f"shipped library {err}") from None
         if not re.search(r"^\s*library\s*\(", head, re.M):
             raise SpecError(f"{path}: shipped library has no library group")
         shipped.append(Shipped(_process_of(path, head), _header_number(path, head, "nom_voltage"),

@@ -229,9 +229,13 @@ def check(cells, corners, committed, build, workers, pending=(), spot=True):
         # compare the inputs, without simulating
         try:
             header_path, header, unit_deck_list = characterise.unit_decks(cell, corner, build)
+        except (liberty.LibertyError, kit.KitError) as err:
+            inputs[unit] = [str(err)]
+            continue
+        try:
             current = manifest(cell, corner, unit_deck_list, characterise.GENERATOR, header_path)
             found = manifest_differences(read_manifest(manifest_path(lib_path)), current)
-        except (StaleError, liberty.LibertyError, kit.KitError) as err:
+        except (StaleError, kit.KitError) as err:
             found = [str(err)]
         if found:
             inputs[unit] = found
@@ -244,10 +248,9 @@ def check(cells, corners, committed, build, workers, pending=(), spot=True):
             with_arc = _has_arc(committed_values)
             if not with_arc and not any(key.startswith(f"arc:{cell_name}/{corner_name}/") for key in pending):
                 raise StaleError(f"{lib_path} has no {cell.clock} to {cell.output} arc and no pending row for it")
-            header = liberty.read_header(liberty.shipped_seq_library(corner.process))
-            netlist = characterise.write_netlist(cell, build / "netlists")
+            netlist = dict(unit_deck_list[0].files)["cell.sp"]
             spot_list = spot_decks(cell, corner, netlist, liberty.thresholds_from_header(header), with_arc)
-        except (StaleError, liberty.LibertyError, kit.KitError) as err:
+        except (StaleError, kit.KitError) as err:
             spots[unit] = [str(err)]
             continue
         plans.append((unit, cell, committed_values, with_arc, len(decks), len(spot_list)))
