@@ -15,7 +15,7 @@ SAMPLE_CORNER = tt_0p70v_25c
 SAMPLE_CELLS = DFFHQNx1_ASAP7_75t_R DFFLQNx2_ASAP7_75t_R
 WORKERS ?= 0
 
-.PHONY: all venv characterise merge check test sample sample-merge misses stale signoff units pending memory report clean
+.PHONY: all venv characterise merge check test sample sample-merge fault-unit misses stale pushout signoff units pending memory report clean
 
 # full run: characterise, commit-ready copies in lib/, merged libraries
 all: venv
@@ -40,7 +40,7 @@ merge: venv
 # every test, the CI sample, stale units, sign-off and the open items; the list is printed whatever failed
 check: venv
 	rm -rf build/reports
-	status=0; $(MAKE) -k test sample sample-merge misses stale signoff || status=$$?; \
+	status=0; $(MAKE) -k test sample sample-merge misses stale pushout signoff || status=$$?; \
 	$(MAKE) --no-print-directory units || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -62,11 +62,21 @@ sample-merge:
 	  $(OCF) merge --corner $$corner $$rebuilt || exit 1; \
 	done
 
+# remake one sample unit from the sample's cached runs and merge its corner, as a planted fault's build
+fault-unit:
+	$(OCF) --build build/sample characterise --corners $(CORNER_SPECS) --corner $(SAMPLE_CORNER) \
+	  --cell $(FAULT_CELL) --workers 1
+	$(OCF) merge --corner $(SAMPLE_CORNER) --rebuilt build/sample
+
 misses:
 	$(OCF) --build build/sample misses --corner $(SAMPLE_CORNER)
 
 stale:
 	time $(OCF) stale --corners $(CORNER_SPECS) --workers $(WORKERS)
+
+# clock-to-output at the sample's written setup and hold, by a deck without the push-out rule
+pushout:
+	time $(OCF) pushout --corners $(CORNER_SPECS) --corner $(SAMPLE_CORNER) --cell $(SAMPLE_CELLS) --workers $(WORKERS)
 
 signoff:
 	time signoff run signoff/ocf.toml

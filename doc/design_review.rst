@@ -3,10 +3,12 @@ Design review
 
 This is the project's own table of the design review's findings (the design
 review, section Findings) and the status of each in the current build. The
-status is that of the second part built: clock-to-Q delay and slew tables and
-pin capacitance of DFFHQNx1 and DFFLQNx2 at all five corners, with the corner
-specs, the shipped-corner guard, the temperature flag, the CI sample and the
-stale-unit check (input manifests and spot points), judged by ``signoff run``.
+status is that of the third part built: clock-to-Q delay and slew tables, pin
+capacitance, and setup and hold by the push-out rule, of DFFHQNx1 and
+DFFLQNx2 at all five corners, with the corner specs, the shipped-corner guard,
+the temperature flag, the CI sample, the stale-unit check (input manifests,
+spot points and constraint tightness) and the push-out check, judged by
+``signoff run``.
 Where a fix is not built yet, the row names its row in the misses list, and
 you can follow that row until it is removed.
 
@@ -65,7 +67,10 @@ you can follow that row until it is removed.
      - Serious
      - The bisection engine has a signed offset axis with an additive
        bracket and an absolute stop at 0.5 ps.
-     - Not built yet, pending row ``spec:constraints``.
+     - ``tests/test_bisect.py`` (thresholds at -38, 0 and +10 ps from two
+       starts, each count limit just inside and just past, a non-monotonic
+       response). The committed tables of run G hold negative setup and
+       hold values at every corner.
    * - R6. Node map on finger-split cells
      - DFFLQNx2, DLLx2 and ICGx2 have more extracted devices than schematic
        devices (26, 18 and 28 against 24, 16 and 24), so SH of DFFLQNx2 and
@@ -91,8 +96,9 @@ you can follow that row until it is removed.
      - The sample rebuilds whole (cell, corner) units. The run identity goes
        only to ``reports/runs.md``, and a partial run does not rewrite the
        misses list.
-     - Partly covered. The CI sample rebuilds whole units and ``[[rebuilt]]``
-       in ``signoff/ocf.toml`` compares them with ``lib/``.
+     - Partly covered. The CI sample rebuilds whole units, timing,
+       capacitance and constraints together, and ``[[rebuilt]]`` in
+       ``signoff/ocf.toml`` compares them with ``lib/`` (run H).
        ``python -m ocf misses`` (no ``--write``) compares the sample's misses
        with the pending rows and leaves the list unchanged. Critical charge
        is not built yet (``spec:qcrit``).
@@ -155,9 +161,15 @@ for them. Each fix is the rule that the part must follow when it is built.
        says, and STA still times the next stage with the table delay.
      - Serious
      - A trial passes only when the final value is right and the
-       clock-to-output delay (D-to-Q for latches) is within a stated limit
-       (for example 10%) of its value with generous setup and hold.
-     - Not built yet, pending row ``spec:constraints``.
+       clock-to-output delay (D-to-Q for latches) is within 10% of its value
+       with generous setup and hold, and for hold the output does not move
+       back toward the late data by more than 10% of VDD.
+     - ``tests/test_constraints.py`` (push-out of 9.9% and 10.1%, a hold
+       glitch of 9.9% and 10.1% of VDD, a wrong final value, both output
+       edges). In CI, the tightness check of ``python -m ocf stale`` (every
+       committed table passes at its value and fails 1 ps short) and
+       ``python -m ocf pushout`` (T5), run H. Latches come with
+       ``spec:cell/DHLx1_ASAP7_75t_R`` and ``spec:cell/DLLx2_ASAP7_75t_R``.
    * - S2. Runt pulse on GCLK of the clock gate
      - ENA falling just before CLK rises leaves GCLK low at the end of the
        run, and the trial passes although GCLK glitched. A late rising ENA
@@ -307,9 +319,9 @@ Findings of the second reading that bind this part
 --------------------------------------------------
 
 The second reading of the plan (the design review, section Second reading)
-added T1 to T8. These three bind the corners part and the stale-unit check.
-The others bind constraints, the clock gate and the window profile, which are
-not built yet.
+added T1 to T8. T4, T6 and T7 bind the corners part and the stale-unit check,
+and T5 binds the constraints. The others bind the clock gate and the window
+profile, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -330,6 +342,23 @@ not built yet.
        measured on 2 cores. DFFLQNx2 leaves the sample when CI passes 45
        minutes, which it does not today.
      - Run E of ``reports/runs.md``, line by line.
+   * - T5. Nothing independent checked the push-out definition
+     - With ``differs`` set, a reference delay taken from the wrong clock
+       edge makes the 10% limit meaningless, and the tightness check and
+       the spot points share the criterion code, so both pass.
+     - Serious
+     - ``python -m ocf pushout`` runs ``decks/pushout.sp``, which has no
+       criterion code behind it. At data slew 20 ps and clock slew 80 ps of
+       every constraint table of the sample units it places the data edge
+       at the written value and times the output with ngspice
+       ``.measure``. The delay must be at most 1.1 times the written delay
+       table, and 1 ps short it must exceed that bound or the capture must
+       fail.
+     - ``make check`` in CI (run H). ``tests/test_pushout.py``
+       applies ``tests/faults/reference_wrong_edge.patch`` to a copy, which
+       finds a setup of 1.25 ps where the product finds about 10 ps, and the
+       check fails on it (111 ps against a bound of 74 ps). Unit tests of the
+       bound at the value and 1 ps short, and of the ``.measure`` reader.
    * - T6. Stale windows, capacitances and critical-charge CSVs
      - None of these is in the sample, so a changed deck left them stale.
      - Minor
@@ -426,6 +455,113 @@ reproduced by running the code; the others were found by reading.
      - The manifest holds the hash of the shipped SEQ RVT library whose
        header the unit copies.
      - ``tests/test_stale.py::test_changed_shipped_header_fails_its_process_only``.
+
+Review of the constraints part as built
+---------------------------------------
+
+The constraints part (bisection engine, constraint decks, push-out rule,
+tightness and push-out checks, planted fault) was reviewed by a fresh
+reviewer who had only the architecture, the part's task and the change. The
+reviewer ran no ngspice, so every case was shown by reading or with the
+synthetic functions of the code. The characterisation that was running when
+the review came in was stopped, the three serious method faults were fixed,
+and run G was made with the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1. The overlap guard capped negative holds
+     - A hold trial whose late edge would start before the early edge had
+       ended was failed without a run. At data slew 320 ps and clock slew
+       5 ps that capped the hold of DFFHQNx1 at -13.2 ps, above the kit's
+       -19.5 ps, and a stub cell passing from -19.5 ps was written -12.95.
+     - Serious
+     - The early edge of a hold trial moves earlier with the late one, so
+       that a settle window always separates the two ramps, and no trial
+       is failed without a run. The push-out deck places its early edge the
+       same way.
+     - ``tests/test_constraints.py::test_hold_early_edge_keeps_a_settle_window_before_the_late_one``.
+       A row of DFFHQNx1 at ``tt_0p70v_25c``, clock slew 5 ps, now gives
+       -27.81 ps at data slew 320 ps.
+   * - V2. The push-out check passed a disturbed hold trial
+     - A hold trial whose output crosses 50% in time and then dips 12% of
+       VDD fails the product's rule, but the ``.measure`` deck saw a clean
+       capture 1 ps short and would have failed CI on a correct table.
+     - Serious
+     - The push-out deck also measures, for hold tables, the farthest point
+       of the output from its rail after it first came within 5% of VDD of
+       it. More than 10% of VDD counts as a disturbed capture, which fails
+       at the written value and counts as a failed capture 1 ps short.
+     - ``tests/test_pushout.py::test_measures_are_read_from_the_log`` (69.9
+       and 70.1 mV at 0.7 V) and ``test_bound_at_the_value_and_one_ps_short``.
+   * - V3. The first crossing timed a capture that turned back
+     - An output that crosses 50% at 50.8 ps, returns to 62% of VDD and
+       resolves at 296 ps passed with a delay of 50.8 ps.
+     - Serious
+     - The rule and the push-out deck time the capture to the output's last
+       crossing toward the captured level (``LAST`` in the ``.measure``).
+       The hold glitch is still measured from the first crossing.
+     - ``tests/test_constraints.py::test_capture_that_turns_back_is_timed_at_its_last_crossing``.
+   * - V4. The committed units lacked the constraint decks
+     - The committed manifests and Liberty files predate the constraint
+       decks, so the stale check fails every unit.
+     - Serious
+     - Every unit was characterised again with its constraints in run G
+       and committed with its manifest.
+     - ``python -m ocf stale`` in run H.
+   * - V5. The manifest covers one trial per row
+     - A row job's deck text is its first reference trial. The other
+       trials are filled by the code from the same template, so a change to
+       the trial timeline changes no manifest hash.
+     - Minor
+     - The deck text now names the rule's limits and the hold placement in
+       its plan line. The timeline arithmetic stays in the code, and a
+       change to it is caught by the tightness check, which reruns every
+       committed table at one grid point from the current code.
+     - ``python -m ocf stale``. A timeline change that moves values only
+       away from the tightness grid point would not be seen; this is
+       accepted.
+   * - V6. The cache key held a build path
+     - The trial bench carried the netlist's path, so the same job in two
+       build folders had two keys.
+     - Minor
+     - The bench no longer holds the path. The netlist reaches the run as a
+       deck file, whose content is hashed.
+     - Run H's sample and the fault copy share the keys of the same
+       decks.
+   * - V7. More runs per point than budgeted
+     - A point takes 9 to 11 runs with the reference and both probes,
+       against the architecture's 8.
+     - Minor
+     - Recorded, not changed. The probes are what reports a non-monotonic
+       point.
+     - Runs per point in ``reports/runs.md`` (run G).
+   * - V8. A written value below the passing end
+     - ``103.28125`` printed with six digits is ``103.281``, a value that
+       was never shown to pass.
+     - Minor
+     - Constraint values are written rounded up to 0.1 fs.
+     - ``tests/test_liberty.py::test_constraints_are_written_on_the_passing_side``.
+   * - V9. One failed trial lost the whole row
+     - A failed ngspice trial made the whole row an error, with its CPU
+       time and run count lost.
+     - Minor
+     - A failed trial is an error of its point, which leaves that table out
+       with the reason, and the row goes on.
+     - ``tests/test_constraints.py::test_failed_trial_is_an_error_of_its_point_only``.
+   * - V10. The planted fault's build depends on the sample cache
+     - ``make fault-unit`` remakes DFFLQNx2 from the sample's cache. Without
+       the cache it is a one-core run of the whole unit.
+     - Minor
+     - None while DFFLQNx2 stays in the sample. If it leaves, the fault's
+       build must change with it.
+     - The fault's time in run H's ``signoff run``.
 
 Cases found while building the corners part
 -------------------------------------------

@@ -4,7 +4,7 @@ import json
 import sys
 from pathlib import Path
 
-from ocf import kit, liberty, pool, qa, stale, timing
+from ocf import constraints, kit, liberty, pool, qa, stale, timing
 
 GENERATOR = "python -m ocf characterise"
 
@@ -58,6 +58,60 @@ def assemble_arc(cell, results):
     return arc, []
 
 
+def assemble_constraints(cell, results):
+    """The 4x4 tables by label, and the misses by label."""
+    tables = {}
+    misses = {}
+    by_table = {}
+    for result in results:
+        check, edge = result.name.split("/")[-1].split("_")[:2]
+        by_table.setdefault(constraints.Table(check, edge), []).append(result)
+    for table in constraints.TABLES:
+        label = table.label(cell)
+        errors = []
+        points = {}
+        for result in by_table.get(table, []):
+            if result.error:
+                errors.append(f"{result.name}: {result.error.splitlines()[0]}")
+                continue
+            for point in result.values["points"]:
+                points[(point["data_slew_ps"], point["clock_slew_ps"])] = point
+        values = []
+        for data_slew in constraints.SLEWS_PS:
+            row = []
+            for clock_slew in constraints.SLEWS_PS:
+                point = points.get((data_slew, clock_slew))
+                if point is None:
+                    if not errors:
+                        errors.append(f"no result at data slew {data_slew} ps, clock slew {clock_slew} ps")
+                    row.append(None)
+                elif point["status"] != "found":
+                    errors.append(f"data slew {data_slew} ps, clock slew {clock_slew} ps: {point['status']}, "
+                                  f"{point['reason']}")
+                    row.append(None)
+                else:
+                    row.append(point["value_ps"])
+            values.append(row)
+        if errors:
+            misses[label] = "; ".join(errors)
+        else:
+            tables[label] = {"timing_type": table.timing_type(cell), "group": table.group,
+                             "data_slews": list(constraints.SLEWS_PS), "clock_slews": list(constraints.SLEWS_PS), "values": values}
+
+    # leave out both tables of an edge whose setup and hold overlap
+    for edge in constraints.EDGES:
+        setup = tables.get(constraints.Table("setup", edge).label(cell))
+        hold = tables.get(constraints.Table("hold", edge).label(cell))
+        if setup is None or hold is None:
+            continue
+        faults = qa.overlap_faults(setup["values"], hold["values"], constraints.SLEWS_PS, constraints.SLEWS_PS)
+        if faults:
+            for table in (constraints.Table("setup", edge), constraints.Table("hold", edge)):
+                misses[table.label(cell)] = f"setup plus hold is negative at {'; '.join(faults)}"
+                tables.pop(table.label(cell))
+    return tables, misses
+
+
 def assemble_capacitance(cell, results):
     """Pin capacitance, the larger of the two side states for each edge."""
     capacitance = {}
@@ -77,12 +131,13 @@ def assemble_capacitance(cell, results):
 
 
 def unit_decks(cell, corner, build):
-    """Header source, header and every deck of one unit, the clock-to-output decks first."""
+    """Header source, header and every deck of one unit: clock-to-output, capacitance, then constraint rows."""
     header_path = liberty.shipped_seq_library(corner.process)
     header = liberty.read_header(header_path)
     thresholds = liberty.thresholds_from_header(header)
     netlist = write_netlist(cell, build / "netlists")
-    return header_path, header, clk2q_decks(cell, corner, netlist, thresholds) + pincap_decks(cell, corner, netlist)
+    decks = clk2q_decks(cell, corner, netlist, thresholds) + pincap_decks(cell, corner, netlist)
+    return header_path, header, decks + constraints.row_decks(cell, corner, netlist, thresholds)
 
 
 def run_longest_first(decks, workers, build, progress):
@@ -145,10 +200,11 @@ def characterise(units, build, workers):
                                 for cell, corner, _, _, unit_deck_list, first in plans])
     results = run_longest_first(decks, workers, build, progress)
     arc_count = len(timing.SLEWS_PS)
+    cap_count = arc_count + 2
     for cell, corner, header_path, header, unit_deck_list, first in plans:
         unit_results = results[first:first + len(unit_deck_list)]
-        summaries.append(_write_unit(cell, corner, header_path, header, unit_deck_list,
-                                     unit_results[:arc_count], unit_results[arc_count:], build))
+        summaries.append(_write_unit(cell, corner, header_path, header, unit_deck_list, unit_results[:arc_count],
+                                     unit_results[arc_count:cap_count], unit_results[cap_count:], build))
     return summaries
 
 
@@ -185,14 +241,32 @@ def _write_absent(cell, corner, reason, build):
                                   "misses": {f"cell:{cell.name}": reason}})
 
 
-def _write_unit(cell, corner, header_path, header, unit_deck_list, arc_results, cap_results, build):
+def constraint_figures(results):
+    """Trials and ngspice CPU time of the constraint rows, with the runs per point."""
+    done = [r for r in results if not r.error]
+    runs = sum(r.values["runs"] for r in done)
+    points = sum(len(r.values["points"]) for r in done)
+    return {"points": points, "runs": runs, "runs_per_point": round(runs / points, 2) if points else None,
+            "cpu_s": round(sum(r.values["cpu_s"] + _deck_cpu(r) for r in done), 1)}
+
+
+def _deck_cpu(result):
+    """CPU time of a deck's first ngspice run, as run now or as stored with its cached result."""
+    return result.cpu_s if not result.cached else (result.cpu_s_stored or 0.0)
+
+
+def _write_unit(cell, corner, header_path, header, unit_deck_list, arc_results, cap_results, constraint_results,
+                build):
     arc, arc_misses = assemble_arc(cell, arc_results)
     capacitance, cap_errors = assemble_capacitance(cell, cap_results)
-    results = arc_results + cap_results
+    tables, constraint_misses = assemble_constraints(cell, constraint_results)
+    results = arc_results + cap_results + constraint_results
 
     misses = {}
     if arc_misses:
         misses[f"arc:{cell.name}/{corner.name}/{cell.clock}_to_{cell.output}"] = "; ".join(arc_misses)
+    for label, reason in constraint_misses.items():
+        misses[f"arc:{cell.name}/{corner.name}/{label}"] = reason
     if cap_errors:
         misses[f"ocf:liberty:{cell.name}/{corner.name}/present"] = "; ".join(cap_errors)
 
@@ -204,15 +278,17 @@ def _write_unit(cell, corner, header_path, header, unit_deck_list, arc_results, 
     else:
         area = kit.cell_area(cell.name)
         text = liberty.library_text(corner, header, [
-            liberty.cell_text(cell, area, capacitance, timing.loads_ff(cell.drive), arc)], GENERATOR, cell.name)
+            liberty.cell_text(cell, area, capacitance, timing.loads_ff(cell.drive), arc, tables)], GENERATOR, cell.name)
         lib_path.write_text(text)
         stale.write_manifest(lib_path, stale.manifest(cell, corner, unit_deck_list, GENERATOR, header_path))
 
     summary = {
         "cell": cell.name, "corner": corner.name, "header_from": header_path.name,
         "slowest": slowest_points(arc_results),
+        "constraints": constraint_figures(constraint_results),
         "decks": len(results), "cached": sum(r.cached for r in results),
-        "cpu_s": round(sum(r.cpu_s if not r.cached else (r.cpu_s_stored or 0.0) for r in results), 1),
+        "cpu_s": round(sum(_deck_cpu(r) for r in results)
+                       + sum(r.values["cpu_s"] for r in constraint_results if not r.error), 1),
         "misses": misses,
     }
     return _write_summary(build, summary)

@@ -7,7 +7,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from ocf import characterise, kit, liberty, misses, pool, report, specs, stale, timing
+from ocf import characterise, kit, liberty, misses, pool, pushout, report, specs, stale, timing
 
 
 def _workers(value):
@@ -153,8 +153,9 @@ def cmd_misses(args):
 
 
 def cmd_summary(args):
-    print("| corner | cell | decks | ngspice CPU (s) | longest clock-to-output | most of its settle window used |")
-    print("|---|---|---|---|---|---|")
+    print("| corner | cell | decks | ngspice CPU (s) | constraint CPU (s) | runs per constraint point "
+          "| longest clock-to-output | most of its settle window used |")
+    print("|---|---|---|---|---|---|---|---|")
     for summary in misses.unit_summaries(args.build, args.corner):
         slowest = summary.get("slowest")
         if not slowest:
@@ -164,7 +165,10 @@ def cmd_summary(args):
             delay = f"{d['delay_ps']:.1f} ps at slew {d['slew_ps']:g} ps, load {d['load_ff']:g} fF"
             settle = (f"{w['used_ps']:.0f} of {w['window_ps']:.0f} ps ({100 * w['used_ps'] / w['window_ps']:.0f}%) "
                       f"at slew {w['slew_ps']:g} ps, load {w['load_ff']:g} fF")
+        figures = summary.get("constraints") or {}
+        per_point = figures.get("runs_per_point")
         print(f"| {summary['corner']} | {summary['cell']} | {summary['decks']} | {summary['cpu_s']:.0f} | "
+              f"{figures.get('cpu_s', 0):.0f} | {per_point if per_point is not None else 'none'} | "
               f"{delay} | {settle} |")
     return 0
 
@@ -180,6 +184,23 @@ def cmd_stale(args):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
     return 1 if stale.failed(record) else 0
+
+
+def cmd_pushout(args):
+    cells = {c.name: c for c in specs.read_cells(args.cells)}
+    corners = {c.name: c for c in read_checked_corners(args.corners)}
+    build = Path(args.build) / "pushout"
+    units = []
+    for cell_name in args.cell:
+        cell, corner = cells[cell_name], corners[args.corner]
+        lib_path = Path(args.libs) / corner.name / f"{cell.name}.lib"
+        units.append((cell, corner, lib_path, characterise.write_netlist(cell, build / "netlists")))
+    problems = pushout.check(units, build, _workers(args.workers))
+    for unit, found in sorted(problems.items()):
+        for problem in found:
+            print(f"pushout: {unit}: {problem}", file=sys.stderr)
+    print(f"pushout: {len(units)} units, {len(problems)} failing", file=sys.stderr)
+    return 1 if problems else 0
 
 
 def cmd_report(args):
@@ -243,6 +264,15 @@ def main(argv=None):
     check_stale.add_argument("--no-spot", action="store_true", help="compare the manifests only")
     check_stale.set_defaults(func=cmd_stale)
 
+    push = sub.add_parser("pushout", help="clock-to-output at written setup and hold, by ngspice .measure")
+    push.add_argument("--cells", default="cells.toml")
+    push.add_argument("--corners", nargs="+", default=["corners/reference.toml", "corners/default.toml"])
+    push.add_argument("--libs", default="build/sample/lib", help="folder of the per-cell libraries by corner")
+    push.add_argument("--corner", required=True)
+    push.add_argument("--cell", nargs="+", required=True)
+    push.add_argument("--workers", type=int, default=0)
+    push.set_defaults(func=cmd_pushout)
+
     units = sub.add_parser("units", help="where each unit of the merged libraries came from, and its checks")
     units.add_argument("--corner", nargs="+", required=True)
     units.set_defaults(func=cmd_units)
@@ -257,6 +287,6 @@ def main(argv=None):
     try:
         return args.func(args)
     except (specs.SpecError, liberty.LibertyError, misses.MissesError, report.ReportError,
-            kit.KitError, stale.StaleError, OSError) as err:
+            kit.KitError, stale.StaleError, pushout.PushoutError, OSError) as err:
         print(f"ocf: error: {err}", file=sys.stderr)
         return 2

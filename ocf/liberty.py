@@ -1,9 +1,12 @@
 """Liberty writer"""
 
 import gzip
+import math
 import re
 import zlib
 from pathlib import Path
+
+from liberty.parser import parse_liberty
 
 from ocf import kit, specs
 
@@ -87,6 +90,52 @@ def thresholds_from_header(header):
     )
 
 
+def read_pins(path, cell):
+    """The pin groups of one cell of a Liberty file, by name; the cell's clock, data and output must be there."""
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: Liberty file is missing") from None
+    except Exception as err:
+        raise LibertyError(f"{path}: Liberty cannot be parsed ({type(err).__name__})") from None
+    group = library.get_group("cell", cell.name)
+    if group is None:
+        raise LibertyError(f"{path}: no cell {cell.name}")
+    pins = {pin.args[0].strip('"'): pin for pin in group.get_groups("pin")}
+    for name in (cell.clock, cell.data, cell.output):
+        if name not in pins:
+            raise LibertyError(f"{path}: no pin {name}")
+    return pins
+
+
+def grid_value(table, x, y, what):
+    """A table's value at one of its grid points."""
+    def position(index, wanted, name):
+        for place, value in enumerate(float(v) for v in table.get_array(name)[0]):
+            if math.isclose(value, wanted, rel_tol=1e-9, abs_tol=1e-12):
+                return place
+        raise LibertyError(f"{what} {name} has no index entry {wanted:g}")
+
+    return float(table.get_array("values")[position("index_1", x, "index_1")][position("index_2", y, "index_2")])
+
+
+def constraint_values(path, pins, cell, data_slew, clock_slew):
+    """Each constraint table of the data pin at one grid point, by (timing_type, table name)."""
+    values = {}
+    for entry in pins[cell.data].get_groups("timing"):
+        if str(entry.get("related_pin")).strip('"') != cell.clock:
+            raise LibertyError(f"{path}: pin {cell.data} has a timing group related to another pin")
+        timing_type = str(entry.get("timing_type"))
+        for name in ("rise_constraint", "fall_constraint"):
+            table = entry.get_group(name)
+            if table is None:
+                continue
+            if (timing_type, name) in values:
+                raise LibertyError(f"{path}: two {timing_type} {name} tables")
+            values[(timing_type, name)] = grid_value(table, data_slew, clock_slew, f"{path} {timing_type} {name}")
+    return values
+
+
 def interpolate(index_1, index_2, values, x, y):
     """Bilinear value of a table at (x, y) inside its index, as an STA tool reads it."""
     def bracket(index, value, name):
@@ -105,8 +154,13 @@ def _number(value):
     return f"{value:.6g}"
 
 
-def _index(values):
-    return ", ".join(_number(v) for v in values)
+def _index(values, number=None):
+    return ", ".join((number or _number)(v) for v in values)
+
+
+def _passing_number(value):
+    """A constraint rounded up to 0.1 fs, so that the written value never lies below the passing end."""
+    return f"{math.ceil(round(value * 1e4, 6)) / 1e4:.10g}"
 
 
 def library_name(corner, cell=None):
@@ -154,16 +208,22 @@ def header_text(corner, header, generator, cell=None):
         '    index_1 ("1, 2, 3, 4, 5, 6, 7");',
         '    index_2 ("1, 2, 3, 4, 5, 6, 7");',
         "  }",
+        "  lu_table_template (constraint_template_4x4) {",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        '    index_1 ("1, 2, 3, 4");',
+        '    index_2 ("1, 2, 3, 4");',
+        "  }",
     ]
     return "\n".join(lines) + "\n"
 
 
-def _table(name, slews, loads, values):
-    lines = [f"        {name} (delay_template_7x7) {{",
+def _table(name, slews, loads, values, template="delay_template_7x7", number=None):
+    lines = [f"        {name} ({template}) {{",
              f'          index_1 ("{_index(slews)}");',
              f'          index_2 ("{_index(loads)}");',
              "          values ( \\"]
-    rows = [f'            "{_index(row)}"' for row in values]
+    rows = [f'            "{_index(row, number)}"' for row in values]
     lines.append(", \\\n".join(rows) + " \\")
     lines.append("          );")
     lines.append("        }")
@@ -177,8 +237,27 @@ def _capacitance_lines(cap, indent):
             f"{pad}fall_capacitance : {_number(cap['fall_capacitance'])};"]
 
 
-def cell_text(cell, area, capacitance, loads, arc):
-    """One cell group: pins, state group and the clock-to-output arc."""
+def _constraint_lines(cell, constraints):
+    """Setup and hold groups of the data pin, one per timing type, rise before fall."""
+    lines = []
+    by_type = {}
+    for entry in constraints.values():
+        by_type.setdefault(entry["timing_type"], []).append(entry)
+    for timing_type in sorted(by_type, key=lambda name: (not name.startswith("setup"), name)):
+        lines += [
+            "      timing () {",
+            f'        related_pin : "{cell.clock}";',
+            f"        timing_type : {timing_type};",
+        ]
+        for entry in sorted(by_type[timing_type], key=lambda e: e["group"] != "rise_constraint"):
+            lines += _table(entry["group"], entry["data_slews"], entry["clock_slews"], entry["values"],
+                            "constraint_template_4x4", _passing_number)
+        lines.append("      }")
+    return lines
+
+
+def cell_text(cell, area, capacitance, loads, arc, constraints=None):
+    """One cell group: pins, state group, setup and hold, and the clock-to-output arc."""
     edge = "rising_edge" if cell.active_edge == "rise" else "falling_edge"
     clocked_on = cell.clock if cell.active_edge == "rise" else f"!{cell.clock}"
     lines = [
@@ -199,6 +278,8 @@ def cell_text(cell, area, capacitance, loads, arc):
             lines.append("      clock : true;")
         lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
         lines += _capacitance_lines(capacitance[pin], 6)
+        if pin == cell.data and constraints:
+            lines += _constraint_lines(cell, constraints)
         lines.append("    }")
     function = "IQN" if cell.output_inverted else "IQ"
     lines += [

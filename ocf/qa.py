@@ -16,3 +16,15 @@ def table_faults(name, values, is_slew):
             if math.isfinite(row[j - 1]) and math.isfinite(row[j]) and row[j] < row[j - 1]:
                 faults.append(f"{name}[{i}] falls with load from {row[j - 1]:g} to {row[j]:g} at column {j}")
     return faults
+
+
+def overlap_faults(setup, hold, data_slews, clock_slews):
+    """Grid points where setup plus hold is negative."""
+    faults = []
+    for i, data_slew in enumerate(data_slews):
+        for j, clock_slew in enumerate(clock_slews):
+            total = setup[i][j] + hold[i][j]
+            if not math.isfinite(total) or total < 0:
+                faults.append(f"data slew {data_slew:g} ps, clock slew {clock_slew:g} ps "
+                              f"({setup[i][j]:g} + {hold[i][j]:g} ps)")
+    return faults

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from ocf import characterise, timing
+from ocf import characterise, constraints, timing
 from ocf.pool import Deck, Result
 from ocf.specs import Cell, Corner
 
@@ -114,3 +114,65 @@ def test_slowest_points_pick_the_greatest_in_both_orders():
 
 def test_slowest_points_of_a_missed_arc_are_none():
     assert characterise.slowest_points([Result("r", "k", None, "ngspice exited 1", False, 1.0)]) is None
+
+
+def constraint_results(value, change=None):
+    """Row results of the four tables, value(table, data slew, clock slew) at each point."""
+    results = []
+    for table in constraints.TABLES:
+        for clock_slew in constraints.SLEWS_PS:
+            points = []
+            for data_slew in constraints.SLEWS_PS:
+                point = {"data_slew_ps": data_slew, "clock_slew_ps": clock_slew, "status": "found",
+                         "value_ps": value(table, data_slew, clock_slew), "low_ps": None, "high_ps": None,
+                         "reason": "", "reference_ps": 50.0, "runs": 8}
+                if change and change[0] == (table, data_slew, clock_slew):
+                    point.update(change[1])
+                points.append(point)
+            name = f"DFFX/tt/constraint/{table.check}_{table.edge}_clock{clock_slew}"
+            results.append(Result(name, "k", {"points": points, "cpu_s": 1.0, "runs": 32}, None, False, 1.0))
+    return results
+
+
+def distinct(table, data_slew, clock_slew):
+    return (10.0 if table.check == "setup" else -2.0) + data_slew / 10 - clock_slew / 100
+
+
+def test_constraint_tables_are_indexed_by_data_then_clock_slew():
+    tables, misses = characterise.assemble_constraints(DFFH, constraint_results(distinct))
+    assert misses == {}
+    setup = tables["D_setup_rising_rise_constraint"]
+    assert setup["timing_type"] == "setup_rising" and setup["group"] == "rise_constraint"
+    assert setup["values"][1][2] == distinct(constraints.Table("setup", "rise"), 20, 80)
+    assert setup["values"][2][1] == distinct(constraints.Table("setup", "rise"), 80, 20)
+
+
+def test_open_bracket_leaves_only_its_table_out():
+    table = constraints.Table("hold", "fall")
+    results = constraint_results(distinct, ((table, 80, 5), {"status": "open", "value_ps": None,
+                                                             "reason": "all 13 trials low from 0 to 120"}))
+    tables, misses = characterise.assemble_constraints(DFFH, results)
+    assert list(misses) == ["D_hold_rising_fall_constraint"]
+    assert "data slew 80 ps, clock slew 5 ps: open, all 13 trials low" in misses["D_hold_rising_fall_constraint"]
+    assert len(tables) == 3
+
+
+def test_failed_row_job_is_a_miss_of_its_table():
+    results = constraint_results(distinct)
+    results[0] = Result(results[0].name, "k", None, "measure failed: reference trial fails", False, 1.0)
+    tables, misses = characterise.assemble_constraints(DFFH, results)
+    assert list(misses) == ["D_setup_rising_rise_constraint"] and "reference trial fails" in misses[
+        "D_setup_rising_rise_constraint"]
+
+
+def test_negative_setup_plus_hold_leaves_both_tables_of_its_edge_out():
+    def overlapping(table, data_slew, clock_slew):
+        if (table.check, table.edge, data_slew, clock_slew) == ("hold", "rise", 320, 320):
+            return -40.0
+        return distinct(table, data_slew, clock_slew)
+
+    tables, misses = characterise.assemble_constraints(DFFH, constraint_results(overlapping))
+    assert sorted(misses) == ["D_hold_rising_rise_constraint", "D_setup_rising_rise_constraint"]
+    assert "setup plus hold is negative at data slew 320 ps, clock slew 320 ps" in misses[
+        "D_hold_rising_rise_constraint"]
+    assert sorted(tables) == ["D_hold_rising_fall_constraint", "D_setup_rising_fall_constraint"]

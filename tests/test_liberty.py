@@ -7,7 +7,7 @@ import subprocess
 import pytest
 from liberty.parser import parse_liberty
 
-from ocf import liberty, timing
+from ocf import constraints, liberty, timing
 from ocf.specs import Cell, Corner
 
 CORNER = Corner("tt_0p70v_25c", "tt", 0.70, 25.0, True)
@@ -260,3 +260,59 @@ def test_interpolation_outside_the_index_fails(x, y):
     slews, loads, values = corner_table()
     with pytest.raises(liberty.LibertyError, match="outside"):
         liberty.interpolate(slews, loads, values, x, y)
+
+
+def constraint_tables(cell):
+    """All four tables, every entry different, as characterise assembles them."""
+    tables = {}
+    for k, table in enumerate(constraints.TABLES):
+        values = [[k * 100 + 10 * i + j - 5.5 for j in range(4)] for i in range(4)]
+        tables[table.label(cell)] = {"timing_type": table.timing_type(cell), "group": table.group,
+                                     "data_slews": list(constraints.SLEWS_PS),
+                                     "clock_slews": list(constraints.SLEWS_PS), "values": values}
+    return tables
+
+
+@pytest.mark.parametrize("cell", [DFFH, DFFL], ids=["rising", "falling"])
+def test_constraint_groups_are_written_and_read_quietly(tmp_path, cell):
+    text = liberty.library_text(CORNER, header(), [
+        liberty.cell_text(cell, 0.3, CAPS, timing.loads_ff(cell.drive), arc(cell), constraint_tables(cell))],
+        "pytest", cell.name)
+    path = tmp_path / f"{cell.name}.lib"
+    path.write_text(text)
+    group = parse_liberty(text).get_group("cell", cell.name)
+    pin = [p for p in group.get_groups("pin") if p.args[0].strip('"') == "D"][0]
+    kinds = [str(t.get("timing_type")) for t in pin.get_groups("timing")]
+    edge = "rising" if cell.active_edge == "rise" else "falling"
+    assert kinds == [f"setup_{edge}", f"hold_{edge}"]
+    hold = pin.get_groups("timing")[1]
+    fall = hold.get_group("fall_constraint")
+    assert [float(v) for v in fall.get_array("index_1")[0]] == [5, 20, 80, 320]
+    assert float(fall.get_array("values")[1][2]) == 300 + 10 + 2 - 5.5
+    assert_quiet(opensta(tmp_path, [path]))
+
+
+@pytest.mark.parametrize("value, written", [
+    (103.28125, "103.2813"), (-123.90875, "-123.9087"), (1.5625000000000002, "1.5625"), (-4.6875, "-4.6875"),
+    (14.574759945130308, "14.5748"), (0.0, "0")])
+def test_constraints_are_written_on_the_passing_side(value, written):
+    assert liberty._passing_number(value) == written
+    assert float(written) >= value - 1e-12
+
+
+def test_constraint_values_are_read_at_a_grid_point_and_refuse_a_foreign_group(tmp_path):
+    text = liberty.library_text(CORNER, header(), [
+        liberty.cell_text(DFFH, 0.3, CAPS, timing.loads_ff(1), arc(DFFH), constraint_tables(DFFH))], "pytest", DFFH.name)
+    path = tmp_path / "unit.lib"
+    path.write_text(text)
+    values = liberty.constraint_values(path, liberty.read_pins(path, DFFH), DFFH, 320, 5)
+    assert values[("hold_rising", "rise_constraint")] == 200 + 30 + 0 - 5.5
+    with pytest.raises(liberty.LibertyError, match="has no index entry 40"):
+        liberty.constraint_values(path, liberty.read_pins(path, DFFH), DFFH, 40, 5)
+    path.write_text(text.replace('related_pin : "CLK";\n        timing_type : hold_rising;',
+                                 'related_pin : "D";\n        timing_type : hold_rising;'))
+    with pytest.raises(liberty.LibertyError, match="related to another pin"):
+        liberty.constraint_values(path, liberty.read_pins(path, DFFH), DFFH, 320, 5)
+    path.write_text(text.replace("pin (QN)", "pin (Q)"))
+    with pytest.raises(liberty.LibertyError, match="no pin QN"):
+        liberty.read_pins(path, DFFH)

@@ -1,0 +1,319 @@
+"""Setup and hold"""
+
+from dataclasses import dataclass
+from functools import partial
+from pathlib import Path
+
+import numpy as np
+
+from ocf import bisect, pool, timing
+from ocf.deck import PLACEHOLDER, fill, spice_number
+from ocf.measure import MeasureError, crossing, crossings, value_at
+from ocf.raw import read_raw
+
+SLEWS_PS = (5, 20, 80, 320)
+CHECKS = ("setup", "hold")
+EDGES = ("rise", "fall")
+PUSH_OUT = 0.10
+GLITCH_FRACTION = 0.10
+FINAL_FRACTION = 0.10
+WIDTH_PS = 0.5
+# a trial measures 50% crossings only, which a 2 ps largest step resolves as the 1 ps one does
+# (see the step comparison in reports/runs.md); the clock-to-output tables keep 1 ps for their slews
+STEP_MAX_PS = 2
+STEP_PS = 10
+BRACKET_LIMIT = 12
+BISECT_LIMIT = 10
+TRIAL_KEYS = ("EARLY", "LATE", "STOP")
+RULE = (f"push-out {PUSH_OUT:g}, hold glitch {GLITCH_FRACTION:g} of VDD, final level within {FINAL_FRACTION:g} "
+        f"of VDD, hold early edge a settle window before the late one")
+CONSTRAINTS_MODULES = (str(Path(__file__).resolve()), str(Path(bisect.__file__).resolve()),
+                       str(timing.TIMING_MODULE))
+
+
+@dataclass(frozen=True)
+class Table:
+    check: str
+    edge: str
+
+    def timing_type(self, cell):
+        return f"{self.check}_{'rising' if cell.active_edge == 'rise' else 'falling'}"
+
+    @property
+    def group(self):
+        return f"{self.edge}_constraint"
+
+    @property
+    def captured(self):
+        # a setup trial captures its data edge's new level, a hold trial the level before its late edge
+        return int((self.edge == "rise") == (self.check == "setup"))
+
+    def label(self, cell):
+        return f"{cell.data}_{self.timing_type(cell)}_{self.group}"
+
+
+TABLES = tuple(Table(check, edge) for check in CHECKS for edge in EDGES)
+
+
+@dataclass(frozen=True)
+class Verdict:
+    passed: bool
+    delay_ps: float | None
+    reason: str
+
+
+@dataclass(frozen=True)
+class Bench:
+    """One cell at one corner, slews and captured level fixed, for trials that differ only in data timing."""
+    cell: object
+    corner: object
+    thresholds: object
+    data_slew_ps: float
+    clock_slew_ps: float
+    captured: int
+
+    @property
+    def load_ff(self):
+        return timing.loads_ff(self.cell.drive)[0]
+
+    @property
+    def settle(self):
+        return timing.settle_ps(self.corner, self.load_ff)
+
+    def generous_ps(self):
+        """Setup that ends the data ramp a settle window before the clock ramp starts."""
+        return self.settle + (self.clock_slew_ps + self.data_slew_ps) / 0.8 / 2
+
+    def hold_early_ps(self, late):
+        """Generous setup of a hold trial, moved earlier so that a settle window separates the two data ramps."""
+        return max(self.generous_ps(), self.settle + self.data_slew_ps / 0.8 - late)
+
+    def times(self, early, late=None):
+        """Clock edge, start of the quiet time before it, and stop of one trial, in ps."""
+        ramp_clock = self.clock_slew_ps / 0.8
+        ramp_data = self.data_slew_ps / 0.8
+        quiet = 3 * self.settle + 2 * timing.FAST_RAMP_PS
+        clock = quiet + max(ramp_clock / 2, early + ramp_data / 2)
+        last = ramp_clock / 2 if late is None else max(ramp_clock / 2, late + ramp_data / 2)
+        return {"quiet": quiet, "clock": clock, "stop": clock + last + self.settle}
+
+    def template(self, plan):
+        """The trial deck with every value filled but the data timing and stop."""
+        cell, corner = self.cell, self.corner
+        idle, active = (0.0, corner.vdd) if cell.active_edge == "rise" else (corner.vdd, 0.0)
+        new = corner.vdd * self.captured
+        keep = {key: f"<<{key}>>" for key in TRIAL_KEYS}
+        return fill("constraint", {
+            **keep,
+            "PLAN": plan,
+            "CELL": cell.name,
+            "TEMP": spice_number(corner.temp),
+            "VDD": spice_number(corner.vdd),
+            "LOAD": spice_number(self.load_ff * 1e-15),
+            "CLOCK_IDLE": spice_number(idle),
+            "CLOCK_ACTIVE": spice_number(active),
+            "DATA_OLD": spice_number(corner.vdd - new),
+            "DATA_NEW": spice_number(new),
+            "CLOCK_RAMP": spice_number(self.clock_slew_ps / 0.8 * 1e-12),
+            "DATA_RAMP": spice_number(self.data_slew_ps / 0.8 * 1e-12),
+            "FAST_RAMP": spice_number(timing.FAST_RAMP_PS * 1e-12),
+            "SETTLE": spice_number(self.settle * 1e-12),
+            "PORTS": timing.instance_ports(cell.name, {cell.clock: "clk", cell.data: "d", cell.output: "out"}),
+            "STEP": spice_number(STEP_MAX_PS * 1e-12),
+        })
+
+
+def trial_text(template, bench, early, late=None):
+    # a missing late edge is placed a second after the stop, outside the run, and tran
+    # takes its stop with six digits, so the run goes on 1 ps past the stop
+    times = bench.times(early, late)
+    values = {"EARLY": spice_number(early * 1e-12),
+              "LATE": spice_number(1.0 if late is None else late * 1e-12),
+              "STOP": spice_number((times["stop"] + 1) * 1e-12)}
+    return PLACEHOLDER.sub(lambda m: values[m.group(1)], template), times
+
+
+def output_edge(cell, captured):
+    return "fall" if bool(captured) == bool(cell.output_inverted) else "rise"
+
+
+def judge(t, clock, out, *, vdd, clock_edge, out_edge, clock_pct, out_pct, start, stop, reference_ps, hold):
+    """Whether a trial captured its level in time, and for hold, kept it."""
+    target = vdd if out_edge == "rise" else 0.0
+    final = value_at(t, out, stop)
+    if abs(final - target) > FINAL_FRACTION * vdd:
+        return Verdict(False, None, f"output ends at {final:.3f} V, not at {target:.3f} V")
+
+    # time the capture to the output's last crossing, so that a capture that turns back and resolves late is late
+    t_clock = crossing(t, clock, vdd * clock_pct / 100, clock_edge, after=start, before=stop)
+    toward = crossings(t, out, vdd * out_pct / 100, out_edge, after=start, before=stop)
+    if not len(toward):
+        return Verdict(False, None, "output never crosses toward its captured level")
+    t_out = float(toward[-1])
+    delay = (t_out - t_clock) * 1e12
+    if reference_ps is not None and delay > (1 + PUSH_OUT) * reference_ps:
+        return Verdict(False, delay, f"clock-to-output {delay:.2f} ps is {100 * (delay / reference_ps - 1):.1f}% "
+                                     f"over its {reference_ps:.2f} ps with generous setup and hold")
+
+    # hold the captured level once reached
+    if hold:
+        t = np.asarray(t)
+        after = np.asarray(out)[t >= toward[0]]
+        toward_target = after if out_edge == "rise" else -after
+        retreat = float(np.max(np.maximum.accumulate(toward_target) - toward_target))
+        if retreat > GLITCH_FRACTION * vdd:
+            return Verdict(False, delay, f"output moves {100 * retreat / vdd:.1f}% of VDD back after the capture")
+    return Verdict(True, delay, "")
+
+
+class Trials:
+    """The trials of one bench, run one after another in the job's own folder."""
+
+    def __init__(self, bench, template, run_dir, thresholds):
+        self.bench = bench
+        self.template = template
+        self.run_dir = Path(run_dir)
+        self.thresholds = thresholds
+        self.cpu_s = 0.0
+        self.runs = 0
+        self.reference_ps = None
+
+    def run(self, early, late=None, reference_ps=None, text=None):
+        bench, th = self.bench, self.thresholds
+        returncode = 0
+        if text is None:
+            text, times = trial_text(self.template, bench, early, late)
+            (self.run_dir / "constraint.raw").unlink(missing_ok=True)
+            (self.run_dir / "deck.sp").write_text(text)
+            returncode, cpu_s, _ = pool._simulate(self.run_dir)
+            self.cpu_s += cpu_s
+        else:
+            times = bench.times(early, late)
+        self.runs += 1
+        output = (self.run_dir / "ngspice.out").read_text(errors="replace").splitlines()
+        problem = pool._failure(output, returncode, ())
+        if problem:
+            raise MeasureError(f"trial at {early:g}/{late} ps: {problem}")
+        plot, = read_raw(self.run_dir / "constraint.raw")
+        cell = bench.cell
+        clock_edge = cell.active_edge
+        out_edge = output_edge(cell, bench.captured)
+        return judge(plot["time"], plot["v(clk)"], plot["v(out)"], vdd=bench.corner.vdd,
+                     clock_edge=clock_edge, out_edge=out_edge,
+                     clock_pct=th.input_rise if clock_edge == "rise" else th.input_fall,
+                     out_pct=th.output_rise if out_edge == "rise" else th.output_fall,
+                     start=times["quiet"] * 1e-12, stop=times["stop"] * 1e-12,
+                     reference_ps=reference_ps, hold=late is not None)
+
+
+def trial(trials, table, x):
+    """One trial of a table at offset x, judged against the bench's reference."""
+    bench = trials.bench
+    if table.check == "setup":
+        return trials.run(x, None, trials.reference_ps)
+
+    return trials.run(bench.hold_early_ps(x), x, trials.reference_ps)
+
+
+def _search(trials, table, start):
+    """Bisect one point of a table on the signed offset, by the push-out rule."""
+    step = STEP_PS * timing.settle_scale(trials.bench.corner)
+    return bisect.offset(lambda x: trial(trials, table, x).passed, start, step, WIDTH_PS, BRACKET_LIMIT, BISECT_LIMIT)
+
+
+def _reference(trials, text=None):
+    bench = trials.bench
+    verdict = trials.run(bench.generous_ps(), None, None, text=text)
+    if not verdict.passed:
+        raise MeasureError(f"data slew {bench.data_slew_ps:g} ps, clock slew {bench.clock_slew_ps:g} ps: "
+                           f"reference trial fails ({verdict.reason})")
+    trials.reference_ps = verdict.delay_ps
+
+
+def row_deck(cell, corner, netlist, thresholds, table, clock_slew, data_slews=SLEWS_PS, start=0.0):
+    """One job: the points of one table row, each bracket started from the one before."""
+    if {thresholds.input_rise, thresholds.input_fall} != {50.0}:
+        raise MeasureError("the constraint deck places its edges by their 50% crossings, "
+                           f"not the library's {thresholds.input_rise}/{thresholds.input_fall}%")
+    benches = [Bench(cell, corner, thresholds, s, clock_slew, table.captured) for s in data_slews]
+    plan = (f"{table.check} of the {table.edge} data edge, clock slew {clock_slew:g} ps, "
+            f"data slews {' '.join(f'{s:g}' for s in data_slews)} ps, step {STEP_PS} ps scaled, "
+            f"width {WIDTH_PS} ps, limits {BRACKET_LIMIT} and {BISECT_LIMIT}, {RULE}")
+    first = benches[0]
+    text, _ = trial_text(first.template(plan), first, first.generous_ps())
+    measure = partial(measure_row, benches=tuple(benches), table=table, plan=plan, start=start)
+    return pool.Deck(name=f"{cell.name}/{corner.name}/constraint/{table.check}_{table.edge}_clock{clock_slew:g}",
+                     text=text, files=timing._deck_files(netlist, corner), measure=measure,
+                     measure_modules=CONSTRAINTS_MODULES, points=len(benches))
+
+
+def measure_row(run_dir, deck, *, benches, table, plan, start):
+    results = []
+    cpu_s = 0.0
+    runs = 0
+    for index, bench in enumerate(benches):
+        trials = Trials(bench, bench.template(plan), run_dir, bench.thresholds)
+        point = {"data_slew_ps": bench.data_slew_ps, "clock_slew_ps": bench.clock_slew_ps}
+
+        # measure the reference, already run for the first point, then bisect
+        try:
+            _reference(trials, deck.text if index == 0 else None)
+            outcome = _search(trials, table, start)
+        except MeasureError as err:
+            # a failed trial is an error of its point, and the row goes on
+            point.update({"status": "error", "value_ps": None, "low_ps": None, "high_ps": None,
+                          "reason": str(err).splitlines()[0], "reference_ps": trials.reference_ps})
+        else:
+            point.update({"status": outcome.status, "value_ps": outcome.high if outcome.found else None,
+                          "low_ps": outcome.low, "high_ps": outcome.high, "reason": outcome.reason,
+                          "reference_ps": trials.reference_ps})
+            if outcome.found:
+                start = outcome.high
+        point["runs"] = trials.runs
+        cpu_s += trials.cpu_s
+        runs += trials.runs
+        results.append(point)
+    return {"points": results, "cpu_s": cpu_s, "runs": runs}
+
+
+def tightness_deck(cell, corner, netlist, thresholds, written, data_slew, clock_slew):
+    """One job: each written table value at one grid point passes, and 1 ps short of it fails."""
+    tables = [table for table in TABLES if table.label(cell) in written]
+    if not tables:
+        raise MeasureError(f"{cell.name} at {corner.name}: no constraint table to check")
+    captured = sorted({table.captured for table in tables}, reverse=True)
+    benches = tuple(Bench(cell, corner, thresholds, data_slew, clock_slew, c) for c in captured)
+    plan = (f"tightness at data slew {data_slew:g} ps, clock slew {clock_slew:g} ps, {RULE}: "
+            + ", ".join(f"{table.label(cell)} {written[table.label(cell)]:g} ps" for table in tables))
+    text, _ = trial_text(benches[0].template(plan), benches[0], benches[0].generous_ps())
+    measure = partial(measure_tightness, benches=benches, tables=tuple(tables), plan=plan,
+                      written=tuple(sorted(written.items())))
+    return pool.Deck(name=f"{cell.name}/{corner.name}/constraint/tightness", text=text,
+                     files=timing._deck_files(netlist, corner), measure=measure,
+                     measure_modules=CONSTRAINTS_MODULES, points=len(tables))
+
+
+def measure_tightness(run_dir, deck, *, benches, tables, plan, written):
+    written = dict(written)
+    found = {}
+    cpu_s = 0.0
+    for index, bench in enumerate(benches):
+        trials = Trials(bench, bench.template(plan), run_dir, bench.thresholds)
+        _reference(trials, deck.text if index == 0 else None)
+        for table in tables:
+            if table.captured != bench.captured:
+                continue
+            value = written[table.label(bench.cell)]
+            at, short = trial(trials, table, value), trial(trials, table, value - 1)
+            found[table.label(bench.cell)] = {
+                "value_ps": value, "reference_ps": trials.reference_ps,
+                "at": {"passed": at.passed, "delay_ps": at.delay_ps, "reason": at.reason},
+                "short": {"passed": short.passed, "delay_ps": short.delay_ps, "reason": short.reason},
+            }
+        cpu_s += trials.cpu_s
+    return {"tables": found, "cpu_s": cpu_s}
+
+
+def row_decks(cell, corner, netlist, thresholds):
+    return [row_deck(cell, corner, netlist, thresholds, table, clock_slew)
+            for table in TABLES for clock_slew in SLEWS_PS]

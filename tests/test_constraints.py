@@ -1,0 +1,155 @@
+"""Push-out rule and constraint tables"""
+
+import numpy as np
+import pytest
+
+from ocf import constraints, qa
+from ocf.constraints import Table, judge
+
+VDD = 0.7
+PS = 1e-12
+
+
+def waveform(delay_ps, out_edge="fall", dip=0.0, final=None):
+    """Clock rising at 100 ps, output crossing 50% delay_ps later, an optional dip after it settles."""
+    t = np.arange(0, 600.5, 0.5) * PS
+    clock = np.clip((t / PS - 90) / 20, 0, 1) * VDD
+    start, end = 100 + delay_ps - 10, 100 + delay_ps + 10
+    rising = np.clip((t / PS - start) / (end - start), 0, 1) * VDD
+    if dip:
+        rising = rising - dip * VDD * np.exp(-((t / PS - 400) / 10) ** 2)
+    if final is not None:
+        rising = np.where(t / PS > 500, final, rising)
+    out = rising if out_edge == "rise" else VDD - rising
+    return t, clock, out
+
+
+def verdict(t, clock, out, reference_ps, out_edge="fall", hold=False):
+    return judge(t, clock, out, vdd=VDD, clock_edge="rise", out_edge=out_edge, clock_pct=50, out_pct=50,
+                 start=0.0, stop=590 * PS, reference_ps=reference_ps, hold=hold)
+
+
+@pytest.mark.parametrize("out_edge", ["rise", "fall"])
+def test_push_out_just_inside_and_past(out_edge):
+    reference = 50.0
+    inside = verdict(*waveform(reference * 1.099, out_edge), reference, out_edge)
+    past = verdict(*waveform(reference * 1.101, out_edge), reference, out_edge)
+    print(out_edge, inside, past)
+    assert inside.passed and inside.delay_ps == pytest.approx(54.95, abs=0.01)
+    assert not past.passed and "10.1%" in past.reason
+
+
+def test_delay_is_measured_from_the_clock_edge():
+    passed = verdict(*waveform(40.0), None)
+    assert passed.passed and passed.delay_ps == pytest.approx(40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("out_edge", ["rise", "fall"])
+def test_hold_glitch_just_inside_and_past(out_edge):
+    inside = verdict(*waveform(40.0, out_edge, dip=0.099), 40.0, out_edge, hold=True)
+    past = verdict(*waveform(40.0, out_edge, dip=0.101), 40.0, out_edge, hold=True)
+    print(out_edge, inside, past)
+    assert inside.passed
+    assert not past.passed and "10.1% of VDD" in past.reason
+
+
+def test_glitch_counts_only_for_hold():
+    assert verdict(*waveform(40.0, dip=0.3), 40.0, hold=False).passed
+
+
+def test_wrong_final_value_fails():
+    t, clock, out = waveform(40.0, "fall", final=0.5 * VDD)
+    failed = verdict(t, clock, out, 40.0)
+    assert not failed.passed and "ends at" in failed.reason
+
+
+def test_no_capture_fails():
+    t = np.arange(0, 600.5, 0.5) * PS
+    clock = np.clip((t / PS - 90) / 20, 0, 1) * VDD
+    out = np.full_like(t, VDD)
+    assert not verdict(t, clock, out, 40.0).passed
+
+
+def test_captured_levels_of_the_four_tables():
+    captured = {(t.check, t.edge): t.captured for t in constraints.TABLES}
+    assert captured == {("setup", "rise"): 1, ("setup", "fall"): 0, ("hold", "rise"): 0, ("hold", "fall"): 1}
+
+
+class Cell:
+    name, data, clock, output, output_inverted, drive = "DFFX", "D", "CLK", "QN", True, 1
+
+    def __init__(self, active_edge):
+        self.active_edge = active_edge
+
+
+def test_labels_follow_the_active_edge():
+    assert Table("setup", "rise").label(Cell("rise")) == "D_setup_rising_rise_constraint"
+    assert Table("hold", "fall").label(Cell("fall")) == "D_hold_falling_fall_constraint"
+    assert constraints.output_edge(Cell("rise"), 1) == "fall"
+    assert constraints.output_edge(Cell("rise"), 0) == "rise"
+
+
+def test_overlap_rule_just_past_zero():
+    slews = (5, 20)
+    setup = [[10.0, 5.0], [0.0, -3.0]]
+    inside = [[-10.0, -5.0], [0.0, 3.0]]
+    past = [[-10.0, -5.0], [0.0, 2.999]]
+    assert qa.overlap_faults(setup, inside, slews, slews) == []
+    found = qa.overlap_faults(setup, past, slews, slews)
+    assert len(found) == 1 and "data slew 20 ps, clock slew 20 ps" in found[0]
+    assert qa.overlap_faults([[float("nan")]], [[1.0]], (5,), (5,))
+
+
+def test_capture_that_turns_back_is_timed_at_its_last_crossing():
+    t, clock, out = waveform(50.8, "fall")
+    late = (t / PS > 160) & (t / PS < 300)
+    out = np.where(late, 0.62 * VDD, out)
+    out = np.where(t / PS >= 300, np.clip(0.62 * VDD - (t / PS - 300) / 20 * 0.62 * VDD, 0, None), out)
+    found = verdict(t, clock, out, 50.0)
+    print(found)
+    assert not found.passed and found.delay_ps > 190
+
+
+class Corner:
+    name, process, vdd, temp = "tt_0p70v_25c", "tt", 0.70, 25.0
+
+
+def test_hold_early_edge_keeps_a_settle_window_before_the_late_one():
+    bench = constraints.Bench(Cell("rise"), Corner(), None, 320, 5, 0)
+    generous = bench.generous_ps()
+    assert bench.hold_early_ps(300.0) == generous
+    for late in (300.0, 0.0, -20.0, -400.0):
+        early = bench.hold_early_ps(late)
+        gap = (late - 400 / 2) - (-early + 400 / 2)
+        print(late, early, gap)
+        assert early >= generous and gap >= bench.settle - 1e-9
+
+
+def test_failed_trial_is_an_error_of_its_point_only(monkeypatch, tmp_path):
+    class Thresholds:
+        input_rise = input_fall = output_rise = output_fall = 50.0
+
+    calls = []
+
+    def run(self, early, late=None, reference_ps=None, text=None):
+        calls.append(self.bench.data_slew_ps)
+        if self.bench.data_slew_ps == 20:
+            raise constraints.MeasureError("trial at 3/None ps: ngspice reported 'Error: timestep too small'")
+        self.runs += 1
+        self.cpu_s += 0.5
+        if reference_ps is None:
+            return constraints.Verdict(True, 50.0, "")
+        return constraints.Verdict(early >= 4.2, 50.0, "")
+
+    monkeypatch.setattr(constraints.Trials, "run", run)
+    benches = tuple(constraints.Bench(Cell("rise"), Corner(), Thresholds(), s, 20, 1) for s in (5, 20, 80))
+    monkeypatch.setattr(constraints.Bench, "template", lambda self, plan: "* deck")
+    values = constraints.measure_row(tmp_path, type("Deck", (), {"text": "* deck"}), benches=benches, table=Table("setup", "rise"),
+                                     plan="p", start=0.0)
+    statuses = [p["status"] for p in values["points"]]
+    print(values)
+    assert statuses == ["found", "error", "found"]
+    assert "timestep too small" in values["points"][1]["reason"]
+    assert values["points"][2]["value_ps"] == pytest.approx(values["points"][0]["value_ps"])
+    assert values["runs"] == values["points"][0]["runs"] + values["points"][2]["runs"]
+    assert values["cpu_s"] == pytest.approx(0.5 * values["runs"])

@@ -44,16 +44,16 @@ You also need `signoff`, the sign-off command of the machine. It is the project'
 |---|---|
 | `make` | characterises every cell of `cells.toml` at every corner of the two spec files, rewrites the misses of those units in `signoff/pending`, copies each cell's Liberty and input manifest to `lib/<corner>/` (and removes the files of a cell that missed), and merges one library per corner |
 | `make CORNERS=ss_0p63v_m40c WORKERS=4` | the same for one corner (or a list), on four worker processes (default: every core the process may use) |
-| `make check` | runs every test, the CI sample from an empty cache, the merges, the misses comparison, the stale-unit check and `signoff run signoff/ocf.toml`, then prints where each unit came from and `signoff/pending`, whatever failed |
+| `make check` | runs every test, the CI sample from an empty cache, the merges, the misses comparison, the stale-unit check, the push-out check and `signoff run signoff/ocf.toml` with its planted fault, then prints where each unit came from and `signoff/pending`, whatever failed |
 | `make report` | the worst delay and slew errors, overall and per corner, and the kit median from the last `signoff run` |
 | `make memory` | peak memory and CPU time of one 49-point clock-to-output deck |
-| `python -m ocf summary --corner ss_0p63v_m40c` | decks, CPU time and slowest points of the units of the last run |
+| `python -m ocf summary --corner ss_0p63v_m40c` | decks, CPU time (all of it, and that of the constraint tables), runs per constraint point and slowest points of the units of the last run |
 
 While it runs, `make` prints the points done of the points planned for each cell and corner.
 
 `make check` is the test command, and CI (`.ci/run`) checks the machine's tools and calls it. Run `signoff run signoff/ocf.toml` by itself only after `make check`, because its `[[rebuilt]]` check compares the committed libraries with the sample in `build/sample/`.
 
-The flip-flops have no reset, and signoff's benches start from an operating point. At `ss_0p63v_m40c` that operating point converges only from a given power-up state, so `signoff/ocf.toml` sets `start` on one latch node of each flop (the state that Liberty calls 0). DFFLQNx2 still does not converge there, so its logic and arcs items at that corner stand in `signoff/pending` as `tool:` rows, and `tests/test_standin.py` checks its logic and tables at that corner with a `uic` run measured by ngspice `.measure` (5% or 2 ps at a grid point and between grid points).
+The flip-flops have no reset, and signoff's benches start from an operating point. At `ss_0p63v_m40c` that operating point converges only from a given power-up state, so `signoff/ocf.toml` sets `start` on one latch node of each flop (the state that Liberty calls 0). DFFLQNx2 still does not converge there, so its logic and arcs items at that corner stand in `signoff/pending` as `tool:` rows, and `tests/test_standin.py` checks its logic and tables at that corner with a `uic` run measured by ngspice `.measure` (5% or 2 ps at a grid point and between grid points). Its setup and hold there are held by the tightness check of `python -m ocf stale` alone.
 
 The locked specification file `signoff/ocf.limits.toml` is a copy of the shared lock. `scripts/copy-lock.sh` copies it again, and `signoff run` fails its lock check when the two differ.
 
@@ -67,10 +67,26 @@ The decks in `decks/` are templates. One deck reads the model card once and loop
 |---|---|---|
 | `clk2q.sp` | a write of 0 (to set the state), a write of 1 and a write of 0, the last two with the index slew on the clock | delay from the clock's 50% crossing to the output's 50% crossing, and the output's 10-90% slew, for both output edges |
 | `pincap.sp` | two pulses on the pin, with the other input low and then high | charge drawn over the second rising and falling edge, divided by the swing |
+| `constraint.sp` | one setup or hold trial: a write of the old value, then the data edge (or, for hold, a generous early edge and a late one) placed around the measured clock edge | read by the push-out rule below |
+| `pushout.sp` | the data edge at a written setup or hold, with no push-out code behind it | clock-to-output and the final output level by ngspice `.measure` |
 
 A deck's numbers are written with twelve significant digits, and the clock-to-output deck runs 1 ps past its last window, because ngspice takes the stop time of `tran` from a vector with six significant digits. Without the extra picosecond, a run at a product corner, whose scaled settle window is not a round number, could end just before the measurement's stop. The settle window grows as the supply drops and doubles at the slow process. `python -m ocf summary` names, for each unit, the point with the longest clock-to-output delay and the point that used the largest part of its settle window, so you can see that the window holds at every corner.
 
 Delay and slew tables are 7x7. The clock slew index is 5 to 320 ps, and the load index follows the drive strength (0.72 to 46.08 fF for x1 cells, 1.44 to 92.16 fF for x2 cells), with `max_capacitance` the largest load. Input edges are straight ramps whose 10-90% time is the index slew, so the library carries no driver waveform. A point whose output has not settled within 2% of the rail before the next edge is an error for that point, never a value. The pin capacitance is the larger of the two side states for each edge, and `capacitance` is the larger of the rise and fall values.
+
+### Setup and hold
+
+Setup and hold of the data pin are found by bisection on the signed offset between the data edge and the clock edge, both at their 50% crossings. Setup is the time by which the data edge leads the clock edge, and hold the time by which the late data edge follows it, so both may be negative. A trial passes when three things hold:
+
+- the output ends within 10% of VDD of the captured level,
+- its clock-to-output delay, taken to the output's last 50% crossing toward the captured level, is at most 10% over the delay of the same deck with generous setup and hold (the reference, run at the same slews and load),
+- for hold, once it has first crossed 50% the output never moves back toward the late data by more than 10% of VDD.
+
+This push-out rule keeps a written setup away from the edge of capture failure, where the flop resolves slowly and its clock-to-output exceeds the table by any amount. Setup is found with the hold generous (the data never returns). Hold is found with the setup generous: the early edge ends a settle window before the clock ramp starts, and also a settle window before the late ramp starts, so that a very negative hold still sees the captured level.
+
+The tables are 4x4, `index_1` the data slew (`constrained_pin_transition`) and `index_2` the clock slew (`related_pin_transition`), both 5, 20, 80 and 320 ps, at the smallest load of the cell's index. `rise_constraint` belongs to the rising data edge. A setup trial of the rising edge captures 1 from a stored 0, and a hold trial of the rising edge captures 0 from a stored 1 while the late rising edge must not get through. One job runs a row of four data slews at one clock slew. Its first bracket starts at 0 ps, each later one at the result of the point before, and the bracket grows in steps of 10 ps (scaled with the settle window of the corner) in either direction, at most 12 steps, then halves at most 10 times to 0.5 ps. The written value is the passing end. After the bisection, one trial a step above the passing end must pass and one a step below the failing end must fail, otherwise the point is reported as non-monotonic. A bracket that does not close, a bisection that does not reach 0.5 ps, a non-monotonic point or a trial that ngspice cannot run leaves its table out of the library with a row in `signoff/pending` that names both ends or the error, and the rest of the row goes on. Written values are rounded up to 0.1 fs, so that a written value never lies below the passing end. So does a grid point where setup plus hold of the same data edge is negative, which leaves out both tables of that edge.
+
+A trial measures 50% crossings only, so the constraint decks run with a largest time step of 2 ps, where the clock-to-output tables keep 1 ps for their slews. At two points of DFFHQNx1 at `tt_0p70v_25c` and two of DFFLQNx2 at `ss_0p63v_m40c` and `tt_0p50v_25c`, the 2 ps and 1 ps decks gave the same written value and references within 0.02 ps (run F in `reports/runs.md`).
 
 The job pool runs the decks with joblib, one ngspice thread per run and one run folder per worker. Results are cached under `build/cache/` by the SHA-256 of the filled deck, the contents of the model card, the cell netlist and `bsimcmg.osdi`, the ngspice version and the measuring modules, so a changed measurement reruns its decks.
 
@@ -88,7 +104,7 @@ The job pool runs the decks with joblib, one ngspice thread per run and one run 
 
 Each per-cell library has its own name, so that you can read several per-cell files of one corner into one OpenSTA session. The merged library keeps the corner's name. The header of each library copies the units, thresholds and `slew_derate_from_library` of the kit's shipped SEQ RVT library of the same process. Voltage, temperature, `nom_*`, `operating_conditions` and `voltage_map` come from the corner.
 
-Read a timing group as the kit's are read. `index_1` is the clock slew in ps and `index_2` the output load in fF. `cell_rise` and `rise_transition` belong to the rising output, which for the QN output is a write of 0.
+Read a timing group as the kit's are read. `index_1` is the clock slew in ps and `index_2` the output load in fF. `cell_rise` and `rise_transition` belong to the rising output, which for the QN output is a write of 0. The data pin carries one `setup_rising` and one `hold_rising` group (`setup_falling` and `hold_falling` for DFFLQNx2), each with `rise_constraint` and `fall_constraint`.
 
 ## The CI sample
 
@@ -100,7 +116,11 @@ The sample alone would let a stale committed unit pass, so `python -m ocf stale`
 |---|---|---|
 | inputs | the unit's manifest against the decks filled from the current sources: the SHA-256 of every filled deck, of the model card, the cell netlist, the shipped library whose header the unit copies and `bsimcmg.osdi`, and the ngspice version | exact, no simulation |
 | spot points | one clock-to-output point (clock slew 40 ps, third load) and the capacitance runs of each input pin, run from the current decks and measuring code, against the committed Liberty | 1% |
+| constraint tightness | every committed constraint table at data slew 20 ps and clock slew 80 ps: a trial at the written value and one 1 ps short of it, with one reference run per captured level | the first passes the push-out rule, the second fails it |
 
-Either check fails `make check` with a message naming the unit and the deck or table. Measuring code is left out of the manifest, because it changes results only through the sample and the spot points. At the end, `make check` prints a table of every unit of the merged libraries: whether it was rebuilt or taken from `lib/`, whether its inputs are current, and whether its spot points passed, failed or were not run.
+Any of them fails `make check` with a message naming the unit and the deck or table. A committed unit that lacks a constraint table passes only with that table's `arc:` row in `signoff/pending`. Measuring code is left out of the manifest, because it changes results only through the sample and the spot points. At the end, `make check` prints a table of every unit of the merged libraries: whether it was rebuilt or taken from `lib/`, whether its inputs are current, and whether its spot points passed, failed or were not run.
 
 A unit whose clock-to-output arc missed is committed without the arc. Its spot runs then compare capacitance only, and only while `signoff/pending` holds the arc's row. The spot bound is 1% alone. `signoff`'s `[[rebuilt]]` also admits 0.5 ps on a time, which is looser below 50 ps, so a 1.1% change of a small committed value is caught by the spot points and not by `[[rebuilt]]`.
+The push-out rule is the project's own code, so `python -m ocf pushout` checks it with a deck that does not use it. For every constraint table of the sample units, at data slew 20 ps and clock slew 80 ps, `pushout.sp` places the data edge at the written value and times the output with ngspice `.measure`. The delay, to the output's last 50% crossing, must be at most 1.1 times the written delay table (`cell_rise` or `cell_fall` of the captured edge, at the same clock slew and the smallest load), the output must end within 10% of VDD of the captured level, and for hold it must not leave that level by more than 10% of VDD after it first came within 5% of it. One picosecond short of the written value one of these must fail. `tests/test_pushout.py` applies `tests/faults/reference_wrong_edge.patch` to a copy, which times the reference delay of the push-out rule from the write edge instead of the measured one, and the check fails on the setup that the copy finds.
+
+`signoff/ocf.toml` plants one fault of its own. `tests/faults/dfflqnx2_rising_edge.patch` makes the Liberty writer give DFFLQNx2 `clocked_on : "CLK"` and `rising_edge`, `make fault-unit` remakes that one unit from the sample's cached runs, and signoff's logic item of DFFLQNx2 at `tt_0p70v_25c` must fail.

@@ -12,6 +12,9 @@ This file records the runs that made the committed libraries and the figures quo
 | D | `make characterise CORNERS=<corner> WORKERS=6` under `taskset -c 2-7`, one corner after the other, from an empty cache | the tree committed as 98d21e3 (see below) | 6 | per corner in the table below | per corner in the table below |
 | E | `env HOME=$(mktemp -d) bash .ci/run` in a fresh clone, under `taskset -c 0,1` | commit 98d21e3 | 2 | 15 min 59 s, nearly all of it `make check` (959 s) | per step in the table below |
 
+| G | `make characterise WORKERS=7` | the tree of this change (constraints, push-out rule with the fixes of review V1 to V3) | 7 | 54 min, with other work on the machine | 26,387 s of ngspice CPU in the ten units (per unit below), of which 16,370 s constraints |
+| F | one constraint row job per point below, from `/tmp` scripts that call `constraints.row_deck` and `pool.run`, once with the largest time step at 1 ps and once at 2 ps | the constraint code of this change | 1 per run | | per point below |
+
 Run D made every ngspice result of the ten committed units. Its runs used the deck templates, measuring modules (`raw.py`, `measure.py`, `pool.py`, `timing.py`) and kit files of commit 98d21e3, while the writer and the command line were still being finished. `make` at 98d21e3 then took every result from run D's cache (38 s, no ngspice run) and wrote the committed `lib/<corner>/<cell>.lib` and `.inputs.json` files. The cache key covers the deck text and the measuring modules, so a cache hit shows that the decks and measurements were those of the commit, and the manifests, compared in run E, show that the decks still are. The two typical-corner files differ from run A's only in the library name and the temperature flag; every table value and capacitance is unchanged.
 
 ### Run D per corner
@@ -42,6 +45,36 @@ The timing part of both flops at all five corners took 32 minutes of wall time a
 | `ff_0p77v_125c` | DFFLQNx2 | 234.5 ps at slew 320 ps, load 92.16 fF | 306 of 620 ps (49%) at slew 320 ps, load 1.44 fF |
 | `tt_0p50v_25c` | DFFHQNx1 | 607.4 ps at slew 320 ps, load 46.08 fF | 1640 of 2719 ps (60%) at slew 320 ps, load 46.08 fF |
 | `tt_0p50v_25c` | DFFLQNx2 | 644.6 ps at slew 320 ps, load 92.16 fF | 504 of 1004 ps (50%) at slew 320 ps, load 1.44 fF |
+
+### Run G per unit
+
+Run G made every constraint table of the ten committed units from an empty cache. Its clock-to-output and capacitance decks were served from the cache of two earlier runs of the same session made with the same deck templates and measuring modules as commit d427c22 (the cache key covers both), so those tables are unchanged, and `git diff` of `lib/` shows only the constraint groups and their template. The CPU time of a unit counts every ngspice run behind it, cached or not.
+
+| corner | cell | ngspice CPU, whole unit | constraint tables | runs per constraint point |
+|---|---|---|---|---|
+| `tt_0p70v_25c` | DFFHQNx1 | 1064 s | 785 s | 10.59 |
+| `tt_0p70v_25c` | DFFLQNx2 | 1309 s | 677 s | 10.64 |
+| `ss_0p63v_m40c` | DFFHQNx1 | 5019 s | 3852 s | 11.39 |
+| `ss_0p63v_m40c` | DFFLQNx2 | 3599 s | 1860 s | 11.41 |
+| `ss_0p63v_125c` | DFFHQNx1 | 2964 s | 2139 s | 11.08 |
+| `ss_0p63v_125c` | DFFLQNx2 | 2967 s | 1364 s | 11.14 |
+| `ff_0p77v_125c` | DFFHQNx1 | 942 s | 702 s | 10.25 |
+| `ff_0p77v_125c` | DFFLQNx2 | 1201 s | 596 s | 10.38 |
+| `tt_0p50v_25c` | DFFHQNx1 | 3823 s | 2805 s | 11.55 |
+| `tt_0p50v_25c` | DFFLQNx2 | 3499 s | 1590 s | 11.59 |
+
+A constraint point takes 10 to 12 runs: its reference, the start and one or two bracket steps, four to six halvings and the two probes, against the 8 of the architecture's budget. Its 64 points cost a unit 10 to 13 CPU minutes at the typical and fast corners and 23 to 64 at the slow and low-supply corners. No point missed: every bracket closed, every bisection reached 0.5 ps, no point was non-monotonic, and setup plus hold is non-negative at every grid point of every unit.
+
+### Largest time step of the constraint decks (run F)
+
+| point | 1 ps step | 2 ps step |
+|---|---|---|
+| DFFHQNx1 `tt_0p70v_25c`, setup of the rising data edge, data and clock slew 20 ps | 9.6875 ps, reference 52.6938 ps, 10 runs, 15.5 s CPU | 9.6875 ps, reference 52.6945 ps, 10 runs, 5.3 s CPU |
+| DFFHQNx1 `tt_0p70v_25c`, hold of the falling data edge, data slew 80 ps, clock slew 320 ps | 48.75 ps, reference 97.9432 ps, 14 runs, 40.6 s CPU | 48.75 ps, reference 97.9475 ps, 14 runs, 24.6 s CPU |
+| DFFLQNx2 `ss_0p63v_m40c`, setup of the falling data edge, data and clock slew 20 ps | 14.5748 ps, reference 88.8097 ps, 11 runs, 57.0 s CPU | 14.5748 ps, reference 88.7927 ps, 11 runs, 19.4 s CPU |
+| DFFLQNx2 `tt_0p50v_25c`, hold of the rising data edge, data slew 5 ps, clock slew 80 ps | 57.8812 ps, reference 156.0724 ps, 13 runs, 51.3 s CPU | 57.8812 ps, reference 156.0716 ps, 13 runs, 26.9 s CPU |
+
+Each pair wrote the same value, with every trial judged alike, and the references differ by at most 0.02 ps (0.02%). The constraint decks therefore run at 2 ps, which costs a third to two thirds of the CPU time of the 1 ps decks.
 
 ## CI on 2 cores (run E)
 
@@ -92,4 +125,4 @@ No grid point was added. Every item of signoff's arcs check between grid points 
 
 ## Not measured yet
 
-Constraint tables are not built, so the kit median of constraints (`kit_median_error_tt_0p70v_25c_constraints_pct`) and the CPU time of constraints are not recorded. The other four cells are listed in `signoff/pending`.
+The other four cells are listed in `signoff/pending`, and so are critical charge, the window profiles, the timed paths and the Yosys counters, whose lines of the CI budget are therefore not measured.
