@@ -339,9 +339,12 @@ profile, which are not built yet.
      - Stale units are caught by exact manifests and one spot point per
        table kind, not by many spot runs. Every CI step prints its time,
        and each line of the architecture's budget that exists so far is
-       measured on 2 cores. DFFLQNx2 leaves the sample when CI passes 45
-       minutes, which it does not today.
-     - Run E of ``reports/runs.md``, line by line.
+       measured on 2 cores. The constraint decks run at a 2 ps largest
+       step, which wrote the same values as 1 ps at four points (run F).
+       DFFLQNx2 leaves the sample when CI passes 45 minutes, which it does
+       not today (36 minutes with constraints in both sample units). With
+       critical charge added as estimated, it will.
+     - Runs E and H of ``reports/runs.md``, line by line.
    * - T5. Nothing independent checked the push-out definition
      - With ``differs`` set, a reference delay taken from the wrong clock
        edge makes the 10% limit meaningless, and the tightness check and

@@ -18,8 +18,8 @@ CLOCK_SLEW_PS = 80
 SHORT_PS = 1.0
 PUSHOUT_MODULE = str(Path(__file__).resolve())
 MEASURED = re.compile(r"^pushout (clk2q|final|away) ([-+0-9.eE]+)\s*$", re.M)
-# ngspice reports a target that never crosses as an error line, which here means no capture;
-# a clock edge it cannot find, "trig(TRIG)", stays an error
+# ngspice reports a measure whose output never crosses as an error line, which here means no
+# capture; a clock edge it cannot find, "trig(TRIG)", stays an error
 MEASURE_FAILED = (r"measure\s+clk2q\s+trig\(TARG\)", r"measure\s+settled\s+when")
 
 
@@ -51,7 +51,8 @@ def deck(cell, corner, netlist, table, offset_ps, label):
     early = settle + ramp_clock + ramp_data
     if late:
         early = max(early, settle + ramp_data - offset_ps)
-    clock_at = 3 * settle + 2 * timing.FAST_RAMP_PS + ramp_clock + ramp_data + (early if late else max(0.0, offset_ps))
+    quiet = 3 * settle + 2 * timing.FAST_RAMP_PS
+    clock_at = quiet + ramp_clock + ramp_data + (early if late else max(0.0, offset_ps))
     if late:
         data_at, late_at = clock_at - early, clock_at + offset_ps
     else:

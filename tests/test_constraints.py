@@ -57,6 +57,12 @@ def test_glitch_counts_only_for_hold():
     assert verdict(*waveform(40.0, dip=0.3), 40.0, hold=False).passed
 
 
+@pytest.mark.parametrize("offset, passes", [(0.099, True), (0.101, False)])
+def test_final_level_just_inside_and_past(offset, passes):
+    t, clock, out = waveform(40.0, "rise", final=(1 - offset) * VDD)
+    assert verdict(t, clock, out, 40.0, "rise").passed == passes
+
+
 def test_wrong_final_value_fails():
     t, clock, out = waveform(40.0, "fall", final=0.5 * VDD)
     failed = verdict(t, clock, out, 40.0)

@@ -68,6 +68,12 @@ def test_no_crossing_and_a_wrong_final_level_are_no_capture(tmp_path):
     assert pushout.read_measures(tmp_path, None, rail=0.7, vdd=0.7, hold=False)["captured"]
 
 
+@pytest.mark.parametrize("final, captured", [("6.93e-02", True), ("7.07e-02", False)])
+def test_final_level_just_inside_and_past(tmp_path, final, captured):
+    (tmp_path / "ngspice.out").write_text(log("5e-11", final, "-1"))
+    assert pushout.read_measures(tmp_path, None, rail=0.0, vdd=0.7, hold=False)["captured"] == captured
+
+
 @pytest.mark.parametrize("text", ["", "pushout clk2q 5e-11\npushout away -1\n", "pushout final garbled\n"])
 def test_missing_or_garbled_measure_fails(tmp_path, text):
     (tmp_path / "ngspice.out").write_text(text)

@@ -84,6 +84,8 @@ Setup and hold of the data pin are found by bisection on the signed offset betwe
 
 This push-out rule keeps a written setup away from the edge of capture failure, where the flop resolves slowly and its clock-to-output exceeds the table by any amount. Setup is found with the hold generous (the data never returns). Hold is found with the setup generous: the early edge ends a settle window before the clock ramp starts, and also a settle window before the late ramp starts, so that a very negative hold still sees the captured level.
 
+`signoff run` judges the written setup and hold at one grid point of each table: the cell must work just past the written value (signoff tries it 2 to 5 ps on the safe side) and be disturbed about 30% short of it. Every such item passed at every corner where signoff can simulate (36 items in run H of `reports/runs.md`), so `signoff/ocf.toml` needs no `[models] differs`, and the project's tightness check still runs the two trials at the written value and 1 ps short of it. signoff compares constraints with the kit's tables only roughly and reports their median difference at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_constraints_pct`, 15.6% in run H) without judging it, because the kit's definition of setup and hold is not known.
+
 The tables are 4x4, `index_1` the data slew (`constrained_pin_transition`) and `index_2` the clock slew (`related_pin_transition`), both 5, 20, 80 and 320 ps, at the smallest load of the cell's index. `rise_constraint` belongs to the rising data edge. A setup trial of the rising edge captures 1 from a stored 0, and a hold trial of the rising edge captures 0 from a stored 1 while the late rising edge must not get through. One job runs a row of four data slews at one clock slew. Its first bracket starts at 0 ps, each later one at the result of the point before, and the bracket grows in steps of 10 ps (scaled with the settle window of the corner) in either direction, at most 12 steps, then halves at most 10 times to 0.5 ps. The written value is the passing end. After the bisection, one trial a step above the passing end must pass and one a step below the failing end must fail, otherwise the point is reported as non-monotonic. A bracket that does not close, a bisection that does not reach 0.5 ps, a non-monotonic point or a trial that ngspice cannot run leaves its table out of the library with a row in `signoff/pending` that names both ends or the error, and the rest of the row goes on. Written values are rounded up to 0.1 fs, so that a written value never lies below the passing end. So does a grid point where setup plus hold of the same data edge is negative, which leaves out both tables of that edge.
 
 A trial measures 50% crossings only, so the constraint decks run with a largest time step of 2 ps, where the clock-to-output tables keep 1 ps for their slews. At two points of DFFHQNx1 at `tt_0p70v_25c` and two of DFFLQNx2 at `ss_0p63v_m40c` and `tt_0p50v_25c`, the 2 ps and 1 ps decks gave the same written value and references within 0.02 ps (run F in `reports/runs.md`).
@@ -108,7 +110,7 @@ Read a timing group as the kit's are read. `index_1` is the clock slew in ps and
 
 ## The CI sample
 
-CI cannot afford the whole library. It rebuilds the two flip-flops at `tt_0p70v_25c` from an empty cache in `build/sample/`, one cell after the other so that each cell's time is measured. The merge of that corner takes the rebuilt units from the sample only (and leaves out a unit that missed), and every other unit of the five corners enters its merged library from the committed `lib/`. `signoff run` judges all five merged libraries. `[[rebuilt]]` in `signoff/ocf.toml` holds the rebuilt files equal to the committed ones, and `python -m ocf misses` fails when the sample's misses differ from the rows of `signoff/pending` for those units. The sample never rewrites the misses list.
+CI cannot afford the whole library. It rebuilds the two flip-flops at `tt_0p70v_25c`, with their timing, capacitance and constraints, from an empty cache in `build/sample/`, one cell after the other so that each cell's time is measured. The merge of that corner takes the rebuilt units from the sample only (and leaves out a unit that missed), and every other unit of the five corners enters its merged library from the committed `lib/`. `signoff run` judges all five merged libraries. `[[rebuilt]]` in `signoff/ocf.toml` holds the rebuilt files equal to the committed ones, and `python -m ocf misses` fails when the sample's misses differ from the rows of `signoff/pending` for those units. The sample never rewrites the misses list.
 
 The sample alone would let a stale committed unit pass, so `python -m ocf stale` checks every committed unit in two ways.
 

@@ -12,6 +12,7 @@ This file records the runs that made the committed libraries and the figures quo
 | D | `make characterise CORNERS=<corner> WORKERS=6` under `taskset -c 2-7`, one corner after the other, from an empty cache | the tree committed as 98d21e3 (see below) | 6 | per corner in the table below | per corner in the table below |
 | E | `env HOME=$(mktemp -d) bash .ci/run` in a fresh clone, under `taskset -c 0,1` | commit 98d21e3 | 2 | 15 min 59 s, nearly all of it `make check` (959 s) | per step in the table below |
 
+| H | `env HOME=$(mktemp -d) bash .ci/run` in a fresh clone, under `taskset -c 0,1` | commit 323882b | 2 | 36 min 25 s, all of it `make check` (2185 s) apart from the tool checks | per step in the table below |
 | G | `make characterise WORKERS=7` | the tree of this change (constraints, push-out rule with the fixes of review V1 to V3) | 7 | 54 min, with other work on the machine | 26,387 s of ngspice CPU in the ten units (per unit below), of which 16,370 s constraints |
 | F | one constraint row job per point below, from `/tmp` scripts that call `constraints.row_deck` and `pool.run`, once with the largest time step at 1 ps and once at 2 ps | the constraint code of this change | 1 per run | | per point below |
 
@@ -76,6 +77,23 @@ A constraint point takes 10 to 12 runs: its reference, the start and one or two 
 
 Each pair wrote the same value, with every trial judged alike, and the references differ by at most 0.02 ps (0.02%). The constraint decks therefore run at 2 ps, which costs a third to two thirds of the CPU time of the 1 ps decks.
 
+## CI on 2 cores (run H)
+
+Each step of `make check` prints its own time. The lines follow the CI budget table of the architecture, as far as its parts exist.
+
+| CI line | what ran | wall time | CPU time (user) |
+|---|---|---|---|
+| install | the venv from PyPI (`make venv`) | 36 s | 33 s |
+| unit tests | `pytest`, 294 tests, with the ngspice cross-checks, the spot and tightness test at `ff_0p77v_125c`, the stand-in at `ss_0p63v_m40c` and the wrong-edge patch of the push-out check | 258 s | 241 s |
+| sample, DFFHQNx1 at the reference corner, whole (timing, capacitance, constraints) | from an empty cache | 594 s | 1111 s |
+| sample, DFFLQNx2 at the reference corner, whole | from an empty cache | 744 s | 1376 s |
+| spot points, tightness and input manifests, 10 units | `python -m ocf stale` | 323 s | 552 s |
+| push-out checks, 2 sample units, 8 tables | `python -m ocf pushout` | 22 s | 38 s |
+| `signoff run`, 10 cell-corners and one planted fault (46 s of it) | `signoff run signoff/ocf.toml` | 197 s | 349 s |
+| whole `make check` | | 2185 s | |
+
+At 36 minutes CI is under the 45 minutes at which DFFLQNx2 would leave the sample, so both flops stay in it. Critical charge, playback, the timed paths and the Yosys counters are not built, so their lines are not measured, and the architecture's estimate for critical charge in the sample (about 25 more minutes of wall time) would take CI past 45 minutes as it stands. Run H's sample rebuilt both typical-corner files byte for byte equal to the committed ones, and the misses of the sample equal the committed rows.
+
 ## CI on 2 cores (run E)
 
 Each step of `make check` prints its own time. The lines follow the CI budget table of the architecture, as far as its parts exist.
@@ -97,17 +115,21 @@ Constraints and critical charge are not in the sample yet, and playback, timed p
 
 | figure | value | bound | run |
 |---|---|---|---|
-| signoff's worst delay error against ngspice, all corners | -0.97% (-1.54 ps), DFFLQNx2 CLK to QN rising at `ss_0p63v_125c`, between grid points | 5% or 2 ps | E |
-| signoff's worst slew error against ngspice, all corners | -1.52% (-0.80 ps), DFFHQNx1 QN falling at `ss_0p63v_125c`, between grid points | 5% or 2 ps | E |
-| worst delay and slew error at `tt_0p70v_25c` | -0.60% (-0.52 ps), DFFLQNx2 rising; -1.31% (-0.49 ps), DFFLQNx2 rising; both between grid points | 5% or 2 ps | E |
-| worst delay and slew error at `ss_0p63v_m40c` (DFFHQNx1 only) | -0.20% (-0.25 ps), falling; +0.16% (+0.16 ps), falling; both between grid points | 5% or 2 ps | E |
-| worst delay and slew error at `ss_0p63v_125c` | -0.97% (-1.54 ps), DFFLQNx2 rising; -1.52% (-0.80 ps), DFFHQNx1 falling; both between grid points | 5% or 2 ps | E |
-| worst delay and slew error at `ff_0p77v_125c` | -0.89% (-0.64 ps), DFFHQNx1 falling; -1.08% (-0.28 ps), DFFHQNx1 falling; both between grid points | 5% or 2 ps | E |
-| worst delay and slew error at `tt_0p50v_25c` | -0.59% (-1.56 ps), DFFLQNx2 falling; -1.22% (-0.93 ps), DFFLQNx2 falling; both between grid points | 5% or 2 ps | E |
-| kit median at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_plain_pct`) | 3.80% | 25% | E |
-| CI wall time on 2 cores | 15 min 59 s | 60 min | E |
+| signoff's worst delay error against ngspice, all corners | -0.97% (-1.54 ps), DFFLQNx2 CLK to QN rising at `ss_0p63v_125c`, between grid points | 5% or 2 ps | E, and the same in H |
+| signoff's worst slew error against ngspice, all corners | -1.52% (-0.80 ps), DFFHQNx1 QN falling at `ss_0p63v_125c`, between grid points | 5% or 2 ps | E, and the same in H |
+| worst delay and slew error at `tt_0p70v_25c` | -0.60% (-0.52 ps), DFFLQNx2 rising; -1.31% (-0.49 ps), DFFLQNx2 rising; both between grid points | 5% or 2 ps | E, and the same in H |
+| worst delay and slew error at `ss_0p63v_m40c` (DFFHQNx1 only) | -0.20% (-0.25 ps), falling; +0.16% (+0.16 ps), falling; both between grid points | 5% or 2 ps | E, and the same in H |
+| worst delay and slew error at `ss_0p63v_125c` | -0.97% (-1.54 ps), DFFLQNx2 rising; -1.52% (-0.80 ps), DFFHQNx1 falling; both between grid points | 5% or 2 ps | E, and the same in H |
+| worst delay and slew error at `ff_0p77v_125c` | -0.89% (-0.64 ps), DFFHQNx1 falling; -1.08% (-0.28 ps), DFFHQNx1 falling; both between grid points | 5% or 2 ps | E, and the same in H |
+| worst delay and slew error at `tt_0p50v_25c` | -0.59% (-1.56 ps), DFFLQNx2 falling; -1.22% (-0.93 ps), DFFLQNx2 falling; both between grid points | 5% or 2 ps | E, and the same in H |
+| kit median at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_plain_pct`) | 3.80% | 25% | E, and the same in H |
+| kit median of constraints at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_constraints_pct`) | 15.56% | none, signoff reports it without judging it | H |
+| signoff's setup and hold items, one grid point per table | 36 of 36 pass: the cell works just past each written value and is disturbed about 30% short of it (DFFLQNx2 at `ss_0p63v_m40c` is not simulated, see below) | | H |
+| push-out check, 8 tables of the sample units at data slew 20 ps and clock slew 80 ps | every table within its bound at the written value (closest: DFFLQNx2 setup of the falling edge, 87.52 ps against 87.95 ps) and outside it or not captured 1 ps short | 1.1 times the delay table | H |
+| planted fault, DFFLQNx2 written as a rising-edge flop | caught by signoff's logic item of DFFLQNx2 at `tt_0p70v_25c` (54 of 153 steps differ) | | H |
+| CI wall time on 2 cores | 36 min 25 s | 60 min | H |
 | peak memory of one 49-point clock-to-output deck (DFFHQNx1, every slew and load of the index) | 76 MB | | C |
-| `signoff run`, whole | SIGNOFF OPEN. liberty (50 items), reference and rebuilt pass, logic passes 9 of 10 items and arcs 90 of 91, and the two open items are DFFLQNx2 at `ss_0p63v_m40c` (see below). The lock check is N/A in a clone, which has no `../shared` | | E |
+| `signoff run`, whole | SIGNOFF OPEN. liberty (50 items), reference, rebuilt and faults pass, logic passes 9 of 10 items and arcs 126 of 127, and the two open items are DFFLQNx2 at `ss_0p63v_m40c` (see below). The lock check is N/A in a clone, which has no `../shared` | | H |
 
 Run E's sample rebuilt both typical-corner files byte for byte equal to the committed ones (`[[rebuilt]]` passed, and `cmp` found no difference), and the spot points of all ten units passed at 1%.
 
@@ -117,7 +139,9 @@ The worst errors are read from `build/signoff/ocf/report.json` with `python -m o
 
 signoff's benches start each run from an operating point. At `ss_0p63v_m40c` that operating point does not converge for either flop (gmin and source stepping fail and every node is NaN), while every other corner converges. With `start` in `signoff/ocf.toml` giving the power-up state, DFFHQNx1 converges and passes logic and arcs there, but DFFLQNx2 still does not, with the power-up state on its master node or on all four of its latch nodes, and with `rshunt`, `cshunt`, `gmin` or `gminsteps` tried on a copy of signoff's deck. The same deck converges with the SS card at 25 C and 125 C and with the TT card at -40 C. The project's own decks start from `uic` and need no operating point.
 
-The items stand in `signoff/pending` as `tool:` rows, and `tests/test_standin.py` stands in for them in CI: a `uic` run of DFFLQNx2 at `ss_0p63v_m40c`, measured by ngspice `.measure`, checks that QN takes the value written on the falling edge and holds it over the rising edge, and that the committed tables agree within 5% or 2 ps at a grid point (clock slew 40 ps, 5.76 fF) and between grid points (60 ps, 8 fF). The test ran in run E. Run again with `-s` in run E's clone to print its figures, its largest difference was -0.49% (cell_fall between grid points, 145.49 ps in the table against 146.21 ps), and at the grid point every value agreed within 0.01 ps.
+The items stand in `signoff/pending` as `tool:` rows, and `tests/test_standin.py` stands in for them in CI: a `uic` run of DFFLQNx2 at `ss_0p63v_m40c`, measured by ngspice `.measure`, checks that QN takes the value written on the falling edge and holds it over the rising edge, and that the committed tables agree within 5% or 2 ps at a grid point (clock slew 40 ps, 5.76 fF) and between grid points (60 ps, 8 fF). The test ran in runs E and H. Run again with `-s` in run E's clone to print its figures, its largest difference was -0.49% (cell_fall between grid points, 145.49 ps in the table against 146.21 ps), and at the grid point every value agreed within 0.01 ps.
+
+DFFLQNx2's setup and hold at that corner are held by the tightness check of `python -m ocf stale` alone, which passed for all four tables in run H (each passes at its written value at data slew 20 ps and clock slew 80 ps and fails 1 ps short).
 
 ## Grid points
 
