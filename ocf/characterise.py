@@ -62,15 +62,13 @@ def assemble_constraints(cell, results):
     """The 4x4 tables by label, and the misses by label."""
     tables = {}
     misses = {}
-    by_table = {}
-    for result in results:
-        check, edge = result.name.split("/")[-1].split("_")[:2]
-        by_table.setdefault(constraints.Table(check, edge), []).append(result)
-    for table in constraints.TABLES:
+    rows = len(constraints.SLEWS_PS)
+    for position, table in enumerate(constraints.TABLES):
+        # row_decks plans each table's rows together, one per clock slew
         label = table.label(cell)
         errors = []
         points = {}
-        for result in by_table.get(table, []):
+        for result in results[position * rows:(position + 1) * rows]:
             if result.error:
                 errors.append(f"{result.name}: {result.error.splitlines()[0]}")
                 continue
@@ -95,8 +93,8 @@ def assemble_constraints(cell, results):
         if errors:
             misses[label] = "; ".join(errors)
         else:
-            tables[label] = {"timing_type": table.timing_type(cell), "group": table.group,
-                             "data_slews": list(constraints.SLEWS_PS), "clock_slews": list(constraints.SLEWS_PS), "values": values}
+            tables[label] = {"timing_type": table.timing_type(cell), "group": table.group, "values": values,
+                             "data_slews": list(constraints.SLEWS_PS), "clock_slews": list(constraints.SLEWS_PS)}
 
     # leave out both tables of an edge whose setup and hold overlap
     for edge in constraints.EDGES:

@@ -187,12 +187,10 @@ def cmd_stale(args):
 
 
 def cmd_pushout(args):
-    cells = {c.name: c for c in specs.read_cells(args.cells)}
-    corners = {c.name: c for c in read_checked_corners(args.corners)}
+    chosen = _select(specs.read_cells(args.cells), read_checked_corners(args.corners), args.cell, [args.corner])
     build = Path(args.build) / "pushout"
     units = []
-    for cell_name in args.cell:
-        cell, corner = cells[cell_name], corners[args.corner]
+    for cell, corner in chosen:
         lib_path = Path(args.libs) / corner.name / f"{cell.name}.lib"
         units.append((cell, corner, lib_path, characterise.write_netlist(cell, build / "netlists")))
     problems = pushout.check(units, build, _workers(args.workers))

@@ -108,6 +108,14 @@ def read_pins(path, cell):
     return pins
 
 
+def clock_arc(path, pins, cell):
+    """The output's timing group related to the clock, or None where the arc was left out."""
+    arcs = [t for t in pins[cell.output].get_groups("timing") if str(t.get("related_pin")).strip('"') == cell.clock]
+    if len(arcs) > 1:
+        raise LibertyError(f"{path}: more than one timing group from {cell.clock} to {cell.output}")
+    return arcs[0] if arcs else None
+
+
 def grid_value(table, x, y, what):
     """A table's value at one of its grid points."""
     def position(index, wanted, name):

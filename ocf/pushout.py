@@ -113,13 +113,12 @@ def read_measures(run_dir, deck, *, rail, vdd, hold):
 
 def written_delays(lib_path, cell):
     """cell_rise and cell_fall at the check's clock slew and the least load."""
-    pins = liberty.read_pins(lib_path, cell)
-    arcs = [t for t in pins[cell.output].get_groups("timing") if str(t.get("related_pin")).strip('"') == cell.clock]
-    if len(arcs) != 1:
-        raise PushoutError(f"{lib_path}: {len(arcs)} arcs from {cell.clock} to {cell.output}, not one")
+    arc = liberty.clock_arc(lib_path, liberty.read_pins(lib_path, cell), cell)
+    if arc is None:
+        raise PushoutError(f"{lib_path}: no arc from {cell.clock} to {cell.output}")
     delays = {}
     for name in ("cell_rise", "cell_fall"):
-        table = arcs[0].get_group(name)
+        table = arc.get_group(name)
         if table is None:
             raise PushoutError(f"{lib_path}: no {name} table")
         delays[name] = liberty.grid_value(table, CLOCK_SLEW_PS, timing.loads_ff(cell.drive)[0], f"{lib_path} {name}")
@@ -181,8 +180,8 @@ def check(units, build, workers, out=sys.stderr):
     for cell, corner, lib_path, netlist in units:
         checks = plan(cell, corner, lib_path, netlist)
         plans.append((cell, corner, checks, len(decks)))
-        for check_entry in checks:
-            decks += [check_entry[3], check_entry[4]]
+        for _, _, _, at_deck, short_deck in checks:
+            decks += [at_deck, short_deck]
     results = pool.run(decks, workers=workers, cache_dir=Path(build) / "cache", run_root=Path(build) / "runs")
     problems = {}
     for cell, corner, checks, first in plans:

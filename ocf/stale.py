@@ -125,15 +125,12 @@ def committed_spot_values(lib_path, cell):
                 if pins[name].get(key) is None:
                     raise StaleError(f"{lib_path}: pin {name} has no {key}")
                 values[f"pin {name} {key}"] = float(pins[name].get(key))
-        timings = [t for t in pins[cell.output].get_groups("timing")
-                   if str(t.get("related_pin")).strip('"') == cell.clock]
-        if not timings:
+        arc = liberty.clock_arc(lib_path, pins, cell)
+        if arc is None:
             return values
-        if len(timings) != 1:
-            raise StaleError(f"{lib_path}: more than one timing group from {cell.clock} to {cell.output}")
         load = timing.loads_ff(cell.drive)[SPOT_LOAD_INDEX]
         for name in liberty.TABLES:
-            table = timings[0].get_group(name)
+            table = arc.get_group(name)
             if table is None:
                 raise StaleError(f"{lib_path}: no {name} table")
             values[f"{name} at slew {SPOT_SLEW_PS} ps, load {load:g} fF"] = liberty.grid_value(

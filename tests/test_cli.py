@@ -95,3 +95,8 @@ def test_units_table_names_source_inputs_and_spot_points(tmp_path, capsys):
 
 def test_units_table_without_records_fails(tmp_path):
     assert main(["--build", str(tmp_path), "units", "--corner", "tt_0p70v_25c"]) == 2
+
+
+def test_pushout_of_a_cell_outside_the_list_fails(tmp_path, capsys):
+    assert main(["--build", str(tmp_path), "pushout", "--corner", "tt_0p70v_25c", "--cell", "nokit_cell"]) == 2
+    assert "not in the spec: nokit_cell" in capsys.readouterr().err

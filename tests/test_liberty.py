@@ -245,12 +245,12 @@ def test_interpolation_on_the_grid_and_off_it_in_both_axes():
     slews, loads, values = corner_table()
     assert liberty.interpolate(slews, loads, values, 2.0, 20.0) == 7.0
     assert liberty.interpolate(slews, loads, values, 4.0, 40.0) == 29.0
-    # last interval of both axes, by hand: (7 + 11 + 17 + 29) / 4 at the midpoint
+    # last interval of both axes: at its midpoint the mean of the four corners, (7 + 11 + 17 + 29) / 4
     assert liberty.interpolate(slews, loads, values, 3.0, 30.0) == pytest.approx(16.0)
     # off the grid in the first axis only, then the second only
     assert liberty.interpolate(slews, loads, values, 1.5, 10.0) == pytest.approx(2.0)
     assert liberty.interpolate(slews, loads, values, 1.0, 15.0) == pytest.approx(1.5)
-    # a quarter into both first intervals, by hand
+    # a quarter into both first intervals, from the bilinear formula
     expected = 0.75 * 0.75 * 1 + 0.25 * 0.75 * 3 + 0.75 * 0.25 * 2 + 0.25 * 0.25 * 7
     assert liberty.interpolate(slews, loads, values, 1.25, 12.5) == pytest.approx(expected)
 

@@ -1,7 +1,8 @@
 """Push-out check without the criterion code"""
 
-import subprocess
+import os
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -88,7 +89,7 @@ def test_unit_without_constraint_tables_fails(tmp_path):
     lib.write_text(liberty.library_text(TT, header, [liberty.cell_text(DFFH, 0.3, caps, (1.0,), None)], "pytest"))
     with pytest.raises(pushout.PushoutError, match="no constraint table"):
         pushout.written_constraints(lib, DFFH)
-    with pytest.raises(pushout.PushoutError, match="0 arcs"):
+    with pytest.raises(pushout.PushoutError, match="no arc from CLK to QN"):
         pushout.written_delays(lib, DFFH)
     lib.write_text("library (x) {\n  cell (")
     with pytest.raises(liberty.LibertyError, match="cannot be parsed"):
@@ -119,7 +120,7 @@ def test_reference_from_the_wrong_clock_edge_is_caught(tmp_path):
         "print(result.values['points'][0]['value_ps'])\n"
     )
     done = subprocess.run([sys.executable, "-c", script, str(tmp_path / "build")], cwd=copy, capture_output=True,
-                          text=True, timeout=600, env={**__import__("os").environ, "PYTHONPATH": str(copy)})
+                          text=True, timeout=600, env={**os.environ, "PYTHONPATH": str(copy)})
     print(done.stderr[-2000:])
     assert done.returncode == 0
     value = float(done.stdout.split()[-1])
