@@ -20,6 +20,10 @@ x1 <<PORTS>> <<CELL>>
 cload out 0 {cl}
 .save v(clk) v(d) v(out)
 
+* the default chgtol (1e-14 C) is far above the charge of a 7 nm device, so the truncation error
+* would never limit the step; at this chgtol the step follows the edges and grows while the cell settles
+.options chgtol=<<CHGTOL>> trtol=<<TRTOL>>
+
 .control
 set filetype=binary
 tran <<STEP>> <<STOP>> 0 <<STEP>> uic

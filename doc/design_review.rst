@@ -8,7 +8,8 @@ capacitance, and setup and hold by the push-out rule, of DFFHQNx1 and
 DFFLQNx2 at all five corners, with the corner specs, the shipped-corner guard,
 the temperature flag, the CI sample, the stale-unit check (input manifests,
 spot points and constraint tightness) and the push-out check, judged by
-``signoff run``.
+``signoff run``, and with the clock-to-output and constraint decks on
+ngspice's step control (the cases found in that work are at the end).
 Where a fix is not built yet, the row names its row in the misses list, and
 you can follow that row until it is removed.
 
@@ -339,12 +340,14 @@ profile, which are not built yet.
      - Stale units are caught by exact manifests and one spot point per
        table kind, not by many spot runs. Every CI step prints its time,
        and each line of the architecture's budget that exists so far is
-       measured on 2 cores. The constraint decks run at a 2 ps largest
-       step, which wrote the same values as 1 ps at four points (run F).
-       DFFLQNx2 leaves the sample when CI passes 45 minutes, which it does
-       not today (36 minutes with constraints in both sample units). With
-       critical charge added as estimated, it will.
-     - Runs E and H of ``reports/runs.md``, line by line.
+       measured on 2 cores. The clock-to-output and constraint decks leave
+       the time step to ngspice's truncation-error control (largest step
+       20 ps), which cut the CPU time of a clock-to-output point about
+       tenfold and of a constraint trial about threefold, by two to six
+       times at the slow corners and hardly at the typical one (runs J
+       and K). DFFLQNx2 leaves the sample when CI passes 45 minutes, which
+       it does not today (@@CIMIN@@ minutes in run L).
+     - Runs E, H and L of ``reports/runs.md``, line by line.
    * - T5. Nothing independent checked the push-out definition
      - With ``differs`` set, a reference delay taken from the wrong clock
        edge makes the 10% limit meaningless, and the tightness check and
@@ -601,3 +604,82 @@ These cases were found by running the part, not by a reviewer.
        rename, and a later run reuses or reruns them as for any cache
        entry. Stop a run with ``pkill -f loky`` as well.
      - No test.
+
+Cases found while making the decks faster
+-----------------------------------------
+
+These cases were found by running the study of the time step and the runs
+that regenerated the ten units, not by a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1. A longer fixed step stops the run (shown)
+     - With ngspice's own tolerances, a fixed 10 ps step stopped 14 of the
+       28 clock-to-output decks of the study's grid (both flops at
+       ``tt_0p70v_25c`` and ``ss_0p63v_m40c``) with "Timestep too small" in
+       the write cycle, a 20 ps step stopped all of them, and a 5 ps step
+       read the 10-90% slews at the smallest load up to 6.9% long.
+     - Serious
+     - The step is left to ngspice's truncation-error control, which the
+       default ``chgtol`` of 1e-14 C never lets act on a 7 nm cell. At
+       1e-18 C the step shortens on every edge, and 20 ps is only the
+       largest step.
+     - Runs J and K of ``reports/runs.md``: no deck failed in the ten units
+       or at the adopted setting of the study.
+   * - D2. A straight line reads a sparsely sampled edge long (shown)
+     - On the samples of the step control (``trtol`` 1), a straight-line
+       reading put a 10-90% slew of DFFLQNx2 at ``tt_0p70v_25c`` 1.3% above
+       the 1 ps table.
+     - Serious
+     - The output's crossings are read on the cubic through the four
+       samples around each crossing.
+     - ``tests/test_measure_cubic.py`` (a known 10-90% time sampled at 1,
+       2 and 5 ps, a crossing in the first and last interval, missing and
+       garbled waveforms) and
+       ``tests/test_timing.py::test_deck_against_a_fixed_1ps_step``.
+   * - D3. A cubic through the clock ramp's corners
+     - ngspice places time points on the corners of the clock ramp. A cubic
+       through a corner and its close neighbours puts the clock's 50%
+       crossing about 1 ps early.
+     - Serious
+     - The clock is read on a straight line, which is exact on a ramp.
+     - ``tests/test_timing.py::test_clock_ramp_is_read_linearly``.
+   * - D4. ``trtol`` 1 left the slews at their bound (shown)
+     - With ``trtol`` 1 and the cubic reading, run I moved a 10-90% slew of
+       DFFLQNx2 at ``ss_0p63v_m40c`` (clock slew 20 ps, 11.52 fF) by 0.498%
+       against the 1 ps table, with 0.5% allowed.
+     - Minor
+     - The clock-to-output deck runs at ``trtol`` 0.5, which costs about a
+       fifth more CPU time and kept every slew of the study's grid and of
+       run J within 0.34%. The constraint deck keeps ``trtol`` 1, because
+       its trials read 50% crossings only.
+     - Runs I, J and K.
+   * - D5. Looser and tighter tolerances (shown)
+     - ``trtol`` 7 with ``chgtol`` 1e-18 C read delays 1.2% short.
+       ``chgtol`` 1e-19 C cost up to seven times the adopted setting at the
+       same point.
+     - Minor
+     - Neither is used.
+     - Run K.
+   * - D6. A constraint trial is not five times cheaper at every corner
+     - At ``tt_0p70v_25c`` a reference trial costs 0.7 to 1.4 times less
+       than at the 2 ps step of run G, against 1.6 to 14 times less at
+       ``ss_0p63v_m40c``. A trial is one ngspice process, and what remains is
+       its start-up and its four edges (the write pulse, the data and clock
+       ramps and the output), which the step control must resolve finely.
+     - Minor
+     - None adopted yet. Setting every node by ``.ic`` from a snapshot taken
+       after the write saved 27% over eight trials, with clock-to-output
+       within 0.007 ps, but made one of them 2.5 times slower, removes the
+       write edge that the planted fault of T5 is built on, and needs a
+       state run per row and a place for the trial template in the cache
+       key and the manifest. Other starts and steps of the bracket saved at
+       most 0.3 runs per point and left brackets open.
+     - Run K.

@@ -7,7 +7,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from ocf import characterise, kit, liberty, misses, pool, pushout, report, specs, stale, timing
+from ocf import characterise, compare, kit, liberty, misses, pool, pushout, report, specs, stale, timing
 
 
 def _workers(value):
@@ -201,6 +201,23 @@ def cmd_pushout(args):
     return 1 if problems else 0
 
 
+def cmd_compare(args):
+    cells = {cell.name: cell for cell in specs.read_cells(args.cells)}
+    unknown = set(args.cell) - set(cells)
+    if unknown:
+        raise specs.SpecError(f"not in the cell list: {', '.join(sorted(unknown))}")
+    print("| corner | cell | kind | largest difference | table | at (index_1, index_2) | reference | value |")
+    print("|---|---|---|---|---|---|---|---|")
+    for corner in args.corner:
+        for name in args.cell:
+            rows = compare.differences(Path(args.reference) / corner / f"{name}.lib",
+                                       Path(args.libs) / corner / f"{name}.lib", cells[name])
+            for kind, row in sorted(compare.worst_by_kind(rows).items()):
+                print(f"| {corner} | {name} | {kind} | {row['difference']:+.3f} {row['unit']} | {row['table']} | "
+                      f"({row['index_1']:g}, {row['index_2']:g}) | {row['reference']:g} | {row['value']:g} |")
+    return 0
+
+
 def cmd_report(args):
     data = report.load(args.signoff)
     print(f"| figure | value | item |\n|---|---|---|")
@@ -275,6 +292,14 @@ def main(argv=None):
     units.add_argument("--corner", nargs="+", required=True)
     units.set_defaults(func=cmd_units)
 
+    differ = sub.add_parser("compare", help="largest table differences of the libraries from reference libraries")
+    differ.add_argument("--cells", default="cells.toml")
+    differ.add_argument("--reference", required=True, help="folder of the reference per-cell libraries by corner")
+    differ.add_argument("--libs", default="lib")
+    differ.add_argument("--corner", nargs="+", required=True)
+    differ.add_argument("--cell", nargs="+", required=True)
+    differ.set_defaults(func=cmd_compare)
+
     summary = sub.add_parser("report", help="worst arc errors and figures from signoff's report.json")
     summary.add_argument("--signoff", default="build/signoff/ocf/report.json")
     summary.add_argument("--figure", nargs="*", default=["kit_median_error_tt_0p70v_25c_plain_pct"])
@@ -285,6 +310,6 @@ def main(argv=None):
     try:
         return args.func(args)
     except (specs.SpecError, liberty.LibertyError, misses.MissesError, report.ReportError,
-            kit.KitError, stale.StaleError, pushout.PushoutError, OSError) as err:
+            kit.KitError, stale.StaleError, pushout.PushoutError, compare.CompareError, OSError) as err:
         print(f"ocf: error: {err}", file=sys.stderr)
         return 2

@@ -18,10 +18,9 @@ PUSH_OUT = 0.10
 GLITCH_FRACTION = 0.10
 FINAL_FRACTION = 0.10
 WIDTH_PS = 0.5
-# a trial measures 50% crossings only, which a 2 ps largest step resolves as the 1 ps one does
-# (see the step comparison in reports/runs.md); the clock-to-output tables keep 1 ps for their slews
-STEP_MAX_PS = 2
 STEP_PS = 10
+# a trial reads 50% crossings only, which moved the written values by less than one final bracket at trtol 1
+TRUNCATION_TOLERANCE = 1
 BRACKET_LIMIT = 12
 BISECT_LIMIT = 10
 TRIAL_KEYS = ("EARLY", "LATE", "STOP")
@@ -119,7 +118,7 @@ class Bench:
             "FAST_RAMP": spice_number(timing.FAST_RAMP_PS * 1e-12),
             "SETTLE": spice_number(self.settle * 1e-12),
             "PORTS": timing.instance_ports(cell.name, {cell.clock: "clk", cell.data: "d", cell.output: "out"}),
-            "STEP": spice_number(STEP_MAX_PS * 1e-12),
+            **timing.step_control(TRUNCATION_TOLERANCE),
         })
 
 
@@ -146,7 +145,7 @@ def judge(t, clock, out, *, vdd, clock_edge, out_edge, clock_pct, out_pct, start
 
     # time the capture to the output's last crossing, so that a capture that turns back and resolves late is late
     t_clock = crossing(t, clock, vdd * clock_pct / 100, clock_edge, after=start, before=stop)
-    toward = crossings(t, out, vdd * out_pct / 100, out_edge, after=start, before=stop)
+    toward = crossings(t, out, vdd * out_pct / 100, out_edge, after=start, before=stop, interpolation="cubic")
     if not len(toward):
         return Verdict(False, None, "output never crosses toward its captured level")
     t_out = float(toward[-1])

@@ -5,18 +5,22 @@ import math
 import numpy as np
 
 EDGES = ("rise", "fall")
+INTERPOLATIONS = ("linear", "cubic")
+ROOT_HALVINGS = 60
 
 
 class MeasureError(Exception):
     pass
 
 
-def crossings(t, v, level, edge, after=None, before=None):
+def crossings(t, v, level, edge, after=None, before=None, interpolation="linear"):
     """Times where v crosses level on edge, interpolated, inside [after, before]."""
     t, v = _waveform(t, v)
     after, before = _window(after, before)
     if edge not in EDGES:
         raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    if interpolation not in INTERPOLATIONS:
+        raise MeasureError(f"interpolation must be one of {', '.join(INTERPOLATIONS)}, not {interpolation!r}")
 
     # find the segments that change side, a sample on the level counts as above
     above = v >= level
@@ -26,16 +30,52 @@ def crossings(t, v, level, edge, after=None, before=None):
         index = np.flatnonzero(above[:-1] & ~above[1:])
 
     # interpolate inside each segment
-    fraction = (level - v[index]) / (v[index + 1] - v[index])
-    times = t[index] + fraction * (t[index + 1] - t[index])
+    if interpolation == "cubic":
+        times = _cubic_crossings(t, v, index, level, edge)
+    else:
+        fraction = (level - v[index]) / (v[index + 1] - v[index])
+        times = t[index] + fraction * (t[index + 1] - t[index])
     return times[(times >= after) & (times <= before)]
 
 
-def crossing(t, v, level, edge, after=None, before=None, occurrence=1):
+def _cubic_crossings(t, v, index, level, edge):
+    """Crossing inside each segment of the cubic through the four samples around it."""
+    if len(t) < 4:
+        raise MeasureError(f"cubic interpolation needs 4 samples, the waveform has {len(t)}")
+
+    # take samples k-1 to k+2, moved inward at either end of the waveform
+    first = np.clip(index - 1, 0, len(t) - 4)
+    nodes = t[first[:, None] + np.arange(4)]
+    values = v[first[:, None] + np.arange(4)]
+
+    # halve the segment; the cubic passes through both of its samples, which lie on either side of the level
+    sense = 1.0 if edge == "rise" else -1.0
+    low = t[index].copy()
+    high = t[index + 1].copy()
+    for _ in range(ROOT_HALVINGS):
+        middle = (low + high) / 2
+        short = sense * (_lagrange(nodes, values, middle) - level) < 0
+        low = np.where(short, middle, low)
+        high = np.where(short, high, middle)
+    return (low + high) / 2
+
+
+def _lagrange(nodes, values, x):
+    total = np.zeros_like(x)
+    for j in range(nodes.shape[1]):
+        term = values[:, j].copy()
+        for m in range(nodes.shape[1]):
+            if m != j:
+                term *= (x - nodes[:, m]) / (nodes[:, j] - nodes[:, m])
+        total += term
+    return total
+
+
+def crossing(t, v, level, edge, after=None, before=None, occurrence=1, interpolation="linear"):
     """Time of the occurrence-th crossing of level on edge inside [after, before]."""
     if isinstance(occurrence, bool) or not isinstance(occurrence, (int, np.integer)) or occurrence < 1:
         raise MeasureError(f"occurrence must be a whole number from 1, not {occurrence!r}")
-    times = crossings(t, v, level, edge, after, before)
+    times = crossings(t, v, level, edge, after, before, interpolation)
     if len(times) < occurrence:
         raise MeasureError(
             f"no {edge} crossing {occurrence} of {level:g} in {_describe(after, before)} "
@@ -44,15 +84,15 @@ def crossing(t, v, level, edge, after=None, before=None, occurrence=1):
     return float(times[occurrence - 1])
 
 
-def slew(t, v, low, high, edge, after=None, before=None):
+def slew(t, v, low, high, edge, after=None, before=None, interpolation="linear"):
     """Transition time between the low and high levels on one edge."""
     if not low < high:
         raise MeasureError(f"slew levels must have low < high, not {low:g} and {high:g}")
     if edge not in EDGES:
         raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
     first, second = (low, high) if edge == "rise" else (high, low)
-    start = crossing(t, v, first, edge, after, before)
-    end = crossing(t, v, second, edge, start, before)
+    start = crossing(t, v, first, edge, after, before, interpolation=interpolation)
+    end = crossing(t, v, second, edge, start, before, interpolation=interpolation)
     return end - start
 
 

@@ -16,6 +16,10 @@ SLEWS_PS = (5, 10, 20, 40, 80, 160, 320)
 FAST_RAMP_PS = 5 / 0.8
 CAP_SLEW_PS = 20
 STEP_PS = 1
+LARGEST_STEP_PS = 20
+CHARGE_TOLERANCE_C = 1e-18
+# trtol 1 read the 10-90% slews up to 0.5% long at 6 to 12 fF against a 1 ps step, trtol 0.5 within 0.25%
+TRUNCATION_TOLERANCE = 0.5
 SETTLE_BASE_PS = 200
 SETTLE_PS_PER_FF = 14
 SETTLED_FRACTION = 0.02
@@ -63,6 +67,12 @@ def clk2q_times(slew_ps, settle):
     return {"t1": t1, "t2": t2, "t3": t3, "t4": t4, "t5": t5, "stop": t5 + tr + settle}
 
 
+def step_control(truncation_tolerance):
+    """Largest step and truncation-error tolerances of the clock-to-output and constraint decks."""
+    return {"STEP": spice_number(LARGEST_STEP_PS * 1e-12), "CHGTOL": spice_number(CHARGE_TOLERANCE_C),
+            "TRTOL": spice_number(truncation_tolerance)}
+
+
 def instance_ports(cell_name, renamed):
     """The instance's nodes in the kit's port order, each port by its lower-case name unless renamed."""
     return " ".join(renamed.get(port, port.lower()) for port in kit.cell_ports(cell_name))
@@ -89,7 +99,7 @@ def clk2q_deck(cell, corner, cell_netlist, thresholds, slews, loads, label):
         "PORTS": instance_ports(cell.name, {cell.clock: "clk", cell.data: "d", cell.output: "out"}),
         "SLEWS": " ".join(spice_number(s * 1e-12) for s in slews),
         "LOADS": " ".join(spice_number(c * 1e-15) for c in loads),
-        "STEP": spice_number(STEP_PS * 1e-12),
+        **step_control(TRUNCATION_TOLERANCE),
     })
     points = tuple((s, c) for s in slews for c in loads)
     settles = tuple(settle_ps(corner, c) for s, c in points)
@@ -133,8 +143,10 @@ def _edge(t, clock, out, start, end, clock_edge, out_edge, vdd, th):
     low, high = ((th.slew_lower_rise, th.slew_upper_rise) if out_edge == "rise"
                  else (th.slew_lower_fall, th.slew_upper_fall))
     t_in = crossing(t, clock, vdd * clock_pct / 100, clock_edge, after=start, before=end)
-    t_out = crossing(t, out, vdd * out_pct / 100, out_edge, after=start, before=end)
-    transition = slew(t, out, vdd * low / 100, vdd * high / 100, out_edge, after=start, before=end)
+    # the clock is a ramp between samples, the output is read on the cubic through its sparse samples
+    t_out = crossing(t, out, vdd * out_pct / 100, out_edge, after=start, before=end, interpolation="cubic")
+    transition = slew(t, out, vdd * low / 100, vdd * high / 100, out_edge, after=start, before=end,
+                      interpolation="cubic")
     return (t_out - t_in) * 1e12, transition * 1e12
 
 

@@ -1,5 +1,6 @@
 """Clock-to-output measurement tests"""
 
+import dataclasses
 import re
 import subprocess
 from pathlib import Path
@@ -18,6 +19,9 @@ DFFH = Cell("DFFHQNx1_ASAP7_75t_R", "flip-flop", "CLK", "rise", "D", "QN", True,
 DFFL = Cell("DFFLQNx2_ASAP7_75t_R", "flip-flop", "CLK", "fall", "D", "QN", True, 2)
 THRESHOLDS = timing.Thresholds(50, 50, 50, 50, 10, 90, 10, 90)
 VDD = 0.70
+# bounds of the clock-to-output deck against the same deck at a fixed 1 ps step
+DELAY_BOUND = 0.002
+SLEW_BOUND = 0.005
 
 
 class FakePlot(dict):
@@ -136,15 +140,28 @@ def measure_lines(cell, slew, load):
     ])
 
 
+def fixed_step_text(text):
+    """The clock-to-output deck at a fixed 1 ps step and ngspice's own tolerances."""
+    text, options = re.subn(r"^\.options chgtol=.*$", "", text, flags=re.M)
+    text, trans = re.subn(r"^(\s*)tran \S+ (\$&stop) 0 \S+ uic$", r"\1tran 1e-12 \2 0 1e-12 uic", text, flags=re.M)
+    assert (options, trans) == (1, 1)
+    return text
+
+
+def run_point(tmp_path, deck, name):
+    result = pool.run([deck], workers=1, cache_dir=tmp_path / name / "cache", run_root=tmp_path / name / "runs")[0]
+    assert result.error is None, result.error
+    return result.values["points"][0]
+
+
 @pytest.mark.parametrize("cell, slew, load", [(DFFH, 20, 2.88), (DFFL, 80, 11.52)])
 def test_table_point_against_ngspice_measure(tmp_path, cell, slew, load):
+    # one fixed-step run measured by ocf, the same deck again measured by ngspice
     netlist = characterise.write_netlist(cell, tmp_path / "netlists")
     deck = timing.clk2q_deck(cell, CORNER, netlist, THRESHOLDS, [slew], [load], "one")
-    result = pool.run([deck], workers=1, cache_dir=tmp_path / "cache", run_root=tmp_path / "runs")[0]
-    assert result.error is None, result.error
-    ours = result.values["points"][0]
+    deck = dataclasses.replace(deck, text=fixed_step_text(deck.text))
+    ours = run_point(tmp_path, deck, "first")
 
-    # second simulation of the same deck, measured by ngspice
     folder = tmp_path / "second"
     folder.mkdir()
     (folder / ".spiceinit").write_text(f"osdi {kit.osdi_path()}\nset num_threads=1\n")
@@ -166,6 +183,19 @@ def test_table_point_against_ngspice_measure(tmp_path, cell, slew, load):
     settle = max(values[4] - times["t3"], values[5] - times["t5"])
     print(f"{cell.name} settle: ocf {ours['settle_used_ps']:.3f} ps, ngspice .measure {settle:.3f} ps")
     assert 0 <= ours["settle_used_ps"] - settle <= timing.STEP_PS * 1.01
+
+
+@pytest.mark.parametrize("cell, slew, load", [(DFFH, 5, 0.72), (DFFL, 320, 1.44), (DFFH, 20, 46.08)])
+def test_deck_against_a_fixed_1ps_step(tmp_path, cell, slew, load):
+    netlist = characterise.write_netlist(cell, tmp_path / "netlists")
+    deck = timing.clk2q_deck(cell, CORNER, netlist, THRESHOLDS, [slew], [load], "one")
+    ours = run_point(tmp_path, deck, "deck")
+    fixed = run_point(tmp_path, dataclasses.replace(deck, text=fixed_step_text(deck.text)), "fixed")
+    for name in liberty.TABLES:
+        bound = DELAY_BOUND if name.startswith("cell") else SLEW_BOUND
+        print(f"{cell.name} slew {slew} ps, load {load} fF, {name}: {ours[name]:.4f} ps, "
+              f"at 1 ps {fixed[name]:.4f} ps, {100 * (ours[name] / fixed[name] - 1):+.3f}%")
+        assert ours[name] == pytest.approx(fixed[name], rel=bound)
 
 
 def capacitor_plot(settle_ps, capacitance, keep=1.0):
@@ -201,3 +231,17 @@ def test_capacitance_run_cut_short_is_an_error(monkeypatch):
     monkeypatch.setattr(timing, "read_raw", lambda path: [capacitor_plot(200, 0.5e-15, keep=0.95)] * 2)
     with pytest.raises(MeasureError, match="before its stop"):
         timing.measure_pincap("unused", None, vdd=VDD, settle=200, sides=(0.0, VDD))
+
+
+def test_clock_ramp_is_read_linearly():
+    # ngspice places time points on the ramp's corners; a cubic through the corners and their close
+    # neighbours would put the clock's 50% crossing about 1 ps early, the straight line puts it exactly
+    output = np.arange(110, 400, 1.0)
+    t = np.concatenate(([0, 60, 99.9, 100, 106.25, 106.5], output)) * 1e-12
+    clock = np.interp(t, [0, 100e-12, 106.25e-12, 1], [0, 0, VDD, VDD])
+    tau = 20e-12 / (2 * np.log(9))
+    out = VDD / (1 + np.exp(-(t - 160e-12) / tau))
+    delay, transition = timing._edge(t, clock, out, 0, 400e-12, "rise", "rise", VDD, THRESHOLDS)
+    print(f"delay {delay:.4f} ps, 10-90% {transition:.4f} ps")
+    assert delay == pytest.approx(160 - 103.125, abs=0.01)
+    assert transition == pytest.approx(20, rel=1e-4)

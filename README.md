@@ -48,6 +48,8 @@ You also need `signoff`, the sign-off command of the machine. It is the project'
 | `make report` | the worst delay and slew errors, overall and per corner, and the kit median from the last `signoff run` |
 | `make memory` | peak memory and CPU time of one 49-point clock-to-output deck |
 | `python -m ocf summary --corner ss_0p63v_m40c` | decks, CPU time (all of it, and that of the constraint tables), runs per constraint point and slowest points of the units of the last run |
+| `python -m ocf compare --reference <folder> --corner tt_0p70v_25c --cell DFFHQNx1_ASAP7_75t_R` | the largest delay, slew and constraint difference of each unit in `lib/` from the unit of the same name in a reference folder of per-cell libraries (for example a checkout of an earlier commit's `lib/`) |
+| `python scripts/deck_study.py grid --reference <folder>` | the study of the decks' time step: the clock-to-output grid of both flops at `tt_0p70v_25c` and `ss_0p63v_m40c` for each setting, against reference libraries (also `profile`, `trials`, `snapshot` and `bracket`, see `reports/runs.md`) |
 
 While it runs, `make` prints the points done of the points planned for each cell and corner.
 
@@ -74,6 +76,12 @@ A deck's numbers are written with twelve significant digits, and the clock-to-ou
 
 Delay and slew tables are 7x7. The clock slew index is 5 to 320 ps, and the load index follows the drive strength (0.72 to 46.08 fF for x1 cells, 1.44 to 92.16 fF for x2 cells), with `max_capacitance` the largest load. Input edges are straight ramps whose 10-90% time is the index slew, so the library carries no driver waveform. A point whose output has not settled within 2% of the rail before the next edge is an error for that point, never a value. The pin capacitance is the larger of the two side states for each edge, and `capacitance` is the larger of the rise and fall values.
 
+### Time step
+
+The clock-to-output and constraint decks leave the time step to ngspice's truncation-error control, with a largest step of 20 ps. ngspice's default `chgtol` (1e-14 C) is far above the charge of a 7 nm device, so at the default the control never acts and every step is the largest one. With `chgtol` at 1e-18 C the step shortens on every edge and grows while the cell settles. `trtol` is 0.5 in the clock-to-output deck and 1 in the constraint deck, whose trials read 50% crossings only. The output's crossings are read on the cubic through the four samples around each crossing, because a straight line between sparse samples reads a fast edge's 10-90% time long. The clock's crossings are read on a straight line, because the clock is a straight ramp and ngspice places time points on its corners. The capacitance deck and the push-out check keep a fixed 1 ps step.
+
+Against the tables made at a fixed 1 ps step (commit 359b826), every delay of both flops at all five corners moved by at most @@DELAY@@, every slew by at most @@SLEW@@ and every setup and hold by at most @@CONSTRAINT@@ (run J in `reports/runs.md`). A clock-to-output point costs @@POINT@@ times less CPU time and a constraint trial @@TRIAL@@ times less, and `reports/runs.md` records the study of each setting (run K).
+
 ### Setup and hold
 
 Setup and hold of the data pin are found by bisection on the signed offset between the data edge and the clock edge, both at their 50% crossings. Setup is the time by which the data edge leads the clock edge, and hold the time by which the late data edge follows it, so both may be negative. A trial passes when three things hold:
@@ -87,8 +95,6 @@ This push-out rule keeps a written setup away from the edge of capture failure, 
 `signoff run` judges the written setup and hold at one grid point of each table: the cell must work just past the written value (signoff tries it 2 to 5 ps on the safe side) and be disturbed about 30% short of it. Every such item passed at every corner where signoff can simulate (36 items in run H of `reports/runs.md`), so `signoff/ocf.toml` needs no `[models] differs`, and the project's tightness check still runs the two trials at the written value and 1 ps short of it. signoff compares constraints with the kit's tables only roughly and reports their median difference at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_constraints_pct`, 15.6% in run H) without judging it, because the kit's definition of setup and hold is not known.
 
 The tables are 4x4, `index_1` the data slew (`constrained_pin_transition`) and `index_2` the clock slew (`related_pin_transition`), both 5, 20, 80 and 320 ps, at the smallest load of the cell's index. `rise_constraint` belongs to the rising data edge. A setup trial of the rising edge captures 1 from a stored 0, and a hold trial of the rising edge captures 0 from a stored 1 while the late rising edge must not get through. One job runs a row of four data slews at one clock slew. Its first bracket starts at 0 ps, each later one at the result of the point before, and the bracket grows in steps of 10 ps (scaled with the settle window of the corner) in either direction, at most 12 steps, then halves at most 10 times to 0.5 ps. The written value is the passing end. After the bisection, one trial a step above the passing end must pass and one a step below the failing end must fail, otherwise the point is reported as non-monotonic. A bracket that does not close, a bisection that does not reach 0.5 ps, a non-monotonic point or a trial that ngspice cannot run leaves its table out of the library with a row in `signoff/pending` that names both ends or the error, and the rest of the row goes on. Written values are rounded up to 0.1 fs, so that a written value never lies below the passing end. So does a grid point where setup plus hold of the same data edge is negative, which leaves out both tables of that edge.
-
-A trial measures 50% crossings only, so the constraint decks run with a largest time step of 2 ps, where the clock-to-output tables keep 1 ps for their slews. At two points of DFFHQNx1 at `tt_0p70v_25c` and two of DFFLQNx2 at `ss_0p63v_m40c` and `tt_0p50v_25c`, the 2 ps and 1 ps decks gave the same written value and references within 0.02 ps (run F in `reports/runs.md`).
 
 The job pool runs the decks with joblib, one ngspice thread per run and one run folder per worker. Results are cached under `build/cache/` by the SHA-256 of the filled deck, the contents of the model card, the cell netlist and `bsimcmg.osdi`, the ngspice version and the measuring modules, so a changed measurement reruns its decks.
 

@@ -11,10 +11,13 @@ This file records the runs that made the committed libraries and the figures quo
 | C | `python -m ocf memory` under `taskset -c 7` | commit 0ddf1e3 | 1 | | 190 s |
 | D | `make characterise CORNERS=<corner> WORKERS=6` under `taskset -c 2-7`, one corner after the other, from an empty cache | the tree committed as 98d21e3 (see below) | 6 | per corner in the table below | per corner in the table below |
 | E | `env HOME=$(mktemp -d) bash .ci/run` in a fresh clone, under `taskset -c 0,1` | commit 98d21e3 | 2 | 15 min 59 s, nearly all of it `make check` (959 s) | per step in the table below |
-
+| F | one constraint row job per point below, from `/tmp` scripts that call `constraints.row_deck` and `pool.run`, once with the largest time step at 1 ps and once at 2 ps | the constraint code of commit 323882b | 1 per run | | per point below |
+| G | `make characterise WORKERS=7` | the tree of the constraints part (commit 323882b), with the fixes of review V1 to V3 | 7 | 54 min, with other work on the machine | 26,387 s of ngspice CPU in the ten units (per unit below), of which 16,370 s constraints |
 | H | `env HOME=$(mktemp -d) bash .ci/run` in a fresh clone, under `taskset -c 0,1` | commit 323882b | 2 | 36 min 25 s, all of it `make check` (2185 s) apart from the tool checks | per step in the table below |
-| G | `make characterise WORKERS=7` | the tree of this change (constraints, push-out rule with the fixes of review V1 to V3) | 7 | 54 min, with other work on the machine | 26,387 s of ngspice CPU in the ten units (per unit below), of which 16,370 s constraints |
-| F | one constraint row job per point below, from `/tmp` scripts that call `constraints.row_deck` and `pool.run`, once with the largest time step at 1 ps and once at 2 ps | the constraint code of this change | 1 per run | | per point below |
+| I | `make characterise WORKERS=5` under `taskset -c 3-7`, from an empty cache, with two study jobs on the other cores | this change with `trtol` 1 in the clock-to-output deck as well | 5 | 23 min 12 s | 6445 s of ngspice CPU in the ten units, of which 5530 s constraints; its libraries were not kept |
+| J | `make characterise WORKERS=5` under `taskset -c 3-7`, from an empty cache, with study jobs on the other three cores | this change as committed | 5 | 26 min 1 s | 7183 s of ngspice CPU in the ten units (per unit below), of which 6054 s constraints |
+| K | `python scripts/deck_study.py <study>` (the studies below), most of them beside run J or each other | this change as committed | 2 to 4 per study | per study below | per study below |
+| L | `env HOME=$(mktemp -d) bash .ci/run` in a fresh clone, under `taskset -c 0,1` | @@COMMIT@@ | 2 | @@CIWALL@@ | per step in the table below |
 
 Run D made every ngspice result of the ten committed units. Its runs used the deck templates, measuring modules (`raw.py`, `measure.py`, `pool.py`, `timing.py`) and kit files of commit 98d21e3, while the writer and the command line were still being finished. `make` at 98d21e3 then took every result from run D's cache (38 s, no ngspice run) and wrote the committed `lib/<corner>/<cell>.lib` and `.inputs.json` files. The cache key covers the deck text and the measuring modules, so a cache hit shows that the decks and measurements were those of the commit, and the manifests, compared in run E, show that the decks still are. The two typical-corner files differ from run A's only in the library name and the temperature flag; every table value and capacitance is unchanged.
 
@@ -76,6 +79,126 @@ A constraint point takes 10 to 12 runs: its reference, the start and one or two 
 | DFFLQNx2 `tt_0p50v_25c`, hold of the rising data edge, data slew 5 ps, clock slew 80 ps | 57.8812 ps, reference 156.0724 ps, 13 runs, 51.3 s CPU | 57.8812 ps, reference 156.0716 ps, 13 runs, 26.9 s CPU |
 
 Each pair wrote the same value, with every trial judged alike, and the references differ by at most 0.02 ps (0.02%). The constraint decks therefore run at 2 ps, which costs a third to two thirds of the CPU time of the 1 ps decks.
+
+## Deck speed (runs I, J and K)
+
+The clock-to-output and constraint decks now leave the time step to ngspice's truncation-error control (`chgtol` 1e-18 C, a largest step of 20 ps, `trtol` 0.5 in the clock-to-output deck and 1 in the constraint deck) and read the output's crossings on a cubic through the four samples around each crossing (see "Time step" in the README). Run J regenerated all ten units with these decks, and `python -m ocf compare --reference <lib/ of commit 359b826>` compared every table with the tables made at the fixed 1 ps step (clock-to-output) and 2 ps step (constraints) of runs D and G.
+
+### Largest table difference against the fixed-step tables (run J)
+
+| corner | cell | delay | slew | setup and hold |
+|---|---|---|---|---|
+| `tt_0p70v_25c` | DFFHQNx1 | +0.054 % (cell_rise at (5, 0.72)) | -0.189 % (fall_transition at (80, 0.72)) | -0.312 ps (hold_rising fall_constraint at (5, 20)) |
+| `tt_0p70v_25c` | DFFLQNx2 | +0.052 % (cell_rise at (5, 1.44)) | +0.174 % (fall_transition at (160, 11.52)) | -0.312 ps (hold_falling fall_constraint at (5, 20)) |
+| `ss_0p63v_m40c` | DFFHQNx1 | +0.076 % (cell_rise at (5, 0.72)) | +0.163 % (fall_transition at (10, 5.76)) | +0.429 ps (hold_rising rise_constraint at (80, 20)) |
+| `ss_0p63v_m40c` | DFFLQNx2 | +0.069 % (cell_rise at (5, 1.44)) | +0.236 % (fall_transition at (320, 11.52)) | +0.429 ps (setup_falling rise_constraint at (5, 320)) |
+| `ss_0p63v_125c` | DFFHQNx1 | +0.047 % (cell_rise at (5, 0.72)) | +0.140 % (fall_transition at (40, 5.76)) | -0.429 ps (hold_rising fall_constraint at (5, 320)) |
+| `ss_0p63v_125c` | DFFLQNx2 | +0.037 % (cell_fall at (5, 23.04)) | +0.164 % (fall_transition at (320, 11.52)) | -0.429 ps (hold_falling rise_constraint at (5, 320)) |
+| `ff_0p77v_125c` | DFFHQNx1 | -0.046 % (cell_fall at (160, 0.72)) | -0.339 % (rise_transition at (20, 0.72)) | +0.312 ps (hold_rising fall_constraint at (80, 5)) |
+| `ff_0p77v_125c` | DFFLQNx2 | -0.058 % (cell_rise at (320, 1.44)) | -0.218 % (fall_transition at (20, 1.44)) | -0.312 ps (hold_falling fall_constraint at (5, 20)) |
+| `tt_0p50v_25c` | DFFHQNx1 | +0.061 % (cell_rise at (5, 0.72)) | +0.216 % (fall_transition at (5, 5.76)) | +0.429 ps (hold_rising rise_constraint at (320, 20)) |
+| `tt_0p50v_25c` | DFFLQNx2 | +0.054 % (cell_rise at (5, 1.44)) | +0.257 % (fall_transition at (320, 11.52)) | -0.429 ps (hold_falling rise_constraint at (5, 320)) |
+
+No point missed and no deck failed, and `signoff/pending` is unchanged. Every constraint moved by at most one final bracket of its bisection (0.31 ps at the typical and fast corners, 0.43 ps where the step is scaled by 2.74), because the bracket's trial offsets are the same and a threshold that moves across one of them moves the passing end by a whole final bracket.
+
+### CPU time per unit (runs G and J)
+
+Both runs shared the machine with other work (run G with one more session's jobs, run J with the study's jobs on the other three cores), which lengthens every run's CPU time by up to about half (run I, with two study jobs beside it, spent 404 s on the constraint tables of DFFHQNx1 at `tt_0p70v_25c` against run J's 637 s with the same decks). The controlled comparisons of the study follow below. The clock-to-output CPU time of run G is its whole unit less its constraint tables and less the capacitance decks, which are unchanged and cost the same in both runs.
+
+| corner | cell | clock-to-output CPU per point, run G / run J (s) | constraint CPU per trial, run G / run J (s) | whole unit, run G / run J (s) |
+|---|---|---|---|---|
+| `tt_0p70v_25c` | DFFHQNx1 | 5.47 / 1.80 (3.0x) | 1.16 / 0.94 (1.2x) | 1,064 / 736 |
+| `tt_0p70v_25c` | DFFLQNx2 | 12.68 / 1.99 (6.4x) | 0.99 / 1.01 (1.0x) | 1,309 / 798 |
+| `ss_0p63v_m40c` | DFFHQNx1 | 23.13 / 2.51 (9.2x) | 5.28 / 0.89 (5.9x) | 5,019 / 805 |
+| `ss_0p63v_m40c` | DFFLQNx2 | 34.39 / 2.84 (12.1x) | 2.55 / 0.97 (2.6x) | 3,599 / 899 |
+| `ss_0p63v_125c` | DFFHQNx1 | 16.44 / 1.41 (11.6x) | 3.02 / 0.74 (4.1x) | 2,964 / 615 |
+| `ss_0p63v_125c` | DFFLQNx2 | 32.42 / 1.41 (23.0x) | 1.91 / 0.75 (2.5x) | 2,967 / 619 |
+| `ff_0p77v_125c` | DFFHQNx1 | 4.75 / 1.28 (3.7x) | 1.07 / 0.77 (1.4x) | 942 / 578 |
+| `ff_0p77v_125c` | DFFLQNx2 | 12.19 / 1.64 (7.4x) | 0.90 / 0.77 (1.2x) | 1,201 / 598 |
+| `tt_0p50v_25c` | DFFHQNx1 | 20.20 / 1.82 (11.1x) | 3.79 / 0.87 (4.3x) | 3,823 / 764 |
+| `tt_0p50v_25c` | DFFLQNx2 | 38.37 / 1.95 (19.6x) | 2.14 / 0.87 (2.5x) | 3,499 / 771 |
+| all | both | 20.00 / 1.87 (10.7x) | 2.32 / 0.86 (2.7x) | 26,387 / 7,183 |
+
+The full library took 26 minutes of wall time on 5 cores in run J, against 32 minutes on 6 cores for the timing part alone (run D) and 54 minutes on 7 cores for the constraints alone (run G).
+
+### Settings of the time step (run K, `grid`)
+
+`python scripts/deck_study.py grid --reference <lib/ of commit 359b826> --settings <setting>` runs the whole clock-to-output grid of both flops at `tt_0p70v_25c` and `ss_0p63v_m40c` (196 points, four table values each) at each setting and compares it with the committed fixed-step tables. It ran on 3 cores beside run J and the profile below, so its CPU times are comparable with each other but not with run I. Settings that fail the bounds (0.2% for a delay, 0.5% for a slew) are not used.
+
+| setting | largest step | `chgtol` | `trtol` | output crossings | failed decks | CPU per point | largest delay difference | largest slew difference |
+|---|---|---|---|---|---|---|---|---|
+| `adopted` | 20 ps | 1e-18 | 0.5 | cubic | 0 of 28 | 2.36 s | +0.076% (DFFHQNx1 ss_0p63v_m40c cell_rise at (5, 0.72)) | +0.236% (DFFLQNx2 ss_0p63v_m40c fall_transition at (320, 11.52)) |
+| `before` | 1 ps fixed | 1e-14 (ngspice's own) | 7 (ngspice's own) | straight line | 0 of 28 | 15.06 s | -0.000% (DFFHQNx1 ss_0p63v_m40c cell_rise at (40, 2.88)) | -0.000% (DFFHQNx1 tt_0p70v_25c rise_transition at (5, 11.52)) |
+| `tolerance20_trtol1` | 20 ps | 1e-18 | 1 | cubic | 0 of 28 | 1.96 s | +0.100% (DFFHQNx1 ss_0p63v_m40c cell_rise at (5, 0.72)) | +0.498% (DFFLQNx2 ss_0p63v_m40c fall_transition at (20, 11.52)) |
+| `tolerance20` | 20 ps | 1e-18 | 1 | straight line | 0 of 28 | 1.83 s | +0.114% (DFFHQNx1 tt_0p70v_25c cell_rise at (5, 23.04)) | +1.317% (DFFLQNx2 tt_0p70v_25c fall_transition at (40, 11.52)) |
+| `tolerance10` | 10 ps | 1e-18 | 1 | cubic | 0 of 28 | 2.42 s | +0.100% (DFFHQNx1 ss_0p63v_m40c cell_rise at (5, 0.72)) | +0.337% (DFFLQNx2 tt_0p70v_25c fall_transition at (10, 11.52)) |
+| `tolerance50` | 50 ps | 1e-18 | 1 | cubic | 0 of 28 | 1.68 s | +0.098% (DFFHQNx1 ss_0p63v_m40c cell_rise at (5, 0.72)) | +0.486% (DFFLQNx2 ss_0p63v_m40c fall_transition at (20, 11.52)) |
+| `tolerance20_trtol7` | 20 ps | 1e-18 | 7 | cubic | 0 of 28 | 1.04 s | -1.226% (DFFHQNx1 tt_0p70v_25c cell_rise at (160, 0.72)) | +1.500% (DFFHQNx1 ss_0p63v_m40c fall_transition at (320, 0.72)) |
+| `step5` | 5 ps fixed | 1e-14 | 7 | straight line | 0 of 28 | 2.25 s | +0.479% (DFFHQNx1 tt_0p70v_25c cell_rise at (80, 0.72)) | +6.857% (DFFHQNx1 tt_0p70v_25c rise_transition at (40, 0.72)) |
+| `cubic5` | 5 ps fixed | 1e-14 | 7 | cubic | 0 of 28 | 2.32 s | +0.445% (DFFHQNx1 tt_0p70v_25c cell_rise at (80, 0.72)) | +2.746% (DFFHQNx1 tt_0p70v_25c fall_transition at (5, 0.72)) |
+| `step10` | 10 ps fixed | 1e-14 | 7 | straight line | 14 of 28 | 1.98 s | +1.171% (DFFHQNx1 ss_0p63v_m40c cell_fall at (5, 0.72)) | +14.588% (DFFHQNx1 ss_0p63v_m40c rise_transition at (20, 0.72)) |
+| `step20` | 20 ps fixed | 1e-14 | 7 | straight line | 28 of 28 | | every deck failed | |
+
+A fixed step longer than 5 ps stops ngspice with "Timestep too small" in the write cycle (14 of 28 decks at 10 ps, every deck at 20 ps), and at 5 ps the slews at the smallest load are read up to 6.9% long, 2.7% with the cubic reading. With ngspice's own `chgtol` of 1e-14 C the truncation-error control never acts on a 7 nm cell, and at 1e-18 C it does. `trtol` 7 then reads delays 1.2% short. At `trtol` 1 a straight-line reading is 1.3% long on the slews and the cubic reading 0.50%, at the bound, and `trtol` 0.5 keeps the slews within 0.24% for a fifth more CPU time. A 10 ps largest step costs as much and moves the slews more (0.34%). The adopted setting is the first row of the table.
+
+`python scripts/deck_study.py levers --settings chgtol19` ran the 32 points of the profile below with `chgtol` 1e-19 C. It cost up to seven times the adopted setting at the same point (DFFLQNx2 at `ss_0p63v_m40c`, 92.16 fF: 14.3 s and 14.8 s against 2.0 s and 6.4 s in the profile) and was not used.
+
+### Phases of a clock-to-output point (run K, `profile`)
+
+`python scripts/deck_study.py profile` runs each point of both flops at `tt_0p70v_25c` and `ss_0p63v_m40c`, at the smallest and largest load and clock slews of 5 and 320 ps, once whole and once cut at the end of each phase: after its first picosecond (start-up, reading the model card and the netlist), at the end of the state-setting write of 0, at the end of each measured edge (its clock ramp and the output's settle time) and of the quiet time between them. The CPU time of each cut is the less of two runs. A phase is the difference of two cuts, so a phase of a few tenths of a second carries the run-to-run spread of about 0.1 s and can come out slightly negative. It ran on 4 cores beside the grid study.
+
+| cell | corner | clock slew (ps) | load (fF) | before (fixed 1 ps): start-up, write, edges, settle, whole (s) | after: start-up, write, edges, settle, whole (s) | speed-up |
+|---|---|---|---|---|---|---|
+| DFFHQNx1 | `tt_0p70v_25c` | 5 | 0.72 | 0.06, 1.73, -0.69, 1.51, **2.61** | 0.14, 0.68, 0.40, -0.06, **1.17** | 2.2 |
+| DFFHQNx1 | `tt_0p70v_25c` | 5 | 46.08 | 0.07, 7.20, 2.07, 5.23, **14.57** | 0.14, 1.25, 0.49, 0.49, **2.36** | 6.2 |
+| DFFHQNx1 | `tt_0p70v_25c` | 320 | 0.72 | 0.07, 1.53, 0.64, 0.88, **3.13** | 0.13, 0.58, 0.62, 0.07, **1.41** | 2.2 |
+| DFFHQNx1 | `tt_0p70v_25c` | 320 | 46.08 | 0.07, 8.37, 3.80, 2.32, **14.56** | 0.14, 1.17, 0.74, 0.29, **2.34** | 6.2 |
+| DFFHQNx1 | `ss_0p63v_m40c` | 5 | 0.72 | 0.06, 3.15, 0.51, 2.83, **6.56** | 0.08, 0.67, 0.41, 0.51, **1.66** | 3.9 |
+| DFFHQNx1 | `ss_0p63v_m40c` | 5 | 46.08 | 0.06, 51.48, 0.71, 9.22, **61.47** | 0.13, 1.37, 0.93, 1.19, **3.63** | 16.9 |
+| DFFHQNx1 | `ss_0p63v_m40c` | 320 | 0.72 | 0.08, 3.96, 1.13, 3.24, **8.40** | 0.08, 0.59, 0.60, 0.32, **1.59** | 5.3 |
+| DFFHQNx1 | `ss_0p63v_m40c` | 320 | 46.08 | 0.07, 46.66, 6.25, 14.70, **67.67** | 0.10, 1.22, 1.07, 0.34, **2.73** | 24.8 |
+| DFFLQNx2 | `tt_0p70v_25c` | 5 | 1.44 | 0.07, 0.73, 0.35, 0.45, **1.60** | 0.17, 0.51, 0.59, 0.48, **1.74** | 0.9 |
+| DFFLQNx2 | `tt_0p70v_25c` | 5 | 92.16 | 0.04, 16.69, 7.93, 11.98, **36.64** | 0.10, 1.14, 0.14, 1.45, **2.83** | 12.9 |
+| DFFLQNx2 | `tt_0p70v_25c` | 320 | 1.44 | 0.04, 0.74, 2.03, -0.59, **2.22** | 0.16, 0.46, 0.84, -0.01, **1.45** | 1.5 |
+| DFFLQNx2 | `tt_0p70v_25c` | 320 | 92.16 | 0.07, 16.98, 9.26, 32.87, **59.16** | 0.16, 1.68, 0.23, 0.97, **3.04** | 19.5 |
+| DFFLQNx2 | `ss_0p63v_m40c` | 5 | 1.44 | 0.07, 1.96, 0.50, 3.27, **5.80** | 0.15, 0.75, 0.06, 0.35, **1.32** | 4.4 |
+| DFFLQNx2 | `ss_0p63v_m40c` | 5 | 92.16 | 0.07, 11.78, 14.75, 88.30, **114.90** | 0.11, 1.37, -0.22, 0.75, **2.01** | 57.2 |
+| DFFLQNx2 | `ss_0p63v_m40c` | 320 | 1.44 | 0.07, 2.38, 3.11, 3.81, **9.38** | 0.15, 0.75, 0.45, 0.48, **1.83** | 5.1 |
+| DFFLQNx2 | `ss_0p63v_m40c` | 320 | 92.16 | 0.07, 12.73, 12.58, 93.69, **119.07** | 0.15, 1.20, -0.34, 5.42, **6.43** | 18.5 |
+
+Over the 16 points the CPU time fell from 528 s to 37.5 s (14.1 times less). At the fixed step, the settle time took 52% of it and the write 36%, and both grow with the load and the settle window. With the step control, the write takes 41%, the measured edges 19%, the settle time 35% and the start-up 6%. A settle window taken from the measured output slew instead of a fixed allowance per fF would shorten only the settle time, 35% of a point now, and by less than that, because the window must still hold the slowest settle of its deck and a point that has not settled is an error. That lever was not run in this study. The write is the largest phase left, and setting the state by `.ic` would remove it (see the constraint trials below).
+
+### Constraint trials (run K, `trials`, `snapshot` and `bracket`)
+
+`python scripts/deck_study.py trials` runs one reference trial (generous setup, setup of the rising data edge) of each flop at both corners, with data and clock slews of 5 and 320 ps, at the fixed 2 ps step of run G and with the adopted step control, whole and cut after its start-up and at the end of its write. Each figure is the less of two runs, made with no other job on the machine.
+
+| cell | corner | slews (ps) | before (fixed 2 ps): start-up, write, edges, whole (s) | after: start-up, write, edges, whole (s) | speed-up |
+|---|---|---|---|---|---|
+| DFFHQNx1 | `tt_0p70v_25c` | 5 and 5 | 0.06, 0.37, 0.32, **0.74** | 0.11, 0.41, 0.52, **1.03** | 0.7 |
+| DFFHQNx1 | `tt_0p70v_25c` | 320 and 320 | 0.06, 0.41, 1.39, **1.86** | 0.13, 0.39, 0.81, **1.33** | 1.4 |
+| DFFHQNx1 | `ss_0p63v_m40c` | 5 and 5 | 0.06, 1.99, 12.15, **14.19** | 0.13, 0.42, 0.45, **0.99** | 14.3 |
+| DFFHQNx1 | `ss_0p63v_m40c` | 320 and 320 | 0.04, 1.69, 3.32, **5.05** | 0.11, 0.49, 0.52, **1.13** | 4.5 |
+| DFFLQNx2 | `tt_0p70v_25c` | 5 and 5 | 0.06, 0.40, 0.32, **0.78** | 0.13, 0.51, 0.32, **0.96** | 0.8 |
+| DFFLQNx2 | `tt_0p70v_25c` | 320 and 320 | 0.06, 0.40, 0.81, **1.28** | 0.16, 0.38, 0.53, **1.06** | 1.2 |
+| DFFLQNx2 | `ss_0p63v_m40c` | 5 and 5 | 0.06, 1.18, 0.47, **1.70** | 0.13, 0.46, 0.50, **1.09** | 1.6 |
+| DFFLQNx2 | `ss_0p63v_m40c` | 320 and 320 | 0.06, 1.21, 1.51, **2.78** | 0.13, 0.49, 0.42, **1.04** | 2.7 |
+
+Over the eight trials the CPU time fell from 28.4 s to 8.6 s (3.3 times less), but at `tt_0p70v_25c` the trial costs about as much as at the 2 ps step (0.7 to 1.4 times less), and at `ss_0p63v_m40c` 1.6 to 14 times less. The start-up of the adopted trial reads about 0.05 s longer, because the cut after 1 ps already holds the first steps of the step control. `trtol` 2 and 3 and `chgtol` 1e-17 C were also tried on the same eight trials (`--settings tolerance20_trtol2 tolerance20_trtol3 chgtol17`) and moved the total by less than the spread between two runs, so the constraint deck keeps `trtol` 1.
+
+Two further levers were measured and not adopted.
+
+- The state set by `.ic` instead of a write cycle (`snapshot`). The extracted nets are anonymous (`PM_` networks), so the study takes every node's voltage at the end of the write, 445 of them for DFFHQNx1 and 466 for DFFLQNx2 including the devices' internal nodes, and sets them all with `.ic` in a trial that starts at the measured edge. ngspice accepts the internal node names, and at the eight reference trials of the `trials` study the trials from the snapshot took 6.3 s against 8.7 s as run (27% less), with clock-to-output within 0.007 ps of the trial as run. Seven of the eight took 45% to 58% less, and one (DFFHQNx1 at `ss_0p63v_m40c`, slews 5 ps) took 2.3 s against 0.9 s in both runs of the study, because the step control resolves a start-up transient there. It is not adopted in this change. It made one trial of the eight 2.5 times slower, the trial would then hold no write edge, which the planted fault of finding T5 (`tests/faults/reference_wrong_edge.patch`, the reference timed from the write edge) is built on, and every constraint row would need a state run of its own and a place for the trial template in the cache key and the manifest. It stays the largest lever measured for a trial.
+- The start and step of the bracket (`bracket`). The study replays the bisection engine on every point of run J's cache with a threshold in the middle of the point's final bracket, which reproduces the runs of every point exactly. A neighbouring start saves 0.43 runs per point against a start at 0 ps, and a smaller step saves at most 0.3 runs per point but leaves points with an open bracket at its 12 steps.
+
+| search | points | runs per point | points not found |
+|---|---|---|---|
+| as run (start at the point before, step 10 ps scaled) | 640 | 11.00 | 0 |
+| step halved | 640 | 10.71 | 2 |
+| step quartered | 640 | 10.95 | 16 |
+| start 0 ps | 640 | 11.43 | 0 |
+| start 0 ps, step halved | 640 | 11.65 | 3 |
+
+A constraint trial is therefore not five times cheaper at every corner. At the typical and fast corners the 2 ps step of run G already cost about 1 s per trial, and what remains is ngspice's start-up and the four edges of the trial (the write pulse, the data and clock ramps and the output), which the step control resolves finely. At the slow and low-supply corners the long settle windows dominated the 2 ps runs, and there the trial is 2.5 to 6 times cheaper.
 
 ## CI on 2 cores (run H)
 
