@@ -346,7 +346,7 @@ profile, which are not built yet.
        tenfold and of a constraint trial about threefold, by two to six
        times at the slow corners and hardly at the typical one (runs J
        and K). DFFLQNx2 leaves the sample when CI passes 45 minutes, which
-       it does not today (@@CIMIN@@ minutes in run L).
+       it does not today (29 minutes in run L).
      - Runs E, H and L of ``reports/runs.md``, line by line.
    * - T5. Nothing independent checked the push-out definition
      - With ``differs`` set, a reference delay taken from the wrong clock
@@ -645,10 +645,13 @@ that regenerated the ten units, not by a reviewer.
        garbled waveforms) and
        ``tests/test_timing.py::test_deck_against_a_fixed_1ps_step``.
    * - D3. A cubic through the clock ramp's corners
-     - ngspice places time points on the corners of the clock ramp. A cubic
-       through a corner and its close neighbours puts the clock's 50%
-       crossing about 1 ps early.
-     - Serious
+     - ngspice places time points on the corners of the clock ramp. With a
+       far sample before the ramp and a close one after it, a cubic through
+       the corner puts the clock's 50% crossing 1.15 ps early. On the
+       decks' own samples, which are dense next to the corners, the review
+       below found the cubic and the straight line within 0.001 ps of each
+       other.
+     - Minor
      - The clock is read on a straight line, which is exact on a ramp.
      - ``tests/test_timing.py::test_clock_ramp_is_read_linearly``.
    * - D4. ``trtol`` 1 left the slews at their bound (shown)
@@ -683,3 +686,58 @@ that regenerated the ten units, not by a reviewer.
        key and the manifest. Other starts and steps of the bracket saved at
        most 0.3 runs per point and left brackets open.
      - Run K.
+
+Review of the change
+--------------------
+
+A reviewer given the architecture, the issue and the change worked cases
+through it, some of them with short ngspice runs. These are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1. Figures left open in the committed documents (shown)
+     - The first commit of the change held markers for figures still being
+       measured in the README, ``reports/runs.md`` and this table, and no
+       CI run or worst arc errors of ``signoff`` after the change.
+     - Serious
+     - The figures were filled from runs J and L, and the worst arc errors
+       before and after are recorded in ``reports/runs.md``.
+     - Run L.
+   * - W2. The claim of D3 did not hold on its own test (shown)
+     - The test's comment said a cubic puts the clock's crossing about 1 ps
+       early, but on the test's samples it read 0.036 ps late.
+     - Minor
+     - The test's samples now give the case of D3 (1.15 ps early), and the
+       test asserts it, and D3 states what the decks' own samples show.
+     - ``tests/test_timing.py::test_clock_ramp_is_read_linearly``.
+   * - W3. The ``.measure`` comparison no longer runs on the adopted deck
+     - The architecture compares the measurements with ngspice
+       ``.measure`` at 0.1 ps or 0.1%. That test now runs on a fixed 1 ps
+       copy of the deck, because on the adopted deck's sparse samples a
+       straight-line reading such as ``.measure`` differs from the cubic one
+       (0.47% on a slew of DFFLQNx2 at ``ss_0p63v_m40c``, 11.52 fF, where
+       the cubic reading is 0.22% from a 0.1 ps run).
+     - Minor
+     - The measurement is held against ``.measure`` on the 1 ps copy at
+       0.1 ps or 0.1%, and the adopted deck against that copy at 0.2% for
+       delays and 0.5% for slews, which are the bounds of the issue.
+     - ``tests/test_timing.py::test_table_point_against_ngspice_measure``
+       and ``test_deck_against_a_fixed_1ps_step``.
+   * - W4. A trial at the typical corner is hardly cheaper
+     - The sample units at ``tt_0p70v_25c`` gained far less than the
+       library as a whole, because their constraint trials cost about as
+       much as at the 2 ps step, and the lever of a settle window taken from
+       the measured slew was not run.
+     - Minor
+     - As D6. The settle lever was then run: a window of 1.25 times the
+       measured delay plus slew cost about a fifth less per clock-to-output
+       point within the bounds, about 3% of a unit, and needs each point's
+       slew before its run, so it is not adopted.
+     - Runs K and L.

@@ -18,7 +18,7 @@ CAP_SLEW_PS = 20
 STEP_PS = 1
 LARGEST_STEP_PS = 20
 CHARGE_TOLERANCE_C = 1e-18
-# trtol 1 read the 10-90% slews up to 0.5% long at 6 to 12 fF against a 1 ps step, trtol 0.5 within 0.25%
+# against a fixed 1 ps step, trtol 1 read 10-90% slews up to 0.5% long, trtol 0.5 up to 0.34%
 TRUNCATION_TOLERANCE = 0.5
 SETTLE_BASE_PS = 200
 SETTLE_PS_PER_FF = 14

@@ -47,6 +47,7 @@ TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 DECK_TRTOL = (timing.TRUNCATION_TOLERANCE, constraints.TRUNCATION_TOLERANCE)
+SETTLE_ALLOWANCE = (timing.SETTLE_BASE_PS, timing.SETTLE_PS_PER_FF)
 
 
 def setup(setting):
@@ -135,14 +136,30 @@ def point_job(cell, corner, slew, load, setting, phases, folder):
     return row
 
 
-def row_job(cell, corner, slew, setting, folder):
-    """One slew row of seven loads at one setting."""
+def settle_from_slews(points, scale, factor):
+    """Settle allowance (base and per fF, before the corner's scale) that covers factor times the delay plus slew
+    of each point."""
+    need = {p["load_ff"]: factor * max(p["cell_rise"] + p["rise_transition"], p["cell_fall"] + p["fall_transition"])
+            for p in points}
+    loads = sorted(need)
+    per_ff = max(0.0, (need[loads[-1]] - need[loads[0]]) / (loads[-1] - loads[0]))
+    base = max(need[c] - per_ff * c for c in loads)
+    return base / scale, per_ff / scale
+
+
+def row_job(cell, corner, slew, setting, folder, measured=None, factor=2.0):
+    """One slew row of seven loads at one setting; with measured points, the settle window taken from them."""
     setup(setting)
+    timing.SETTLE_BASE_PS, timing.SETTLE_PS_PER_FF = SETTLE_ALLOWANCE
+    if measured is not None:
+        timing.SETTLE_BASE_PS, timing.SETTLE_PS_PER_FF = settle_from_slews(measured, timing.settle_scale(corner), factor)
     netlist = characterise.write_netlist(cell, folder.parent / "netlists")
     deck = timing.clk2q_deck(cell, corner, netlist, thresholds(corner), [slew], timing.loads_ff(cell.drive), "study")
     whole = run_deck(deck, folder)
-    return {"cell": cell.name, "corner": corner.name, "slew_ps": slew, "setting": setting, "cpu_s": whole["cpu_s"],
-            "error": whole["error"], "points": whole.get("values", {}).get("points")}
+    return {"cell": cell.name, "corner": corner.name, "slew_ps": slew,
+            "setting": setting if measured is None else f"{setting}, settle {factor:g} x (delay + slew)", "cpu_s": whole["cpu_s"],
+            "error": whole["error"], "points": whole.get("values", {}).get("points"),
+            "settle_base_ps": timing.SETTLE_BASE_PS, "settle_per_ff_ps": timing.SETTLE_PS_PER_FF}
 
 
 def grid_errors(rows, reference):
@@ -307,6 +324,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("study", choices=("profile", "levers", "trials", "bracket", "grid", "snapshot"))
     parser.add_argument("--reference", type=Path, help="libraries made at the fixed 1 ps step, for the grid study")
+    parser.add_argument("--measured", type=Path, help="rows.json of an earlier grid study, whose points set the settle "
+                                                      "windows of this one")
+    parser.add_argument("--settle-factor", type=float, default=2.0,
+                        help="settle window as this many times the measured delay plus slew")
     parser.add_argument("--cache", type=Path, default=ROOT / "build" / "cache")
     parser.add_argument("--settings", nargs="+", default=None)
     parser.add_argument("--workers", type=int, default=2)
@@ -320,9 +341,17 @@ def main():
 
     if args.study == "grid":
         settings = args.settings or ["adopted"]
+        measured = {}
+        if args.measured:
+            for row in json.loads(args.measured.read_text()):
+                if row["setting"] == "adopted" and not row["error"]:
+                    measured[(row["cell"], row["corner"], row["slew_ps"])] = row["points"]
         jobs = [(cell, corner, slew, setting) for cell, corner in units() for setting in settings
                 for slew in timing.SLEWS_PS]
-        work = (delayed(row_job)(*job, folder / f"run{index}") for index, job in enumerate(jobs))
+        work = (delayed(row_job)(*job, folder / f"run{index}",
+                                 measured[(job[0].name, job[1].name, job[2])] if args.measured else None,
+                                 args.settle_factor)
+                for index, job in enumerate(jobs))
     elif args.study == "snapshot":
         jobs = [(cell, corner, s, s) for cell, corner in units() for s in SLEWS_PS]
         work = (delayed(snapshot_job)(*job, folder / f"run{index}") for index, job in enumerate(jobs))

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from ocf import characterise, kit, liberty, pool, timing
-from ocf.measure import MeasureError
+from ocf.measure import MeasureError, crossing
 from ocf.specs import Cell, Corner, read_corner_files
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -234,14 +234,16 @@ def test_capacitance_run_cut_short_is_an_error(monkeypatch):
 
 
 def test_clock_ramp_is_read_linearly():
-    # ngspice places time points on the ramp's corners; a cubic through the corners and their close
-    # neighbours would put the clock's 50% crossing about 1 ps early, the straight line puts it exactly
+    # ngspice places time points on the ramp's corners; with a far sample before the ramp and a close one
+    # after it, a cubic would put the clock's 50% crossing 1.15 ps early, the straight line puts it exactly
     output = np.arange(110, 400, 1.0)
-    t = np.concatenate(([0, 60, 99.9, 100, 106.25, 106.5], output)) * 1e-12
+    t = np.concatenate(([0, 60, 100, 106.25, 106.5], output)) * 1e-12
     clock = np.interp(t, [0, 100e-12, 106.25e-12, 1], [0, 0, VDD, VDD])
     tau = 20e-12 / (2 * np.log(9))
     out = VDD / (1 + np.exp(-(t - 160e-12) / tau))
+    cubic = crossing(t, clock, VDD / 2, "rise", interpolation="cubic")
     delay, transition = timing._edge(t, clock, out, 0, 400e-12, "rise", "rise", VDD, THRESHOLDS)
-    print(f"delay {delay:.4f} ps, 10-90% {transition:.4f} ps")
+    print(f"delay {delay:.4f} ps, 10-90% {transition:.4f} ps; a cubic would read the clock at {cubic * 1e12:.3f} ps")
+    assert cubic < 102.5e-12
     assert delay == pytest.approx(160 - 103.125, abs=0.01)
     assert transition == pytest.approx(20, rel=1e-4)

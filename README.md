@@ -80,7 +80,7 @@ Delay and slew tables are 7x7. The clock slew index is 5 to 320 ps, and the load
 
 The clock-to-output and constraint decks leave the time step to ngspice's truncation-error control, with a largest step of 20 ps. ngspice's default `chgtol` (1e-14 C) is far above the charge of a 7 nm device, so at the default the control never acts and every step is the largest one. With `chgtol` at 1e-18 C the step shortens on every edge and grows while the cell settles. `trtol` is 0.5 in the clock-to-output deck and 1 in the constraint deck, whose trials read 50% crossings only. The output's crossings are read on the cubic through the four samples around each crossing, because a straight line between sparse samples reads a fast edge's 10-90% time long. The clock's crossings are read on a straight line, because the clock is a straight ramp and ngspice places time points on its corners. The capacitance deck and the push-out check keep a fixed 1 ps step.
 
-Against the tables made at a fixed 1 ps step (commit 359b826), every delay of both flops at all five corners moved by at most @@DELAY@@, every slew by at most @@SLEW@@ and every setup and hold by at most @@CONSTRAINT@@ (run J in `reports/runs.md`). A clock-to-output point costs @@POINT@@ times less CPU time and a constraint trial @@TRIAL@@ times less, and `reports/runs.md` records the study of each setting (run K).
+Against the tables made at a fixed 1 ps step (and 2 ps for the constraints, commit 359b826), every delay of both flops at all five corners moved by at most 0.08%, every slew by at most 0.34% and every setup and hold by at most 0.43 ps, one final bracket of its bisection (run J in `reports/runs.md`). Over the ten units, a clock-to-output point took about ten times less CPU time and a constraint trial about three times less, but a trial at the typical and fast corners hardly less, because what remains of it is ngspice's start-up and the edges that the step control must resolve. `reports/runs.md` records the study of each setting and of the phases of a run (run K).
 
 ### Setup and hold
 
@@ -92,7 +92,7 @@ Setup and hold of the data pin are found by bisection on the signed offset betwe
 
 This push-out rule keeps a written setup away from the edge of capture failure, where the flop resolves slowly and its clock-to-output exceeds the table by any amount. Setup is found with the hold generous (the data never returns). Hold is found with the setup generous: the early edge ends a settle window before the clock ramp starts, and also a settle window before the late ramp starts, so that a very negative hold still sees the captured level.
 
-`signoff run` judges the written setup and hold at one grid point of each table: the cell must work just past the written value (signoff tries it 2 to 5 ps on the safe side) and be disturbed about 30% short of it. Every such item passed at every corner where signoff can simulate (36 items in run H of `reports/runs.md`), so `signoff/ocf.toml` needs no `[models] differs`, and the project's tightness check still runs the two trials at the written value and 1 ps short of it. signoff compares constraints with the kit's tables only roughly and reports their median difference at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_constraints_pct`, 15.6% in run H) without judging it, because the kit's definition of setup and hold is not known.
+`signoff run` judges the written setup and hold at one grid point of each table: the cell must work just past the written value (signoff tries it 2 to 5 ps on the safe side) and be disturbed about 30% short of it. Every such item passed at every corner where signoff can simulate (36 items in runs H and L of `reports/runs.md`), so `signoff/ocf.toml` needs no `[models] differs`, and the project's tightness check still runs the two trials at the written value and 1 ps short of it. signoff compares constraints with the kit's tables only roughly and reports their median difference at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_constraints_pct`, 14.7% in run L) without judging it, because the kit's definition of setup and hold is not known.
 
 The tables are 4x4, `index_1` the data slew (`constrained_pin_transition`) and `index_2` the clock slew (`related_pin_transition`), both 5, 20, 80 and 320 ps, at the smallest load of the cell's index. `rise_constraint` belongs to the rising data edge. A setup trial of the rising edge captures 1 from a stored 0, and a hold trial of the rising edge captures 0 from a stored 1 while the late rising edge must not get through. One job runs a row of four data slews at one clock slew. Its first bracket starts at 0 ps, each later one at the result of the point before, and the bracket grows in steps of 10 ps (scaled with the settle window of the corner) in either direction, at most 12 steps, then halves at most 10 times to 0.5 ps. The written value is the passing end. After the bisection, one trial a step above the passing end must pass and one a step below the failing end must fail, otherwise the point is reported as non-monotonic. A bracket that does not close, a bisection that does not reach 0.5 ps, a non-monotonic point or a trial that ngspice cannot run leaves its table out of the library with a row in `signoff/pending` that names both ends or the error, and the rest of the row goes on. Written values are rounded up to 0.1 fs, so that a written value never lies below the passing end. So does a grid point where setup plus hold of the same data edge is negative, which leaves out both tables of that edge.
 

@@ -17,7 +17,7 @@ This file records the runs that made the committed libraries and the figures quo
 | I | `make characterise WORKERS=5` under `taskset -c 3-7`, from an empty cache, with two study jobs on the other cores | this change with `trtol` 1 in the clock-to-output deck as well | 5 | 23 min 12 s | 6445 s of ngspice CPU in the ten units, of which 5530 s constraints; its libraries were not kept |
 | J | `make characterise WORKERS=5` under `taskset -c 3-7`, from an empty cache, with study jobs on the other three cores | this change as committed | 5 | 26 min 1 s | 7183 s of ngspice CPU in the ten units (per unit below), of which 6054 s constraints |
 | K | `python scripts/deck_study.py <study>` (the studies below), most of them beside run J or each other | this change as committed | 2 to 4 per study | per study below | per study below |
-| L | `env HOME=$(mktemp -d) bash .ci/run` in a fresh clone, under `taskset -c 0,1` | @@COMMIT@@ | 2 | @@CIWALL@@ | per step in the table below |
+| L | `env HOME=$(mktemp -d) bash .ci/run` in a fresh clone, under `taskset -c 0,1`, with study jobs on cores 2 to 7 for part of it | commit cabceb1 | 2 | 28 min 37 s, all of it `make check` (1717 s) apart from the tool checks | per step in the table below |
 
 Run D made every ngspice result of the ten committed units. Its runs used the deck templates, measuring modules (`raw.py`, `measure.py`, `pool.py`, `timing.py`) and kit files of commit 98d21e3, while the writer and the command line were still being finished. `make` at 98d21e3 then took every result from run D's cache (38 s, no ngspice run) and wrote the committed `lib/<corner>/<cell>.lib` and `.inputs.json` files. The cache key covers the deck text and the measuring modules, so a cache hit shows that the decks and measurements were those of the commit, and the manifests, compared in run E, show that the decks still are. The two typical-corner files differ from run A's only in the library name and the temperature flag; every table value and capacitance is unchanged.
 
@@ -71,6 +71,8 @@ A constraint point takes 10 to 12 runs: its reference, the start and one or two 
 
 ### Largest time step of the constraint decks (run F)
 
+The constraint decks of runs G and H ran at this 2 ps step. Run J replaced it with ngspice's step control (see "Deck speed" below).
+
 | point | 1 ps step | 2 ps step |
 |---|---|---|
 | DFFHQNx1 `tt_0p70v_25c`, setup of the rising data edge, data and clock slew 20 ps | 9.6875 ps, reference 52.6938 ps, 10 runs, 15.5 s CPU | 9.6875 ps, reference 52.6945 ps, 10 runs, 5.3 s CPU |
@@ -103,7 +105,7 @@ No point missed and no deck failed, and `signoff/pending` is unchanged. Every co
 
 ### CPU time per unit (runs G and J)
 
-Both runs shared the machine with other work (run G with one more session's jobs, run J with the study's jobs on the other three cores), which lengthens every run's CPU time by up to about half (run I, with two study jobs beside it, spent 404 s on the constraint tables of DFFHQNx1 at `tt_0p70v_25c` against run J's 637 s with the same decks). The controlled comparisons of the study follow below. The clock-to-output CPU time of run G is its whole unit less its constraint tables and less the capacitance decks, which are unchanged and cost the same in both runs.
+Both runs shared the machine with other work (run G, as its record says, and run J with the study's jobs on the other three cores), which lengthens a run's CPU time by up to about half (run I, with two study jobs beside it, spent 404 s on the constraint tables of DFFHQNx1 at `tt_0p70v_25c` against run J's 637 s with the same decks). The study below compares the settings with each other under like loads. The clock-to-output CPU time of run G is its whole unit less its constraint tables and less the capacitance decks, which are unchanged and cost the same in both runs.
 
 | corner | cell | clock-to-output CPU per point, run G / run J (s) | constraint CPU per trial, run G / run J (s) | whole unit, run G / run J (s) |
 |---|---|---|---|---|
@@ -166,7 +168,15 @@ A fixed step longer than 5 ps stops ngspice with "Timestep too small" in the wri
 | DFFLQNx2 | `ss_0p63v_m40c` | 320 | 1.44 | 0.07, 2.38, 3.11, 3.81, **9.38** | 0.15, 0.75, 0.45, 0.48, **1.83** | 5.1 |
 | DFFLQNx2 | `ss_0p63v_m40c` | 320 | 92.16 | 0.07, 12.73, 12.58, 93.69, **119.07** | 0.15, 1.20, -0.34, 5.42, **6.43** | 18.5 |
 
-Over the 16 points the CPU time fell from 528 s to 37.5 s (14.1 times less). At the fixed step, the settle time took 52% of it and the write 36%, and both grow with the load and the settle window. With the step control, the write takes 41%, the measured edges 19%, the settle time 35% and the start-up 6%. A settle window taken from the measured output slew instead of a fixed allowance per fF would shorten only the settle time, 35% of a point now, and by less than that, because the window must still hold the slowest settle of its deck and a point that has not settled is an error. That lever was not run in this study. The write is the largest phase left, and setting the state by `.ic` would remove it (see the constraint trials below).
+Over the 16 points the CPU time fell from 528 s to 37.5 s (14.1 times less). At the fixed step, the settle time took 52% of it and the write 36%, and both grow with the load and the settle window. With the step control, the write takes 41%, the measured edges 19%, the settle time 35% and the start-up 6%. A settle window taken from the measured output slew instead of a fixed allowance per fF can shorten only the settle time, 35% of a point now. `python scripts/deck_study.py grid --measured <rows.json of the adopted grid> --settle-factor <k>` sets each slew row's window, as a base and a slope per fF, so that it covers k times the larger of delay plus 10-90% slew of the two output edges at every load of the row, measured at the adopted setting. The three runs below were made one after the other on 6 cores, the first two beside run L.
+
+| settle window | failed decks | CPU per point | largest delay difference | largest slew difference |
+|---|---|---|---|---|
+| 2 x (delay + slew), 45% to 56% of it used | 0 of 28 | 2.28 s | +0.103% | +0.257% |
+| 1.25 x (delay + slew) | 0 of 28 | 1.91 s | +0.101% | +0.241% |
+| the fixed allowance (adopted) | 0 of 28 | 2.48 s | +0.076% | +0.236% |
+
+The window from 1.25 times the measured delay plus slew cost about a fifth less and kept the tables within the bounds, but it needs each point's delay and slew before the point is run, so a deck would have to measure a first run or its neighbour first. The clock-to-output decks are now about a seventh of a unit's CPU time (run J), so the lever would save about 3% of a unit, and it is not adopted. The write is the largest phase left, and setting the state by `.ic` would remove it (see the constraint trials below).
 
 ### Constraint trials (run K, `trials`, `snapshot` and `bracket`)
 
@@ -199,6 +209,23 @@ Two further levers were measured and not adopted.
 | start 0 ps, step halved | 640 | 11.65 | 3 |
 
 A constraint trial is therefore not five times cheaper at every corner. At the typical and fast corners the 2 ps step of run G already cost about 1 s per trial, and what remains is ngspice's start-up and the four edges of the trial (the write pulse, the data and clock ramps and the output), which the step control resolves finely. At the slow and low-supply corners the long settle windows dominated the 2 ps runs, and there the trial is 2.5 to 6 times cheaper.
+
+## CI on 2 cores (run L)
+
+Each step of `make check` prints its own time. Run H's figures, with the decks at a fixed step, stand beside them.
+
+| CI line | what ran | wall time, run H / run L | CPU time (user), run H / run L |
+|---|---|---|---|
+| install | the venv from PyPI (`make venv`) | 36 s / 40 s | 33 s / 35 s |
+| unit tests | `pytest`, 294 / 325 tests, with the ngspice cross-checks, the comparisons with the deck at a fixed 1 ps step, the spot and tightness test at `ff_0p77v_125c`, the stand-in at `ss_0p63v_m40c` and the wrong-edge patch of the push-out check | 258 s / 310 s | 241 s / 278 s |
+| sample, DFFHQNx1 at the reference corner, whole (timing, capacitance, constraints) | from an empty cache | 594 s / 409 s | 1111 s / 764 s |
+| sample, DFFLQNx2 at the reference corner, whole | from an empty cache | 744 s / 387 s | 1376 s / 744 s |
+| spot points, tightness and input manifests, 10 units | `python -m ocf stale` | 323 s / 291 s | 552 s / 463 s |
+| push-out checks, 2 sample units, 8 tables | `python -m ocf pushout` | 22 s / 29 s | 38 s / 48 s |
+| `signoff run`, 10 cell-corners and one planted fault (49 s of it in run L) | `signoff run signoff/ocf.toml` | 197 s / 241 s | 349 s / 432 s |
+| whole `make check` | | 2185 s / 1717 s | |
+
+CI took 28 minutes 37 seconds, against 36 minutes 25 seconds in run H, and stays under the 45 minutes at which DFFLQNx2 would leave the sample. The sample units gained less than the library as a whole, because at the typical corner a constraint trial costs about as much as before (see "Constraint trials" above), and the constraint tables are most of a sample unit. The tests took longer, because two of them now also run the deck at a fixed 1 ps step. Run L's sample rebuilt both typical-corner files and their manifests byte for byte equal to the committed ones (`[[rebuilt]]` passed, and `cmp` found no difference), and the spot points and tightness trials of all ten units passed.
 
 ## CI on 2 cores (run H)
 
@@ -238,21 +265,21 @@ Constraints and critical charge are not in the sample yet, and playback, timed p
 
 | figure | value | bound | run |
 |---|---|---|---|
-| signoff's worst delay error against ngspice, all corners | -0.97% (-1.54 ps), DFFLQNx2 CLK to QN rising at `ss_0p63v_125c`, between grid points | 5% or 2 ps | E, and the same in H |
-| signoff's worst slew error against ngspice, all corners | -1.52% (-0.80 ps), DFFHQNx1 QN falling at `ss_0p63v_125c`, between grid points | 5% or 2 ps | E, and the same in H |
-| worst delay and slew error at `tt_0p70v_25c` | -0.60% (-0.52 ps), DFFLQNx2 rising; -1.31% (-0.49 ps), DFFLQNx2 rising; both between grid points | 5% or 2 ps | E, and the same in H |
-| worst delay and slew error at `ss_0p63v_m40c` (DFFHQNx1 only) | -0.20% (-0.25 ps), falling; +0.16% (+0.16 ps), falling; both between grid points | 5% or 2 ps | E, and the same in H |
-| worst delay and slew error at `ss_0p63v_125c` | -0.97% (-1.54 ps), DFFLQNx2 rising; -1.52% (-0.80 ps), DFFHQNx1 falling; both between grid points | 5% or 2 ps | E, and the same in H |
-| worst delay and slew error at `ff_0p77v_125c` | -0.89% (-0.64 ps), DFFHQNx1 falling; -1.08% (-0.28 ps), DFFHQNx1 falling; both between grid points | 5% or 2 ps | E, and the same in H |
-| worst delay and slew error at `tt_0p50v_25c` | -0.59% (-1.56 ps), DFFLQNx2 falling; -1.22% (-0.93 ps), DFFLQNx2 falling; both between grid points | 5% or 2 ps | E, and the same in H |
-| kit median at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_plain_pct`) | 3.80% | 25% | E, and the same in H |
-| kit median of constraints at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_constraints_pct`) | 15.56% | none, signoff reports it without judging it | H |
-| signoff's setup and hold items, one grid point per table | 36 of 36 pass: the cell works just past each written value and is disturbed about 30% short of it (DFFLQNx2 at `ss_0p63v_m40c` is not simulated, see below) | | H |
-| push-out check, 8 tables of the sample units at data slew 20 ps and clock slew 80 ps | every table within its bound at the written value (closest: DFFLQNx2 setup of the falling edge, 87.52 ps against 87.95 ps) and outside it or not captured 1 ps short | 1.1 times the delay table | H |
-| planted fault, DFFLQNx2 written as a rising-edge flop | caught by signoff's logic item of DFFLQNx2 at `tt_0p70v_25c` (54 of 153 steps differ) | | H |
-| CI wall time on 2 cores | 36 min 25 s | 60 min | H |
+| signoff's worst delay error against ngspice, all corners | -0.99% (-1.57 ps), DFFLQNx2 CLK to QN rising at `ss_0p63v_125c`, between grid points (before the change: -0.97%, -1.54 ps, the same item) | 5% or 2 ps | L (before: E and H) |
+| signoff's worst slew error against ngspice, all corners | -1.42% (-0.75 ps), DFFHQNx1 QN falling at `ss_0p63v_125c`, between grid points (before: -1.52%, -0.80 ps, the same item) | 5% or 2 ps | L (before: E and H) |
+| worst delay and slew error at `tt_0p70v_25c` | -0.60% (-0.52 ps), DFFLQNx2 rising; -1.34% (-0.50 ps), DFFLQNx2 rising; both between grid points (before: -0.60% and -1.31%) | 5% or 2 ps | L (before: E and H) |
+| worst delay and slew error at `ss_0p63v_m40c` (DFFHQNx1 only) | -0.16% (-0.20 ps), falling; +0.28% (+0.27 ps), falling; both between grid points (before: -0.20% and +0.16%) | 5% or 2 ps | L (before: E and H) |
+| worst delay and slew error at `ss_0p63v_125c` | -0.99% (-1.57 ps), DFFLQNx2 rising; -1.42% (-0.75 ps), DFFHQNx1 falling; both between grid points (before: -0.97% and -1.52%) | 5% or 2 ps | L (before: E and H) |
+| worst delay and slew error at `ff_0p77v_125c` | -0.92% (-0.65 ps), DFFHQNx1 falling; -1.25% (-0.33 ps), DFFHQNx1 falling; both between grid points (before: -0.89% and -1.08%) | 5% or 2 ps | L (before: E and H) |
+| worst delay and slew error at `tt_0p50v_25c` | -0.61% (-1.62 ps), DFFLQNx2 falling; -1.12% (-0.86 ps), DFFLQNx2 falling; both between grid points (before: -0.59% and -1.22%) | 5% or 2 ps | L (before: E and H) |
+| kit median at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_plain_pct`) | 3.85% (before: 3.80%) | 25% | L (before: E and H) |
+| kit median of constraints at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_constraints_pct`) | 14.68% (before: 15.56%) | none, signoff reports it without judging it | L (before: H) |
+| signoff's setup and hold items, one grid point per table | 36 of 36 pass: the cell works just past each written value and is disturbed about 30% short of it (DFFLQNx2 at `ss_0p63v_m40c` is not simulated, see below) | | H and L |
+| push-out check, 8 tables of the sample units at data slew 20 ps and clock slew 80 ps | every table within its bound at the written value (closest: DFFHQNx1 setup of the falling data edge, 74.44 ps against 74.56 ps; in run H DFFLQNx2 setup of the falling edge, 87.52 ps against 87.95 ps) and outside it or not captured 1 ps short | 1.1 times the delay table | L (and H) |
+| planted fault, DFFLQNx2 written as a rising-edge flop | caught by signoff's logic item of DFFLQNx2 at `tt_0p70v_25c` (54 of 153 steps differ) | | H and L |
+| CI wall time on 2 cores | 28 min 37 s (before: 36 min 25 s in run H) | 60 min | L |
 | peak memory of one 49-point clock-to-output deck (DFFHQNx1, every slew and load of the index) | 76 MB | | C |
-| `signoff run`, whole | SIGNOFF OPEN. liberty (50 items), reference, rebuilt and faults pass, logic passes 9 of 10 items and arcs 126 of 127, and the two open items are DFFLQNx2 at `ss_0p63v_m40c` (see below). The lock check is N/A in a clone, which has no `../shared` | | H |
+| `signoff run`, whole | SIGNOFF OPEN. liberty (50 items), reference, rebuilt and faults pass, logic passes 9 of 10 items and arcs 126 of 127, and the two open items are DFFLQNx2 at `ss_0p63v_m40c` (see below). The lock check is N/A in a clone, which has no `../shared` | | H and L |
 
 Run E's sample rebuilt both typical-corner files byte for byte equal to the committed ones (`[[rebuilt]]` passed, and `cmp` found no difference), and the spot points of all ten units passed at 1%.
 
