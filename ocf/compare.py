@@ -9,21 +9,6 @@ class CompareError(Exception):
     pass
 
 
-def _numbers(group, name):
-    return [float(v) for v in group.get_array(name)[0]]
-
-
-def _table(group, what):
-    try:
-        index_1, index_2 = _numbers(group, "index_1"), _numbers(group, "index_2")
-        values = [[float(v) for v in row] for row in group.get_array("values")]
-    except (TypeError, ValueError, IndexError) as err:
-        raise CompareError(f"{what}: table cannot be read ({err})") from None
-    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
-        raise CompareError(f"{what}: values are not {len(index_1)}x{len(index_2)}")
-    return index_1, index_2, values
-
-
 def tables(path, cell):
     """The clock arc's delay and slew tables and the data pin's constraint tables, by name."""
     pins = liberty.read_pins(path, cell)
@@ -33,13 +18,9 @@ def tables(path, cell):
         for name in liberty.TABLES:
             group = arc.get_group(name)
             if group is not None:
-                found[name] = _table(group, f"{path} {name}")
-    for entry in pins[cell.data].get_groups("timing"):
-        timing_type = str(entry.get("timing_type"))
-        for name in ("rise_constraint", "fall_constraint"):
-            group = entry.get_group(name)
-            if group is not None:
-                found[f"{timing_type} {name}"] = _table(group, f"{path} {timing_type} {name}")
+                found[name] = liberty.read_table(group, f"{path} {name}")
+    for (timing_type, name), group in liberty.constraint_tables(path, pins, cell).items():
+        found[f"{timing_type} {name}"] = liberty.read_table(group, f"{path} {timing_type} {name}")
     return found
 
 
@@ -56,7 +37,7 @@ def differences(reference_path, path, cell):
         x, y, values = current[name]
         if x != x_ref or y != y_ref:
             raise CompareError(f"{cell.name} {name}: the index differs from the reference")
-        if not all(math.isfinite(v) for row in values for v in row):
+        if not all(math.isfinite(v) for table in (values, values_ref) for row in table for v in row):
             raise CompareError(f"{cell.name} {name}: a value is not finite")
         relative = name in liberty.TABLES
         worst = None

@@ -127,9 +127,9 @@ def grid_value(table, x, y, what):
     return float(table.get_array("values")[position("index_1", x, "index_1")][position("index_2", y, "index_2")])
 
 
-def constraint_values(path, pins, cell, data_slew, clock_slew):
-    """Each constraint table of the data pin at one grid point, by (timing_type, table name)."""
-    values = {}
+def constraint_tables(path, pins, cell):
+    """Each constraint table group of the data pin, by (timing_type, table name)."""
+    tables = {}
     for entry in pins[cell.data].get_groups("timing"):
         if str(entry.get("related_pin")).strip('"') != cell.clock:
             raise LibertyError(f"{path}: pin {cell.data} has a timing group related to another pin")
@@ -138,10 +138,29 @@ def constraint_values(path, pins, cell, data_slew, clock_slew):
             table = entry.get_group(name)
             if table is None:
                 continue
-            if (timing_type, name) in values:
+            if (timing_type, name) in tables:
                 raise LibertyError(f"{path}: two {timing_type} {name} tables")
-            values[(timing_type, name)] = grid_value(table, data_slew, clock_slew, f"{path} {timing_type} {name}")
-    return values
+            tables[(timing_type, name)] = table
+    return tables
+
+
+def constraint_values(path, pins, cell, data_slew, clock_slew):
+    """Each constraint table of the data pin at one grid point, by (timing_type, table name)."""
+    return {(timing_type, name): grid_value(table, data_slew, clock_slew, f"{path} {timing_type} {name}")
+            for (timing_type, name), table in constraint_tables(path, pins, cell).items()}
+
+
+def read_table(table, what):
+    """index_1, index_2 and values of a table group, the values checked against both indexes."""
+    try:
+        index_1 = [float(v) for v in table.get_array("index_1")[0]]
+        index_2 = [float(v) for v in table.get_array("index_2")[0]]
+        values = [[float(v) for v in row] for row in table.get_array("values")]
+    except (TypeError, ValueError, IndexError) as err:
+        raise LibertyError(f"{what}: table cannot be read ({err})") from None
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        raise LibertyError(f"{what}: values are not {len(index_1)}x{len(index_2)}")
+    return index_1, index_2, values
 
 
 def interpolate(index_1, index_2, values, x, y):

@@ -1,5 +1,6 @@
 """Largest table differences between two libraries"""
 
+import math
 import re
 from pathlib import Path
 
@@ -93,10 +94,16 @@ def test_missing_garbled_or_unlike_libraries_fail(tmp_path):
     with pytest.raises(compare.CompareError, match="index differs"):
         compare.differences(LIB, write(tmp_path, "moved.lib", moved), CELL)
     ragged = edited(text, "cell_rise", 0, 0, None)
-    with pytest.raises(compare.CompareError, match="cannot be read"):
+    with pytest.raises(liberty.LibertyError, match="cannot be read"):
         compare.differences(LIB, write(tmp_path, "ragged.lib", ragged), CELL)
     values = text.index("values (", text.index("cell_rise ("))
     first_row = text.index("\n", values) + 1
     short = text[:first_row] + text[text.index("\n", first_row) + 1:]
-    with pytest.raises(compare.CompareError, match="not 7x7"):
+    with pytest.raises(liberty.LibertyError, match="not 7x7"):
         compare.differences(LIB, write(tmp_path, "short.lib", short), CELL)
+    hold = text.index("timing_type : hold_rising;")
+    hold_group = text[text.rindex("      timing () {", 0, hold):text.index("\n      }\n", hold) + 9]
+    with pytest.raises(liberty.LibertyError, match="two hold_rising"):
+        compare.differences(LIB, write(tmp_path, "twice.lib", text.replace(hold_group, hold_group * 2, 1)), CELL)
+    with pytest.raises(compare.CompareError, match="not finite"):
+        compare.differences(write(tmp_path, "nan.lib", edited(text, "cell_fall", 3, 3, lambda v: math.nan)), LIB, CELL)
