@@ -13,6 +13,8 @@ ALL_CORNERS = tt_0p70v_25c ss_0p63v_m40c ss_0p63v_125c ff_0p77v_125c tt_0p50v_25
 CORNERS ?= $(ALL_CORNERS)
 SAMPLE_CORNER = tt_0p70v_25c
 SAMPLE_CELLS = DFFHQNx1_ASAP7_75t_R DFFLQNx2_ASAP7_75t_R
+# cells outside the sample whose committed constraint tables the push-out check covers at the sample corner
+PUSHOUT_CELLS = DHLx1_ASAP7_75t_R DLLx2_ASAP7_75t_R ICGx2_ASAP7_75t_R
 WORKERS ?= 0
 
 .PHONY: all venv characterise merge check test sample sample-merge fault-unit misses stale pushout signoff units pending memory report clean
@@ -74,9 +76,12 @@ misses:
 stale:
 	time $(OCF) stale --corners $(CORNER_SPECS) --workers $(WORKERS)
 
-# clock-to-output at the sample's written setup and hold, by a deck without the push-out rule
+# delays at the written setup and hold of the sample and of the committed latches and clock gate,
+# by decks without the push-out or clock-gate rule
 pushout:
 	time $(OCF) pushout --corners $(CORNER_SPECS) --corner $(SAMPLE_CORNER) --cell $(SAMPLE_CELLS) --workers $(WORKERS)
+	time $(OCF) pushout --corners $(CORNER_SPECS) --corner $(SAMPLE_CORNER) --cell $(PUSHOUT_CELLS) --libs lib \
+	  --workers $(WORKERS)
 
 signoff:
 	time signoff run signoff/ocf.toml

@@ -1,4 +1,4 @@
-* push-out of <<CELL>>: data at a written setup or hold, clock-to-output by ngspice measures
+* push-out of <<CELL>>: data at a written setup or hold, delay to the output by ngspice measures
 .include model.pm
 .include cell.sp
 .temp <<TEMP>>
@@ -20,16 +20,16 @@ cload out 0 {cl}
 tran <<STEP>> <<RUN_STOP>> 0 <<STEP>> uic
 
 * a measure that finds no crossing keeps the value set before it
-let clk2q = -1
+let delay = -1
 let settled = -1
 let away = -1
-meas tran clk2q trig v(clk) val=<<HALF>> <<CLOCK_EDGE>>=2 targ v(out) val=<<HALF>> td=<<WINDOW>> <<OUT_EDGE>>=LAST
+meas tran delay trig v(<<TRIGGER>>) val=<<HALF>> <<TRIGGER_EDGE>>=<<TRIGGER_COUNT>> targ v(out) val=<<HALF>> td=<<WINDOW>> <<OUT_EDGE>>=LAST
 meas tran final find v(out) at=<<STOP>>
-meas tran settled when v(out)=<<NEAR>> td=<<WINDOW>> <<OUT_EDGE>>=LAST
+meas tran settled when v(out)=<<NEAR>> td=<<WINDOW>> <<OUT_EDGE>>=1
 if settled > 0
   meas tran away <<AWAY>> v(out) from=$&settled to=<<STOP>>
 end
-echo "pushout clk2q $&clk2q"
+echo "pushout delay $&delay"
 echo "pushout final $&final"
 echo "pushout away $&away"
 quit 0

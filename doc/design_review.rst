@@ -3,15 +3,17 @@ Design review
 
 This is the project's own table of the design review's findings (the design
 review, section Findings) and the status of each in the current build. The
-status is that of the third part built: clock-to-Q delay and slew tables, pin
+status is that of the fourth part built: clock-to-Q delay and slew tables, pin
 capacitance, and setup and hold by the push-out rule, of DFFHQNx1 and
-DFFLQNx2 at all five corners, with the corner specs, the shipped-corner guard,
-the temperature flag, the CI sample, the stale-unit check (input manifests,
-spot points and constraint tightness) and the push-out check, judged by
-``signoff run``, and with the clock-to-output and constraint decks on
-ngspice's step control (the cases found in that work are at the end).
-Where a fix is not built yet, the row names its row in the misses list, and
-you can follow that row until it is removed.
+DFFLQNx2, and the latches DHLx1 and DLLx2 and the clock gate ICGx2 with their
+D-to-Q and CLK-to-GCLK arcs and the clock-gate trial rule, all at all five
+corners, with the corner specs, the shipped-corner guard, the temperature
+flag, the CI sample, the stale-unit check (input manifests, the committed
+text against the writer, spot points and constraint tightness) and the
+push-out check, judged by ``signoff run``, and with the clock-to-output and
+constraint decks on ngspice's step control (the cases found in that work are
+at the end). Where a fix is not built yet, the row names its row in the
+misses list, and you can follow that row until it is removed.
 
 .. list-table::
    :header-rows: 1
@@ -169,17 +171,27 @@ for them. Each fix is the rule that the part must follow when it is built.
        glitch of 9.9% and 10.1% of VDD, a wrong final value, both output
        edges). In CI, the tightness check of ``python -m ocf stale`` (every
        committed table passes at its value and fails 1 ps short) and
-       ``python -m ocf pushout`` (T5), run H. Latches come with
-       ``spec:cell/DHLx1_ASAP7_75t_R`` and ``spec:cell/DLLx2_ASAP7_75t_R``.
+       ``python -m ocf pushout`` (T5), run H. For the latches the delay
+       is D-to-Q, timed from the data edge
+       (``tests/test_constraints.py::test_latch_tables_follow_the_closing_edge``),
+       and the tightness and push-out checks cover their committed tables
+       in CI (run P).
    * - S2. Runt pulse on GCLK of the clock gate
      - ENA falling just before CLK rises leaves GCLK low at the end of the
        run, and the trial passes although GCLK glitched. A late rising ENA
        passes in the same way with a shortened pulse.
      - Serious
-     - For ICGx2 a trial fails when a gated GCLK leaves its low level by
-       more than a stated fraction of VDD, or when an enabled GCLK pulse is
-       late or shortened beyond a stated limit.
-     - Not built yet, pending row ``spec:constraints/ICGx2``.
+     - For ICGx2 a trial fails when a GCLK that should stay low leaves its
+       low level by more than 10% of VDD, when an enabled GCLK rises, or
+       falls after CLK falls, more than 10% later or earlier than the same
+       edge with generous setup and hold, or when it falls back from its
+       high level by more than 10% of VDD before CLK starts to fall (T3),
+       in ``ocf/gate.py``.
+     - ``tests/test_gate.py``: synthetic waveforms at 9.9% and 10.1% of
+       each limit, and the ngspice trial with ENA falling 2 ps before CLK
+       rises, which fails because GCLK leaves its low level. In CI the
+       tightness check of every committed ICGx2 table at every corner and
+       ``python -m ocf pushout`` on its tables at ``tt_0p70v_25c`` (run P).
    * - S3. Zero window on slave nodes
      - The sweep runs from -60 to +60 ps around the active clock edge. A
        slave node struck before that edge is rewritten by the master after
@@ -321,8 +333,8 @@ Findings of the second reading that bind this part
 
 The second reading of the plan (the design review, section Second reading)
 added T1 to T8. T4, T6 and T7 bind the corners part and the stale-unit check,
-and T5 binds the constraints. The others bind the clock gate and the window
-profile, which are not built yet.
+T5 binds the constraints, and T3 binds the clock gate. The others bind the
+window profile, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +345,20 @@ profile, which are not built yet.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - T3. A GCLK that dips while high passed
+     - With ENA falling just after CLK rises, the latch node is pulled down
+       for an inverter delay and GCLK dips while CLK is high, but its 50%
+       times are unchanged, so a rule on the edges alone passes it.
+     - Serious
+     - Between its rise and the start of CLK's fall an enabled GCLK must
+       not fall back from its high level (its running peak, capped at VDD)
+       by more than 10% of VDD, and its fall is bounded against its own
+       delay, not against the clock's high time.
+     - ``tests/test_gate.py`` (dips of 9.9% and 10.1% of VDD, a 5%
+       overshoot before a dip, each edge 9.9% and 10.1% early and late).
+       The ngspice trial of a falling ENA just after CLK rises does not
+       dip in this kit's ICGx2 (listed miss X4 below), so the dip limit is
+       shown on synthetic waveforms only.
    * - T4. CI budget over 60 minutes
      - With constraints and critical charge in both sample units, CI was
        recomputed at about 70 minutes on 2 cores.
@@ -741,3 +767,138 @@ through it, some of them with short ngspice runs. These are its findings.
        point within the bounds, about 3% of a unit, and needs each point's
        slew before its run, so it is not adopted.
      - Runs K and L.
+
+Cases found while building the latches and the clock gate
+---------------------------------------------------------
+
+These cases came up while DHLx1, DLLx2 and ICGx2 were built. The rows marked
+"shown" were reproduced by running the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - X1. DLLx2's D-to-Q deck held the latch opaque (shown)
+     - The held level of the clock was turned into a rail name twice, so
+       DLLx2's clock was tied to VDD, where the latch is opaque. The output
+       stayed at 0.7 V and the point stopped with "not settled".
+     - Minor
+     - ``timing.comb_arc`` gives levels, and only ``held_ports`` turns them
+       into rails. The settle check had already turned the fault into an
+       error, never a value.
+     - ``tests/test_timing.py::test_comb_deck_holds_the_other_inputs_where_the_arc_conducts``
+       (all three cells, the kit's port order).
+   * - X2. A garbled disabled clock-gate trial passed (shown)
+     - A disabled trial looked only at GCLK's maximum, and a NaN in that
+       comparison reads as low, so NaN samples or a missing clock pulse
+       passed.
+     - Serious
+     - Both clock edges are timed before the rule branches, and a sample
+       that is not finite is an error.
+     - ``tests/test_gate.py`` (NaN in GCLK or CLK and no clock rise, in
+       enabled and disabled trials, must raise).
+   * - X3. An overshoot counted as a dip (shown)
+     - The dip was measured from GCLK's running peak, so a 5% overshoot
+       followed by a fall to 9.9% below VDD read as a 14.9% dip.
+     - Minor
+     - The running peak is capped at VDD.
+     - ``tests/test_gate.py`` (5% overshoot, then 9.9% and 10.1% dips).
+   * - X4. The dip of T3 does not occur in this kit's ICGx2 (shown)
+     - The issue asks for an ngspice trial that fails by the dip, with ENA
+       falling just after CLK rises. In 150 trials (every grid slew pair at
+       ``tt_0p70v_25c``, ENA and SE, offsets from before the pulse is lost
+       to after it is safe, and 20 ps slews at the four product corners)
+       the largest fall from the high level before CLK's fall was 0.5% of
+       VDD, at the end of the window. clkn comes from one inverter and
+       GCLK from the NAND and an inverter, so the NMOS gated by clkn is
+       off before GCLK reaches 50%, and a late enable edge delays or
+       stops the pulse instead.
+     - Minor
+     - No fix in the product. The case stays as a listed miss that does not
+       fail CI, and the dip limit is shown on synthetic waveforms.
+     - ``tests/test_gate.py::test_enable_falling_just_after_the_clock_fails_by_the_dip``
+       (strict xfail, with the search in its reason).
+   * - X5. A cell list without its data pin was accepted (shown)
+     - ``constrained = [{pin = "SE"}]`` for ICGx2 was read, the cell's
+       inputs lost ENA, and the writer left out its pin.
+     - Minor
+     - A ``constrained`` list must name the data pin, and a held level must
+       be the integer 0 or 1.
+     - ``tests/test_specs.py::test_constrained_list_without_the_data_pin_fails``.
+
+Review of the latches and the clock gate
+----------------------------------------
+
+A fresh reviewer, given only the architecture, the issue and the change,
+worked cases through it with short ngspice and ``signoff`` runs at
+``tt_0p70v_25c``. These are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Y1. The change could not land as it stood (shown)
+     - The pending rows of the three cells were gone while ``lib/`` held
+       none of their units, the Makefile's push-out line stopped on a
+       missing file, and ``decks/pushout_gate.sp`` was not tracked, so the
+       clock gate's push-out check ended in a traceback.
+     - Serious
+     - All 15 units are committed with their manifests (runs N and O),
+       the deck is tracked, and ``python -m ocf`` reports a missing deck
+       template as an error with exit 2.
+     - The clean-clone CI run P.
+   * - Y2. A committed unit's Liberty text was never compared with the writer (shown)
+     - In a copy of the ICGx2 unit, ENA marked ``clock_gate_test_pin``, a
+       changed statetable row, ``state_function : "CLK | IQ"`` or DHLx1's
+       ``enable : "!CLK"`` all passed ``python -m ocf stale``. The new
+       constructs exist only in units outside the CI sample.
+     - Minor
+     - ``python -m ocf stale`` reads every committed unit's values back,
+       writes them again with the current writer and requires the same
+       text, line for line, with no simulation.
+     - ``tests/test_stale.py::test_committed_text_that_the_writer_would_not_make_fails``
+       (the four cases and a flip-flop's timing sense).
+   * - Y3. The rule and the independent check disagreed on GCLK's high level (shown)
+     - A GCLK that reached 0.91 VDD and sagged to 0.82 VDD passed the rule,
+       because the sag was measured from its running peak, while the
+       push-out deck fails it.
+     - Minor
+     - Once GCLK is within 10% of VDD it must stay there until CLK starts to
+       fall, besides the running-peak limit. The independent check bounds
+       only the late side of each edge (1.1 times the table), as for the
+       flip-flops.
+     - ``tests/test_gate.py::test_gclk_within_its_high_level_stays_there``
+       (0.901 and 0.899 of VDD after 0.95, and the case above). The ICGx2
+       units were made again with this rule (run Q).
+   * - Y4. A kit input could float in a deck (shown)
+     - With ``held`` removed from ICGx2, SE floated in the ENA decks and
+       ENA's capacitance came out 1.7% low, past the 1% spot bound, with no
+       error.
+     - Minor
+     - ``timing.instance_ports`` refuses a port that is neither driven nor
+       held, naming it.
+     - ``tests/test_timing.py::test_a_port_that_is_neither_driven_nor_held_fails``.
+   * - Y5. The issue's second ngspice trial is not met
+     - As X4.
+     - Minor
+     - As X4, named in the closing note of the issue.
+     - As X4.
+   * - Y6. Messages and thresholds for the new cells (shown)
+     - A latch's push-out failure read "clock-to-output", the clock gate
+       timed its falling edges with the rise thresholds, and the README
+       said the disabled check starts at the measured clock edge.
+     - Minor
+     - A latch's message says "data-to-output", the falling edges take the
+       library's fall thresholds, and the README says the disabled check
+       starts after the cycle that writes the old enable.
+     - ``tests/test_gate.py::test_fall_thresholds_time_the_falling_edges``.

@@ -4,7 +4,7 @@ import json
 import sys
 from pathlib import Path
 
-from ocf import constraints, kit, liberty, pool, qa, stale, timing
+from ocf import constraints, kit, liberty, manifests, pool, qa, timing
 
 GENERATOR = "python -m ocf characterise"
 
@@ -19,15 +19,42 @@ def write_netlist(cell, folder):
 
 
 def clk2q_decks(cell, corner, netlist, thresholds):
+    """The clock-to-output decks, one per clock slew; a clock gate has none."""
+    if cell.kind == "clock-gate":
+        return []
     loads = timing.loads_ff(cell.drive)
     return [timing.clk2q_deck(cell, corner, netlist, thresholds, [slew], loads, f"slew{slew}")
             for slew in timing.SLEWS_PS]
 
 
+def comb_decks(cell, corner, netlist, thresholds):
+    """The decks of a latch's D-to-Q or a clock gate's CLK-to-GCLK arc, one per input slew."""
+    if timing.comb_arc(cell) is None:
+        return []
+    loads = timing.loads_ff(cell.drive)
+    return [timing.comb_deck(cell, corner, netlist, thresholds, [slew], loads, f"slew{slew}")
+            for slew in timing.SLEWS_PS]
+
+
 def pincap_decks(cell, corner, netlist):
+    """One capacitance deck per input, the clock's side pin the data pin and every other's the clock."""
     load = timing.loads_ff(cell.drive)[0]
-    return [timing.pincap_deck(cell, corner, netlist, cell.clock, cell.data, load),
-            timing.pincap_deck(cell, corner, netlist, cell.data, cell.clock, load)]
+    return [timing.pincap_deck(cell, corner, netlist, pin, cell.data if pin == cell.clock else cell.clock, load)
+            for pin in cell.inputs]
+
+
+def arc_keys(cell):
+    """The misses-list name of each delay arc of a cell: the clock arc, then the combinational one."""
+    keys = {}
+    if cell.kind != "clock-gate":
+        keys["clk2q"] = f"{cell.clock}_to_{cell.output}"
+    if timing.comb_arc(cell) is not None:
+        keys["comb"] = f"{timing.comb_arc(cell)[0]}_to_{cell.output}"
+    return keys
+
+
+def deck_kind(deck_name):
+    return deck_name.split("/")[2]
 
 
 def _first_line(result):
@@ -35,7 +62,7 @@ def _first_line(result):
 
 
 def assemble_arc(cell, results):
-    """The 7x7 tables of the clock-to-output arc, or the reasons it misses."""
+    """The 7x7 tables of a delay arc, or the reasons it misses."""
     slews = list(timing.SLEWS_PS)
     loads = list(timing.loads_ff(cell.drive))
     errors = [_first_line(r) for r in results if r.error]
@@ -63,7 +90,7 @@ def assemble_constraints(cell, results):
     tables = {}
     misses = {}
     rows = len(constraints.SLEWS_PS)
-    for position, table in enumerate(constraints.TABLES):
+    for position, table in enumerate(constraints.tables(cell)):
         # row_decks plans each table's rows together, one per clock slew
         label = table.label(cell)
         errors = []
@@ -93,20 +120,22 @@ def assemble_constraints(cell, results):
         if errors:
             misses[label] = "; ".join(errors)
         else:
-            tables[label] = {"timing_type": table.timing_type(cell), "group": table.group, "values": values,
+            tables[label] = {"timing_type": table.timing_type(cell), "group": table.group, "pin": table.data(cell),
+                             "values": values,
                              "data_slews": list(constraints.SLEWS_PS), "clock_slews": list(constraints.SLEWS_PS)}
 
     # leave out both tables of an edge whose setup and hold overlap
-    for edge in constraints.EDGES:
-        setup = tables.get(constraints.Table("setup", edge).label(cell))
-        hold = tables.get(constraints.Table("hold", edge).label(cell))
-        if setup is None or hold is None:
-            continue
-        faults = qa.overlap_faults(setup["values"], hold["values"], constraints.SLEWS_PS, constraints.SLEWS_PS)
-        if faults:
-            for table in (constraints.Table("setup", edge), constraints.Table("hold", edge)):
-                misses[table.label(cell)] = f"setup plus hold is negative at {'; '.join(faults)}"
-                tables.pop(table.label(cell))
+    for entry in cell.constrained_pins:
+        for edge in constraints.EDGES:
+            pair = (constraints.Table("setup", edge, entry.pin), constraints.Table("hold", edge, entry.pin))
+            setup, hold = (tables.get(table.label(cell)) for table in pair)
+            if setup is None or hold is None:
+                continue
+            faults = qa.overlap_faults(setup["values"], hold["values"], constraints.SLEWS_PS, constraints.SLEWS_PS)
+            if faults:
+                for table in pair:
+                    misses[table.label(cell)] = f"setup plus hold is negative at {'; '.join(faults)}"
+                    tables.pop(table.label(cell))
     return tables, misses
 
 
@@ -114,7 +143,7 @@ def assemble_capacitance(cell, results):
     """Pin capacitance, the larger of the two side states for each edge."""
     capacitance = {}
     errors = []
-    for pin, result in zip((cell.clock, cell.data), results):
+    for pin, result in zip(cell.inputs, results):
         if result.error:
             errors.append(_first_line(result))
             continue
@@ -134,7 +163,8 @@ def unit_decks(cell, corner, build):
     header = liberty.read_header(header_path)
     thresholds = liberty.thresholds_from_header(header)
     netlist = write_netlist(cell, build / "netlists")
-    decks = clk2q_decks(cell, corner, netlist, thresholds) + pincap_decks(cell, corner, netlist)
+    decks = (clk2q_decks(cell, corner, netlist, thresholds) + pincap_decks(cell, corner, netlist)
+             + comb_decks(cell, corner, netlist, thresholds))
     return header_path, header, decks + constraints.row_decks(cell, corner, netlist, thresholds)
 
 
@@ -197,12 +227,11 @@ def characterise(units, build, workers):
     progress = Progress(decks, [(f"{cell.name} at {corner.name}", first, len(unit_deck_list))
                                 for cell, corner, _, _, unit_deck_list, first in plans])
     results = run_longest_first(decks, workers, build, progress)
-    arc_count = len(timing.SLEWS_PS)
-    cap_count = arc_count + 2
     for cell, corner, header_path, header, unit_deck_list, first in plans:
-        unit_results = results[first:first + len(unit_deck_list)]
-        summaries.append(_write_unit(cell, corner, header_path, header, unit_deck_list, unit_results[:arc_count],
-                                     unit_results[arc_count:cap_count], unit_results[cap_count:], build))
+        grouped = {}
+        for deck, result in zip(unit_deck_list, results[first:first + len(unit_deck_list)]):
+            grouped.setdefault(deck_kind(deck.name), []).append(result)
+        summaries.append(_write_unit(cell, corner, header_path, header, unit_deck_list, grouped, build))
     return summaries
 
 
@@ -233,7 +262,7 @@ def _write_summary(build, summary):
 def _write_absent(cell, corner, reason, build):
     lib_path = build / "lib" / corner.name / f"{cell.name}.lib"
     lib_path.unlink(missing_ok=True)
-    stale.manifest_path(lib_path).unlink(missing_ok=True)
+    manifests.manifest_path(lib_path).unlink(missing_ok=True)
     return _write_summary(build, {"cell": cell.name, "corner": corner.name, "header_from": None,
                                   "decks": 0, "cached": 0, "cpu_s": 0.0,
                                   "misses": {f"cell:{cell.name}": reason}})
@@ -253,16 +282,20 @@ def _deck_cpu(result):
     return result.cpu_s if not result.cached else (result.cpu_s_stored or 0.0)
 
 
-def _write_unit(cell, corner, header_path, header, unit_deck_list, arc_results, cap_results, constraint_results,
-                build):
-    arc, arc_misses = assemble_arc(cell, arc_results)
+def _write_unit(cell, corner, header_path, header, unit_deck_list, grouped, build):
+    constraint_results = grouped.get("constraint", [])
+    cap_results = grouped.get("pincap", [])
     capacitance, cap_errors = assemble_capacitance(cell, cap_results)
     tables, constraint_misses = assemble_constraints(cell, constraint_results)
-    results = arc_results + cap_results + constraint_results
+    results = [result for group in grouped.values() for result in group]
 
+    # each delay arc, or the reasons it misses
     misses = {}
-    if arc_misses:
-        misses[f"arc:{cell.name}/{corner.name}/{cell.clock}_to_{cell.output}"] = "; ".join(arc_misses)
+    arcs = {}
+    for kind, name in arc_keys(cell).items():
+        arcs[kind], arc_misses = assemble_arc(cell, grouped.get(kind, []))
+        if arc_misses:
+            misses[f"arc:{cell.name}/{corner.name}/{name}"] = "; ".join(arc_misses)
     for label, reason in constraint_misses.items():
         misses[f"arc:{cell.name}/{corner.name}/{label}"] = reason
     if cap_errors:
@@ -272,17 +305,18 @@ def _write_unit(cell, corner, header_path, header, unit_deck_list, arc_results, 
     lib_path.parent.mkdir(parents=True, exist_ok=True)
     if cap_errors:
         lib_path.unlink(missing_ok=True)
-        stale.manifest_path(lib_path).unlink(missing_ok=True)
+        manifests.manifest_path(lib_path).unlink(missing_ok=True)
     else:
         area = kit.cell_area(cell.name)
         text = liberty.library_text(corner, header, [
-            liberty.cell_text(cell, area, capacitance, timing.loads_ff(cell.drive), arc, tables)], GENERATOR, cell.name)
+            liberty.cell_text(cell, area, capacitance, timing.loads_ff(cell.drive), arcs.get("clk2q"), tables,
+                              arcs.get("comb"))], GENERATOR, cell.name)
         lib_path.write_text(text)
-        stale.write_manifest(lib_path, stale.manifest(cell, corner, unit_deck_list, GENERATOR, header_path))
+        manifests.write_manifest(lib_path, manifests.manifest(cell, corner, unit_deck_list, GENERATOR, header_path))
 
     summary = {
         "cell": cell.name, "corner": corner.name, "header_from": header_path.name,
-        "slowest": slowest_points(arc_results),
+        "slowest": slowest_points(grouped.get("clk2q", []) + grouped.get("comb", [])),
         "constraints": constraint_figures(constraint_results),
         "decks": len(results), "cached": sum(r.cached for r in results),
         "cpu_s": round(sum(_deck_cpu(r) for r in results)

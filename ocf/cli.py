@@ -7,7 +7,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from ocf import characterise, compare, kit, liberty, misses, pool, pushout, report, specs, stale, timing
+from ocf import characterise, compare, deck, kit, liberty, manifests, misses, pool, pushout, report, specs, stale, timing
 
 
 def _workers(value):
@@ -106,14 +106,14 @@ def cmd_publish(args):
         lib_path = target / f"{cell}.lib"
         if path is None:
             lib_path.unlink(missing_ok=True)
-            stale.manifest_path(lib_path).unlink(missing_ok=True)
+            manifests.manifest_path(lib_path).unlink(missing_ok=True)
             print(f"ocf: {lib_path} removed, the cell missed", file=sys.stderr)
             continue
-        manifest = stale.manifest_path(path)
+        manifest = manifests.manifest_path(path)
         if not manifest.is_file():
-            raise stale.StaleError(f"{manifest}: the built unit has no manifest")
+            raise manifests.ManifestError(f"{manifest}: the built unit has no manifest")
         shutil.copyfile(path, lib_path)
-        shutil.copyfile(manifest, stale.manifest_path(lib_path))
+        shutil.copyfile(manifest, manifests.manifest_path(lib_path))
         print(f"ocf: {lib_path} and its manifest written", file=sys.stderr)
     return 0
 
@@ -126,9 +126,9 @@ def cmd_memory(args):
     shutil.rmtree(build, ignore_errors=True)
     header = liberty.read_header(liberty.shipped_seq_library(corner.process))
     netlist = characterise.write_netlist(cell, build / "netlists")
-    deck = timing.clk2q_deck(cell, corner, netlist, liberty.thresholds_from_header(header),
-                             list(timing.SLEWS_PS), timing.loads_ff(cell.drive), "all49")
-    result = pool.run([deck], workers=1, cache_dir=build / "cache", run_root=build / "runs")[0]
+    memory_deck = timing.clk2q_deck(cell, corner, netlist, liberty.thresholds_from_header(header),
+                                    list(timing.SLEWS_PS), timing.loads_ff(cell.drive), "all49")
+    result = pool.run([memory_deck], workers=1, cache_dir=build / "cache", run_root=build / "runs")[0]
     if result.error:
         print(f"ocf: error: {result.error}", file=sys.stderr)
         return 1
@@ -223,7 +223,7 @@ def cmd_report(args):
     print(f"| figure | value | item |\n|---|---|---|")
     for corner in [None] + (args.corner or []):
         where = f" at {corner}" if corner else ""
-        for kind, (name, error_pct, error_ps, status) in sorted(report.worst_arc_errors(data, corner).items()):
+        for kind, (name, error_pct, error_ps, status) in sorted(report.worst_arc_errors(data, corner, args.by_arc).items()):
             print(f"| worst {kind} error against ngspice{where} | {error_pct:+.2f}% ({error_ps:+.2f} ps, {status}) | {name} |")
     for name in args.figure:
         print(f"| {name} | {report.figure(data, name):.3f} | |")
@@ -279,7 +279,7 @@ def main(argv=None):
     check_stale.add_argument("--no-spot", action="store_true", help="compare the manifests only")
     check_stale.set_defaults(func=cmd_stale)
 
-    push = sub.add_parser("pushout", help="clock-to-output at written setup and hold, by ngspice .measure")
+    push = sub.add_parser("pushout", help="delays at written setup and hold, by ngspice .measure")
     push.add_argument("--cells", default="cells.toml")
     push.add_argument("--corners", nargs="+", default=["corners/reference.toml", "corners/default.toml"])
     push.add_argument("--libs", default="build/sample/lib", help="folder of the per-cell libraries by corner")
@@ -304,12 +304,13 @@ def main(argv=None):
     summary.add_argument("--signoff", default="build/signoff/ocf/report.json")
     summary.add_argument("--figure", nargs="*", default=["kit_median_error_tt_0p70v_25c_plain_pct"])
     summary.add_argument("--corner", nargs="*", help="also the worst errors of each of these corners")
+    summary.add_argument("--by-arc", action="store_true", help="the worst errors of each arc apart")
     summary.set_defaults(func=cmd_report)
 
     args = parser.parse_args(argv)
     try:
         return args.func(args)
     except (specs.SpecError, liberty.LibertyError, misses.MissesError, report.ReportError,
-            kit.KitError, stale.StaleError, pushout.PushoutError, compare.CompareError, OSError) as err:
+            kit.KitError, deck.DeckError, stale.StaleError, manifests.ManifestError, pushout.PushoutError, compare.CompareError, OSError) as err:
         print(f"ocf: error: {err}", file=sys.stderr)
         return 2

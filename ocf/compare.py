@@ -10,18 +10,23 @@ class CompareError(Exception):
 
 
 def tables(path, cell):
-    """The clock arc's delay and slew tables and the data pin's constraint tables, by name."""
+    """Every delay and slew table of the output and every constraint table, by name.
+
+    The clock arc's tables keep their bare names, and a constrained pin other than the data pin leads its own."""
     pins = liberty.read_pins(path, cell)
     found = {}
-    arc = liberty.clock_arc(path, pins, cell)
-    if arc is not None:
-        for name in liberty.TABLES:
-            group = arc.get_group(name)
-            if group is not None:
-                found[name] = liberty.read_table(group, f"{path} {name}")
-    for (timing_type, name), group in liberty.constraint_tables(path, pins, cell).items():
-        found[f"{timing_type} {name}"] = liberty.read_table(group, f"{path} {timing_type} {name}")
+    for (related, timing_type, name), group in liberty.arc_tables(path, pins, cell).items():
+        label = name if timing_type in ("rising_edge", "falling_edge") else f"{related} {timing_type} {name}"
+        found[label] = liberty.read_table(group, f"{path} {label}")
+    for entry in cell.constrained_pins:
+        lead = "" if entry.pin == cell.data else f"{entry.pin} "
+        for (timing_type, name), group in liberty.constraint_tables(path, pins, cell, entry.pin).items():
+            found[f"{lead}{timing_type} {name}"] = liberty.read_table(group, f"{path} {lead}{timing_type} {name}")
     return found
+
+
+def _table_name(label):
+    return label.split()[-1]
 
 
 def differences(reference_path, path, cell):
@@ -39,7 +44,7 @@ def differences(reference_path, path, cell):
             raise CompareError(f"{cell.name} {name}: the index differs from the reference")
         if not all(math.isfinite(v) for table in (values, values_ref) for row in table for v in row):
             raise CompareError(f"{cell.name} {name}: a value is not finite")
-        relative = name in liberty.TABLES
+        relative = _table_name(name) in liberty.TABLES
         worst = None
         for i, row in enumerate(values):
             for j, value in enumerate(row):
@@ -59,7 +64,7 @@ def worst_by_kind(rows):
     kinds = {"delay": ("cell_rise", "cell_fall"), "slew": ("rise_transition", "fall_transition")}
     worst = {}
     for row in rows:
-        kind = next((k for k, names in kinds.items() if row["table"] in names), "constraint")
+        kind = next((k for k, names in kinds.items() if _table_name(row["table"]) in names), "constraint")
         if kind not in worst or abs(row["difference"]) > abs(worst[kind]["difference"]):
             worst[kind] = row
     return worst

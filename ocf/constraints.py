@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ocf import bisect, pool, timing
+from ocf import bisect, gate, pool, timing
 from ocf.deck import PLACEHOLDER, fill, spice_number
 from ocf.measure import MeasureError, crossing, crossings, value_at
 from ocf.raw import read_raw
@@ -27,16 +27,24 @@ TRIAL_KEYS = ("EARLY", "LATE", "STOP")
 RULE = (f"push-out {PUSH_OUT:g}, hold glitch {GLITCH_FRACTION:g} of VDD, final level within {FINAL_FRACTION:g} "
         f"of VDD, hold early edge a settle window before the late one")
 CONSTRAINTS_MODULES = (str(Path(__file__).resolve()), str(Path(bisect.__file__).resolve()),
-                       str(timing.TIMING_MODULE))
+                       str(Path(gate.__file__).resolve()), str(timing.TIMING_MODULE))
+
+
+class Stopped(Exception):
+    pass
 
 
 @dataclass(frozen=True)
 class Table:
     check: str
     edge: str
+    pin: str | None = None
 
     def timing_type(self, cell):
-        return f"{self.check}_{'rising' if cell.active_edge == 'rise' else 'falling'}"
+        return f"{self.check}_{'rising' if cell.constraint_edge == 'rise' else 'falling'}"
+
+    def data(self, cell):
+        return self.pin or cell.data
 
     @property
     def group(self):
@@ -48,10 +56,20 @@ class Table:
         return int((self.edge == "rise") == (self.check == "setup"))
 
     def label(self, cell):
-        return f"{cell.data}_{self.timing_type(cell)}_{self.group}"
+        return f"{self.data(cell)}_{self.timing_type(cell)}_{self.group}"
+
+    def deck_label(self, cell):
+        # a cell with one constrained pin names its decks by check and edge alone
+        prefix = f"{self.data(cell)}_" if len(cell.constrained_pins) > 1 else ""
+        return f"{prefix}{self.check}_{self.edge}"
 
 
 TABLES = tuple(Table(check, edge) for check in CHECKS for edge in EDGES)
+
+
+def tables(cell):
+    """The setup and hold tables of every constrained pin of a cell, pin by pin."""
+    return [Table(check, edge, entry.pin) for entry in cell.constrained_pins for check in CHECKS for edge in EDGES]
 
 
 @dataclass(frozen=True)
@@ -70,6 +88,11 @@ class Bench:
     data_slew_ps: float
     clock_slew_ps: float
     captured: int
+    pin: str | None = None
+
+    @property
+    def data(self):
+        return self.pin or self.cell.data
 
     @property
     def load_ff(self):
@@ -79,6 +102,10 @@ class Bench:
     def settle(self):
         return timing.settle_ps(self.corner, self.load_ff)
 
+    @property
+    def gate(self):
+        return self.cell.kind == "clock-gate"
+
     def generous_ps(self):
         """Setup that ends the data ramp a settle window before the clock ramp starts."""
         return self.settle + (self.clock_slew_ps + self.data_slew_ps) / 0.8 / 2
@@ -87,37 +114,49 @@ class Bench:
         """Generous setup of a hold trial, moved earlier so that a settle window separates the two data ramps."""
         return max(self.generous_ps(), self.settle + self.data_slew_ps / 0.8 - late)
 
+    def high_ps(self, late):
+        """The clock gate's high time, from 50% to 50%: its fall starts a settle window after both ramps end."""
+        ramp_clock = self.clock_slew_ps / 0.8
+        last = ramp_clock / 2 if late is None else max(ramp_clock / 2, late + self.data_slew_ps / 0.8 / 2)
+        return last + self.settle + ramp_clock / 2
+
     def times(self, early, late=None):
         """Clock edge, start of the quiet time before it, and stop of one trial, in ps."""
         ramp_clock = self.clock_slew_ps / 0.8
         ramp_data = self.data_slew_ps / 0.8
         quiet = 3 * self.settle + 2 * timing.FAST_RAMP_PS
         clock = quiet + max(ramp_clock / 2, early + ramp_data / 2)
+        if self.gate:
+            # the clock gate's trial ends a settle window after the clock's fall
+            fall = clock + self.high_ps(late)
+            return {"quiet": quiet, "clock": clock, "fall": fall, "stop": fall + ramp_clock / 2 + self.settle}
         last = ramp_clock / 2 if late is None else max(ramp_clock / 2, late + ramp_data / 2)
         return {"quiet": quiet, "clock": clock, "stop": clock + last + self.settle}
 
     def template(self, plan):
         """The trial deck with every value filled but the data timing and stop."""
         cell, corner = self.cell, self.corner
-        idle, active = (0.0, corner.vdd) if cell.active_edge == "rise" else (corner.vdd, 0.0)
+        # the measured ramp runs from idle to active: a latch's is its closing edge, so it starts open
+        idle, active = (0.0, corner.vdd) if cell.constraint_edge == "rise" else (corner.vdd, 0.0)
         new = corner.vdd * self.captured
-        keep = {key: f"<<{key}>>" for key in TRIAL_KEYS}
-        return fill("constraint", {
+        keep = {key: f"<<{key}>>" for key in TRIAL_KEYS + (("HIGH",) if self.gate else ())}
+        clock_levels = {} if self.gate else {"CLOCK_IDLE": spice_number(idle), "CLOCK_ACTIVE": spice_number(active)}
+        renamed = timing.held_ports(cell, self.data, {cell.clock: "clk", self.data: "d", cell.output: "out"})
+        return fill("gate" if self.gate else "constraint", {
             **keep,
+            **clock_levels,
             "PLAN": plan,
             "CELL": cell.name,
             "TEMP": spice_number(corner.temp),
             "VDD": spice_number(corner.vdd),
             "LOAD": spice_number(self.load_ff * 1e-15),
-            "CLOCK_IDLE": spice_number(idle),
-            "CLOCK_ACTIVE": spice_number(active),
             "DATA_OLD": spice_number(corner.vdd - new),
             "DATA_NEW": spice_number(new),
             "CLOCK_RAMP": spice_number(self.clock_slew_ps / 0.8 * 1e-12),
             "DATA_RAMP": spice_number(self.data_slew_ps / 0.8 * 1e-12),
             "FAST_RAMP": spice_number(timing.FAST_RAMP_PS * 1e-12),
             "SETTLE": spice_number(self.settle * 1e-12),
-            "PORTS": timing.instance_ports(cell.name, {cell.clock: "clk", cell.data: "d", cell.output: "out"}),
+            "PORTS": timing.instance_ports(cell.name, renamed),
             **timing.step_control(TRUNCATION_TOLERANCE),
         })
 
@@ -129,6 +168,8 @@ def trial_text(template, bench, early, late=None):
     values = {"EARLY": spice_number(early * 1e-12),
               "LATE": spice_number(1.0 if late is None else late * 1e-12),
               "STOP": spice_number((times["stop"] + 1) * 1e-12)}
+    if bench.gate:
+        values["HIGH"] = spice_number(bench.high_ps(late) * 1e-12)
     return PLACEHOLDER.sub(lambda m: values[m.group(1)], template), times
 
 
@@ -136,8 +177,11 @@ def output_edge(cell, captured):
     return "fall" if bool(captured) == bool(cell.output_inverted) else "rise"
 
 
-def judge(t, clock, out, *, vdd, clock_edge, out_edge, clock_pct, out_pct, start, stop, reference_ps, hold):
-    """Whether a trial captured its level in time, and for hold, kept it."""
+def judge(t, clock, out, *, vdd, clock_edge, out_edge, clock_pct, out_pct, start, stop, reference_ps, hold,
+          what="clock-to-output"):
+    """Whether a trial captured its level in time, and for hold, kept it.
+
+    clock is the waveform the delay is timed from: the clock of a flip-flop, the data of a latch."""
     target = vdd if out_edge == "rise" else 0.0
     final = value_at(t, out, stop)
     if abs(final - target) > FINAL_FRACTION * vdd:
@@ -151,7 +195,7 @@ def judge(t, clock, out, *, vdd, clock_edge, out_edge, clock_pct, out_pct, start
     t_out = float(toward[-1])
     delay = (t_out - t_clock) * 1e12
     if reference_ps is not None and delay > (1 + PUSH_OUT) * reference_ps:
-        return Verdict(False, delay, f"clock-to-output {delay:.2f} ps is {100 * (delay / reference_ps - 1):.1f}% "
+        return Verdict(False, delay, f"{what} {delay:.2f} ps is {100 * (delay / reference_ps - 1):.1f}% "
                                      f"over its {reference_ps:.2f} ps with generous setup and hold")
 
     # hold the captured level once reached
@@ -186,6 +230,9 @@ class Trials:
             (self.run_dir / "deck.sp").write_text(text)
             returncode, cpu_s, _ = pool._simulate(self.run_dir)
             self.cpu_s += cpu_s
+            if returncode < 0:
+                # a run stopped by a signal says nothing of the point, so the whole row fails and is not cached
+                raise Stopped(f"trial at {early:g}/{late} ps: ngspice stopped by signal {-returncode}")
         else:
             times = bench.times(early, late)
         self.runs += 1
@@ -195,14 +242,24 @@ class Trials:
             raise MeasureError(f"trial at {early:g}/{late} ps: {problem}")
         plot, = read_raw(self.run_dir / "constraint.raw")
         cell = bench.cell
-        clock_edge = cell.active_edge
+        if bench.gate:
+            return gate.judge(plot["time"], plot["v(clk)"], plot["v(out)"], vdd=bench.corner.vdd,
+                              clock_pct=th.input_rise, out_pct=th.output_rise, clock_fall_pct=th.input_fall,
+                              out_fall_pct=th.output_fall, start=times["quiet"] * 1e-12,
+                              stop=times["stop"] * 1e-12, enabled=bool(bench.captured), reference=reference_ps)
         out_edge = output_edge(cell, bench.captured)
-        return judge(plot["time"], plot["v(clk)"], plot["v(out)"], vdd=bench.corner.vdd,
-                     clock_edge=clock_edge, out_edge=out_edge,
-                     clock_pct=th.input_rise if clock_edge == "rise" else th.input_fall,
+        if cell.kind == "latch":
+            # a latch's delay runs from the data edge that it lets through while transparent
+            trigger, trigger_edge = plot["v(d)"], "rise" if bench.captured else "fall"
+        else:
+            trigger, trigger_edge = plot["v(clk)"], cell.constraint_edge
+        return judge(plot["time"], trigger, plot["v(out)"], vdd=bench.corner.vdd,
+                     clock_edge=trigger_edge, out_edge=out_edge,
+                     clock_pct=th.input_rise if trigger_edge == "rise" else th.input_fall,
                      out_pct=th.output_rise if out_edge == "rise" else th.output_fall,
                      start=times["quiet"] * 1e-12, stop=times["stop"] * 1e-12,
-                     reference_ps=reference_ps, hold=late is not None)
+                     reference_ps=reference_ps, hold=late is not None,
+                     what="data-to-output" if cell.kind == "latch" else "clock-to-output")
 
 
 def trial(trials, table, x):
@@ -226,7 +283,11 @@ def _reference(trials, text=None):
     if not verdict.passed:
         raise MeasureError(f"data slew {bench.data_slew_ps:g} ps, clock slew {bench.clock_slew_ps:g} ps: "
                            f"reference trial fails ({verdict.reason})")
-    trials.reference_ps = verdict.delay_ps
+    # a clock gate's reference is the pair of its GCLK edges, and none where it stays low
+    if bench.gate:
+        trials.reference_ps = (verdict.rise_ps, verdict.fall_ps) if bench.captured else None
+    else:
+        trials.reference_ps = verdict.delay_ps
 
 
 def row_deck(cell, corner, netlist, thresholds, table, clock_slew, data_slews=SLEWS_PS, start=0.0):
@@ -234,14 +295,15 @@ def row_deck(cell, corner, netlist, thresholds, table, clock_slew, data_slews=SL
     if {thresholds.input_rise, thresholds.input_fall} != {50.0}:
         raise MeasureError("the constraint deck places its edges by their 50% crossings, "
                            f"not the library's {thresholds.input_rise}/{thresholds.input_fall}%")
-    benches = [Bench(cell, corner, thresholds, s, clock_slew, table.captured) for s in data_slews]
-    plan = (f"{table.check} of the {table.edge} data edge, clock slew {clock_slew:g} ps, "
+    benches = [Bench(cell, corner, thresholds, s, clock_slew, table.captured, table.pin) for s in data_slews]
+    what = "data" if len(cell.constrained_pins) == 1 else table.data(cell)
+    plan = (f"{table.check} of the {table.edge} {what} edge, clock slew {clock_slew:g} ps, "
             f"data slews {' '.join(f'{s:g}' for s in data_slews)} ps, step {STEP_PS} ps scaled, "
-            f"width {WIDTH_PS} ps, limits {BRACKET_LIMIT} and {BISECT_LIMIT}, {RULE}")
+            f"width {WIDTH_PS} ps, limits {BRACKET_LIMIT} and {BISECT_LIMIT}, {rule(cell)}")
     first = benches[0]
     text, _ = trial_text(first.template(plan), first, first.generous_ps())
     measure = partial(measure_row, benches=tuple(benches), table=table, plan=plan, start=start)
-    return pool.Deck(name=f"{cell.name}/{corner.name}/constraint/{table.check}_{table.edge}_clock{clock_slew:g}",
+    return pool.Deck(name=f"{cell.name}/{corner.name}/constraint/{table.deck_label(cell)}_clock{clock_slew:g}",
                      text=text, files=timing._deck_files(netlist, corner), measure=measure,
                      measure_modules=CONSTRAINTS_MODULES, points=len(benches))
 
@@ -275,21 +337,28 @@ def measure_row(run_dir, deck, *, benches, table, plan, start):
     return {"points": results, "cpu_s": cpu_s, "runs": runs}
 
 
+def rule(cell):
+    return gate.RULE if cell.kind == "clock-gate" else RULE
+
+
 def tightness_deck(cell, corner, netlist, thresholds, written, data_slew, clock_slew):
     """One job: each written table value at one grid point passes, and 1 ps short of it fails."""
-    tables = [table for table in TABLES if table.label(cell) in written]
-    if not tables:
+    chosen = [table for table in tables(cell) if table.label(cell) in written]
+    if not chosen:
         raise MeasureError(f"{cell.name} at {corner.name}: no constraint table to check")
-    captured = sorted({table.captured for table in tables}, reverse=True)
-    benches = tuple(Bench(cell, corner, thresholds, data_slew, clock_slew, c) for c in captured)
-    plan = (f"tightness at data slew {data_slew:g} ps, clock slew {clock_slew:g} ps, {RULE}: "
-            + ", ".join(f"{table.label(cell)} {written[table.label(cell)]:g} ps" for table in tables))
+
+    # one bench, with one reference run, per constrained pin and captured level
+    pins = [entry.pin for entry in cell.constrained_pins]
+    keys = sorted({(table.data(cell), table.captured) for table in chosen}, key=lambda k: (pins.index(k[0]), -k[1]))
+    benches = tuple(Bench(cell, corner, thresholds, data_slew, clock_slew, captured, pin) for pin, captured in keys)
+    plan = (f"tightness at data slew {data_slew:g} ps, clock slew {clock_slew:g} ps, {rule(cell)}: "
+            + ", ".join(f"{table.label(cell)} {written[table.label(cell)]:g} ps" for table in chosen))
     text, _ = trial_text(benches[0].template(plan), benches[0], benches[0].generous_ps())
-    measure = partial(measure_tightness, benches=benches, tables=tuple(tables), plan=plan,
+    measure = partial(measure_tightness, benches=benches, tables=tuple(chosen), plan=plan,
                       written=tuple(sorted(written.items())))
     return pool.Deck(name=f"{cell.name}/{corner.name}/constraint/tightness", text=text,
                      files=timing._deck_files(netlist, corner), measure=measure,
-                     measure_modules=CONSTRAINTS_MODULES, points=len(tables))
+                     measure_modules=CONSTRAINTS_MODULES, points=len(chosen))
 
 
 def measure_tightness(run_dir, deck, *, benches, tables, plan, written):
@@ -300,19 +369,25 @@ def measure_tightness(run_dir, deck, *, benches, tables, plan, written):
         trials = Trials(bench, bench.template(plan), run_dir, bench.thresholds)
         _reference(trials, deck.text if index == 0 else None)
         for table in tables:
-            if table.captured != bench.captured:
+            if (table.captured, table.data(bench.cell)) != (bench.captured, bench.data):
                 continue
             value = written[table.label(bench.cell)]
             at, short = trial(trials, table, value), trial(trials, table, value - 1)
             found[table.label(bench.cell)] = {
                 "value_ps": value, "reference_ps": trials.reference_ps,
-                "at": {"passed": at.passed, "delay_ps": at.delay_ps, "reason": at.reason},
-                "short": {"passed": short.passed, "delay_ps": short.delay_ps, "reason": short.reason},
+                "at": _figures(at), "short": _figures(short),
             }
         cpu_s += trials.cpu_s
     return {"tables": found, "cpu_s": cpu_s}
 
 
+def _figures(verdict):
+    if isinstance(verdict, gate.Verdict):
+        return {"passed": verdict.passed, "rise_ps": verdict.rise_ps, "fall_ps": verdict.fall_ps,
+                "reason": verdict.reason}
+    return {"passed": verdict.passed, "delay_ps": verdict.delay_ps, "reason": verdict.reason}
+
+
 def row_decks(cell, corner, netlist, thresholds):
     return [row_deck(cell, corner, netlist, thresholds, table, clock_slew)
-            for table in TABLES for clock_slew in SLEWS_PS]
+            for table in tables(cell) for clock_slew in SLEWS_PS]

@@ -1,11 +1,14 @@
 """Kit netlists and model cards"""
 
+import gzip
 import hashlib
 import os
 import re
+import zlib
 from pathlib import Path
 
 PROCESS_CARDS = {"tt": "7nm_TT.pm", "ff": "7nm_FF.pm", "ss": "7nm_SS.pm"}
+HEAD_BYTES = 1 << 20
 
 
 class KitError(Exception):
@@ -46,6 +49,19 @@ def model_card(process):
 
 def lef_path():
     return flow_home() / "platforms" / "asap7" / "lef" / "asap7sc7p5t_28_R_1x_220121a.lef"
+
+
+def liberty_head(path):
+    """The text of a Liberty file before its first cell or macro group, compressed or not."""
+    path = Path(path)
+    try:
+        opener = gzip.open if path.name.endswith(".gz") else open
+        with opener(path, "rb") as handle:
+            text = handle.read(HEAD_BYTES).decode("utf-8")
+    except (OSError, EOFError, zlib.error, UnicodeDecodeError) as err:
+        raise KitError(f"{path}: cannot be read ({err})") from None
+    match = re.search(r"^\s*(cell|macro)\s*\(", text, re.M)
+    return text[:match.start()] if match else text
 
 
 def file_hash(path):

@@ -1,9 +1,7 @@
 """Liberty writer"""
 
-import gzip
 import math
 import re
-import zlib
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -19,7 +17,6 @@ HEADER_ATTRIBUTES = (
     "slew_derate_from_library",
 )
 QUOTED = {"time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"}
-HEAD_BYTES = 1 << 20
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
@@ -38,15 +35,10 @@ def shipped_seq_library(process, lib_dir=None):
 
 def read_head(path):
     """The text of a Liberty file before its first cell or macro group, compressed or not."""
-    path = Path(path)
     try:
-        opener = gzip.open if path.name.endswith(".gz") else open
-        with opener(path, "rb") as handle:
-            text = handle.read(HEAD_BYTES).decode("utf-8")
-    except (OSError, EOFError, zlib.error, UnicodeDecodeError) as err:
-        raise LibertyError(f"{path}: cannot be read ({err})") from None
-    match = re.search(r"^\s*(cell|macro)\s*\(", text, re.M)
-    return text[:match.start()] if match else text
+        return kit.liberty_head(path)
+    except kit.KitError as err:
+        raise LibertyError(str(err)) from None
 
 
 def read_header(path):
@@ -102,18 +94,43 @@ def read_pins(path, cell):
     if group is None:
         raise LibertyError(f"{path}: no cell {cell.name}")
     pins = {pin.args[0].strip('"'): pin for pin in group.get_groups("pin")}
-    for name in (cell.clock, cell.data, cell.output):
+    for name in cell.inputs + (cell.output,):
         if name not in pins:
             raise LibertyError(f"{path}: no pin {name}")
     return pins
 
 
+def output_arcs(path, pins, cell):
+    """The output's timing groups by (related pin, timing type); a repeated pair is an error."""
+    arcs = {}
+    for group in pins[cell.output].get_groups("timing"):
+        key = (str(group.get("related_pin")).strip('"'), str(group.get("timing_type") or "combinational"))
+        if key in arcs:
+            raise LibertyError(f"{path}: two {key[1]} timing groups from {key[0]} to {cell.output}")
+        arcs[key] = group
+    return arcs
+
+
 def clock_arc(path, pins, cell):
-    """The output's timing group related to the clock, or None where the arc was left out."""
-    arcs = [t for t in pins[cell.output].get_groups("timing") if str(t.get("related_pin")).strip('"') == cell.clock]
+    """The output's edge-triggered timing group related to the clock, or None where the arc was left out."""
+    arcs = [group for (related, kind), group in output_arcs(path, pins, cell).items()
+            if related == cell.clock and kind in ("rising_edge", "falling_edge")]
     if len(arcs) > 1:
         raise LibertyError(f"{path}: more than one timing group from {cell.clock} to {cell.output}")
     return arcs[0] if arcs else None
+
+
+def arc_tables(path, pins, cell):
+    """Every delay and slew table of the output, by (related pin, timing type, table name)."""
+    found = {}
+    for (related, kind), group in output_arcs(path, pins, cell).items():
+        for name in TABLES:
+            tables = group.get_groups(name)
+            if len(tables) > 1:
+                raise LibertyError(f"{path}: two {name} tables in the {kind} group from {related}")
+            if tables:
+                found[(related, kind, name)] = tables[0]
+    return found
 
 
 def grid_value(table, x, y, what):
@@ -127,12 +144,13 @@ def grid_value(table, x, y, what):
     return float(table.get_array("values")[position("index_1", x, "index_1")][position("index_2", y, "index_2")])
 
 
-def constraint_tables(path, pins, cell):
-    """Each constraint table group of the data pin, by (timing_type, table name)."""
+def constraint_tables(path, pins, cell, pin=None):
+    """Each constraint table group of one constrained pin (the data pin by default), by (timing_type, table name)."""
+    pin = pin or cell.data
     tables = {}
-    for entry in pins[cell.data].get_groups("timing"):
+    for entry in pins[pin].get_groups("timing"):
         if str(entry.get("related_pin")).strip('"') != cell.clock:
-            raise LibertyError(f"{path}: pin {cell.data} has a timing group related to another pin")
+            raise LibertyError(f"{path}: pin {pin} has a timing group related to another pin")
         timing_type = str(entry.get("timing_type"))
         for name in ("rise_constraint", "fall_constraint"):
             table = entry.get_group(name)
@@ -144,10 +162,11 @@ def constraint_tables(path, pins, cell):
     return tables
 
 
-def constraint_values(path, pins, cell, data_slew, clock_slew):
-    """Each constraint table of the data pin at one grid point, by (timing_type, table name)."""
-    return {(timing_type, name): grid_value(table, data_slew, clock_slew, f"{path} {timing_type} {name}")
-            for (timing_type, name), table in constraint_tables(path, pins, cell).items()}
+def constraint_values(path, pins, cell, data_slew, clock_slew, pin=None):
+    """Each constraint table of one constrained pin at one grid point, by (timing_type, table name)."""
+    where = f"{path} {pin} " if pin else f"{path} "
+    return {(timing_type, name): grid_value(table, data_slew, clock_slew, f"{where}{timing_type} {name}")
+            for (timing_type, name), table in constraint_tables(path, pins, cell, pin).items()}
 
 
 def read_table(table, what):
@@ -264,12 +283,13 @@ def _capacitance_lines(cap, indent):
             f"{pad}fall_capacitance : {_number(cap['fall_capacitance'])};"]
 
 
-def _constraint_lines(cell, constraints):
-    """Setup and hold groups of the data pin, one per timing type, rise before fall."""
+def _constraint_lines(cell, constraints, pin):
+    """Setup and hold groups of one constrained pin, one per timing type, rise before fall."""
     lines = []
     by_type = {}
     for entry in constraints.values():
-        by_type.setdefault(entry["timing_type"], []).append(entry)
+        if entry.get("pin", cell.data) == pin:
+            by_type.setdefault(entry["timing_type"], []).append(entry)
     for timing_type in sorted(by_type, key=lambda name: (not name.startswith("setup"), name)):
         lines += [
             "      timing () {",
@@ -283,50 +303,89 @@ def _constraint_lines(cell, constraints):
     return lines
 
 
-def cell_text(cell, area, capacitance, loads, arc, constraints=None):
-    """One cell group: pins, state group, setup and hold, and the clock-to-output arc."""
-    edge = "rising_edge" if cell.active_edge == "rise" else "falling_edge"
-    clocked_on = cell.clock if cell.active_edge == "rise" else f"!{cell.clock}"
+def _timing_lines(related, timing_type, sense, arc, names=TABLES):
     lines = [
-        f"  cell ({cell.name}) {{",
-        f"    area : {_number(area)};",
-        "    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
-        "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }",
-        "    ff (IQ, IQN) {",
-        f'      clocked_on : "{clocked_on}";',
-        f'      next_state : "{cell.data}";',
-        "    }",
+        "      timing () {",
+        f'        related_pin : "{related}";',
+        f"        timing_type : {timing_type};",
+        f"        timing_sense : {sense};",
     ]
-    for pin in (cell.clock, cell.data):
+    for name in names:
+        lines += _table(name, arc["slews"], arc["loads"], arc[name])
+    lines.append("      }")
+    return lines
+
+
+def statetable_text(cell):
+    """The clock gate's latch as a statetable: transparent while CLK is low, IQ high when any enable is."""
+    enables = list(cell.inputs[1:])
+    rows = []
+    for state in range(2 ** len(enables)):
+        levels = [(state >> (len(enables) - 1 - k)) & 1 for k in range(len(enables))]
+        rows.append(" ".join(["L"] + ["H" if level else "L" for level in levels]) + f" : - : {'H' if any(levels) else 'L'}")
+    rows.append(" ".join(["H"] + ["-"] * len(enables)) + " : - : N")
+    return [f'    statetable ("{" ".join(cell.inputs)}", "IQ") {{',
+            f'      table : "{", ".join(rows)}";',
+            "    }"]
+
+
+def _state_lines(cell):
+    """The cell's state group: ff, latch, or the clock gate's statetable and internal pin."""
+    if cell.kind == "clock-gate":
+        return statetable_text(cell) + ["    pin (IQ) {", "      direction : internal;",
+                                        '      internal_node : "IQ";', "    }"]
+    clock = cell.clock if cell.active_edge == "rise" else f"!{cell.clock}"
+    if cell.kind == "latch":
+        return ["    latch (IQ, IQN) {", f'      enable : "{clock}";', f'      data_in : "{cell.data}";', "    }"]
+    return ["    ff (IQ, IQN) {", f'      clocked_on : "{clock}";', f'      next_state : "{cell.data}";', "    }"]
+
+
+GATE_PIN_ATTRIBUTES = {"clock": "clock_gate_clock_pin", "enable": "clock_gate_enable_pin",
+                       "test": "clock_gate_test_pin"}
+
+
+def cell_text(cell, area, capacitance, loads, arc, constraints=None, comb=None):
+    """One cell group: state group, pins with setup and hold, and the delay arcs of the output."""
+    gate = cell.kind == "clock-gate"
+    lines = [f"  cell ({cell.name}) {{", f"    area : {_number(area)};"]
+    if gate:
+        lines.append("    clock_gating_integrated_cell : latch_posedge_precontrol;")
+    lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
+              "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }"]
+    lines += _state_lines(cell)
+    for pin in cell.inputs:
         if pin not in capacitance:
             raise LibertyError(f"{cell.name}: no measured capacitance for pin {pin}")
         lines += [f"    pin ({pin}) {{", "      direction : input;"]
         if pin == cell.clock:
             lines.append("      clock : true;")
+        if gate:
+            role = "clock" if pin == cell.clock else ("enable" if pin == cell.data else "test")
+            lines.append(f"      {GATE_PIN_ATTRIBUTES[role]} : true;")
         lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
         lines += _capacitance_lines(capacitance[pin], 6)
-        if pin == cell.data and constraints:
-            lines += _constraint_lines(cell, constraints)
+        if pin != cell.clock and constraints:
+            lines += _constraint_lines(cell, constraints, pin)
         lines.append("    }")
-    function = "IQN" if cell.output_inverted else "IQ"
+    lines += [f"    pin ({cell.output}) {{", "      direction : output;"]
+    if gate:
+        lines += ["      clock_gate_out_pin : true;", '      state_function : "CLK & IQ";']
+    else:
+        lines.append(f'      function : "{"IQN" if cell.output_inverted else "IQ"}";')
     lines += [
-        f"    pin ({cell.output}) {{",
-        "      direction : output;",
-        f'      function : "{function}";',
         "      related_power_pin : VDD;",
         "      related_ground_pin : VSS;",
         f"      max_capacitance : {_number(max(loads))};",
     ]
     if arc is not None:
-        lines += [
-            "      timing () {",
-            f'        related_pin : "{cell.clock}";',
-            f"        timing_type : {edge};",
-            "        timing_sense : non_unate;",
-        ]
-        for name in TABLES:
-            lines += _table(name, arc["slews"], arc["loads"], arc[name])
-        lines.append("      }")
+        edge = "rising_edge" if cell.active_edge == "rise" else "falling_edge"
+        lines += _timing_lines(cell.clock, edge, "non_unate", arc)
+    if comb is not None and gate:
+        # the gated clock follows CLK, so each GCLK edge has its own arc from the same CLK edge
+        lines += _timing_lines(cell.clock, "combinational_rise", "positive_unate", comb, TABLES[:2])
+        lines += _timing_lines(cell.clock, "combinational_fall", "positive_unate", comb, TABLES[2:])
+    elif comb is not None:
+        lines += _timing_lines(cell.data, "combinational", "positive_unate", comb)
     lines += ["    }", "  }"]
     return "\n".join(lines) + "\n"
 

@@ -13,14 +13,19 @@ LIMIT = 1.1
 FINAL_FRACTION = 0.10
 NEAR_FRACTION = 0.05
 DISTURB_FRACTION = 0.10
+LOW_FRACTION = 0.10
+HIGH_FRACTION = 0.10
 DATA_SLEW_PS = 20
 CLOCK_SLEW_PS = 80
 SHORT_PS = 1.0
 PUSHOUT_MODULE = str(Path(__file__).resolve())
-MEASURED = re.compile(r"^pushout (clk2q|final|away) ([-+0-9.eE]+)\s*$", re.M)
+MEASURED = re.compile(r"^pushout (\w+) (\S+)\s*$", re.M)
+DELAY_NAMES = ("delay", "final", "away")
+GATE_NAMES = ("rise", "fall", "high", "peak")
 # ngspice reports a measure whose output never crosses as an error line, which here means no
-# capture; a clock edge it cannot find, "trig(TRIG)", stays an error
-MEASURE_FAILED = (r"measure\s+clk2q\s+trig\(TARG\)", r"measure\s+settled\s+when")
+# capture; a clock or data edge it cannot find, "trig(TRIG)", stays an error
+MEASURE_FAILED = (r"measure\s+delay\s+trig\(TARG\)", r"measure\s+settled\s+when")
+GATE_MEASURE_FAILED = (r"measure\s+(rise|fall)\s+trig\(TARG\)", r"measure\s+reached\s+when")
 
 
 class PushoutError(Exception):
@@ -39,10 +44,8 @@ def _edges(cell, table):
     return old, new, ("fall" if out_falls else "rise"), late
 
 
-def deck(cell, corner, netlist, table, offset_ps, label):
-    """A deck that places the data edge offset_ps from the measured clock edge and times the output."""
-    old, new, out_edge, late = _edges(cell, table)
-    vdd = corner.vdd
+def _times(cell, corner, offset_ps, late):
+    """Clock edge, data edges and stop of one deck in ps, and for a clock gate the clock's fall."""
     settle = timing.settle_ps(corner, timing.loads_ff(cell.drive)[0])
     ramp_clock = CLOCK_SLEW_PS / 0.8
     ramp_data = DATA_SLEW_PS / 0.8
@@ -57,98 +60,225 @@ def deck(cell, corner, netlist, table, offset_ps, label):
         data_at, late_at = clock_at - early, clock_at + offset_ps
     else:
         data_at, late_at = clock_at - offset_ps, clock_at + 1e12
-    stop = clock_at + ramp_clock + max(0.0, offset_ps if late else -offset_ps) + ramp_data + settle
+    times = {"settle": settle, "clock": clock_at, "data": data_at, "late": late_at,
+             "stop": clock_at + ramp_clock + max(0.0, offset_ps if late else -offset_ps) + ramp_data + settle}
+    if cell.kind == "clock-gate":
+        # the clock falls a settle window after the last data ramp and its own rise have ended
+        last = max(ramp_clock / 2, (offset_ps if late else -offset_ps) + ramp_data / 2)
+        times["fall"] = clock_at + last + settle + ramp_clock / 2
+        times["stop"] = times["fall"] + ramp_clock / 2 + settle
+    return times
 
+
+def deck(cell, corner, netlist, table, offset_ps, label):
+    """A deck that places the data edge offset_ps from the measured clock edge and times the output."""
+    if cell.kind == "clock-gate":
+        return _gate_deck(cell, corner, netlist, table, offset_ps, label)
+    old, new, out_edge, late = _edges(cell, table)
+    vdd = corner.vdd
+    times = _times(cell, corner, offset_ps, late)
+    ramp_clock = CLOCK_SLEW_PS / 0.8
+    ramp_data = DATA_SLEW_PS / 0.8
+
+    # time a flip-flop from its measured clock edge, a latch from the data edge that it lets through
+    if cell.kind == "latch":
+        trigger, trigger_edge, count = "d", "rise" if new else "fall", 1
+        window = times["data"] - ramp_data / 2
+    else:
+        trigger, trigger_edge, count = "clk", cell.constraint_edge, 2
+        window = times["clock"] - ramp_clock / 2
+
+    # a latch's measured edge is its closing edge, so its clock starts at the open level
+    idle, active = (0.0, vdd) if cell.constraint_edge == "rise" else (vdd, 0.0)
     rail = vdd if out_edge == "rise" else 0.0
     near = rail - NEAR_FRACTION * vdd if out_edge == "rise" else rail + NEAR_FRACTION * vdd
-    idle, active = (0.0, vdd) if cell.active_edge == "rise" else (vdd, 0.0)
     text = fill("pushout", {
-        "CELL": cell.name,
-        "TEMP": spice_number(corner.temp),
-        "VDD": spice_number(vdd),
-        "LOAD": spice_number(timing.loads_ff(cell.drive)[0] * 1e-15),
+        **_common(cell, corner, table, old, new, times),
         "CLOCK_IDLE": spice_number(idle),
         "CLOCK_ACTIVE": spice_number(active),
-        "DATA_OLD": spice_number(old * vdd),
-        "DATA_NEW": spice_number(new * vdd),
-        "CLOCK_RAMP": spice_number(ramp_clock * 1e-12),
-        "DATA_RAMP": spice_number(ramp_data * 1e-12),
-        "FAST_RAMP": spice_number(timing.FAST_RAMP_PS * 1e-12),
-        "SETTLE": spice_number(settle * 1e-12),
-        "CLOCK_AT": spice_number(clock_at * 1e-12),
-        "DATA_AT": spice_number(data_at * 1e-12),
-        "LATE_AT": spice_number(late_at * 1e-12),
-        "HALF": spice_number(vdd / 2),
         "NEAR": spice_number(near),
         "AWAY": "max" if out_edge == "fall" else "min",
-        "WINDOW": spice_number((clock_at - ramp_clock / 2) * 1e-12),
-        "CLOCK_EDGE": cell.active_edge,
+        "WINDOW": spice_number(window * 1e-12),
+        "TRIGGER": trigger,
+        "TRIGGER_EDGE": trigger_edge,
+        "TRIGGER_COUNT": str(count),
         "OUT_EDGE": out_edge,
-        "STOP": spice_number(stop * 1e-12),
-        "RUN_STOP": spice_number((stop + 1) * 1e-12),
-        "PORTS": timing.instance_ports(cell.name, {cell.clock: "clk", cell.data: "d", cell.output: "out"}),
-        "STEP": spice_number(timing.STEP_PS * 1e-12),
     })
-    return pool.Deck(name=f"{cell.name}/{corner.name}/pushout/{label}", text=text,
-                     files=(("model.pm", str(timing.kit.model_card(corner.process))), ("cell.sp", str(netlist))),
+    return pool.Deck(name=f"{cell.name}/{corner.name}/pushout/{label}", text=text, files=_files(corner, netlist),
                      measure=partial(read_measures, rail=rail, vdd=vdd, hold=late),
                      measure_modules=(PUSHOUT_MODULE,), expected_errors=MEASURE_FAILED)
 
 
-def read_measures(run_dir, deck, *, rail, vdd, hold):
-    """Clock-to-output in ps (None where the output never crosses), whether the output ends at the captured
-    level, and for hold whether it left that level by more than the limit once it had reached it."""
+def _gate_deck(cell, corner, netlist, table, offset_ps, label):
+    """A clock-gate deck: one pulse of the clock, with GCLK timed where enabled and watched where not."""
+    old, new, _, late = _edges(cell, table)
+    vdd = corner.vdd
+    times = _times(cell, corner, offset_ps, late)
+    ramp_clock = CLOCK_SLEW_PS / 0.8
+    text = fill("pushout_gate", {
+        **_common(cell, corner, table, old, new, times),
+        "FALL_AT": spice_number(times["fall"] * 1e-12),
+        "FALL_START": spice_number((times["fall"] - ramp_clock / 2) * 1e-12),
+        "NEAR": spice_number((1 - NEAR_FRACTION) * vdd),
+        "WINDOW": spice_number((times["clock"] - ramp_clock / 2) * 1e-12),
+        "ENABLED": str(new),
+    })
+    return pool.Deck(name=f"{cell.name}/{corner.name}/pushout/{label}", text=text, files=_files(corner, netlist),
+                     measure=partial(read_gate_measures, vdd=vdd, enabled=bool(new)),
+                     measure_modules=(PUSHOUT_MODULE,), expected_errors=GATE_MEASURE_FAILED)
+
+
+def _common(cell, corner, table, old, new, times):
+    """The values that every push-out deck fills in the same way."""
+    vdd = corner.vdd
+    pin = table.data(cell)
+    return {
+        "CELL": cell.name,
+        "TEMP": spice_number(corner.temp),
+        "VDD": spice_number(vdd),
+        "LOAD": spice_number(timing.loads_ff(cell.drive)[0] * 1e-15),
+        "DATA_OLD": spice_number(old * vdd),
+        "DATA_NEW": spice_number(new * vdd),
+        "CLOCK_RAMP": spice_number(CLOCK_SLEW_PS / 0.8 * 1e-12),
+        "DATA_RAMP": spice_number(DATA_SLEW_PS / 0.8 * 1e-12),
+        "FAST_RAMP": spice_number(timing.FAST_RAMP_PS * 1e-12),
+        "SETTLE": spice_number(times["settle"] * 1e-12),
+        "CLOCK_AT": spice_number(times["clock"] * 1e-12),
+        "DATA_AT": spice_number(times["data"] * 1e-12),
+        "LATE_AT": spice_number(times["late"] * 1e-12),
+        "HALF": spice_number(vdd / 2),
+        "STOP": spice_number(times["stop"] * 1e-12),
+        "RUN_STOP": spice_number((times["stop"] + 1) * 1e-12),
+        "PORTS": timing.instance_ports(cell.name, timing.held_ports(
+            cell, pin, {cell.clock: "clk", pin: "d", cell.output: "out"})),
+        "STEP": spice_number(timing.STEP_PS * 1e-12),
+    }
+
+
+def _files(corner, netlist):
+    return (("model.pm", str(timing.kit.model_card(corner.process))), ("cell.sp", str(netlist)))
+
+
+def _found(run_dir, names):
+    """The echoed measures of one run by name, each present and a number."""
     text = (Path(run_dir) / "ngspice.out").read_text(errors="replace")
     found = {}
     for name, value in MEASURED.findall(text):
-        found[name] = float(value)
-    missing = {"clk2q", "final", "away"} - set(found)
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"ngspice printed {name} as '{value}', not a number") from None
+    missing = set(names) - set(found)
     if missing:
         raise MeasureError(f"ngspice printed no {', '.join(sorted(missing))}")
-    delay = found["clk2q"] * 1e12 if found["clk2q"] > 0 else None
+    return found
+
+
+def _delay_ps(seconds):
+    # the deck sets -1 before each measure, and a delay that is not positive timed the wrong edge
+    return seconds * 1e12 if seconds > 0 else None
+
+
+def read_measures(run_dir, deck, *, rail, vdd, hold):
+    """Delay in ps (None where the output never crosses), whether the output ends at the captured
+    level, and for hold whether it left that level by more than the limit once it had reached it."""
+    found = _found(run_dir, DELAY_NAMES)
+    delay = _delay_ps(found["delay"])
     disturbed = hold and found["away"] >= 0 and abs(found["away"] - rail) > DISTURB_FRACTION * vdd
     return {"delay_ps": delay, "final_v": found["final"], "captured": abs(found["final"] - rail) <= FINAL_FRACTION * vdd,
             "disturbed": bool(disturbed)}
 
 
+def read_gate_measures(run_dir, deck, *, vdd, enabled):
+    """Enabled, the GCLK rise and fall delays in ps and whether GCLK stayed high until the clock fell;
+    disabled, the highest GCLK level after the measured clock edge and whether it stayed low."""
+    found = _found(run_dir, GATE_NAMES)
+    if enabled:
+        return {"enabled": True, "rise_ps": _delay_ps(found["rise"]), "fall_ps": _delay_ps(found["fall"]),
+                "high_v": found["high"] if found["high"] >= 0 else None,
+                "held": found["high"] >= (1 - HIGH_FRACTION) * vdd}
+    if found["peak"] < 0:
+        raise MeasureError("ngspice printed no GCLK peak for the disabled gate")
+    return {"enabled": False, "peak_v": found["peak"], "held": found["peak"] <= LOW_FRACTION * vdd}
+
+
 def written_delays(lib_path, cell):
-    """cell_rise and cell_fall at the check's clock slew and the least load."""
-    arc = liberty.clock_arc(lib_path, liberty.read_pins(lib_path, cell), cell)
-    if arc is None:
-        raise PushoutError(f"{lib_path}: no arc from {cell.clock} to {cell.output}")
+    """cell_rise and cell_fall that bound the check's delay, at its input slew and the least load.
+
+    A flip-flop's come from the clock arc at the clock slew, a latch's from the D-to-Q arc at the data
+    slew, and a clock gate's from its CLK-to-GCLK arcs at the clock slew."""
+    pins = liberty.read_pins(lib_path, cell)
+    load = timing.loads_ff(cell.drive)[0]
+
+    # find the bounding arcs
+    if cell.kind == "flip-flop":
+        arc = liberty.clock_arc(lib_path, pins, cell)
+        if arc is None:
+            raise PushoutError(f"{lib_path}: no arc from {cell.clock} to {cell.output}")
+        arcs, slew = {"cell_rise": arc, "cell_fall": arc}, CLOCK_SLEW_PS
+    elif cell.kind == "latch":
+        arc = liberty.output_arcs(lib_path, pins, cell).get((cell.data, "combinational"))
+        if arc is None:
+            raise PushoutError(f"{lib_path}: no combinational arc from {cell.data} to {cell.output}")
+        arcs, slew = {"cell_rise": arc, "cell_fall": arc}, DATA_SLEW_PS
+    else:
+        found = liberty.output_arcs(lib_path, pins, cell)
+        arcs, slew = {}, CLOCK_SLEW_PS
+        for name, timing_type in (("cell_rise", "combinational_rise"), ("cell_fall", "combinational_fall")):
+            arcs[name] = found.get((cell.clock, timing_type))
+            if arcs[name] is None:
+                raise PushoutError(f"{lib_path}: no {timing_type} arc from {cell.clock} to {cell.output}")
+
+    # read each table at the grid point
     delays = {}
-    for name in ("cell_rise", "cell_fall"):
+    for name, arc in arcs.items():
         table = arc.get_group(name)
         if table is None:
             raise PushoutError(f"{lib_path}: no {name} table")
-        delays[name] = liberty.grid_value(table, CLOCK_SLEW_PS, timing.loads_ff(cell.drive)[0], f"{lib_path} {name}")
+        delays[name] = liberty.grid_value(table, slew, load, f"{lib_path} {name}")
     return delays
 
 
 def written_constraints(lib_path, cell):
-    """Every constraint table of the data pin at the check's grid point, by table."""
-    found = liberty.constraint_values(lib_path, liberty.read_pins(lib_path, cell), cell, DATA_SLEW_PS, CLOCK_SLEW_PS)
-    values = {table: found[(table.timing_type(cell), table.group)] for table in constraints.TABLES
-              if (table.timing_type(cell), table.group) in found}
+    """Every constraint table of every constrained pin at the check's grid point, by table."""
+    pins = liberty.read_pins(lib_path, cell)
+    values = {}
+    for entry in cell.constrained_pins:
+        # a cell with one constrained pin reads it as the data pin, with the data pin's messages
+        pin = entry.pin if len(cell.constrained_pins) > 1 else None
+        found = liberty.constraint_values(lib_path, pins, cell, DATA_SLEW_PS, CLOCK_SLEW_PS, pin)
+        for table in constraints.tables(cell):
+            if table.data(cell) == entry.pin and (table.timing_type(cell), table.group) in found:
+                values[table] = found[(table.timing_type(cell), table.group)]
     if not values:
         raise PushoutError(f"{lib_path}: {cell.name} has no constraint table")
     return values
 
 
 def plan(cell, corner, lib_path, netlist):
-    """Two decks per table, at the written value and SHORT_PS short of it, with the bound of each."""
+    """Two decks per table, at the written value and SHORT_PS short of it, with the bound of each.
+
+    The bound is a delay in ps, for an enabled clock gate the pair of GCLK rise and fall, and None for
+    a disabled one, whose GCLK must stay low."""
     values, delays = written_constraints(lib_path, cell), written_delays(lib_path, cell)
+    pins = [entry.pin for entry in cell.constrained_pins]
     checks = []
-    for table, value in sorted(values.items(), key=lambda item: (item[0].check, item[0].edge)):
-        _, _, out_edge, _ = _edges(cell, table)
-        bound = LIMIT * delays[f"cell_{out_edge}"]
+    for table, value in sorted(values.items(), key=lambda item: (pins.index(item[0].data(cell)), item[0].check,
+                                                                 item[0].edge)):
+        _, new, out_edge, _ = _edges(cell, table)
+        if cell.kind != "clock-gate":
+            bound = LIMIT * delays[f"cell_{out_edge}"]
+        elif new:
+            bound = (LIMIT * delays["cell_rise"], LIMIT * delays["cell_fall"])
+        else:
+            bound = None
         label = table.label(cell)
         checks.append((label, value, bound, deck(cell, corner, netlist, table, value, f"{label}_at"),
                        deck(cell, corner, netlist, table, value - SHORT_PS, f"{label}_short")))
     return checks
 
 
-def judge(label, value, bound, at, short):
+def judge(label, value, bound, at, short, kind="flip-flop"):
     """Problems of one table: at its value the output must capture within the bound, and 1 ps short it must not."""
     problems = []
     for result in (at, short):
@@ -156,9 +286,12 @@ def judge(label, value, bound, at, short):
             problems.append(f"{label}: {result.name}: {result.error.splitlines()[0]}")
     if problems:
         return problems
+    if kind == "clock-gate":
+        return _judge_gate(label, value, bound, at.values, short.values)
     a, s = at.values, short.values
+    what = "data-to-output" if kind == "latch" else "clock-to-output"
     if not _clean(a, bound):
-        problems.append(f"{label}: at the written {value:g} ps the clock-to-output is {a['delay_ps']} ps "
+        problems.append(f"{label}: at the written {value:g} ps the {what} is {a['delay_ps']} ps "
                         f"(bound {bound:.2f} ps), output ends at {a['final_v']:.3f} V"
                         + (", disturbed after it settled" if a["disturbed"] else ""))
     if _clean(s, bound):
@@ -171,6 +304,54 @@ def _clean(values, bound):
     """A capture at the right level, within the bound, and undisturbed."""
     return (values["captured"] and not values["disturbed"] and values["delay_ps"] is not None
             and values["delay_ps"] <= bound)
+
+
+def _judge_gate(label, value, bound, a, s):
+    problems = []
+
+    # keep a disabled GCLK low
+    if bound is None:
+        if not a["held"]:
+            problems.append(f"{label}: at the written {value:g} ps the disabled GCLK reaches {a['peak_v']:.3f} V, "
+                            f"more than {LOW_FRACTION:g} of VDD")
+        if s["held"]:
+            problems.append(f"{label}: {SHORT_PS:g} ps short of {value:g} ps the disabled GCLK still stays low "
+                            f"(peak {s['peak_v']:.3f} V)")
+        return problems
+
+    # time an enabled GCLK pulse
+    rise_bound, fall_bound = bound
+    if not _gate_clean(a, bound):
+        high = "never near VDD" if a["high_v"] is None else f"lowest high level {a['high_v']:.3f} V"
+        problems.append(f"{label}: at the written {value:g} ps GCLK rises in {a['rise_ps']} ps and falls in "
+                        f"{a['fall_ps']} ps (bounds {rise_bound:.2f} and {fall_bound:.2f} ps), {high}")
+    if _gate_clean(s, bound):
+        problems.append(f"{label}: {SHORT_PS:g} ps short of {value:g} ps GCLK still rises in {s['rise_ps']:.2f} ps "
+                        f"and falls in {s['fall_ps']:.2f} ps, within the bounds {rise_bound:.2f} and "
+                        f"{fall_bound:.2f} ps, and stays high")
+    return problems
+
+
+def _gate_clean(values, bound):
+    """An enabled gate's GCLK pulse: both edges within their bounds and the high level kept."""
+    rise_bound, fall_bound = bound
+    return (values["held"] and values["rise_ps"] is not None and values["rise_ps"] <= rise_bound
+            and values["fall_ps"] is not None and values["fall_ps"] <= fall_bound)
+
+
+def _summary(kind, bound, at, short):
+    """One progress line's figures of a table."""
+    a, s = at.values or {}, short.values or {}
+    if kind != "clock-gate":
+        what = "data-to-output" if kind == "latch" else "clock-to-output"
+        return (f"{what} {a.get('delay_ps')} ps, {SHORT_PS:g} ps short {s.get('delay_ps')} ps, "
+                f"bound {bound:.2f} ps")
+    if bound is None:
+        return (f"disabled GCLK peak {a.get('peak_v')} V, {SHORT_PS:g} ps short {s.get('peak_v')} V, "
+                f"bound {LOW_FRACTION:g} of VDD")
+    return (f"GCLK rise {a.get('rise_ps')} ps and fall {a.get('fall_ps')} ps, high {a.get('high_v')} V, "
+            f"{SHORT_PS:g} ps short {s.get('rise_ps')} ps, {s.get('fall_ps')} ps and {s.get('high_v')} V, "
+            f"bounds {bound[0]:.2f} and {bound[1]:.2f} ps")
 
 
 def check(units, build, workers, out=sys.stderr):
@@ -188,11 +369,8 @@ def check(units, build, workers, out=sys.stderr):
         unit = f"{cell.name} at {corner.name}"
         for index, (label, value, bound, _, _) in enumerate(checks):
             at, short = results[first + 2 * index], results[first + 2 * index + 1]
-            found = judge(label, value, bound, at, short)
-            delay = at.values["delay_ps"] if at.values else None
-            short_delay = short.values["delay_ps"] if short.values else None
-            print(f"pushout: {unit}: {label} at {value:g} ps: clock-to-output {delay} ps, "
-                  f"{SHORT_PS:g} ps short {short_delay} ps, bound {bound:.2f} ps: "
+            found = judge(label, value, bound, at, short, cell.kind)
+            print(f"pushout: {unit}: {label} at {value:g} ps: {_summary(cell.kind, bound, at, short)}: "
                   f"{'failed' if found else 'passed'}", file=out)
             if found:
                 problems.setdefault(unit, []).extend(found)

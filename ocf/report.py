@@ -20,8 +20,10 @@ def load(path):
     return report
 
 
-def worst_arc_errors(report, corner=None):
-    """The worst table-to-ngspice error of each kind (delay, slew) among signoff's arcs items, of one corner or all."""
+def worst_arc_errors(report, corner=None, by_arc=False):
+    """The worst table-to-ngspice error of each kind (delay, slew) among signoff's arcs items, of one corner or all.
+
+    With by_arc the kinds are split by arc as signoff names it (delay CLK-Q, delay D-Q, ...)."""
     arcs = report["checks"].get("arcs")
     if not isinstance(arcs, dict) or not isinstance(arcs.get("items"), list):
         raise ReportError("signoff report has no arcs items")
@@ -41,7 +43,7 @@ def worst_arc_errors(report, corner=None):
         if any(v <= 0 for v in simulated):
             raise ReportError(f"arcs item {name} has an ngspice value of zero or less")
         error_ps, error_pct = max(((table - v, 100 * (table - v) / v) for v in simulated), key=lambda e: abs(e[1]))
-        kind = parts[2]
+        kind = f"{parts[2]} {parts[3]}" if by_arc and len(parts) > 3 else parts[2]
         if kind not in worst or abs(error_pct) > abs(worst[kind][1]):
             worst[kind] = (name, error_pct, error_ps, item.get("status"))
     if not worst:

@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ocf import kit, liberty
+from ocf import kit
 from ocf.kit import PROCESS_CARDS
 
 REFERENCE_SPEC = Path(__file__).resolve().parent.parent / "corners" / "reference.toml"
@@ -36,6 +36,16 @@ class Shipped:
     path: Path
 
 
+KINDS = ("flip-flop", "latch", "clock-gate")
+
+
+@dataclass(frozen=True)
+class Constrained:
+    """An input with setup and hold to the clock, and the other inputs held while it is measured."""
+    pin: str
+    held: tuple = ()
+
+
 @dataclass(frozen=True)
 class Cell:
     name: str
@@ -46,6 +56,30 @@ class Cell:
     output: str
     output_inverted: bool
     drive: int
+    constrained: tuple = ()
+
+    @property
+    def constrained_pins(self):
+        """Every input with setup and hold, the data pin alone unless the list names others."""
+        return self.constrained or (Constrained(self.data),)
+
+    @property
+    def inputs(self):
+        return (self.clock,) + tuple(entry.pin for entry in self.constrained_pins)
+
+    @property
+    def constraint_edge(self):
+        """The clock edge that setup and hold refer to: a latch's closing edge, else the active edge."""
+        if self.kind != "latch":
+            return self.active_edge
+        return "fall" if self.active_edge == "rise" else "rise"
+
+    def held(self, pin):
+        """The other inputs held, by pin, while pin is measured."""
+        for entry in self.constrained_pins:
+            if entry.pin == pin:
+                return dict(entry.held)
+        return dict(self.constrained_pins[0].held)
 
 
 def _load(path):
@@ -159,8 +193,8 @@ def shipped_corners(lib_dir=None):
         if not path.is_file():
             raise SpecError(f"{path}: shipped library is missing (not a readable file)")
         try:
-            head = liberty.read_head(path)
-        except liberty.LibertyError as err:
+            head = kit.liberty_head(path)
+        except kit.KitError as err:
             raise SpecError(f"shipped library {err}") from None
         if not re.search(r"^\s*library\s*\(", head, re.M):
             raise SpecError(f"{path}: shipped library has no library group")
@@ -197,12 +231,39 @@ def read_cells(path):
     cells = []
     for index, table in enumerate(tables):
         try:
-            cell = Cell(**table)
+            cell = Cell(**{**table, "constrained": _constrained(path, index, table.get("constrained", []))})
         except TypeError as err:
             raise SpecError(f"{path}: cell {index + 1}: {err}") from None
+        if cell.kind not in KINDS:
+            raise SpecError(f"{path}: cell {index + 1}, key 'kind' must be one of {', '.join(KINDS)}")
         if cell.active_edge not in ("rise", "fall"):
             raise SpecError(f"{path}: cell {index + 1}, key 'active_edge' must be rise or fall")
         if cell.drive not in (1, 2):
             raise SpecError(f"{path}: cell {index + 1}, key 'drive' must be 1 or 2")
+        pins = [cell.clock] + [entry.pin for entry in cell.constrained_pins]
+        if cell.data not in pins[1:]:
+            raise SpecError(f"{path}: cell {index + 1}, key 'constrained' leaves out the data pin {cell.data}")
+        if len(set(pins)) != len(pins) or cell.output in pins:
+            raise SpecError(f"{path}: cell {index + 1}: a pin is named twice among clock, constrained pins and output")
+        for entry in cell.constrained_pins:
+            if set(dict(entry.held)) - set(pins) or entry.pin in dict(entry.held) or cell.clock in dict(entry.held):
+                raise SpecError(f"{path}: cell {index + 1}, pin {entry.pin}: 'held' may name only the other "
+                                "constrained pins")
         cells.append(cell)
     return cells
+
+
+def _constrained(path, index, entries):
+    """The constrained pins of a cell, each with the levels of the inputs held while it is measured."""
+    if not isinstance(entries, list):
+        raise SpecError(f"{path}: cell {index + 1}, key 'constrained' must be a list of tables")
+    found = []
+    for entry in entries:
+        if not isinstance(entry, dict) or set(entry) - {"pin", "held"} or not isinstance(entry.get("pin"), str):
+            raise SpecError(f"{path}: cell {index + 1}, key 'constrained' takes tables of pin and held")
+        held = entry.get("held", {})
+        if not isinstance(held, dict) or any(type(level) is not int or level not in (0, 1)
+                                             for level in held.values()):
+            raise SpecError(f"{path}: cell {index + 1}, pin {entry['pin']}: 'held' maps pins to 0 or 1")
+        found.append(Constrained(entry["pin"], tuple(sorted(held.items()))))
+    return tuple(found)

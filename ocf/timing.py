@@ -73,9 +73,39 @@ def step_control(truncation_tolerance):
             "TRTOL": spice_number(truncation_tolerance)}
 
 
+SUPPLY_PORTS = ("VDD", "VSS")
+
+
 def instance_ports(cell_name, renamed):
-    """The instance's nodes in the kit's port order, each port by its lower-case name unless renamed."""
-    return " ".join(renamed.get(port, port.lower()) for port in kit.cell_ports(cell_name))
+    """The instance's nodes in the kit's port order: the supplies by their lower-case names, every other port
+    as renamed; a port left out would float, so it is an error."""
+    ports = kit.cell_ports(cell_name)
+    floating = [port for port in ports if port not in renamed and port not in SUPPLY_PORTS]
+    if floating:
+        raise kit.KitError(f"{cell_name}: port {', '.join(floating)} would float, it is neither driven nor held")
+    return " ".join(renamed.get(port, port.lower()) for port in ports)
+
+
+def rail(level):
+    """The supply node that holds an input at logic level 0 or 1."""
+    return "vdd" if level else "vss"
+
+
+def held_ports(cell, pin, renamed):
+    """The renaming of instance_ports with the inputs held while pin is measured tied to their rails."""
+    return {**{other: rail(level) for other, level in cell.held(pin).items()}, **renamed}
+
+
+def comb_arc(cell):
+    """Input, output and the held inputs of a cell's combinational arc, or None where it has none."""
+    if cell.kind == "latch":
+        # the latch is transparent while its clock stays at the opening edge's end level
+        return cell.data, {cell.clock: int(cell.active_edge == "rise")}
+    if cell.kind == "clock-gate":
+        enabled = {pin: 0 for pin in cell.inputs[1:]}
+        enabled[cell.data] = 1
+        return cell.clock, enabled
+    return None
 
 
 def _deck_files(cell_netlist, corner):
@@ -96,7 +126,8 @@ def clk2q_deck(cell, corner, cell_netlist, thresholds, slews, loads, label):
         "FAST_RAMP": spice_number(FAST_RAMP_PS * 1e-12),
         "SETTLE_BASE": spice_number(scale * SETTLE_BASE_PS * 1e-12),
         "SETTLE_PER_FARAD": spice_number(scale * SETTLE_PS_PER_FF * 1e3),
-        "PORTS": instance_ports(cell.name, {cell.clock: "clk", cell.data: "d", cell.output: "out"}),
+        "PORTS": instance_ports(cell.name, held_ports(cell, cell.data,
+                                                      {cell.clock: "clk", cell.data: "d", cell.output: "out"})),
         "SLEWS": " ".join(spice_number(s * 1e-12) for s in slews),
         "LOADS": " ".join(spice_number(c * 1e-15) for c in loads),
         **step_control(TRUNCATION_TOLERANCE),
@@ -191,6 +222,72 @@ def measure_clk2q(run_dir, deck, *, points, settles, vdd, active_edge, output_in
     return {"points": results}
 
 
+def comb_deck(cell, corner, cell_netlist, thresholds, slews, loads, label):
+    """A deck of the cell's combinational arc, the input rising and falling at each slew and load."""
+    pin, held = comb_arc(cell)
+    scale = settle_scale(corner)
+    renamed = {other: rail(level) for other, level in held.items()}
+    text = fill("comb", {
+        "CELL": cell.name,
+        "TEMP": spice_number(corner.temp),
+        "VDD": spice_number(corner.vdd),
+        "SLEW0": spice_number(slews[0] * 1e-12),
+        "LOAD0": spice_number(loads[0] * 1e-15),
+        "SETTLE_BASE": spice_number(scale * SETTLE_BASE_PS * 1e-12),
+        "SETTLE_PER_FARAD": spice_number(scale * SETTLE_PS_PER_FF * 1e3),
+        "PORTS": instance_ports(cell.name, {**renamed, pin: "in", cell.output: "out"}),
+        "SLEWS": " ".join(spice_number(s * 1e-12) for s in slews),
+        "LOADS": " ".join(spice_number(c * 1e-15) for c in loads),
+        **step_control(TRUNCATION_TOLERANCE),
+    })
+    points = tuple((s, c) for s in slews for c in loads)
+    settles = tuple(settle_ps(corner, c) for s, c in points)
+    measure = partial(measure_comb, points=points, settles=settles, vdd=corner.vdd, thresholds=thresholds)
+    return Deck(name=f"{cell.name}/{corner.name}/comb/{label}", text=text,
+                files=_deck_files(cell_netlist, corner), measure=measure,
+                measure_modules=(str(TIMING_MODULE),), points=len(points))
+
+
+def comb_times(slew_ps, settle):
+    """Start of the input's rise and fall, and the stop, of the combinational deck, in ps."""
+    tr = slew_ps / 0.8
+    t1 = settle
+    t2 = t1 + tr + settle
+    return {"t1": t1, "t2": t2, "stop": t2 + tr + settle}
+
+
+def measure_comb(run_dir, deck, *, points, settles, vdd, thresholds):
+    plots = read_raw(Path(run_dir) / "comb.raw")
+    if len(plots) != len(points):
+        raise MeasureError(f"{len(plots)} plots for {len(points)} points")
+    results = []
+    for (slew_ps, load), settle, plot in zip(points, settles, plots):
+        t = plot["time"]
+        signal = plot["v(in)"]
+        out = plot["v(out)"]
+        where = f"slew {slew_ps} ps, load {load} fF"
+        times = {k: v * 1e-12 for k, v in comb_times(slew_ps, settle).items()}
+        times["stop"] = _reached_stop(t, times["stop"], where)
+
+        # check the output before and after each edge
+        _expect_level(t, out, times["t1"], 0.0, vdd, f"{where}, before the input rises")
+        _expect_level(t, out, times["t2"], vdd, vdd, f"{where}, after the input rises")
+        _expect_level(t, out, times["stop"], 0.0, vdd, f"{where}, after the input falls")
+
+        # measure both edges of the positive-unate arc
+        rise, rise_slew = _edge(t, signal, out, times["t1"], times["t2"], "rise", "rise", vdd, thresholds)
+        fall, fall_slew = _edge(t, signal, out, times["t2"], times["stop"], "fall", "fall", vdd, thresholds)
+        used = max(_settle_time(t, out, times["t1"], times["t2"], vdd, vdd),
+                   _settle_time(t, out, times["t2"], times["stop"], 0.0, vdd))
+        results.append({
+            "slew_ps": slew_ps, "load_ff": load,
+            "cell_rise": rise, "rise_transition": rise_slew, "cell_fall": fall, "fall_transition": fall_slew,
+            "settle_used_ps": used * 1e12, "settle_window_ps": min(times["t2"] - times["t1"],
+                                                                   times["stop"] - times["t2"]) * 1e12,
+        })
+    return {"points": results}
+
+
 def pincap_deck(cell, corner, cell_netlist, pin, side_pin, load):
     settle = settle_ps(corner)
     stop = pincap_times(settle)["stop"]
@@ -201,7 +298,8 @@ def pincap_deck(cell, corner, cell_netlist, pin, side_pin, load):
         "VDD": spice_number(corner.vdd),
         "SLEW": spice_number(CAP_SLEW_PS * 1e-12),
         "SETTLE": spice_number(settle * 1e-12),
-        "PORTS": instance_ports(cell.name, {pin: "pin", side_pin: "side", cell.output: "out"}),
+        "PORTS": instance_ports(cell.name, held_ports(cell, pin if pin != cell.clock else side_pin,
+                                                      {pin: "pin", side_pin: "side", cell.output: "out"})),
         "LOAD": spice_number(load * 1e-15),
         "SIDE_LEVELS": f"0 {spice_number(corner.vdd)}",
         "STEP": spice_number(STEP_PS * 1e-12),

@@ -2,9 +2,11 @@
 
 from pathlib import Path
 
+import pytest
+
 from ocf import characterise, constraints, timing
 from ocf.pool import Deck, Result
-from ocf.specs import Cell, Corner
+from ocf.specs import Cell, Constrained, Corner
 
 CORNER = Corner("tt_0p70v_25c", "tt", 0.70, 25.0, True)
 
@@ -176,3 +178,73 @@ def test_negative_setup_plus_hold_leaves_both_tables_of_its_edge_out():
     assert "setup plus hold is negative at data slew 320 ps, clock slew 320 ps" in misses[
         "D_hold_rising_rise_constraint"]
     assert sorted(tables) == ["D_hold_rising_fall_constraint", "D_setup_rising_fall_constraint"]
+
+
+# latches and the clock gate
+
+ICG = Cell("ICGx2_ASAP7_75t_R", "clock-gate", "CLK", "rise", "ENA", "GCLK", False, 2,
+           (Constrained("ENA", (("SE", 0),)), Constrained("SE", (("ENA", 0),))))
+DHL = Cell("DHLx1_ASAP7_75t_R", "latch", "CLK", "rise", "D", "Q", False, 1)
+
+
+def gate_results(value):
+    """Row results of the eight clock-gate tables, in the order of constraints.tables."""
+    results = []
+    for table in constraints.tables(ICG):
+        for clock_slew in constraints.SLEWS_PS:
+            points = [{"data_slew_ps": data_slew, "clock_slew_ps": clock_slew, "status": "found",
+                       "value_ps": value(table, data_slew, clock_slew), "low_ps": None, "high_ps": None,
+                       "reason": "", "reference_ps": None, "runs": 8} for data_slew in constraints.SLEWS_PS]
+            results.append(Result(f"ICG/tt/constraint/{table.deck_label(ICG)}_clock{clock_slew}", "k",
+                                  {"points": points, "cpu_s": 1.0, "runs": 32}, None, False, 1.0))
+    return results
+
+
+def test_arc_keys_by_cell_kind():
+    assert characterise.arc_keys(DFFH) == {"clk2q": "CLK_to_QN"}
+    assert characterise.arc_keys(DHL) == {"clk2q": "CLK_to_Q", "comb": "D_to_Q"}
+    assert characterise.arc_keys(ICG) == {"comb": "CLK_to_GCLK"}
+
+
+def test_capacitance_of_every_input_in_order():
+    results = [cap_result(pin, [(0.0, 0.1 * k, 0.1 * k + 0.01)]) for k, pin in enumerate(ICG.inputs, 1)]
+    caps, errors = characterise.assemble_capacitance(ICG, results)
+    print(caps)
+    assert errors == [] and list(caps) == ["CLK", "ENA", "SE"]
+    assert caps["SE"]["rise_capacitance"] == pytest.approx(0.30) and caps["ENA"]["fall_capacitance"] == pytest.approx(0.21)
+
+
+def test_clock_gate_tables_of_both_pins_are_kept_apart():
+    def by_pin(table, data_slew, clock_slew):
+        return distinct(table, data_slew, clock_slew) + (100.0 if table.pin == "SE" else 0.0)
+
+    tables, misses = characterise.assemble_constraints(ICG, gate_results(by_pin))
+    print(sorted(tables))
+    assert misses == {} and len(tables) == 8
+    assert tables["SE_setup_rising_rise_constraint"]["pin"] == "SE"
+    assert tables["SE_setup_rising_rise_constraint"]["values"][1][2] == 100.0 + distinct(
+        constraints.Table("setup", "rise"), 20, 80)
+    assert tables["ENA_hold_rising_fall_constraint"]["values"][1][2] == distinct(
+        constraints.Table("hold", "fall"), 20, 80)
+
+
+def test_overlap_of_one_pin_leaves_out_only_that_pin_and_edge():
+    def overlapping(table, data_slew, clock_slew):
+        if (table.pin, table.check, table.edge, data_slew, clock_slew) == ("SE", "hold", "fall", 5, 5):
+            return -40.0
+        return distinct(table, data_slew, clock_slew)
+
+    tables, misses = characterise.assemble_constraints(ICG, gate_results(overlapping))
+    assert sorted(misses) == ["SE_hold_rising_fall_constraint", "SE_setup_rising_fall_constraint"]
+    assert len(tables) == 6
+
+
+def test_clock_gate_decks_have_no_clock_to_output_and_one_capacitance_deck_per_input(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "write_netlist", lambda cell, folder: Path("/nokit/cell.sp"))
+    monkeypatch.setattr(characterise.timing, "instance_ports", lambda name, renamed: " ".join(renamed.values()))
+    _, _, decks = characterise.unit_decks(ICG, CORNER, tmp_path)
+    kinds = [characterise.deck_kind(deck.name) for deck in decks]
+    print(sorted(set(kinds)), len(decks))
+    assert kinds.count("clk2q") == 0 and kinds.count("comb") == 7 and kinds.count("pincap") == 3
+    assert kinds.count("constraint") == 32
+    assert len({deck.name for deck in decks}) == len(decks)

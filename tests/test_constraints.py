@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from ocf import constraints, qa
+from ocf import constraints, qa, specs
 from ocf.constraints import Table, judge
 
 VDD = 0.7
@@ -81,11 +81,8 @@ def test_captured_levels_of_the_four_tables():
     assert captured == {("setup", "rise"): 1, ("setup", "fall"): 0, ("hold", "rise"): 0, ("hold", "fall"): 1}
 
 
-class Cell:
-    name, data, clock, output, output_inverted, drive = "DFFX", "D", "CLK", "QN", True, 1
-
-    def __init__(self, active_edge):
-        self.active_edge = active_edge
+def Cell(active_edge, kind="flip-flop", constrained=()):
+    return specs.Cell("DFFX", kind, "CLK", active_edge, "D", "QN", kind == "flip-flop", 1, constrained)
 
 
 def test_labels_follow_the_active_edge():
@@ -93,6 +90,23 @@ def test_labels_follow_the_active_edge():
     assert Table("hold", "fall").label(Cell("fall")) == "D_hold_falling_fall_constraint"
     assert constraints.output_edge(Cell("rise"), 1) == "fall"
     assert constraints.output_edge(Cell("rise"), 0) == "rise"
+
+
+def test_latch_tables_follow_the_closing_edge():
+    assert Table("setup", "rise").label(Cell("rise", "latch")) == "D_setup_falling_rise_constraint"
+    assert Table("hold", "fall").label(Cell("fall", "latch")) == "D_hold_rising_fall_constraint"
+    assert constraints.output_edge(Cell("rise", "latch"), 1) == "rise"
+
+
+def test_every_constrained_pin_has_four_tables_and_its_own_deck_names():
+    gate = Cell("rise", "clock-gate", (specs.Constrained("ENA", (("SE", 0),)), specs.Constrained("SE", (("ENA", 0),))))
+    labels = [table.label(gate) for table in constraints.tables(gate)]
+    print(labels)
+    assert labels[:4] == ["ENA_setup_rising_rise_constraint", "ENA_setup_rising_fall_constraint",
+                          "ENA_hold_rising_rise_constraint", "ENA_hold_rising_fall_constraint"]
+    assert labels[4] == "SE_setup_rising_rise_constraint" and len(labels) == 8
+    assert constraints.tables(gate)[4].deck_label(gate) == "SE_setup_rise"
+    assert constraints.tables(Cell("rise"))[0].deck_label(Cell("rise")) == "setup_rise"
 
 
 def test_overlap_rule_just_past_zero():
@@ -159,3 +173,16 @@ def test_failed_trial_is_an_error_of_its_point_only(monkeypatch, tmp_path):
     assert values["points"][2]["value_ps"] == pytest.approx(values["points"][0]["value_ps"])
     assert values["runs"] == values["points"][0]["runs"] + values["points"][2]["runs"]
     assert values["cpu_s"] == pytest.approx(0.5 * values["runs"])
+
+
+def test_a_trial_stopped_by_a_signal_fails_the_row_instead_of_its_point(monkeypatch, tmp_path):
+    class Thresholds:
+        input_rise = input_fall = output_rise = output_fall = 50.0
+
+    monkeypatch.setattr(constraints.pool, "_simulate", lambda run_dir: (-15, 0.1, 0.0))
+    monkeypatch.setattr(constraints.Bench, "template", lambda self, plan: "* deck <<EARLY>> <<LATE>> <<STOP>>")
+    bench = constraints.Bench(Cell("rise"), Corner(), Thresholds(), 20, 20, 1)
+    trials = constraints.Trials(bench, bench.template("p"), tmp_path, Thresholds())
+    with pytest.raises(constraints.Stopped, match="signal 15"):
+        trials.run(30.0)
+    assert not issubclass(constraints.Stopped, constraints.MeasureError)

@@ -1,6 +1,7 @@
 """Liberty writer tests"""
 
 import gzip
+import itertools
 import shutil
 import subprocess
 
@@ -8,13 +9,19 @@ import pytest
 from liberty.parser import parse_liberty
 
 from ocf import constraints, liberty, timing
-from ocf.specs import Cell, Corner
+from ocf.specs import Cell, Constrained, Corner
 
 CORNER = Corner("tt_0p70v_25c", "tt", 0.70, 25.0, True)
 EXTRAPOLATED = Corner("ss_0p63v_125p1c", "ss", 0.63, 125.1)
 DFFH = Cell("DFFHQNx1_ASAP7_75t_R", "flip-flop", "CLK", "rise", "D", "QN", True, 1)
 DFFL = Cell("DFFLQNx2_ASAP7_75t_R", "flip-flop", "CLK", "fall", "D", "QN", True, 2)
-CAPS = {pin: {"capacitance": 0.5, "rise_capacitance": 0.49, "fall_capacitance": 0.5} for pin in ("CLK", "D")}
+DHL = Cell("DHLx1_ASAP7_75t_R", "latch", "CLK", "rise", "D", "Q", False, 1)
+DLL = Cell("DLLx2_ASAP7_75t_R", "latch", "CLK", "fall", "D", "Q", False, 2)
+ICG = Cell("ICGx2_ASAP7_75t_R", "clock-gate", "CLK", "rise", "ENA", "GCLK", False, 2,
+           (Constrained("ENA", (("SE", 0),)), Constrained("SE", (("ENA", 0),))))
+NEW_CELLS = (DHL, DLL, ICG)
+CAPS = {pin: {"capacitance": 0.5, "rise_capacitance": 0.49, "fall_capacitance": 0.5}
+        for pin in ("CLK", "D", "ENA", "SE")}
 
 
 def header():
@@ -28,19 +35,39 @@ def arc(cell):
     return {"slews": slews, "loads": loads, **{name: table for name in liberty.TABLES}}
 
 
-def write(tmp_path, cell):
-    text = liberty.library_text(CORNER, header(), [
-        liberty.cell_text(cell, 0.3, CAPS, timing.loads_ff(cell.drive), arc(cell))], "pytest")
+def distinct_arc(cell, start):
+    """An arc whose four tables share no entry, each table counting up from start in its own hundred."""
+    slews = list(timing.SLEWS_PS)
+    loads = list(timing.loads_ff(cell.drive))
+    return {"slews": slews, "loads": loads,
+            **{name: [[start + 100 * k + 10 * i + j for j in range(7)] for i in range(7)]
+               for k, name in enumerate(liberty.TABLES)}}
+
+
+def arcs(cell):
+    """The clock and combinational arcs as characterise passes them: a clock gate has no clock arc, a flop no
+    combinational one."""
+    if cell.kind == "flip-flop":
+        return arc(cell), None
+    return (None if cell.kind == "clock-gate" else distinct_arc(cell, 1000)), distinct_arc(cell, 2000)
+
+
+def cell_text(cell, tables=None):
+    clock, comb = arcs(cell)
+    return liberty.cell_text(cell, 0.3, CAPS, timing.loads_ff(cell.drive), clock, tables, comb)
+
+
+def write(tmp_path, cell, tables=None):
+    text = liberty.library_text(CORNER, header(), [cell_text(cell, tables)], "pytest")
     path = tmp_path / f"{cell.name}.lib"
     path.write_text(text)
     return path
 
 
-def write_unit(folder, cell, corner=CORNER):
+def write_unit(folder, cell, corner=CORNER, tables=None):
     """A one-cell library named after its cell, as characterise writes it."""
     folder.mkdir(parents=True, exist_ok=True)
-    text = liberty.library_text(corner, header(), [
-        liberty.cell_text(cell, 0.3, CAPS, timing.loads_ff(cell.drive), arc(cell))], "pytest", cell.name)
+    text = liberty.library_text(corner, header(), [cell_text(cell, tables)], "pytest", cell.name)
     path = folder / f"{cell.name}.lib"
     path.write_text(text)
     return path
@@ -55,12 +82,13 @@ def run_tool(command, cwd):
     return output
 
 
-def opensta(folder, libraries):
-    """Read the libraries into one OpenSTA session and list what it holds."""
+def opensta(folder, libraries, commands=()):
+    """Read the libraries into one OpenSTA session, list what it holds and run any further commands."""
     script = folder / "read.tcl"
     lines = [f"read_liberty {path}" for path in libraries]
     lines += ['foreach library [get_libs *] { puts "library [get_full_name $library]" }',
               'foreach cell [get_lib_cells */*] { puts "cell [get_full_name $cell]" }',
+              *commands,
               "exit"]
     script.write_text("\n".join(lines) + "\n")
     return run_tool(["sta", "-no_init", "-no_splash", str(script)], folder)
@@ -263,12 +291,12 @@ def test_interpolation_outside_the_index_fails(x, y):
 
 
 def constraint_tables(cell):
-    """All four tables, every entry different, as characterise assembles them."""
+    """All four tables of every constrained pin, every entry different, as characterise assembles them."""
     tables = {}
-    for k, table in enumerate(constraints.TABLES):
+    for k, table in enumerate(constraints.tables(cell)):
         values = [[k * 100 + 10 * i + j - 5.5 for j in range(4)] for i in range(4)]
         tables[table.label(cell)] = {"timing_type": table.timing_type(cell), "group": table.group,
-                                     "data_slews": list(constraints.SLEWS_PS),
+                                     "pin": table.data(cell), "data_slews": list(constraints.SLEWS_PS),
                                      "clock_slews": list(constraints.SLEWS_PS), "values": values}
     return tables
 
@@ -316,3 +344,208 @@ def test_constraint_values_are_read_at_a_grid_point_and_refuse_a_foreign_group(t
     path.write_text(text.replace("pin (QN)", "pin (Q)"))
     with pytest.raises(liberty.LibertyError, match="no pin QN"):
         liberty.read_pins(path, DFFH)
+
+
+# latches and the clock gate
+
+def unquoted(value):
+    return str(value).strip('"')
+
+
+def read_cell(path, cell):
+    group = parse_liberty(path.read_text()).get_group("cell", cell.name)
+    pins = {unquoted(pin.args[0]): pin for pin in group.get_groups("pin")}
+    return group, pins
+
+
+def timing_groups(pin):
+    """Related pin, timing type, sense and table names of each timing group, in written order."""
+    return [(unquoted(t["related_pin"]), str(t["timing_type"]), str(t.get("timing_sense")),
+             [table.group_name for table in t.groups]) for t in pin.get_groups("timing")]
+
+
+def check_tables(timing_group, arc_tables, names, what):
+    """The timing group holds exactly the named tables, each with its own values."""
+    assert [table.group_name for table in timing_group.groups] == list(names), what
+    for name in names:
+        index_1, index_2, values = liberty.read_table(timing_group.get_group(name), f"{what} {name}")
+        assert index_1 == arc_tables["slews"] and index_2 == pytest.approx(arc_tables["loads"]), f"{what} {name}"
+        assert values == arc_tables[name], f"{what} {name}"
+
+
+def check_constraints(pin, tables, name, setup, hold):
+    """Setup then hold on the pin, related to CLK, each with both tables of that pin and type."""
+    groups = pin.get_groups("timing")
+    assert [(unquoted(t["related_pin"]), str(t["timing_type"])) for t in groups] == [("CLK", setup), ("CLK", hold)]
+    for timing_group in groups:
+        timing_type = str(timing_group["timing_type"])
+        assert [table.group_name for table in timing_group.groups] == ["rise_constraint", "fall_constraint"]
+        for group in ("rise_constraint", "fall_constraint"):
+            entry = tables[f"{name}_{timing_type}_{group}"]
+            _, _, values = liberty.read_table(timing_group.get_group(group), f"{name} {timing_type} {group}")
+            assert values == entry["values"], f"{name} {timing_type} {group}"
+        print(f"{name}: {timing_type} holds its own rise and fall constraints")
+
+
+@pytest.mark.parametrize("cell, enable, edge, closing", [
+    (DHL, "CLK", "rising_edge", "falling"), (DLL, "!CLK", "falling_edge", "rising")], ids=["high", "low"])
+def test_latch_reads_back(tmp_path, cell, enable, edge, closing):
+    tables = constraint_tables(cell)
+    group, pins = read_cell(write(tmp_path, cell, tables), cell)
+    clock, comb = arcs(cell)
+
+    # check the state group
+    assert not group.get_groups("ff") and not group.get_groups("statetable")
+    latch, = group.get_groups("latch")
+    assert [unquoted(arg) for arg in latch.args] == ["IQ", "IQN"]
+    assert unquoted(latch["enable"]) == enable
+    assert unquoted(latch["data_in"]) == "D"
+    assert unquoted(pins["Q"]["function"]) == "IQ"
+    print(f"{cell.name}: latch enable {enable}, data_in D, Q is IQ")
+
+    # check the clock and data arcs of Q
+    assert [entry[:3] for entry in timing_groups(pins["Q"])] == [
+        ("CLK", edge, "non_unate"), ("D", "combinational", "positive_unate")]
+    clock_group, data_group = pins["Q"].get_groups("timing")
+    check_tables(clock_group, clock, liberty.TABLES, f"{cell.name} CLK to Q")
+    check_tables(data_group, comb, liberty.TABLES, f"{cell.name} D to Q")
+    print(f"{cell.name}: CLK to Q {edge} non_unate, D to Q combinational positive_unate")
+
+    # check setup and hold on the closing edge
+    assert not pins["CLK"].get_groups("timing")
+    check_constraints(pins["D"], tables, "D", f"setup_{closing}", f"hold_{closing}")
+
+
+def expected_statetable():
+    """Next IQ for every level of CLK, ENA and SE: ENA or SE while CLK is low, no change while it is high."""
+    return {(clk, ena, se): ("N" if clk else "LH"[ena | se]) for clk, ena, se in itertools.product((0, 1), repeat=3)}
+
+
+def statetable_cases(table):
+    """Next IQ for every input level that the rows cover, a level covered twice being a fault."""
+    levels = {"L": (0,), "H": (1,), "-": (0, 1)}
+    found = {}
+    for row in unquoted(table).split(","):
+        inputs, current, following = (part.split() for part in row.split(":"))
+        assert len(inputs) == 3 and current == ["-"] and len(following) == 1, row
+        for case in itertools.product(*(levels[symbol] for symbol in inputs)):
+            assert case not in found, f"row '{row.strip()}' repeats CLK ENA SE = {case}"
+            found[case] = following[0]
+    return found
+
+
+GATE_PINS = {"CLK": "clock_gate_clock_pin", "ENA": "clock_gate_enable_pin", "SE": "clock_gate_test_pin",
+             "GCLK": "clock_gate_out_pin"}
+
+
+def test_clock_gate_reads_back(tmp_path):
+    tables = constraint_tables(ICG)
+    group, pins = read_cell(write(tmp_path, ICG, tables), ICG)
+    _, comb = arcs(ICG)
+
+    # check the cell kind and statetable
+    assert str(group["clock_gating_integrated_cell"]) == "latch_posedge_precontrol"
+    assert not group.get_groups("ff") and not group.get_groups("latch")
+    statetable, = group.get_groups("statetable")
+    assert [unquoted(arg) for arg in statetable.args] == ["CLK ENA SE", "IQ"]
+    assert statetable_cases(statetable["table"]) == expected_statetable()
+    print(f"statetable rows: {unquoted(statetable['table'])}")
+
+    # check the internal pin
+    assert list(pins) == ["IQ", "CLK", "ENA", "SE", "GCLK"]
+    assert str(pins["IQ"]["direction"]) == "internal"
+    assert unquoted(pins["IQ"]["internal_node"]) == "IQ"
+
+    # check each pin's clock-gate attribute
+    for name, pin in pins.items():
+        found = {a.name: str(a.value) for a in pin.attributes if a.name.startswith("clock_gate_")}
+        assert found == ({GATE_PINS[name]: "true"} if name in GATE_PINS else {}), name
+    assert [str(pins[name]["direction"]) for name in GATE_PINS] == ["input", "input", "input", "output"]
+    assert str(pins["CLK"]["clock"]) == "true"
+    assert unquoted(pins["GCLK"]["state_function"]) == "CLK & IQ"
+    assert pins["GCLK"].get("function") is None
+    print("CLK, ENA, SE and GCLK carry their own clock-gate pin attribute; GCLK is CLK & IQ")
+
+    # check the CLK to GCLK arcs, one table pair per GCLK edge
+    assert timing_groups(pins["GCLK"]) == [
+        ("CLK", "combinational_rise", "positive_unate", ["cell_rise", "rise_transition"]),
+        ("CLK", "combinational_fall", "positive_unate", ["cell_fall", "fall_transition"])]
+    rise, fall = pins["GCLK"].get_groups("timing")
+    check_tables(rise, comb, ("cell_rise", "rise_transition"), "CLK to GCLK rise")
+    check_tables(fall, comb, ("cell_fall", "fall_transition"), "CLK to GCLK fall")
+    print("CLK to GCLK: combinational_rise and combinational_fall, positive_unate")
+
+    # check setup and hold on both enables, none on the clock
+    assert not pins["CLK"].get_groups("timing")
+    for name in ("ENA", "SE"):
+        check_constraints(pins[name], tables, name, "setup_rising", "hold_rising")
+
+
+def report_lib_cell(cell):
+    return f"report_lib_cell {liberty.library_name(CORNER, cell.name)}/{cell.name}"
+
+
+# OpenSTA's report of each cell's arcs: ^ a rising edge, v a falling one
+OPENSTA_ARCS = {
+    DHL.name: [" CLK -> D\n  setup\n  v -> ^\n  v -> v\n", " CLK -> D\n  hold\n  v -> ^\n  v -> v\n",
+               " CLK -> Q\n  Latch En to Q\n  ^ -> ^\n  ^ -> v\n", " D -> Q\n  Latch D to Q\n  ^ -> ^\n  v -> v\n"],
+    DLL.name: [" CLK -> D\n  setup\n  ^ -> ^\n  ^ -> v\n", " CLK -> D\n  hold\n  ^ -> ^\n  ^ -> v\n",
+               " CLK -> Q\n  Latch En to Q\n  v -> ^\n  v -> v\n", " D -> Q\n  Latch D to Q\n  ^ -> ^\n  v -> v\n"],
+    ICG.name: [" CLK -> ENA\n  setup\n  ^ -> ^\n  ^ -> v\n", " CLK -> ENA\n  hold\n  ^ -> ^\n  ^ -> v\n",
+               " CLK -> SE\n  setup\n  ^ -> ^\n  ^ -> v\n", " CLK -> SE\n  hold\n  ^ -> ^\n  ^ -> v\n",
+               " CLK -> GCLK\n  combinational\n  ^ -> ^\n", " CLK -> GCLK\n  combinational\n  v -> v\n"],
+}
+
+
+@pytest.mark.parametrize("cell", NEW_CELLS, ids=lambda c: c.name)
+def test_opensta_reads_each_new_cell_quietly(tmp_path, cell):
+    path = write_unit(tmp_path, cell, tables=constraint_tables(cell))
+    output = opensta(tmp_path, [path], [report_lib_cell(cell)])
+    assert_quiet(output)
+    name = liberty.library_name(CORNER, cell.name)
+    assert f"cell {name}/{cell.name}\n" in output
+    for block in OPENSTA_ARCS[cell.name]:
+        assert block in output, block
+    print(f"{cell.name}: OpenSTA sees {len(OPENSTA_ARCS[cell.name])} arcs as written")
+
+
+def netlist(path, cells):
+    """A top module with one instance of each cell, every pin on a port of its own."""
+    inputs, outputs, instances = ["clk"], [], []
+    for index, cell in enumerate(cells):
+        nets = {pin: f"u{index}_{pin}" for pin in cell.inputs[1:] + (cell.output,)}
+        inputs += [nets[pin] for pin in cell.inputs[1:]]
+        outputs.append(nets[cell.output])
+        ports = ", ".join([f".{cell.clock}(clk)"] + [f".{pin}({net})" for pin, net in nets.items()])
+        instances.append(f"  {cell.name} u{index} ({ports});")
+    path.write_text("\n".join([f"module top ({', '.join(inputs + outputs)});",
+                               f"  input {', '.join(inputs)};", f"  output {', '.join(outputs)};",
+                               *instances, "endmodule"]) + "\n")
+    return path
+
+
+def test_all_five_cells_merge_and_read_quietly(tmp_path):
+    cells = (DFFH, DFFL) + NEW_CELLS
+    paths = [write_unit(tmp_path / CORNER.name, cell, tables=constraint_tables(cell)) for cell in cells]
+    out = liberty.merge(paths, tmp_path / "ocf_tt_0p70v_25c.lib", CORNER.name, "pytest")
+    assert [unquoted(g.args[0]) for g in parse_liberty(out.read_text()).get_groups("cell")] == [
+        cell.name for cell in cells]
+
+    # OpenSTA has no clock-gate property on a library cell, only on an instance, so link one of each
+    verilog = netlist(tmp_path / "top.v", cells)
+    output = opensta(tmp_path, [out], [
+        f"read_verilog {verilog}", "link_design top",
+        *(f'puts "is_clock_gate u{k} [get_property [get_cells u{k}] is_clock_gate]"' for k in range(len(cells)))])
+    assert_quiet(output)
+    assert all(f"cell ocf_tt_0p70v_25c/{cell.name}\n" in output for cell in cells)
+    for k, cell in enumerate(cells):
+        assert f"is_clock_gate u{k} {int(cell is ICG)}\n" in output, cell.name
+    print("five cells in one library; OpenSTA takes only the ICG instance for a clock gate")
+
+
+@pytest.mark.parametrize("cell", NEW_CELLS, ids=lambda c: c.name)
+def test_yosys_reads_each_new_cell_quietly(tmp_path, cell):
+    path = write_unit(tmp_path, cell, tables=constraint_tables(cell))
+    output = run_tool(["yosys", "-p", f"read_liberty -lib {path}"], tmp_path)
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    assert "Imported 1 cell types" in output

@@ -62,3 +62,14 @@ def test_worst_error_of_one_corner_leaves_the_others_out():
         assert report.worst_arc_errors(data(items))["delay"][1] == pytest.approx(-10.0)
     with pytest.raises(report.ReportError, match="at ff_0p77v_125c"):
         report.worst_arc_errors(data([here, there]), "ff_0p77v_125c")
+
+
+def test_worst_error_by_arc_keeps_each_arc_apart_in_both_orders():
+    clock = dict(item("delay/CLK-Q/rise", 102.0, [100.0]), name="DHLx1_ASAP7_75t_R/tt_0p70v_25c/delay/CLK-Q/rise")
+    data_arc = dict(item("delay/D-Q/fall", 99.5, [100.0]), name="DHLx1_ASAP7_75t_R/tt_0p70v_25c/delay/D-Q/fall")
+    gate = dict(item("slew/CLK-GCLK/rise", 96.0, [100.0]), name="ICGx2_ASAP7_75t_R/tt_0p70v_25c/slew/CLK-GCLK/rise")
+    for items in ([clock, data_arc, gate], [gate, data_arc, clock]):
+        worst = report.worst_arc_errors(data(items), by_arc=True)
+        assert sorted(worst) == ["delay CLK-Q", "delay D-Q", "slew CLK-GCLK"]
+        assert worst["delay D-Q"][1] == pytest.approx(-0.5) and worst["delay CLK-Q"][1] == pytest.approx(2.0)
+        assert report.worst_arc_errors(data(items))["delay"][1] == pytest.approx(2.0)

@@ -236,8 +236,16 @@ def test_characterise_refuses_a_shipped_corner(tmp_path, capsys, monkeypatch, ki
 
 def test_cell_list_reads_and_checks():
     cells = specs.read_cells(ROOT / "cells.toml")
-    assert [c.drive for c in cells] == [1, 2]
-    assert [c.active_edge for c in cells] == ["rise", "fall"]
+    assert [c.name for c in cells] == ["DFFHQNx1_ASAP7_75t_R", "DFFLQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R",
+                                       "DLLx2_ASAP7_75t_R", "ICGx2_ASAP7_75t_R"]
+    assert [c.kind for c in cells] == ["flip-flop", "flip-flop", "latch", "latch", "clock-gate"]
+    assert [c.drive for c in cells] == [1, 2, 1, 2, 2]
+    assert [c.active_edge for c in cells] == ["rise", "fall", "rise", "fall", "rise"]
+    assert [c.output for c in cells] == ["QN", "QN", "Q", "Q", "GCLK"]
+    assert [c.output_inverted for c in cells] == [True, True, False, False, False]
+    assert [c.constrained for c in cells[:4]] == [()] * 4
+    assert cells[4].constrained == (specs.Constrained("ENA", (("SE", 0),)), specs.Constrained("SE", (("ENA", 0),)))
+    print(", ".join(f"{c.name} {c.kind}" for c in cells))
 
 
 def test_bad_cell_fails(tmp_path):
@@ -246,3 +254,87 @@ def test_bad_cell_fails(tmp_path):
         specs.read_cells(write(tmp_path, text, "cells.toml"))
     with pytest.raises(specs.SpecError, match="unexpected keyword"):
         specs.read_cells(write(tmp_path, text.replace("drive = 1", "drive = 1\nnokit = 3"), "cells.toml"))
+
+
+# constrained pins
+
+FLOP = """[[cell]]
+name = "DFFHQNx1_ASAP7_75t_R"
+kind = "flip-flop"
+clock = "CLK"
+active_edge = "rise"
+data = "D"
+output = "QN"
+output_inverted = true
+drive = 1
+"""
+GATE = """[[cell]]
+name = "ICGx2_ASAP7_75t_R"
+kind = "clock-gate"
+clock = "CLK"
+active_edge = "rise"
+data = "ENA"
+output = "GCLK"
+output_inverted = false
+drive = 2
+constrained = [{pin = "ENA", held = {SE = 0}}, {pin = "SE", held = {ENA = 0}}]
+"""
+GATE_LIST = 'constrained = [{pin = "ENA", held = {SE = 0}}, {pin = "SE", held = {ENA = 0}}]'
+
+
+def test_constrained_pins_are_read(tmp_path):
+    flop, gate = specs.read_cells(write(tmp_path, FLOP + "\n" + GATE, "cells.toml"))
+    assert gate.constrained_pins == (specs.Constrained("ENA", (("SE", 0),)), specs.Constrained("SE", (("ENA", 0),)))
+    assert gate.inputs == ("CLK", "ENA", "SE")
+    assert gate.held("ENA") == {"SE": 0} and gate.held("SE") == {"ENA": 0}
+    assert flop.constrained == () and flop.constrained_pins == (specs.Constrained("D"),)
+    assert flop.inputs == ("CLK", "D") and flop.held("D") == {}
+    print(f"{gate.name}: inputs {' '.join(gate.inputs)}, ENA held {gate.held('ENA')}, SE held {gate.held('SE')}")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("held = {SE = 0}", "held = {SE = 2}", "'held' maps pins to 0 or 1"),
+    ("held = {SE = 0}", "held = {SE = true}", "'held' maps pins to 0 or 1"),
+    ("held = {SE = 0}", 'held = {SE = "L"}', "'held' maps pins to 0 or 1"),
+    ("held = {SE = 0}", "held = 0", "'held' maps pins to 0 or 1"),
+    ("held = {SE = 0}", "held = {D = 0}", "'held' may name only the other constrained pins"),
+    ("held = {SE = 0}", "held = {CLK = 0}", "'held' may name only the other constrained pins"),
+    ("held = {SE = 0}", "held = {ENA = 1}", "'held' may name only the other constrained pins"),
+    ('pin = "SE"', 'pin = "ENA"', "a pin is named twice"),
+    ('pin = "SE"', 'pin = "CLK"', "a pin is named twice"),
+    ('pin = "SE"', 'pin = "GCLK"', "a pin is named twice"),
+    ('kind = "clock-gate"', 'kind = "icg"', "key 'kind' must be one of flip-flop, latch, clock-gate"),
+    (GATE_LIST, 'constrained = "ENA"', "key 'constrained' must be a list of tables"),
+    (GATE_LIST, 'constrained = {pin = "ENA"}', "key 'constrained' must be a list of tables"),
+    (GATE_LIST, 'constrained = ["ENA", "SE"]', "key 'constrained' takes tables of pin and held"),
+    (GATE_LIST, 'constrained = [{pin = "ENA", hold = {SE = 0}}]', "key 'constrained' takes tables of pin and held"),
+], ids=["level_2", "level_true", "level_string", "held_not_table", "held_unknown_pin", "held_clock", "held_itself",
+        "pin_twice", "pin_is_clock", "pin_is_output", "unknown_kind", "string", "table", "list_of_strings",
+        "unknown_key"])
+def test_bad_constrained_entry_names_file_and_cell(tmp_path, old, new, message):
+    assert old in GATE
+    path = write(tmp_path, FLOP + "\n" + GATE.replace(old, new), "cells.toml")
+    with pytest.raises(specs.SpecError, match=re.escape(message)) as err:
+        specs.read_cells(path)
+    print(err.value)
+    # the reader names a cell by its place in the list, the clock gate being the second
+    assert str(err.value).startswith(f"{path}: cell 2")
+
+
+def test_constrained_list_without_the_data_pin_fails(tmp_path):
+    path = write(tmp_path, GATE.replace(GATE_LIST, 'constrained = [{pin = "SE"}]'), "cells.toml")
+    with pytest.raises(specs.SpecError, match="cell 1") as err:
+        cell, = specs.read_cells(path)
+        print(f"accepted with inputs {cell.inputs}")
+    print(err.value)
+
+
+@pytest.mark.parametrize("name, edge, inputs", [
+    ("DFFHQNx1_ASAP7_75t_R", "rise", ("CLK", "D")), ("DFFLQNx2_ASAP7_75t_R", "fall", ("CLK", "D")),
+    ("DHLx1_ASAP7_75t_R", "fall", ("CLK", "D")), ("DLLx2_ASAP7_75t_R", "rise", ("CLK", "D")),
+    ("ICGx2_ASAP7_75t_R", "rise", ("CLK", "ENA", "SE"))])
+def test_constraint_edge_and_inputs(name, edge, inputs):
+    cell, = [c for c in specs.read_cells(ROOT / "cells.toml") if c.name == name]
+    assert cell.constraint_edge == edge
+    assert cell.inputs == inputs
+    print(f"{name}: {cell.kind} opening on {cell.active_edge}, setup and hold on {edge}, inputs {' '.join(inputs)}")

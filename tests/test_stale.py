@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ocf import characterise, constraints, deck, liberty, stale, timing
+from ocf import characterise, constraints, deck, kit, liberty, manifests, stale, timing
 from ocf.pool import Deck
 from ocf.specs import read_cells, read_corner_files
 
@@ -21,7 +21,7 @@ SPOT_UNIT = ("ff_0p77v_125c", DFFH.name)
 
 def current_manifest(cell, corner, build):
     header_path, _, decks = characterise.unit_decks(cell, corner, build)
-    return stale.manifest(cell, corner, decks, characterise.GENERATOR, header_path)
+    return manifests.manifest(cell, corner, decks, characterise.GENERATOR, header_path)
 
 
 def inputs_check(cells, root, build):
@@ -35,7 +35,7 @@ def committed_tree(tmp_path, units):
         (root / corner).mkdir(parents=True, exist_ok=True)
         lib = root / corner / f"{cell}.lib"
         shutil.copyfile(ROOT / "lib" / corner / f"{cell}.lib", lib)
-        shutil.copyfile(stale.manifest_path(ROOT / "lib" / corner / f"{cell}.lib"), stale.manifest_path(lib))
+        shutil.copyfile(manifests.manifest_path(ROOT / "lib" / corner / f"{cell}.lib"), manifests.manifest_path(lib))
     return root
 
 
@@ -90,7 +90,7 @@ def test_settle_scale_of_one_product_corner_fails_only_that_unit(tmp_path, monke
 ])
 def test_missing_or_garbled_manifest_fails(tmp_path, damage, message):
     root = committed_tree(tmp_path, [SPOT_UNIT])
-    damage(stale.manifest_path(root / SPOT_UNIT[0] / f"{DFFH.name}.lib"))
+    damage(manifests.manifest_path(root / SPOT_UNIT[0] / f"{DFFH.name}.lib"))
     problems = inputs_check([DFFH], root, tmp_path / "build")["inputs_stale"]
     assert message in " ".join(problems[f"{DFFH.name} at {SPOT_UNIT[0]}"])
 
@@ -117,7 +117,11 @@ def test_changed_shipped_header_fails_its_process_only(tmp_path, monkeypatch):
     monkeypatch.setattr(liberty, "shipped_seq_library", lambda process: copy if process == "ff" else original(process))
     problems = inputs_check([DFFH], root, tmp_path / "build")["inputs_stale"]
     assert list(problems) == [f"{DFFH.name} at {SPOT_UNIT[0]}"]
-    assert problems[f"{DFFH.name} at {SPOT_UNIT[0]}"] == ["input file header.lib differs from its manifest"]
+    found = problems[f"{DFFH.name} at {SPOT_UNIT[0]}"]
+    print(found)
+    # the header differs from the manifest, and the committed text from what the writer makes with it
+    assert found[0] == "input file header.lib differs from its manifest"
+    assert len(found) == 2 and "slew_derate_from_library : 0.5" in found[1]
 
 
 def test_no_committed_units_fails(tmp_path):
@@ -167,9 +171,10 @@ def edit_spot_value(lib_path, factor):
 def test_committed_spot_values_read_the_right_entry(tmp_path):
     root = committed_tree(tmp_path, [SPOT_UNIT])
     lib = root / SPOT_UNIT[0] / f"{DFFH.name}.lib"
-    before = stale.committed_spot_values(lib, DFFH)
+    before, arcs = stale.committed_spot_values(lib, DFFH)
     edit_spot_value(lib, 2.0)
-    after = stale.committed_spot_values(lib, DFFH)
+    after, _ = stale.committed_spot_values(lib, DFFH)
+    assert arcs == {"clk2q"}
     changed = [name for name in before if before[name] != after[name]]
     assert changed == ["cell_rise at slew 40 ps, load 2.88 fF"]
     assert after[changed[0]] == pytest.approx(2 * before[changed[0]], rel=1e-5)
@@ -227,11 +232,11 @@ def test_manifest_refuses_two_decks_of_one_name_or_two_files_of_one_name(tmp_pat
     header.write_text("library (nokit) {\n}\n")
     corner = CORNERS["ff_0p77v_125c"]
     same_name = [Deck("d", "x", (("model.pm", str(first)),), None), Deck("d", "y", (("model.pm", str(first)),), None)]
-    with pytest.raises(stale.StaleError, match="two decks share a name"):
-        stale.manifest(DFFH, corner, same_name, "pytest", header)
+    with pytest.raises(manifests.ManifestError, match="two decks share a name"):
+        manifests.manifest(DFFH, corner, same_name, "pytest", header)
     two_files = [Deck("d1", "x", (("model.pm", str(first)),), None), Deck("d2", "y", (("model.pm", str(second)),), None)]
-    with pytest.raises(stale.StaleError, match="two different model.pm"):
-        stale.manifest(DFFH, corner, two_files, "pytest", header)
+    with pytest.raises(manifests.ManifestError, match="two different model.pm"):
+        manifests.manifest(DFFH, corner, two_files, "pytest", header)
 
 
 # constraint spot points
@@ -290,3 +295,84 @@ def test_missing_constraint_table_needs_its_pending_row(tmp_path):
     record = stale.check([DFFH], CORNERS.values(), root, tmp_path / "build", 1)
     unit = f"{DFFH.name} at {SPOT_UNIT[0]}"
     assert "no D_setup_rising_rise_constraint table and no pending row" in record["spot_failed"][unit][0]
+
+
+# spot values of the latches and the clock gate
+
+def test_spot_values_of_a_clock_gate_come_from_both_combinational_groups(tmp_path):
+    from test_liberty import ICG, constraint_tables, write_unit
+    lib = write_unit(tmp_path, ICG, CORNERS["tt_0p70v_25c"], constraint_tables(ICG))
+    values, arcs = stale.committed_spot_values(lib, ICG)
+    print(values)
+    assert arcs == {"comb"}
+    # distinct_arc counts 2000 + 100 per table + 10 per slew row + 1 per load column; slew 40 ps is row 3
+    assert values["CLK to GCLK cell_rise at slew 40 ps, load 5.76 fF"] == 2000 + 30 + 2
+    assert values["CLK to GCLK rise_transition at slew 40 ps, load 5.76 fF"] == 2100 + 30 + 2
+    assert values["CLK to GCLK cell_fall at slew 40 ps, load 5.76 fF"] == 2200 + 30 + 2
+    assert values["CLK to GCLK fall_transition at slew 40 ps, load 5.76 fF"] == 2300 + 30 + 2
+    assert {name for name in values if name.startswith("pin ")} == {
+        f"pin {pin} {key}" for pin in ("CLK", "ENA", "SE") for key in stale.CAPACITANCE_KEYS}
+    written = stale.committed_constraint_values(lib, ICG)
+    assert len(written) == 8
+    assert written["SE_setup_rising_rise_constraint"] == 400 + 10 + 2 - 5.5
+    assert written["ENA_hold_rising_fall_constraint"] == 300 + 10 + 2 - 5.5
+
+
+def test_spot_values_of_a_latch_keep_its_two_arcs_apart(tmp_path):
+    from test_liberty import DHL, write_unit
+    lib = write_unit(tmp_path, DHL, CORNERS["tt_0p70v_25c"])
+    values, arcs = stale.committed_spot_values(lib, DHL)
+    assert arcs == {"clk2q", "comb"}
+    assert values["cell_rise at slew 40 ps, load 2.88 fF"] == 1000 + 30 + 2
+    assert values["D to Q cell_rise at slew 40 ps, load 2.88 fF"] == 2000 + 30 + 2
+
+
+def test_missing_combinational_arc_needs_its_pending_row(tmp_path):
+    from test_liberty import DHL, constraint_tables, write_unit
+    root = tmp_path / "lib"
+    lib = write_unit(root / "tt_0p70v_25c", DHL, CORNERS["tt_0p70v_25c"], constraint_tables(DHL))
+    text = lib.read_text()
+    start = text.index('        related_pin : "D";')
+    start = text.rindex("      timing () {", 0, start)
+    end = text.index("\n      }\n", start) + len("\n      }\n")
+    lib.write_text(text[:start] + text[end:])
+    values, arcs = stale.committed_spot_values(lib, DHL)
+    assert arcs == {"clk2q"}
+    manifests.write_manifest(lib, current_manifest(DHL, CORNERS["tt_0p70v_25c"], tmp_path / "build"))
+    record = stale.check([DHL], CORNERS.values(), root, tmp_path / "build", 1, spot=True,
+                         pending=[f"arc:{DHL.name}/tt_0p70v_25c/{t.label(DHL)}" for t in constraints.tables(DHL)])
+    unit = f"{DHL.name} at tt_0p70v_25c"
+    print(record["spot_failed"])
+    assert "no D to Q arc and no pending row arc:DHLx1_ASAP7_75t_R/tt_0p70v_25c/D_to_Q" in record["spot_failed"][unit][0]
+
+
+# the committed text against the writer
+
+@pytest.mark.parametrize("cell_name, old, new", [
+    ("ICGx2_ASAP7_75t_R", "clock_gate_test_pin : true;", "clock_gate_enable_pin : true;"),
+    ("ICGx2_ASAP7_75t_R", "L H L : - : H", "L H L : - : L"),
+    ("ICGx2_ASAP7_75t_R", 'state_function : "CLK & IQ";', 'state_function : "CLK | IQ";'),
+    ("DHLx1_ASAP7_75t_R", 'enable : "CLK";', 'enable : "!CLK";'),
+    ("DFFHQNx1_ASAP7_75t_R", "timing_sense : non_unate;", "timing_sense : positive_unate;"),
+])
+def test_committed_text_that_the_writer_would_not_make_fails(tmp_path, cell_name, old, new):
+    from test_liberty import constraint_tables, write_unit
+    cell, corner = CELLS[cell_name], CORNERS["tt_0p70v_25c"]
+    header_path, header, _ = characterise.unit_decks(cell, corner, tmp_path / "build")
+    lib = tmp_path / f"{cell.name}.lib"
+    arc = {"slews": list(timing.SLEWS_PS), "loads": list(timing.loads_ff(cell.drive)),
+           **{name: [[10.0 + i + 0.5 * j + k for j in range(7)] for i in range(7)]
+              for k, name in enumerate(liberty.TABLES)}}
+    caps = {pin: {"capacitance": 0.5, "rise_capacitance": 0.49, "fall_capacitance": 0.5} for pin in cell.inputs}
+    clock = None if cell.kind == "clock-gate" else arc
+    comb = None if cell.kind == "flip-flop" else arc
+    text = liberty.library_text(corner, header, [liberty.cell_text(cell, kit.cell_area(cell.name), caps,
+                                timing.loads_ff(cell.drive), clock, constraint_tables(cell), comb)],
+                                characterise.GENERATOR, cell.name)
+    lib.write_text(text)
+    assert stale.text_differences(lib, stale.rewritten_text(lib, cell, corner, header)) == []
+    assert old in text
+    lib.write_text(text.replace(old, new, 1))
+    found = stale.text_differences(lib, stale.rewritten_text(lib, cell, corner, header))
+    print(found)
+    assert len(found) == 1 and new.split(":")[0].strip() in found[0]

@@ -247,3 +247,114 @@ def test_clock_ramp_is_read_linearly():
     assert cubic < 102.5e-12
     assert delay == pytest.approx(160 - 103.125, abs=0.01)
     assert transition == pytest.approx(20, rel=1e-4)
+
+
+# combinational arcs of the latches and the clock gate
+
+CELLS = {c.name: c for c in __import__("ocf.specs", fromlist=["read_cells"]).read_cells(ROOT / "cells.toml")}
+
+
+def comb_plot(slew_ps, settle_ps, rise_ps, fall_ps, low=0.0):
+    """A positive-unate arc: the output ramps 40 ps rail to rail, its 50% point rise_ps or fall_ps after the input's."""
+    times = {k: v * 1e-12 for k, v in timing.comb_times(slew_ps, settle_ps).items()}
+    tr = slew_ps / 0.8 * 1e-12
+    in_points = [(0, 0), (times["t1"], 0), (times["t1"] + tr, VDD), (times["t2"], VDD),
+                 (times["t2"] + tr, 0), (times["stop"], 0)]
+    up = times["t1"] + tr / 2 + rise_ps * 1e-12 - 20e-12
+    down = times["t2"] + tr / 2 + fall_ps * 1e-12 - 20e-12
+    out_points = [(0, low), (up, low), (up + 40e-12, VDD), (down, VDD), (down + 40e-12, 0), (times["stop"], 0)]
+    t = np.linspace(0, times["stop"], 100001)
+    plot = FakePlot()
+    plot["time"] = t
+    plot["v(in)"] = np.interp(t, *zip(*in_points))
+    plot["v(out)"] = np.interp(t, *zip(*out_points))
+    return plot
+
+
+def measure_comb(monkeypatch, plot, settle):
+    monkeypatch.setattr(timing, "read_raw", lambda path: [plot])
+    return timing.measure_comb("unused", None, points=((20, 2.88),), settles=(settle,), vdd=VDD,
+                               thresholds=THRESHOLDS)["points"][0]
+
+
+def test_comb_edges_measure_exactly_with_rise_and_fall_apart(monkeypatch):
+    settle = timing.settle_ps(CORNER, 2.88)
+    point = measure_comb(monkeypatch, comb_plot(20, settle, 31.0, 47.0), settle)
+    print(point)
+    assert point["cell_rise"] == pytest.approx(31.0, abs=1e-3)
+    assert point["cell_fall"] == pytest.approx(47.0, abs=1e-3)
+    assert point["rise_transition"] == pytest.approx(32.0, abs=1e-3)
+    assert point["fall_transition"] == pytest.approx(32.0, abs=1e-3)
+
+
+def test_comb_output_must_start_settled(monkeypatch):
+    settle = timing.settle_ps(CORNER, 2.88)
+    measure_comb(monkeypatch, comb_plot(20, settle, 31.0, 47.0, low=0.0199 * VDD), settle)
+    with pytest.raises(MeasureError, match="before the input rises"):
+        measure_comb(monkeypatch, comb_plot(20, settle, 31.0, 47.0, low=0.0201 * VDD), settle)
+
+
+def test_comb_plot_count_must_match(monkeypatch):
+    monkeypatch.setattr(timing, "read_raw", lambda path: [])
+    with pytest.raises(MeasureError, match="0 plots for 1 points"):
+        timing.measure_comb("unused", None, points=((20, 2.88),), settles=(100.0,), vdd=VDD, thresholds=THRESHOLDS)
+
+
+@pytest.mark.parametrize("name, ports", [
+    ("DHLx1_ASAP7_75t_R", "x1 vss vdd vdd in out"),
+    ("DLLx2_ASAP7_75t_R", "x1 vss vdd vss in out"),
+    ("ICGx2_ASAP7_75t_R", "x1 vss vdd vdd vss in out"),
+])
+def test_comb_deck_holds_the_other_inputs_where_the_arc_conducts(tmp_path, name, ports):
+    cell = CELLS[name]
+    netlist = characterise.write_netlist(cell, tmp_path / "netlists")
+    deck = timing.comb_deck(cell, CORNER, netlist, THRESHOLDS, [20], [2.88], "t")
+    line, = [l for l in deck.text.splitlines() if l.startswith("x1 ")]
+    print(name, kit.cell_ports(name), line)
+    assert line == f"{ports} {name}"
+
+
+def test_pincap_decks_hold_the_other_inputs_of_the_clock_gate(tmp_path):
+    cell = CELLS["ICGx2_ASAP7_75t_R"]
+    netlist = characterise.write_netlist(cell, tmp_path / "netlists")
+    lines = {}
+    for deck in characterise.pincap_decks(cell, CORNER, netlist, ):
+        lines[deck.name.split("/")[-1]] = [l for l in deck.text.splitlines() if l.startswith("x1 ")][0]
+    print(lines)
+    # the kit's port order is VSS VDD ENA SE CLK GCLK
+    assert lines == {"CLK": "x1 vss vdd side vss pin out ICGx2_ASAP7_75t_R",
+                     "ENA": "x1 vss vdd pin vss side out ICGx2_ASAP7_75t_R",
+                     "SE": "x1 vss vdd vss pin side out ICGx2_ASAP7_75t_R"}
+
+
+@pytest.mark.parametrize("name", ["DLLx2_ASAP7_75t_R", "ICGx2_ASAP7_75t_R"])
+def test_comb_point_against_ngspice_measure(tmp_path, name):
+    print(f"{name}: one combinational point at slew 40 ps, third load, against ngspice .measure on the same run")
+    cell = CELLS[name]
+    load = timing.loads_ff(cell.drive)[2]
+    netlist = characterise.write_netlist(cell, tmp_path / "netlists")
+    deck = timing.comb_deck(cell, CORNER, netlist, THRESHOLDS, [40], [load], "measure")
+    times = timing.comb_times(40, timing.settle_ps(CORNER, load))
+    half = VDD / 2
+    measures = (f"meas tran rise trig v(in) val={half} rise=1 targ v(out) val={half} rise=1\n"
+                f"meas tran fall trig v(in) val={half} fall=1 targ v(out) val={half} fall=1\n"
+                "echo \"comb rise $&rise fall $&fall\"\n    write comb.raw")
+    text = deck.text.replace("    write comb.raw", measures, 1)
+    run = tmp_path / "run"
+    pool._stage(run, dataclasses.replace(deck, text=text), kit.osdi_path())
+    pool._simulate(run)
+    log = (run / "ngspice.out").read_text()
+    found = re.search(r"comb rise ([-+0-9.eE]+) fall ([-+0-9.eE]+)", log)
+    assert found, log[-2000:]
+    point = timing.measure_comb(run, deck, points=((40, load),), settles=(timing.settle_ps(CORNER, load),), vdd=VDD,
+                                thresholds=THRESHOLDS)["points"][0]
+    print(point, found.groups(), times)
+    assert point["cell_rise"] == pytest.approx(float(found.group(1)) * 1e12, abs=0.1)
+    assert point["cell_fall"] == pytest.approx(float(found.group(2)) * 1e12, abs=0.1)
+
+
+def test_a_port_that_is_neither_driven_nor_held_fails(tmp_path):
+    cell = dataclasses.replace(CELLS["ICGx2_ASAP7_75t_R"], constrained=())
+    netlist = characterise.write_netlist(cell, tmp_path / "netlists")
+    with pytest.raises(kit.KitError, match="port SE would float"):
+        timing.pincap_deck(cell, CORNER, netlist, "ENA", "CLK", 1.44)

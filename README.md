@@ -2,7 +2,17 @@
 
 OpenCornerFlops re-characterises sequential cells of the ASAP7 kit at operating corners that the kit's Liberty files do not ship. It simulates the kit's extracted transistor netlists in ngspice 45 and writes Liberty timing for each cell and corner, so that you can sign off flip-flops at a supply or temperature that the kit lacks. Every number in the written libraries comes from the project's own ngspice runs.
 
-The project is built in parts. This release characterises DFFHQNx1_ASAP7_75t_R (rising-edge flip-flop) and DFFLQNx2_ASAP7_75t_R (falling-edge flip-flop) at the reference corner `tt_0p70v_25c` and at the four product corners, with clock-to-output delay and slew tables and pin capacitance. Everything that is not built yet stands in `signoff/pending`.
+The project is built in parts. This release characterises five cells at the reference corner `tt_0p70v_25c` and at the four product corners, with delay and slew tables, setup and hold tables and pin capacitance. Everything that is not built yet stands in `signoff/pending`.
+
+| cell | kind | state group | arcs | setup and hold |
+|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | flip-flop, rising edge | `ff`, `clocked_on : "CLK"` | CLK to QN `rising_edge` | D, `setup_rising`, `hold_rising` |
+| DFFLQNx2_ASAP7_75t_R | flip-flop, falling edge | `ff`, `clocked_on : "!CLK"` | CLK to QN `falling_edge` | D, `setup_falling`, `hold_falling` |
+| DHLx1_ASAP7_75t_R | latch, transparent while CLK is high | `latch`, `enable : "CLK"` | CLK to Q `rising_edge`, D to Q `combinational` | D, `setup_falling`, `hold_falling` |
+| DLLx2_ASAP7_75t_R | latch, transparent while CLK is low | `latch`, `enable : "!CLK"` | CLK to Q `falling_edge`, D to Q `combinational` | D, `setup_rising`, `hold_rising` |
+| ICGx2_ASAP7_75t_R | clock gate, `latch_posedge_precontrol` | `statetable ("CLK ENA SE", "IQ")` | CLK to GCLK `combinational_rise` and `combinational_fall` | ENA and SE, `setup_rising`, `hold_rising` |
+
+The clock arcs of the flip-flops and latches are `non_unate`, and the D-to-Q and CLK-to-GCLK arcs are `positive_unate`. GCLK carries `clock_gate_out_pin` and `state_function : "CLK & IQ"`, CLK, ENA and SE carry `clock_gate_clock_pin`, `clock_gate_enable_pin` and `clock_gate_test_pin`, and the internal pin IQ is the latch node of the statetable.
 
 ## Corners
 
@@ -57,11 +67,15 @@ While it runs, `make` prints the points done of the points planned for each cell
 
 The flip-flops have no reset, and signoff's benches start from an operating point. At `ss_0p63v_m40c` that operating point converges only from a given power-up state, so `signoff/ocf.toml` sets `start` on one latch node of each flop (the state that Liberty calls 0). DFFLQNx2 still does not converge there, so its logic and arcs items at that corner stand in `signoff/pending` as `tool:` rows, and `tests/test_standin.py` checks its logic and tables at that corner with a `uic` run measured by ngspice `.measure` (5% or 2 ps at a grid point and between grid points). Its setup and hold there are held by the tightness check of `python -m ocf stale` alone.
 
+ICGx2 at `ss_0p63v_m40c` has the same trouble (the operating point of signoff's bench does not converge), so its logic and arcs items are `tool:` rows too, with the spot points and the tightness check of `python -m ocf stale` in their place. DLLx2 at `ss_0p63v_m40c` is not characterised yet (its row in `signoff/pending` gives the reason), so the library of that corner holds four cells.
+
 The locked specification file `signoff/ocf.limits.toml` is a copy of the shared lock. `scripts/copy-lock.sh` copies it again, and `signoff run` fails its lock check when the two differ.
 
 ## How the cells are characterised
 
 Each cell is taken from the kit's `asap7sc7p5t_28_R.sp` together with its `PM_` parasitic subcircuits. Devices are renamed with an `N` prefix and lose their `W` parameter, because the BSIM-CMG model is loaded through OSDI (`bsimcmg.osdi`) and takes `nfin`.
+
+`cells.toml` lists the cells. A cell names its clock, its active edge (for a latch the opening edge, whose clock-to-output arc is written), its data and output pins and its drive. A cell with more than one constrained input lists them under `constrained`, each with the inputs held while it is measured. ICGx2 holds SE low while ENA is measured and ENA low while SE is measured, because SE matters only while ENA is low. A held input is tied to its rail in every deck of that pin, capacitance included.
 
 The decks in `decks/` are templates. One deck reads the model card once and loops over its points in a `.control` block. Each point sets its parameters with `alterparam`, rebuilds the circuit from the parsed deck with `reset` (which processes the model parameters again, but does not read the file again), runs a transient from a `uic` start, writes only the measured vectors to a binary raw file and destroys the plot. A clock-to-output deck holds one slew row of seven loads, so that the decks of a corner spread over the cores.
 
@@ -69,8 +83,10 @@ The decks in `decks/` are templates. One deck reads the model card once and loop
 |---|---|---|
 | `clk2q.sp` | a write of 0 (to set the state), a write of 1 and a write of 0, the last two with the index slew on the clock | delay from the clock's 50% crossing to the output's 50% crossing, and the output's 10-90% slew, for both output edges |
 | `pincap.sp` | two pulses on the pin, with the other input low and then high | charge drawn over the second rising and falling edge, divided by the swing |
-| `constraint.sp` | one setup or hold trial: a write of the old value, then the data edge (or, for hold, a generous early edge and a late one) placed around the measured clock edge | read by the push-out rule below |
-| `pushout.sp` | the data edge at a written setup or hold, with no push-out code behind it | clock-to-output and the final output level by ngspice `.measure` |
+| `comb.sp` | the input rises and falls with the index slew while the other inputs are held: D of a latch with the clock at its transparent level, CLK of the clock gate with ENA high | delay and 10-90% slew of both output edges |
+| `constraint.sp` | one setup or hold trial of a flip-flop or latch: a write of the old value, then the data edge (or, for hold, a generous early edge and a late one) placed around the measured clock edge | read by the push-out rule below |
+| `gate.sp` | one setup or hold trial of the clock gate: a cycle with the old enable, then the enable edges around the measured rising clock edge, and the clock's fall a settle window after the last data edge | read by the clock-gate rule below |
+| `pushout.sp` | the data edge at a written setup or hold, with no push-out code behind it | the delay to the output and the final output level by ngspice `.measure` |
 
 A deck's numbers are written with twelve significant digits, and the clock-to-output deck runs 1 ps past its last window, because ngspice takes the stop time of `tran` from a vector with six significant digits. Without the extra picosecond, a run at a product corner, whose scaled settle window is not a round number, could end just before the measurement's stop. The settle window grows as the supply drops and doubles at the slow process. `python -m ocf summary` names, for each unit, the point with the longest clock-to-output delay and the point that used the largest part of its settle window, so you can see that the window holds at every corner.
 
@@ -89,6 +105,10 @@ Setup and hold of the data pin are found by bisection on the signed offset betwe
 - the output ends within 10% of VDD of the captured level,
 - its clock-to-output delay, taken to the output's last 50% crossing toward the captured level, is at most 10% over the delay of the same deck with generous setup and hold (the reference, run at the same slews and load),
 - for hold, once it has first crossed 50% the output never moves back toward the late data by more than 10% of VDD.
+
+A latch's setup and hold refer to its closing edge. Its trial starts with the latch open, closes and reopens it once to write the old value, and then closes it at the measured edge. The delay of the push-out rule is the D-to-Q delay, from the data edge (the early one for hold) to the output's last 50% crossing, against the same delay with generous setup.
+
+The clock gate's trials follow their own rule, because its final value alone cannot show a runt or shortened GCLK pulse. A trial whose enable is captured low fails when GCLK leaves 0 V by more than 10% of VDD at any time after the cycle that writes the old enable. A trial whose enable is captured high fails when GCLK's rise, or its fall after CLK falls, is more than 10% later or earlier than the same edge of the trial with generous setup and hold (each edge against its own delay), or when GCLK falls back from its high level, capped at VDD, by more than 10% of VDD between its rise and the start of CLK's fall. A rising enable captured high is a setup trial of `rise_constraint`, and a rising enable that must be kept out is a hold trial of `rise_constraint`.
 
 This push-out rule keeps a written setup away from the edge of capture failure, where the flop resolves slowly and its clock-to-output exceeds the table by any amount. Setup is found with the hold generous (the data never returns). Hold is found with the setup generous: the early edge ends a settle window before the clock ramp starts, and also a settle window before the late ramp starts, so that a very negative hold still sees the captured level.
 
@@ -123,12 +143,22 @@ The sample alone would let a stale committed unit pass, so `python -m ocf stale`
 | check | what is compared | bound |
 |---|---|---|
 | inputs | the unit's manifest against the decks filled from the current sources: the SHA-256 of every filled deck, of the model card, the cell netlist, the shipped library whose header the unit copies and `bsimcmg.osdi`, and the ngspice version | exact, no simulation |
-| spot points | one clock-to-output point (clock slew 40 ps, third load) and the capacitance runs of each input pin, run from the current decks and measuring code, against the committed Liberty | 1% |
+| text | the committed Liberty against the text that the current writer makes of the values read back from it, so that a state group, pin attribute or timing type changed by hand or left from an older writer shows | exact, no simulation |
+| spot points | one point of each delay arc (input slew 40 ps, third load: clock-to-output, and D-to-Q or CLK-to-GCLK) and the capacitance runs of each input pin, run from the current decks and measuring code, against the committed Liberty | 1% |
 | constraint tightness | every committed constraint table at data slew 20 ps and clock slew 80 ps: a trial at the written value and one 1 ps short of it, with one reference run per captured level | the first passes the push-out rule, the second fails it |
 
 Any of them fails `make check` with a message naming the unit and the deck or table. A committed unit that lacks a constraint table passes only with that table's `arc:` row in `signoff/pending`. Measuring code is left out of the manifest, because it changes results only through the sample and the spot points. At the end, `make check` prints a table of every unit of the merged libraries: whether it was rebuilt or taken from `lib/`, whether its inputs are current, and whether its spot points passed, failed or were not run.
 
-A unit whose clock-to-output arc missed is committed without the arc. Its spot runs then compare capacitance only, and only while `signoff/pending` holds the arc's row. The spot bound is 1% alone. `signoff`'s `[[rebuilt]]` also admits 0.5 ps on a time, which is looser below 50 ps, so a 1.1% change of a small committed value is caught by the spot points and not by `[[rebuilt]]`.
-The push-out rule is the project's own code, so `python -m ocf pushout` checks it with a deck that does not use it. For every constraint table of the sample units, at data slew 20 ps and clock slew 80 ps, `pushout.sp` places the data edge at the written value and times the output with ngspice `.measure`. The delay, to the output's last 50% crossing, must be at most 1.1 times the written delay table (`cell_rise` or `cell_fall` of the captured edge, at the same clock slew and the smallest load), the output must end within 10% of VDD of the captured level, and for hold it must not leave that level by more than 10% of VDD after it first came within 5% of it. One picosecond short of the written value one of these must fail. `tests/test_pushout.py` applies `tests/faults/reference_wrong_edge.patch` to a copy, which times the reference delay of the push-out rule from the write edge instead of the measured one, and the check fails on the setup that the copy finds.
+A unit whose delay arc missed is committed without the arc. Its spot runs then leave that arc out, and only while `signoff/pending` holds the arc's row. The spot bound is 1% alone. `signoff`'s `[[rebuilt]]` also admits 0.5 ps on a time, which is looser below 50 ps, so a 1.1% change of a small committed value is caught by the spot points and not by `[[rebuilt]]`.
+The push-out and clock-gate rules are the project's own code, so `python -m ocf pushout` checks them with decks that do not use them. For every constraint table of the sample units, and of the committed latches and clock gate at the sample corner, at data slew 20 ps and clock slew 80 ps, the check places the data edge at the written value and times the output with ngspice `.measure`.
+
+| cell | deck | at the written value | bound |
+|---|---|---|---|
+| flip-flop | `pushout.sp` | the delay from the measured clock edge to the output's last 50% crossing | 1.1 times `cell_rise` or `cell_fall` of the clock arc at clock slew 80 ps and the smallest load |
+| latch | `pushout.sp` | the delay from the data edge (the early one for hold) to the output's last 50% crossing | 1.1 times the D-to-Q table at data slew 20 ps and the smallest load |
+| clock gate, enable captured high | `pushout_gate.sp` | GCLK's rise after CLK rises and its fall after CLK falls, and its lowest level from its first 95% crossing to the start of CLK's fall | 1.1 times the `combinational_rise` and `combinational_fall` tables, and at least 90% of VDD |
+| clock gate, enable captured low | `pushout_gate.sp` | GCLK's highest level after the measured clock edge | at most 10% of VDD |
+
+A flip-flop or latch output must also end within 10% of VDD of the captured level, and for hold it must not leave that level by more than 10% of VDD after it first came within 5% of it. One picosecond short of the written value one of these must fail. `tests/test_pushout.py` applies `tests/faults/reference_wrong_edge.patch` to a copy, which times the reference delay of the push-out rule from the write edge instead of the measured one, and the check fails on the setup that the copy finds.
 
 `signoff/ocf.toml` plants one fault of its own. `tests/faults/dfflqnx2_rising_edge.patch` makes the Liberty writer give DFFLQNx2 `clocked_on : "CLK"` and `rising_edge`, `make fault-unit` remakes that one unit from the sample's cached runs, and signoff's logic item of DFFLQNx2 at `tt_0p70v_25c` must fail.

@@ -261,6 +261,60 @@ Each step of `make check` prints its own time. The lines follow the CI budget ta
 
 Constraints and critical charge are not in the sample yet, and playback, timed paths and the Yosys counters are not built, so their lines are not measured. At 16 minutes CI is well under the 45 minutes at which DFFLQNx2 would leave the sample.
 
+## Latches and clock gate (runs N, O, Q, R, S and T)
+
+DHLx1, DLLx2 and ICGx2 were characterised at every corner with the decks `clk2q.sp` (the latches' opening edge), `comb.sp` (D to Q, CLK to GCLK), `pincap.sp`, `constraint.sp` (the latches) and `gate.sp` (the clock gate). The flip-flops' decks and Liberty text are unchanged, so their committed units and manifests were kept.
+
+| run | command | source | cores | wall time | CPU time |
+|---|---|---|---|---|---|
+| N | `python -m ocf characterise --corner tt_0p70v_25c --cell DHLx1_ASAP7_75t_R DLLx2_ASAP7_75t_R ICGx2_ASAP7_75t_R --workers 6` | this change before review: as committed but for a message, the floating-port check, the row-stop check and the clock-gate rule of review Y3, none of which moves a latch value | 6 | 9 min 43 s | 49 min 41 s user; ngspice per unit below |
+| O | the same at the four product corners, `--workers 7` | as N | 7 | stopped after 45 min | not kept (see below) |
+| Q | `python -m ocf --build build_q characterise --cell ICGx2_ASAP7_75t_R --workers 5`, then its three rows at `tt_0p50v_25c` again | as committed but for the row-stop check | 5 | 28 min, with runs R and S beside it | 115 min user |
+| R | `python -m ocf --build build_l characterise --corner tt_0p50v_25c ss_0p63v_125c ff_0p77v_125c --cell DHLx1_ASAP7_75t_R DLLx2_ASAP7_75t_R --workers 3` | as committed but for the row-stop check | 3 | 21 min 46 s | 50 min user |
+| S | `python -m ocf --build build_m characterise --corner ss_0p63v_m40c --cell DHLx1_ASAP7_75t_R --workers 2` | as R | 2 | 10 min 7 s | 12 min user |
+| T | `signoff run signoff/ocf.toml --only liberty,logic,arcs,reference` on the merged libraries of `lib/` | the committed libraries | 8 | 2 min | 8 min 41 s user |
+
+Run O was stopped. Its trials of DLLx2 at `ss_0p63v_m40c` that capture 0 took about 35 s each, against 1.7 s for that cell's other trials at the corner: in one of them (hold of the rising data edge, clock slew 80 ps) ngspice took 2457 of its 3760 time points between 1.78 and 1.80 ns, with steps down to 2e-17 s, while nothing switched and the node between two off devices of the feedback stack drifted at 0.188 V. The same deck cut at 1.83 ns ran in 1 s. DLLx2 at `ss_0p63v_m40c` therefore stands in `signoff/pending` unbuilt. The measuring code changed while run O ran (the clock-gate rule of review Y3, a message, the floating-port check), so its cached results no longer matched the cache key, and runs Q, R and S made the units again with the new code. Run Q's first pass stored three rows of ICGx2 at `tt_0p50v_25c` whose trials had been stopped by a signal as point errors, so those rows were removed from its cache and run again. A trial stopped by a signal now fails its whole row, which is not cached.
+
+The committed units came from these runs: DHLx1 and DLLx2 at `tt_0p70v_25c` from run N, at `tt_0p50v_25c`, `ss_0p63v_125c` and `ff_0p77v_125c` from run R, DHLx1 at `ss_0p63v_m40c` from run S, and ICGx2 at every corner from run Q. No unit missed. Every bracket closed, every bisection reached 0.5 ps, no point was non-monotonic, and setup plus hold is non-negative at every grid point.
+
+### ngspice CPU time per cell and corner
+
+From `python -m ocf summary` of each run's build folder. The clock-gate rows hold 8 constraint tables, the latches 4.
+
+| corner | cell | run | ngspice CPU, whole unit (s) | constraint tables (s) | runs per constraint point |
+|---|---|---|---|---|---|
+| `tt_0p70v_25c` | DHLx1 | N | 464 | 380 | 10.77 |
+| `tt_0p70v_25c` | DLLx2 | N | 670 | 558 | 10.84 |
+| `tt_0p70v_25c` | ICGx2 | Q | 1527 | 1493 | 11.56 |
+| `ss_0p63v_m40c` | DHLx1 | S | 707 | 539 | 11.36 |
+| `ss_0p63v_m40c` | DLLx2 | O, stopped | not finished | | |
+| `ss_0p63v_m40c` | ICGx2 | Q | 1715 | 1660 | 11.61 |
+| `ss_0p63v_125c` | DHLx1 | R | 438 | 351 | 11.17 |
+| `ss_0p63v_125c` | DLLx2 | R | 570 | 378 | 11.19 |
+| `ss_0p63v_125c` | ICGx2 | Q | 1591 | 1541 | 11.56 |
+| `ff_0p77v_125c` | DHLx1 | R | 371 | 310 | 10.33 |
+| `ff_0p77v_125c` | DLLx2 | R | 422 | 340 | 10.33 |
+| `ff_0p77v_125c` | ICGx2 | Q | 1343 | 1307 | 10.90 |
+| `tt_0p50v_25c` | DHLx1 | R | 517 | 376 | 11.62 |
+| `tt_0p50v_25c` | DLLx2 | R | 589 | 412 | 11.62 |
+| `tt_0p50v_25c` | ICGx2 | Q | 1705 | 1661 | 11.93 |
+
+### signoff's worst arc error per arc kind (run T)
+
+`python -m ocf report --by-arc` on run T's `report.json`. Every item passed. The bound is 5% or 2 ps.
+
+| arc | worst delay error | worst slew error |
+|---|---|---|
+| CLK to QN (flip-flops) | -0.99% (-1.57 ps), DFFLQNx2 at `ss_0p63v_125c`, between grid points | -1.42% (-0.75 ps), DFFHQNx1 at `ss_0p63v_125c`, between grid points |
+| CLK to Q (latches) | -0.76% (-0.90 ps), DHLx1 at `ss_0p63v_m40c`, between grid points | -1.71% (-0.41 ps), DHLx1 at `ss_0p63v_125c`, between grid points |
+| D to Q (latches) | -2.56% (-2.30 ps), DHLx1 at `ss_0p63v_m40c`, between grid points | -1.78% (-0.60 ps), DLLx2 at `ss_0p63v_125c`, between grid points |
+| CLK to GCLK (clock gate) | -1.87% (-0.61 ps), ICGx2 at `ff_0p77v_125c`, between grid points | +5.54% (+1.78 ps), ICGx2 at `ss_0p63v_125c`, fall between grid points, within 2 ps |
+
+At `tt_0p70v_25c` the worst are -2.05% (-0.61 ps) on D to Q of DHLx1 and -1.78% (-0.76 ps) on the clock gate's fall. The kit median at `tt_0p70v_25c` is 3.26% for delays and slews (25% allowed) and 12.0% for constraints (reported, not judged). 104 setup and hold items passed in the same check run with `-v` before the ICGx2 rows below were added (68 of them of the three new cells): the cell works just past each written value and is disturbed about 30% short of it.
+
+ICGx2 at `ss_0p63v_m40c` is not simulated by signoff: its benches' operating point does not converge there ("Timestep too small; initial timepoint"), as for DFFLQNx2, and a `start` on one node did not help. Its logic and arcs items stand in `signoff/pending` as `tool:` rows, with the spot points and tightness check of `python -m ocf stale` in their place. No grid point was added: every item between grid points passed.
+
 ## Figures
 
 | figure | value | bound | run |
@@ -299,4 +353,4 @@ No grid point was added. Every item of signoff's arcs check between grid points 
 
 ## Not measured yet
 
-The other four cells are listed in `signoff/pending`, and so are critical charge, the window profiles, the timed paths and the Yosys counters, whose lines of the CI budget are therefore not measured.
+SDFHx1 and DLLx2 at `ss_0p63v_m40c` are listed in `signoff/pending`, and so are critical charge, the window profiles, the timed paths and the Yosys counters, whose lines of the CI budget are therefore not measured.
