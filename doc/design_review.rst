@@ -856,7 +856,10 @@ worked cases through it with short ngspice and ``signoff`` runs at
      - All 15 units are committed with their manifests (runs N and O),
        the deck is tracked, and ``python -m ocf`` reports a missing deck
        template as an error with exit 2.
-     - The clean-clone CI run P.
+     - The clean-clone CI run P, in which every step passed but
+       ``[[rebuilt]]``, whose glob still named all five units of
+       ``lib/tt_0p70v_25c`` against the sample's two. It now names the
+       sample's flip-flops.
    * - Y2. A committed unit's Liberty text was never compared with the writer (shown)
      - In a copy of the ICGx2 unit, ENA marked ``clock_gate_test_pin``, a
        changed statetable row, ``state_function : "CLK | IQ"`` or DHLx1's

@@ -210,6 +210,23 @@ Two further levers were measured and not adopted.
 
 A constraint trial is therefore not five times cheaper at every corner. At the typical and fast corners the 2 ps step of run G already cost about 1 s per trial, and what remains is ngspice's start-up and the four edges of the trial (the write pulse, the data and clock ramps and the output), which the step control resolves finely. At the slow and low-supply corners the long settle windows dominated the 2 ps runs, and there the trial is 2.5 to 6 times cheaper.
 
+## CI on 2 cores (run P)
+
+`env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone of commit c1c3a24, while runs of other work used the other cores. `make check` took 37 min 51 s (2271 s).
+
+| step | wall time | user time |
+|---|---|---|
+| install (venv) | 29 s | 26 s |
+| tests (448 passed, 1 expected failure) | 413 s | 367 s |
+| sample DFFHQNx1 | 334 s | 641 s |
+| sample DFFLQNx2 | 403 s | 769 s |
+| stale, 24 units (manifests, text, spot points, tightness) | 657 s | 1067 s |
+| push-out, the two flip-flops | 31 s | 52 s |
+| push-out, DHLx1, DLLx2 and ICGx2 at `tt_0p70v_25c` | 43 s | 71 s |
+| `signoff run` | 350 s | 623 s |
+
+Every step passed but one item of `signoff run`: its `[[rebuilt]]` glob still named every file of `lib/tt_0p70v_25c`, which now holds five units against the sample's two. The glob now names the flip-flops of the sample. signoff's faults item caught the planted fault, reference passed, and liberty, logic and arcs failed only on their rows in `signoff/pending`. The stale check passed all 24 committed units, and the push-out check passed all tables of the five cells at `tt_0p70v_25c`.
+
 ## CI on 2 cores (run L)
 
 Each step of `make check` prints its own time. Run H's figures, with the decks at a fixed step, stand beside them.
@@ -261,7 +278,7 @@ Each step of `make check` prints its own time. The lines follow the CI budget ta
 
 Constraints and critical charge are not in the sample yet, and playback, timed paths and the Yosys counters are not built, so their lines are not measured. At 16 minutes CI is well under the 45 minutes at which DFFLQNx2 would leave the sample.
 
-## Latches and clock gate (runs N, O, Q, R, S and T)
+## Latches and clock gate (runs N, O, Q, R, S, T and P)
 
 DHLx1, DLLx2 and ICGx2 were characterised at every corner with the decks `clk2q.sp` (the latches' opening edge), `comb.sp` (D to Q, CLK to GCLK), `pincap.sp`, `constraint.sp` (the latches) and `gate.sp` (the clock gate). The flip-flops' decks and Liberty text are unchanged, so their committed units and manifests were kept.
 
