@@ -135,13 +135,19 @@ def arc_tables(path, pins, cell):
 
 def grid_value(table, x, y, what):
     """A table's value at one of its grid points."""
+    index_1, index_2, values = read_table(table, what)
+    return grid_point(index_1, index_2, values, x, y, what)
+
+
+def grid_point(index_1, index_2, values, x, y, what):
+    """The value of a read table at one of its grid points."""
     def position(index, wanted, name):
-        for place, value in enumerate(float(v) for v in table.get_array(name)[0]):
+        for place, value in enumerate(index):
             if math.isclose(value, wanted, rel_tol=1e-9, abs_tol=1e-12):
                 return place
         raise LibertyError(f"{what} {name} has no index entry {wanted:g}")
 
-    return float(table.get_array("values")[position("index_1", x, "index_1")][position("index_2", y, "index_2")])
+    return values[position(index_1, x, "index_1")][position(index_2, y, "index_2")]
 
 
 def constraint_tables(path, pins, cell, pin=None):

@@ -59,36 +59,49 @@ def manifest_differences(committed, current):
     return problems
 
 
-def rewritten_text(lib_path, cell, corner, header):
-    """The text that the current writer makes of the values read back from a committed unit."""
+def read_unit(lib_path, cell):
+    """A committed unit's values in the form characterise hands to the writer: the capacitance of each input,
+    the delay arcs by kind, and the constraint tables by label."""
     try:
         pins = liberty.read_pins(lib_path, cell)
         capacitance = {}
         for pin in cell.inputs:
-            if any(pins[pin].get(key) is None for key in CAPACITANCE_KEYS):
-                raise StaleError(f"{lib_path}: pin {pin} lacks a capacitance")
+            for key in CAPACITANCE_KEYS:
+                if pins[pin].get(key) is None:
+                    raise StaleError(f"{lib_path}: pin {pin} has no {key}")
             capacitance[pin] = {key: float(pins[pin].get(key)) for key in CAPACITANCE_KEYS}
 
-        # read each delay arc back in the form that characterise hands to the writer
+        # read each delay arc, the clock gate's from its two groups
         found = liberty.arc_tables(lib_path, pins, cell)
         arcs = {}
         for kind, related, types in _arc_groups(cell):
             for (pin, timing_type, name), table in found.items():
                 if pin == related and timing_type in types:
-                    slews, loads, values = liberty.read_table(table, f"{lib_path} {related} {name}")
+                    slews, loads, values = liberty.read_table(table, f"{lib_path} {name}")
                     arcs.setdefault(kind, {"slews": slews, "loads": loads})[name] = values
+            if kind in arcs and set(arcs[kind]) != {"slews", "loads", *liberty.TABLES}:
+                missing = sorted(set(liberty.TABLES) - set(arcs[kind]))
+                raise StaleError(f"{lib_path}: no {', '.join(missing)} table from {related} to {cell.output}")
+
+        # read the constraint tables of every constrained pin
         tables = {}
         for entry in cell.constrained_pins:
             for (timing_type, name), table in liberty.constraint_tables(lib_path, pins, cell, entry.pin).items():
-                data_slews, clock_slews, values = liberty.read_table(table, f"{lib_path} {entry.pin} {timing_type}")
+                data_slews, clock_slews, values = liberty.read_table(table, f"{lib_path} {timing_type} {name}")
                 tables[f"{entry.pin}_{timing_type}_{name}"] = {
                     "timing_type": timing_type, "group": name, "pin": entry.pin, "values": values,
                     "data_slews": data_slews, "clock_slews": clock_slews}
-        text = liberty.cell_text(cell, kit.cell_area(cell.name), capacitance, timing.loads_ff(cell.drive),
-                                 arcs.get("clk2q"), tables, arcs.get("comb"))
-        return liberty.library_text(corner, header, [text], characterise.GENERATOR, cell.name)
+        return capacitance, arcs, tables
     except liberty.LibertyError as err:
         raise StaleError(str(err)) from None
+
+
+def rewritten_text(lib_path, cell, corner, header, unit=None):
+    """The text that the current writer makes of the values read back from a committed unit."""
+    capacitance, arcs, tables = unit or read_unit(lib_path, cell)
+    text = liberty.cell_text(cell, kit.cell_area(cell.name), capacitance, timing.loads_ff(cell.drive),
+                             arcs.get("clk2q"), tables, arcs.get("comb"))
+    return liberty.library_text(corner, header, [text], characterise.GENERATOR, cell.name)
 
 
 def text_differences(lib_path, text):
@@ -126,35 +139,19 @@ def _spot_name(kind, cell, name, load):
     return f"{prefix}{name} at slew {SPOT_SLEW_PS} ps, load {load:g} fF"
 
 
-def committed_spot_values(lib_path, cell):
+def committed_spot_values(lib_path, cell, unit=None):
     """The committed values that the spot runs of one unit reproduce, and the delay arcs that the file has."""
+    capacitance, arcs, _ = unit or read_unit(lib_path, cell)
+    values = {f"pin {pin} {key}": figures[key] for pin, figures in capacitance.items() for key in CAPACITANCE_KEYS}
+    load = timing.loads_ff(cell.drive)[SPOT_LOAD_INDEX]
     try:
-        pins = liberty.read_pins(lib_path, cell)
-        values = {}
-        for name in cell.inputs:
-            for key in CAPACITANCE_KEYS:
-                if pins[name].get(key) is None:
-                    raise StaleError(f"{lib_path}: pin {name} has no {key}")
-                values[f"pin {name} {key}"] = float(pins[name].get(key))
-
-        # read each arc's tables at the spot point, the clock gate's from its two groups
-        load = timing.loads_ff(cell.drive)[SPOT_LOAD_INDEX]
-        tables = liberty.arc_tables(lib_path, pins, cell)
-        arcs = set()
-        for kind, related, types in _arc_groups(cell):
-            found = {name: table for (pin, timing_type, name), table in tables.items()
-                     if pin == related and timing_type in types}
-            if not found:
-                continue
-            arcs.add(kind)
+        for kind, arc in arcs.items():
             for name in liberty.TABLES:
-                if name not in found:
-                    raise StaleError(f"{lib_path}: no {name} table from {related} to {cell.output}")
-                values[_spot_name(kind, cell, name, load)] = liberty.grid_value(
-                    found[name], SPOT_SLEW_PS, load, f"{lib_path} {name}")
-        return values, arcs
+                values[_spot_name(kind, cell, name, load)] = liberty.grid_point(
+                    arc["slews"], arc["loads"], arc[name], SPOT_SLEW_PS, load, f"{lib_path} {name}")
     except liberty.LibertyError as err:
         raise StaleError(str(err)) from None
+    return values, set(arcs)
 
 
 def _arc_groups(cell):
@@ -168,19 +165,16 @@ def _arc_groups(cell):
     return groups
 
 
-def committed_constraint_values(lib_path, cell):
+def committed_constraint_values(lib_path, cell, unit=None):
     """Each committed constraint table of every constrained pin at the spot grid point, by table label."""
+    _, _, tables = unit or read_unit(lib_path, cell)
     try:
-        pins = liberty.read_pins(lib_path, cell)
-        found = {}
-        for entry in cell.constrained_pins:
-            for (timing_type, name), value in liberty.constraint_values(
-                    lib_path, pins, cell, SPOT_DATA_SLEW_PS, SPOT_CLOCK_SLEW_PS, entry.pin).items():
-                found[(entry.pin, timing_type, name)] = value
+        return {label: liberty.grid_point(entry["data_slews"], entry["clock_slews"], entry["values"],
+                                          SPOT_DATA_SLEW_PS, SPOT_CLOCK_SLEW_PS,
+                                          f"{lib_path} {entry['timing_type']} {entry['group']}")
+                for label, entry in tables.items()}
     except liberty.LibertyError as err:
         raise StaleError(str(err)) from None
-    return {table.label(cell): found[(table.data(cell), table.timing_type(cell), table.group)]
-            for table in constraints.tables(cell) if (table.data(cell), table.timing_type(cell), table.group) in found}
 
 
 def spot_decks(cell, corner, netlist, thresholds, arcs, written=None):
@@ -269,10 +263,12 @@ def check(cells, corners, committed, build, workers, pending=(), spot=True):
         except (liberty.LibertyError, kit.KitError) as err:
             inputs[unit] = [str(err)]
             continue
+        unit_values = None
         try:
             current = manifests.manifest(cell, corner, unit_deck_list, characterise.GENERATOR, header_path)
             found = manifest_differences(read_manifest(manifests.manifest_path(lib_path)), current)
-            found += text_differences(lib_path, rewritten_text(lib_path, cell, corner, header))
+            unit_values = read_unit(lib_path, cell)
+            found += text_differences(lib_path, rewritten_text(lib_path, cell, corner, header, unit_values))
         except (StaleError, manifests.ManifestError, kit.KitError) as err:
             found = [str(err)]
         if found:
@@ -282,12 +278,12 @@ def check(cells, corners, committed, build, workers, pending=(), spot=True):
 
         # plan the spot runs; an arc left out of the file must stand in the pending list
         try:
-            committed_values, arcs = committed_spot_values(lib_path, cell)
+            committed_values, arcs = committed_spot_values(lib_path, cell, unit_values)
             for kind, name in characterise.arc_keys(cell).items():
                 arc_key = f"arc:{cell_name}/{corner_name}/{name}"
                 if kind not in arcs and arc_key not in pending:
                     raise StaleError(f"{lib_path} has no {name.replace('_', ' ')} arc and no pending row {arc_key}")
-            written = committed_constraint_values(lib_path, cell)
+            written = committed_constraint_values(lib_path, cell, unit_values)
             for table in constraints.tables(cell):
                 key = f"arc:{cell_name}/{corner_name}/{table.label(cell)}"
                 if table.label(cell) not in written and key not in pending:

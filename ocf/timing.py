@@ -181,18 +181,24 @@ def _edge(t, clock, out, start, end, clock_edge, out_edge, vdd, th):
     return (t_out - t_in) * 1e12, transition * 1e12
 
 
-def measure_clk2q(run_dir, deck, *, points, settles, vdd, active_edge, output_inverted, thresholds):
-    plots = read_raw(Path(run_dir) / "clk2q.raw")
+def _points(run_dir, raw, points, settles, times_of):
+    """Each point of a deck's raw file: slew, load, the plot, its times in seconds and a name for messages."""
+    plots = read_raw(Path(run_dir) / raw)
     if len(plots) != len(points):
         raise MeasureError(f"{len(plots)} plots for {len(points)} points")
-    results = []
     for (slew_ps, load), settle, plot in zip(points, settles, plots):
+        where = f"slew {slew_ps} ps, load {load} fF"
+        times = {k: v * 1e-12 for k, v in times_of(slew_ps, settle).items()}
+        times["stop"] = _reached_stop(plot["time"], times["stop"], where)
+        yield slew_ps, load, plot, times, where
+
+
+def measure_clk2q(run_dir, deck, *, points, settles, vdd, active_edge, output_inverted, thresholds):
+    results = []
+    for slew_ps, load, plot, times, where in _points(run_dir, "clk2q.raw", points, settles, clk2q_times):
         t = plot["time"]
         clock = plot["v(clk)"]
         out = plot["v(out)"]
-        where = f"slew {slew_ps} ps, load {load} fF"
-        times = {k: v * 1e-12 for k, v in clk2q_times(slew_ps, settle).items()}
-        times["stop"] = _reached_stop(t, times["stop"], where)
         high_after_one = 0.0 if output_inverted else vdd
         high_after_zero = vdd - high_after_one
 
@@ -257,17 +263,11 @@ def comb_times(slew_ps, settle):
 
 
 def measure_comb(run_dir, deck, *, points, settles, vdd, thresholds):
-    plots = read_raw(Path(run_dir) / "comb.raw")
-    if len(plots) != len(points):
-        raise MeasureError(f"{len(plots)} plots for {len(points)} points")
     results = []
-    for (slew_ps, load), settle, plot in zip(points, settles, plots):
+    for slew_ps, load, plot, times, where in _points(run_dir, "comb.raw", points, settles, comb_times):
         t = plot["time"]
         signal = plot["v(in)"]
         out = plot["v(out)"]
-        where = f"slew {slew_ps} ps, load {load} fF"
-        times = {k: v * 1e-12 for k, v in comb_times(slew_ps, settle).items()}
-        times["stop"] = _reached_stop(t, times["stop"], where)
 
         # check the output before and after each edge
         _expect_level(t, out, times["t1"], 0.0, vdd, f"{where}, before the input rises")

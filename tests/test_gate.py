@@ -258,6 +258,7 @@ def test_enable_falling_just_before_the_clock_fails_by_the_low_level(setup_bench
 
 
 @pytest.mark.xfail(strict=True, reason=(
+    "Listed miss, the issue's second ngspice trial is not met: no GCLK dip fails a trial in this kit's ICGx2. "
     "ICGx2 at tt_0p70v_25c, slews 20 ps: hold trials of the falling ENA edge at 0.5 to 10 ps all pass, "
     "GCLK dips at most 0.3% of VDD while high (to 0.698 V), as in the reference run. No dip failed any hold "
     "trial of the falling ENA edge at tt_0p70v_25c over all 16 pairs of data and clock slew (5 to 320 ps, "
