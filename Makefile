@@ -12,12 +12,15 @@ CORNER_SPECS = corners/reference.toml corners/default.toml
 ALL_CORNERS = tt_0p70v_25c ss_0p63v_m40c ss_0p63v_125c ff_0p77v_125c tt_0p50v_25c
 CORNERS ?= $(ALL_CORNERS)
 SAMPLE_CORNER = tt_0p70v_25c
-SAMPLE_CELLS = DFFHQNx1_ASAP7_75t_R DFFLQNx2_ASAP7_75t_R
+# DFFLQNx2 left the sample with the scan flop: CI on 2 cores took 44 min 20 s without it (run V in
+# reports/runs.md), and the scan flop's units and the new checks would have taken it past 45 minutes
+SAMPLE_CELLS = DFFHQNx1_ASAP7_75t_R
 # cells outside the sample whose committed constraint tables the push-out check covers at the sample corner
-PUSHOUT_CELLS = DHLx1_ASAP7_75t_R DLLx2_ASAP7_75t_R ICGx2_ASAP7_75t_R
+PUSHOUT_CELLS = DFFLQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx2_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFHx1_ASAP7_75t_R
 WORKERS ?= 0
 
-.PHONY: all venv characterise merge check test sample sample-merge fault-unit misses stale pushout signoff units pending memory report clean
+.PHONY: all venv characterise merge check test sample sample-merge fault-unit misses stale pushout mapping paths signoff \
+	units pending memory report clean
 
 # full run: characterise, commit-ready copies in lib/, merged libraries
 all: venv
@@ -42,7 +45,7 @@ merge: venv
 # every test, the CI sample, stale units, sign-off and the open items; the list is printed whatever failed
 check: venv
 	rm -rf build/reports
-	status=0; $(MAKE) -k test sample sample-merge misses stale pushout signoff || status=$$?; \
+	status=0; $(MAKE) -k test sample sample-merge misses stale pushout mapping paths signoff || status=$$?; \
 	$(MAKE) --no-print-directory units || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -64,10 +67,10 @@ sample-merge:
 	  $(OCF) merge --corner $$corner $$rebuilt || exit 1; \
 	done
 
-# remake one sample unit from the sample's cached runs and merge its corner, as a planted fault's build
+# a planted fault's build: one committed unit written again from its values by the current writer,
+# without simulating, and its corner merged
 fault-unit:
-	$(OCF) --build build/sample characterise --corners $(CORNER_SPECS) --corner $(SAMPLE_CORNER) \
-	  --cell $(FAULT_CELL) --workers 1
+	$(OCF) --build build/sample rewrite --corners $(CORNER_SPECS) --corner $(SAMPLE_CORNER) --cell $(FAULT_CELL)
 	$(OCF) merge --corner $(SAMPLE_CORNER) --rebuilt build/sample
 
 misses:
@@ -82,6 +85,14 @@ pushout:
 	time $(OCF) pushout --corners $(CORNER_SPECS) --corner $(SAMPLE_CORNER) --cell $(SAMPLE_CELLS) --workers $(WORKERS)
 	time $(OCF) pushout --corners $(CORNER_SPECS) --corner $(SAMPLE_CORNER) --cell $(PUSHOUT_CELLS) --libs lib \
 	  --workers $(WORKERS)
+
+# the merged libraries under Yosys: two counters and a latch register at every corner
+mapping:
+	time $(OCF) mapping --corner $(ALL_CORNERS)
+
+# whole timed paths through the merged libraries, OpenSTA against ngspice, at every corner
+paths:
+	time $(OCF) paths --corner $(ALL_CORNERS) --workers $(WORKERS)
 
 signoff:
 	time signoff run signoff/ocf.toml

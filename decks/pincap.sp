@@ -15,6 +15,11 @@ x1 <<PORTS>> <<CELL>>
 cload out 0 <<LOAD>>
 .save v(pin) i(vpin)
 
+* ngspice's default abstol (1 pA) is at the leakage of a 7 nm device, and at 0.5 V a node of SDFHx1 that
+* only leakage holds kept Newton from converging, so steps fell to 0.01 ps and a run took 30 minutes;
+* at 100 pA, still 1e-5 of the pin current on an edge, the run takes seconds
+.options abstol=1e-10
+
 .control
 set filetype=binary
 set appendwrite

@@ -3,17 +3,19 @@ Design review
 
 This is the project's own table of the design review's findings (the design
 review, section Findings) and the status of each in the current build. The
-status is that of the fourth part built: clock-to-Q delay and slew tables, pin
+status is that of the fifth part built: clock-to-Q delay and slew tables, pin
 capacitance, and setup and hold by the push-out rule, of DFFHQNx1 and
-DFFLQNx2, and the latches DHLx1 and DLLx2 and the clock gate ICGx2 with their
-D-to-Q and CLK-to-GCLK arcs and the clock-gate trial rule, all at all five
-corners, with the corner specs, the shipped-corner guard, the temperature
-flag, the CI sample, the stale-unit check (input manifests, the committed
-text against the writer, spot points and constraint tightness) and the
-push-out check, judged by ``signoff run``, and with the clock-to-output and
-constraint decks on ngspice's step control (the cases found in that work are
-at the end). Where a fix is not built yet, the row names its row in the
-misses list, and you can follow that row until it is removed.
+DFFLQNx2, the latches DHLx1 and DLLx2 and the clock gate ICGx2 with their
+D-to-Q and CLK-to-GCLK arcs and the clock-gate trial rule, and the scan flop
+SDFHx1 with its four constrained entries, all at all five corners, with the
+corner specs, the shipped-corner guard, the temperature flag, the CI sample
+(DFFHQNx1), the stale-unit check (input manifests, the committed text against
+the writer, spot points and constraint tightness), the push-out check, the
+Yosys mapping and the timed paths, judged by ``signoff run``, and with the
+clock-to-output and constraint decks on ngspice's step control (the cases
+found in that work are at the end). Where a fix is not built yet, the row
+names its row in the misses list, and you can follow that row until it is
+removed.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +206,7 @@ for them. Each fix is the rule that the part must follow when it is built.
        strike.
      - Not built yet, pending row ``spec:window-profile``.
    * - S4. CI passes with stale committed files
-     - CI rebuilds only the two flip-flops at the reference corner. A change
+     - CI rebuilds only DFFHQNx1 at the reference corner. A change
        to another cell's deck, or anything that moves a product corner,
        leaves the committed ``lib/`` files unchecked against the sources.
      - Serious
@@ -218,7 +220,8 @@ for them. Each fix is the rule that the part must follow when it is built.
        naming the unit; a committed delay edited by 1.1% at its spot point
        fails and one edited by 0.9% passes (ngspice at ``ff_0p77v_125c``);
        a missing or garbled manifest or Liberty fails. The ``stale`` step
-       of ``make check`` over all ten units in CI run E.
+       of ``make check`` over all ten units in CI run E, and over every
+       committed unit in each later CI run.
 
 Review of the first part as built
 ---------------------------------
@@ -371,9 +374,14 @@ window profile, which is not built yet.
        20 ps), which cut the CPU time of a clock-to-output point about
        tenfold and of a constraint trial about threefold, by two to six
        times at the slow corners and hardly at the typical one (runs J
-       and K). DFFLQNx2 leaves the sample when CI passes 45 minutes, which
-       it does not today (29 minutes in run L).
-     - Runs E, H and L of ``reports/runs.md``, line by line.
+       and K). DFFLQNx2 leaves the sample when CI passes 45 minutes. CI
+       took 44 min 20 s on 2 cores in run V, before the scan flop, the
+       mapping and the timed paths were added, so DFFLQNx2 left the sample
+       with this part. Its committed units are held by their manifests,
+       text, spot points and tightness, and by the push-out check at the
+       sample corner.
+     - Runs E, H, L and V of ``reports/runs.md``, line by line, and the CI
+       run of the scan-flop part recorded there.
    * - T5. Nothing independent checked the push-out definition
      - With ``differs`` set, a reference delay taken from the wrong clock
        edge makes the 10% limit meaningless, and the tightness check and
@@ -385,8 +393,11 @@ window profile, which is not built yet.
        at the written value and times the output with ngspice
        ``.measure``. The delay must be at most 1.1 times the written delay
        table, and 1 ps short it must exceed that bound or the capture must
-       fail.
-     - ``make check`` in CI (run H). ``tests/test_pushout.py``
+       fail. It covers the sample unit and, from ``lib/``, DFFLQNx2, the
+       latches, the clock gate and all 16 tables of SDFHx1 at
+       ``tt_0p70v_25c``; an SE table whose rising edge stores 0 is bounded
+       by the output edge of the stored state.
+     - ``make check`` in CI (run H, and the CI run of the scan-flop part). ``tests/test_pushout.py``
        applies ``tests/faults/reference_wrong_edge.patch`` to a copy, which
        finds a setup of 1.25 ps where the product finds about 10 ps, and the
        check fails on it (111 ps against a bound of 74 ps). Unit tests of the
@@ -591,9 +602,13 @@ and run G was made with the fixes.
      - ``make fault-unit`` remakes DFFLQNx2 from the sample's cache. Without
        the cache it is a one-core run of the whole unit.
      - Minor
-     - None while DFFLQNx2 stays in the sample. If it leaves, the fault's
-       build must change with it.
-     - The fault's time in run H's ``signoff run``.
+     - DFFLQNx2 has left the sample, so the fault's build no longer
+       simulates. ``make fault-unit`` writes the committed unit again from
+       its values with the patched writer (``python -m ocf rewrite``), which
+       is where the fault sits, and merges the corner.
+     - ``tests/test_cli.py::test_rewrite_writes_a_committed_unit_again_with_its_pending_rows``
+       and the fault item of ``signoff run`` in the CI run of the scan-flop
+       part.
 
 Cases found while building the corners part
 -------------------------------------------
@@ -624,7 +639,9 @@ These cases were found by running the part, not by a reviewer.
    * - P2. A killed run leaves its workers running
      - Stopping ``make`` with a signal ends the parent process, but joblib's
        worker processes finish the decks already handed to them and their
-       ngspice runs go on for minutes.
+       ngspice runs go on for minutes. In run Z the four workers of the
+       stopped DLLx2 run went on for 45 minutes, on cores that the other
+       runs of the session needed.
      - Minor
      - None. The workers write only complete cache entries, by an atomic
        rename, and a later run reuses or reruns them as for any cache
@@ -905,3 +922,211 @@ worked cases through it with short ngspice and ``signoff`` runs at
        library's fall thresholds, and the README says the disabled check
        starts after the cycle that writes the old enable.
      - ``tests/test_gate.py::test_fall_thresholds_time_the_falling_edges``.
+
+Cases found while building the scan flop, the mapping and the timed paths
+--------------------------------------------------------------------------
+
+These cases came up while SDFHx1, the Yosys mapping check and the timed
+paths were built. The rows marked "shown" were reproduced by running the
+code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Z1. SE stores the complement of its level where D is high and SI low (shown)
+     - SE matters only where D and SI differ. With D high and SI low a
+       rising SE stores 0, so a trial that took the output edge from the
+       pin's level would wait for QN to fall while it rises, and fail every
+       trial.
+     - Serious
+     - SE is measured twice, once for each pair, and the trial, the
+       push-out check and the clock gate's enabled flag take the output
+       edge from the state that the cell stores (``Cell.stored``, from
+       ``next_state``), not from the pin's level.
+     - ``tests/test_constraints.py::test_scan_enable_output_edge_follows_the_stored_state``,
+       ``tests/test_pushout.py::test_scan_enable_edges_follow_the_stored_state``,
+       and the SE tables of the SDFHx1 units (run W).
+   * - Z2. Two groups of one pin and timing type could not be told apart (shown)
+     - SE carries two ``setup_rising`` groups. The reader keyed a pin's
+       tables by timing type and table name and stopped on the second
+       group, and a label by pin alone named both tables alike.
+     - Serious
+     - Each group of a cell with several entries carries its entry's
+       ``when``, the reader selects groups by ``when`` (compared as logic,
+       so ``SI & !D`` and ``!D & SI`` are one condition) and refuses a
+       ``when`` of no entry, and labels of a pin measured twice carry the
+       held levels (``SE_D1_SI0_...``).
+     - ``tests/test_liberty.py::test_scan_flop_tables_are_read_back_by_when``,
+       ``test_group_under_a_when_of_no_entry_fails`` and
+       ``test_a_when_written_in_another_order_is_the_same_condition``.
+   * - Z3. A held pin left out of the ``when`` (shown)
+     - A first rule left out of the ``when`` every held input whose level
+       alone does not change how the pin moves the stored state, so SI's
+       groups read ``SE`` and D's ``!SE``. The logic leaves D free while SI
+       is measured, but the mux's stacks do not (Z8).
+     - Serious
+     - Every held input enters the ``when``: D carries ``!SE & !SI``, SI
+       ``!D & SE``, SE ``!D & SI`` and ``D & !SI``, and ICGx2's ENA and SE
+       ``!SE`` and ``!ENA`` (their values unchanged). Only the Liberty text
+       changed, so SDFHx1's units were written again from the cache.
+     - ``tests/test_specs.py::test_scan_flop_entries_store_when_and_label``,
+       ``test_the_when_of_an_entry_names_every_held_input`` and
+       ``test_when_and_label_of_the_gate_and_a_plain_flop``; the stale
+       text check of the ICGx2 and SDFHx1 units.
+   * - Z4. XOR bound as loosely as OR (shown)
+     - ``logic_value`` read ``A & B ^ C`` as ``(A & B) ^ C``. Liberty and
+       OpenSTA read it as ``A & (B ^ C)``. No cell uses ``^`` today.
+     - Minor
+     - ``^`` binds tighter than ``&``.
+     - ``tests/test_specs.py::test_logic_value_binds_xor_before_and``.
+   * - Z5. The writer dropped a table of no entry, silently (shown)
+     - A table whose held levels match no entry of its pin, or whose pin
+       is not constrained, was left out of the Liberty with no message.
+     - Minor
+     - Both are errors of the writer.
+     - ``tests/test_liberty.py::test_scan_flop_table_of_no_entry_fails`` and
+       ``test_a_table_of_a_pin_that_is_not_constrained_fails``.
+   * - Z6. The latch register cannot map at ``ss_0p63v_m40c`` (shown)
+     - DLLx2 is not in that corner's library, so Yosys maps the
+       negative-level bits onto DHLx1 with an inverted clock, and the check
+       fails. A first fix excused the whole design while the absent cell had
+       its pending row, which also hid a DHLx1 written ``enable : "!CLK"``
+       (the reviewer's case G2 below).
+     - Minor
+     - The latch register is two designs, one per level. A design all of
+       whose expected cells are absent while ``signoff/pending`` holds each
+       one's ``ocf:liberty:<cell>/<corner>/present`` row is a listed miss,
+       printed as such; any other design is judged whole.
+     - ``tests/test_mapping.py::test_a_left_out_cell_with_its_pending_row_is_a_listed_miss``
+       and ``test_the_row_of_a_left_out_cell_does_not_excuse_a_fault_of_another``.
+   * - Z7. One capacitance run of SDFHx1 took 30 minutes (shown)
+     - At ``tt_0p50v_25c`` the capacitance decks of SDFHx1's CLK and D took
+       about 1,900 and 806 s of CPU, against 10 to 140 s for every other
+       deck, with steps down to 0.01 ps where nothing switched. The stale
+       check re-runs every capacitance deck in CI, where the two would
+       have added about 15 minutes on 2 cores and taken CI past 60.
+       ``rshunt``, ``gmin``, ``itl4``, ``vntol``, ``reltol`` and Gear
+       integration did not help.
+     - Serious
+     - The capacitance deck sets ``abstol`` to 100 pA (ngspice's default,
+       1 pA, is the leakage of a 7 nm device). The same decks then ran in
+       12 to 17 s and their values moved by at most 0.15% (run X). The deck
+       text changed for every unit, so every committed unit was made again
+       from an empty cache with the current decks (run Y).
+     - The stale check's manifests and spot points of every unit in the CI
+       run of this part.
+   * - Z8. SI's setup held only with D low (shown)
+     - SI was measured with SE high and D low, and its groups carried
+       ``when : "SE"``, which leaves D free. In one ``signoff run`` the
+       arcs check tried D high and found the cell still failing at
+       21.38 ps where the table gives 19.38 ps (setup of SI's falling edge
+       at ``tt_0p70v_25c``, clock slew 20 ps, SI slew 80 ps); in the next
+       run it tried D low and the same item passed. The logic does not
+       depend on D while SE is high, but the mux's stacks do.
+     - Serious
+     - The ``when`` names every held input (Z3), so each table claims
+       only the side state it was measured at, and signoff tries only that
+       one. The tables of SI with D high and of D with SI high are not
+       built yet: ``spec:sdfhx1-side-states`` in ``signoff/pending``.
+     - signoff's arcs items ``CLK-SI@!D&SE`` and ``CLK-D@!SE&!SI`` in the CI
+       run of this part.
+
+Review of the scan flop, the mapping and the timed paths
+--------------------------------------------------------
+
+A fresh reviewer, given only the architecture, the issue and the change,
+worked cases through it by reading the code and running the unit tests, the
+mapping at two corners and the timed paths at two corners. The rows marked
+"shown" were reproduced.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1. A stage table at half its value passed the timed paths (shown)
+     - In a copy of the ``tt_0p50v_25c`` library with ICGx2's ``cell_rise``
+       halved, the stage error was 48% but the whole-path errors were
+       -9.99% and -9.39%, and the check passed. With DHLx1's D-to-Q rise and
+       fall tables swapped it passed too (+3.31%, -2.11%). The hand sum
+       reads the same library as OpenSTA, so it checks only how the tables
+       are read, and the README said it would catch a factor of 2.
+     - Serious
+     - Each stage's own delay in OpenSTA must lie within 25% of its
+       ngspice delay, the project's own bound, so a stage at half or twice
+       the cell fails however small its share of the path. The README says
+       what the hand sum checks and what it cannot. A swapped pair of
+       tables of nearly equal values still passes the path check; signoff's
+       arcs check judges every table against ngspice at 5% or 2 ps.
+     - ``tests/test_paths.py::test_stage_gate_bound_is_a_quarter_of_ngspice``
+       (24.99 and 25.01 ps against 20 ps, both sides),
+       ``test_stage_gate_finds_the_stage_off_in_either_order``.
+   * - G2. A listed miss excused every fault of the latch register (shown)
+     - At ``ss_0p63v_m40c``, with DHLx1 written ``enable : "!CLK"``, the
+       latch register was a listed miss because of DLLx2's pending row, and
+       the check passed.
+     - Minor
+     - As Z6: one design per latch level, and only a design all of whose
+       expected cells are absent with pending rows is a listed miss.
+     - As Z6.
+   * - G3. ``compare`` refused an earlier commit's ICGx2 (shown)
+     - The committed ICGx2 of the previous commit has no ``when``, and the
+       reader refused it as a reference.
+     - Minor
+     - A pin with one entry also takes its groups without a condition. Run
+       against the previous commit's five ICGx2 units, ``python -m ocf
+       compare`` finds every value unchanged.
+     - ``tests/test_liberty.py::test_a_pin_with_one_entry_reads_its_groups_without_a_condition``.
+   * - G4. ``spec:timed-paths`` stood in the pending list (shown)
+     - The check is built, and the issue says its gate is never pending.
+     - Minor
+     - The row is removed.
+     - ``signoff/pending``.
+   * - G5. The checked path has DHLx1, not DLLx2
+     - The architecture's path names DLLx2. No path times DLLx2's arcs or
+       DFFLQNx2's clock arc.
+     - Minor
+     - DLLx2 was not written at ``ss_0p63v_m40c`` when the check was built,
+       and only a latch open while the clock is high passes a rising
+       launch in the same phase. A second checked path, DFFLQNx2 into
+       SDFHx1, now times DFFLQNx2's clock arc and the scan flop. The
+       falling-edge twin through DLLx2 joins the check once DLLx2 is written
+       at every corner; until then no path times DLLx2.
+     - The path record in ``reports/runs.md``.
+   * - G6. Run records cited but missing (shown)
+     - The Makefile and this table cited runs V and W, which
+       ``reports/runs.md`` did not hold, and the Makefile said CI had passed
+       45 minutes where run V took 44 min 20 s.
+     - Minor
+     - Run V and the runs of this part are recorded, and the Makefile says
+       that DFFLQNx2 left the sample before CI would pass 45 minutes.
+     - ``reports/runs.md``.
+   * - G7. The planted fault applied only with fuzz (shown)
+     - ``git apply --check`` refused ``dfflqnx2_rising_edge.patch`` after
+       the writer changed near its hunk; ``patch`` applied it with fuzz 2.
+     - Minor
+     - The patch was made again against the current writer.
+     - signoff's faults item in the CI run of this part.
+   * - G8. Two entries of a pin under one condition were accepted (shown)
+     - D measured with SI low and again with SI high gives two entries
+       whose ``when`` is ``!SE``; their groups could not be told apart
+       when read back, which would show only after a full run.
+     - Minor
+     - ``read_cells`` refuses two entries of a pin whose conditions are the
+       same logic.
+     - ``tests/test_specs.py::test_two_entries_of_a_pin_under_one_condition_fail``.
+   * - G9. ``mapping`` ignored ``--build`` for its libraries
+     - ``python -m ocf --build X mapping`` mapped ``build/lib``.
+     - Minor
+     - ``--libs`` defaults to ``<build>/lib``, as in ``paths``.
+     - Read in ``ocf/mapping.py``; the tests pass ``--libs``.

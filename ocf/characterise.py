@@ -121,13 +121,14 @@ def assemble_constraints(cell, results):
             misses[label] = "; ".join(errors)
         else:
             tables[label] = {"timing_type": table.timing_type(cell), "group": table.group, "pin": table.data(cell),
-                             "values": values,
+                             "held": table.entry(cell).held, "values": values,
                              "data_slews": list(constraints.SLEWS_PS), "clock_slews": list(constraints.SLEWS_PS)}
 
     # leave out both tables of an edge whose setup and hold overlap
     for entry in cell.constrained_pins:
         for edge in constraints.EDGES:
-            pair = (constraints.Table("setup", edge, entry.pin), constraints.Table("hold", edge, entry.pin))
+            pair = (constraints.Table("setup", edge, entry.pin, entry.held),
+                    constraints.Table("hold", edge, entry.pin, entry.held))
             setup, hold = (tables.get(table.label(cell)) for table in pair)
             if setup is None or hold is None:
                 continue

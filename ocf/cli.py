@@ -7,7 +7,9 @@ import shutil
 import sys
 from pathlib import Path
 
-from ocf import characterise, compare, deck, kit, liberty, manifests, misses, pool, pushout, report, specs, stale, timing
+from ocf import (characterise, compare, deck, kit, liberty, manifests, mapping, misses, pool, pushout, report, specs,
+                 stale, timing)
+from ocf import paths as timed_paths
 
 
 def _workers(value):
@@ -115,6 +117,31 @@ def cmd_publish(args):
         shutil.copyfile(path, lib_path)
         shutil.copyfile(manifest, manifests.manifest_path(lib_path))
         print(f"ocf: {lib_path} and its manifest written", file=sys.stderr)
+    return 0
+
+
+def cmd_rewrite(args):
+    """Write committed units again from their values with the current writer, as built units of the build folder."""
+    units = _select(specs.read_cells(args.cells), read_checked_corners(args.corners), args.cell, [args.corner])
+    rows = misses.read_pending(args.pending)
+    for cell, corner in units:
+        committed = Path(args.committed, corner.name, f"{cell.name}.lib")
+        if not committed.is_file():
+            raise stale.StaleError(f"{committed}: no committed unit to write again")
+        header_path = liberty.shipped_seq_library(corner.process)
+        text = stale.rewritten_text(committed, cell, corner, liberty.read_header(header_path))
+        out = Path(args.build) / "lib" / corner.name / f"{cell.name}.lib"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+
+        # the unit keeps the misses that the pending list holds for it
+        summary = {"cell": cell.name, "corner": corner.name, "header_from": header_path.name,
+                   "rewritten_from": str(committed), "decks": 0, "cached": 0, "cpu_s": 0.0, "misses": {}}
+        summary["misses"] = {key: reason for key, reason in rows if misses.belongs(key, summary)}
+        record = Path(args.build) / "units" / corner.name / f"{cell.name}.json"
+        record.parent.mkdir(parents=True, exist_ok=True)
+        record.write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
+        print(f"ocf: {out} written again from {committed}, no simulation", file=sys.stderr)
     return 0
 
 
@@ -254,6 +281,15 @@ def main(argv=None):
     publish.add_argument("--committed", default="lib")
     publish.set_defaults(func=cmd_publish)
 
+    again = sub.add_parser("rewrite", help="write committed units again with the current writer, without simulating")
+    again.add_argument("--cells", default="cells.toml")
+    again.add_argument("--corners", nargs="+", default=["corners/reference.toml", "corners/default.toml"])
+    again.add_argument("--committed", default="lib")
+    again.add_argument("--pending", default="signoff/pending")
+    again.add_argument("--corner", required=True)
+    again.add_argument("--cell", nargs="+", required=True)
+    again.set_defaults(func=cmd_rewrite)
+
     memory = sub.add_parser("memory", help="peak memory of one 49-point clock-to-output deck")
     memory.add_argument("--cells", default="cells.toml")
     memory.add_argument("--corners", default="corners/reference.toml")
@@ -306,6 +342,9 @@ def main(argv=None):
     summary.add_argument("--corner", nargs="*", help="also the worst errors of each of these corners")
     summary.add_argument("--by-arc", action="store_true", help="the worst errors of each arc apart")
     summary.set_defaults(func=cmd_report)
+
+    mapping.add_parser(sub)
+    timed_paths.add_parser(sub)
 
     args = parser.parse_args(argv)
     try:

@@ -19,8 +19,9 @@ def tables(path, cell):
         label = name if timing_type in ("rising_edge", "falling_edge") else f"{related} {timing_type} {name}"
         found[label] = liberty.read_table(group, f"{path} {label}")
     for entry in cell.constrained_pins:
-        lead = "" if entry.pin == cell.data else f"{entry.pin} "
-        for (timing_type, name), group in liberty.constraint_tables(path, pins, cell, entry.pin).items():
+        lead = "" if entry.pin == cell.data else f"{cell.pin_label(entry)} "
+        for (timing_type, name), group in liberty.constraint_tables(path, pins, cell, entry.pin,
+                                                                     cell.when(entry)).items():
             found[f"{lead}{timing_type} {name}"] = liberty.read_table(group, f"{path} {lead}{timing_type} {name}")
     return found
 

@@ -10,6 +10,7 @@ from ocf import bisect, gate, pool, timing
 from ocf.deck import PLACEHOLDER, fill, spice_number
 from ocf.measure import MeasureError, crossing, crossings, value_at
 from ocf.raw import read_raw
+from ocf.specs import Constrained
 
 SLEWS_PS = (5, 20, 80, 320)
 CHECKS = ("setup", "hold")
@@ -39,12 +40,20 @@ class Table:
     check: str
     edge: str
     pin: str | None = None
+    # the held levels, where the pin has more than one entry; None takes the pin's one entry
+    held: tuple | None = None
 
     def timing_type(self, cell):
         return f"{self.check}_{'rising' if cell.constraint_edge == 'rise' else 'falling'}"
 
     def data(self, cell):
         return self.pin or cell.data
+
+    def entry(self, cell):
+        """The constrained entry of the table: its pin and the inputs held while it is measured."""
+        if self.held is not None:
+            return Constrained(self.data(cell), self.held)
+        return Constrained(self.data(cell), tuple(sorted(cell.held(self.data(cell)).items())))
 
     @property
     def group(self):
@@ -56,11 +65,11 @@ class Table:
         return int((self.edge == "rise") == (self.check == "setup"))
 
     def label(self, cell):
-        return f"{self.data(cell)}_{self.timing_type(cell)}_{self.group}"
+        return f"{cell.pin_label(self.entry(cell))}_{self.timing_type(cell)}_{self.group}"
 
     def deck_label(self, cell):
         # a cell with one constrained pin names its decks by check and edge alone
-        prefix = f"{self.data(cell)}_" if len(cell.constrained_pins) > 1 else ""
+        prefix = f"{cell.pin_label(self.entry(cell))}_" if len(cell.constrained_pins) > 1 else ""
         return f"{prefix}{self.check}_{self.edge}"
 
 
@@ -69,7 +78,9 @@ TABLES = tuple(Table(check, edge) for check in CHECKS for edge in EDGES)
 
 def tables(cell):
     """The setup and hold tables of every constrained pin of a cell, pin by pin."""
-    return [Table(check, edge, entry.pin) for entry in cell.constrained_pins for check in CHECKS for edge in EDGES]
+    pins = [entry.pin for entry in cell.constrained_pins]
+    return [Table(check, edge, entry.pin, entry.held if pins.count(entry.pin) > 1 else None)
+            for entry in cell.constrained_pins for check in CHECKS for edge in EDGES]
 
 
 @dataclass(frozen=True)
@@ -89,10 +100,20 @@ class Bench:
     clock_slew_ps: float
     captured: int
     pin: str | None = None
+    held: tuple | None = None
 
     @property
     def data(self):
         return self.pin or self.cell.data
+
+    @property
+    def entry(self):
+        return Table("setup", "rise", self.data, self.held).entry(self.cell)
+
+    @property
+    def stored(self):
+        """The state that the captured level of the data pin stores, with the held inputs at their levels."""
+        return self.cell.stored(self.entry, self.captured)
 
     @property
     def load_ff(self):
@@ -141,7 +162,8 @@ class Bench:
         new = corner.vdd * self.captured
         keep = {key: f"<<{key}>>" for key in TRIAL_KEYS + (("HIGH",) if self.gate else ())}
         clock_levels = {} if self.gate else {"CLOCK_IDLE": spice_number(idle), "CLOCK_ACTIVE": spice_number(active)}
-        renamed = timing.held_ports(cell, self.data, {cell.clock: "clk", self.data: "d", cell.output: "out"})
+        renamed = timing.held_ports(cell, self.data, {cell.clock: "clk", self.data: "d", cell.output: "out"},
+                                    self.entry.held)
         return fill("gate" if self.gate else "constraint", {
             **keep,
             **clock_levels,
@@ -246,8 +268,8 @@ class Trials:
             return gate.judge(plot["time"], plot["v(clk)"], plot["v(out)"], vdd=bench.corner.vdd,
                               clock_pct=th.input_rise, out_pct=th.output_rise, clock_fall_pct=th.input_fall,
                               out_fall_pct=th.output_fall, start=times["quiet"] * 1e-12,
-                              stop=times["stop"] * 1e-12, enabled=bool(bench.captured), reference=reference_ps)
-        out_edge = output_edge(cell, bench.captured)
+                              stop=times["stop"] * 1e-12, enabled=bool(bench.stored), reference=reference_ps)
+        out_edge = output_edge(cell, bench.stored)
         if cell.kind == "latch":
             # a latch's delay runs from the data edge that it lets through while transparent
             trigger, trigger_edge = plot["v(d)"], "rise" if bench.captured else "fall"
@@ -285,7 +307,7 @@ def _reference(trials, text=None):
                            f"reference trial fails ({verdict.reason})")
     # a clock gate's reference is the pair of its GCLK edges, and none where it stays low
     if bench.gate:
-        trials.reference_ps = (verdict.rise_ps, verdict.fall_ps) if bench.captured else None
+        trials.reference_ps = (verdict.rise_ps, verdict.fall_ps) if bench.stored else None
     else:
         trials.reference_ps = verdict.delay_ps
 
@@ -295,8 +317,11 @@ def row_deck(cell, corner, netlist, thresholds, table, clock_slew, data_slews=SL
     if {thresholds.input_rise, thresholds.input_fall} != {50.0}:
         raise MeasureError("the constraint deck places its edges by their 50% crossings, "
                            f"not the library's {thresholds.input_rise}/{thresholds.input_fall}%")
-    benches = [Bench(cell, corner, thresholds, s, clock_slew, table.captured, table.pin) for s in data_slews]
+    benches = [Bench(cell, corner, thresholds, s, clock_slew, table.captured, table.pin, table.held)
+               for s in data_slews]
     what = "data" if len(cell.constrained_pins) == 1 else table.data(cell)
+    if cell.pin_label(table.entry(cell)) != table.data(cell):
+        what += f" ({cell.when(table.entry(cell))})"
     plan = (f"{table.check} of the {table.edge} {what} edge, clock slew {clock_slew:g} ps, "
             f"data slews {' '.join(f'{s:g}' for s in data_slews)} ps, step {STEP_PS} ps scaled, "
             f"width {WIDTH_PS} ps, limits {BRACKET_LIMIT} and {BISECT_LIMIT}, {rule(cell)}")
@@ -347,10 +372,12 @@ def tightness_deck(cell, corner, netlist, thresholds, written, data_slew, clock_
     if not chosen:
         raise MeasureError(f"{cell.name} at {corner.name}: no constraint table to check")
 
-    # one bench, with one reference run, per constrained pin and captured level
-    pins = [entry.pin for entry in cell.constrained_pins]
-    keys = sorted({(table.data(cell), table.captured) for table in chosen}, key=lambda k: (pins.index(k[0]), -k[1]))
-    benches = tuple(Bench(cell, corner, thresholds, data_slew, clock_slew, captured, pin) for pin, captured in keys)
+    # one bench, with one reference run, per constrained entry and captured level
+    entries = list(cell.constrained_pins)
+    keys = sorted({(table.entry(cell), table.captured) for table in chosen},
+                  key=lambda k: (entries.index(k[0]), -k[1]))
+    benches = tuple(Bench(cell, corner, thresholds, data_slew, clock_slew, captured, entry.pin, entry.held)
+                    for entry, captured in keys)
     plan = (f"tightness at data slew {data_slew:g} ps, clock slew {clock_slew:g} ps, {rule(cell)}: "
             + ", ".join(f"{table.label(cell)} {written[table.label(cell)]:g} ps" for table in chosen))
     text, _ = trial_text(benches[0].template(plan), benches[0], benches[0].generous_ps())
@@ -369,7 +396,7 @@ def measure_tightness(run_dir, deck, *, benches, tables, plan, written):
         trials = Trials(bench, bench.template(plan), run_dir, bench.thresholds)
         _reference(trials, deck.text if index == 0 else None)
         for table in tables:
-            if (table.captured, table.data(bench.cell)) != (bench.captured, bench.data):
+            if (table.captured, table.entry(bench.cell)) != (bench.captured, bench.entry):
                 continue
             value = written[table.label(bench.cell)]
             at, short = trial(trials, table, value), trial(trials, table, value - 1)

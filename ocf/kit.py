@@ -1,5 +1,6 @@
 """Kit netlists and model cards"""
 
+import functools
 import gzip
 import hashlib
 import os
@@ -111,12 +112,19 @@ def _device_line(line):
     return " ".join(fields)
 
 
+@functools.lru_cache(maxsize=4)
+def _netlist_blocks(path, stamp):
+    """The subcircuits of a netlist file, read once for each size and time stamp of the file."""
+    return _subckts(_logical_lines(Path(path).read_text()))
+
+
 def extract_cell(cell, netlist=None):
     """The cell and its PM_ subcircuits, with devices renamed N* and no W."""
     path = Path(netlist) if netlist else netlist_path()
     if not path.is_file():
         raise KitError(f"kit netlist not found: {path}")
-    blocks = _subckts(_logical_lines(path.read_text()))
+    status = path.stat()
+    blocks = _netlist_blocks(str(path.resolve()), (status.st_size, status.st_mtime_ns))
     if cell not in blocks:
         raise CellMissing(f"cell {cell} is not in the kit's {path.name}")
 

@@ -150,29 +150,58 @@ def grid_point(index_1, index_2, values, x, y, what):
     return values[position(index_1, x, "index_1")][position(index_2, y, "index_2")]
 
 
-def constraint_tables(path, pins, cell, pin=None):
-    """Each constraint table group of one constrained pin (the data pin by default), by (timing_type, table name)."""
+def _when(group):
+    """A timing group's when condition, empty where it has none."""
+    when = group.get("when")
+    return "" if when is None else str(when).strip('"').strip()
+
+
+def same_condition(cell, first, second):
+    """Whether two when conditions (empty for none) hold at the same levels of the cell's inputs."""
+    try:
+        return specs.same_condition(first, second, cell.inputs[1:])
+    except specs.SpecError as err:
+        raise LibertyError(f"{cell.name}: when condition cannot be read ({err})") from None
+
+
+def constraint_tables(path, pins, cell, pin=None, when=None):
+    """Each constraint table group of one constrained pin (the data pin by default) under one when condition
+    (none by default), by (timing_type, table name); a condition that no entry of the pin has is an error.
+
+    A pin with one entry also takes its groups without a condition, as an earlier writer left them."""
     pin = pin or cell.data
+    allowed = [cell.when(entry) or "" for entry in cell.constrained_pins if entry.pin == pin]
     tables = {}
     for entry in pins[pin].get_groups("timing"):
         if str(entry.get("related_pin")).strip('"') != cell.clock:
             raise LibertyError(f"{path}: pin {pin} has a timing group related to another pin")
+        found = _when(entry)
+        if len(allowed) == 1 and not found:
+            found = allowed[0]
+        if not any(same_condition(cell, found, condition) for condition in allowed):
+            raise LibertyError(f"{path}: pin {pin} has a timing group when '{found}', which no "
+                               "constrained entry of the pin has")
+        if not same_condition(cell, found, when or ""):
+            continue
         timing_type = str(entry.get("timing_type"))
         for name in ("rise_constraint", "fall_constraint"):
-            table = entry.get_group(name)
-            if table is None:
+            # a table left out because it missed is simply absent; the parser's get_group asserts on that
+            found_tables = entry.get_groups(name)
+            if not found_tables:
                 continue
-            if (timing_type, name) in tables:
+            if (timing_type, name) in tables or len(found_tables) > 1:
                 raise LibertyError(f"{path}: two {timing_type} {name} tables")
-            tables[(timing_type, name)] = table
+            tables[(timing_type, name)] = found_tables[0]
     return tables
 
 
-def constraint_values(path, pins, cell, data_slew, clock_slew, pin=None):
-    """Each constraint table of one constrained pin at one grid point, by (timing_type, table name)."""
+def constraint_values(path, pins, cell, data_slew, clock_slew, pin=None, when=None):
+    """Each constraint table of one constrained pin under one when condition at one grid point,
+    by (timing_type, table name)."""
     where = f"{path} {pin} " if pin else f"{path} "
+    where += f"when {when} " if when else ""
     return {(timing_type, name): grid_value(table, data_slew, clock_slew, f"{where}{timing_type} {name}")
-            for (timing_type, name), table in constraint_tables(path, pins, cell, pin).items()}
+            for (timing_type, name), table in constraint_tables(path, pins, cell, pin, when).items()}
 
 
 def read_table(table, what):
@@ -290,22 +319,35 @@ def _capacitance_lines(cap, indent):
 
 
 def _constraint_lines(cell, constraints, pin):
-    """Setup and hold groups of one constrained pin, one per timing type, rise before fall."""
+    """Setup and hold groups of one constrained pin, one per entry of the pin and timing type, rise before fall;
+    each carries its entry's when condition where the cell has several entries."""
     lines = []
-    by_type = {}
+    entries = [constrained for constrained in cell.constrained_pins if constrained.pin == pin]
     for entry in constraints.values():
-        if entry.get("pin", cell.data) == pin:
-            by_type.setdefault(entry["timing_type"], []).append(entry)
-    for timing_type in sorted(by_type, key=lambda name: (not name.startswith("setup"), name)):
-        lines += [
-            "      timing () {",
-            f'        related_pin : "{cell.clock}";',
-            f"        timing_type : {timing_type};",
-        ]
-        for entry in sorted(by_type[timing_type], key=lambda e: e["group"] != "rise_constraint"):
-            lines += _table(entry["group"], entry["data_slews"], entry["clock_slews"], entry["values"],
-                            "constraint_template_4x4", _passing_number)
-        lines.append("      }")
+        if entry.get("pin", cell.data) == pin and len(entries) > 1 and \
+                tuple(map(tuple, entry.get("held", ()))) not in {constrained.held for constrained in entries}:
+            raise LibertyError(f"{cell.name}: a {entry['timing_type']} {entry['group']} table of pin {pin} holds "
+                               f"{entry.get('held', 'no levels')}, which no constrained entry of the pin has")
+    for constrained in entries:
+        by_type = {}
+        for entry in constraints.values():
+            # a pin with several entries tells its tables apart by the held levels
+            if entry.get("pin", cell.data) == pin and (
+                    len(entries) == 1 or tuple(map(tuple, entry.get("held", ()))) == constrained.held):
+                by_type.setdefault(entry["timing_type"], []).append(entry)
+        when = cell.when(constrained)
+        for timing_type in sorted(by_type, key=lambda name: (not name.startswith("setup"), name)):
+            lines += [
+                "      timing () {",
+                f'        related_pin : "{cell.clock}";',
+                f"        timing_type : {timing_type};",
+            ]
+            if when:
+                lines.append(f'        when : "{when}";')
+            for entry in sorted(by_type[timing_type], key=lambda e: e["group"] != "rise_constraint"):
+                lines += _table(entry["group"], entry["data_slews"], entry["clock_slews"], entry["values"],
+                                "constraint_template_4x4", _passing_number)
+            lines.append("      }")
     return lines
 
 
@@ -343,7 +385,7 @@ def _state_lines(cell):
     clock = cell.clock if cell.active_edge == "rise" else f"!{cell.clock}"
     if cell.kind == "latch":
         return ["    latch (IQ, IQN) {", f'      enable : "{clock}";', f'      data_in : "{cell.data}";', "    }"]
-    return ["    ff (IQ, IQN) {", f'      clocked_on : "{clock}";', f'      next_state : "{cell.data}";', "    }"]
+    return ["    ff (IQ, IQN) {", f'      clocked_on : "{clock}";', f'      next_state : "{cell.state_function}";', "    }"]
 
 
 GATE_PIN_ATTRIBUTES = {"clock": "clock_gate_clock_pin", "enable": "clock_gate_enable_pin",
@@ -353,6 +395,9 @@ GATE_PIN_ATTRIBUTES = {"clock": "clock_gate_clock_pin", "enable": "clock_gate_en
 def cell_text(cell, area, capacitance, loads, arc, constraints=None, comb=None):
     """One cell group: state group, pins with setup and hold, and the delay arcs of the output."""
     gate = cell.kind == "clock-gate"
+    for entry in (constraints or {}).values():
+        if entry.get("pin", cell.data) not in cell.inputs[1:]:
+            raise LibertyError(f"{cell.name}: a constraint table of pin {entry.get('pin')}, which is not constrained")
     lines = [f"  cell ({cell.name}) {{", f"    area : {_number(area)};"]
     if gate:
         lines.append("    clock_gating_integrated_cell : latch_posedge_precontrol;")

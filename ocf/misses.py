@@ -42,7 +42,7 @@ def unit_summaries(build, corners):
     return summaries
 
 
-def _belongs(key, summary):
+def belongs(key, summary):
     """Whether the unit's build writes this key: its arcs, its presence, or its cell's absence from the kit."""
     unit = f"{summary['cell']}/{summary['corner']}/"
     return (key.startswith(f"arc:{unit}") or key == f"ocf:liberty:{unit}present"
@@ -54,7 +54,7 @@ def compare(summaries, rows):
     problems = []
     for summary in summaries:
         built = set(summary["misses"])
-        listed = {key for key, _ in rows if _belongs(key, summary)}
+        listed = {key for key, _ in rows if belongs(key, summary)}
         for key in sorted(built - listed):
             problems.append(f"{key} missed in the build but has no row in the pending list")
         for key in sorted(listed - built):
@@ -68,7 +68,7 @@ def rewrite(path, summaries):
     kept = []
     for line in lines:
         key = line.split(None, 1)[0] if line.strip() and not line.startswith("#") else ""
-        if key and any(_belongs(key, s) for s in summaries):
+        if key and any(belongs(key, s) for s in summaries):
             continue
         kept.append(line)
     for summary in summaries:

@@ -40,7 +40,7 @@ def _edges(cell, table):
     else:
         new = 0 if table.edge == "rise" else 1
         old, late = 1 - new, True
-    out_falls = bool(new) == bool(cell.output_inverted)
+    out_falls = bool(cell.stored(table.entry(cell), new)) == bool(cell.output_inverted)
     return old, new, ("fall" if out_falls else "rise"), late
 
 
@@ -112,6 +112,7 @@ def deck(cell, corner, netlist, table, offset_ps, label):
 def _gate_deck(cell, corner, netlist, table, offset_ps, label):
     """A clock-gate deck: one pulse of the clock, with GCLK timed where enabled and watched where not."""
     old, new, _, late = _edges(cell, table)
+    enabled = cell.stored(table.entry(cell), new)
     vdd = corner.vdd
     times = _times(cell, corner, offset_ps, late)
     ramp_clock = CLOCK_SLEW_PS / 0.8
@@ -121,10 +122,10 @@ def _gate_deck(cell, corner, netlist, table, offset_ps, label):
         "FALL_START": spice_number((times["fall"] - ramp_clock / 2) * 1e-12),
         "NEAR": spice_number((1 - NEAR_FRACTION) * vdd),
         "WINDOW": spice_number((times["clock"] - ramp_clock / 2) * 1e-12),
-        "ENABLED": str(new),
+        "ENABLED": str(enabled),
     })
     return pool.Deck(name=f"{cell.name}/{corner.name}/pushout/{label}", text=text, files=_files(corner, netlist),
-                     measure=partial(read_gate_measures, vdd=vdd, enabled=bool(new)),
+                     measure=partial(read_gate_measures, vdd=vdd, enabled=bool(enabled)),
                      measure_modules=(PUSHOUT_MODULE,), expected_errors=GATE_MEASURE_FAILED)
 
 
@@ -150,7 +151,7 @@ def _common(cell, corner, table, old, new, times):
         "STOP": spice_number(times["stop"] * 1e-12),
         "RUN_STOP": spice_number((times["stop"] + 1) * 1e-12),
         "PORTS": timing.instance_ports(cell.name, timing.held_ports(
-            cell, pin, {cell.clock: "clk", pin: "d", cell.output: "out"})),
+            cell, pin, {cell.clock: "clk", pin: "d", cell.output: "out"}, table.entry(cell).held)),
         "STEP": spice_number(timing.STEP_PS * 1e-12),
     }
 
@@ -232,10 +233,10 @@ def written_delays(lib_path, cell):
     # read each table at the grid point
     delays = {}
     for name, arc in arcs.items():
-        table = arc.get_group(name)
-        if table is None:
-            raise PushoutError(f"{lib_path}: no {name} table")
-        delays[name] = liberty.grid_value(table, slew, load, f"{lib_path} {name}")
+        tables = arc.get_groups(name)
+        if len(tables) != 1:
+            raise PushoutError(f"{lib_path}: {len(tables)} {name} tables, one expected")
+        delays[name] = liberty.grid_value(tables[0], slew, load, f"{lib_path} {name}")
     return delays
 
 
@@ -246,9 +247,9 @@ def written_constraints(lib_path, cell):
     for entry in cell.constrained_pins:
         # a cell with one constrained pin reads it as the data pin, with the data pin's messages
         pin = entry.pin if len(cell.constrained_pins) > 1 else None
-        found = liberty.constraint_values(lib_path, pins, cell, DATA_SLEW_PS, CLOCK_SLEW_PS, pin)
+        found = liberty.constraint_values(lib_path, pins, cell, DATA_SLEW_PS, CLOCK_SLEW_PS, pin, cell.when(entry))
         for table in constraints.tables(cell):
-            if table.data(cell) == entry.pin and (table.timing_type(cell), table.group) in found:
+            if table.entry(cell) == entry and (table.timing_type(cell), table.group) in found:
                 values[table] = found[(table.timing_type(cell), table.group)]
     if not values:
         raise PushoutError(f"{lib_path}: {cell.name} has no constraint table")
@@ -261,14 +262,14 @@ def plan(cell, corner, lib_path, netlist):
     The bound is a delay in ps, for an enabled clock gate the pair of GCLK rise and fall, and None for
     a disabled one, whose GCLK must stay low."""
     values, delays = written_constraints(lib_path, cell), written_delays(lib_path, cell)
-    pins = [entry.pin for entry in cell.constrained_pins]
+    entries = list(cell.constrained_pins)
     checks = []
-    for table, value in sorted(values.items(), key=lambda item: (pins.index(item[0].data(cell)), item[0].check,
+    for table, value in sorted(values.items(), key=lambda item: (entries.index(item[0].entry(cell)), item[0].check,
                                                                  item[0].edge)):
         _, new, out_edge, _ = _edges(cell, table)
         if cell.kind != "clock-gate":
             bound = LIMIT * delays[f"cell_{out_edge}"]
-        elif new:
+        elif cell.stored(table.entry(cell), new):
             bound = (LIMIT * delays["cell_rise"], LIMIT * delays["cell_fall"])
         else:
             bound = None

@@ -46,6 +46,81 @@ class Constrained:
     held: tuple = ()
 
 
+def same_condition(first, second, pins):
+    """Whether two logic expressions (empty for always) take the same value at every level of the pins."""
+    if not first or not second:
+        return not first and not second
+    for state in range(2 ** len(pins)):
+        levels = {pin: (state >> k) & 1 for k, pin in enumerate(pins)}
+        if logic_value(first, levels) != logic_value(second, levels):
+            return False
+    return True
+
+
+def logic_value(expression, levels):
+    """The value, 0 or 1, of a Liberty logic expression (! ' & * | + ^, parentheses, 0 and 1) at the pin levels."""
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]|\S", expression)
+    place = 0
+
+    def peek():
+        return tokens[place] if place < len(tokens) else None
+
+    def take():
+        nonlocal place
+        place += 1
+        return tokens[place - 1]
+
+    def factor():
+        token = take() if peek() is not None else None
+        if token == "!":
+            value = 1 - factor()
+        elif token == "(":
+            value = either()
+            if peek() != ")":
+                raise SpecError(f"expression '{expression}': no closing parenthesis")
+            take()
+        elif token in ("0", "1"):
+            value = int(token)
+        elif token is not None and re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", token):
+            if token not in levels:
+                raise SpecError(f"expression '{expression}': pin {token} has no level")
+            value = levels[token]
+        else:
+            raise SpecError(f"expression '{expression}': unexpected {token or 'end'}")
+        while peek() == "'":
+            take()
+            value = 1 - value
+        return value
+
+    # Liberty binds ! and ' first, then ^, then & (or two terms side by side), then |
+    def exclusive():
+        value = factor()
+        while peek() == "^":
+            take()
+            value ^= factor()
+        return value
+
+    def both():
+        value = exclusive()
+        while peek() in ("&", "*") or (peek() is not None and peek() not in ("|", "+", ")")):
+            if peek() in ("&", "*"):
+                take()
+            value &= exclusive()
+        return value
+
+    def either():
+        value = both()
+        while peek() in ("|", "+"):
+            take()
+            value |= both()
+        return value
+
+    result = either()
+    if place != len(tokens):
+        raise SpecError(f"expression '{expression}': unexpected {tokens[place]}")
+    return result
+
+
 @dataclass(frozen=True)
 class Cell:
     name: str
@@ -57,6 +132,7 @@ class Cell:
     output_inverted: bool
     drive: int
     constrained: tuple = ()
+    next_state: str = ""
 
     @property
     def constrained_pins(self):
@@ -65,7 +141,7 @@ class Cell:
 
     @property
     def inputs(self):
-        return (self.clock,) + tuple(entry.pin for entry in self.constrained_pins)
+        return (self.clock,) + tuple(dict.fromkeys(entry.pin for entry in self.constrained_pins))
 
     @property
     def constraint_edge(self):
@@ -75,11 +151,41 @@ class Cell:
         return "fall" if self.active_edge == "rise" else "rise"
 
     def held(self, pin):
-        """The other inputs held, by pin, while pin is measured."""
+        """The other inputs held, by pin, while pin is measured (its first entry, where it has several)."""
         for entry in self.constrained_pins:
             if entry.pin == pin:
                 return dict(entry.held)
         return dict(self.constrained_pins[0].held)
+
+    @property
+    def state_function(self):
+        """The stored state as a Liberty expression: next_state, a clock gate's any enable, else the data pin."""
+        if self.next_state:
+            return self.next_state
+        if self.kind == "clock-gate":
+            return " | ".join(self.inputs[1:])
+        return self.data
+
+    def stored(self, entry, level):
+        """The state that the cell stores with entry's pin at level and its held inputs at theirs."""
+        return logic_value(self.state_function, {**{pin: 0 for pin in self.inputs[1:]}, **dict(entry.held),
+                                                 entry.pin: level})
+
+    def when(self, entry):
+        """The condition of entry's setup and hold groups, None for a cell with one constrained entry.
+
+        Every held input enters it, so a table claims only the side state it was measured at: a held input
+        that the logic leaves free still loads the cell's stacks (SDFHx1's SI needs 2 ps more setup with D
+        high than with D low)."""
+        if len(self.constrained_pins) < 2:
+            return None
+        return " & ".join(pin if level else f"!{pin}" for pin, level in sorted(entry.held)) or None
+
+    def pin_label(self, entry):
+        """The name of entry in table labels: its pin, with its held levels where the pin has several entries."""
+        if sum(other.pin == entry.pin for other in self.constrained_pins) < 2:
+            return entry.pin
+        return "_".join([entry.pin] + [f"{pin}{level}" for pin, level in entry.held])
 
 
 def _load(path):
@@ -243,12 +349,33 @@ def read_cells(path):
         pins = [cell.clock] + [entry.pin for entry in cell.constrained_pins]
         if cell.data not in pins[1:]:
             raise SpecError(f"{path}: cell {index + 1}, key 'constrained' leaves out the data pin {cell.data}")
-        if len(set(pins)) != len(pins) or cell.output in pins:
+        inputs = [cell.clock] + list(dict.fromkeys(pins[1:]))
+        if len(set(cell.constrained_pins)) != len(cell.constrained_pins) or cell.clock in pins[1:] \
+                or cell.output in pins:
             raise SpecError(f"{path}: cell {index + 1}: a pin is named twice among clock, constrained pins and output")
         for entry in cell.constrained_pins:
-            if set(dict(entry.held)) - set(pins) or entry.pin in dict(entry.held) or cell.clock in dict(entry.held):
+            if set(dict(entry.held)) - set(inputs) or entry.pin in dict(entry.held) or cell.clock in dict(entry.held):
                 raise SpecError(f"{path}: cell {index + 1}, pin {entry.pin}: 'held' may name only the other "
                                 "constrained pins")
+        if not isinstance(cell.next_state, str):
+            raise SpecError(f"{path}: cell {index + 1}, key 'next_state' must be a string")
+        if cell.next_state and cell.kind != "flip-flop":
+            raise SpecError(f"{path}: cell {index + 1}, key 'next_state' is for a flip-flop only")
+        key = "next_state" if cell.next_state else "constrained"
+        try:
+            for entry in cell.constrained_pins:
+                if cell.stored(entry, 0) == cell.stored(entry, 1):
+                    raise SpecError(f"pin {entry.pin} does not change the stored state {cell.state_function} with "
+                                    f"{dict(entry.held) or 'nothing'} held")
+        except SpecError as err:
+            raise SpecError(f"{path}: cell {index + 1}, key '{key}': {err}") from None
+        entries = cell.constrained_pins
+        for first, entry in enumerate(entries):
+            for other in entries[first + 1:]:
+                if other.pin == entry.pin and same_condition(cell.when(entry) or "", cell.when(other) or "",
+                                                             cell.inputs[1:]):
+                    raise SpecError(f"{path}: cell {index + 1}, pin {entry.pin}: two entries share the condition "
+                                    f"'{cell.when(entry)}', so their tables could not be told apart")
         cells.append(cell)
     return cells
 

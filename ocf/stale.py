@@ -86,11 +86,13 @@ def read_unit(lib_path, cell):
         # read the constraint tables of every constrained pin
         tables = {}
         for entry in cell.constrained_pins:
-            for (timing_type, name), table in liberty.constraint_tables(lib_path, pins, cell, entry.pin).items():
-                data_slews, clock_slews, values = liberty.read_table(table, f"{lib_path} {timing_type} {name}")
-                tables[f"{entry.pin}_{timing_type}_{name}"] = {
-                    "timing_type": timing_type, "group": name, "pin": entry.pin, "values": values,
-                    "data_slews": data_slews, "clock_slews": clock_slews}
+            found = liberty.constraint_tables(lib_path, pins, cell, entry.pin, cell.when(entry))
+            for (timing_type, name), table in found.items():
+                label = f"{cell.pin_label(entry)}_{timing_type}_{name}"
+                data_slews, clock_slews, values = liberty.read_table(table, f"{lib_path} {label}")
+                tables[label] = {
+                    "timing_type": timing_type, "group": name, "pin": entry.pin, "held": entry.held,
+                    "values": values, "data_slews": data_slews, "clock_slews": clock_slews}
         return capacitance, arcs, tables
     except liberty.LibertyError as err:
         raise StaleError(str(err)) from None

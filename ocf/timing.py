@@ -91,9 +91,11 @@ def rail(level):
     return "vdd" if level else "vss"
 
 
-def held_ports(cell, pin, renamed):
-    """The renaming of instance_ports with the inputs held while pin is measured tied to their rails."""
-    return {**{other: rail(level) for other, level in cell.held(pin).items()}, **renamed}
+def held_ports(cell, pin, renamed, held=None):
+    """The renaming of instance_ports with the inputs held while pin is measured (held, or pin's first entry)
+    tied to their rails."""
+    held = cell.held(pin) if held is None else dict(held)
+    return {**{other: rail(level) for other, level in held.items()}, **renamed}
 
 
 def comb_arc(cell):

@@ -1,6 +1,7 @@
 """Merge and publish tests"""
 
 import json
+from pathlib import Path
 
 from ocf.cli import main
 
@@ -100,3 +101,32 @@ def test_units_table_without_records_fails(tmp_path):
 def test_pushout_of_a_cell_outside_the_list_fails(tmp_path, capsys):
     assert main(["--build", str(tmp_path), "pushout", "--corner", "tt_0p70v_25c", "--cell", "nokit_cell"]) == 2
     assert "not in the spec: nokit_cell" in capsys.readouterr().err
+
+
+def test_rewrite_writes_a_committed_unit_again_with_its_pending_rows(tmp_path, capsys):
+    # the committed DFFLQNx2 at the reference corner, written again, is the same text
+    committed = tmp_path / "lib" / "tt_0p70v_25c"
+    committed.mkdir(parents=True)
+    source = Path(__file__).resolve().parent.parent / "lib" / "tt_0p70v_25c" / "DFFLQNx2_ASAP7_75t_R.lib"
+    (committed / source.name).write_text(source.read_text())
+    pending = tmp_path / "pending"
+    pending.write_text("arc:DFFLQNx2_ASAP7_75t_R/tt_0p70v_25c/D_hold_falling_rise_constraint  made up for the test\n"
+                       "arc:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/CLK_to_QN  another unit's row\n")
+    build = tmp_path / "build"
+    code = main(["--build", str(build), "rewrite", "--corner", "tt_0p70v_25c", "--cell", "DFFLQNx2_ASAP7_75t_R",
+                 "--committed", str(tmp_path / "lib"), "--pending", str(pending)])
+    assert code == 0
+    assert (build / "lib" / "tt_0p70v_25c" / source.name).read_text() == source.read_text()
+    summary = json.loads((build / "units" / "tt_0p70v_25c" / "DFFLQNx2_ASAP7_75t_R.json").read_text())
+    assert summary["misses"] == {"arc:DFFLQNx2_ASAP7_75t_R/tt_0p70v_25c/D_hold_falling_rise_constraint":
+                                 "made up for the test"}
+    assert summary["decks"] == 0
+    print(capsys.readouterr().err.strip())
+
+
+def test_rewrite_without_a_committed_unit_fails(tmp_path, capsys):
+    code = main(["--build", str(tmp_path / "build"), "rewrite", "--corner", "tt_0p70v_25c",
+                 "--cell", "DFFLQNx2_ASAP7_75t_R", "--committed", str(tmp_path / "lib")])
+    assert code == 2
+    assert "no committed unit" in capsys.readouterr().err
+    assert not (tmp_path / "build" / "lib").exists()

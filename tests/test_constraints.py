@@ -1,11 +1,15 @@
 """Push-out rule and constraint tables"""
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from ocf import constraints, qa, specs
 from ocf.constraints import Table, judge
 
+ROOT = Path(__file__).resolve().parents[1]
 VDD = 0.7
 PS = 1e-12
 
@@ -186,3 +190,57 @@ def test_a_trial_stopped_by_a_signal_fails_the_row_instead_of_its_point(monkeypa
     with pytest.raises(constraints.Stopped, match="signal 15"):
         trials.run(30.0)
     assert not issubclass(constraints.Stopped, constraints.MeasureError)
+
+
+# the scan flop, whose SE is measured twice
+
+SCAN, = [c for c in specs.read_cells(ROOT / "cells.toml") if c.name == "SDFHx1_ASAP7_75t_R"]
+SE_POSITIVE = (("D", 0), ("SI", 1))
+SE_NEGATIVE = (("D", 1), ("SI", 0))
+
+
+def test_scan_flop_has_four_tables_per_entry_named_by_its_held_levels():
+    found = constraints.tables(SCAN)
+    labels = [table.label(SCAN) for table in found]
+    print(labels)
+    assert labels == [f"{prefix}_{check}_rising_{edge}_constraint"
+                      for prefix in ("D", "SI", "SE_D0_SI1", "SE_D1_SI0")
+                      for check in constraints.CHECKS for edge in constraints.EDGES]
+    assert [table.deck_label(SCAN) for table in found][::4] == [
+        "D_setup_rise", "SI_setup_rise", "SE_D0_SI1_setup_rise", "SE_D1_SI0_setup_rise"]
+    assert found[15].deck_label(SCAN) == "SE_D1_SI0_hold_fall"
+    assert [table.held for table in found][::4] == [None, None, SE_POSITIVE, SE_NEGATIVE]
+    assert [table.entry(SCAN) for table in found][::4] == list(SCAN.constrained)
+
+
+@pytest.mark.parametrize("held, check, edge, stored, out_edge", [
+    (SE_NEGATIVE, "setup", "rise", 0, "rise"),
+    (SE_NEGATIVE, "hold", "rise", 1, "fall"),
+    (SE_POSITIVE, "setup", "rise", 1, "fall"),
+    (SE_POSITIVE, "hold", "rise", 0, "rise"),
+], ids=["negative_setup", "negative_hold", "positive_setup", "positive_hold"])
+def test_scan_enable_output_edge_follows_the_stored_state(held, check, edge, stored, out_edge):
+    table = Table(check, edge, "SE", held)
+    bench = constraints.Bench(SCAN, Corner(), None, 20, 20, table.captured, "SE", held)
+    assert bench.entry == specs.Constrained("SE", held)
+    assert bench.stored == stored
+    assert constraints.output_edge(SCAN, bench.stored) == out_edge
+    print(f"SE {check} {edge} with {dict(held)}: captures {table.captured}, stores {stored}, QN {out_edge}s")
+
+
+@pytest.mark.parametrize("pin, held, ports", [
+    ("D", None, "vss vdd clk vss d vss out"),
+    ("SI", None, "vss vdd clk vdd vss d out"),
+    ("SE", SE_POSITIVE, "vss vdd clk d vss vdd out"),
+    ("SE", SE_NEGATIVE, "vss vdd clk d vdd vss out"),
+], ids=["D", "SI", "SE_D0_SI1", "SE_D1_SI0"])
+def test_scan_flop_deck_ties_the_held_pins_to_their_rails(pin, held, ports):
+    # the kit orders the ports VSS VDD CLK SE D SI QN
+    bench = constraints.Bench(SCAN, Corner(), None, 20, 20, 1, pin, held)
+    text = bench.template("p")
+    instance = re.search(r"^x1 .*$", text, re.M).group(0)
+    print(instance)
+    assert instance == f"x1 {ports} SDFHx1_ASAP7_75t_R"
+
+    # the measured pin rises in a setup rise trial, whatever the output does
+    assert re.search(r" d0=0 d1=0\.7\b", text), text

@@ -19,9 +19,13 @@ DHL = Cell("DHLx1_ASAP7_75t_R", "latch", "CLK", "rise", "D", "Q", False, 1)
 DLL = Cell("DLLx2_ASAP7_75t_R", "latch", "CLK", "fall", "D", "Q", False, 2)
 ICG = Cell("ICGx2_ASAP7_75t_R", "clock-gate", "CLK", "rise", "ENA", "GCLK", False, 2,
            (Constrained("ENA", (("SE", 0),)), Constrained("SE", (("ENA", 0),))))
-NEW_CELLS = (DHL, DLL, ICG)
+SDFH = Cell("SDFHx1_ASAP7_75t_R", "flip-flop", "CLK", "rise", "D", "QN", True, 1,
+            (Constrained("D", (("SE", 0), ("SI", 0))), Constrained("SI", (("D", 0), ("SE", 1))),
+             Constrained("SE", (("D", 0), ("SI", 1))), Constrained("SE", (("D", 1), ("SI", 0)))),
+            "(SE & SI) | (!SE & D)")
+NEW_CELLS = (DHL, DLL, ICG, SDFH)
 CAPS = {pin: {"capacitance": 0.5, "rise_capacitance": 0.49, "fall_capacitance": 0.5}
-        for pin in ("CLK", "D", "ENA", "SE")}
+        for pin in ("CLK", "D", "ENA", "SE", "SI")}
 
 
 def header():
@@ -296,7 +300,8 @@ def constraint_tables(cell):
     for k, table in enumerate(constraints.tables(cell)):
         values = [[k * 100 + 10 * i + j - 5.5 for j in range(4)] for i in range(4)]
         tables[table.label(cell)] = {"timing_type": table.timing_type(cell), "group": table.group,
-                                     "pin": table.data(cell), "data_slews": list(constraints.SLEWS_PS),
+                                     "pin": table.data(cell), "held": table.entry(cell).held,
+                                     "data_slews": list(constraints.SLEWS_PS),
                                      "clock_slews": list(constraints.SLEWS_PS), "values": values}
     return tables
 
@@ -491,9 +496,20 @@ OPENSTA_ARCS = {
                " CLK -> Q\n  Latch En to Q\n  ^ -> ^\n  ^ -> v\n", " D -> Q\n  Latch D to Q\n  ^ -> ^\n  v -> v\n"],
     DLL.name: [" CLK -> D\n  setup\n  ^ -> ^\n  ^ -> v\n", " CLK -> D\n  hold\n  ^ -> ^\n  ^ -> v\n",
                " CLK -> Q\n  Latch En to Q\n  v -> ^\n  v -> v\n", " D -> Q\n  Latch D to Q\n  ^ -> ^\n  v -> v\n"],
-    ICG.name: [" CLK -> ENA\n  setup\n  ^ -> ^\n  ^ -> v\n", " CLK -> ENA\n  hold\n  ^ -> ^\n  ^ -> v\n",
-               " CLK -> SE\n  setup\n  ^ -> ^\n  ^ -> v\n", " CLK -> SE\n  hold\n  ^ -> ^\n  ^ -> v\n",
+    ICG.name: [" CLK -> ENA\n  setup\n  when !SE\n  ^ -> ^\n  ^ -> v\n",
+               " CLK -> ENA\n  hold\n  when !SE\n  ^ -> ^\n  ^ -> v\n",
+               " CLK -> SE\n  setup\n  when !ENA\n  ^ -> ^\n  ^ -> v\n",
+               " CLK -> SE\n  hold\n  when !ENA\n  ^ -> ^\n  ^ -> v\n",
                " CLK -> GCLK\n  combinational\n  ^ -> ^\n", " CLK -> GCLK\n  combinational\n  v -> v\n"],
+    SDFH.name: [" CLK -> D\n  setup\n  when !SE*!SI\n  ^ -> ^\n  ^ -> v\n",
+                " CLK -> D\n  hold\n  when !SE*!SI\n  ^ -> ^\n  ^ -> v\n",
+                " CLK -> SI\n  setup\n  when !D*SE\n  ^ -> ^\n  ^ -> v\n",
+                " CLK -> SI\n  hold\n  when !D*SE\n  ^ -> ^\n  ^ -> v\n",
+                " CLK -> SE\n  setup\n  when !D*SI\n  ^ -> ^\n  ^ -> v\n",
+                " CLK -> SE\n  hold\n  when !D*SI\n  ^ -> ^\n  ^ -> v\n",
+                " CLK -> SE\n  setup\n  when D*!SI\n  ^ -> ^\n  ^ -> v\n",
+                " CLK -> SE\n  hold\n  when D*!SI\n  ^ -> ^\n  ^ -> v\n",
+                " CLK -> QN\n  Reg Clk to Q\n  ^ -> ^\n  ^ -> v\n"],
 }
 
 
@@ -507,6 +523,103 @@ def test_opensta_reads_each_new_cell_quietly(tmp_path, cell):
     for block in OPENSTA_ARCS[cell.name]:
         assert block in output, block
     print(f"{cell.name}: OpenSTA sees {len(OPENSTA_ARCS[cell.name])} arcs as written")
+
+
+# the scan flop, whose SE has two entries told apart by when
+
+def constraint_groups(pin):
+    """Timing type and when condition of each timing group of a pin, in written order."""
+    return [(str(t["timing_type"]), unquoted(t.get("when"))) for t in pin.get_groups("timing")]
+
+
+def test_scan_flop_reads_back(tmp_path):
+    tables = constraint_tables(SDFH)
+    group, pins = read_cell(write(tmp_path, SDFH, tables), SDFH)
+
+    # check the state group
+    ff, = group.get_groups("ff")
+    assert unquoted(ff["clocked_on"]) == "CLK"
+    assert unquoted(ff["next_state"]) == "(SE & SI) | (!SE & D)"
+    assert list(pins) == ["CLK", "D", "SI", "SE", "QN"]
+    assert not pins["CLK"].get_groups("timing")
+    print(f"ff next_state {unquoted(ff['next_state'])}")
+
+    # check each pin's groups and conditions
+    assert constraint_groups(pins["D"]) == [("setup_rising", "!SE & !SI"), ("hold_rising", "!SE & !SI")]
+    assert constraint_groups(pins["SI"]) == [("setup_rising", "!D & SE"), ("hold_rising", "!D & SE")]
+    assert constraint_groups(pins["SE"]) == [("setup_rising", "!D & SI"), ("hold_rising", "!D & SI"),
+                                             ("setup_rising", "D & !SI"), ("hold_rising", "D & !SI")]
+
+    # check every group holds its own entry's tables
+    labels = {SDFH.when(entry): SDFH.pin_label(entry) for entry in SDFH.constrained_pins}
+    for name in ("D", "SI", "SE"):
+        for timing_group in pins[name].get_groups("timing"):
+            timing_type, label = str(timing_group["timing_type"]), labels[unquoted(timing_group["when"])]
+            assert [table.group_name for table in timing_group.groups] == ["rise_constraint", "fall_constraint"]
+            for table in timing_group.groups:
+                _, _, values = liberty.read_table(table, f"{label} {timing_type} {table.group_name}")
+                assert values == tables[f"{label}_{timing_type}_{table.group_name}"]["values"], label
+        print(f"{name}: each group holds the tables of its own entry")
+
+
+def test_scan_flop_tables_are_read_back_by_when(tmp_path):
+    tables = constraint_tables(SDFH)
+    path = write(tmp_path, SDFH, tables)
+    pins = liberty.read_pins(path, SDFH)
+    for entry in SDFH.constrained_pins:
+        when = SDFH.when(entry)
+        found = liberty.constraint_tables(path, pins, SDFH, entry.pin, when)
+        assert len(found) == 4, when
+        for (timing_type, name), table in found.items():
+            label = f"{SDFH.pin_label(entry)}_{timing_type}_{name}"
+            assert liberty.read_table(table, label)[2] == tables[label]["values"], label
+        values = liberty.constraint_values(path, pins, SDFH, 20, 80, entry.pin, when)
+        assert values == {key: tables[f"{SDFH.pin_label(entry)}_{key[0]}_{key[1]}"]["values"][1][2]
+                          for key in found}, when
+        print(f"{entry.pin} when {when}: {values}")
+
+
+@pytest.mark.parametrize("old, new, pin", [
+    ('when : "D & !SI";', 'when : "D & SI";', "SE"),
+    ('when : "!SE & !SI";', 'when : "SE & !SI";', "D"),
+    ('        when : "!D & SI";\n', "", "SE"),
+], ids=["unknown_when", "other_pin_when", "no_when_of_a_pin_with_two_entries"])
+def test_group_under_a_when_of_no_entry_fails(tmp_path, old, new, pin):
+    path = write(tmp_path, SDFH, constraint_tables(SDFH))
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    pins = liberty.read_pins(path, SDFH)
+    entry = [entry for entry in SDFH.constrained_pins if entry.pin == pin][-1]
+    with pytest.raises(liberty.LibertyError, match="which no constrained entry of the pin has") as err:
+        liberty.constraint_tables(path, pins, SDFH, pin, SDFH.when(entry))
+    print(err.value)
+    assert str(path) in str(err.value)
+
+
+def test_scan_flop_table_of_no_entry_fails():
+    tables = constraint_tables(SDFH)
+    tables["SE_D1_SI0_setup_rising_rise_constraint"]["held"] = (("D", 1), ("SI", 1))
+    with pytest.raises(liberty.LibertyError, match="which no constrained entry of the pin has"):
+        liberty.cell_text(SDFH, 0.3, CAPS, timing.loads_ff(1), arc(SDFH), tables)
+
+
+def test_a_table_of_a_pin_that_is_not_constrained_fails():
+    tables = constraint_tables(DFFH)
+    next(iter(tables.values()))["pin"] = "SI"
+    with pytest.raises(liberty.LibertyError, match="pin SI, which is not constrained"):
+        liberty.cell_text(DFFH, 0.3, CAPS, timing.loads_ff(1), arc(DFFH), tables)
+
+
+def test_a_when_written_in_another_order_is_the_same_condition():
+    se = SDFH.constrained_pins[3]
+    assert liberty.same_condition(SDFH, "!SI & D", SDFH.when(se))
+    assert liberty.same_condition(SDFH, "D*!SI", "D & !SI")
+    assert not liberty.same_condition(SDFH, "D & SI", SDFH.when(se))
+    assert not liberty.same_condition(SDFH, "", SDFH.when(se)) and not liberty.same_condition(SDFH, "D", "")
+    assert liberty.same_condition(SDFH, "", "")
+    with pytest.raises(liberty.LibertyError, match="cannot be read"):
+        liberty.same_condition(SDFH, "D & Q", "D")
 
 
 def netlist(path, cells):
@@ -524,7 +637,7 @@ def netlist(path, cells):
     return path
 
 
-def test_all_five_cells_merge_and_read_quietly(tmp_path):
+def test_all_six_cells_merge_and_read_quietly(tmp_path):
     cells = (DFFH, DFFL) + NEW_CELLS
     paths = [write_unit(tmp_path / CORNER.name, cell, tables=constraint_tables(cell)) for cell in cells]
     out = liberty.merge(paths, tmp_path / "ocf_tt_0p70v_25c.lib", CORNER.name, "pytest")
@@ -540,7 +653,7 @@ def test_all_five_cells_merge_and_read_quietly(tmp_path):
     assert all(f"cell ocf_tt_0p70v_25c/{cell.name}\n" in output for cell in cells)
     for k, cell in enumerate(cells):
         assert f"is_clock_gate u{k} {int(cell is ICG)}\n" in output, cell.name
-    print("five cells in one library; OpenSTA takes only the ICG instance for a clock gate")
+    print("six cells in one library; OpenSTA takes only the ICG instance for a clock gate")
 
 
 @pytest.mark.parametrize("cell", NEW_CELLS, ids=lambda c: c.name)
@@ -549,3 +662,26 @@ def test_yosys_reads_each_new_cell_quietly(tmp_path, cell):
     output = run_tool(["yosys", "-p", f"read_liberty -lib {path}"], tmp_path)
     assert "warning" not in output.lower() and "error" not in output.lower(), output
     assert "Imported 1 cell types" in output
+
+
+def test_a_pin_with_one_entry_reads_its_groups_without_a_condition(tmp_path):
+    # an earlier writer left ICGx2's groups without a when, and compare reads such a file as a reference
+    path = write(tmp_path, SDFH, constraint_tables(SDFH))
+    text = path.read_text()
+    path.write_text(text.replace('        when : "!D & SE";\n', "", 1))
+    pins = liberty.read_pins(path, SDFH)
+    si = SDFH.constrained_pins[1]
+    found = liberty.constraint_tables(path, pins, SDFH, "SI", SDFH.when(si))
+    assert len(found) == 4
+
+
+def test_a_table_left_out_of_a_group_reads_as_absent(tmp_path):
+    # SDFHx1 at ss_0p63v_m40c is committed without one table of SE; its group holds the other table alone
+    tables = constraint_tables(SDFH)
+    del tables["SE_D1_SI0_setup_rising_fall_constraint"]
+    path = write(tmp_path, SDFH, tables)
+    pins = liberty.read_pins(path, SDFH)
+    entry = SDFH.constrained_pins[3]
+    found = liberty.constraint_tables(path, pins, SDFH, "SE", SDFH.when(entry))
+    assert sorted(found) == [("hold_rising", "fall_constraint"), ("hold_rising", "rise_constraint"),
+                             ("setup_rising", "rise_constraint")]

@@ -147,7 +147,10 @@ def test_reference_from_the_wrong_clock_edge_is_caught(tmp_path):
 DHL = CELLS["DHLx1_ASAP7_75t_R"]
 DLL = CELLS["DLLx2_ASAP7_75t_R"]
 ICG = CELLS["ICGx2_ASAP7_75t_R"]
+SDFH = CELLS["SDFHx1_ASAP7_75t_R"]
 GATE_BOUND = (32.5, 35.2)
+SE_POSITIVE = constraints.Table("setup", "rise", "SE", (("D", 0), ("SI", 1)))
+SE_NEGATIVE = constraints.Table("setup", "rise", "SE", (("D", 1), ("SI", 0)))
 
 
 @pytest.mark.parametrize("at, short, fails", [
@@ -170,6 +173,11 @@ def test_latch_bound_at_the_value_and_one_ps_short(at, short, fails):
     (ICG, constraints.Table("setup", "rise", "ENA"), "if 1\n  meas tran rise trig v(clk)", None,
      "vss vdd d vss clk out"),
     (ICG, constraints.Table("hold", "rise", "SE"), "if 0\n", None, "vss vdd vss d clk out"),
+    (SDFH, constraints.Table("setup", "rise", "SI"), "trig v(clk) val=0.35 rise=2", "0", "vss vdd clk vdd vss d out"),
+    (SDFH, SE_POSITIVE, "trig v(clk) val=0.35 rise=2", "0", "vss vdd clk d vss vdd out"),
+    (SDFH, SE_NEGATIVE, "trig v(clk) val=0.35 rise=2", "0", "vss vdd clk d vdd vss out"),
+    (SDFH, SE_NEGATIVE, "meas tran settled when v(out)=0.665 ", "0", "vss vdd clk d vdd vss out"),
+    (SDFH, SE_POSITIVE, "meas tran settled when v(out)=0.035 ", "0", "vss vdd clk d vss vdd out"),
 ])
 def test_deck_edges_and_held_pins(cell, table, trigger, clock_start, ports):
     text = pushout.deck(cell, TT, Path("cell.sp"), table, 10.0, "x").text
@@ -279,14 +287,16 @@ def write_unit(folder, cell, value, delays):
     header = liberty.read_header(liberty.shipped_seq_library("tt"))
     loads = timing.loads_ff(cell.drive)
     caps = {pin: {"capacitance": 0.5, "rise_capacitance": 0.5, "fall_capacitance": 0.5} for pin in cell.inputs}
-    comb = {"slews": list(timing.SLEWS_PS), "loads": list(loads),
-            **{name: [[delays.get(name, 10.0)] * 7 for _ in range(7)] for name in liberty.TABLES}}
+    arc = {"slews": list(timing.SLEWS_PS), "loads": list(loads),
+           **{name: [[delays.get(name, 10.0)] * 7 for _ in range(7)] for name in liberty.TABLES}}
+    clock, comb = (arc, None) if cell.kind == "flip-flop" else (None, arc)
     tables = {table.label(cell): {"timing_type": table.timing_type(cell), "group": table.group,
-                                  "pin": table.data(cell), "data_slews": list(constraints.SLEWS_PS),
+                                  "pin": table.data(cell), "held": table.entry(cell).held,
+                                  "data_slews": list(constraints.SLEWS_PS),
                                   "clock_slews": list(constraints.SLEWS_PS),
                                   "values": [[value + index] * 4 for _ in range(4)]}
               for index, table in enumerate(constraints.tables(cell))}
-    text = liberty.library_text(TT, header, [liberty.cell_text(cell, 0.3, caps, loads, None, tables, comb)],
+    text = liberty.library_text(TT, header, [liberty.cell_text(cell, 0.3, caps, loads, clock, tables, comb)],
                                 "pytest", cell.name)
     path = folder / f"{cell.name}.lib"
     path.write_text(text)
@@ -312,6 +322,35 @@ def test_written_values_of_a_latch_and_the_gate(tmp_path):
         ("ENA_hold_rising_rise_constraint", None),
         ("ENA_setup_rising_fall_constraint", None),
         ("ENA_setup_rising_rise_constraint", pytest.approx((32.45, 35.2)))]
+
+
+@pytest.mark.parametrize("table, edges", [
+    (SE_POSITIVE, (0, 1, "fall", False)),
+    (SE_NEGATIVE, (0, 1, "rise", False)),
+    (replace(SE_POSITIVE, check="hold"), (1, 0, "rise", True)),
+    (replace(SE_NEGATIVE, check="hold"), (1, 0, "fall", True)),
+    (constraints.Table("setup", "rise", "D"), (0, 1, "fall", False)),
+], ids=["positive_setup", "negative_setup", "positive_hold", "negative_hold", "data_setup"])
+def test_scan_enable_edges_follow_the_stored_state(table, edges):
+    assert pushout._edges(SDFH, table) == edges
+    print(f"{table.label(SDFH)}: {table.data(SDFH)} from {edges[0]} to {edges[1]}, QN {edges[2]}s")
+
+
+def test_written_values_and_bounds_of_the_scan_flop(tmp_path):
+    lib = write_unit(tmp_path, SDFH, 30.0, {"cell_rise": 40.0, "cell_fall": 50.0})
+    values = {table.label(SDFH): value for table, value in pushout.written_constraints(lib, SDFH).items()}
+    assert values == {table.label(SDFH): 30.0 + index for index, table in enumerate(constraints.tables(SDFH))}
+
+    # bound each check by the delay of the edge that its stored state makes
+    checks = {label: (value, bound) for label, value, bound, _, _ in pushout.plan(SDFH, TT, lib, tmp_path / "cell.sp")}
+    assert list(checks)[:4] == ["D_hold_rising_fall_constraint", "D_hold_rising_rise_constraint",
+                                "D_setup_rising_fall_constraint", "D_setup_rising_rise_constraint"]
+    assert list(checks)[-1] == "SE_D1_SI0_setup_rising_rise_constraint"
+    assert checks["SE_D0_SI1_setup_rising_rise_constraint"] == (38.0, pytest.approx(55.0))
+    assert checks["SE_D1_SI0_setup_rising_rise_constraint"] == (42.0, pytest.approx(44.0))
+    assert checks["SE_D1_SI0_hold_rising_rise_constraint"] == (44.0, pytest.approx(55.0))
+    assert checks["SI_setup_rising_fall_constraint"] == (35.0, pytest.approx(44.0))
+    print(f"{len(checks)} checks, SE_D1_SI0 setup rise bounded by cell_rise")
 
 
 def test_latch_or_gate_without_its_arc_fails(tmp_path):

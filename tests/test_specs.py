@@ -237,14 +237,16 @@ def test_characterise_refuses_a_shipped_corner(tmp_path, capsys, monkeypatch, ki
 def test_cell_list_reads_and_checks():
     cells = specs.read_cells(ROOT / "cells.toml")
     assert [c.name for c in cells] == ["DFFHQNx1_ASAP7_75t_R", "DFFLQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R",
-                                       "DLLx2_ASAP7_75t_R", "ICGx2_ASAP7_75t_R"]
-    assert [c.kind for c in cells] == ["flip-flop", "flip-flop", "latch", "latch", "clock-gate"]
-    assert [c.drive for c in cells] == [1, 2, 1, 2, 2]
-    assert [c.active_edge for c in cells] == ["rise", "fall", "rise", "fall", "rise"]
-    assert [c.output for c in cells] == ["QN", "QN", "Q", "Q", "GCLK"]
-    assert [c.output_inverted for c in cells] == [True, True, False, False, False]
+                                       "DLLx2_ASAP7_75t_R", "ICGx2_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"]
+    assert [c.kind for c in cells] == ["flip-flop", "flip-flop", "latch", "latch", "clock-gate", "flip-flop"]
+    assert [c.drive for c in cells] == [1, 2, 1, 2, 2, 1]
+    assert [c.active_edge for c in cells] == ["rise", "fall", "rise", "fall", "rise", "rise"]
+    assert [c.output for c in cells] == ["QN", "QN", "Q", "Q", "GCLK", "QN"]
+    assert [c.output_inverted for c in cells] == [True, True, False, False, False, True]
     assert [c.constrained for c in cells[:4]] == [()] * 4
     assert cells[4].constrained == (specs.Constrained("ENA", (("SE", 0),)), specs.Constrained("SE", (("ENA", 0),)))
+    assert cells[5].inputs == ("CLK", "D", "SI", "SE")
+    assert [entry.pin for entry in cells[5].constrained] == ["D", "SI", "SE", "SE"]
     print(", ".join(f"{c.name} {c.kind}" for c in cells))
 
 
@@ -300,7 +302,9 @@ def test_constrained_pins_are_read(tmp_path):
     ("held = {SE = 0}", "held = {D = 0}", "'held' may name only the other constrained pins"),
     ("held = {SE = 0}", "held = {CLK = 0}", "'held' may name only the other constrained pins"),
     ("held = {SE = 0}", "held = {ENA = 1}", "'held' may name only the other constrained pins"),
-    ('pin = "SE"', 'pin = "ENA"', "a pin is named twice"),
+    ('pin = "SE"', 'pin = "ENA"', "'held' may name only the other constrained pins"),
+    (GATE_LIST, 'constrained = [{pin = "ENA", held = {SE = 0}}, {pin = "ENA", held = {SE = 0}}]',
+     "a pin is named twice"),
     ('pin = "SE"', 'pin = "CLK"', "a pin is named twice"),
     ('pin = "SE"', 'pin = "GCLK"', "a pin is named twice"),
     ('kind = "clock-gate"', 'kind = "icg"', "key 'kind' must be one of flip-flop, latch, clock-gate"),
@@ -309,8 +313,8 @@ def test_constrained_pins_are_read(tmp_path):
     (GATE_LIST, 'constrained = ["ENA", "SE"]', "key 'constrained' takes tables of pin and held"),
     (GATE_LIST, 'constrained = [{pin = "ENA", hold = {SE = 0}}]', "key 'constrained' takes tables of pin and held"),
 ], ids=["level_2", "level_true", "level_string", "held_not_table", "held_unknown_pin", "held_clock", "held_itself",
-        "pin_twice", "pin_is_clock", "pin_is_output", "unknown_kind", "string", "table", "list_of_strings",
-        "unknown_key"])
+        "pin_twice", "entry_twice", "pin_is_clock", "pin_is_output", "unknown_kind", "string", "table",
+        "list_of_strings", "unknown_key"])
 def test_bad_constrained_entry_names_file_and_cell(tmp_path, old, new, message):
     assert old in GATE
     path = write(tmp_path, FLOP + "\n" + GATE.replace(old, new), "cells.toml")
@@ -332,9 +336,172 @@ def test_constrained_list_without_the_data_pin_fails(tmp_path):
 @pytest.mark.parametrize("name, edge, inputs", [
     ("DFFHQNx1_ASAP7_75t_R", "rise", ("CLK", "D")), ("DFFLQNx2_ASAP7_75t_R", "fall", ("CLK", "D")),
     ("DHLx1_ASAP7_75t_R", "fall", ("CLK", "D")), ("DLLx2_ASAP7_75t_R", "rise", ("CLK", "D")),
-    ("ICGx2_ASAP7_75t_R", "rise", ("CLK", "ENA", "SE"))])
+    ("ICGx2_ASAP7_75t_R", "rise", ("CLK", "ENA", "SE")), ("SDFHx1_ASAP7_75t_R", "rise", ("CLK", "D", "SI", "SE"))])
 def test_constraint_edge_and_inputs(name, edge, inputs):
     cell, = [c for c in specs.read_cells(ROOT / "cells.toml") if c.name == name]
     assert cell.constraint_edge == edge
     assert cell.inputs == inputs
     print(f"{name}: {cell.kind} opening on {cell.active_edge}, setup and hold on {edge}, inputs {' '.join(inputs)}")
+
+
+# logic expressions and the scan flop
+
+@pytest.mark.parametrize("expression, levels, value", [
+    ("A & B", {"A": 1, "B": 1}, 1),
+    ("A * B", {"A": 1, "B": 0}, 0),
+    ("A | B", {"A": 0, "B": 1}, 1),
+    ("A + B", {"A": 0, "B": 0}, 0),
+    ("A ^ B", {"A": 1, "B": 1}, 0),
+    ("A ^ B", {"A": 0, "B": 1}, 1),
+    ("!A", {"A": 0}, 1),
+    ("A'", {"A": 1}, 0),
+    ("A''", {"A": 1}, 1),
+    ("(A | B)'", {"A": 0, "B": 0}, 1),
+    ("A B", {"A": 1, "B": 1}, 1),
+    ("A B", {"A": 1, "B": 0}, 0),
+    ("A !B", {"A": 1, "B": 0}, 1),
+    ("A & B | C", {"A": 0, "B": 0, "C": 1}, 1),
+    ("A | B & C", {"A": 1, "B": 0, "C": 0}, 1),
+    ("A | B C", {"A": 1, "B": 0, "C": 0}, 1),
+    ("(A | B) & C", {"A": 1, "B": 0, "C": 0}, 0),
+    ("!(A & B)", {"A": 1, "B": 1}, 0),
+    ("A&!B", {"A": 1, "B": 0}, 1),
+    ("A & 1", {"A": 1}, 1),
+    ("0 | A", {"A": 0}, 0),
+    ("(SE & SI) | (!SE & D)", {"SE": 1, "SI": 0, "D": 1}, 0),
+    ("(SE & SI) | (!SE & D)", {"SE": 0, "SI": 0, "D": 1}, 1),
+], ids=["and", "star", "or", "plus", "xor_equal", "xor_unequal", "not", "quote", "two_quotes", "quoted_group",
+        "juxtaposed", "juxtaposed_low", "juxtaposed_not", "and_before_or", "or_after_and", "juxtaposed_before_or",
+        "parentheses", "not_group", "no_spaces", "constant_1", "constant_0", "scan_shift", "scan_capture"])
+def test_logic_value(expression, levels, value):
+    assert specs.logic_value(expression, levels) == value
+    print(f"{expression} at {levels}: {value}")
+
+
+# Liberty binds XOR tighter than AND and OR, and OpenSTA reads "A & B ^ C" as A*(B^C)
+@pytest.mark.parametrize("expression, levels, value", [
+    ("A & B ^ C", {"A": 0, "B": 0, "C": 1}, 0),
+    ("A | B ^ C", {"A": 1, "B": 1, "C": 1}, 1),
+    ("A ^ B & C", {"A": 1, "B": 0, "C": 0}, 0),
+], ids=["and_xor", "or_xor", "xor_and"])
+def test_logic_value_binds_xor_before_and(expression, levels, value):
+    assert specs.logic_value(expression, levels) == value
+
+
+@pytest.mark.parametrize("expression, message", [
+    ("A & Q", "pin Q has no level"),
+    ("(A & B", "no closing parenthesis"),
+    ("A & $", "unexpected $"),
+    ("A)", "unexpected )"),
+    ("A &", "unexpected end"),
+    ("", "unexpected end"),
+], ids=["unknown_pin", "unclosed", "garbled", "unopened", "dangling", "empty"])
+def test_bad_logic_expression_fails(expression, message):
+    with pytest.raises(specs.SpecError, match=re.escape(message)) as err:
+        specs.logic_value(expression, {"A": 1, "B": 0})
+    print(err.value)
+    assert f"'{expression}'" in str(err.value)
+
+
+def listed(name):
+    cell, = [c for c in specs.read_cells(ROOT / "cells.toml") if c.name == name]
+    return cell
+
+
+# each entry of the scan flop: stored state at pin levels 0 and 1, when condition and table name
+SCAN_ENTRIES = [
+    (specs.Constrained("D", (("SE", 0), ("SI", 0))), (0, 1), "!SE & !SI", "D"),
+    (specs.Constrained("SI", (("D", 0), ("SE", 1))), (0, 1), "!D & SE", "SI"),
+    (specs.Constrained("SE", (("D", 0), ("SI", 1))), (0, 1), "!D & SI", "SE_D0_SI1"),
+    (specs.Constrained("SE", (("D", 1), ("SI", 0))), (1, 0), "D & !SI", "SE_D1_SI0"),
+]
+
+
+def test_scan_flop_entries_store_when_and_label():
+    scan = listed("SDFHx1_ASAP7_75t_R")
+    assert scan.next_state == scan.state_function == "(SE & SI) | (!SE & D)"
+    assert scan.constrained == tuple(entry for entry, _, _, _ in SCAN_ENTRIES)
+    for entry, stored, when, label in SCAN_ENTRIES:
+        assert (scan.stored(entry, 0), scan.stored(entry, 1)) == stored, entry
+        assert scan.when(entry) == when, entry
+        assert scan.pin_label(entry) == label, entry
+        print(f"{label}: stores {stored[0]} at 0 and {stored[1]} at 1, when {when}")
+
+
+def test_when_and_label_of_the_gate_and_a_plain_flop():
+    gate, flop = listed("ICGx2_ASAP7_75t_R"), listed("DFFHQNx1_ASAP7_75t_R")
+    assert gate.state_function == "ENA | SE" and flop.state_function == "D"
+    assert [gate.when(entry) for entry in gate.constrained_pins] == ["!SE", "!ENA"]
+    assert [gate.pin_label(entry) for entry in gate.constrained_pins] == ["ENA", "SE"]
+    entry, = flop.constrained_pins
+    assert flop.when(entry) is None and flop.pin_label(entry) == "D"
+    assert (flop.stored(entry, 0), flop.stored(entry, 1)) == (0, 1)
+
+
+SCAN = """[[cell]]
+name = "SDFHx1_ASAP7_75t_R"
+kind = "flip-flop"
+clock = "CLK"
+active_edge = "rise"
+data = "D"
+output = "QN"
+output_inverted = true
+drive = 1
+next_state = "(SE & SI) | (!SE & D)"
+constrained = [{pin = "D", held = {SE = 0, SI = 0}}, {pin = "SI", held = {SE = 1, D = 0}},
+               {pin = "SE", held = {D = 0, SI = 1}}, {pin = "SE", held = {D = 1, SI = 0}}]
+"""
+SCAN_STATE = 'next_state = "(SE & SI) | (!SE & D)"'
+
+
+def test_scan_flop_reads_as_listed(tmp_path):
+    flop, scan = specs.read_cells(write(tmp_path, FLOP + "\n" + SCAN, "cells.toml"))
+    assert scan == listed("SDFHx1_ASAP7_75t_R")
+    assert flop.next_state == ""
+
+
+@pytest.mark.parametrize("text, old, new, message", [
+    (SCAN, 'kind = "flip-flop"', 'kind = "latch"', "key 'next_state' is for a flip-flop only"),
+    (SCAN, SCAN_STATE, "next_state = 1", "key 'next_state' must be a string"),
+    (SCAN, "{pin = \"SE\", held = {D = 1, SI = 0}}", "{pin = \"SE\", held = {D = 1, SI = 1}}",
+     "key 'next_state': pin SE does not change the stored state (SE & SI) | (!SE & D) with {'D': 1, 'SI': 1} held"),
+    (SCAN, SCAN_STATE, 'next_state = "(SE & SI) | (!SE & DN)"', "key 'next_state': expression "
+     "'(SE & SI) | (!SE & DN)': pin DN has no level"),
+    (SCAN, SCAN_STATE, 'next_state = "(SE & SI) | (!SE & D"', "no closing parenthesis"),
+    (SCAN, SCAN_STATE + "\n", "", "key 'constrained': pin SI does not change the stored state D"),
+    (GATE, "held = {ENA = 0}", "held = {ENA = 1}", "key 'constrained': pin SE does not change the stored state "
+     "ENA | SE"),
+], ids=["latch", "not_string", "pin_without_effect", "unknown_pin", "unclosed", "missing", "gate_without_effect"])
+def test_bad_next_state_names_file_and_cell(tmp_path, text, old, new, message):
+    assert old in text
+    path = write(tmp_path, FLOP + "\n" + text.replace(old, new), "cells.toml")
+    with pytest.raises(specs.SpecError, match=re.escape(message)) as err:
+        specs.read_cells(path)
+    print(err.value)
+    assert str(err.value).startswith(f"{path}: cell 2")
+
+
+def test_two_entries_of_a_pin_under_one_condition_fail(tmp_path):
+    # two entries of D with the same held levels in another order read alike
+    text = SCAN.replace('{pin = "D", held = {SE = 0, SI = 0}}',
+                        '{pin = "D", held = {SE = 0, SI = 0}}, {pin = "D", held = {SI = 0, SE = 0}}')
+    with pytest.raises(specs.SpecError, match="a pin is named twice"):
+        specs.read_cells(write(tmp_path, FLOP + "\n" + text, "cells.toml"))
+
+
+def test_same_condition_compares_logic_not_text():
+    pins = ("D", "SI", "SE")
+    assert specs.same_condition("!D & SI", "SI*!D", pins)
+    assert not specs.same_condition("!D & SI", "D & !SI", pins)
+    assert specs.same_condition("", "", pins) and not specs.same_condition("", "SE", pins)
+    assert not specs.same_condition("SE", "", pins)
+
+
+def test_the_when_of_an_entry_names_every_held_input():
+    # D measured with SI low and again with SI high get two conditions, so both tables can be written
+    text = SCAN.replace('{pin = "D", held = {SE = 0, SI = 0}}',
+                        '{pin = "D", held = {SE = 0, SI = 0}}, {pin = "D", held = {SE = 0, SI = 1}}')
+    import tempfile
+    with tempfile.TemporaryDirectory() as folder:
+        _, scan = specs.read_cells(write(Path(folder), FLOP + "\n" + text, "cells.toml"))
+    assert [scan.when(entry) for entry in scan.constrained_pins if entry.pin == "D"] == ["!SE & !SI", "!SE & SI"]

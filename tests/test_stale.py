@@ -263,6 +263,20 @@ def test_committed_constraint_values_read_the_spot_entry(tmp_path):
                       "D_hold_rising_fall_constraint": 300 + 10 + 2 - 5.5}
 
 
+def test_scan_flop_tables_are_read_by_entry(tmp_path):
+    scan = CELLS["SDFHx1_ASAP7_75t_R"]
+    lib = unit_with_constraints(tmp_path, scan, "tt_0p70v_25c")
+    _, _, tables = stale.read_unit(lib, scan)
+    assert list(tables) == [table.label(scan) for table in constraints.tables(scan)]
+    assert tables["D_setup_rising_rise_constraint"]["held"] == (("SE", 0), ("SI", 0))
+    assert tables["SE_D0_SI1_hold_rising_rise_constraint"]["held"] == (("D", 0), ("SI", 1))
+    assert tables["SE_D1_SI0_setup_rising_fall_constraint"]["held"] == (("D", 1), ("SI", 0))
+    values = stale.committed_constraint_values(lib, scan)
+    print(values)
+    # entry [1][2] of the k-th table is 100 k + 12 - 5.5
+    assert values == {table.label(scan): 100 * index + 6.5 for index, table in enumerate(constraints.tables(scan))}
+
+
 def test_constraint_table_without_the_spot_grid_point_fails(tmp_path):
     lib = unit_with_constraints(tmp_path, DFFH, "tt_0p70v_25c")
     lib.write_text(lib.read_text().replace('index_2 ("5, 20, 80, 320")', 'index_2 ("5, 20, 81, 320")', 1))
@@ -354,6 +368,7 @@ def test_missing_combinational_arc_needs_its_pending_row(tmp_path):
     ("ICGx2_ASAP7_75t_R", 'state_function : "CLK & IQ";', 'state_function : "CLK | IQ";'),
     ("DHLx1_ASAP7_75t_R", 'enable : "CLK";', 'enable : "!CLK";'),
     ("DFFHQNx1_ASAP7_75t_R", "timing_sense : non_unate;", "timing_sense : positive_unate;"),
+    ("SDFHx1_ASAP7_75t_R", 'next_state : "(SE & SI) | (!SE & D)";', 'next_state : "(SE & SI) | (!SE & !D)";'),
 ])
 def test_committed_text_that_the_writer_would_not_make_fails(tmp_path, cell_name, old, new):
     from test_liberty import constraint_tables, write_unit

@@ -1,0 +1,10 @@
+// 4-bit counter on the rising clock edge
+module counter_rise (
+  input  wire       clk,
+  input  wire       enable,
+  output reg  [3:0] count
+);
+  always @(posedge clk)
+    if (enable)
+      count <= count + 4'd1;
+endmodule

@@ -2,7 +2,7 @@
 
 OpenCornerFlops re-characterises sequential cells of the ASAP7 kit at operating corners that the kit's Liberty files do not ship. It simulates the kit's extracted transistor netlists in ngspice 45 and writes Liberty timing for each cell and corner, so that you can sign off flip-flops at a supply or temperature that the kit lacks. Every number in the written libraries comes from the project's own ngspice runs.
 
-The project is built in parts. This release characterises five cells at the reference corner `tt_0p70v_25c` and at the four product corners, with delay and slew tables, setup and hold tables and pin capacitance. Everything that is not built yet stands in `signoff/pending`.
+The project is built in parts. This release characterises six cells at the reference corner `tt_0p70v_25c` and at the four product corners, with delay and slew tables, setup and hold tables and pin capacitance. Everything that is not built yet stands in `signoff/pending`.
 
 | cell | kind | state group | arcs | setup and hold |
 |---|---|---|---|---|
@@ -10,7 +10,8 @@ The project is built in parts. This release characterises five cells at the refe
 | DFFLQNx2_ASAP7_75t_R | flip-flop, falling edge | `ff`, `clocked_on : "!CLK"` | CLK to QN `falling_edge` | D, `setup_falling`, `hold_falling` |
 | DHLx1_ASAP7_75t_R | latch, transparent while CLK is high | `latch`, `enable : "CLK"` | CLK to Q `rising_edge`, D to Q `combinational` | D, `setup_falling`, `hold_falling` |
 | DLLx2_ASAP7_75t_R | latch, transparent while CLK is low | `latch`, `enable : "!CLK"` | CLK to Q `falling_edge`, D to Q `combinational` | D, `setup_rising`, `hold_rising` |
-| ICGx2_ASAP7_75t_R | clock gate, `latch_posedge_precontrol` | `statetable ("CLK ENA SE", "IQ")` | CLK to GCLK `combinational_rise` and `combinational_fall` | ENA and SE, `setup_rising`, `hold_rising` |
+| ICGx2_ASAP7_75t_R | clock gate, `latch_posedge_precontrol` | `statetable ("CLK ENA SE", "IQ")` | CLK to GCLK `combinational_rise` and `combinational_fall` | ENA `when : "!SE"` and SE `when : "!ENA"`, `setup_rising`, `hold_rising` |
+| SDFHx1_ASAP7_75t_R | scan flip-flop, rising edge | `ff`, `next_state : "(SE & SI) \| (!SE & D)"` | CLK to QN `rising_edge` | D `when : "!SE & !SI"`, SI `when : "!D & SE"`, SE `when : "!D & SI"` and `when : "D & !SI"`, `setup_rising`, `hold_rising` |
 
 The clock arcs of the flip-flops and latches are `non_unate`, and the D-to-Q and CLK-to-GCLK arcs are `positive_unate`. GCLK carries `clock_gate_out_pin` and `state_function : "CLK & IQ"`, CLK, ENA and SE carry `clock_gate_clock_pin`, `clock_gate_enable_pin` and `clock_gate_test_pin`, and the internal pin IQ is the latch node of the statetable.
 
@@ -54,8 +55,10 @@ You also need `signoff`, the sign-off command of the machine. It is the project'
 |---|---|
 | `make` | characterises every cell of `cells.toml` at every corner of the two spec files, rewrites the misses of those units in `signoff/pending`, copies each cell's Liberty and input manifest to `lib/<corner>/` (and removes the files of a cell that missed), and merges one library per corner |
 | `make CORNERS=ss_0p63v_m40c WORKERS=4` | the same for one corner (or a list), on four worker processes (default: every core the process may use) |
-| `make check` | runs every test, the CI sample from an empty cache, the merges, the misses comparison, the stale-unit check, the push-out check and `signoff run signoff/ocf.toml` with its planted fault, then prints where each unit came from and `signoff/pending`, whatever failed |
+| `make check` | runs every test, the CI sample from an empty cache, the merges, the misses comparison, the stale-unit check, the push-out check, the Yosys mapping, the timed paths and `signoff run signoff/ocf.toml` with its planted fault, then prints where each unit came from and `signoff/pending`, whatever failed |
 | `make report` | the worst delay and slew errors, overall and per corner, and the kit median from the last `signoff run` |
+| `make mapping` | Yosys maps two counters and two latch registers onto each merged library (`python -m ocf mapping --corner ...`) |
+| `python -m ocf --build build/sample rewrite --corner tt_0p70v_25c --cell DFFLQNx2_ASAP7_75t_R` | writes a committed unit again from its values with the current writer, without simulating, as a built unit of the build folder (the planted fault's build) |
 | `make memory` | peak memory and CPU time of one 49-point clock-to-output deck |
 | `python -m ocf summary --corner ss_0p63v_m40c` | decks, CPU time (all of it, and that of the constraint tables), runs per constraint point and slowest points of the units of the last run |
 | `python -m ocf compare --reference <folder> --corner tt_0p70v_25c --cell DFFHQNx1_ASAP7_75t_R` | the largest delay, slew and constraint difference of each unit in `lib/` from the unit of the same name in a reference folder of per-cell libraries (for example a checkout of an earlier commit's `lib/`) |
@@ -67,7 +70,7 @@ While it runs, `make` prints the points done of the points planned for each cell
 
 The flip-flops have no reset, and signoff's benches start from an operating point. At `ss_0p63v_m40c` that operating point converges only from a given power-up state, so `signoff/ocf.toml` sets `start` on one latch node of each flop (the state that Liberty calls 0). DFFLQNx2 still does not converge there, so its logic and arcs items at that corner stand in `signoff/pending` as `tool:` rows, and `tests/test_standin.py` checks its logic and tables at that corner with a `uic` run measured by ngspice `.measure` (5% or 2 ps at a grid point and between grid points). Its setup and hold there are held by the tightness check of `python -m ocf stale` alone.
 
-ICGx2 at `ss_0p63v_m40c` has the same trouble (the operating point of signoff's bench does not converge), so its logic and arcs items are `tool:` rows too, with the spot points and the tightness check of `python -m ocf stale` in their place. DLLx2 at `ss_0p63v_m40c` is not characterised yet (its row in `signoff/pending` gives the reason), so the library of that corner holds four cells.
+ICGx2 at `ss_0p63v_m40c` has the same trouble (the operating point of signoff's bench does not converge), so its logic and arcs items are `tool:` rows too, with the spot points and the tightness check of `python -m ocf stale` in their place. DLLx2 at `ss_0p63v_m40c` is not characterised yet (its row in `signoff/pending` gives the reason), so the library of that corner holds five cells.
 
 The locked specification file `signoff/ocf.limits.toml` is a copy of the shared lock. `scripts/copy-lock.sh` copies it again, and `signoff run` fails its lock check when the two differ.
 
@@ -75,7 +78,9 @@ The locked specification file `signoff/ocf.limits.toml` is a copy of the shared 
 
 Each cell is taken from the kit's `asap7sc7p5t_28_R.sp` together with its `PM_` parasitic subcircuits. Devices are renamed with an `N` prefix and lose their `W` parameter, because the BSIM-CMG model is loaded through OSDI (`bsimcmg.osdi`) and takes `nfin`.
 
-`cells.toml` lists the cells. A cell names its clock, its active edge (for a latch the opening edge, whose clock-to-output arc is written), its data and output pins and its drive. A cell with more than one constrained input lists them under `constrained`, each with the inputs held while it is measured. ICGx2 holds SE low while ENA is measured and ENA low while SE is measured, because SE matters only while ENA is low. A held input is tied to its rail in every deck of that pin, capacitance included.
+`cells.toml` lists the cells. A cell names its clock, its active edge (for a latch the opening edge, whose clock-to-output arc is written), its data and output pins and its drive. A flip-flop whose stored state is not its data pin gives it as `next_state`, a Liberty expression (SDFHx1: `(SE & SI) | (!SE & D)`). A cell with more than one constrained input lists them under `constrained`, each with the inputs held while it is measured. ICGx2 holds SE low while ENA is measured and ENA low while SE is measured, because SE matters only while ENA is low. SDFHx1 holds SE low and SI low while D is measured, SE high and D low while SI is measured, and measures SE twice, once with D low and SI high and once with D high and SI low, because SE matters only where D and SI differ. In the second pair a rising SE stores 0, so the trial expects the output edge of the stored state, not of the pin's level. A held input is tied to its rail in every deck of that pin, capacitance included (the first entry of a pin measured twice). An entry whose pin does not change the stored state under its held levels, an entry named twice, or a `next_state` on another kind of cell stops the run with a message naming the file and cell.
+
+Where a cell has several entries, each entry's setup and hold groups carry a `when` condition that names every held input, so that a table claims only the side state it was measured at. The logic leaves SI free while D is measured, but the scan mux's stacks do not: with SI's groups under `when : "SE"`, signoff tried D high and found SI's setup 2 ps short (19.38 ps written, the cell still failing at 21.38 ps, at `tt_0p70v_25c`). SDFHx1's D therefore carries `!SE & !SI` and SI `!D & SE`, and the tables of D with SI high and of SI with D high are not built yet (`spec:sdfhx1-side-states` in `signoff/pending`). Its two SE entries carry `!D & SI` and `D & !SI`, and ICGx2's ENA and SE `!SE` and `!ENA`. Table labels and deck names of a pin measured twice carry the held levels, as in `SE_D1_SI0_setup_rising_rise_constraint`.
 
 The decks in `decks/` are templates. One deck reads the model card once and loops over its points in a `.control` block. Each point sets its parameters with `alterparam`, rebuilds the circuit from the parsed deck with `reset` (which processes the model parameters again, but does not read the file again), runs a transient from a `uic` start, writes only the measured vectors to a binary raw file and destroys the plot. A clock-to-output deck holds one slew row of seven loads, so that the decks of a corner spread over the cores.
 
@@ -94,7 +99,7 @@ Delay and slew tables are 7x7. The clock slew index is 5 to 320 ps, and the load
 
 ### Time step
 
-The clock-to-output and constraint decks leave the time step to ngspice's truncation-error control, with a largest step of 20 ps. ngspice's default `chgtol` (1e-14 C) is far above the charge of a 7 nm device, so at the default the control never acts and every step is the largest one. With `chgtol` at 1e-18 C the step shortens on every edge and grows while the cell settles. `trtol` is 0.5 in the clock-to-output deck and 1 in the constraint deck, whose trials read 50% crossings only. The output's crossings are read on the cubic through the four samples around each crossing, because a straight line between sparse samples reads a fast edge's 10-90% time long. The clock's crossings are read on a straight line, because the clock is a straight ramp and ngspice places time points on its corners. The capacitance deck and the push-out check keep a fixed 1 ps step.
+The clock-to-output and constraint decks leave the time step to ngspice's truncation-error control, with a largest step of 20 ps. ngspice's default `chgtol` (1e-14 C) is far above the charge of a 7 nm device, so at the default the control never acts and every step is the largest one. With `chgtol` at 1e-18 C the step shortens on every edge and grows while the cell settles. `trtol` is 0.5 in the clock-to-output deck and 1 in the constraint deck, whose trials read 50% crossings only. The output's crossings are read on the cubic through the four samples around each crossing, because a straight line between sparse samples reads a fast edge's 10-90% time long. The clock's crossings are read on a straight line, because the clock is a straight ramp and ngspice places time points on its corners. The capacitance deck and the push-out check keep a fixed 1 ps step. The capacitance deck sets `abstol` to 100 pA: at ngspice's default of 1 pA, the leakage of a 7 nm device, Newton did not converge on a node of SDFHx1 that only leakage holds at 0.5 V, steps fell to 0.01 ps and one run took 30 minutes. At 100 pA, still 1e-5 of the pin's current on an edge, the same run takes 13 s, and the capacitances of SDFHx1 at `tt_0p50v_25c` moved by at most 0.15% (run X in `reports/runs.md`).
 
 Against the tables made at a fixed 1 ps step (and 2 ps for the constraints, commit 359b826), every delay of both flops at all five corners moved by at most 0.08%, every slew by at most 0.34% and every setup and hold by at most 0.43 ps, one final bracket of its bisection (run J in `reports/runs.md`). Over the ten units, a clock-to-output point took about ten times less CPU time and a constraint trial about three times less, but a trial at the typical and fast corners hardly less, because what remains of it is ngspice's start-up and the edges that the step control must resolve. `reports/runs.md` records the study of each setting and of the phases of a run (run K).
 
@@ -118,6 +123,37 @@ The tables are 4x4, `index_1` the data slew (`constrained_pin_transition`) and `
 
 The job pool runs the decks with joblib, one ngspice thread per run and one run folder per worker. Results are cached under `build/cache/` by the SHA-256 of the filled deck, the contents of the model card, the cell netlist and `bsimcmg.osdi`, the ngspice version and the measuring modules, so a changed measurement reruns its decks.
 
+## Yosys mapping
+
+`python -m ocf mapping` checks that Yosys can build designs from each merged library `build/lib/ocf_<corner>.lib`. It maps four small designs in `designs/`: a 4-bit counter on the rising edge, one on the falling edge, and two 4-bit registers of latches, one transparent while the clock is high and one while it is low. The script `designs/map.ys` maps the flip-flops and latches with `dfflibmap -liberty` onto the written library. It maps the logic with `abc` onto the kit's SIMPLE and INVBUF RVT libraries of the corner's process, because SIMPLE alone has no inverter. It then runs `check -assert` and writes the netlist as JSON.
+
+A design passes only when all of the following hold:
+
+- the netlist holds each expected written cell in its expected count: 4 DFFHQNx1 for the rising counter, 4 DFFLQNx2 for the falling counter, 4 DHLx1 and 4 DLLx2 for the two latch registers;
+- it holds no `$` cell, so no flip-flop or latch is left unmapped;
+- every other cell comes from one of the libraries;
+- the clock pin of each expected cell is wired straight to the design's clock port.
+
+Any of the following fails the check with a message naming the corner and the design: a missing library or design, a Yosys error, or a netlist that cannot be read.
+
+One case is a listed miss rather than a failure: a design all of whose expected cells are absent from the library while `signoff/pending` holds the `ocf:liberty:<cell>/<corner>/present` row of each. A design is judged whole otherwise, so the row of an absent cell never excuses a fault of another cell. The check runs at every corner in `make check` and takes about 9 s for all five.
+
+## Timed paths
+
+`python -m ocf paths` checks that whole paths through the written cells time in OpenSTA as they run in ngspice. `paths/README.md` describes the path spec and what is compared. The checked path is `paths/gate_dffh_dhl_dffl.toml`: CLK drives ICGx2 with ENA tied high and SE tied low, and GCLK clocks three cells. DFFHQNx1 launches on the rising edge, its QN passes through DHLx1 while that latch is transparent in the same high phase, and DFFLQNx2 captures on the falling edge. The nets carry explicit wire capacitances. A second path, `paths/gate_dffl_sdfh.toml`, launches from DFFLQNx2 on the falling edge of GCLK into D of SDFHx1 with SE and SI tied low, captured on the next rising edge, so the scan flop's `when : "!SE"` setup check and DFFLQNx2's clock arc are timed too.
+
+OpenSTA (`report_checks` and `report_path` in `paths/sta.tcl`) gives the arrival at each stage and the slack of the endpoint check, from the merged library of the corner. The same netlist of the kit's extracted cells runs in ngspice (`decks/path.sp`). Its inputs are straight ramps of the slews given to OpenSTA, and it uses the step control of the clock-to-output decks.
+
+The check makes two comparisons:
+
+- **Accuracy gate:** the whole-path arrival at every endpoint, both edges, must agree within 10% (the specification's bound). This is a gate that fails CI when it is missed, and it is never listed as pending.
+- **Hand sum:** OpenSTA's arrival must equal, within 0.1%, the sum of the Liberty table values of each stage, each looked up at the slew the stage before makes and the load on its net. This checks how OpenSTA and the check read the tables: a stage read at twice its value or from the other edge's table (2.6% apart at `tt_0p70v_25c`) fails it. It reads the same library as OpenSTA, so it cannot see a wrong table; signoff's arcs check judges the tables against ngspice.
+- **Stage delay:** each stage's own delay in OpenSTA must lie within 25% of its delay in ngspice. This is the project's own bound, loose beside the tables' 5% and tight enough that a stage table at half or twice the cell's delay fails, however small the stage's share of the path. Without it, a halved ICGx2 `cell_rise` passed the whole-path gate at `tt_0p50v_25c` (-9.99%).
+
+The stage errors and slacks are reported beside these figures.
+
+The architecture names DLLx2 for the latch. The check uses DHLx1 instead, because DLLx2 is not yet in the library at `ss_0p63v_m40c`, and because only a latch that is open while the clock is high passes the data of a rising launch in the same phase. The falling-edge twin through DLLx2 waits in `tests/cases/paths/`.
+
 ## Outputs
 
 | file | content |
@@ -132,11 +168,11 @@ The job pool runs the decks with joblib, one ngspice thread per run and one run 
 
 Each per-cell library has its own name, so that you can read several per-cell files of one corner into one OpenSTA session. The merged library keeps the corner's name. The header of each library copies the units, thresholds and `slew_derate_from_library` of the kit's shipped SEQ RVT library of the same process. Voltage, temperature, `nom_*`, `operating_conditions` and `voltage_map` come from the corner.
 
-Read a timing group as the kit's are read. `index_1` is the clock slew in ps and `index_2` the output load in fF. `cell_rise` and `rise_transition` belong to the rising output, which for the QN output is a write of 0. The data pin carries one `setup_rising` and one `hold_rising` group (`setup_falling` and `hold_falling` for DFFLQNx2), each with `rise_constraint` and `fall_constraint`.
+Read a timing group as the kit's are read. `index_1` is the clock slew in ps and `index_2` the output load in fF. `cell_rise` and `rise_transition` belong to the rising output, which for the QN output is a write of 0. The data pin carries one `setup_rising` and one `hold_rising` group (`setup_falling` and `hold_falling` for DFFLQNx2), each with `rise_constraint` and `fall_constraint`. A pin of a cell with several constrained entries carries one such pair of groups per entry, each with its `when` condition, and `rise_constraint` still belongs to the pin's rising edge, whatever state it stores.
 
 ## The CI sample
 
-CI cannot afford the whole library. It rebuilds the two flip-flops at `tt_0p70v_25c`, with their timing, capacitance and constraints, from an empty cache in `build/sample/`, one cell after the other so that each cell's time is measured. The merge of that corner takes the rebuilt units from the sample only (and leaves out a unit that missed), and every other unit of the five corners enters its merged library from the committed `lib/`. `signoff run` judges all five merged libraries. `[[rebuilt]]` in `signoff/ocf.toml` holds the rebuilt files equal to the committed ones, and `python -m ocf misses` fails when the sample's misses differ from the rows of `signoff/pending` for those units. The sample never rewrites the misses list.
+CI cannot afford the whole library. It rebuilds DFFHQNx1 at `tt_0p70v_25c`, with its timing, capacitance and constraints, from an empty cache in `build/sample/`. DFFLQNx2 was in the sample too until CI on 2 cores passed 45 minutes (44 min 20 s in run V of `reports/runs.md`, before the scan flop and the new checks), and the architecture takes it out first; its committed units are now held by their manifests, text, spot points and tightness like every other unit outside the sample, and by the push-out check at `tt_0p70v_25c`. The merge of that corner takes the rebuilt units from the sample only (and leaves out a unit that missed), and every other unit of the five corners enters its merged library from the committed `lib/`. `signoff run` judges all five merged libraries. `[[rebuilt]]` in `signoff/ocf.toml` holds the rebuilt files equal to the committed ones, and `python -m ocf misses` fails when the sample's misses differ from the rows of `signoff/pending` for those units. The sample never rewrites the misses list.
 
 The sample alone would let a stale committed unit pass, so `python -m ocf stale` checks every committed unit in two ways.
 
@@ -150,7 +186,7 @@ The sample alone would let a stale committed unit pass, so `python -m ocf stale`
 Any of them fails `make check` with a message naming the unit and the deck or table. A committed unit that lacks a constraint table passes only with that table's `arc:` row in `signoff/pending`. Measuring code is left out of the manifest, because it changes results only through the sample and the spot points. At the end, `make check` prints a table of every unit of the merged libraries: whether it was rebuilt or taken from `lib/`, whether its inputs are current, and whether its spot points passed, failed or were not run.
 
 A unit whose delay arc missed is committed without the arc. Its spot runs then leave that arc out, and only while `signoff/pending` holds the arc's row. The spot bound is 1% alone. `signoff`'s `[[rebuilt]]` also admits 0.5 ps on a time, which is looser below 50 ps, so a 1.1% change of a small committed value is caught by the spot points and not by `[[rebuilt]]`.
-The push-out and clock-gate rules are the project's own code, so `python -m ocf pushout` checks them with decks that do not use them. For every constraint table of the sample units, and of the committed latches and clock gate at the sample corner, at data slew 20 ps and clock slew 80 ps, the check places the data edge at the written value and times the output with ngspice `.measure`.
+The push-out and clock-gate rules are the project's own code, so `python -m ocf pushout` checks them with decks that do not use them. For every constraint table of the sample unit, and of the committed DFFLQNx2, latches, clock gate and scan flop at the sample corner, at data slew 20 ps and clock slew 80 ps, the check places the data edge at the written value and times the output with ngspice `.measure`.
 
 | cell | deck | at the written value | bound |
 |---|---|---|---|
@@ -161,4 +197,4 @@ The push-out and clock-gate rules are the project's own code, so `python -m ocf 
 
 A flip-flop or latch output must also end within 10% of VDD of the captured level, and for hold it must not leave that level by more than 10% of VDD after it first came within 5% of it. One picosecond short of the written value one of these must fail. `tests/test_pushout.py` applies `tests/faults/reference_wrong_edge.patch` to a copy, which times the reference delay of the push-out rule from the write edge instead of the measured one, and the check fails on the setup that the copy finds.
 
-`signoff/ocf.toml` plants one fault of its own. `tests/faults/dfflqnx2_rising_edge.patch` makes the Liberty writer give DFFLQNx2 `clocked_on : "CLK"` and `rising_edge`, `make fault-unit` remakes that one unit from the sample's cached runs, and signoff's logic item of DFFLQNx2 at `tt_0p70v_25c` must fail.
+`signoff/ocf.toml` plants one fault of its own. `tests/faults/dfflqnx2_rising_edge.patch` makes the Liberty writer give DFFLQNx2 `clocked_on : "CLK"` and `rising_edge`, `make fault-unit` writes that one committed unit again from its values with the patched writer (`python -m ocf rewrite`, no simulation, since the fault sits in the writer and DFFLQNx2 is no longer in the sample), and signoff's logic item of DFFLQNx2 at `tt_0p70v_25c` must fail.

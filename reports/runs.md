@@ -210,6 +210,22 @@ Two further levers were measured and not adopted.
 
 A constraint trial is therefore not five times cheaper at every corner. At the typical and fast corners the 2 ps step of run G already cost about 1 s per trial, and what remains is ngspice's start-up and the four edges of the trial (the write pulse, the data and clock ramps and the output), which the step control resolves finely. At the slow and low-supply corners the long settle windows dominated the 2 ps runs, and there the trial is 2.5 to 6 times cheaper.
 
+## CI on 2 cores (run V)
+
+`env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone of commit d87d863 (the latches and clock gate as landed). CI took 44 min 20 s, of which `make check` 2660 s.
+
+| step | wall time |
+|---|---|
+| install (venv) | 35 s |
+| tests (448 passed, 1 expected failure) | 489 s |
+| sample DFFHQNx1 | 426 s |
+| sample DFFLQNx2 | 416 s |
+| stale, 24 units | 833 s |
+| push-out, the two flip-flops and DHLx1, DLLx2 and ICGx2 at `tt_0p70v_25c` | 26 s and 39 s |
+| `signoff run` | about 400 s |
+
+`signoff run` ended SIGNOFF OPEN with only the rows of `signoff/pending` failing. At 44 minutes CI stood just under the architecture's 45-minute line, with the scan flop, the Yosys mapping and the timed paths still to come, so DFFLQNx2 left the sample with the next part.
+
 ## CI on 2 cores (run P)
 
 `env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone of commit c1c3a24, while runs of other work used the other cores. `make check` took 37 min 51 s (2271 s).
@@ -332,6 +348,66 @@ At `tt_0p70v_25c` the worst are -2.05% (-0.61 ps) on D to Q of DHLx1 and -1.78% 
 
 ICGx2 at `ss_0p63v_m40c` is not simulated by signoff: its benches' operating point does not converge there ("Timestep too small; initial timepoint"), as for DFFLQNx2, and a `start` on one node did not help. Its logic and arcs items stand in `signoff/pending` as `tool:` rows, with the spot points and tightness check of `python -m ocf stale` in their place. No grid point was added: every item between grid points passed.
 
+## Scan flop, Yosys mapping and timed paths (runs W, X, Y, Z, AA and AB)
+
+| run | command | source | cores | wall time | CPU time |
+|---|---|---|---|---|---|
+| W | `python -m ocf characterise --corner <all five> --cell SDFHx1_ASAP7_75t_R --workers 7`, from an empty cache | this change before the capacitance deck's `abstol` and before the `when` of review Z3 | 7, with runs X, Y and Z beside it for most of it | 161 min | 632 min user |
+| W2 | `python -m ocf --build build/sdfh characterise --corner <all five> --cell SDFHx1_ASAP7_75t_R --workers 3`, on run W's cache | this change with the capacitance deck's `abstol` | 3 | 2 min 20 s | 4 min user |
+| W3 | the same again after the `when` of review Z3, which changed only the Liberty text | this change as committed | 3 | 1 min 10 s | 1 min user |
+| X | the four capacitance decks of SDFHx1 at `tt_0p50v_25c`, filled by `characterise.pincap_decks`, run with `.options abstol=1e-10` added, from a `/tmp` script, against run W's results | this change | 1 | | 12 to 17 s a deck |
+| Y | `python -m ocf --build build/full_a characterise --corner tt_0p70v_25c ss_0p63v_125c ff_0p77v_125c tt_0p50v_25c --cell <the other five cells> --workers 6` and `python -m ocf --build build/full_b characterise --corner ss_0p63v_m40c --cell DFFHQNx1 DFFLQNx2 DHLx1 ICGx2 --workers 2`, from empty caches | this change as committed | 8, with run W beside them | 93 and 87 min | 291 and 81 min user |
+| Z | `python -m ocf --build build/dll characterise --corner ss_0p63v_m40c --cell DLLx2_ASAP7_75t_R --workers 4` | this change | 4 | stopped after 16 of 166 points; its workers ran on for 45 min (review P2) | not kept |
+| AA | `python -m ocf mapping` and `python -m ocf paths --workers 2` on the merged libraries of `lib/` | this change as committed | 2 | 9 s and 1 min 39 s | 6 s and 3 min 11 s user |
+| AB | `signoff run signoff/ocf.toml --only liberty,logic,arcs(,reference)` on the merged libraries of `lib/`, three times | this change (the second and third runs as committed) | 8 | 3 to 6 min | 16 to 23 min user |
+
+The capacitance deck changed (`abstol`, review Z7), so every committed unit's manifest changed, and run Y made the 24 units of the other five cells again from empty caches with the current decks and measuring code. Against the committed files of the previous commit, `python -m ocf compare` found every delay, slew and constraint table of the 24 units unchanged (largest difference +0.000), and the capacitances moved in their sixth digit. The first process of run Y was stopped after 48 points and started again with more workers; it took its finished rows from its cache.
+
+Run W's capacitance decks of SDFHx1 at `tt_0p50v_25c` took 806 s (D) and 1,784 s (CLK) of CPU with ngspice's default `abstol`; with `abstol` at 100 pA (run X) the same decks took 12 to 17 s and the values moved by at most 0.15% (D with SI held high, rise: 0.39393 fF against 0.39451 fF; every other value within 0.0004 fF). The capacitance decks of run W at `ss_0p63v_m40c` and two at `tt_0p70v_25c` were stopped, as their results were replaced by run W2's.
+
+One row of SDFHx1 at `ss_0p63v_m40c`, the setup of SE's falling edge with D high and SI low at clock slew 80 ps, ran a trial at data slew 320 ps for over 40 minutes of CPU at 2.3 ps of simulated time a minute, with ngspice's steps falling to about 1e-14 s where nothing switched. It was stopped in runs W, W2 and W3, which fails the row, and the table stands in `signoff/pending` as a miss; the other 15 tables of the unit are written.
+
+### ngspice CPU time of SDFHx1 (runs W and W2)
+
+From `python -m ocf --build build/sdfh summary`, which counts every ngspice run behind a unit, cached or not. A unit holds 16 constraint tables.
+
+| corner | ngspice CPU, whole unit (s) | constraint tables (s) | runs per constraint point | longest clock-to-output |
+|---|---|---|---|---|
+| `tt_0p70v_25c` | 5,048 | 4,862 | 10.86 | 291.5 ps at slew 320 ps, 46.08 fF |
+| `ss_0p63v_m40c` | 10,838 | 10,386 | 11.44 | 423.9 ps at slew 320 ps, 46.08 fF |
+| `ss_0p63v_125c` | 4,687 | 4,516 | 11.21 | 457.6 ps at slew 320 ps, 46.08 fF |
+| `ff_0p77v_125c` | 4,150 | 3,993 | 10.39 | 214.2 ps at slew 320 ps, 46.08 fF |
+| `tt_0p50v_25c` | 7,861 | 7,655 | 11.69 | 612.2 ps at slew 320 ps, 46.08 fF |
+
+The `ss_0p63v_m40c` figure counts the stopped trial's row only as far as it ran.
+
+### Timed paths (run AA)
+
+OpenSTA's whole-path arrival at the capturing flop's D against ngspice's, from the launching clock edge, in ps; the error is OpenSTA's less ngspice's over ngspice's. Bound 10%.
+
+| corner | path | fall: ngspice / OpenSTA / error | rise: ngspice / OpenSTA / error | slack fall / rise (ps) |
+|---|---|---|---|---|
+| `tt_0p70v_25c` | ICGx2, DFFHQNx1, DHLx1, DFFLQNx2 | 129.97 / 130.75 / +0.60% | 126.64 / 127.31 / +0.53% | 886 / 903 |
+| `tt_0p70v_25c` | ICGx2, DFFLQNx2, SDFHx1 | 102.01 / 101.72 / -0.29% | 95.16 / 94.82 / -0.35% | 914 / 909 |
+| `ss_0p63v_m40c` | ICGx2, DFFHQNx1, DHLx1, DFFLQNx2 | 184.96 / 185.60 / +0.35% | 180.55 / 181.02 / +0.26% | 834 / 859 |
+| `ss_0p63v_m40c` | ICGx2, DFFLQNx2, SDFHx1 | 146.93 / 146.32 / -0.41% | 134.13 / 133.45 / -0.51% | 875 / 869 |
+| `ss_0p63v_125c` | ICGx2, DFFHQNx1, DHLx1, DFFLQNx2 | 200.94 / 202.21 / +0.63% | 193.24 / 194.40 / +0.60% | 819 / 846 |
+| `ss_0p63v_125c` | ICGx2, DFFLQNx2, SDFHx1 | 157.45 / 157.04 / -0.26% | 140.67 / 140.26 / -0.29% | 861 / 859 |
+| `ff_0p77v_125c` | ICGx2, DFFHQNx1, DHLx1, DFFLQNx2 | 98.42 / 99.39 / +0.99% | 96.18 / 96.99 / +0.84% | 915 / 926 |
+| `ff_0p77v_125c` | ICGx2, DFFLQNx2, SDFHx1 | 76.60 / 76.49 / -0.14% | 72.70 / 72.57 / -0.18% | 935 / 930 |
+| `tt_0p50v_25c` | ICGx2, DFFHQNx1, DHLx1, DFFLQNx2 | 282.48 / 282.19 / -0.10% | 271.89 / 270.97 / -0.34% | 739 / 781 |
+| `tt_0p50v_25c` | ICGx2, DFFLQNx2, SDFHx1 | 225.00 / 223.74 / -0.56% | 197.86 / 196.38 / -0.74% | 798 / 797 |
+
+The worst whole-path error per corner is +0.60% (`tt_0p70v_25c`), -0.51% (`ss_0p63v_m40c`), +0.63% (`ss_0p63v_125c`), +0.99% (`ff_0p77v_125c`) and -0.74% (`tt_0p50v_25c`). Each stage's own delay lies within -2.40% to +3.41% of ngspice's (bound 25%), and OpenSTA's arrival equals the sum of the Liberty tables within 0.1% at every corner. The first path's figures equal those of its first runs, before the second path and the stage bound were added.
+
+### Yosys mapping (run AA)
+
+At every corner the rising counter maps onto 4 DFFHQNx1, the falling counter onto 4 DFFLQNx2 and the latch register transparent while the clock is high onto 4 DHLx1, with INVx1, NOR2xp33, NOR3xp33, NOR4xp25 and XNOR2xp5 for the logic. The register transparent while the clock is low maps onto 4 DLLx2 at four corners and is a listed miss at `ss_0p63v_m40c`, where DLLx2 is not written (its pending row). 19 of 20 designs pass, one is a listed miss, none fails.
+
+### signoff on the new units (run AB)
+
+SDFHx1 passed every liberty item and every logic, delay, slew, capacitance, setup and hold item at four corners. In the first run, with SI's groups under `when : "SE"`, the arcs check tried D high for the setup of SI's falling edge at `tt_0p70v_25c` and found the cell still failing at 21.38 ps where the table gives 19.38 ps; the second run tried D low and passed the same item. Review Z3 and Z8 give the change that followed: every held input now enters the `when`. At `ss_0p63v_m40c`, signoff's operating point does not converge for SDFHx1, also with `start` on its slave node, as for DFFLQNx2 and ICGx2 there; those items stand in `signoff/pending` as `tool:` rows.
+
 ## Figures
 
 | figure | value | bound | run |
@@ -370,4 +446,4 @@ No grid point was added. Every item of signoff's arcs check between grid points 
 
 ## Not measured yet
 
-SDFHx1 and DLLx2 at `ss_0p63v_m40c` are listed in `signoff/pending`, and so are critical charge, the window profiles, the timed paths and the Yosys counters, whose lines of the CI budget are therefore not measured.
+DLLx2 at `ss_0p63v_m40c`, the tables of SDFHx1 at its other side states and one table of SDFHx1 at `ss_0p63v_m40c` are listed in `signoff/pending`, and so are critical charge and the window profiles, whose lines of the CI budget are therefore not measured.
