@@ -210,6 +210,24 @@ Two further levers were measured and not adopted.
 
 A constraint trial is therefore not five times cheaper at every corner. At the typical and fast corners the 2 ps step of run G already cost about 1 s per trial, and what remains is ngspice's start-up and the four edges of the trial (the write pulse, the data and clock ramps and the output), which the step control resolves finely. At the slow and low-supply corners the long settle windows dominated the 2 ps runs, and there the trial is 2.5 to 6 times cheaper.
 
+## CI on 2 cores (run AC)
+
+`env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone of commit c94ebd1, with nothing else running on the machine. It exited 0, and `make check` took 1892 s (31 min 32 s).
+
+| step | wall time | user time |
+|---|---|---|
+| install (venv) | 42 s | 39 s |
+| tests (602 passed, 1 expected failure) | 165 s | 165 s |
+| sample DFFHQNx1 | 383 s | 736 s |
+| stale, 29 units (manifests, text, spot points, tightness) | 561 s | 1031 s |
+| push-out, DFFHQNx1 from the sample | 19 s | 33 s |
+| push-out, DFFLQNx2, DHLx1, DLLx2, ICGx2 and SDFHx1 from `lib/` at `tt_0p70v_25c` | 281 s | 549 s |
+| Yosys mapping, five corners | 9 s | 6 s |
+| timed paths, five corners | 49 s | 94 s |
+| `signoff run` | 371 s | 715 s |
+
+`signoff run` ended SIGNOFF OPEN. rebuilt, reference and faults passed (the planted fault, now written by `python -m ocf rewrite`, was caught), and liberty, logic and arcs failed only on their rows in `signoff/pending`: DLLx2 absent at `ss_0p63v_m40c`, and the `tool:` rows of DFFLQNx2, ICGx2 and SDFHx1 there. The kit median at `tt_0p70v_25c` was 3.42%. Over all corners, the worst delay error against ngspice was -2.56% (DHLx1 D to Q at `ss_0p63v_m40c`, between grid points) and the worst slew error +5.54% (+1.78 ps, within 2 ps; ICGx2 CLK to GCLK at `ss_0p63v_125c`); SDFHx1's worst was -1.80% (-0.72 ps, a CLK-to-QN slew at `ss_0p63v_125c`). The stale check passed all 29 committed units, the push-out check passed every table of the six cells at `tt_0p70v_25c`, the mapping passed 19 designs with one listed miss, and the timed paths passed at every corner with the errors of run AA.
+
 ## CI on 2 cores (run V)
 
 `env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone of commit d87d863 (the latches and clock gate as landed). CI took 44 min 20 s, of which `make check` 2660 s.
