@@ -380,8 +380,8 @@ window profile, which is not built yet.
        with this part. Its committed units are held by their manifests,
        text, spot points and tightness, and by the push-out check at the
        sample corner.
-     - Runs E, H, L and V of ``reports/runs.md``, line by line, and the CI
-       run of the scan-flop part recorded there.
+     - Runs E, H, L, V and AC of ``reports/runs.md``, line by line (AC,
+       with this part, took 31 min 32 s on 2 cores).
    * - T5. Nothing independent checked the push-out definition
      - With ``differs`` set, a reference delay taken from the wrong clock
        edge makes the 10% limit meaningless, and the tightness check and
@@ -397,7 +397,7 @@ window profile, which is not built yet.
        latches, the clock gate and all 16 tables of SDFHx1 at
        ``tt_0p70v_25c``; an SE table whose rising edge stores 0 is bounded
        by the output edge of the stored state.
-     - ``make check`` in CI (run H, and the CI run of the scan-flop part). ``tests/test_pushout.py``
+     - ``make check`` in CI (runs H and AC). ``tests/test_pushout.py``
        applies ``tests/faults/reference_wrong_edge.patch`` to a copy, which
        finds a setup of 1.25 ps where the product finds about 10 ps, and the
        check fails on it (111 ps against a bound of 74 ps). Unit tests of the
@@ -607,8 +607,7 @@ and run G was made with the fixes.
        its values with the patched writer (``python -m ocf rewrite``), which
        is where the fault sits, and merges the corner.
      - ``tests/test_cli.py::test_rewrite_writes_a_committed_unit_again_with_its_pending_rows``
-       and the fault item of ``signoff run`` in the CI run of the scan-flop
-       part.
+       and the fault item of ``signoff run`` in CI run AC.
 
 Cases found while building the corners part
 -------------------------------------------
@@ -1116,7 +1115,7 @@ mapping at two corners and the timed paths at two corners. The rows marked
        the writer changed near its hunk; ``patch`` applied it with fuzz 2.
      - Minor
      - The patch was made again against the current writer.
-     - signoff's faults item in the CI run of this part.
+     - signoff's faults item in CI run AC.
    * - G8. Two entries of a pin under one condition were accepted (shown)
      - D measured with SI low and again with SI high gives two entries
        whose ``when`` is ``!SE``; their groups could not be told apart
