@@ -19,12 +19,13 @@ SAMPLE_CELLS = DFFHQNx1_ASAP7_75t_R
 PUSHOUT_CELLS = DFFLQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx2_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFHx1_ASAP7_75t_R
 WORKERS ?= 0
 
-.PHONY: all venv characterise merge check test sample sample-merge fault-unit misses stale pushout mapping paths signoff \
-	units pending memory report clean
+.PHONY: all venv characterise merge unseen check test sample sample-merge fault-unit fault-qcrit fault-playback misses \
+	stale pushout mapping paths playback qcrit-csv signoff units pending memory report clean
 
-# full run: characterise, commit-ready copies in lib/, merged libraries
+# full run: characterise, commit-ready copies in lib/, merged libraries, the critical charge at the unseen
+# fall constants
 all: venv
-	$(MAKE) characterise merge
+	$(MAKE) characterise merge unseen
 
 # the venv holds the packages that pyproject.toml lists, from PyPI
 venv: $(VENV)/installed
@@ -42,10 +43,15 @@ characterise: venv
 merge: venv
 	for corner in $(CORNERS); do $(OCF) merge --corner $$corner --rebuilt build || exit 1; done
 
+# direct bisection at the fall constants between grid points, against every committed model
+unseen: venv
+	time $(OCF) unseen --corners $(CORNER_SPECS) --corner $(CORNERS) --workers $(WORKERS)
+
 # every test, the CI sample, stale units, sign-off and the open items; the list is printed whatever failed
 check: venv
 	rm -rf build/reports
-	status=0; $(MAKE) -k test sample sample-merge misses stale pushout mapping paths signoff || status=$$?; \
+	status=0; $(MAKE) -k test sample sample-merge misses stale qcrit-csv pushout mapping paths playback signoff \
+	  || status=$$?; \
 	$(MAKE) --no-print-directory units || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -73,6 +79,15 @@ fault-unit:
 	$(OCF) --build build/sample rewrite --corners $(CORNER_SPECS) --corner $(SAMPLE_CORNER) --cell $(FAULT_CELL)
 	$(OCF) merge --corner $(SAMPLE_CORNER) --rebuilt build/sample
 
+# a planted fault's own check in the strike method: the critical charge of the sample flop's node MH
+fault-qcrit:
+	$(OCF) --build build/sample qcrit --corners $(CORNER_SPECS) --corner $(SAMPLE_CORNER) \
+	  --cell DFFHQNx1_ASAP7_75t_R --node MH --workers $(WORKERS)
+
+# a planted fault's own check in the writer: playback of the sample corner's merged library
+fault-playback:
+	$(OCF) playback --corners $(CORNER_SPECS) --corner $(SAMPLE_CORNER) --workers $(WORKERS)
+
 misses:
 	$(OCF) --build build/sample misses --corner $(SAMPLE_CORNER)
 
@@ -93,6 +108,14 @@ mapping:
 # whole timed paths through the merged libraries, OpenSTA against ngspice, at every corner
 paths:
 	time $(OCF) paths --corner $(ALL_CORNERS) --workers $(WORKERS)
+
+# every written critical-charge model struck at its unseen fall constant, and every rise claim, at every corner
+playback:
+	time $(OCF) playback --corners $(CORNER_SPECS) --workers $(WORKERS)
+
+# every row of the committed critical-charge CSVs against the committed Liberty
+qcrit-csv:
+	$(OCF) qcrit-csv
 
 signoff:
 	time signoff run signoff/ocf.toml

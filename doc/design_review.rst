@@ -45,7 +45,11 @@ removed.
      - A run lasts the strike time plus five fall constants plus recovery,
        and the closed-form charge is taken over the same window as the
        integral.
-     - Not built yet, pending row ``spec:qcrit``.
+     - ``tests/test_strike.py::test_charge_within_one_percent_passes`` and
+       ``test_charge_past_one_percent_stops`` (0.99% and 1.01%),
+       ``test_window_charge_by_numerical_integral``, and the 60 ps points of
+       every unit of run AF in ``reports/runs.md``, each strike of
+       which passed the charge rule (no unit stopped).
    * - R3. Bisection too coarse for the timestep rule and rise claims
      - At a 1% bracket, a true move of 2.5% can be reported as 1.5% and
        pass the 2% rule. A claimed rise of 1.5% can also be contradicted by
@@ -54,8 +58,12 @@ removed.
      - The halving pair is bisected to 0.1% and passes only when the move
        plus 0.2% is below 2%. A claim is written only when the bracket ends
        resolve the rise.
-     - Not built yet, pending row ``spec:qcrit`` (the claims under
-       ``spec:rise-claims``).
+     - ``tests/test_qcrit.py::test_timestep_verdict_adds_the_margin`` (moves
+       of 1.7% and 1.9%, half above and below full) and
+       ``test_reported_rise_with_overlapping_brackets_is_not_claimed`` (a
+       1.5% reported rise), ``test_rise_is_claimed_only_where_every_bracket_clears_the_one_before``;
+       the timestep records of run AF, and the claim tests of
+       ``make playback`` in CI.
    * - R4. Deck memory
      - A deck looping over 98 points of 1 ns at 0.1 ps keeps every plot,
        about 2.7 GB, and eight workers then exceed 24 GiB.
@@ -83,7 +91,11 @@ removed.
      - Serious
      - Each ``PM_`` network is collapsed into one net and parallel devices
        are merged by summing ``nfin`` before the match.
-     - Not built yet, pending row ``spec:storage-node-map``.
+     - ``tests/test_nodemap.py::test_every_storage_node_maps`` (all six
+       cells, DFFLQNx2, DLLx2 and ICGx2 among them),
+       ``test_merged_nfin_is_the_schematic_nfin``,
+       ``test_symmetric_nodes_are_ambiguous`` and
+       ``test_missing_node_or_device_fails``.
    * - R7. Planted faults not caught
      - With the polarity inverted, the bracket climbs to 4096 times
        ``peak_ua`` and the point is listed as a miss. The build still exits
@@ -92,8 +104,11 @@ removed.
      - The direction rule, the charge rule and the 50 fC bracket limit stop
        ``ocf qcrit`` with a non-zero exit and a message naming the cell and
        node. Physical misses are still listed.
-     - Not built yet, pending row ``spec:qcrit`` (the faults under the
-       ``spec:fault/...`` rows).
+     - The ``[[fault]]`` entries ``mh_polarity_inverted`` and
+       ``charge_term_dropped`` (``make fault-qcrit`` must stop with exit
+       code 3 and the message), signoff's faults item in CI, and
+       ``tests/test_strike.py::test_first_excursion_must_leave_the_held_rail``
+       and ``test_strike_above_the_limit_is_refused_before_any_run``.
    * - R8. Partial rebuild of a whole file
      - Rebuilding the critical charge of two nodes and comparing it with a
        committed file of four nodes fails ``[[rebuilt]]`` on every landing.
@@ -105,8 +120,10 @@ removed.
        capacitance and constraints together, and ``[[rebuilt]]`` in
        ``signoff/ocf.toml`` compares them with ``lib/`` (run H).
        ``python -m ocf misses`` (no ``--write``) compares the sample's misses
-       with the pending rows and leaves the list unchanged. Critical charge
-       is not built yet (``spec:qcrit``).
+       with the pending rows and leaves the list unchanged. The sample unit
+       now holds its critical charge too, rebuilt whole with the rest, and
+       ``misses.belongs`` gives the unit its ``qcrit:`` rows
+       (``tests/test_misses.py::test_critical_charge_rows_belong_to_their_unit``).
    * - R9. No window for a flip-flop node
      - A master node is opaque over one whole side of the edge, where
        Qcrit(t) stays at its static value. A window cut at the strike's
@@ -408,12 +425,16 @@ window profile, which is not built yet.
      - The manifest hashes every deck that ``characterise.unit_decks``
        returns for a unit, so the capacitance decks are covered now and the
        constraint, critical-charge and window decks join when those parts
-       add them there. Capacitance has its spot runs. The window spot point
-       and the CSV comparison come with ``spec:window-profile`` and
-       ``spec:qcrit``.
+       add them there. Capacitance has its spot runs. The strike decks of a
+       unit are in its manifest, playback is the critical charge's spot
+       point, and ``python -m ocf qcrit-csv`` holds every committed CSV row
+       equal to the committed Liberty. The window spot point comes with
+       ``spec:window-profile``.
      - ``tests/test_stale.py::test_manifest_names_generator_and_every_deck``
        and ``test_one_character_of_a_deck_outside_the_sample_fails`` (a
-       capacitance deck). Not built yet for windows and CSVs.
+       capacitance deck); ``tests/test_qcrit_csv.py::test_a_changed_row_is_a_problem``
+       and ``test_a_missing_row_and_an_extra_row_are_problems``; ``make
+       qcrit-csv`` in CI. Not built yet for windows.
    * - T7. One comparison with two bounds
      - A sample unit is also a spot point, and the two bounds were 1% and
        0.1%.
@@ -1129,3 +1150,203 @@ mapping at two corners and the timed paths at two corners. The rows marked
      - Minor
      - ``--libs`` defaults to ``<build>/lib``, as in ``paths``.
      - Read in ``ocf/mapping.py``; the tests pass ``--libs``.
+
+Finding of the third reading that binds the critical-charge part
+-----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1. Halving the step may leave the steps unchanged
+     - Under ngspice's truncation control a run whose largest step is
+       halved can take the same time points, and the timestep check then
+       passes without testing anything.
+     - Serious
+     - The strike deck leaves ngspice's default ``chgtol`` and ``trtol`` in
+       place, under which the 1 ps largest step sets the step: the halved
+       run takes about twice the time points (607 against 1183 for
+       DFFHQNx1's MH at ``tt_0p70v_25c``, and 1.9 to 4.2 times at every
+       unit of run AF). Each unit's summary records both counts, and a
+       check whose halved run takes no more time points than the full one
+       fails.
+     - The timestep records of run AF in ``reports/runs.md``, and
+       ``tests/test_qcrit.py::test_timestep_needs_more_time_points_at_half_the_step``.
+
+Review of the critical-charge part as built
+-------------------------------------------
+
+The part (strike spec, storage-node map, strike deck and rules, the
+critical-charge grid with its timestep check, the Liberty groups and CSV,
+playback, claims, the unseen points and three planted faults) was reviewed
+by a fresh reviewer who had only the architecture, the issue and the
+change. It worked cases by reading and ran nothing. Rows marked (shown) were
+also seen in a run or a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Q1. The CSV's peak current differed from the Liberty's
+     - The CSV took the peak current from the unrounded charge and the
+       check from the 5-digit one, so a charge of 1.234549 fC at 10 ps
+       gave 82.559 uA against 82.556 uA, and ``qcrit-csv`` failed on
+       honest files (about a third of the rows).
+     - Serious
+     - Both take it from the charge as written.
+     - ``tests/test_qcrit_csv.py::test_peak_is_taken_from_the_written_charge``
+       and ``make qcrit-csv`` in CI.
+   * - Q2. A playback miss stands in the pending list
+     - A node whose model misses playback at 50 ps is left out with a
+       ``qcrit:`` row, and CI's playback then passes over it.
+     - Minor
+     - None. The architecture's misses list names ``qcrit:`` rows for a
+       point outside the playback bound, and the rules ask that an item
+       whose model misses be left out and listed by name with its error.
+       The gate itself is never pending: every written model is played back
+       in CI, and a library lacking a group with no row fails. No node
+       missed in run AF.
+     - ``tests/test_playback.py::test_a_library_without_its_groups_fails_before_any_strike``.
+   * - Q3. ``rewrite --charge`` vouched for timing decks it did not run
+     - Its manifest listed every current deck of the unit while its
+       Liberty kept the committed timing, so a changed clock-to-output deck
+       would have been stamped current.
+     - Serious
+     - ``rewrite --charge`` refuses a unit whose committed manifest differs
+       from the current one in any timing deck or input, before any strike.
+     - ``tests/test_cli.py::test_rewrite_with_charge_refuses_stale_timing``.
+   * - Q4. A cell the kit lacks stopped ``characterise``
+     - Printing the strike sites raised ``CellMissing`` before the cell
+       could be listed as ``cell:<name>``.
+     - Serious
+     - The sites of such a cell are not printed, and ``characterise``
+       lists it as before.
+     - Read in ``ocf/cli.py``.
+   * - Q5. The timestep check might test nothing
+     - See U1 above.
+     - Serious
+     - As U1.
+     - As U1.
+   * - Q6. ``publish`` dropped the rows of a unit written again without its
+       charge
+     - After ``make fault-unit`` a ``publish`` would have removed the
+       cell's CSV rows while its Liberty kept its groups.
+     - Minor
+     - A unit with no rows file keeps its committed rows; a unit that
+       missed loses them.
+     - Read in ``ocf/cli.py``; ``qcrit-csv`` would fail on the mismatch.
+   * - Q7. ``peak_ua`` names two currents
+     - The spec's ``peak_ua`` is the amplitude I0 of the first strike (40 uA
+       gives 0.32 fC at 10 ps, a true peak of 21.4 uA), while the CSV's
+       ``peak_ua`` is the pulse's true peak.
+     - Minor
+     - None in the key, which is the architecture's (it calls the key the
+       peak amplitude). The README says which is which.
+     - README, section Strike spec.
+   * - Q8. One unsettled strike removes a unit's charge
+     - An error of the timestep job (a strike still unsettled after 16
+       settle windows, or output and node that disagree) leaves out every
+       group of the unit.
+     - Minor
+     - None; a unit whose step was not checked writes no charge, and its
+       rows name the reason. It happened in run AE at ``tt_0p50v_25c`` before
+       the recovery was lengthened, and in no unit of run AF.
+     - The misses comparison in CI.
+   * - Q9. The claim test strikes one pair and the written value
+     - The architecture's two strikes use the upper bracket end; the test
+       reads the 5-digit written value, which can lie just below it, and
+       strikes only the pair of fall constants where the written charge
+       rises least.
+     - Minor
+     - The written value is what a user reads, and the weakest pair is the
+       step most likely to fail; striking all four pairs would cost about
+       5 more minutes of CI. The pass line names the pair struck.
+     - ``tests/test_qcrit.py::test_claim_strikes_the_pair_that_rises_least``.
+   * - Q10. Smaller gaps
+     - The 2 and 4 times strikes above 50 fC are left out; rows go to
+       ``build/qcrit/<corner>/<cell>.csv``, not one file per corner; an
+       integrity stop in ``characterise`` comes after the pool has run
+       every job.
+     - Minor
+     - The left-out strikes are named in the point's record (``unstruck``);
+       no point of run AF came near 12.5 fC. The per-unit rows are joined
+       into ``reports/qcrit_<corner>.csv`` by ``publish``. The late stop is
+       left as it is, since a stop names every broken unit at once.
+     - ``tests/test_qcrit.py::test_search_near_the_limit_never_strikes_above_it``.
+
+Cases found while building the critical-charge part
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Q11. The strike came before the bench had settled
+     - With the strike three quarters of a settle window after the run
+       started (27 ps after the data input turned), DFFHQNx1's SS 010 at
+       ``tt_0p70v_25c`` gave 0.857 fC at 10 ps, against 0.976 fC with the
+       strike at one settle window and 0.987 fC at one and a half.
+     - Serious
+     - The strike is placed 1.5 settle windows after the start, where
+       every node of DFFHQNx1 moved by at most one bisection step (1%)
+       from one window.
+     - Run AD in ``reports/runs.md``.
+   * - Q12. A strike near the critical charge had not settled at the end
+     - At ``tt_0p50v_25c`` the timestep check's strike on DFFHQNx1's MH left
+       the output at 0.438 V of 0.5 V at the end of the run, and a strike
+       on DFFLQNx2's MS left both output and node near 0.18 V, so the upset
+       rule raised an error and every group of DFFHQNx1 there was left out
+       (run AE).
+     - Serious
+     - An output more than 10% of VDD from both rails at the end has not
+       settled, and the same strike runs again with 4 and then 16 settle
+       windows of recovery.
+     - ``tests/test_strike.py::test_unsettled_strike_runs_again_with_a_longer_recovery``
+       and ``test_output_off_a_rail_at_the_end_is_unsettled``; run AF, in
+       which no unit missed.
+   * - Q13. The engine's change of ``bisect.py`` made every constraint job
+       new
+     - The amplitude axis gained the 50 fC ceiling and a geometric
+       bisection, and the cache key hashes ``bisect.py``, so a full
+       ``make`` would have run every constraint table of every unit again
+       although the offset axis is unchanged.
+     - Minor
+     - ``rewrite --charge`` finds the critical charge of the committed flop
+       units and writes it with their committed timing, after checking that
+       the timing decks and inputs are those of the current sources (Q3).
+       The sample unit is rebuilt whole in CI from an empty cache, and
+       ``[[rebuilt]]`` holds it equal to the committed one.
+     - ``[[rebuilt]]`` in CI run AH.
+   * - Q14. OpenSTA and Yosys read undeclared attributes quietly
+     - With the ``define_group`` and one ``define`` line removed, both tools
+       read the groups without a word, so the quiet-read test could not
+       show the declarations right.
+     - Minor
+     - A test holds every ``ocf_`` attribute of a written group declared in
+       the header with its type.
+     - ``tests/test_liberty.py::test_every_critical_charge_attribute_is_declared_in_the_header``.
+   * - Q15. The bare capacitor never settles
+     - The hand calculation's node stays where the strike leaves it, so a
+       unity buffer on its output failed the settled-output rule near the
+       threshold.
+     - Minor
+     - The test cell reads the node through a steep comparator at half the
+       supply, which a test-only netlist may do; the capacitor still sets
+       the threshold at C VDD / 2.
+     - ``tests/test_strike.py::test_bare_capacitor_upsets_at_half_its_charge``
+       (0.08% to 0.25% above C VDD / 2).

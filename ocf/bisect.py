@@ -53,10 +53,13 @@ def _run(response, x, trials):
 
 
 def _bracket(response, trials, start, below, above, limit):
-    """Step away from start until the response flips, True when it did."""
+    """Step away from start until the response flips, True when it did; a step that stays put ends the bracket."""
     first = _run(response, start, trials)
     for k in range(1, limit + 1):
-        if _run(response, below(k) if first else above(k), trials) != first:
+        x = below(k) if first else above(k)
+        if x == trials[-1].x:
+            return False
+        if _run(response, x, trials) != first:
             return True
     return False
 
@@ -121,21 +124,26 @@ def offset(response, start, step, width, bracket_limit, bisect_limit, probe=True
     return _conclude(trials, "found" if resolved else "unresolved", reason)
 
 
-def amplitude(response, start, width, bracket_limit, bisect_limit, probe_factor=None):
+def amplitude(response, start, width, bracket_limit, bisect_limit, probe_factor=None, ceiling=None):
+    """Threshold on a positive axis: bracket by halving or doubling (never past ceiling), then geometric bisection
+    to a relative width."""
     _check(width, bracket_limit, bisect_limit)
     if start <= 0:
         raise BisectError(f"start must be positive, not {start}")
     if probe_factor is not None and probe_factor <= 1:
         raise BisectError(f"probe factor must exceed 1, not {probe_factor}")
+    if ceiling is not None and start > ceiling:
+        raise BisectError(f"start {start:g} lies above the ceiling {ceiling:g}")
+    top = math.inf if ceiling is None else ceiling
     trials = []
 
     # bracket by halving or doubling
     if not _bracket(response, trials, start,
-                    lambda k: start / 2**k, lambda k: start * 2**k, bracket_limit):
+                    lambda k: start / 2**k, lambda k: min(start * 2**k, top), bracket_limit):
         return _conclude(trials, "open", _open_reason(trials))
 
     # bisect to the relative width
-    resolved = _bisect(response, trials, lambda low, high: (low + high) / 2,
+    resolved = _bisect(response, trials, lambda low, high: math.sqrt(low * high),
                        lambda low, high: (high - low) / high > width, bisect_limit)
     reason = "" if resolved else _unresolved_reason(trials, bisect_limit)
 

@@ -4,7 +4,7 @@ import json
 import sys
 from pathlib import Path
 
-from ocf import constraints, kit, liberty, manifests, pool, qa, timing
+from ocf import constraints, kit, liberty, manifests, pool, qa, qcrit, report, specs, timing
 
 GENERATOR = "python -m ocf characterise"
 
@@ -158,15 +158,27 @@ def assemble_capacitance(cell, results):
     return capacitance, errors
 
 
-def unit_decks(cell, corner, build):
-    """Header source, header and every deck of one unit: clock-to-output, capacitance, then constraint rows."""
+def qcrit_decks(cell, corner, build, strikes):
+    """The critical-charge grid of every strike of the cell, and the timestep check on its first strike."""
+    entries = strikes.of(cell.name) if strikes else ()
+    if not entries:
+        return []
+    folder = build / "netlists"
+    return ([qcrit.grid_deck(cell, corner, entry, folder, strikes.unseen_tau_fall_ps) for entry in entries]
+            + [qcrit.timestep_deck(cell, corner, entries[0], folder)])
+
+
+def unit_decks(cell, corner, build, strikes=None):
+    """Header source, header and every deck of one unit: clock-to-output, capacitance, constraint rows, then
+    critical charge."""
     header_path = liberty.shipped_seq_library(corner.process)
     header = liberty.read_header(header_path)
     thresholds = liberty.thresholds_from_header(header)
     netlist = write_netlist(cell, build / "netlists")
     decks = (clk2q_decks(cell, corner, netlist, thresholds) + pincap_decks(cell, corner, netlist)
              + comb_decks(cell, corner, netlist, thresholds))
-    return header_path, header, decks + constraints.row_decks(cell, corner, netlist, thresholds)
+    return header_path, header, (decks + constraints.row_decks(cell, corner, netlist, thresholds)
+                                 + qcrit_decks(cell, corner, build, strikes))
 
 
 def run_longest_first(decks, workers, build, progress):
@@ -208,14 +220,18 @@ class Progress:
               file=sys.stderr)
 
 
-def characterise(units, build, workers):
+class IntegrityStop(Exception):
+    """A strike broke a rule that guards the method; nothing is written."""
+
+
+def characterise(units, build, workers, strikes=None):
     """Run every deck of the (cell, corner) units in one pool, then write each unit."""
     plans = []
     decks = []
     summaries = []
     for cell, corner in units:
         try:
-            header_path, header, unit_deck_list = unit_decks(cell, corner, build)
+            header_path, header, unit_deck_list = unit_decks(cell, corner, build, strikes)
         except kit.CellMissing as err:
             # a cell the kit lacks is a miss, and the other cells go on
             summaries.append(_write_absent(cell, corner, str(err), build))
@@ -228,12 +244,59 @@ def characterise(units, build, workers):
     progress = Progress(decks, [(f"{cell.name} at {corner.name}", first, len(unit_deck_list))
                                 for cell, corner, _, _, unit_deck_list, first in plans])
     results = run_longest_first(decks, workers, build, progress)
+    written = []
     for cell, corner, header_path, header, unit_deck_list, first in plans:
         grouped = {}
         for deck, result in zip(unit_deck_list, results[first:first + len(unit_deck_list)]):
             grouped.setdefault(deck_kind(deck.name), []).append(result)
-        summaries.append(_write_unit(cell, corner, header_path, header, unit_deck_list, grouped, build))
+        written.append((cell, corner, header_path, header, unit_deck_list, grouped,
+                        qcrit.assemble(cell, corner, strikes.of(cell.name) if strikes else (),
+                                       grouped.get("qcrit", []), grouped.get("timestep", []))))
+
+    # a broken method rule stops the run before any unit is written
+    stops = [message for *_, (_, _, integrity, _) in written for message in integrity]
+    if stops:
+        raise IntegrityStop("\n".join(stops))
+    for cell, corner, header_path, header, unit_deck_list, grouped, charge in written:
+        summaries.append(_write_unit(cell, corner, header_path, header, unit_deck_list, grouped, build, charge))
     return summaries
+
+
+def charge_units(units, build, workers, strikes):
+    """The critical charge of units alone, in one pool: for each unit its groups, misses, record, CSV rows and
+    charge figures; a broken method rule stops before anything is returned."""
+    decks = []
+    spans = []
+    for cell, corner in units:
+        unit_list = qcrit_decks(cell, corner, build, strikes)
+        spans.append((cell, corner, len(decks), unit_list))
+        decks += unit_list
+    progress = Progress(decks, [(f"{cell.name} at {corner.name}", first, len(unit_list))
+                                for cell, corner, first, unit_list in spans])
+    results = run_longest_first(decks, workers, build, progress)
+    charged = []
+    for cell, corner, first, unit_list in spans:
+        grouped = {}
+        for deck, result in zip(unit_list, results[first:first + len(unit_list)]):
+            grouped.setdefault(deck_kind(deck.name), []).append(result)
+        charged.append((cell, corner, grouped, qcrit.assemble(cell, corner, strikes.of(cell.name),
+                                                              grouped.get("qcrit", []), grouped.get("timestep", []))))
+    stops = [message for *_, (_, _, integrity, _) in charged for message in integrity]
+    if stops:
+        raise IntegrityStop("\n".join(stops))
+    return [(cell, corner, charge, grouped.get("qcrit", []),
+             _charge_figures(grouped.get("qcrit", []) + grouped.get("timestep", [])))
+            for cell, corner, grouped, charge in charged]
+
+
+def write_charged(cell, corner, build, text, unit_decks_list, header_path, groups, grid_results):
+    """A unit written with new critical charge: its Liberty text, its manifest over every deck, its CSV rows."""
+    lib_path = build / "lib" / corner.name / f"{cell.name}.lib"
+    lib_path.parent.mkdir(parents=True, exist_ok=True)
+    lib_path.write_text(text)
+    _write_qcrit_rows(cell, corner, groups, grid_results, build)
+    manifests.write_manifest(lib_path, manifests.manifest(cell, corner, unit_decks_list, GENERATOR, header_path))
+    return lib_path
 
 
 def slowest_points(arc_results):
@@ -249,6 +312,25 @@ def slowest_points(arc_results):
         "settle": {"slew_ps": settle["slew_ps"], "load_ff": settle["load_ff"],
                    "used_ps": round(settle["settle_used_ps"], 1), "window_ps": round(settle["settle_window_ps"], 1)},
     }
+
+
+def _charge_figures(results):
+    """Strike runs and their ngspice CPU time, with the job's first run."""
+    done = [r for r in results if not r.error]
+    return {"runs": sum(r.values.get("runs", 0) for r in done),
+            "cpu_s": round(sum(r.values.get("cpu_s", 0.0) + _deck_cpu(r) for r in done), 1)}
+
+
+def _write_qcrit_rows(cell, corner, groups, grid_results, build):
+    """The unit's rows of the critical-charge CSV, each naming the deck hash of the job that found it."""
+    path = build / "qcrit" / corner.name / f"{cell.name}.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    runs = {}
+    for result in grid_results:
+        node, polarity = result.name.split("/")[-1].rsplit("_", 1)
+        runs[(node, polarity)] = f"deck {result.key[:16]}"
+    rows = report.qcrit_rows(cell.name, groups, specs.extrapolated(corner), runs)
+    report.write_qcrit_csv(path, rows, GENERATOR)
 
 
 def _write_summary(build, summary):
@@ -283,8 +365,9 @@ def _deck_cpu(result):
     return result.cpu_s if not result.cached else (result.cpu_s_stored or 0.0)
 
 
-def _write_unit(cell, corner, header_path, header, unit_deck_list, grouped, build):
+def _write_unit(cell, corner, header_path, header, unit_deck_list, grouped, build, charge=([], {}, [], {})):
     constraint_results = grouped.get("constraint", [])
+    groups, charge_misses, _, charge_record = charge
     cap_results = grouped.get("pincap", [])
     capacitance, cap_errors = assemble_capacitance(cell, cap_results)
     tables, constraint_misses = assemble_constraints(cell, constraint_results)
@@ -301,6 +384,7 @@ def _write_unit(cell, corner, header_path, header, unit_deck_list, grouped, buil
         misses[f"arc:{cell.name}/{corner.name}/{label}"] = reason
     if cap_errors:
         misses[f"ocf:liberty:{cell.name}/{corner.name}/present"] = "; ".join(cap_errors)
+    misses.update(charge_misses)
 
     lib_path = build / "lib" / corner.name / f"{cell.name}.lib"
     lib_path.parent.mkdir(parents=True, exist_ok=True)
@@ -311,17 +395,20 @@ def _write_unit(cell, corner, header_path, header, unit_deck_list, grouped, buil
         area = kit.cell_area(cell.name)
         text = liberty.library_text(corner, header, [
             liberty.cell_text(cell, area, capacitance, timing.loads_ff(cell.drive), arcs.get("clk2q"), tables,
-                              arcs.get("comb"))], GENERATOR, cell.name)
+                              arcs.get("comb"), qcrit=groups)], GENERATOR, cell.name)
         lib_path.write_text(text)
+        _write_qcrit_rows(cell, corner, groups, grouped.get("qcrit", []), build)
         manifests.write_manifest(lib_path, manifests.manifest(cell, corner, unit_deck_list, GENERATOR, header_path))
 
     summary = {
         "cell": cell.name, "corner": corner.name, "header_from": header_path.name,
         "slowest": slowest_points(grouped.get("clk2q", []) + grouped.get("comb", [])),
         "constraints": constraint_figures(constraint_results),
+        "qcrit": {**charge_record, **_charge_figures(grouped.get("qcrit", []) + grouped.get("timestep", []))},
         "decks": len(results), "cached": sum(r.cached for r in results),
         "cpu_s": round(sum(_deck_cpu(r) for r in results)
-                       + sum(r.values["cpu_s"] for r in constraint_results if not r.error), 1),
+                       + sum(r.values.get("cpu_s", 0.0) for r in results
+                             if not r.error and deck_kind(r.name) in ("constraint", "qcrit", "timestep")), 1),
         "misses": misses,
     }
     return _write_summary(build, summary)

@@ -7,8 +7,8 @@ import shutil
 import sys
 from pathlib import Path
 
-from ocf import (characterise, compare, deck, kit, liberty, manifests, mapping, misses, pool, pushout, report, specs,
-                 stale, timing)
+from ocf import (characterise, compare, deck, kit, liberty, manifests, mapping, misses, playback, pool, pushout,
+                 qcrit, report, specs, stale, timing)
 from ocf import paths as timed_paths
 
 
@@ -44,7 +44,21 @@ def cmd_characterise(args):
             low, high = specs.TEMP_RANGE_C
             print(f"ocf: warning: {corner.name} at {corner.temp:g} C lies outside {low:g} to {high:g} C, "
                   "the models are extrapolated", file=sys.stderr)
-    summaries = characterise.characterise(units, Path(args.build), _workers(args.workers))
+    strikes = specs.read_strikes(args.strikes, cells)
+    for cell in sorted({cell.name for cell, _ in units if strikes.of(cell.name)}):
+        try:
+            lines = kit.storage_map_lines(cell, next(c for c, _ in units if c.name == cell).storage_nodes)
+        except kit.CellMissing:
+            # characterise lists a cell that the kit lacks, and the other cells go on
+            continue
+        for line in lines:
+            print(f"ocf: strike site {line}", file=sys.stderr)
+    try:
+        summaries = characterise.characterise(units, Path(args.build), _workers(args.workers), strikes)
+    except characterise.IntegrityStop as err:
+        for line in str(err).splitlines():
+            print(f"ocf: stopped: {line}", file=sys.stderr)
+        return 3
     missed = sum(len(s["misses"]) for s in summaries)
     print(f"ocf: {len(summaries)} units written, {missed} misses", file=sys.stderr)
     return 0
@@ -57,6 +71,64 @@ def _unit_files(build, corner):
         path = Path(build) / "lib" / corner / f"{summary['cell']}.lib"
         units[summary["cell"]] = path if path.is_file() else None
     return units
+
+
+def cmd_qcrit(args):
+    """The critical-charge jobs of some units alone, with their rules; nothing is written but a record."""
+    cells = specs.read_cells(args.cells)
+    strikes = specs.read_strikes(args.strikes, cells)
+    units = _select(cells, read_checked_corners(args.corners), args.cell, args.corner)
+    build = Path(args.build)
+    decks = []
+    for cell, corner in units:
+        entries = [entry for entry in strikes.of(cell.name) if not args.node or entry.node in args.node]
+        decks += [qcrit.grid_deck(cell, corner, entry, build / "netlists", strikes.unseen_tau_fall_ps)
+                  for entry in entries]
+    if not decks:
+        print("ocf: no strike of the spec matches", file=sys.stderr)
+        return 2
+    results = pool.run(decks, workers=_workers(args.workers), cache_dir=build / "cache", run_root=build / "runs")
+    stops = 0
+    failed = 0
+    for deck_item, result in zip(decks, results):
+        if result.error:
+            print(f"ocf: qcrit: {deck_item.name}: {result.error.splitlines()[0]}", file=sys.stderr)
+            failed += 1
+        elif "integrity" in result.values:
+            print(f"ocf: stopped: {result.values['integrity']}", file=sys.stderr)
+            stops += 1
+        else:
+            charges = ", ".join("none" if p["qcrit_fc"] is None else f"{p['qcrit_fc']:.4g}"
+                                for p in result.values["points"])
+            print(f"ocf: qcrit: {deck_item.name}: stored {result.values['stored_state']}, {charges} fC, "
+                  f"{result.values['runs']} runs", file=sys.stderr)
+    return 3 if stops else (1 if failed else 0)
+
+
+def cmd_nodemap(args):
+    cells = specs.read_cells(args.cells)
+    for cell in cells:
+        if args.cell and cell.name not in args.cell:
+            continue
+        for line in kit.storage_map_lines(cell.name, cell.storage_nodes):
+            print(line)
+    return 0
+
+
+def cmd_qcrit_csv(args):
+    """Every row of each committed critical-charge CSV against the committed Liberty of its cell."""
+    problems = []
+    corners = args.corner or [path.name for path in sorted(Path(args.committed).iterdir()) if path.is_dir()]
+    for corner in corners:
+        csv_path = Path(args.reports) / f"qcrit_{corner}.csv"
+        lib_paths = sorted(Path(args.committed, corner).glob("*.lib"))
+        found = report.qcrit_csv_problems(csv_path, lib_paths)
+        problems += [f"{corner}: {problem}" for problem in found]
+        print(f"ocf: {csv_path}: {len(found)} differences from {len(lib_paths)} committed libraries",
+              file=sys.stderr)
+    for problem in problems:
+        print(f"ocf: qcrit-csv: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 def cmd_merge(args):
@@ -104,8 +176,17 @@ def cmd_units(args):
 def cmd_publish(args):
     target = Path(args.committed, args.corner)
     target.mkdir(parents=True, exist_ok=True)
+    csv_path = Path(args.reports) / f"qcrit_{args.corner}.csv"
     for cell, path in sorted(_unit_files(args.build, args.corner).items()):
         lib_path = target / f"{cell}.lib"
+
+        # the unit's critical-charge rows replace its committed ones; a unit written again without its charge
+        # keeps them, and a unit that missed loses them
+        rows_path = Path(args.build) / "qcrit" / args.corner / f"{cell}.csv"
+        if path is None or rows_path.is_file():
+            rows = report.read_qcrit_csv(rows_path) if path is not None else []
+            if rows or csv_path.is_file():
+                report.replace_cell_rows(csv_path, cell, rows, characterise.GENERATOR)
         if path is None:
             lib_path.unlink(missing_ok=True)
             manifests.manifest_path(lib_path).unlink(missing_ok=True)
@@ -120,28 +201,77 @@ def cmd_publish(args):
     return 0
 
 
+def _check_timing_current(cell, corner, build, strikes, committed):
+    """Refuse to write new critical charge beside committed timing whose decks or inputs have changed."""
+    header_path = liberty.shipped_seq_library(corner.process)
+    decks = characterise.unit_decks(cell, corner, build, strikes)[2]
+
+    timing_decks = [deck for deck in decks if characterise.deck_kind(deck.name) not in ("qcrit", "timestep")]
+    timing_files = {"header.lib"} | {name for deck in timing_decks for name, _ in deck.files}
+
+    def timing_part(document):
+        return {**document,
+                "decks": {name: digest for name, digest in document["decks"].items()
+                          if characterise.deck_kind(name) not in ("qcrit", "timestep")},
+                "files": {name: digest for name, digest in document["files"].items() if name in timing_files}}
+
+    current = manifests.manifest(cell, corner, decks, characterise.GENERATOR, header_path)
+    problems = stale.manifest_differences(timing_part(stale.read_manifest(manifests.manifest_path(committed))),
+                                          timing_part(current))
+    if problems:
+        raise stale.StaleError(f"{committed}: its timing is not that of the current decks, so characterise the unit "
+                               f"whole ({problems[0]})")
+
+
 def cmd_rewrite(args):
-    """Write committed units again from their values with the current writer, as built units of the build folder."""
-    units = _select(specs.read_cells(args.cells), read_checked_corners(args.corners), args.cell, [args.corner])
+    """Write committed units again from their values with the current writer, as built units of the build folder;
+    with --charge, their critical charge is found again and written with the committed timing."""
+    cells = specs.read_cells(args.cells)
+    units = _select(cells, read_checked_corners(args.corners), args.cell, args.corner)
     rows = misses.read_pending(args.pending)
+    build = Path(args.build)
+    charged = {}
+    if args.charge:
+        strikes = specs.read_strikes(args.strikes, cells)
+        for cell, corner in units:
+            _check_timing_current(cell, corner, build, strikes, Path(args.committed, corner.name, f"{cell.name}.lib"))
+        try:
+            for cell, corner, charge, grid_results, figures in characterise.charge_units(
+                    units, build, _workers(args.workers), strikes):
+                charged[(cell.name, corner.name)] = (charge, grid_results, figures, strikes)
+        except characterise.IntegrityStop as err:
+            for line in str(err).splitlines():
+                print(f"ocf: stopped: {line}", file=sys.stderr)
+            return 3
     for cell, corner in units:
         committed = Path(args.committed, corner.name, f"{cell.name}.lib")
         if not committed.is_file():
             raise stale.StaleError(f"{committed}: no committed unit to write again")
         header_path = liberty.shipped_seq_library(corner.process)
-        text = stale.rewritten_text(committed, cell, corner, liberty.read_header(header_path))
-        out = Path(args.build) / "lib" / corner.name / f"{cell.name}.lib"
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text)
-
-        # the unit keeps the misses that the pending list holds for it
+        header = liberty.read_header(header_path)
+        unit = stale.read_unit(committed, cell)
         summary = {"cell": cell.name, "corner": corner.name, "header_from": header_path.name,
                    "rewritten_from": str(committed), "decks": 0, "cached": 0, "cpu_s": 0.0, "misses": {}}
-        summary["misses"] = {key: reason for key, reason in rows if misses.belongs(key, summary)}
-        record = Path(args.build) / "units" / corner.name / f"{cell.name}.json"
-        record.parent.mkdir(parents=True, exist_ok=True)
-        record.write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
-        print(f"ocf: {out} written again from {committed}, no simulation", file=sys.stderr)
+
+        # the unit keeps the misses that the pending list holds for it, its charge's own when found again
+        kept = {key: reason for key, reason in rows if misses.belongs(key, summary)}
+        out = Path(args.build) / "lib" / corner.name / f"{cell.name}.lib"
+        if (cell.name, corner.name) in charged:
+            (groups, charge_misses, _, record), grid_results, figures, strikes = charged[(cell.name, corner.name)]
+            text = stale.rewritten_text(committed, cell, corner, header, unit[:3] + (groups,))
+            decks = characterise.unit_decks(cell, corner, build, strikes)[2]
+            characterise.write_charged(cell, corner, build, text, decks, header_path, groups, grid_results)
+            kept = {key: reason for key, reason in kept.items() if not key.startswith("qcrit:")}
+            summary.update({"misses": {**kept, **charge_misses}, "qcrit": {**record, **figures}})
+            print(f"ocf: {out} written with its committed timing and new critical charge", file=sys.stderr)
+        else:
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(stale.rewritten_text(committed, cell, corner, header, unit))
+            summary["misses"] = kept
+            print(f"ocf: {out} written again from {committed}, no simulation", file=sys.stderr)
+        record_path = Path(args.build) / "units" / corner.name / f"{cell.name}.json"
+        record_path.parent.mkdir(parents=True, exist_ok=True)
+        record_path.write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
     return 0
 
 
@@ -205,7 +335,7 @@ def cmd_stale(args):
     corners = read_checked_corners(args.corners)
     pending = [key for key, _ in misses.read_pending(args.pending)]
     record = stale.check(cells, corners, args.committed, Path(args.build) / "stale", _workers(args.workers),
-                         pending, spot=not args.no_spot)
+                         pending, spot=not args.no_spot, strikes=specs.read_strikes(args.strikes, cells))
     stale.report(record)
     out = Path(args.build) / "reports" / "stale.json"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -267,8 +397,30 @@ def main(argv=None):
     run.add_argument("--corners", nargs="+", default=["corners/reference.toml", "corners/default.toml"])
     run.add_argument("--cell", nargs="*", help="only these cells")
     run.add_argument("--corner", nargs="*", help="only these corners")
+    run.add_argument("--strikes", default="strikes/default.toml")
     run.add_argument("--workers", type=int, default=0)
     run.set_defaults(func=cmd_characterise)
+
+    charge = sub.add_parser("qcrit", help="critical charge of some units alone, with the method's rules")
+    charge.add_argument("--cells", default="cells.toml")
+    charge.add_argument("--strikes", default="strikes/default.toml")
+    charge.add_argument("--corners", nargs="+", default=["corners/reference.toml", "corners/default.toml"])
+    charge.add_argument("--cell", nargs="*", help="only these cells")
+    charge.add_argument("--corner", nargs="*", help="only these corners")
+    charge.add_argument("--node", nargs="*", help="only these storage nodes")
+    charge.add_argument("--workers", type=int, default=0)
+    charge.set_defaults(func=cmd_qcrit)
+
+    nodes = sub.add_parser("nodemap", help="the strike site of every storage node, schematic to extracted")
+    nodes.add_argument("--cells", default="cells.toml")
+    nodes.add_argument("--cell", nargs="*", help="only these cells")
+    nodes.set_defaults(func=cmd_nodemap)
+
+    rows = sub.add_parser("qcrit-csv", help="every committed critical-charge CSV row against the committed Liberty")
+    rows.add_argument("--committed", default="lib")
+    rows.add_argument("--reports", default="reports")
+    rows.add_argument("--corner", nargs="*")
+    rows.set_defaults(func=cmd_qcrit_csv)
 
     merge = sub.add_parser("merge", help="merge the per-cell libraries of a corner")
     merge.add_argument("--corner", required=True)
@@ -279,6 +431,7 @@ def main(argv=None):
     publish = sub.add_parser("publish", help="copy the built units of a corner to the committed libraries")
     publish.add_argument("--corner", required=True)
     publish.add_argument("--committed", default="lib")
+    publish.add_argument("--reports", default="reports", help="folder of the committed critical-charge CSVs")
     publish.set_defaults(func=cmd_publish)
 
     again = sub.add_parser("rewrite", help="write committed units again with the current writer, without simulating")
@@ -286,8 +439,11 @@ def main(argv=None):
     again.add_argument("--corners", nargs="+", default=["corners/reference.toml", "corners/default.toml"])
     again.add_argument("--committed", default="lib")
     again.add_argument("--pending", default="signoff/pending")
-    again.add_argument("--corner", required=True)
+    again.add_argument("--corner", nargs="+", required=True)
     again.add_argument("--cell", nargs="+", required=True)
+    again.add_argument("--charge", action="store_true", help="find the critical charge again and write it")
+    again.add_argument("--strikes", default="strikes/default.toml")
+    again.add_argument("--workers", type=int, default=0)
     again.set_defaults(func=cmd_rewrite)
 
     memory = sub.add_parser("memory", help="peak memory of one 49-point clock-to-output deck")
@@ -313,6 +469,7 @@ def main(argv=None):
     check_stale.add_argument("--pending", default="signoff/pending")
     check_stale.add_argument("--workers", type=int, default=0)
     check_stale.add_argument("--no-spot", action="store_true", help="compare the manifests only")
+    check_stale.add_argument("--strikes", default="strikes/default.toml")
     check_stale.set_defaults(func=cmd_stale)
 
     push = sub.add_parser("pushout", help="delays at written setup and hold, by ngspice .measure")
@@ -345,11 +502,13 @@ def main(argv=None):
 
     mapping.add_parser(sub)
     timed_paths.add_parser(sub)
+    playback.add_parser(sub)
 
     args = parser.parse_args(argv)
     try:
         return args.func(args)
     except (specs.SpecError, liberty.LibertyError, misses.MissesError, report.ReportError,
-            kit.KitError, deck.DeckError, stale.StaleError, manifests.ManifestError, pushout.PushoutError, compare.CompareError, OSError) as err:
+            kit.KitError, deck.DeckError, stale.StaleError, manifests.ManifestError, pushout.PushoutError,
+            compare.CompareError, playback.PlaybackError, OSError) as err:
         print(f"ocf: error: {err}", file=sys.stderr)
         return 2

@@ -6,6 +6,7 @@ import hashlib
 import os
 import re
 import zlib
+from dataclasses import dataclass
 from pathlib import Path
 
 PROCESS_CARDS = {"tt": "7nm_TT.pm", "ff": "7nm_FF.pm", "ss": "7nm_SS.pm"}
@@ -17,6 +18,10 @@ class KitError(Exception):
 
 
 class CellMissing(KitError):
+    pass
+
+
+class NodeMapError(KitError):
     pass
 
 
@@ -36,6 +41,10 @@ def flow_home():
 
 def netlist_path():
     return pdk_root() / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
+
+
+def schematic_path():
+    return pdk_root() / "asap7" / "netlist" / "asap7sc7p5t_28_R.cdl"
 
 
 def osdi_path():
@@ -118,13 +127,25 @@ def _netlist_blocks(path, stamp):
     return _subckts(_logical_lines(Path(path).read_text()))
 
 
+def _file_key(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{what} not found: {path}")
+    status = path.stat()
+    return str(path.resolve()), (status.st_size, status.st_mtime_ns)
+
+
+def _read_blocks(key):
+    try:
+        return _netlist_blocks(*key)
+    except (OSError, UnicodeDecodeError) as err:
+        raise KitError(f"{key[0]}: cannot be read ({err})") from None
+
+
 def extract_cell(cell, netlist=None):
     """The cell and its PM_ subcircuits, with devices renamed N* and no W."""
     path = Path(netlist) if netlist else netlist_path()
-    if not path.is_file():
-        raise KitError(f"kit netlist not found: {path}")
-    status = path.stat()
-    blocks = _netlist_blocks(str(path.resolve()), (status.st_size, status.st_mtime_ns))
+    blocks = _read_blocks(_file_key(path, "kit netlist"))
     if cell not in blocks:
         raise CellMissing(f"cell {cell} is not in the kit's {path.name}")
 
@@ -164,3 +185,294 @@ def cell_area(cell, lef=None):
     if not size:
         raise KitError(f"no SIZE for {cell} in {path.name}")
     return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+STRIKE_KINDS = {"101": "nmos", "010": "pmos"}
+SUPPLY_NETS = ("VDD", "VSS")
+
+
+@dataclass(frozen=True)
+class StrikeSite:
+    node: str
+    polarity: str
+    net: str
+    device: str
+    nfin: int
+    fingers: tuple
+    terminal: str
+
+
+@dataclass(frozen=True)
+class _Device:
+    name: str
+    model: str
+    nfin: int
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+    @property
+    def kind(self):
+        return self.model.lower()[:4]
+
+
+@dataclass(frozen=True)
+class _Merged:
+    name: str
+    model: str
+    nfin: int
+    gate: str
+    diffusion: tuple
+    bulk: str
+    fingers: tuple
+
+    @property
+    def kind(self):
+        return self.model.lower()[:4]
+
+
+def _natural(name):
+    parts = re.split(r"(\d+)", name)
+    return tuple(int(part) if i % 2 else part for i, part in enumerate(parts))
+
+
+def _parse_device(cell, line, prefix=""):
+    fields = _strip_comment(line).split()
+    positional = [f for f in fields if "=" not in f]
+    params = dict(f.lower().split("=", 1) for f in fields if "=" in f)
+    if len(positional) < 6:
+        raise KitError(f"{cell}: device line too short: {line}")
+    name, drain, gate, source, bulk, model = positional[:6]
+    if model.lower()[:4] not in ("nmos", "pmos"):
+        raise KitError(f"{cell}: device {name} has unknown model {model}")
+    try:
+        nfin = int(params["nfin"])
+    except (KeyError, ValueError):
+        raise KitError(f"{cell}: device {name} has no whole nfin") from None
+    return _Device(prefix + name, model, nfin, drain, gate, source, bulk)
+
+
+def _cell_body(blocks, cell, path):
+    if cell not in blocks:
+        raise CellMissing(f"cell {cell} is not in {Path(path).name}")
+    header, *body = blocks[cell]
+    return header.split()[2:], [l for l in body if l.strip() and not l.startswith("*") and l != ".ends"]
+
+
+class _Nets:
+    """Union of the nodes that a PM_ resistor network joins into one net."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, node):
+        self.parent.setdefault(node, node)
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def join(self, a, b):
+        self.parent[self.find(a)] = self.find(b)
+
+
+def _collapse_pm(cell, blocks, line):
+    fields = _strip_comment(line).split()
+    name = fields[-1]
+    if not name.startswith(f"PM_{cell}%") or name not in blocks:
+        raise KitError(f"{cell}: instance of unknown subcircuit {name}")
+    ports = blocks[name][0].split()[2:]
+    actual = fields[1:-1]
+    if len(actual) != len(ports):
+        raise KitError(f"{cell}: {name} has {len(ports)} ports, instance gives {len(actual)}")
+
+    # join nodes through the resistors only
+    local = _Nets()
+    for body_line in blocks[name][1:]:
+        words = _strip_comment(body_line).split()
+        if words and words[0][0] in "rR":
+            if len(words) < 4:
+                raise KitError(f"{name}: resistor line too short: {body_line}")
+            local.join(words[1], words[2])
+
+    # skip port vss, the capacitors' ground
+    groups = {}
+    for port, node in zip(ports[1:], actual[1:]):
+        groups.setdefault(local.find(port), []).append(node)
+    return list(groups.values())
+
+
+def _merge_parallel(devices, net):
+    groups = {}
+    for device in sorted(devices, key=lambda d: _natural(d.name)):
+        pair = tuple(sorted((net(device.drain), net(device.source))))
+        key = (device.model.lower(), net(device.gate), pair, net(device.bulk))
+        groups.setdefault(key, []).append(device)
+    merged = []
+    for (_, gate, pair, bulk), group in groups.items():
+        names = tuple(d.name for d in group)
+        merged.append(_Merged(names[0], group[0].model, sum(d.nfin for d in group), gate, pair, bulk, names))
+    return merged
+
+
+def _schematic_graph(cell, key):
+    ports, body = _cell_body(_read_blocks(key), cell, key[0])
+    devices = [_parse_device(cell, l) for l in body if l[0] in "mM"]
+    return ports, _merge_parallel(devices, lambda node: node)
+
+
+def _extracted_graph(cell, key):
+    blocks = _read_blocks(key)
+    ports, body = _cell_body(blocks, cell, key[0])
+    devices = []
+    nets = _Nets()
+    for line in body:
+        if line[0] in "mM":
+            devices.append(_parse_device(cell, line, "N"))
+        elif line[0] in "xX":
+            for group in _collapse_pm(cell, blocks, line):
+                for node in group[1:]:
+                    nets.join(group[0], node)
+
+    # name each net after its cell port, else its first node
+    members = {}
+    for device in devices:
+        for node in (device.drain, device.gate, device.source, device.bulk):
+            nets.find(node)
+    for node in nets.parent:
+        members.setdefault(nets.find(node), []).append(node)
+    upper_ports = {p.upper(): p for p in ports}
+    names = {}
+    for group in members.values():
+        port = next((upper_ports[n.upper()] for n in group if n.upper() in upper_ports), None)
+        name = port or min(group, key=_natural)
+        names.update((n, name) for n in group)
+    return ports, _merge_parallel(devices, names.__getitem__), {d.name: d for d in devices}, names
+
+
+def _refine(graphs, anchors):
+    """Stable colour classes of the nets and devices of both graphs together."""
+    colour = {}
+    incidence = {}
+    for side, devices in enumerate(graphs):
+        for i, device in enumerate(devices):
+            colour[side, "d", i] = ("device", device.model.lower(), device.nfin)
+            roles = [("g", device.gate), ("b", device.bulk)] + [("sd", n) for n in device.diffusion]
+            for role, net in roles:
+                incidence.setdefault((side, "n", net), []).append((role, (side, "d", i)))
+        for net in dict.fromkeys(n for (s, _, n) in incidence if s == side):
+            colour[side, "n", net] = ("port", net.upper()) if net.upper() in anchors else ("net",)
+
+    classes = len(set(colour.values()))
+    while True:
+        signature = {}
+        for item in colour:
+            side, what, index = item
+            if what == "d":
+                device = graphs[side][index]
+                diffusion = tuple(sorted(colour[side, "n", n] for n in device.diffusion))
+                signature[item] = (colour[item], colour[side, "n", device.gate], diffusion,
+                                   colour[side, "n", device.bulk])
+            else:
+                around = sorted((role, colour[other]) for role, other in incidence[item])
+                signature[item] = (colour[item], tuple(around))
+        numbers = {}
+        colour = {item: numbers.setdefault(sig, len(numbers)) for item, sig in signature.items()}
+        if len(numbers) == classes:
+            return colour
+        classes = len(numbers)
+
+
+class _CellMatch:
+    def __init__(self, cell, schematic_key, netlist_key):
+        self.cell = cell
+        ports, self.schematic = _schematic_graph(cell, schematic_key)
+        extracted_ports, self.extracted, self.fingers, self.nets = _extracted_graph(cell, netlist_key)
+        anchors = {p.upper() for p in ports + extracted_ports} | set(SUPPLY_NETS)
+        self.colour = _refine((self.schematic, self.extracted), anchors)
+        self.members = {}
+        for item, number in self.colour.items():
+            self.members.setdefault(number, ([], []))[item[0]].append(item)
+
+    def _counterpart(self, node):
+        nets = sorted(item[2] for item in self.colour if item[:2] == (0, "n"))
+        named = [n for n in nets if n == node] or [n for n in nets if n.upper() == node.upper()]
+        if not named:
+            raise NodeMapError(f"{self.cell}: storage node {node} is missing from the schematic")
+        if len(self.schematic) != len(self.extracted):
+            raise NodeMapError(f"{self.cell}: storage node {node} is missing, {len(self.schematic)} "
+                               f"schematic devices against {len(self.extracted)} extracted")
+        ours, theirs = self.members[self.colour[0, "n", named[0]]]
+        if not theirs or len(ours) != len(theirs):
+            raise NodeMapError(f"{self.cell}: storage node {node} is missing from the extracted netlist "
+                               f"({len(ours)} schematic nets against {len(theirs)} in its class)")
+        if len(ours) > 1:
+            names = ", ".join(sorted(item[2] for item in ours + theirs))
+            raise NodeMapError(f"{self.cell}: storage node {node} is ambiguous among {names}")
+        return named[0], theirs[0][2]
+
+    def devices(self):
+        mapped = {}
+        for ours, theirs in self.members.values():
+            if len(ours) == len(theirs) == 1 and ours[0][1] == "d":
+                device = self.extracted[theirs[0][2]]
+                mapped[self.schematic[ours[0][2]].name] = (device.nfin, device.fingers)
+        return mapped
+
+    def site(self, node, polarity):
+        kind = STRIKE_KINDS[polarity]
+        ours, theirs = self._counterpart(node)
+
+        # widest device on the node, ties to the schematic name in natural order (MM6 before MM12)
+        candidates = [i for i, d in enumerate(self.schematic) if d.kind == kind and ours in d.diffusion]
+        if not candidates:
+            raise NodeMapError(f"{self.cell}: storage node {node} has no {kind.upper()} diffusion "
+                               f"for polarity {polarity}")
+        chosen = min(candidates, key=lambda i: (-self.schematic[i].nfin, _natural(self.schematic[i].name)))
+
+        # Devices of one class on the node are interchangeable, so they are paired in natural order.
+        ours_class, theirs_class = self.members[self.colour[0, "d", chosen]]
+        ours_on = sorted((i for _, _, i in ours_class if ours in self.schematic[i].diffusion),
+                         key=lambda i: _natural(self.schematic[i].name))
+        theirs_on = sorted((i for _, _, i in theirs_class if theirs in self.extracted[i].diffusion),
+                           key=lambda i: _natural(self.extracted[i].name))
+        if len(ours_on) != len(theirs_on):
+            raise NodeMapError(f"{self.cell}: storage node {node} is missing device "
+                               f"{self.schematic[chosen].name} in the extracted netlist")
+        device = self.schematic[chosen]
+        merged = self.extracted[theirs_on[ours_on.index(chosen)]]
+
+        first = self.fingers[merged.fingers[0]]
+        terminal = first.drain if self.nets[first.drain] == theirs else first.source
+        return StrikeSite(node, polarity, theirs, device.name, merged.nfin, merged.fingers, terminal)
+
+
+@functools.lru_cache(maxsize=16)
+def _cell_match(cell, schematic_key, netlist_key):
+    return _CellMatch(cell, schematic_key, netlist_key)
+
+
+def _match(cell, netlist, schematic):
+    netlist_key = _file_key(Path(netlist) if netlist else netlist_path(), "kit netlist")
+    schematic_key = _file_key(Path(schematic) if schematic else schematic_path(), "kit schematic")
+    return _cell_match(cell, schematic_key, netlist_key)
+
+
+def device_map(cell, netlist=None, schematic=None):
+    """Merged nfin and extracted fingers of each schematic device; symmetric devices are left out."""
+    return _match(cell, netlist, schematic).devices()
+
+
+def storage_map(cell, nodes, netlist=None, schematic=None):
+    """Strike site of each storage node for both polarities, keyed by (node, polarity)."""
+    match = _match(cell, netlist, schematic)
+    return {(node, polarity): match.site(node, polarity) for node in nodes for polarity in STRIKE_KINDS}
+
+
+def storage_map_lines(cell, nodes, netlist=None, schematic=None):
+    lines = []
+    for site in storage_map(cell, nodes, netlist, schematic).values():
+        lines.append(f"{cell} {site.node} {site.polarity} {site.device} nfin={site.nfin} "
+                     f"fingers={','.join(site.fingers)} at {site.terminal}")
+    return lines

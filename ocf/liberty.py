@@ -18,6 +18,13 @@ HEADER_ATTRIBUTES = (
 )
 QUOTED = {"time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"}
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+QCRIT_GROUP = "ocf_critical_charge"
+QCRIT_DEFINES = (
+    ("ocf_storage_node", "string"), ("ocf_polarity", "string"), ("ocf_stored_state", "integer"),
+    ("ocf_tau_rise_ps", "float"), ("ocf_tau_fall_ps", "string"), ("ocf_qcrit_fc", "string"),
+    ("ocf_qcrit_rises_with_tau_fall", "boolean"),
+)
+POLARITIES = ("101", "010")
 
 
 class LibertyError(Exception):
@@ -82,22 +89,71 @@ def thresholds_from_header(header):
     )
 
 
-def read_pins(path, cell):
-    """The pin groups of one cell of a Liberty file, by name; the cell's clock, data and output must be there."""
+def _cell_group(path, cell_name):
+    """The group of one cell of a Liberty file."""
     try:
         library = parse_liberty(Path(path).read_text())
     except FileNotFoundError:
         raise LibertyError(f"{path}: Liberty file is missing") from None
     except Exception as err:
         raise LibertyError(f"{path}: Liberty cannot be parsed ({type(err).__name__})") from None
-    group = library.get_group("cell", cell.name)
-    if group is None:
-        raise LibertyError(f"{path}: no cell {cell.name}")
+    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell_name]
+    if len(groups) != 1:
+        raise LibertyError(f"{path}: no cell {cell_name}" if not groups else f"{path}: two cells {cell_name}")
+    return groups[0]
+
+
+def read_pins(path, cell):
+    """The pin groups of one cell of a Liberty file, by name; the cell's clock, data and output must be there."""
+    group = _cell_group(path, cell.name)
     pins = {pin.args[0].strip('"'): pin for pin in group.get_groups("pin")}
     for name in cell.inputs + (cell.output,):
         if name not in pins:
             raise LibertyError(f"{path}: no pin {name}")
     return pins
+
+
+def read_qcrit(path, cell_name):
+    """The critical-charge groups of one cell of a Liberty file, in file order, in the form the writer takes."""
+    groups = []
+    for group in _cell_group(path, cell_name).get_groups(QCRIT_GROUP):
+        where = f"{path}: cell {cell_name} {QCRIT_GROUP} ({', '.join(str(arg) for arg in group.args)})"
+
+        # take each attribute as written
+        found = {}
+        for name, _ in QCRIT_DEFINES:
+            values = group.get_attributes(name)
+            if len(values) > 1:
+                raise LibertyError(f"{where}: two {name} attributes")
+            if values:
+                found[name] = str(values[0]).strip('"').strip()
+            elif name != "ocf_qcrit_rises_with_tau_fall":
+                raise LibertyError(f"{where}: no {name}")
+
+        # read the numbers
+        try:
+            stored_state = int(found["ocf_stored_state"])
+            tau_rise = _finite(found["ocf_tau_rise_ps"])
+            tau_fall = [_finite(value) for value in found["ocf_tau_fall_ps"].split(",")]
+            charges = [_finite(value) for value in found["ocf_qcrit_fc"].split(",")]
+        except ValueError as err:
+            raise LibertyError(f"{where}: a number cannot be read ({err})") from None
+        if len(tau_fall) != len(charges):
+            raise LibertyError(f"{where}: {len(tau_fall)} fall constants and {len(charges)} charges")
+        rises = found.get("ocf_qcrit_rises_with_tau_fall", "false")
+        if rises not in ("true", "false"):
+            raise LibertyError(f"{where}: ocf_qcrit_rises_with_tau_fall is {rises}, not true or false")
+        groups.append({"node": found["ocf_storage_node"], "polarity": found["ocf_polarity"],
+                       "stored_state": stored_state, "tau_rise_ps": tau_rise, "tau_fall_ps": tau_fall,
+                       "qcrit_fc": charges, "rises": rises == "true"})
+    return groups
+
+
+def _finite(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(f"{text.strip()} is not finite")
+    return value
 
 
 def output_arcs(path, pins, cell):
@@ -272,6 +328,8 @@ def header_text(corner, header, generator, cell=None):
     lines += [
         "  define (ocf_temperature_extrapolated, library, boolean);",
         f"  ocf_temperature_extrapolated : {flag};",
+        f"  define_group ({QCRIT_GROUP}, cell);",
+        *(f"  define ({name}, {QCRIT_GROUP}, {kind});" for name, kind in QCRIT_DEFINES),
         "  nom_process : 1;",
         f"  nom_temperature : {_number(corner.temp)};",
         f"  nom_voltage : {_number(corner.vdd)};",
@@ -388,12 +446,73 @@ def _state_lines(cell):
     return ["    ff (IQ, IQN) {", f'      clocked_on : "{clock}";', f'      next_state : "{cell.state_function}";', "    }"]
 
 
+def qcrit_number(value):
+    """A critical charge as both the Liberty and the critical-charge CSV write it."""
+    return f"{value:.5g}"
+
+
+def time_number(value):
+    """A time constant of a critical-charge group as both the Liberty and the critical-charge CSV write it."""
+    return _number(value)
+
+
+def _finite_positive(value):
+    try:
+        return math.isfinite(value) and value > 0
+    except TypeError:
+        return False
+
+
+def _qcrit_lines(cell, qcrit):
+    """One critical-charge group per storage node and polarity, in the order given."""
+    lines = []
+    seen = set()
+    for group in qcrit:
+        node, polarity = group["node"], group["polarity"]
+        where = f"{cell.name}: critical charge of {node} {polarity}"
+
+        # refuse a malformed group
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", str(node)):
+            raise LibertyError(f"{where}: node is not a Liberty name")
+        if polarity not in POLARITIES:
+            raise LibertyError(f"{where}: polarity is not {' or '.join(POLARITIES)}")
+        if (node, polarity) in seen:
+            raise LibertyError(f"{where}: two groups of the same node and polarity")
+        seen.add((node, polarity))
+        if group["stored_state"] not in (0, 1):
+            raise LibertyError(f"{where}: stored state {group['stored_state']} is not 0 or 1")
+        tau_rise, tau_fall, charges = group["tau_rise_ps"], list(group["tau_fall_ps"]), list(group["qcrit_fc"])
+        if len(tau_fall) != len(charges) or not charges:
+            raise LibertyError(f"{where}: {len(tau_fall)} fall constants and {len(charges)} charges")
+        if not all(_finite_positive(value) for value in charges):
+            raise LibertyError(f"{where}: a charge is not finite and positive ({_index(charges, qcrit_number)})")
+        if not _finite_positive(tau_rise) or not all(_finite_positive(tau) for tau in tau_fall):
+            raise LibertyError(f"{where}: a time constant is not finite and positive")
+        if any(later <= earlier for earlier, later in zip([tau_rise] + tau_fall, tau_fall)):
+            raise LibertyError(f"{where}: fall constants {_index(tau_fall)} do not rise strictly "
+                               f"from the rise constant {_number(tau_rise)}")
+
+        # write the group
+        lines += [f"    {QCRIT_GROUP} ({node}_{polarity}) {{",
+                  f'      ocf_storage_node : "{node}";',
+                  f'      ocf_polarity : "{polarity}";',
+                  f"      ocf_stored_state : {int(group['stored_state'])};",
+                  f"      ocf_tau_rise_ps : {time_number(tau_rise)};",
+                  f'      ocf_tau_fall_ps : "{_index(tau_fall, time_number)}";',
+                  f'      ocf_qcrit_fc : "{_index(charges, qcrit_number)}";']
+        if group["rises"]:
+            lines.append("      ocf_qcrit_rises_with_tau_fall : true;")
+        lines.append("    }")
+    return lines
+
+
 GATE_PIN_ATTRIBUTES = {"clock": "clock_gate_clock_pin", "enable": "clock_gate_enable_pin",
                        "test": "clock_gate_test_pin"}
 
 
-def cell_text(cell, area, capacitance, loads, arc, constraints=None, comb=None):
-    """One cell group: state group, pins with setup and hold, and the delay arcs of the output."""
+def cell_text(cell, area, capacitance, loads, arc, constraints=None, comb=None, qcrit=None):
+    """One cell group: state group, pins with setup and hold, the delay arcs of the output, and last the
+    critical charge of each storage node and polarity."""
     gate = cell.kind == "clock-gate"
     for entry in (constraints or {}).values():
         if entry.get("pin", cell.data) not in cell.inputs[1:]:
@@ -437,7 +556,9 @@ def cell_text(cell, area, capacitance, loads, arc, constraints=None, comb=None):
         lines += _timing_lines(cell.clock, "combinational_fall", "positive_unate", comb, TABLES[2:])
     elif comb is not None:
         lines += _timing_lines(cell.data, "combinational", "positive_unate", comb)
-    lines += ["    }", "  }"]
+    lines.append("    }")
+    lines += _qcrit_lines(cell, qcrit or [])
+    lines.append("  }")
     return "\n".join(lines) + "\n"
 
 

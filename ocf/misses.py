@@ -43,9 +43,10 @@ def unit_summaries(build, corners):
 
 
 def belongs(key, summary):
-    """Whether the unit's build writes this key: its arcs, its presence, or its cell's absence from the kit."""
+    """Whether the unit's build writes this key: its arcs, its critical charge, its presence, or its cell's absence
+    from the kit."""
     unit = f"{summary['cell']}/{summary['corner']}/"
-    return (key.startswith(f"arc:{unit}") or key == f"ocf:liberty:{unit}present"
+    return (key.startswith(f"arc:{unit}") or key.startswith(f"qcrit:{unit}") or key == f"ocf:liberty:{unit}present"
             or key == f"cell:{summary['cell']}")
 
 

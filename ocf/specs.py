@@ -133,6 +133,8 @@ class Cell:
     drive: int
     constrained: tuple = ()
     next_state: str = ""
+    # (node, latch) pairs: the schematic's storage nodes, each with the latch that holds it
+    storage: tuple = ()
 
     @property
     def constrained_pins(self):
@@ -180,6 +182,21 @@ class Cell:
         if len(self.constrained_pins) < 2:
             return None
         return " & ".join(pin if level else f"!{pin}" for pin, level in sorted(entry.held)) or None
+
+    @property
+    def storage_nodes(self):
+        return tuple(node for node, _ in self.storage)
+
+    def holding_clock(self, node):
+        """The clock level, 0 or 1, at which the latch of a storage node holds its state."""
+        latches = dict(self.storage)
+        if node not in latches:
+            raise SpecError(f"{self.name} has no storage node {node}")
+        active = int(self.active_edge == "rise")
+        # a master and the clock gate's latch hold after the active edge, a slave and a latch cell before it
+        if latches[node] == "master" or (latches[node] == "latch" and self.kind == "clock-gate"):
+            return active
+        return 1 - active
 
     def pin_label(self, entry):
         """The name of entry in table labels: its pin, with its held levels where the pin has several entries."""
@@ -337,7 +354,8 @@ def read_cells(path):
     cells = []
     for index, table in enumerate(tables):
         try:
-            cell = Cell(**{**table, "constrained": _constrained(path, index, table.get("constrained", []))})
+            cell = Cell(**{**table, "constrained": _constrained(path, index, table.get("constrained", [])),
+                           "storage": _storage(path, index, table)})
         except TypeError as err:
             raise SpecError(f"{path}: cell {index + 1}: {err}") from None
         if cell.kind not in KINDS:
@@ -380,6 +398,24 @@ def read_cells(path):
     return cells
 
 
+LATCHES = {"flip-flop": ("master", "slave"), "latch": ("latch",), "clock-gate": ("latch",)}
+
+
+def _storage(path, index, table):
+    """The storage nodes of a cell and the latch of each, checked against the cell's kind."""
+    storage = table.get("storage", {})
+    if table.get("kind") not in LATCHES:
+        raise SpecError(f"{path}: cell {index + 1}, key 'kind' must be one of {', '.join(KINDS)}")
+    latches = LATCHES[table["kind"]]
+    if not isinstance(storage, dict) or not storage:
+        raise SpecError(f"{path}: cell {index + 1}, key 'storage' must map each storage node to its latch")
+    for node, latch in storage.items():
+        if latch not in latches:
+            raise SpecError(f"{path}: cell {index + 1}, key 'storage': node {node} has latch {latch!r}, "
+                            f"not one of {', '.join(latches) or 'the latches of a known kind'}")
+    return tuple(storage.items())
+
+
 def _constrained(path, index, entries):
     """The constrained pins of a cell, each with the levels of the inputs held while it is measured."""
     if not isinstance(entries, list):
@@ -394,3 +430,96 @@ def _constrained(path, index, entries):
             raise SpecError(f"{path}: cell {index + 1}, pin {entry['pin']}: 'held' maps pins to 0 or 1")
         found.append(Constrained(entry["pin"], tuple(sorted(held.items()))))
     return tuple(found)
+
+
+POLARITIES = ("101", "010")
+STRIKE_KEYS = ("tau_rise_ps", "tau_fall_ps", "peak_ua")
+
+
+@dataclass(frozen=True)
+class Strike:
+    """One storage node struck with one polarity, and the pulse constants of its critical-charge grid."""
+    cell: str
+    node: str
+    polarity: str
+    tau_rise_ps: float
+    tau_fall_ps: tuple
+    peak_ua: float
+
+
+@dataclass(frozen=True)
+class StrikeSpec:
+    path: str
+    strikes: tuple
+    unseen_tau_fall_ps: tuple
+
+    def of(self, cell_name):
+        return tuple(strike for strike in self.strikes if strike.cell == cell_name)
+
+
+def _positive(path, where, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SpecError(f"{path}: {where}, key '{key}' must be a positive number, not {value!r}")
+    return float(value)
+
+
+def _constants(path, where, key, values):
+    if not isinstance(values, list) or len(values) < 2:
+        raise SpecError(f"{path}: {where}, key '{key}' must list at least two fall constants")
+    found = tuple(_positive(path, where, key, value) for value in values)
+    if any(later <= earlier for earlier, later in zip(found, found[1:])):
+        raise SpecError(f"{path}: {where}, key '{key}' must rise strictly")
+    return found
+
+
+def read_strikes(path, cells):
+    """The strike spec: defaults, then one [[strike]] per cell, node and polarity, checked against the cells."""
+    data = _load(path)
+    unknown = set(data) - {"defaults", "strike"}
+    if unknown:
+        raise SpecError(f"{path}: unknown key '{sorted(unknown)[0]}'")
+    defaults = data.get("defaults")
+    if not isinstance(defaults, dict) or set(defaults) != set(STRIKE_KEYS) | {"unseen_tau_fall_ps"}:
+        raise SpecError(f"{path}: [defaults] must give exactly {', '.join(STRIKE_KEYS)} and unseen_tau_fall_ps")
+    grid = _constants(path, "defaults", "tau_fall_ps", defaults["tau_fall_ps"])
+    unseen = _constants(path, "defaults", "unseen_tau_fall_ps", defaults["unseen_tau_fall_ps"])
+    by_name = {cell.name: cell for cell in cells}
+    entries = data.get("strike")
+    if not isinstance(entries, list) or not entries:
+        raise SpecError(f"{path}: no [[strike]] table")
+
+    strikes = []
+    for index, entry in enumerate(entries):
+        where = f"strike {index + 1}"
+        if not isinstance(entry, dict):
+            raise SpecError(f"{path}: {where} is not a table")
+        extra = set(entry) - {"cell", "node", "polarity"} - set(STRIKE_KEYS)
+        if extra:
+            raise SpecError(f"{path}: {where}, unknown key '{sorted(extra)[0]}'")
+        for key in ("cell", "node", "polarity"):
+            if not isinstance(entry.get(key), str):
+                raise SpecError(f"{path}: {where}, key '{key}' is missing or not a string")
+        cell = by_name.get(entry["cell"])
+        if cell is None:
+            raise SpecError(f"{path}: {where}, key 'cell': {entry['cell']} is not in the cell list")
+        if entry["node"] not in cell.storage_nodes:
+            raise SpecError(f"{path}: {where}, key 'node': {entry['node']} is not a storage node of {cell.name} "
+                            f"({', '.join(cell.storage_nodes)})")
+        if entry["polarity"] not in POLARITIES:
+            raise SpecError(f"{path}: {where}, key 'polarity': {entry['polarity']!r} is neither 101 nor 010")
+        rise = _positive(path, where, "tau_rise_ps", entry.get("tau_rise_ps", defaults["tau_rise_ps"]))
+        falls = _constants(path, where, "tau_fall_ps", entry.get("tau_fall_ps", list(grid)))
+        if falls[0] <= rise:
+            raise SpecError(f"{path}: {where}, key 'tau_fall_ps': {falls[0]:g} ps is not above tau_rise_ps")
+        outside = [tf for tf in unseen if not falls[0] < tf < falls[-1] or tf in falls]
+        if outside:
+            raise SpecError(f"{path}: {where}, key 'tau_fall_ps': unseen fall constant {outside[0]:g} ps "
+                            "must lie between grid points")
+        if not unseen[-1] > falls[-2]:
+            raise SpecError(f"{path}: {where}, key 'tau_fall_ps': no unseen fall constant in the last interval")
+        strike = Strike(cell.name, entry["node"], entry["polarity"], rise, falls,
+                        _positive(path, where, "peak_ua", entry.get("peak_ua", defaults["peak_ua"])))
+        if any((s.cell, s.node, s.polarity) == (strike.cell, strike.node, strike.polarity) for s in strikes):
+            raise SpecError(f"{path}: {where} repeats {strike.cell} {strike.node} {strike.polarity}")
+        strikes.append(strike)
+    return StrikeSpec(str(path), tuple(strikes), unseen)

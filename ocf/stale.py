@@ -61,7 +61,7 @@ def manifest_differences(committed, current):
 
 def read_unit(lib_path, cell):
     """A committed unit's values in the form characterise hands to the writer: the capacitance of each input,
-    the delay arcs by kind, and the constraint tables by label."""
+    the delay arcs by kind, the constraint tables by label, and the critical-charge groups in file order."""
     try:
         pins = liberty.read_pins(lib_path, cell)
         capacitance = {}
@@ -93,16 +93,19 @@ def read_unit(lib_path, cell):
                 tables[label] = {
                     "timing_type": timing_type, "group": name, "pin": entry.pin, "held": entry.held,
                     "values": values, "data_slews": data_slews, "clock_slews": clock_slews}
-        return capacitance, arcs, tables
+        return capacitance, arcs, tables, liberty.read_qcrit(lib_path, cell.name)
     except liberty.LibertyError as err:
         raise StaleError(str(err)) from None
 
 
 def rewritten_text(lib_path, cell, corner, header, unit=None):
     """The text that the current writer makes of the values read back from a committed unit."""
-    capacitance, arcs, tables = unit or read_unit(lib_path, cell)
-    text = liberty.cell_text(cell, kit.cell_area(cell.name), capacitance, timing.loads_ff(cell.drive),
-                             arcs.get("clk2q"), tables, arcs.get("comb"))
+    capacitance, arcs, tables, qcrit = unit or read_unit(lib_path, cell)
+    try:
+        text = liberty.cell_text(cell, kit.cell_area(cell.name), capacitance, timing.loads_ff(cell.drive),
+                                 arcs.get("clk2q"), tables, arcs.get("comb"), qcrit)
+    except liberty.LibertyError as err:
+        raise StaleError(f"{lib_path}: {err}") from None
     return liberty.library_text(corner, header, [text], characterise.GENERATOR, cell.name)
 
 
@@ -143,7 +146,7 @@ def _spot_name(kind, cell, name, load):
 
 def committed_spot_values(lib_path, cell, unit=None):
     """The committed values that the spot runs of one unit reproduce, and the delay arcs that the file has."""
-    capacitance, arcs, _ = unit or read_unit(lib_path, cell)
+    capacitance, arcs, _, _ = unit or read_unit(lib_path, cell)
     values = {f"pin {pin} {key}": figures[key] for pin, figures in capacitance.items() for key in CAPACITANCE_KEYS}
     load = timing.loads_ff(cell.drive)[SPOT_LOAD_INDEX]
     try:
@@ -169,7 +172,7 @@ def _arc_groups(cell):
 
 def committed_constraint_values(lib_path, cell, unit=None):
     """Each committed constraint table of every constrained pin at the spot grid point, by table label."""
-    _, _, tables = unit or read_unit(lib_path, cell)
+    _, _, tables, _ = unit or read_unit(lib_path, cell)
     try:
         return {label: liberty.grid_point(entry["data_slews"], entry["clock_slews"], entry["values"],
                                           SPOT_DATA_SLEW_PS, SPOT_CLOCK_SLEW_PS,
@@ -242,8 +245,9 @@ def spot_differences(committed, measured):
     return problems
 
 
-def check(cells, corners, committed, build, workers, pending=(), spot=True):
-    """Input and spot-point problems of every committed unit, by unit, and the units checked."""
+def check(cells, corners, committed, build, workers, pending=(), spot=True, strikes=None):
+    """Input and spot-point problems of every committed unit, by unit, and the units checked; the critical
+    charge's spot point is its playback, run apart."""
     cells = {c.name: c for c in cells}
     corners = {c.name: c for c in corners}
     inputs = {}
@@ -261,7 +265,7 @@ def check(cells, corners, committed, build, workers, pending=(), spot=True):
 
         # compare the inputs, without simulating
         try:
-            header_path, header, unit_deck_list = characterise.unit_decks(cell, corner, build)
+            header_path, header, unit_deck_list = characterise.unit_decks(cell, corner, build, strikes)
         except (liberty.LibertyError, kit.KitError) as err:
             inputs[unit] = [str(err)]
             continue

@@ -126,16 +126,16 @@ def test_amplitude_bracket_limit_halving():
 
 
 def test_amplitude_bisect_limit():
-    # With the threshold on the high end the relative width after k trials is 0.5 / 2**k,
-    # so 1 % takes six.
+    # The bisection is geometric: with the threshold on the high end the relative width after k trials
+    # is 1 - 2**(-1 / 2**k), so 1 % takes seven.
     start = 100e-6
-    inside = amplitude(step_at(2 * start), start, 0.01, 3, 6)
-    past = amplitude(step_at(2 * start), start, 0.01, 3, 5)
+    inside = amplitude(step_at(2 * start), start, 0.01, 3, 7)
+    past = amplitude(step_at(2 * start), start, 0.01, 3, 6)
 
     assert inside.found
     assert past.status == "unresolved"
     assert past.high == 2 * start
-    assert past.low == pytest.approx(2 * start - start / 2**5)
+    assert past.low == pytest.approx(2 * start * 2 ** (-1 / 2**6))
     assert f"{past.low:g}" in past.reason and f"{past.high:g}" in past.reason
     assert_no_value(past)
 
@@ -226,3 +226,29 @@ def test_offset_without_probe():
 
     assert outcome.found
     assert len(response.calls) == 1 + 1 + 5
+
+
+def test_amplitude_bisects_geometrically():
+    response = Counted(lambda x: x >= 3.0)
+    amplitude(response, 1.0, 0.01, 3, 1)
+
+    assert response.calls[:3] == [1.0, 2.0, 4.0]
+    assert response.calls[3] == pytest.approx(8 ** 0.5)
+
+
+@pytest.mark.parametrize("threshold, found", [(50.0, True), (50.0 * (1 + 1e-9), False)])
+def test_amplitude_never_passes_the_ceiling(threshold, found):
+    # from 7 the doubling reaches 14, 28 and then stops at the ceiling of 50, never trying 56
+    response = Counted(step_at(threshold))
+    outcome = amplitude(response, 7.0, 0.01, 12, 40, ceiling=50.0)
+
+    assert max(response.calls) == 50.0
+    assert outcome.found is found
+    if not found:
+        assert response.calls == [7.0, 14.0, 28.0, 50.0]
+        assert outcome.status == "open"
+
+
+def test_amplitude_start_above_the_ceiling_fails():
+    with pytest.raises(BisectError, match="ceiling"):
+        amplitude(step_at(1.0), 60.0, 0.01, 3, 3, ceiling=50.0)

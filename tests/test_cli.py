@@ -130,3 +130,22 @@ def test_rewrite_without_a_committed_unit_fails(tmp_path, capsys):
     assert code == 2
     assert "no committed unit" in capsys.readouterr().err
     assert not (tmp_path / "build" / "lib").exists()
+
+
+def test_rewrite_with_charge_refuses_stale_timing(tmp_path, capsys):
+    # a committed unit whose clock-to-output deck hash is not the current one keeps no new charge
+    print("a manifest with one timing deck changed, before any strike runs")
+    committed = tmp_path / "lib" / "tt_0p70v_25c"
+    committed.mkdir(parents=True)
+    source = Path(__file__).resolve().parent.parent / "lib" / "tt_0p70v_25c" / "DFFHQNx1_ASAP7_75t_R.lib"
+    (committed / source.name).write_text(source.read_text())
+    manifest = json.loads(source.with_name(source.stem + ".inputs.json").read_text())
+    name = next(deck for deck in manifest["decks"] if "/clk2q/" in deck)
+    manifest["decks"][name] = "0" * 64
+    (committed / (source.stem + ".inputs.json")).write_text(json.dumps(manifest))
+    code = main(["--build", str(tmp_path / "build"), "rewrite", "--charge", "--corner", "tt_0p70v_25c",
+                 "--cell", "DFFHQNx1_ASAP7_75t_R", "--committed", str(tmp_path / "lib")])
+    assert code == 2
+    error = capsys.readouterr().err
+    assert "its timing is not that of the current decks" in error and name in error
+    assert not (tmp_path / "build" / "cache").exists()

@@ -1,9 +1,14 @@
 """Liberty writer tests"""
 
+import copy
 import gzip
 import itertools
+import json
+import math
+import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
@@ -26,6 +31,7 @@ SDFH = Cell("SDFHx1_ASAP7_75t_R", "flip-flop", "CLK", "rise", "D", "QN", True, 1
 NEW_CELLS = (DHL, DLL, ICG, SDFH)
 CAPS = {pin: {"capacitance": 0.5, "rise_capacitance": 0.49, "fall_capacitance": 0.5}
         for pin in ("CLK", "D", "ENA", "SE", "SI")}
+QCRIT = json.loads((Path(__file__).parent / "cases" / "qcrit" / "groups.json").read_text())
 
 
 def header():
@@ -56,9 +62,9 @@ def arcs(cell):
     return (None if cell.kind == "clock-gate" else distinct_arc(cell, 1000)), distinct_arc(cell, 2000)
 
 
-def cell_text(cell, tables=None):
+def cell_text(cell, tables=None, qcrit=None):
     clock, comb = arcs(cell)
-    return liberty.cell_text(cell, 0.3, CAPS, timing.loads_ff(cell.drive), clock, tables, comb)
+    return liberty.cell_text(cell, 0.3, CAPS, timing.loads_ff(cell.drive), clock, tables, comb, qcrit)
 
 
 def write(tmp_path, cell, tables=None):
@@ -68,10 +74,10 @@ def write(tmp_path, cell, tables=None):
     return path
 
 
-def write_unit(folder, cell, corner=CORNER, tables=None):
+def write_unit(folder, cell, corner=CORNER, tables=None, qcrit=None):
     """A one-cell library named after its cell, as characterise writes it."""
     folder.mkdir(parents=True, exist_ok=True)
-    text = liberty.library_text(corner, header(), [cell_text(cell, tables)], "pytest", cell.name)
+    text = liberty.library_text(corner, header(), [cell_text(cell, tables, qcrit)], "pytest", cell.name)
     path = folder / f"{cell.name}.lib"
     path.write_text(text)
     return path
@@ -685,3 +691,139 @@ def test_a_table_left_out_of_a_group_reads_as_absent(tmp_path):
     found = liberty.constraint_tables(path, pins, SDFH, "SE", SDFH.when(entry))
     assert sorted(found) == [("hold_rising", "fall_constraint"), ("hold_rising", "rise_constraint"),
                              ("setup_rising", "rise_constraint")]
+
+
+# critical-charge groups
+
+QCRIT_DEFINES = """  define_group (ocf_critical_charge, cell);
+  define (ocf_storage_node, ocf_critical_charge, string);
+  define (ocf_polarity, ocf_critical_charge, string);
+  define (ocf_stored_state, ocf_critical_charge, integer);
+  define (ocf_tau_rise_ps, ocf_critical_charge, float);
+  define (ocf_tau_fall_ps, ocf_critical_charge, string);
+  define (ocf_qcrit_fc, ocf_critical_charge, string);
+  define (ocf_qcrit_rises_with_tau_fall, ocf_critical_charge, boolean);
+"""
+
+
+def qcrit_unit(folder, cell):
+    return write_unit(folder, cell, tables=constraint_tables(cell), qcrit=QCRIT[cell.name])
+
+
+def test_critical_charge_is_written_after_the_output_pin(tmp_path):
+    text = qcrit_unit(tmp_path, DFFH).read_text()
+    assert text.count(QCRIT_DEFINES) == 1
+    assert "  ocf_temperature_extrapolated : false;\n" + QCRIT_DEFINES in text
+    body = text[text.index("    pin (QN) {"):]
+    assert body.index("    ocf_critical_charge (MH_101) {") < body.index("    ocf_critical_charge (MH_010) {")
+    assert """    ocf_critical_charge (MH_101) {
+      ocf_storage_node : "MH";
+      ocf_polarity : "101";
+      ocf_stored_state : 1;
+      ocf_tau_rise_ps : 2;
+      ocf_tau_fall_ps : "10, 20, 30, 40, 60";
+      ocf_qcrit_fc : "0.81, 0.8625, 0.9031, 0.93872, 1.0044";
+      ocf_qcrit_rises_with_tau_fall : true;
+    }
+    ocf_critical_charge (MH_010) {""" in body
+    assert text.count("ocf_qcrit_rises_with_tau_fall : true;") == 2 and "false;\n    }" not in text
+    assert text.endswith("    }\n  }\n}\n")
+    print("three groups after pin QN, rises written only where true")
+
+
+def test_critical_charge_reads_back_unchanged(tmp_path):
+    path = qcrit_unit(tmp_path, DFFH)
+    assert liberty.read_qcrit(path, DFFH.name) == QCRIT[DFFH.name]
+    assert liberty.read_qcrit(write_unit(tmp_path / "bare", DFFL), DFFL.name) == []
+    print(f"{DFFH.name}: {len(QCRIT[DFFH.name])} groups read back as written")
+
+
+def test_charge_written_to_five_digits():
+    assert [liberty.qcrit_number(value) for value in (0.8162449, 12.345678, 0.00123456, 1.0)] == [
+        "0.81624", "12.346", "0.0012346", "1"]
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("qcrit_fc", [0.81, 0.86, 0.9, 0.94], "5 fall constants and 4 charges"),
+    ("qcrit_fc", [0.81, 0.86, math.nan, 0.94, 1.0], "not finite and positive"),
+    ("qcrit_fc", [0.81, 0.86, math.inf, 0.94, 1.0], "not finite and positive"),
+    ("qcrit_fc", [0.0, 0.86, 0.9, 0.94, 1.0], "not finite and positive"),
+    ("qcrit_fc", [-0.5, 0.86, 0.9, 0.94, 1.0], "not finite and positive"),
+    ("tau_fall_ps", [10, 20, 20, 40, 60], "do not rise strictly"),
+    ("tau_fall_ps", [60, 40, 30, 20, 10], "do not rise strictly"),
+    ("polarity", "100", "polarity is not 101 or 010"),
+    ("stored_state", 2, "stored state 2 is not 0 or 1"),
+], ids=["count", "nan", "inf", "zero", "negative", "repeated_tau", "falling_tau", "polarity", "state"])
+def test_writer_refuses_a_bad_group(key, value, message):
+    groups = copy.deepcopy(QCRIT[DFFH.name])
+    groups[0][key] = value
+    with pytest.raises(liberty.LibertyError, match=message) as err:
+        cell_text(DFFH, qcrit=groups)
+    print(err.value)
+
+
+def test_writer_refuses_two_groups_of_one_node_and_polarity():
+    groups = copy.deepcopy(QCRIT[DFFH.name])
+    groups[2]["node"] = "MH"
+    with pytest.raises(liberty.LibertyError, match="MH 101: two groups of the same node and polarity"):
+        cell_text(DFFH, qcrit=groups)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('      ocf_stored_state : 0;\n', "", "no ocf_stored_state"),
+    ('ocf_qcrit_fc : "1.207, 1.1893, 1.1766, 1.1702, 1.1698";', 'ocf_qcrit_fc : "1.207, 1.1893, 1.1766, 1.1702";',
+     "5 fall constants and 4 charges"),
+    ('ocf_qcrit_fc : "1.207, 1.1893,', 'ocf_qcrit_fc : "1.207, 1.18.93,', "a number cannot be read"),
+    ("ocf_tau_rise_ps : 2;\n      ocf_tau_fall_ps : \"10, 20, 30, 40, 60\";\n      ocf_qcrit_fc : \"1.207",
+     "ocf_tau_rise_ps : fast;\n      ocf_tau_fall_ps : \"10, 20, 30, 40, 60\";\n      ocf_qcrit_fc : \"1.207",
+     "a number cannot be read"),
+], ids=["missing", "count", "charge", "tau_rise"])
+def test_garbled_critical_charge_fails(tmp_path, old, new, message):
+    path = qcrit_unit(tmp_path, DFFH)
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    with pytest.raises(liberty.LibertyError, match=message) as err:
+        liberty.read_qcrit(path, DFFH.name)
+    print(err.value)
+    assert str(path) in str(err.value) and DFFH.name in str(err.value) and "MH_010" in str(err.value)
+
+
+def test_opensta_and_yosys_read_critical_charge_quietly(tmp_path):
+    path = qcrit_unit(tmp_path, DFFH)
+    output = opensta(tmp_path, [path], [report_lib_cell(DFFH)])
+    assert_quiet(output)
+    assert " CLK -> QN\n  Reg Clk to Q\n" in output
+    output = run_tool(["yosys", "-p", f"read_liberty -lib {path}"], tmp_path)
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    assert "Imported 1 cell types" in output
+
+
+def test_merged_library_keeps_each_cells_critical_charge(tmp_path):
+    paths = [qcrit_unit(tmp_path / CORNER.name, cell) for cell in (DFFH, DFFL)]
+    out = liberty.merge(paths, tmp_path / "ocf_tt_0p70v_25c.lib", CORNER.name, "pytest")
+    text = out.read_text()
+    assert text.count(QCRIT_DEFINES) == 1
+    for cell in (DFFH, DFFL):
+        assert liberty.read_qcrit(out, cell.name) == QCRIT[cell.name]
+
+    # read the merged library with both tools
+    assert_quiet(opensta(tmp_path, [out]))
+    output = run_tool(["yosys", "-p", f"read_liberty -lib {out}"], tmp_path)
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    assert "Imported 2 cell types" in output
+    print("two cells with critical charge in one library, read quietly")
+
+
+def test_every_critical_charge_attribute_is_declared_in_the_header(tmp_path):
+    # OpenSTA and Yosys read an undeclared user attribute without a word, so the declarations are compared here
+    print("each ocf_ attribute of a written group against the header's define lines")
+    text = qcrit_unit(tmp_path, DFFH).read_text()
+    assert re.search(r"^  define_group \(ocf_critical_charge, cell\);$", text, re.M)
+    declared = dict(re.findall(r"^  define \((ocf_\w+), ocf_critical_charge, (\w+)\);$", text, re.M))
+    used = set(re.findall(r"^      (ocf_\w+) :", text, re.M))
+    assert used and used <= set(declared)
+    kinds = {"ocf_storage_node": "string", "ocf_polarity": "string", "ocf_stored_state": "integer",
+             "ocf_tau_rise_ps": "float", "ocf_tau_fall_ps": "string", "ocf_qcrit_fc": "string",
+             "ocf_qcrit_rises_with_tau_fall": "boolean"}
+    assert declared == kinds

@@ -60,11 +60,21 @@ def test_missing_or_garbled_summaries_fail(tmp_path):
 
 def test_other_kinds_of_rows_of_the_same_unit_are_not_claimed(tmp_path):
     text = ("arc:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/CLK_to_QN  falls\n"
-            "qcrit:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/MH/101  out of reach\n")
+            "spec:window-profile  not built yet\n")
     path = pending(tmp_path, text)
     assert misses.compare([UNIT], misses.read_pending(path)) == []
     misses.rewrite(path, [UNIT])
-    assert "qcrit:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/MH/101" in path.read_text()
+    assert "spec:window-profile" in path.read_text()
+
+
+def test_critical_charge_rows_belong_to_their_unit(tmp_path):
+    row = "qcrit:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/MH/101"
+    path = pending(tmp_path, f"{row}  out of reach\n")
+    unit = {**UNIT, "misses": {}}
+    assert misses.compare([unit], misses.read_pending(path)) == [
+        f"{row} stands in the pending list but did not miss in the build"]
+    misses.rewrite(path, [{**UNIT, "misses": {row: "non-monotonic"}}])
+    assert path.read_text().strip() == f"{row}  non-monotonic"
 
 
 def test_absent_cell_row_belongs_to_its_unit(tmp_path):

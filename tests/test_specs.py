@@ -1,5 +1,6 @@
 """Corner spec and cell list tests"""
 
+import dataclasses
 import gzip
 import os
 import re
@@ -260,9 +261,11 @@ def test_bad_cell_fails(tmp_path):
 
 # constrained pins
 
+FLOP_STORAGE = 'storage = {MH = "master", MS = "master", SH = "slave", SS = "slave"}\n'
 FLOP = """[[cell]]
 name = "DFFHQNx1_ASAP7_75t_R"
 kind = "flip-flop"
+storage = {MH = "master", MS = "master", SH = "slave", SS = "slave"}
 clock = "CLK"
 active_edge = "rise"
 data = "D"
@@ -273,6 +276,7 @@ drive = 1
 GATE = """[[cell]]
 name = "ICGx2_ASAP7_75t_R"
 kind = "clock-gate"
+storage = {MH = "latch", MS = "latch"}
 clock = "CLK"
 active_edge = "rise"
 data = "ENA"
@@ -441,6 +445,7 @@ def test_when_and_label_of_the_gate_and_a_plain_flop():
 SCAN = """[[cell]]
 name = "SDFHx1_ASAP7_75t_R"
 kind = "flip-flop"
+storage = {MH = "master", MS = "master", SH = "slave", SS = "slave"}
 clock = "CLK"
 active_edge = "rise"
 data = "D"
@@ -452,6 +457,7 @@ constrained = [{pin = "D", held = {SE = 0, SI = 0}}, {pin = "SI", held = {SE = 1
                {pin = "SE", held = {D = 0, SI = 1}}, {pin = "SE", held = {D = 1, SI = 0}}]
 """
 SCAN_STATE = 'next_state = "(SE & SI) | (!SE & D)"'
+SCAN_KIND = 'kind = "flip-flop"\n' + FLOP_STORAGE
 
 
 def test_scan_flop_reads_as_listed(tmp_path):
@@ -461,7 +467,7 @@ def test_scan_flop_reads_as_listed(tmp_path):
 
 
 @pytest.mark.parametrize("text, old, new, message", [
-    (SCAN, 'kind = "flip-flop"', 'kind = "latch"', "key 'next_state' is for a flip-flop only"),
+    (SCAN, SCAN_KIND, 'kind = "latch"\nstorage = {MH = "latch"}\n', "key 'next_state' is for a flip-flop only"),
     (SCAN, SCAN_STATE, "next_state = 1", "key 'next_state' must be a string"),
     (SCAN, "{pin = \"SE\", held = {D = 1, SI = 0}}", "{pin = \"SE\", held = {D = 1, SI = 1}}",
      "key 'next_state': pin SE does not change the stored state (SE & SI) | (!SE & D) with {'D': 1, 'SI': 1} held"),
@@ -505,3 +511,179 @@ def test_the_when_of_an_entry_names_every_held_input():
     with tempfile.TemporaryDirectory() as folder:
         _, scan = specs.read_cells(write(Path(folder), FLOP + "\n" + text, "cells.toml"))
     assert [scan.when(entry) for entry in scan.constrained_pins if entry.pin == "D"] == ["!SE & !SI", "!SE & SI"]
+
+
+# storage nodes and their latches
+
+def test_storage_nodes_are_read_in_order():
+    assert listed("DFFHQNx1_ASAP7_75t_R").storage == (("MH", "master"), ("MS", "master"), ("SH", "slave"),
+                                                       ("SS", "slave"))
+    assert listed("DHLx1_ASAP7_75t_R").storage_nodes == ("MH", "net088")
+    assert listed("ICGx2_ASAP7_75t_R").storage_nodes == ("MH", "MS")
+
+
+@pytest.mark.parametrize("old, new, place, message", [
+    ('storage = {MH = "latch", net085 = "latch"}\n', "", 4, "key 'storage' must map each storage node to its latch"),
+    ('{MH = "latch", net085 = "latch"}', '"MH"', 4, "key 'storage' must map each storage node to its latch"),
+    ('{MH = "latch", net085 = "latch"}', "{}", 4, "key 'storage' must map each storage node to its latch"),
+    ('MS = "master", SH', 'MS = "latch", SH', 1, "node MS has latch 'latch', not one of master, slave"),
+    ('MS = "master", SH', 'MS = "Master", SH', 1, "node MS has latch 'Master', not one of master, slave"),
+    ('{MH = "latch", net088', '{MH = "master", net088', 3, "node MH has latch 'master', not one of latch"),
+    ('{MH = "latch", MS = "latch"}', '{MH = "latch", MS = "slave"}', 5, "node MS has latch 'slave', not one of latch"),
+], ids=["missing", "not_table", "empty", "flop_latch", "flop_capital", "latch_master", "gate_slave"])
+def test_bad_storage_names_file_and_cell(tmp_path, old, new, place, message):
+    text = (ROOT / "cells.toml").read_text()
+    assert old in text
+    path = write(tmp_path, text.replace(old, new, 1), "cells.toml")
+    with pytest.raises(specs.SpecError, match=re.escape(message)) as err:
+        specs.read_cells(path)
+    print(err.value)
+    assert str(err.value).startswith(f"{path}: cell {place}, key 'storage'")
+
+
+# the clock level that makes each latch opaque: a master and the clock gate's latch after the active edge, a
+# slave and a latch cell before it
+HOLDING = {
+    "DFFHQNx1_ASAP7_75t_R": {"MH": 1, "MS": 1, "SH": 0, "SS": 0},
+    "DFFLQNx2_ASAP7_75t_R": {"MH": 0, "MS": 0, "SH": 1, "SS": 1},
+    "DHLx1_ASAP7_75t_R": {"MH": 0, "net088": 0},
+    "DLLx2_ASAP7_75t_R": {"MH": 1, "net085": 1},
+    "ICGx2_ASAP7_75t_R": {"MH": 1, "MS": 1},
+    "SDFHx1_ASAP7_75t_R": {"MH": 1, "MS": 1, "SH": 0, "SS": 0},
+}
+
+
+@pytest.mark.parametrize("name", HOLDING)
+def test_holding_clock_of_every_listed_node(name):
+    cell = listed(name)
+    assert cell.storage_nodes == tuple(HOLDING[name])
+    assert {node: cell.holding_clock(node) for node in cell.storage_nodes} == HOLDING[name]
+    print(f"{name} ({cell.kind}, {cell.active_edge}): {HOLDING[name]}")
+
+
+def test_holding_clock_follows_the_active_edge():
+    # a clock gate on the falling edge has no twin in the list
+    gate = listed("ICGx2_ASAP7_75t_R")
+    falling = dataclasses.replace(gate, active_edge="fall")
+    assert [falling.holding_clock(node) for node in ("MH", "MS")] == [0, 0]
+    flop = dataclasses.replace(listed("DFFHQNx1_ASAP7_75t_R"), active_edge="fall")
+    assert [flop.holding_clock(node) for node in flop.storage_nodes] == [0, 0, 1, 1]
+    latch = dataclasses.replace(listed("DHLx1_ASAP7_75t_R"), active_edge="fall")
+    assert latch.holding_clock("MH") == 1
+    with pytest.raises(specs.SpecError, match="ICGx2_ASAP7_75t_R has no storage node QN"):
+        gate.holding_clock("QN")
+
+
+# strike spec
+
+STRIKES = """[defaults]
+tau_rise_ps = 2
+tau_fall_ps = [10, 20, 30, 40, 60]
+unseen_tau_fall_ps = [15, 25, 50]
+peak_ua = 40
+
+[[strike]]
+cell = "DFFHQNx1_ASAP7_75t_R"
+node = "MH"
+polarity = "101"
+
+[[strike]]
+cell = "DHLx1_ASAP7_75t_R"
+node = "net088"
+polarity = "010"
+"""
+FIRST = 'polarity = "101"\n'
+GRID = "tau_fall_ps = [10, 20, 30, 40, 60]"
+UNSEEN = "unseen_tau_fall_ps = [15, 25, 50]"
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return specs.read_cells(ROOT / "cells.toml")
+
+
+def test_project_strike_spec_reads(cells):
+    spec = specs.read_strikes(ROOT / "strikes" / "default.toml", cells)
+    assert spec.unseen_tau_fall_ps == (15.0, 25.0, 50.0)
+    assert {(s.tau_rise_ps, s.tau_fall_ps, s.peak_ua) for s in spec.strikes} == {(2.0, (10.0, 20.0, 30.0, 40.0, 60.0),
+                                                                                  40.0)}
+    struck = {strike.cell for strike in spec.strikes}
+    for cell in cells:
+        if cell.name in struck:
+            found = sorted((s.node, s.polarity) for s in spec.of(cell.name))
+            assert found == sorted((node, polarity) for node in cell.storage_nodes for polarity in ("101", "010"))
+    print(f"{len(spec.strikes)} strikes on {', '.join(sorted(struck))}")
+
+
+def test_strike_spec_reads_defaults_and_overrides(tmp_path, cells):
+    text = STRIKES.replace(FIRST, FIRST + "tau_rise_ps = 3\ntau_fall_ps = [5, 30, 60]\npeak_ua = 80\n")
+    path = write(tmp_path, text, "strikes.toml")
+    spec = specs.read_strikes(path, cells)
+    assert spec.path == str(path)
+    assert spec.strikes == (specs.Strike("DFFHQNx1_ASAP7_75t_R", "MH", "101", 3.0, (5.0, 30.0, 60.0), 80.0),
+                            specs.Strike("DHLx1_ASAP7_75t_R", "net088", "010", 2.0, (10.0, 20.0, 30.0, 40.0, 60.0),
+                                         40.0))
+    assert spec.of("DHLx1_ASAP7_75t_R") == spec.strikes[1:] and spec.of("DLLx2_ASAP7_75t_R") == ()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('cell = "DFFHQNx1_ASAP7_75t_R"', 'cell = "nokit_DFF"', "strike 1, key 'cell': nokit_DFF is not in the cell list"),
+    ('node = "MH"', 'node = "QN"', "strike 1, key 'node': QN is not a storage node of DFFHQNx1_ASAP7_75t_R"),
+    ('node = "net088"', 'node = "SH"', "strike 2, key 'node': SH is not a storage node of DHLx1_ASAP7_75t_R"),
+    (FIRST, 'polarity = "110"\n', "strike 1, key 'polarity': '110' is neither 101 nor 010"),
+    (FIRST, "polarity = 101\n", "strike 1, key 'polarity' is missing or not a string"),
+    ("tau_rise_ps = 2", "tau_rise_ps = 0", "strike 1, key 'tau_rise_ps' must be a positive number"),
+    (FIRST, FIRST + "tau_rise_ps = -1\n", "strike 1, key 'tau_rise_ps' must be a positive number"),
+    (GRID, "tau_fall_ps = [0, 20, 30, 40, 60]", "defaults, key 'tau_fall_ps' must be a positive number"),
+    (FIRST, FIRST + "tau_fall_ps = [-10, 20, 30, 40, 60]\n", "strike 1, key 'tau_fall_ps' must be a positive number"),
+    ("peak_ua = 40", "peak_ua = 0", "strike 1, key 'peak_ua' must be a positive number"),
+    (FIRST, FIRST + "peak_ua = -40\n", "strike 1, key 'peak_ua' must be a positive number"),
+    (GRID, "tau_fall_ps = [10, 20, 20, 40, 60]", "defaults, key 'tau_fall_ps' must rise strictly"),
+    (FIRST, FIRST + "tau_fall_ps = [10, 30, 20, 40, 60]\n", "strike 1, key 'tau_fall_ps' must rise strictly"),
+    (FIRST, FIRST + "tau_fall_ps = [60]\n", "strike 1, key 'tau_fall_ps' must list at least two fall constants"),
+    (FIRST, FIRST + "tau_rise_ps = 10\n", "strike 1, key 'tau_fall_ps': 10 ps is not above tau_rise_ps"),
+    (FIRST, FIRST + "tau_rise_ps = 12\n", "strike 1, key 'tau_fall_ps': 10 ps is not above tau_rise_ps"),
+    (UNSEEN, "unseen_tau_fall_ps = [15, 20, 50]", "key 'tau_fall_ps': unseen fall constant 20 ps must lie between"),
+    (UNSEEN, "unseen_tau_fall_ps = [10, 25, 50]", "key 'tau_fall_ps': unseen fall constant 10 ps must lie between"),
+    (UNSEEN, "unseen_tau_fall_ps = [5, 25, 50]", "key 'tau_fall_ps': unseen fall constant 5 ps must lie between"),
+    (UNSEEN, "unseen_tau_fall_ps = [15, 25, 70]", "key 'tau_fall_ps': unseen fall constant 70 ps must lie between"),
+    (UNSEEN, "unseen_tau_fall_ps = [15, 25, 35]", "key 'tau_fall_ps': no unseen fall constant in the last interval"),
+    (UNSEEN, "unseen_tau_fall_ps = [15, 25, 40]", "key 'tau_fall_ps': unseen fall constant 40 ps must lie between"),
+    (FIRST, FIRST + "tau_fall_ps = [10, 20, 30, 40, 60, 80]\n", "strike 1, key 'tau_fall_ps': no unseen fall "
+     "constant in the last interval"),
+    (UNSEEN, "unseen_tau_fall_ps = [50, 25]", "defaults, key 'unseen_tau_fall_ps' must rise strictly"),
+    ("[defaults]", "nokit = 1\n[defaults]", "unknown key 'nokit'"),
+    (FIRST, FIRST + "depth_um = 1\n", "strike 1, unknown key 'depth_um'"),
+    ("peak_ua = 40", "peak_ua = 40\nnokit = 1", "[defaults] must give exactly"),
+    ("peak_ua = 40", "", "[defaults] must give exactly"),
+    (STRIKES[STRIKES.index("[[strike]]"):], "", "no [[strike]] table"),
+], ids=["unknown_cell", "unknown_node", "node_of_another_cell", "polarity", "polarity_number", "rise_zero",
+        "rise_negative", "fall_zero", "fall_negative", "peak_zero", "peak_negative", "falls_repeat", "falls_fall",
+        "one_fall", "fall_at_rise", "fall_below_rise", "unseen_on_grid", "unseen_at_first", "unseen_below",
+        "unseen_above", "unseen_not_last", "unseen_at_last_but_one", "grid_past_unseen", "unseen_fall",
+        "unknown_key", "unknown_strike_key", "unknown_default", "missing_default", "no_strike"])
+def test_bad_strike_spec_names_file_and_key(tmp_path, cells, old, new, message):
+    assert old in STRIKES
+    path = write(tmp_path, STRIKES.replace(old, new), "strikes.toml")
+    with pytest.raises(specs.SpecError, match=re.escape(message)) as err:
+        specs.read_strikes(path, cells)
+    print(err.value)
+    assert str(err.value).startswith(f"{path}: ")
+
+
+def test_repeated_strike_fails(tmp_path, cells):
+    first = STRIKES[STRIKES.index("[[strike]]"):STRIKES.index("[[strike]]", STRIKES.index("[[strike]]") + 1)]
+    path = write(tmp_path, STRIKES + "\n" + first.replace(FIRST, FIRST + "peak_ua = 80\n"), "strikes.toml")
+    with pytest.raises(specs.SpecError, match="strike 3 repeats DFFHQNx1_ASAP7_75t_R MH 101") as err:
+        specs.read_strikes(path, cells)
+    assert str(path) in str(err.value)
+
+
+def test_unparsable_or_missing_strike_spec_fails(tmp_path, cells):
+    path = write(tmp_path, "[[strike]\ncell =", "strikes.toml")
+    with pytest.raises(specs.SpecError, match="not valid TOML") as err:
+        specs.read_strikes(path, cells)
+    assert str(path) in str(err.value)
+    with pytest.raises(specs.SpecError, match="file not found") as err:
+        specs.read_strikes(tmp_path / "nokit.toml", cells)
+    assert str(tmp_path / "nokit.toml") in str(err.value)

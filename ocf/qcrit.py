@@ -1,0 +1,361 @@
+"""Critical charge"""
+
+import math
+from functools import partial
+from pathlib import Path
+
+from ocf import bisect, kit, pool, strike, timing
+from ocf.measure import MeasureError
+from ocf.strike import CHARGE_LIMIT_FC, IntegrityError
+
+WIDTH = 0.01
+FINE_WIDTH = 0.001
+BRACKET_LIMIT = 12
+BISECT_LIMIT = 20
+FINE_BISECT_LIMIT = 30
+# strikes below 1 times the result must not upset, the others must
+MONOTONIC = (0.5, 0.98, 1.02, 2.0, 4.0)
+TOLERANCE = 0.05
+TOLERANCE_FC = 0.05
+TIMESTEP_BOUND = 0.02
+TIMESTEP_MARGIN = 0.002
+QCRIT_MODULES = (str(Path(__file__).resolve()), str(strike.STRIKE_MODULE), str(Path(bisect.__file__).resolve()),
+                 str(timing.TIMING_MODULE))
+RULE = (f"bracket by halving and doubling from peak_ua, at most {BRACKET_LIMIT} steps and {CHARGE_LIMIT_FC:g} fC, "
+        f"geometric bisection to {WIDTH:.0%}, monotonic at {', '.join(f'{f:g}' for f in MONOTONIC)} times, "
+        f"charge within {strike.CHARGE_TOLERANCE:.0%} of the closed form, first excursion away from the held rail, "
+        f"upset when output and node have flipped at the end, an end whose output is off its rails run again with "
+        f"{' and '.join(str(r) for r in strike.RECOVERY_EXTENSIONS)} settle windows of recovery")
+
+
+def start_fc(peak_ua, tau_rise_ps, tau_fall_ps):
+    """The charge of the first strike of a search, I0 = peak_ua, capped at the charge limit."""
+    return min(strike.total_charge(peak_ua * 1e-6, tau_rise_ps, tau_fall_ps) * 1e3, CHARGE_LIMIT_FC)
+
+
+def tolerance_fc(value_fc):
+    return max(TOLERANCE * value_fc, TOLERANCE_FC)
+
+
+def model_value(tau_fall_ps, charges_fc, tau_fall):
+    """The written model at one fall constant: piecewise linear between grid points, never extrapolated."""
+    if len(tau_fall_ps) != len(charges_fc) or len(tau_fall_ps) < 2:
+        raise ValueError("a model needs two or more fall constants, each with its charge")
+    if not tau_fall_ps[0] <= tau_fall <= tau_fall_ps[-1]:
+        raise ValueError(f"fall constant {tau_fall:g} ps lies outside the model's {tau_fall_ps[0]:g} to "
+                         f"{tau_fall_ps[-1]:g} ps")
+    upper = next(k for k in range(1, len(tau_fall_ps)) if tau_fall <= tau_fall_ps[k])
+    lower = upper - 1
+    share = (tau_fall - tau_fall_ps[lower]) / (tau_fall_ps[upper] - tau_fall_ps[lower])
+    return charges_fc[lower] + share * (charges_fc[upper] - charges_fc[lower])
+
+
+def rises(points):
+    """Whether the bracket ends resolve a rise with the fall constant: each lower end above the upper end
+    at the next smaller fall constant."""
+    return len(points) > 1 and all(later["low_fc"] > earlier["high_fc"] for earlier, later in zip(points, points[1:]))
+
+
+def search(striker, tau_fall_ps, first_fc, width=WIDTH, step_ps=strike.STEP_PS, bisect_limit=BISECT_LIMIT):
+    """The critical charge at one fall constant: bracket, bisection and the monotonicity strikes."""
+    trials = []
+
+    def upsets(charge_fc):
+        upset = striker.upsets(charge_fc, tau_fall_ps, step_ps)
+        trials.append((charge_fc, upset))
+        return upset
+
+    outcome = bisect.amplitude(upsets, first_fc, width, BRACKET_LIMIT, bisect_limit, ceiling=CHARGE_LIMIT_FC)
+    point = {"tau_fall_ps": tau_fall_ps, "low_fc": outcome.low, "high_fc": outcome.high, "qcrit_fc": None,
+             "unstruck": []}
+    if outcome.status == "open" and outcome.low is not None:
+        # only a bracket that reached the limit shows the node out of reach
+        reached = outcome.low >= CHARGE_LIMIT_FC * (1 - 1e-9)
+        return {**point, "status": "out of reach" if reached else "open",
+                "reason": f"no upset up to {outcome.low:.4g} fC"
+                          + ("" if reached else f" after {BRACKET_LIMIT} doublings")}
+    if not outcome.found:
+        return {**point, "status": outcome.status, "reason": outcome.reason}
+
+    # strike on both sides of the result; the bisection's own trials stand in for 0.98 and 1.02
+    value = outcome.value
+    for factor in MONOTONIC:
+        charge = factor * value
+        if charge > CHARGE_LIMIT_FC:
+            # no strike goes above the limit, and the record says which were left out
+            point["unstruck"].append(factor)
+            continue
+        near = [(x, upset) for x, upset in trials if min(charge, value) <= x <= max(charge, value) and x != value]
+        if factor in (0.98, 1.02) and any(upset == (factor > 1) for x, upset in near):
+            continue
+        if upsets(charge) != (factor > 1):
+            return {**point, "status": "non-monotonic",
+                    "reason": f"a strike of {charge:.4g} fC ({factor:g} times {value:.4g} fC) "
+                              f"{'does not upset' if factor > 1 else 'upsets'}"}
+    return {**point, "status": "found", "qcrit_fc": value, "reason": ""}
+
+
+def playback(striker, tau_fall_ps, value_fc):
+    """Two strikes around a model value: above it by the tolerance must upset, below it must not."""
+    margin = tolerance_fc(value_fc)
+    high, low = value_fc + margin, value_fc - margin
+    if high > CHARGE_LIMIT_FC:
+        return {"tau_fall_ps": tau_fall_ps, "model_fc": value_fc, "passed": False,
+                "reason": f"model {value_fc:.4g} fC plus its tolerance lies above the {CHARGE_LIMIT_FC:g} fC limit"}
+    above = striker.upsets(high, tau_fall_ps)
+    below = striker.upsets(low, tau_fall_ps) if low > 0 else False
+    reasons = []
+    if not above:
+        reasons.append(f"a strike of {high:.4g} fC does not upset")
+    if below:
+        reasons.append(f"a strike of {low:.4g} fC upsets")
+    return {"tau_fall_ps": tau_fall_ps, "model_fc": value_fc, "passed": not reasons, "reason": "; ".join(reasons)}
+
+
+def _plan(strike_entry, site, extra=""):
+    return (f"{strike_entry.node} {strike_entry.polarity} at {site.terminal} ({site.device}, nfin {site.nfin}), "
+            f"tau_rise {strike_entry.tau_rise_ps:g} ps, tau_fall {', '.join(f'{t:g}' for t in strike_entry.tau_fall_ps)} "
+            f"ps, peak {strike_entry.peak_ua:g} uA, {RULE}{extra}")
+
+
+def bench(cell, corner, strike_entry, folder, stored=1):
+    site = kit.storage_map(cell.name, cell.storage_nodes)[(strike_entry.node, strike_entry.polarity)]
+    netlist = strike.strike_netlist(cell, site, folder)
+    return strike.Bench(cell, corner, strike_entry.node, strike_entry.polarity, site, str(netlist), stored,
+                        strike_entry.tau_rise_ps), site
+
+
+def grid_deck(cell, corner, strike_entry, folder, unseen_tau_fall_ps):
+    """One job: the critical charge of one node and polarity at every fall constant of its grid, each search
+    started from the one before, then the playback strikes of the model at the last unseen fall constant."""
+    first, site = bench(cell, corner, strike_entry, folder)
+    playback_at = max(unseen_tau_fall_ps)
+    plan = _plan(strike_entry, site, f", playback at {playback_at:g} ps within {TOLERANCE:.0%} or {TOLERANCE_FC:g} fC")
+    text = strike.probe_text(first, plan, strike_entry.tau_fall_ps[0])
+    measure = partial(measure_grid, bench=first, plan=plan, strike_entry=strike_entry, playback_at=playback_at)
+    return pool.Deck(name=f"{cell.name}/{corner.name}/qcrit/{strike_entry.node}_{strike_entry.polarity}", text=text,
+                     files=first.files(), measure=measure, measure_modules=QCRIT_MODULES,
+                     points=len(strike_entry.tau_fall_ps))
+
+
+def measure_grid(run_dir, deck, *, bench, plan, strike_entry, playback_at):
+    try:
+        struck, cpu_s, runs = strike.stored_state(bench, plan, run_dir, strike_entry.tau_fall_ps[0], deck.text)
+        striker = strike.Striker(struck, plan, run_dir)
+        points = []
+        first = start_fc(strike_entry.peak_ua, strike_entry.tau_rise_ps, strike_entry.tau_fall_ps[0])
+        for tau_fall in strike_entry.tau_fall_ps:
+            point = search(striker, tau_fall, first)
+            points.append(point)
+            if point["status"] == "found":
+                first = min(point["qcrit_fc"], CHARGE_LIMIT_FC)
+
+        # play the model back where it was not fitted
+        check = None
+        if all(point["status"] == "found" for point in points):
+            value = model_value(strike_entry.tau_fall_ps, [point["qcrit_fc"] for point in points], playback_at)
+            check = playback(striker, playback_at, value)
+    except IntegrityError as err:
+        return {"integrity": str(err)}
+    return {"stored_state": struck.stored, "terminal": struck.site.terminal, "points": points, "playback": check,
+            "rises": rises(points) if check else False, "cpu_s": cpu_s + striker.cpu_s, "runs": runs + striker.runs}
+
+
+def timestep_deck(cell, corner, strike_entry, folder):
+    """One job: the critical charge at the grid's smallest fall constant with the largest step and with half of
+    it, each bisected to 0.1%."""
+    first, site = bench(cell, corner, strike_entry, folder)
+    tau_fall = strike_entry.tau_fall_ps[0]
+    plan = _plan(strike_entry, site, f", timestep check at {tau_fall:g} ps: {strike.STEP_PS:g} ps and half of it, "
+                                     f"bisected to {FINE_WIDTH:.1%}, bound {TIMESTEP_BOUND:.0%} less {TIMESTEP_MARGIN:.1%}")
+    text = strike.probe_text(first, plan, tau_fall)
+    measure = partial(measure_timestep, bench=first, plan=plan, strike_entry=strike_entry)
+    return pool.Deck(name=f"{cell.name}/{corner.name}/timestep/{strike_entry.node}_{strike_entry.polarity}",
+                     text=text, files=first.files(), measure=measure, measure_modules=QCRIT_MODULES, points=2)
+
+
+def timestep_verdict(full_fc, half_fc, full_points=None, half_points=None):
+    """The move of the critical charge when the step is halved, and whether it passes with the margin; where the
+    time points are given, a halved run that takes no more of them has tested nothing and fails."""
+    move = abs(half_fc - full_fc) / full_fc
+    tested = full_points is None or half_points is None or half_points > full_points
+    return move, move + TIMESTEP_MARGIN < TIMESTEP_BOUND and tested
+
+
+def measure_timestep(run_dir, deck, *, bench, plan, strike_entry):
+    tau_fall = strike_entry.tau_fall_ps[0]
+    try:
+        struck, cpu_s, runs = strike.stored_state(bench, plan, run_dir, tau_fall, deck.text)
+        striker = strike.Striker(struck, plan, run_dir)
+        first = start_fc(strike_entry.peak_ua, strike_entry.tau_rise_ps, tau_fall)
+        found = {}
+        for step in (strike.STEP_PS, strike.STEP_PS / 2):
+            point = search(striker, tau_fall, first, FINE_WIDTH, step, FINE_BISECT_LIMIT)
+            # the accepted time points of the upsetting strike at the result
+            points = striker.run(strike.amplitude_of(point["qcrit_fc"] * 1e-15, struck.tau_rise_ps * 1e-12,
+                                                     tau_fall * 1e-12), tau_fall, step).points \
+                if point["status"] == "found" else None
+            found[step] = {**point, "time_points": points}
+            if point["status"] == "found":
+                first = point["qcrit_fc"]
+    except IntegrityError as err:
+        return {"integrity": str(err)}
+    full, half = found[strike.STEP_PS], found[strike.STEP_PS / 2]
+    result = {"tau_fall_ps": tau_fall, "full": full, "half": half, "cpu_s": cpu_s + striker.cpu_s,
+              "runs": runs + striker.runs}
+    if full["status"] != "found" or half["status"] != "found":
+        return {**result, "move": None, "passed": False}
+    move, passed = timestep_verdict(full["qcrit_fc"], half["qcrit_fc"], full["time_points"], half["time_points"])
+    return {**result, "move": move, "passed": passed}
+
+
+def check_deck(cell, corner, group, folder, kind, at=None):
+    """One job of written-model checks on one group: playback at a fall constant, or the strikes of a rise claim."""
+    entry = _entry(group)
+    first, site = bench(cell, corner, entry, folder, stored=group["stored_state"])
+    qcrit = ", ".join(f"{q:.5g}" for q in group["qcrit_fc"])
+    plan = _plan(entry, site, f", {kind} of the written model ({qcrit} fC)" + (f" at {at:g} ps" if at else ""))
+    # the job's first run is its first strike: above the model for playback, the first claim strike otherwise,
+    # never above the charge limit, since the pool runs it before the striker's own guard
+    if kind == "playback":
+        value = model_value(group["tau_fall_ps"], group["qcrit_fc"], at)
+        charge, tau_fall = min(value + tolerance_fc(value), CHARGE_LIMIT_FC), at
+    else:
+        k = claim_pair(group["tau_fall_ps"], group["qcrit_fc"])
+        charge, tau_fall = min(group["qcrit_fc"][k], CHARGE_LIMIT_FC), group["tau_fall_ps"][k]
+    amplitude = strike.amplitude_of(charge * 1e-15, entry.tau_rise_ps * 1e-12, tau_fall * 1e-12)
+    striker_text = strike.trial_text(first.template(plan), first, amplitude, tau_fall)
+    measure = partial(measure_check, bench=first, plan=plan, group=_frozen(group), kind=kind, at=at)
+    return pool.Deck(name=f"{cell.name}/{corner.name}/{kind}/{group['node']}_{group['polarity']}", text=striker_text,
+                     files=first.files(), measure=measure, measure_modules=QCRIT_MODULES, points=1)
+
+
+def _entry(group):
+    from ocf.specs import Strike
+    return Strike("", group["node"], group["polarity"], group["tau_rise_ps"], tuple(group["tau_fall_ps"]), 0.0)
+
+
+def _frozen(group):
+    return tuple(sorted((key, tuple(value) if isinstance(value, list) else value) for key, value in group.items()))
+
+
+def measure_check(run_dir, deck, *, bench, plan, group, kind, at):
+    group = dict(group)
+    striker = strike.Striker(bench, plan, run_dir)
+    try:
+        striker.first_text = deck.text
+        if kind == "playback":
+            result = playback(striker, at, model_value(group["tau_fall_ps"], group["qcrit_fc"], at))
+        else:
+            result = claim(striker, group["tau_fall_ps"], group["qcrit_fc"])
+    except IntegrityError as err:
+        return {"integrity": str(err)}
+    return {**result, "cpu_s": striker.cpu_s, "runs": striker.runs}
+
+
+def claim_pair(tau_fall_ps, charges_fc):
+    """The neighbouring fall constants of a claim whose written charges rise least, the claim's weakest step."""
+    steps = list(range(len(tau_fall_ps) - 1))
+    return min(steps, key=lambda k: (charges_fc[k + 1] / charges_fc[k], k))
+
+
+def claim(striker, tau_fall_ps, charges_fc):
+    """The two strikes of a rise claim, at the pair of fall constants where it rises least: the charge written
+    at the smaller must upset there and must not at the larger."""
+    k = claim_pair(tau_fall_ps, charges_fc)
+    smaller, larger, charge = tau_fall_ps[k], tau_fall_ps[k + 1], charges_fc[k]
+    reasons = []
+    if not striker.upsets(charge, smaller):
+        reasons.append(f"{charge:.5g} fC does not upset at {smaller:g} ps")
+    if striker.upsets(charge, larger):
+        reasons.append(f"{charge:.5g} fC upsets at {larger:g} ps")
+    return {"passed": not reasons, "reason": "; ".join(reasons), "pair_ps": [smaller, larger]}
+
+
+def unseen_deck(cell, corner, group, folder, unseen_tau_fall_ps):
+    """One job: the critical charge by direct bisection at the unseen fall constants, against the written model."""
+    entry = _entry(group)
+    first, site = bench(cell, corner, entry, folder, stored=group["stored_state"])
+    qcrit = ", ".join(f"{q:.5g}" for q in group["qcrit_fc"])
+    plan = _plan(entry, site, f", unseen points {', '.join(f'{t:g}' for t in unseen_tau_fall_ps)} ps against the "
+                              f"written model ({qcrit} fC)")
+    text = strike.trial_text(first.template(plan), first, 0.0, entry.tau_fall_ps[0])
+    measure = partial(measure_unseen, bench=first, plan=plan, group=_frozen(group),
+                      unseen=tuple(unseen_tau_fall_ps))
+    return pool.Deck(name=f"{cell.name}/{corner.name}/unseen/{group['node']}_{group['polarity']}", text=text,
+                     files=first.files(), measure=measure, measure_modules=QCRIT_MODULES, points=len(unseen_tau_fall_ps))
+
+
+def measure_unseen(run_dir, deck, *, bench, plan, group, unseen):
+    group = dict(group)
+    striker = strike.Striker(bench, plan, run_dir)
+    points = []
+    try:
+        striker.run(0.0, group["tau_fall_ps"][0], text=deck.text)
+        for tau_fall in unseen:
+            model = model_value(group["tau_fall_ps"], group["qcrit_fc"], tau_fall)
+            point = search(striker, tau_fall, model)
+            error = None if point["qcrit_fc"] is None else (model - point["qcrit_fc"]) / point["qcrit_fc"]
+            points.append({**point, "model_fc": model, "error": error,
+                           "within": None if error is None else abs(model - point["qcrit_fc"]) <= tolerance_fc(point["qcrit_fc"])})
+    except IntegrityError as err:
+        return {"integrity": str(err)}
+    return {"points": points, "cpu_s": striker.cpu_s, "runs": striker.runs}
+
+
+def key(cell, corner, node, polarity):
+    return f"qcrit:{cell.name}/{corner.name}/{node}/{polarity}"
+
+
+def assemble(cell, corner, strikes, grid_results, timestep_results):
+    """The groups that the unit writes, its misses by key, the integrity errors, and the record of its runs."""
+    integrity = [r.values["integrity"] for r in grid_results + timestep_results if r.values and "integrity" in r.values]
+    if integrity:
+        return [], {}, integrity, {}
+    misses = {}
+
+    # the timestep check holds for the unit's every group
+    step_problem = None
+    record = {"timestep": None, "groups": {}}
+    for result in timestep_results:
+        if result.error:
+            step_problem = f"the timestep check failed to run ({result.error.splitlines()[0]})"
+            continue
+        values = result.values
+        record["timestep"] = {"name": result.name, "move": values["move"], "passed": values["passed"],
+                              "tau_fall_ps": values["tau_fall_ps"],
+                              "full_fc": values["full"]["qcrit_fc"], "half_fc": values["half"]["qcrit_fc"],
+                              "full_points": values["full"]["time_points"], "half_points": values["half"]["time_points"]}
+        if not values["passed"]:
+            move = "no result" if values["move"] is None else f"{values['move']:.2%}"
+            step_problem = (f"halving the {strike.STEP_PS:g} ps step moved the critical charge of {result.name} by "
+                            f"{move} (time points {values['full']['time_points']} and "
+                            f"{values['half']['time_points']}), not below {TIMESTEP_BOUND - TIMESTEP_MARGIN:.1%} "
+                            "with more points at half the step")
+    if not timestep_results:
+        step_problem = "no timestep check was run for the unit"
+
+    groups = []
+    for entry, result in zip(strikes, grid_results):
+        name = key(cell, corner, entry.node, entry.polarity)
+        if result.error:
+            misses[name] = f"{result.name}: {result.error.splitlines()[0]}"
+            continue
+        values = result.values
+        failed = [f"{p['tau_fall_ps']:g} ps {p['status']} ({p['reason']})" for p in values["points"]
+                  if p["status"] != "found"]
+        check = values["playback"]
+        record["groups"][f"{entry.node}_{entry.polarity}"] = {"runs": values["runs"], "cpu_s": round(values["cpu_s"], 1),
+                                                               "playback": check}
+        if failed:
+            misses[name] = "left out: " + "; ".join(failed)
+        elif not check["passed"]:
+            misses[name] = (f"left out: playback at {check['tau_fall_ps']:g} ps of the model value "
+                            f"{check['model_fc']:.4g} fC fails: {check['reason']}")
+        elif step_problem:
+            misses[name] = f"left out: {step_problem}"
+        else:
+            groups.append({"node": entry.node, "polarity": entry.polarity, "stored_state": values["stored_state"],
+                           "tau_rise_ps": entry.tau_rise_ps, "tau_fall_ps": list(entry.tau_fall_ps),
+                           "qcrit_fc": [p["qcrit_fc"] for p in values["points"]], "rises": values["rises"]})
+    return groups, misses, [], record

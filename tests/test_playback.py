@@ -1,0 +1,87 @@
+"""Checks of the written critical-charge model"""
+
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from ocf import liberty, playback, specs
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = specs.read_cells(ROOT / "cells.toml")
+STRIKES = specs.read_strikes(ROOT / "strikes" / "default.toml", CELLS)
+DFFH = "DFFHQNx1_ASAP7_75t_R"
+DFFL = "DFFLQNx2_ASAP7_75t_R"
+
+
+def result(values=None, error=None):
+    return SimpleNamespace(values=values, error=error)
+
+
+def deck(name):
+    return SimpleNamespace(name=name)
+
+
+def test_expected_groups_follow_the_spec_less_the_pending_rows():
+    print("groups asked of each flop at one corner")
+    every = playback.expected_groups(STRIKES, CELLS, "tt_0p70v_25c", [])
+    assert set(every) == {DFFH, DFFL}
+    assert len(every[DFFH]) == 8 and ("MH", "101") in every[DFFH]
+
+    fewer = playback.expected_groups(STRIKES, CELLS, "tt_0p70v_25c",
+                                     [f"qcrit:{DFFH}/tt_0p70v_25c/MH/101", f"ocf:liberty:{DFFL}/tt_0p70v_25c/present"])
+    assert ("MH", "101") not in fewer[DFFH] and len(fewer[DFFH]) == 7
+    assert DFFL not in fewer
+
+
+def test_a_library_without_its_groups_fails_before_any_strike(tmp_path):
+    print("a merged library whose flops carry no critical charge")
+    (tmp_path / "ocf_tt_0p70v_25c.lib").write_text(f"library (x) {{\n  cell ({DFFH}) {{\n  }}\n}}\n")
+    corner = next(c for c in specs.read_corner_files([ROOT / "corners" / "reference.toml"]))
+    decks, problems = playback.plan(CELLS, [corner], STRIKES, tmp_path, tmp_path / "build", [])
+    assert decks == []
+    assert len(problems) == 16
+    assert any(f"{DFFH} at tt_0p70v_25c: no group MH_101" in problem for problem in problems)
+
+
+def test_a_missing_library_fails(tmp_path):
+    corner = next(c for c in specs.read_corner_files([ROOT / "corners" / "reference.toml"]))
+    with pytest.raises(playback.PlaybackError, match="library is missing"):
+        playback.plan(CELLS, [corner], STRIKES, tmp_path, tmp_path / "build", [])
+
+
+def test_verdicts_fail_on_every_kind_of_trouble():
+    print("one verdict line per job")
+    decks = [deck(f"job{k}") for k in range(5)]
+    results = [result({"passed": True, "model_fc": 1.5, "tau_fall_ps": 50.0, "reason": ""}),
+               result({"passed": True, "reason": "", "pair_ps": [10, 20]}),
+               result({"passed": False, "reason": "a strike of 1.4 fC upsets"}),
+               result({"integrity": "DFFH at tt, node MH, polarity 101: first excursion"}),
+               result(None, "ngspice exited 1\n  | tail")]
+    lines, failed = playback.verdicts(decks, results)
+    assert failed == 3
+    assert lines[0] == "job0: pass, model 1.5 fC at 50 ps"
+    assert lines[2] == "job2: FAIL, a strike of 1.4 fC upsets"
+    assert "first excursion" in lines[3] and "did not run (ngspice exited 1)" in lines[4]
+
+
+def test_unseen_summary_picks_the_worst_by_size_in_both_orders():
+    print("worst and median of the unseen errors")
+    rows = [{"corner": "tt", "error": 0.01, "within": True}, {"corner": "tt", "error": -0.03, "within": True},
+            {"corner": "tt", "error": 0.02, "within": True}, {"corner": "tt", "error": None, "within": None}]
+    for ordered in (rows, list(reversed(rows))):
+        summary = playback.unseen_summary(ordered)["tt"]
+        assert summary["worst"] == -0.03
+        assert summary["median"] == pytest.approx(0.02)
+        assert (summary["points"], summary["outside"], summary["not found"]) == (3, 0, 1)
+    outside = playback.unseen_summary(rows + [{"corner": "tt", "error": 0.08, "within": False}])["tt"]
+    assert outside["worst"] == 0.08 and outside["outside"] == 1
+
+
+def test_unseen_rows_name_the_job_that_failed():
+    decks = [deck(f"{DFFH}/tt_0p70v_25c/unseen/MH_101"), deck(f"{DFFH}/tt_0p70v_25c/unseen/MH_010")]
+    point = {"tau_fall_ps": 50.0, "model_fc": 1.4, "qcrit_fc": 1.38, "error": 0.0145, "within": True,
+             "status": "found", "reason": ""}
+    rows, problems = playback.unseen_rows(decks, [result({"points": [point]}), result({"integrity": "stopped"})])
+    assert rows[0]["group"] == "MH_101" and rows[0]["error"] == 0.0145
+    assert problems == [f"{DFFH}/tt_0p70v_25c/unseen/MH_010: stopped"]

@@ -1,0 +1,335 @@
+"""Critical-charge search, fit and check tests"""
+
+import math
+from dataclasses import dataclass
+from types import SimpleNamespace
+
+import pytest
+
+from ocf import qcrit, specs, strike
+
+CELL = SimpleNamespace(name="DFFHQNx1_ASAP7_75t_R")
+CORNER = specs.Corner("tt_0p70v_25c", "tt", 0.70, 25.0, True)
+GRID = (10.0, 20.0, 30.0, 40.0, 60.0)
+CHARGES = (1.0, 1.3, 1.5, 1.8, 2.4)
+
+
+class Striker:
+    """Upsets at or above a threshold (one per fall constant where a dict), with the outcome turned over inside
+    the given charge windows, recording every strike."""
+
+    def __init__(self, threshold_fc, turned=()):
+        self.threshold = threshold_fc
+        self.turned = turned
+        self.calls = []
+
+    def upsets(self, charge_fc, tau_fall_ps, step_ps=strike.STEP_PS):
+        self.calls.append((charge_fc, tau_fall_ps))
+        threshold = self.threshold[tau_fall_ps] if isinstance(self.threshold, dict) else self.threshold
+        upset = charge_fc >= threshold
+        return upset != any(low <= charge_fc <= high for low, high in self.turned)
+
+    @property
+    def charges(self):
+        return [charge for charge, _ in self.calls]
+
+
+# search
+
+def test_search_finds_the_threshold_within_one_percent():
+    striker = Striker(3.7)
+    point = qcrit.search(striker, 20.0, qcrit.start_fc(40, 2, 20))
+    print(point, f"after {len(striker.calls)} strikes")
+    assert point["status"] == "found" and point["reason"] == ""
+    assert 3.7 <= point["qcrit_fc"] <= 3.7 * 1.01 and point["qcrit_fc"] == point["high_fc"]
+    assert point["low_fc"] < 3.7 and (point["high_fc"] - point["low_fc"]) / point["high_fc"] <= qcrit.WIDTH
+    assert {tau for _, tau in striker.calls} == {20.0}
+
+
+def test_search_out_of_reach_stops_at_the_charge_limit():
+    striker = Striker(80.0)
+    point = qcrit.search(striker, 10.0, qcrit.start_fc(40, 2, 10))
+    print(point, striker.charges)
+    assert point["status"] == "out of reach" and point["qcrit_fc"] is None
+    assert point["low_fc"] == 50.0 and point["reason"] == "no upset up to 50 fC"
+    assert max(striker.charges) == 50.0
+
+
+
+def test_out_of_reach_means_no_upset_at_the_charge_limit():
+    striker = Striker(80.0)
+    point = qcrit.search(striker, 10.0, qcrit.start_fc(0.001, 2, 10))
+    print(point, f"highest strike {max(striker.charges):.4g} fC")
+    assert point["status"] != "out of reach" or max(striker.charges) == 50.0
+
+
+def test_search_near_the_limit_never_strikes_above_it():
+    # 4 times a 20 fC result lies past the limit, so that strike is left out
+    striker = Striker(20.0)
+    point = qcrit.search(striker, 10.0, qcrit.start_fc(40, 2, 10))
+    assert point["status"] == "found" and max(striker.charges) <= 50.0
+    assert any(math.isclose(charge, 2 * point["qcrit_fc"]) for charge in striker.charges)
+
+
+# With a start of 1 fC and a threshold of 2**a fC, the bracket is [1, 2] and seven geometric bisections leave
+# it 2**(1/128) wide. Just above a = 0.5 the last bisection trials upset, so a trial 0.54% above the result
+# gives the 1.02 strike; just below a = 0.75 they do not, and the nearest upset above the result is 19% away.
+JUST_ABOVE = 2 ** 0.501
+JUST_BELOW = 2 ** 0.749
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0, 4.0])
+def test_search_reports_a_non_monotonic_cell(factor):
+    result = 2 ** (0.5 + 1 / 128)
+    striker = Striker(JUST_ABOVE, turned=[(0.97 * factor * result, 1.03 * factor * result)])
+    point = qcrit.search(striker, 10.0, 1.0)
+    print(point)
+    assert point["status"] == "non-monotonic" and point["qcrit_fc"] is None
+    assert f"({factor:g} times {result:.4g} fC)" in point["reason"]
+    assert ("does not upset" if factor > 1 else "upsets") in point["reason"]
+
+
+def test_search_skips_the_near_strikes_that_its_trials_give():
+    striker = Striker(JUST_ABOVE)
+    point = qcrit.search(striker, 10.0, 1.0)
+    result = point["qcrit_fc"]
+    assert result == pytest.approx(2 ** (0.5 + 1 / 128), rel=1e-12)
+    # bracket 2, bisection 7, then 0.5, 2 and 4 times
+    assert len(striker.calls) == 12
+    assert [charge / result for charge in striker.charges[-3:]] == pytest.approx([0.5, 2.0, 4.0])
+
+
+def test_search_strikes_above_the_result_when_no_trial_gives_it():
+    striker = Striker(JUST_BELOW)
+    point = qcrit.search(striker, 10.0, 1.0)
+    result = point["qcrit_fc"]
+    assert result == pytest.approx(2 ** 0.75, rel=1e-12)
+    assert len(striker.calls) == 13
+    assert [charge / result for charge in striker.charges[-4:]] == pytest.approx([0.5, 1.02, 2.0, 4.0])
+
+
+# the written model
+
+@pytest.mark.parametrize("tau_fall, value", [
+    (10.0, 1.0), (20.0, 1.3), (40.0, 1.8), (60.0, 2.4), (15.0, 1.15), (25.0, 1.4), (50.0, 2.1), (59.0, 2.37)],
+    ids=["first", "on_grid", "last_but_one", "last", "first_interval", "between", "last_interval", "near_end"])
+def test_model_value_reads_piecewise_linear(tau_fall, value):
+    assert qcrit.model_value(GRID, CHARGES, tau_fall) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("tau_fall", [9.99, 60.01, 0.0, 100.0])
+def test_model_value_is_never_extrapolated(tau_fall):
+    with pytest.raises(ValueError, match="lies outside the model's 10 to 60 ps"):
+        qcrit.model_value(GRID, CHARGES, tau_fall)
+
+
+def test_model_value_needs_a_charge_for_each_fall_constant():
+    with pytest.raises(ValueError, match="two or more fall constants"):
+        qcrit.model_value(GRID, CHARGES[:-1], 20.0)
+    with pytest.raises(ValueError, match="two or more fall constants"):
+        qcrit.model_value(GRID[:1], CHARGES[:1], 10.0)
+
+
+def point(tau_fall, low, high):
+    return {"tau_fall_ps": tau_fall, "low_fc": low, "high_fc": high, "qcrit_fc": high}
+
+
+def test_rise_is_claimed_only_where_every_bracket_clears_the_one_before():
+    rising = [point(10, 1.00, 1.01), point(20, 1.10, 1.11), point(30, 1.20, 1.21)]
+    assert qcrit.rises(rising)
+    assert not qcrit.rises(list(reversed(rising)))
+    assert not qcrit.rises(rising[:1])
+    assert not qcrit.rises(rising[:2] + [point(30, 1.105, 1.21)])
+    assert qcrit.rises([point(10, 1.00, 1.01), point(20, 1.0101, 1.02)])
+
+
+def test_reported_rise_with_overlapping_brackets_is_not_claimed():
+    # 1.5% between the reported values, yet the lower end at 20 ps lies under the upper end at 10 ps
+    assert not qcrit.rises([point(10, 1.000, 1.010), point(20, 1.005, 1.01515)])
+    assert not qcrit.rises([point(10, 1.005, 1.01515), point(20, 1.000, 1.010)])
+
+
+@pytest.mark.parametrize("full, half, passed", [(10.0, 10.17, True), (10.0, 9.83, True), (10.0, 10.19, False),
+                                                (10.0, 9.81, False)],
+                         ids=["up_1.7", "down_1.7", "up_1.9", "down_1.9"])
+def test_timestep_verdict_adds_the_margin(full, half, passed):
+    move, verdict = qcrit.timestep_verdict(full, half)
+    assert move == pytest.approx(abs(half - full) / full, rel=1e-9)
+    assert verdict is passed
+
+
+@pytest.mark.parametrize("full_points, half_points, passed", [(607, 1183, True), (607, 607, False), (700, 650, False)])
+def test_timestep_needs_more_time_points_at_half_the_step(full_points, half_points, passed):
+    # a halved run that takes no more time points than the full one has tested nothing (review finding U1)
+    assert qcrit.timestep_verdict(1.0, 1.001, full_points, half_points)[1] is passed
+
+
+# playback and claims
+
+@pytest.mark.parametrize("threshold, passed, reason", [
+    (2.05, True, ""),
+    (2.2, False, "a strike of 2.1 fC does not upset"),
+    (1.85, False, "a strike of 1.9 fC upsets"),
+], ids=["pass", "above_holds", "below_upsets"])
+def test_playback_strikes_the_tolerance_either_side(threshold, passed, reason):
+    striker = Striker(threshold)
+    check = qcrit.playback(striker, 50.0, 2.0)
+    print(check)
+    assert check == {"tau_fall_ps": 50.0, "model_fc": 2.0, "passed": passed, "reason": reason}
+    assert striker.calls == [(pytest.approx(2.1), 50.0), (pytest.approx(1.9), 50.0)]
+
+
+def test_playback_fails_both_ways_on_a_turned_cell():
+    striker = Striker(2.0, turned=[(0.0, 50.0)])
+    check = qcrit.playback(striker, 50.0, 2.0)
+    assert not check["passed"]
+    assert check["reason"] == "a strike of 2.1 fC does not upset; a strike of 1.9 fC upsets"
+
+
+def test_playback_of_a_small_model_uses_the_absolute_tolerance():
+    striker = Striker(0.52)
+    assert qcrit.playback(striker, 50.0, 0.5)["passed"]
+    assert striker.charges == pytest.approx([0.55, 0.45])
+    # below 0.05 fC the lower strike would carry no charge, so it is not made
+    striker = Striker(0.06)
+    assert qcrit.playback(striker, 50.0, 0.04)["passed"]
+    assert striker.charges == pytest.approx([0.09])
+
+
+def test_playback_above_the_charge_limit_fails_without_a_strike():
+    striker = Striker(10.0)
+    check = qcrit.playback(striker, 50.0, 48.0)
+    print(check)
+    assert not check["passed"] and "lies above the 50 fC limit" in check["reason"]
+    assert striker.calls == []
+
+
+def test_claim_passes_on_a_resolved_rise():
+    # the written charge rises 20% from 10 to 20 ps and 16.7% from 20 to 30 ps, so the second pair is struck
+    striker = Striker({10.0: 1.0, 20.0: 1.2, 30.0: 1.4})
+    check = qcrit.claim(striker, [10.0, 20.0, 30.0], [1.0, 1.2, 1.4])
+    assert check == {"passed": True, "reason": "", "pair_ps": [20.0, 30.0]}
+    assert striker.calls == [(1.2, 20.0), (1.2, 30.0)]
+
+
+@pytest.mark.parametrize("charges, pair", [([1.0, 1.1, 1.3], 0), ([1.0, 1.2, 1.3], 1), ([1.0, 2.0, 4.0], 0)])
+def test_claim_strikes_the_pair_that_rises_least(charges, pair):
+    # both orders of the smaller rise, and a tie, which takes the first pair
+    assert qcrit.claim_pair([10.0, 20.0, 30.0], charges) == pair
+
+
+@pytest.mark.parametrize("thresholds, reason", [
+    ({10.0: 1.0, 20.0: 1.25, 30.0: 1.4}, "1.2 fC does not upset at 20 ps"),
+    ({10.0: 1.0, 20.0: 1.2, 30.0: 1.15}, "1.2 fC upsets at 30 ps"),
+    ({10.0: 1.0, 20.0: 1.25, 30.0: 1.15}, "1.2 fC does not upset at 20 ps; 1.2 fC upsets at 30 ps"),
+], ids=["no_upset_at_smaller", "upset_at_larger", "both"])
+def test_claim_fails(thresholds, reason):
+    check = qcrit.claim(Striker(thresholds), [10.0, 20.0, 30.0], [1.0, 1.2, 1.4])
+    print(check)
+    assert check == {"passed": False, "reason": reason, "pair_ps": [20.0, 30.0]}
+
+
+@pytest.mark.parametrize("value, margin", [(2.0, 0.1), (20.0, 1.0), (0.5, 0.05), (0.01, 0.05), (1.0, 0.05),
+                                           (1.001, 0.05005), (0.999, 0.05)])
+def test_tolerance_is_five_percent_or_fifty_attocoulombs(value, margin):
+    assert qcrit.tolerance_fc(value) == pytest.approx(margin, rel=1e-12)
+
+
+def test_first_strike_is_the_peak_current_capped_at_the_limit():
+    assert qcrit.start_fc(40, 2, 10) == pytest.approx(0.32, rel=1e-12)
+    assert qcrit.start_fc(40, 2, 60) == pytest.approx(2.32, rel=1e-12)
+    assert qcrit.start_fc(1e4, 2, 60) == 50.0
+
+
+# assembling a unit from pool results
+
+@dataclass
+class Result:
+    name: str
+    error: str | None
+    values: dict | None
+    key: str = "0" * 64
+
+
+STRIKES = (specs.Strike(CELL.name, "MH", "101", 2.0, GRID, 40.0), specs.Strike(CELL.name, "SH", "010", 2.0, GRID, 40.0))
+MH = qcrit.key(CELL, CORNER, "MH", "101")
+SH = qcrit.key(CELL, CORNER, "SH", "010")
+
+
+def grid(node, statuses=("found",) * 5, passed=True):
+    points = [{"tau_fall_ps": tau, "low_fc": 0.99 * charge, "high_fc": charge, "status": status,
+               "qcrit_fc": charge if status == "found" else None, "reason": "" if status == "found" else "nokit"}
+              for tau, charge, status in zip(GRID, CHARGES, statuses)]
+    check = {"tau_fall_ps": 50.0, "model_fc": 2.1, "passed": passed,
+             "reason": "" if passed else "a strike of 2.205 fC does not upset"}
+    found = all(status == "found" for status in statuses)
+    return Result(f"{CELL.name}/{CORNER.name}/qcrit/{node}", None,
+                  {"stored_state": 1, "terminal": node, "points": points, "playback": check if found else None,
+                   "rises": found, "cpu_s": 12.34, "runs": 80})
+
+
+def timestep(move=0.005, passed=True):
+    full = {"status": "found", "qcrit_fc": 1.0, "time_points": 600}
+    half = {"status": "found", "qcrit_fc": 1.0 + (move or 0), "time_points": 1100}
+    return Result(f"{CELL.name}/{CORNER.name}/timestep/MH_101", None,
+                  {"tau_fall_ps": 10.0, "full": full, "half": half, "cpu_s": 3.0, "runs": 30, "move": move,
+                   "passed": passed})
+
+
+def assemble(grid_results, timestep_results=None):
+    return qcrit.assemble(CELL, CORNER, STRIKES, grid_results, [timestep()] if timestep_results is None
+                          else timestep_results)
+
+
+def test_assemble_writes_every_found_group():
+    groups, misses, integrity, record = assemble([grid("MH_101"), grid("SH_010")])
+    assert misses == {} and integrity == []
+    assert groups[0] == {"node": "MH", "polarity": "101", "stored_state": 1, "tau_rise_ps": 2.0,
+                         "tau_fall_ps": list(GRID), "qcrit_fc": list(CHARGES), "rises": True}
+    assert [(g["node"], g["polarity"]) for g in groups] == [("MH", "101"), ("SH", "010")]
+    assert record["timestep"]["move"] == 0.005 and record["timestep"]["full_points"] == 600
+    assert record["groups"]["SH_010"]["runs"] == 80 and record["groups"]["SH_010"]["playback"]["passed"]
+
+
+def test_assemble_lists_each_failed_point():
+    statuses = ("found", "found", "found", "non-monotonic", "out of reach")
+    groups, misses, _, _ = assemble([grid("MH_101", statuses), grid("SH_010")])
+    assert [g["node"] for g in groups] == ["SH"]
+    assert misses == {MH: "left out: 40 ps non-monotonic (nokit); 60 ps out of reach (nokit)"}
+
+
+def test_assemble_leaves_out_a_failed_playback():
+    groups, misses, _, _ = assemble([grid("MH_101"), grid("SH_010", passed=False)])
+    assert [g["node"] for g in groups] == ["MH"]
+    assert misses == {SH: "left out: playback at 50 ps of the model value 2.1 fC fails: a strike of 2.205 fC "
+                          "does not upset"}
+
+
+@pytest.mark.parametrize("timesteps, reason", [
+    ([timestep(0.025, False)], "halving the 1 ps step moved the critical charge of "
+                               f"{CELL.name}/{CORNER.name}/timestep/MH_101 by 2.50% (time points 600 and 1100), "
+                               "not below 1.8% with more points at half the step"),
+    ([timestep(None, False)], "by no result (time points 600 and 1100), not below 1.8% with more points at half "
+                              "the step"),
+    ([Result("step", "ngspice exited 1\n  | nokit", None)], "the timestep check failed to run (ngspice exited 1)"),
+    ([], "no timestep check was run for the unit"),
+], ids=["moved", "no_result", "error", "none"])
+def test_assemble_leaves_out_every_group_on_a_failed_timestep(timesteps, reason):
+    groups, misses, integrity, _ = assemble([grid("MH_101"), grid("SH_010")], timesteps)
+    print(misses)
+    assert groups == [] and integrity == [] and set(misses) == {MH, SH}
+    assert all(miss.startswith("left out: ") and miss.endswith(reason) for miss in misses.values())
+
+
+def test_assemble_lists_a_failed_run():
+    failed = Result(f"{CELL.name}/{CORNER.name}/qcrit/MH_101", "measure failed: nokit\n  | tail", None)
+    groups, misses, _, _ = assemble([failed, grid("SH_010")])
+    assert [g["node"] for g in groups] == ["SH"]
+    assert misses == {MH: f"{failed.name}: measure failed: nokit"}
+
+
+@pytest.mark.parametrize("where", ["grid", "timestep"])
+def test_assemble_returns_only_the_integrity_error(where):
+    stop = Result("stop", None, {"integrity": f"{CELL.name} at {CORNER.name}, node MH, polarity 101: nokit"})
+    grids = [grid("MH_101"), stop] if where == "grid" else [grid("MH_101"), grid("SH_010")]
+    assert assemble(grids, [stop] if where == "timestep" else None) == ([], {}, [stop.values["integrity"]], {})

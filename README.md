@@ -2,7 +2,7 @@
 
 OpenCornerFlops re-characterises sequential cells of the ASAP7 kit at operating corners that the kit's Liberty files do not ship. It simulates the kit's extracted transistor netlists in ngspice 45 and writes Liberty timing for each cell and corner, so that you can sign off flip-flops at a supply or temperature that the kit lacks. Every number in the written libraries comes from the project's own ngspice runs.
 
-The project is built in parts. This release characterises six cells at the reference corner `tt_0p70v_25c` and at the four product corners, with delay and slew tables, setup and hold tables and pin capacitance. Everything that is not built yet stands in `signoff/pending`.
+The project is built in parts. This release characterises six cells at the reference corner `tt_0p70v_25c` and at the four product corners, with delay and slew tables, setup and hold tables and pin capacitance, and finds the soft-error critical charge of every storage node of the two flip-flops DFFHQNx1 and DFFLQNx2 at the same corners. Everything that is not built yet stands in `signoff/pending`.
 
 | cell | kind | state group | arcs | setup and hold |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ A temperature outside -40 to 125 C is accepted, but the run prints a warning and
 
 You need the tools of the `chip` machine: ngspice 45, OpenSTA (`sta`), Yosys, GNU make, Python 3.11, the ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`) and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), whose shipped ASAP7 libraries give the header thresholds, units and shipped corners.
 
-`make` and `make check` create the venv `.venv` when it is missing and install the packages that `pyproject.toml` lists from PyPI. These are the packages that the code imports today, each pinned to the version that made the committed libraries: numpy, joblib, liberty-parser and pytest. The project is run from its folder (`python -m ocf`) and is not installed into the venv. scipy and pandas join with the critical-charge part, which fits and tabulates the critical charge, and matplotlib with the error histograms.
+`make` and `make check` create the venv `.venv` when it is missing and install the packages that `pyproject.toml` lists from PyPI. These are the packages that the code imports today, each pinned to the version that made the committed libraries: numpy, joblib, liberty-parser and pytest. The project is run from its folder (`python -m ocf`) and is not installed into the venv. The critical-charge part needs no other package, because its model is piecewise linear and its CSV is written with the standard library, and matplotlib joins with the error histograms.
 
 You also need `signoff`, the sign-off command of the machine. It is the project's sign-off: it reads the written Liberty with OpenSTA and Yosys, re-simulates the cells in ngspice, and compares the reference corner with the kit's own tables. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -53,12 +53,16 @@ You also need `signoff`, the sign-off command of the machine. It is the project'
 
 | command | what it does |
 |---|---|
-| `make` | characterises every cell of `cells.toml` at every corner of the two spec files, rewrites the misses of those units in `signoff/pending`, copies each cell's Liberty and input manifest to `lib/<corner>/` (and removes the files of a cell that missed), and merges one library per corner |
+| `make` | characterises every cell of `cells.toml` at every corner of the two spec files, with the critical charge of every strike in `strikes/default.toml`, rewrites the misses of those units in `signoff/pending`, copies each cell's Liberty and input manifest to `lib/<corner>/` and its critical-charge rows to `reports/qcrit_<corner>.csv` (and removes the files of a cell that missed), merges one library per corner, and finds the critical charge at the unseen fall constants (`python -m ocf unseen`) |
 | `make CORNERS=ss_0p63v_m40c WORKERS=4` | the same for one corner (or a list), on four worker processes (default: every core the process may use) |
-| `make check` | runs every test, the CI sample from an empty cache, the merges, the misses comparison, the stale-unit check, the push-out check, the Yosys mapping, the timed paths and `signoff run signoff/ocf.toml` with its planted fault, then prints where each unit came from and `signoff/pending`, whatever failed |
+| `make check` | runs every test, the CI sample from an empty cache, the merges, the misses comparison, the stale-unit check, the critical-charge CSV check, the push-out check, the Yosys mapping, the timed paths, playback and claim tests, and `signoff run signoff/ocf.toml` with its planted faults, then prints where each unit came from and `signoff/pending`, whatever failed |
 | `make report` | the worst delay and slew errors, overall and per corner, and the kit median from the last `signoff run` |
 | `make mapping` | Yosys maps two counters and two latch registers onto each merged library (`python -m ocf mapping --corner ...`) |
 | `python -m ocf --build build/sample rewrite --corner tt_0p70v_25c --cell DFFLQNx2_ASAP7_75t_R` | writes a committed unit again from its values with the current writer, without simulating, as a built unit of the build folder (the planted fault's build) |
+| `python -m ocf --build build/charge rewrite --charge --corner <corners> --cell <cells>` | the same, with the critical charge found again in ngspice and written with the committed timing, the manifest over every deck of the unit and the CSV rows; `publish` then copies them |
+| `python -m ocf qcrit --corner tt_0p70v_25c --cell DFFHQNx1_ASAP7_75t_R --node MH` | the critical-charge jobs of some units alone, printing the charges, with exit code 3 on a broken method rule (the planted faults' own check) |
+| `python -m ocf nodemap` | the strike site of every storage node: schematic device, merged `nfin`, fingers and extracted terminal |
+| `make playback`, `python -m ocf qcrit-csv` | playback and claim tests of every merged library, and the committed CSV against the committed Liberty |
 | `make memory` | peak memory and CPU time of one 49-point clock-to-output deck |
 | `python -m ocf summary --corner ss_0p63v_m40c` | decks, CPU time (all of it, and that of the constraint tables), runs per constraint point and slowest points of the units of the last run |
 | `python -m ocf compare --reference <folder> --corner tt_0p70v_25c --cell DFFHQNx1_ASAP7_75t_R` | the largest delay, slew and constraint difference of each unit in `lib/` from the unit of the same name in a reference folder of per-cell libraries (for example a checkout of an earlier commit's `lib/`) |
@@ -123,6 +127,91 @@ The tables are 4x4, `index_1` the data slew (`constrained_pin_transition`) and `
 
 The job pool runs the decks with joblib, one ngspice thread per run and one run folder per worker. Results are cached under `build/cache/` by the SHA-256 of the filled deck, the contents of the model card, the cell netlist and `bsimcmg.osdi`, the ngspice version and the measuring modules, so a changed measurement reruns its decks.
 
+## Critical charge
+
+The critical charge of a storage node is the smallest collected charge of a particle strike that flips the cell's stored state. It is found by striking the kit's extracted netlist in ngspice with Messenger's double-exponential current, I(t) = I0 (exp(-t/tau_fall) - exp(-t/tau_rise)) after the strike time, as in Impact of Radiation on CMOS Sequential Circuits (sections 3.1.1 and 3.1.2). The collected charge is I0 (tau_fall - tau_rise). This release finds it for every storage node of DFFHQNx1 and DFFLQNx2, in both polarities, at five fall constants and all five corners.
+
+### Strike spec
+
+`strikes/default.toml` lists the strikes, one `[[strike]]` table each, with the pulse constants in `[defaults]`. A strike table may give its own `tau_rise_ps`, `tau_fall_ps` and `peak_ua`.
+
+| key | meaning |
+|---|---|
+| `cell` | a cell of `cells.toml` |
+| `node` | a storage node of the cell, named as in the kit's schematic netlist (`asap7sc7p5t_28_R.cdl`) and listed under `storage` in `cells.toml` |
+| `polarity` | `101` pulls a node that holds 1 toward 0, at the drain of the widest NMOS on the node; `010` pushes a node that holds 0 toward 1, at the drain of the widest PMOS |
+| `tau_rise_ps` | rise constant, 2 ps |
+| `tau_fall_ps` | fall constants of the grid, 10, 20, 30, 40 and 60 ps, rising |
+| `unseen_tau_fall_ps` | fall constants between grid points where the written model is checked, 15, 25 and 50 ps (`[defaults]` only); one must lie in the last interval |
+| `peak_ua` | the amplitude I0 of the first strike of a search, 40 uA |
+
+An unknown cell or node, a polarity other than `101` or `010`, a zero or negative constant, fall constants that do not rise or do not exceed the rise constant, an unseen fall constant on or outside the grid, a repeated strike, an unknown key or a file that is not TOML stops the run with a message naming the file and the key. A node that holds the same level in both stored states, so that no state gives it the polarity's level, stops the run when its strike job starts.
+
+### Strike sites
+
+The storage nodes have names only in the schematic netlist. `python -m ocf nodemap` matches the schematic's devices with the extracted ones: each `PM_` resistor network is collapsed into one net, parallel fingers on the same nets are merged by summing `nfin`, and the device graphs are matched from the cell's ports inward. A storage node that matches no net, or more than one, stops the run. The strike goes to the drain of the widest device of the polarity's type on the node's net (ties go to the lower schematic device name), and its extracted terminal is added to the cell's port list in a netlist of its own. `make` prints the sites. For DFFHQNx1 they are:
+
+| node | 101 (NMOS) | 010 (PMOS) |
+|---|---|---|
+| MH | MM4, nfin 3, at N_M3_d | MM1, nfin 3, at N_M15_d |
+| MS | MM6, nfin 1, at N_M6_d | MM7, nfin 1, at N_M18_d |
+| SH | MM12, nfin 1, at N_M7_d | MM13, nfin 1, at N_M19_d |
+| SS | MM14, nfin 1, at N_M10_d | MM15, nfin 1, at N_M22_d |
+
+### The strike deck
+
+`decks/strike.sp` runs one strike. It writes the stored state from a `uic` start, with the clock opening the node's latch and closing it again where the latch holds at the idle level, and then turns the data input to the complement of the stored value. The clock stays at the level that makes the node's latch opaque: a master node and the clock gate's latch hold after the active edge, a slave node and a latch cell before it. The pulse starts 1.5 settle windows after the run starts (about 320 ps at `tt_0p70v_25c`), and the run ends five fall constants and one settle window after the strike. The pulse is a behavioural current source in series with a zero-volt source, so that its current is saved. The largest step is 1 ps, and ngspice's default truncation control is left as it is.
+
+Every strike is judged by one rule, in the grid, the timestep check, playback and the claim tests. It is an upset when the stored state has flipped at the end of the run, read at the output and at the struck node. An output and node that disagree there are an error of the point. A strike near the critical charge can leave the cell resolving for long (at `tt_0p50v_25c` an output stood at 0.438 V of 0.5 V at the end of the first window), so an output more than 10% of VDD from either rail at the end has not settled, and the same strike runs again with 4 and then 16 settle windows of recovery. A strike still unsettled after that is an error of its point. Two runs without a pulse first find the stored state in which the node holds the polarity's level, and each strike is checked before it counts.
+
+| rule | bound | on a violation |
+|---|---|---|
+| node and output at their levels before the strike | 10% of VDD | the run stops |
+| first excursion of the node, past 0.1% of VDD, away from the rail it holds | sign | the run stops |
+| integral of the saved current (trapezoid) against the closed form I0 (tau_fall (1 - exp(-T/tau_fall)) - tau_rise (1 - exp(-T/tau_rise))) over the same window T | 1% | the run stops |
+| no strike above 50 fC | exact | the run stops |
+
+A stop ends `python -m ocf characterise`, `rewrite --charge` and `qcrit` with exit code 3 and a message naming the cell, corner, node and polarity, and nothing is written. These rules guard the method itself, while a node that is physically out of reach is a miss.
+
+### Search, fit and misses
+
+For each cell, corner, node and polarity one job runs the five fall constants in turn. Each search starts from `peak_ua` (the first) or from the charge found at the fall constant before, halves or doubles at most 12 times and never above 50 fC, and then bisects geometrically on I0 to 1%, at most 20 steps. The reported value is the upper end, the smallest upsetting charge. Strikes at 0.5, 2 and 4 times it must not upset, upset and upset. The strikes at 0.98 and 1.02 times are left out where the bisection's own trials already lie between them and the result on the right side, and a strike that would lie above 50 fC is left out and named in the record.
+
+The written model is the table of charge against fall constant, read piecewise linear between grid points and never extrapolated. The job then plays it back at the unseen fall constant of the last interval (50 ps): a strike at the model value plus 5% (or 0.05 fC, whichever is larger) must upset, and one at the model value minus it must not. A node and polarity is written only when all five points are found and its playback passes. Otherwise it is left out of the library and listed in `signoff/pending` as `qcrit:<cell>/<corner>/<node>/<polarity>`, with the points that missed (out of reach: no upset up to 50 fC; non-monotonic; or the playback).
+
+The time step is checked on the first strike of each cell at each corner, at the smallest fall constant: the critical charge is bisected to 0.1% at the 1 ps largest step and again at 0.5 ps, and the check passes only when the move plus 0.2% is below 2%. The unit's summary records both results and the number of accepted time points of each run. A unit whose check fails writes no critical charge.
+
+### Liberty and CSV
+
+Each cell carries one group per node and polarity, declared in every library header:
+
+```
+ocf_critical_charge (MH_101) {
+  ocf_storage_node : "MH";
+  ocf_polarity : "101";
+  ocf_stored_state : 0;
+  ocf_tau_rise_ps : 2;
+  ocf_tau_fall_ps : "10, 20, 30, 40, 60";
+  ocf_qcrit_fc : "0.69041, 0.87616, 1.0476, 1.2191, 1.5388";
+  ocf_qcrit_rises_with_tau_fall : true;
+}
+```
+
+`ocf_stored_state` is the value of IQ in which the node holds the polarity's level. `ocf_qcrit_rises_with_tau_fall : true` is written only where the bracket ends resolve the rise: the lower end at every fall constant lies above the upper end at the one before. OpenSTA and Yosys read the groups without a warning.
+
+The same values go into `build/qcrit/<corner>/<cell>.csv` for each unit, and `python -m ocf publish` copies them into `reports/qcrit_<corner>.csv`, one row per cell, node, polarity and fall constant, with the stored state, the peak current, the temperature flag and the hash of the job's deck. `python -m ocf qcrit-csv` (in `make check`) holds every committed row equal to the attribute in the committed Liberty, and every committed group to its rows.
+
+### Checks of the written model
+
+| check | what | where |
+|---|---|---|
+| playback | every written group of every merged library, at 50 ps: the model value plus the tolerance must upset, minus it must not | `make check` (`python -m ocf playback`), every corner |
+| claims | every written claim, at the pair of neighbouring fall constants where the written charge rises least: the charge written at the smaller must upset there and must not at the larger | `make check`, with playback |
+| unseen points | the critical charge at 15, 25 and 50 ps by direct bisection, against the model | `make` (`python -m ocf unseen`), reported in `reports/runs.md` |
+| hand calculation | a strike on a bare 1 fF capacitor gives C VDD / 2 within 1%, at 0.7 and 0.5 V and at 10 and 60 ps, through the same deck, rule and bisection | `tests/test_strike.py` |
+
+Playback is an accuracy gate. A missed playback fails `make check`, and it is never listed in `signoff/pending`. A merged library that lacks a group which the strike spec asks for, with no `qcrit:` row for it, fails playback too.
+
 ## Yosys mapping
 
 `python -m ocf mapping` checks that Yosys can build designs from each merged library `build/lib/ocf_<corner>.lib`. It maps four small designs in `designs/`: a 4-bit counter on the rising edge, one on the falling edge, and two 4-bit registers of latches, one transparent while the clock is high and one while it is low. The script `designs/map.ys` maps the flip-flops and latches with `dfflibmap -liberty` onto the written library. It maps the logic with `abc` onto the kit's SIMPLE and INVBUF RVT libraries of the corner's process, because SIMPLE alone has no inverter. It then runs `check -assert` and writes the netlist as JSON.
@@ -163,6 +252,8 @@ The architecture names DLLx2 for the latch. The check uses DHLx1 instead, becaus
 | `lib/<corner>/<cell>.lib`, `lib/<corner>/<cell>.inputs.json` | the committed copies of both |
 | `build/lib/ocf_<corner>.lib` | the merged library `ocf_<corner>` of a corner, read by `signoff` |
 | `build/units/<corner>/<cell>.json` | decks run, CPU time and misses of one unit |
+| `build/qcrit/<corner>/<cell>.csv`, `reports/qcrit_<corner>.csv` | the critical charge of one unit, and the committed rows of every unit of a corner |
+| `build/reports/playback.json`, `build/reports/unseen.json` | the verdict of each playback and claim job, and each unseen point with its error |
 | `signoff/pending` | every open item, a row each |
 | `reports/runs.md` | the runs that made the committed files and the measured figures |
 
@@ -172,7 +263,7 @@ Read a timing group as the kit's are read. `index_1` is the clock slew in ps and
 
 ## The CI sample
 
-CI cannot afford the whole library. It rebuilds DFFHQNx1 at `tt_0p70v_25c`, with its timing, capacitance and constraints, from an empty cache in `build/sample/`. DFFLQNx2 was in the sample too until CI on 2 cores passed 45 minutes (44 min 20 s in run V of `reports/runs.md`, before the scan flop and the new checks), and the architecture takes it out first; its committed units are now held by their manifests, text, spot points and tightness like every other unit outside the sample, and by the push-out check at `tt_0p70v_25c`. The merge of that corner takes the rebuilt units from the sample only (and leaves out a unit that missed), and every other unit of the five corners enters its merged library from the committed `lib/`. `signoff run` judges all five merged libraries. `[[rebuilt]]` in `signoff/ocf.toml` holds the rebuilt files equal to the committed ones, and `python -m ocf misses` fails when the sample's misses differ from the rows of `signoff/pending` for those units. The sample never rewrites the misses list.
+CI cannot afford the whole library. It rebuilds DFFHQNx1 at `tt_0p70v_25c`, with its timing, capacitance, constraints, critical charge and its timestep check, from an empty cache in `build/sample/`. DFFLQNx2 was in the sample too until CI on 2 cores passed 45 minutes (44 min 20 s in run V of `reports/runs.md`, before the scan flop and the new checks), and the architecture takes it out first; its committed units are now held by their manifests, text, spot points and tightness like every other unit outside the sample, and by the push-out check at `tt_0p70v_25c`. The merge of that corner takes the rebuilt units from the sample only (and leaves out a unit that missed), and every other unit of the five corners enters its merged library from the committed `lib/`. `signoff run` judges all five merged libraries. `[[rebuilt]]` in `signoff/ocf.toml` holds the rebuilt files equal to the committed ones, and `python -m ocf misses` fails when the sample's misses differ from the rows of `signoff/pending` for those units. The sample never rewrites the misses list.
 
 The sample alone would let a stale committed unit pass, so `python -m ocf stale` checks every committed unit in two ways.
 
@@ -197,4 +288,4 @@ The push-out and clock-gate rules are the project's own code, so `python -m ocf 
 
 A flip-flop or latch output must also end within 10% of VDD of the captured level, and for hold it must not leave that level by more than 10% of VDD after it first came within 5% of it. One picosecond short of the written value one of these must fail. `tests/test_pushout.py` applies `tests/faults/reference_wrong_edge.patch` to a copy, which times the reference delay of the push-out rule from the write edge instead of the measured one, and the check fails on the setup that the copy finds.
 
-`signoff/ocf.toml` plants one fault of its own. `tests/faults/dfflqnx2_rising_edge.patch` makes the Liberty writer give DFFLQNx2 `clocked_on : "CLK"` and `rising_edge`, `make fault-unit` writes that one committed unit again from its values with the patched writer (`python -m ocf rewrite`, no simulation, since the fault sits in the writer and DFFLQNx2 is no longer in the sample), and signoff's logic item of DFFLQNx2 at `tt_0p70v_25c` must fail.
+`signoff/ocf.toml` plants four faults of its own. Three sit in the critical-charge part, each caught by the project's own command, which must pass on a clean copy and fail on the patched one. `tests/faults/mh_polarity_inverted.patch` injects every strike on DFFHQNx1's MH the other way round, and `make fault-qcrit` (the critical charge of the sample flop's MH) stops on the direction rule. `tests/faults/charge_term_dropped.patch` drops the fall-constant term from the closed-form charge, and the same command stops on the charge rule. `tests/faults/fc_written_as_ac.patch` writes the charges in attocoulombs, `make fault-unit` writes the sample flop's committed unit again with it, and `make fault-playback` fails. The fourth fault is in the timing writer. `tests/faults/dfflqnx2_rising_edge.patch` makes the Liberty writer give DFFLQNx2 `clocked_on : "CLK"` and `rising_edge`, `make fault-unit` writes that one committed unit again from its values with the patched writer (`python -m ocf rewrite`, no simulation, since the fault sits in the writer and DFFLQNx2 is no longer in the sample), and signoff's logic item of DFFLQNx2 at `tt_0p70v_25c` must fail.

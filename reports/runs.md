@@ -426,6 +426,55 @@ At every corner the rising counter maps onto 4 DFFHQNx1, the falling counter ont
 
 SDFHx1 passed every liberty item and every logic, delay, slew, capacitance, setup and hold item at four corners. In the first run, with SI's groups under `when : "SE"`, the arcs check tried D high for the setup of SI's falling edge at `tt_0p70v_25c` and found the cell still failing at 21.38 ps where the table gives 19.38 ps; the second run tried D low and passed the same item. Review Z3 and Z8 give the change that followed: every held input now enters the `when`. At `ss_0p63v_m40c`, signoff's operating point does not converge for SDFHx1, also with `start` on its slave node, as for DFFLQNx2 and ICGx2 there; those items stand in `signoff/pending` as `tool:` rows.
 
+## Critical charge of the two flip-flops (runs AD, AE, AF, AG and AH)
+
+| run | command | source | cores | wall time | CPU time |
+|---|---|---|---|---|---|
+| AD | `python -m ocf --build /tmp/qb qcrit --corner tt_0p70v_25c --cell DFFHQNx1_ASAP7_75t_R`, three times, with the strike at 0.75, 1.0 and 1.5 settle windows after the start | this change before the recovery rule | 8 | 2 min 38 s, 3 min 36 s and 3 min 15 s | 10.6, 13.1 and 14.8 min user |
+| AE | `python -m ocf --build build/charge rewrite --charge --corner <all five> --cell DFFHQNx1_ASAP7_75t_R DFFLQNx2_ASAP7_75t_R --workers 8` | this change before the recovery rule of review Q12; its results were replaced by run AF | 8 | 31 min | not kept |
+| AF | the same command, from an empty cache for the strike decks | this change as committed, less three later edits that run no strike of a grid job: the claim's first strike capped at 50 fC, the CSV's peak from the written charge, and the timestep check's time-point condition, which every unit meets | 8 | 35 min | 15,461 s of ngspice CPU in 5,655 strike runs of the ten units (below) |
+| AG | `python -m ocf unseen --corner <all five> --workers 6`, on the committed libraries | this change as committed | 6 | see below | see below |
+| AH | `env HOME=$(mktemp -d) bash .ci/run` in a fresh clone, under `taskset -c 0,1` | this change as committed | 2 | see below | see below |
+
+`rewrite --charge` finds the critical charge of the committed flop units again and writes it with their committed timing, after checking that their timing decks and inputs are those of the current sources (review Q3 and Q13). `publish` then copied each unit, its manifest and its CSV rows, and `misses --write` rewrote the units' rows, of which none is a `qcrit:` row. The other four cells were written again by `python -m ocf rewrite` (no simulation) for the new header lines, with their manifests unchanged.
+
+Run AD moved the strike from three quarters of a settle window to one and a half, because at three quarters DFFHQNx1's SS 010 found 0.857 fC at 10 ps against 0.976 fC at one window and 0.987 fC at one and a half (review Q11). From one window to one and a half every node and polarity moved by at most one step of the 1% bisection (MH 010 0.7862 to 0.7905 fC, SH 101 0.8078 to 0.8122 fC at 10 ps).
+
+In run AE every unit but those at `tt_0p50v_25c` came out whole. There the timestep check's strike on DFFHQNx1's MH left the output at 0.438 V of 0.5 V at the end of the run, and a strike on DFFLQNx2's MS left output and node near 0.18 V, so the upset rule gave an error, and all of DFFHQNx1's groups and DFFLQNx2's MS 101 were left out. The recovery rule (review Q12) runs such a strike again with 4 and then 16 settle windows of recovery. Run AF made every unit again with it, and the strike plans that the manifests hash now name it.
+
+### Strike runs, timestep and claims per unit (run AF)
+
+From the units' summaries in `build/charge/units/`. A unit holds eight groups (four nodes, two polarities) of five fall constants each, and its runs count the two runs without a pulse, the searches, the monotonicity strikes and the two playback strikes of every group, and the timestep check's two bisections.
+
+| corner | cell | strike runs | ngspice CPU (s) | groups written | claims | timestep: charge at 1 ps / 0.5 ps (fC), move | time points at 1 ps / 0.5 ps |
+|---|---|---|---|---|---|---|---|
+| `tt_0p70v_25c` | DFFHQNx1 | 567 | 831 | 8 | 8 | 0.6899 / 0.6890, 0.14% | 607 / 1183 |
+| `tt_0p70v_25c` | DFFLQNx2 | 567 | 611 | 8 | 8 | 0.7089 / 0.7079, 0.14% | 641 / 1294 |
+| `ss_0p63v_m40c` | DFFHQNx1 | 562 | 2486 | 8 | 8 | 0.5459 / 0.5451, 0.14% | 1524 / 3013 |
+| `ss_0p63v_m40c` | DFFLQNx2 | 561 | 2355 | 8 | 8 | 0.5571 / 0.5563, 0.14% | 1809 / 3530 |
+| `ss_0p63v_125c` | DFFHQNx1 | 567 | 2016 | 8 | 8 | 0.5256 / 0.5249, 0.14% | 1524 / 3013 |
+| `ss_0p63v_125c` | DFFLQNx2 | 564 | 1698 | 8 | 8 | 0.5437 / 0.5429, 0.14% | 1679 / 3327 |
+| `ff_0p77v_125c` | DFFHQNx1 | 571 | 880 | 8 | 8 | 0.8551 / 0.8545, 0.07% | 607 / 1183 |
+| `ff_0p77v_125c` | DFFLQNx2 | 575 | 909 | 8 | 8 | 0.8833 / 0.8821, 0.14% | 684 / 1337 |
+| `tt_0p50v_25c` | DFFHQNx1 | 557 | 2088 | 8 | 8 | 0.3982 / 0.3974, 0.20% | 1524 / 6472 |
+| `tt_0p50v_25c` | DFFLQNx2 | 564 | 1587 | 8 | 8 | 0.4061 / 0.4055, 0.14% | 1601 / 3370 |
+
+Every unit wrote all eight groups, each with its rise claim, and no point was out of reach or non-monotonic. Every playback at 50 ps in the grid jobs passed. The timestep check moved the critical charge by 0.07% to 0.20% (bound 2% less the 0.2% margin), one or two steps of its 0.1% bisection, and the halved runs took 1.9 to 4.2 times the time points of the full ones; at `tt_0p50v_25c` the halved strike on DFFHQNx1 ran with the longer recovery.
+
+### Critical charge by corner (run AF)
+
+The smallest and largest critical charge among the 16 groups, at the smallest and largest fall constant, from `reports/qcrit_<corner>.csv`.
+
+| corner | at 10 ps: least | at 10 ps: most | at 60 ps: least | at 60 ps: most |
+|---|---|---|---|---|
+| `tt_0p70v_25c` | 0.690 fC, DFFHQNx1 MH 101 | 1.450 fC, DFFLQNx2 MS 010 | 1.539 fC, DFFHQNx1 MH 101 | 3.760 fC, DFFLQNx2 MS 010 |
+| `ss_0p63v_m40c` | 0.547 fC, DFFHQNx1 MH 101 | 1.149 fC, DFFLQNx2 MS 101 | 1.136 fC, DFFHQNx1 MH 101 | 2.868 fC, DFFLQNx2 MS 010 |
+| `ss_0p63v_125c` | 0.527 fC, DFFHQNx1 MH 101 | 1.124 fC, DFFLQNx2 MS 101 | 0.987 fC, DFFHQNx1 MH 101 | 2.532 fC, DFFLQNx2 MS 010 |
+| `ff_0p77v_125c` | 0.857 fC, DFFHQNx1 MH 101 | 1.830 fC, DFFLQNx2 MS 010 | 2.017 fC, DFFHQNx1 MH 101 | 4.695 fC, DFFLQNx2 MS 010 |
+| `tt_0p50v_25c` | 0.400 fC, DFFHQNx1 MH 101 | 0.900 fC, DFFLQNx2 MS 101 | 0.733 fC, DFFHQNx1 MH 101 | 2.050 fC, DFFLQNx2 MS 010 |
+
+The hand calculation of `tests/test_strike.py` (a bare 1 fF capacitor read through a comparator at half the supply) gave 0.3509 and 0.3503 fC against 0.35 fC at 0.7 V, and 0.2506 and 0.2502 fC against 0.25 fC at 0.5 V, at 10 and 60 ps (bound 1%).
+
 ## Figures
 
 | figure | value | bound | run |
@@ -464,4 +513,4 @@ No grid point was added. Every item of signoff's arcs check between grid points 
 
 ## Not measured yet
 
-DLLx2 at `ss_0p63v_m40c`, the tables of SDFHx1 at its other side states and one table of SDFHx1 at `ss_0p63v_m40c` are listed in `signoff/pending`, and so are critical charge and the window profiles, whose lines of the CI budget are therefore not measured.
+DLLx2 at `ss_0p63v_m40c`, the tables of SDFHx1 at its other side states and one table of SDFHx1 at `ss_0p63v_m40c` are listed in `signoff/pending`, and so are the window profiles and the critical charge of the latches, the clock gate and the scan flop.
