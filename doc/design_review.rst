@@ -3,7 +3,7 @@ Design review
 
 This is the project's own table of the design review's findings (the design
 review, section Findings) and the status of each in the current build. The
-status is that of the fifth part built: clock-to-Q delay and slew tables, pin
+status is that of the sixth part built: clock-to-Q delay and slew tables, pin
 capacitance, and setup and hold by the push-out rule, of DFFHQNx1 and
 DFFLQNx2, the latches DHLx1 and DLLx2 and the clock gate ICGx2 with their
 D-to-Q and CLK-to-GCLK arcs and the clock-gate trial rule, and the scan flop
@@ -11,9 +11,11 @@ SDFHx1 with its four constrained entries, all at all five corners, with the
 corner specs, the shipped-corner guard, the temperature flag, the CI sample
 (DFFHQNx1), the stale-unit check (input manifests, the committed text against
 the writer, spot points and constraint tightness), the push-out check, the
-Yosys mapping and the timed paths, judged by ``signoff run``, and with the
-clock-to-output and constraint decks on ngspice's step control (the cases
-found in that work are at the end). Where a fix is not built yet, the row
+Yosys mapping and the timed paths, judged by ``signoff run``, with the
+clock-to-output and constraint decks on ngspice's step control, and the
+critical charge of every storage node of DFFHQNx1 and DFFLQNx2 at all five
+corners with its playback, claims, unseen points and three planted faults
+(the cases found in that work are at the end). Where a fix is not built yet, the row
 names its row in the misses list, and you can follow that row until it is
 removed.
 
@@ -35,8 +37,9 @@ removed.
        one unseen point per model, and each planted fault rebuilds only the
        unit it touches.
      - The CI wall time measured on 2 cores (``taskset -c 0,1``), step by
-       step, in run E of ``reports/runs.md``. Playback and the faults are
-       not built yet (``spec:playback`` and the ``spec:fault/...`` rows).
+       step, in run E of ``reports/runs.md``, and with the critical charge,
+       playback and the four faults in run AH (52 min 40 s). The sample is
+       DFFHQNx1 alone since run V.
    * - R2. Strike runs too short
      - A 300 ps run with a 60 ps fall constant ends before the pulse has
        delivered its charge (92 to 95%), so the 1% charge rule removes
@@ -141,7 +144,11 @@ removed.
      - The key holds the content hashes of the measuring modules,
        ``bsimcmg.osdi`` and the ngspice version in place of paths.
      - ``tests/test_pool.py::test_changed_module_changes_key`` and
-       ``tests/test_pool.py::test_same_content_two_paths_same_key``.
+       ``tests/test_pool.py::test_same_content_two_paths_same_key``; the
+       strike jobs hash ``qcrit.py``, ``strike.py``, ``bisect.py`` and
+       ``timing.py`` (``tests/test_qcrit.py::test_cache_key_holds_the_strike_and_search_code``),
+       and a planted fault in ``strike.py`` runs its jobs again in a copy
+       that inherits the build folder (the ``charge_term_dropped`` fault).
    * - R11. x1 load index on x2 cells
      - DFFLQNx2, DLLx2 and ICGx2 are rated to 92.16 fF. An index that ends
        at 46.08 fF leaves the upper half of their load range to
@@ -1313,12 +1320,17 @@ Cases found while building the critical-charge part
        rule raised an error and every group of DFFHQNx1 there was left out
        (run AE).
      - Serious
-     - An output more than 10% of VDD from both rails at the end has not
+     - An output more than 10% of VDD from both rails at the end, or a node
+       on the other side of half the supply from the output, has not
        settled, and the same strike runs again with 4 and then 16 settle
-       windows of recovery.
-     - ``tests/test_strike.py::test_unsettled_strike_runs_again_with_a_longer_recovery``
-       and ``test_output_off_a_rail_at_the_end_is_unsettled``; run AF, in
-       which no unit missed.
+       windows of recovery. The second form came up in run AG, where an
+       unseen-point strike on DFFHQNx1's MH 010 at ``tt_0p50v_25c`` ended
+       with the output settled low and the node past half the supply; before
+       it, output and node that disagreed were an error of the point.
+     - ``tests/test_strike.py::test_unsettled_strike_runs_again_with_a_longer_recovery``,
+       ``test_output_off_a_rail_at_the_end_is_unsettled`` and
+       ``test_output_and_node_that_disagree_fail``; run AF, in which no unit
+       missed, and run AG2.
    * - Q13. The engine's change of ``bisect.py`` made every constraint job
        new
      - The amplitude axis gained the 50 fC ceiling and a geometric

@@ -277,8 +277,8 @@ def unseen_deck(cell, corner, group, folder, unseen_tau_fall_ps):
     entry = _entry(group)
     first, site = bench(cell, corner, entry, folder, stored=group["stored_state"])
     qcrit = ", ".join(f"{q:.5g}" for q in group["qcrit_fc"])
-    plan = _plan(entry, site, f", unseen points {', '.join(f'{t:g}' for t in unseen_tau_fall_ps)} ps against the "
-                              f"written model ({qcrit} fC)")
+    plan = _plan(entry, site, f", unseen points {', '.join(f'{t:g}' for t in unseen_tau_fall_ps)} ps bisected to "
+                              f"{FINE_WIDTH:.1%} against the written model ({qcrit} fC)")
     text = strike.trial_text(first.template(plan), first, 0.0, entry.tau_fall_ps[0])
     measure = partial(measure_unseen, bench=first, plan=plan, group=_frozen(group),
                       unseen=tuple(unseen_tau_fall_ps))
@@ -293,8 +293,9 @@ def measure_unseen(run_dir, deck, *, bench, plan, group, unseen):
     try:
         striker.run(0.0, group["tau_fall_ps"][0], text=deck.text)
         for tau_fall in unseen:
+            # the error is read to the finer width, so that errors below 1% do not all read as none
             model = model_value(group["tau_fall_ps"], group["qcrit_fc"], tau_fall)
-            point = search(striker, tau_fall, model)
+            point = search(striker, tau_fall, model, FINE_WIDTH, bisect_limit=FINE_BISECT_LIMIT)
             error = None if point["qcrit_fc"] is None else (model - point["qcrit_fc"]) / point["qcrit_fc"]
             points.append({**point, "model_fc": model, "error": error,
                            "within": None if error is None else abs(model - point["qcrit_fc"]) <= tolerance_fc(point["qcrit_fc"])})

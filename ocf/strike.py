@@ -28,7 +28,7 @@ class IntegrityError(Exception):
 
 
 class Unsettled(MeasureError):
-    """A strike whose output or node has not reached a rail at the end of the run."""
+    """A strike whose output has not reached a rail at the end of the run, or whose node disagrees with it."""
 
 
 def total_charge(amplitude, tau_rise, tau_fall):
@@ -205,8 +205,9 @@ def judge(t, out, hit, current, *, bench, amplitude_a, tau_fall_ps):
     out_flipped = abs(out[-1] - expected) > vdd / 2
     hit_flipped = abs(hit[-1] - held) > vdd / 2
     if out_flipped != hit_flipped:
-        raise MeasureError(f"{where}: at the end of the run the output has {'' if out_flipped else 'not '}flipped "
-                           f"and the node has {'' if hit_flipped else 'not '}flipped ({out[-1]:.3f} V, {hit[-1]:.3f} V)")
+        # the node can still be on its way where the output has settled
+        raise Unsettled(f"{where}: at the end of the run the output has {'' if out_flipped else 'not '}flipped "
+                        f"and the node has {'' if hit_flipped else 'not '}flipped ({out[-1]:.3f} V, {hit[-1]:.3f} V)")
     charge = total_charge(amplitude_a, bench.tau_rise_ps * 1e-12, tau_fall_ps * 1e-12)
     return Verdict(out_flipped, charge * 1e15, len(t))
 

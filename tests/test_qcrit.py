@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -333,3 +334,9 @@ def test_assemble_returns_only_the_integrity_error(where):
     stop = Result("stop", None, {"integrity": f"{CELL.name} at {CORNER.name}, node MH, polarity 101: nokit"})
     grids = [grid("MH_101"), stop] if where == "grid" else [grid("MH_101"), grid("SH_010")]
     assert assemble(grids, [stop] if where == "timestep" else None) == ([], {}, [stop.values["integrity"]], {})
+
+
+def test_cache_key_holds_the_strike_and_search_code():
+    # a changed strike rule or search must make every critical-charge job new (review finding R10)
+    names = {Path(path).name for path in qcrit.QCRIT_MODULES}
+    assert {"qcrit.py", "strike.py", "bisect.py", "timing.py"} <= names

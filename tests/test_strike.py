@@ -120,7 +120,8 @@ def test_upset_when_output_and_node_have_flipped():
 
 @pytest.mark.parametrize("node_flips, out_flips", [(True, False), (False, True)])
 def test_output_and_node_that_disagree_fail(node_flips, out_flips):
-    with pytest.raises(MeasureError, match="at the end of the run the output has") as err:
+    # the node may still be on its way, so the striker runs such a strike again with a longer recovery
+    with pytest.raises(strike.Unsettled, match="at the end of the run the output has") as err:
         judge(bench(), node_flips=node_flips, out_flips=out_flips, depth=0.6)
     print(err.value)
     assert bench().where() in str(err.value)

@@ -162,7 +162,7 @@ The storage nodes have names only in the schematic netlist. `python -m ocf nodem
 
 `decks/strike.sp` runs one strike. It writes the stored state from a `uic` start, with the clock opening the node's latch and closing it again where the latch holds at the idle level, and then turns the data input to the complement of the stored value. The clock stays at the level that makes the node's latch opaque: a master node and the clock gate's latch hold after the active edge, a slave node and a latch cell before it. The pulse starts 1.5 settle windows after the run starts (about 320 ps at `tt_0p70v_25c`), and the run ends five fall constants and one settle window after the strike. The pulse is a behavioural current source in series with a zero-volt source, so that its current is saved. The largest step is 1 ps, and ngspice's default truncation control is left as it is.
 
-Every strike is judged by one rule, in the grid, the timestep check, playback and the claim tests. It is an upset when the stored state has flipped at the end of the run, read at the output and at the struck node. An output and node that disagree there are an error of the point. A strike near the critical charge can leave the cell resolving for long (at `tt_0p50v_25c` an output stood at 0.438 V of 0.5 V at the end of the first window), so an output more than 10% of VDD from either rail at the end has not settled, and the same strike runs again with 4 and then 16 settle windows of recovery. A strike still unsettled after that is an error of its point. Two runs without a pulse first find the stored state in which the node holds the polarity's level, and each strike is checked before it counts.
+Every strike is judged by one rule, in the grid, the timestep check, playback and the claim tests. It is an upset when the stored state has flipped at the end of the run, read at the output and at the struck node. A strike near the critical charge can leave the cell resolving for long (at `tt_0p50v_25c` an output stood at 0.438 V of 0.5 V at the end of the first window), so an output more than 10% of VDD from either rail at the end, or a node still on the other side of half the supply from the output, has not settled, and the same strike runs again with 4 and then 16 settle windows of recovery. A strike still unsettled after that is an error of its point. Two runs without a pulse first find the stored state in which the node holds the polarity's level, and each strike is checked before it counts.
 
 | rule | bound | on a violation |
 |---|---|---|
@@ -207,7 +207,7 @@ The same values go into `build/qcrit/<corner>/<cell>.csv` for each unit, and `py
 |---|---|---|
 | playback | every written group of every merged library, at 50 ps: the model value plus the tolerance must upset, minus it must not | `make check` (`python -m ocf playback`), every corner |
 | claims | every written claim, at the pair of neighbouring fall constants where the written charge rises least: the charge written at the smaller must upset there and must not at the larger | `make check`, with playback |
-| unseen points | the critical charge at 15, 25 and 50 ps by direct bisection, against the model | `make` (`python -m ocf unseen`), reported in `reports/runs.md` |
+| unseen points | the critical charge at 15, 25 and 50 ps by direct bisection to 0.1%, started from the model value, against the model (5% or 0.05 fC) | `make` (`python -m ocf unseen`), reported in `reports/runs.md` |
 | hand calculation | a strike on a bare 1 fF capacitor gives C VDD / 2 within 1%, at 0.7 and 0.5 V and at 10 and 60 ps, through the same deck, rule and bisection | `tests/test_strike.py` |
 
 Playback is an accuracy gate. A missed playback fails `make check`, and it is never listed in `signoff/pending`. A merged library that lacks a group which the strike spec asks for, with no `qcrit:` row for it, fails playback too.

@@ -210,6 +210,26 @@ Two further levers were measured and not adopted.
 
 A constraint trial is therefore not five times cheaper at every corner. At the typical and fast corners the 2 ps step of run G already cost about 1 s per trial, and what remains is ngspice's start-up and the four edges of the trial (the write pulse, the data and clock ramps and the output), which the step control resolves finely. At the slow and low-supply corners the long settle windows dominated the 2 ps runs, and there the trial is 2.5 to 6 times cheaper.
 
+## CI on 2 cores (run AH)
+
+`env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone of commit e51c4c7 (this part before the disagreement rule of review Q12 and the 0.1% width of the unseen points), with run AG on cores 2 to 7 for most of it. It exited 0, and `make check` took 3160 s (52 min 40 s).
+
+| step | wall time | user time |
+|---|---|---|
+| install (venv) | 40 s | 35 s |
+| tests (821 passed, 1 expected failure) | 176 s | 166 s |
+| sample DFFHQNx1, whole (timing, constraints, critical charge of 8 groups, timestep check) | 927 s | 1806 s |
+| stale, 29 units (manifests with the strike decks, text, spot points, tightness) | 535 s | 982 s |
+| critical-charge CSV against the Liberty, five corners | not timed, a few seconds | |
+| push-out, DFFHQNx1 from the sample | 12 s | 21 s |
+| push-out, DFFLQNx2, DHLx1, DLLx2, ICGx2 and SDFHx1 from `lib/` at `tt_0p70v_25c` | 254 s | 497 s |
+| Yosys mapping, five corners | 14 s | 9 s |
+| timed paths, five corners | 89 s | 166 s |
+| playback and claims, 80 groups and 80 claims at five corners (160 jobs) | 483 s | 947 s |
+| `signoff run`, with four planted faults | 616 s | 1157 s |
+
+Against run AC, the sample grew by 544 s (its critical charge and timestep check) and playback added 483 s, so CI passed 45 minutes; DFFLQNx2 already left the sample in run V, and no other line was cut. `signoff run` ended SIGNOFF OPEN: rebuilt passed (the sample's Liberty, critical charge included, equals the committed one), faults passed 4 of 4 (the direction rule stopped `make fault-qcrit` with "node MH, polarity 101: first excursion", the charge rule with "differs from the closed form", playback failed on the charges written in attocoulombs, and signoff's logic item caught DFFLQNx2 written as a rising-edge flop), and liberty, logic and arcs failed only on their rows in `signoff/pending`. The kit median at `tt_0p70v_25c` was 3.42%, the worst delay error -2.56% and the worst slew error +5.54% (+1.78 ps), as in run AC. Playback and every claim passed at every corner, the stale check passed all 29 units, the CSV check found no difference, and the mapping and timed paths passed as in run AA.
+
 ## CI on 2 cores (run AC)
 
 `env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone of commit c94ebd1, with nothing else running on the machine. It exited 0, and `make check` took 1892 s (31 min 32 s).
@@ -433,7 +453,8 @@ SDFHx1 passed every liberty item and every logic, delay, slew, capacitance, setu
 | AD | `python -m ocf --build /tmp/qb qcrit --corner tt_0p70v_25c --cell DFFHQNx1_ASAP7_75t_R`, three times, with the strike at 0.75, 1.0 and 1.5 settle windows after the start | this change before the recovery rule | 8 | 2 min 38 s, 3 min 36 s and 3 min 15 s | 10.6, 13.1 and 14.8 min user |
 | AE | `python -m ocf --build build/charge rewrite --charge --corner <all five> --cell DFFHQNx1_ASAP7_75t_R DFFLQNx2_ASAP7_75t_R --workers 8` | this change before the recovery rule of review Q12; its results were replaced by run AF | 8 | 31 min | not kept |
 | AF | the same command, from an empty cache for the strike decks | this change as committed, less three later edits that run no strike of a grid job: the claim's first strike capped at 50 fC, the CSV's peak from the written charge, and the timestep check's time-point condition, which every unit meets | 8 | 35 min | 15,461 s of ngspice CPU in 5,655 strike runs of the ten units (below) |
-| AG | `python -m ocf unseen --corner <all five> --workers 6`, on the committed libraries | this change as committed | 6 | see below | see below |
+| AG | `python -m ocf --build build/unseen unseen --workers 6` under `taskset -c 2-7`, on the committed libraries | commit e51c4c7, whose unseen bisection stopped at 1% | 6 | 28 min 30 s | not kept |
+| AG2 | `python -m ocf --build build/unseen2 unseen --workers 6` under `taskset -c 2-7`, on the same libraries | this change as committed: the unseen points bisected to 0.1%, and output and node that disagree run again with a longer recovery | 6 | 31 min 57 s | not kept |
 | AH | `env HOME=$(mktemp -d) bash .ci/run` in a fresh clone, under `taskset -c 0,1` | this change as committed | 2 | see below | see below |
 
 `rewrite --charge` finds the critical charge of the committed flop units again and writes it with their committed timing, after checking that their timing decks and inputs are those of the current sources (review Q3 and Q13). `publish` then copied each unit, its manifest and its CSV rows, and `misses --write` rewrote the units' rows, of which none is a `qcrit:` row. The other four cells were written again by `python -m ocf rewrite` (no simulation) for the new header lines, with their manifests unchanged.
@@ -472,6 +493,20 @@ The smallest and largest critical charge among the 16 groups, at the smallest an
 | `ss_0p63v_125c` | 0.527 fC, DFFHQNx1 MH 101 | 1.124 fC, DFFLQNx2 MS 101 | 0.987 fC, DFFHQNx1 MH 101 | 2.532 fC, DFFLQNx2 MS 010 |
 | `ff_0p77v_125c` | 0.857 fC, DFFHQNx1 MH 101 | 1.830 fC, DFFLQNx2 MS 010 | 2.017 fC, DFFHQNx1 MH 101 | 4.695 fC, DFFLQNx2 MS 010 |
 | `tt_0p50v_25c` | 0.400 fC, DFFHQNx1 MH 101 | 0.900 fC, DFFLQNx2 MS 101 | 0.733 fC, DFFHQNx1 MH 101 | 2.050 fC, DFFLQNx2 MS 010 |
+
+### Unseen points (run AG2)
+
+Each committed group's model, read piecewise linear, against the critical charge found by direct bisection to 0.1% at 15, 25 and 50 ps, the search started from the model value. The error is the model's less the found value over the found value, so a positive error is a model that claims more charge than the cell needs. Bound 5% or 0.05 fC.
+
+| corner | points | worst error | median of the errors' size | outside the bound |
+|---|---|---|---|---|
+| `tt_0p70v_25c` | 48 | +1.16% | 0.14% | 0 |
+| `ss_0p63v_m40c` | 48 | +1.43% | 0.14% | 0 |
+| `ss_0p63v_125c` | 48 | +2.12% | 0.20% | 0 |
+| `ff_0p77v_125c` | 48 | +1.36% | 0.07% | 0 |
+| `tt_0p50v_25c` | 48 | +1.43% | 0.20% | 0 |
+
+By fall constant, the worst errors are +2.12% at 15 ps (DFFLQNx2 SS 101 at `ss_0p63v_125c`, 0.8912 fC modelled against 0.8726 fC found), +0.54% at 25 ps and +0.34% at 50 ps, with medians of 0.20%, 0.20% and 0.14%. 177 of the 240 errors are positive and 22 negative, because the charge bends downward between 10 and 20 ps, where the straight line lies above it; the other 41 read zero at the 0.1% width. Run AG, bisecting to 1% only, read most errors as zero (its medians were 0.00%), since a search started from the model value keeps the model as its upper end whenever the true value lies within 1% below it; and one of its jobs, DFFHQNx1's MH 010 at `tt_0p50v_25c`, ended with the output settled low and the node past half the supply, an error then and a longer recovery now (review Q12).
 
 The hand calculation of `tests/test_strike.py` (a bare 1 fF capacitor read through a comparator at half the supply) gave 0.3509 and 0.3503 fC against 0.35 fC at 0.7 V, and 0.2506 and 0.2502 fC against 0.25 fC at 0.5 V, at 10 and 60 ps (bound 1%).
 
