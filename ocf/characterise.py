@@ -241,52 +241,44 @@ def characterise(units, build, workers, strikes=None):
         points = sum(deck.points for deck in unit_deck_list)
         print(f"ocf: {cell.name} at {corner.name}: {len(unit_deck_list)} decks, {points} points planned",
               file=sys.stderr)
-    progress = Progress(decks, [(f"{cell.name} at {corner.name}", first, len(unit_deck_list))
-                                for cell, corner, _, _, unit_deck_list, first in plans])
-    results = run_longest_first(decks, workers, build, progress)
-    written = []
-    for cell, corner, header_path, header, unit_deck_list, first in plans:
-        grouped = {}
-        for deck, result in zip(unit_deck_list, results[first:first + len(unit_deck_list)]):
-            grouped.setdefault(deck_kind(deck.name), []).append(result)
-        written.append((cell, corner, header_path, header, unit_deck_list, grouped,
-                        qcrit.assemble(cell, corner, strikes.of(cell.name) if strikes else (),
-                                       grouped.get("qcrit", []), grouped.get("timestep", []))))
-
-    # a broken method rule stops the run before any unit is written
-    stops = [message for *_, (_, _, integrity, _) in written for message in integrity]
-    if stops:
-        raise IntegrityStop("\n".join(stops))
-    for cell, corner, header_path, header, unit_deck_list, grouped, charge in written:
-        summaries.append(_write_unit(cell, corner, header_path, header, unit_deck_list, grouped, build, charge))
+    grouped = _run_units([(cell, corner, first, unit_deck_list) for cell, corner, _, _, unit_deck_list, first in plans],
+                         decks, workers, build, strikes)
+    for (cell, corner, header_path, header, unit_deck_list, _), (unit_results, charge) in zip(plans, grouped):
+        summaries.append(_write_unit(cell, corner, header_path, header, unit_deck_list, unit_results, build, charge))
     return summaries
 
 
+def _run_units(spans, decks, workers, build, strikes):
+    """Run the decks of every unit in one pool, and give each unit its results by deck kind and its critical
+    charge; a broken method rule stops the run before any unit is written."""
+    progress = Progress(decks, [(f"{cell.name} at {corner.name}", first, len(unit_list))
+                                for cell, corner, first, unit_list in spans])
+    results = run_longest_first(decks, workers, build, progress)
+    found = []
+    for cell, corner, first, unit_list in spans:
+        grouped = {}
+        for deck, result in zip(unit_list, results[first:first + len(unit_list)]):
+            grouped.setdefault(deck_kind(deck.name), []).append(result)
+        found.append((grouped, qcrit.assemble(cell, corner, strikes.of(cell.name) if strikes else (),
+                                              grouped.get("qcrit", []), grouped.get("timestep", []))))
+    stops = [message for _, (_, _, integrity, _) in found for message in integrity]
+    if stops:
+        raise IntegrityStop("\n".join(stops))
+    return found
+
+
 def charge_units(units, build, workers, strikes):
-    """The critical charge of units alone, in one pool: for each unit its groups, misses, record, CSV rows and
-    charge figures; a broken method rule stops before anything is returned."""
+    """The critical charge of units alone, in one pool: for each unit its charge, its grid results and its
+    charge figures."""
     decks = []
     spans = []
     for cell, corner in units:
         unit_list = qcrit_decks(cell, corner, build, strikes)
         spans.append((cell, corner, len(decks), unit_list))
         decks += unit_list
-    progress = Progress(decks, [(f"{cell.name} at {corner.name}", first, len(unit_list))
-                                for cell, corner, first, unit_list in spans])
-    results = run_longest_first(decks, workers, build, progress)
-    charged = []
-    for cell, corner, first, unit_list in spans:
-        grouped = {}
-        for deck, result in zip(unit_list, results[first:first + len(unit_list)]):
-            grouped.setdefault(deck_kind(deck.name), []).append(result)
-        charged.append((cell, corner, grouped, qcrit.assemble(cell, corner, strikes.of(cell.name),
-                                                              grouped.get("qcrit", []), grouped.get("timestep", []))))
-    stops = [message for *_, (_, _, integrity, _) in charged for message in integrity]
-    if stops:
-        raise IntegrityStop("\n".join(stops))
     return [(cell, corner, charge, grouped.get("qcrit", []),
              _charge_figures(grouped.get("qcrit", []) + grouped.get("timestep", [])))
-            for cell, corner, grouped, charge in charged]
+            for (cell, corner, _, _), (grouped, charge) in zip(spans, _run_units(spans, decks, workers, build, strikes))]
 
 
 def write_charged(cell, corner, build, text, unit_decks_list, header_path, groups, grid_results):

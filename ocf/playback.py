@@ -18,9 +18,10 @@ def written_groups(library, cells):
     path = Path(library)
     if not path.is_file():
         raise PlaybackError(f"{path}: library is missing")
+    text = path.read_text()
     found = {}
     for cell in cells:
-        if f"cell ({cell.name})" not in path.read_text():
+        if f"cell ({cell.name})" not in text:
             continue
         groups = liberty.read_qcrit(path, cell.name)
         if groups:

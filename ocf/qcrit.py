@@ -5,7 +5,7 @@ from functools import partial
 from pathlib import Path
 
 from ocf import bisect, kit, pool, strike, timing
-from ocf.measure import MeasureError
+from ocf.specs import Strike
 from ocf.strike import CHARGE_LIMIT_FC, IntegrityError
 
 WIDTH = 0.01
@@ -231,7 +231,6 @@ def check_deck(cell, corner, group, folder, kind, at=None):
 
 
 def _entry(group):
-    from ocf.specs import Strike
     return Strike("", group["node"], group["polarity"], group["tau_rise_ps"], tuple(group["tau_fall_ps"]), 0.0)
 
 
