@@ -10,12 +10,7 @@ GENERATOR = "python -m ocf characterise"
 
 
 def write_netlist(cell, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{cell.name}.sp"
-    text = kit.extract_cell(cell.name)
-    if not path.is_file() or path.read_text() != text:
-        path.write_text(text)
-    return path
+    return kit.write_cell(cell.name, folder)
 
 
 def clk2q_decks(cell, corner, netlist, thresholds):
@@ -158,19 +153,32 @@ def assemble_capacitance(cell, results):
     return capacitance, errors
 
 
-def qcrit_decks(cell, corner, build, strikes):
-    """The critical-charge grid of every strike of the cell, and the timestep check on its first strike."""
+def qcrit_decks(cell, corner, build, strikes, snapshots):
+    """The critical-charge grid of every strike of the cell, and the timestep check on its first strike, each on
+    the snapshots of its held states."""
     entries = strikes.of(cell.name) if strikes else ()
     if not entries:
         return []
     folder = build / "netlists"
-    return ([qcrit.grid_deck(cell, corner, entry, folder, strikes.unseen_tau_fall_ps) for entry in entries]
-            + [qcrit.timestep_deck(cell, corner, entries[0], folder)])
+    return ([qcrit.grid_deck(cell, corner, entry, folder, strikes.unseen_tau_fall_ps, snapshots) for entry in entries]
+            + [qcrit.timestep_deck(cell, corner, entries[0], folder, snapshots)])
 
 
-def unit_decks(cell, corner, build, strikes=None):
+def snapshots_of(units, build, workers, strikes):
+    """The snapshots of every held state that the units' strikes start from, taken in one pool."""
+    states = []
+    for cell, corner in units:
+        try:
+            kit.extract_cell(cell.name)
+        except kit.CellMissing:
+            continue
+        states += qcrit.unit_states(cell, corner, strikes)
+    return qcrit.take_snapshots(states, build, workers)
+
+
+def unit_decks(cell, corner, build, strikes=None, snapshots=None):
     """Header source, header and every deck of one unit: clock-to-output, capacitance, constraint rows, then
-    critical charge."""
+    critical charge on the snapshots given."""
     header_path = liberty.shipped_seq_library(corner.process)
     header = liberty.read_header(header_path)
     thresholds = liberty.thresholds_from_header(header)
@@ -178,7 +186,7 @@ def unit_decks(cell, corner, build, strikes=None):
     decks = (clk2q_decks(cell, corner, netlist, thresholds) + pincap_decks(cell, corner, netlist)
              + comb_decks(cell, corner, netlist, thresholds))
     return header_path, header, (decks + constraints.row_decks(cell, corner, netlist, thresholds)
-                                 + qcrit_decks(cell, corner, build, strikes))
+                                 + qcrit_decks(cell, corner, build, strikes, snapshots or {}))
 
 
 def run_longest_first(decks, workers, build, progress):
@@ -229,13 +237,16 @@ def characterise(units, build, workers, strikes=None):
     plans = []
     decks = []
     summaries = []
+    snapshots = snapshots_of(units, build, workers, strikes)
     for cell, corner in units:
         try:
-            header_path, header, unit_deck_list = unit_decks(cell, corner, build, strikes)
+            header_path, header, unit_deck_list = unit_decks(cell, corner, build, strikes, snapshots)
         except kit.CellMissing as err:
             # a cell the kit lacks is a miss, and the other cells go on
             summaries.append(_write_absent(cell, corner, str(err), build))
             continue
+        except qcrit.IntegrityError as err:
+            raise IntegrityStop(str(err)) from None
         plans.append((cell, corner, header_path, header, unit_deck_list, len(decks)))
         decks += unit_deck_list
         points = sum(deck.points for deck in unit_deck_list)
@@ -268,17 +279,22 @@ def _run_units(spans, decks, workers, build, strikes):
 
 
 def charge_units(units, build, workers, strikes):
-    """The critical charge of units alone, in one pool: for each unit its charge, its grid results and its
-    charge figures."""
+    """The critical charge of units alone, in one pool: the snapshots taken, and for each unit its charge, its
+    grid results and its charge figures."""
     decks = []
     spans = []
+    snapshots = snapshots_of(units, build, workers, strikes)
     for cell, corner in units:
-        unit_list = qcrit_decks(cell, corner, build, strikes)
+        try:
+            unit_list = qcrit_decks(cell, corner, build, strikes, snapshots)
+        except qcrit.IntegrityError as err:
+            raise IntegrityStop(str(err)) from None
         spans.append((cell, corner, len(decks), unit_list))
         decks += unit_list
-    return [(cell, corner, charge, grouped.get("qcrit", []),
-             _charge_figures(grouped.get("qcrit", []) + grouped.get("timestep", [])))
-            for (cell, corner, _, _), (grouped, charge) in zip(spans, _run_units(spans, decks, workers, build, strikes))]
+    return snapshots, [(cell, corner, charge, grouped.get("qcrit", []),
+                        _charge_figures(grouped.get("qcrit", []) + grouped.get("timestep", [])))
+                       for (cell, corner, _, _), (grouped, charge) in zip(spans, _run_units(spans, decks, workers, build,
+                                                                                           strikes))]
 
 
 def write_charged(cell, corner, build, text, unit_decks_list, header_path, groups, grid_results):

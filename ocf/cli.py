@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from ocf import (characterise, compare, deck, kit, liberty, manifests, mapping, misses, playback, pool, pushout,
-                 qcrit, report, specs, stale, timing)
+                 qcrit, report, specs, stale, strike, timing)
 from ocf import paths as timed_paths
 
 
@@ -47,7 +47,8 @@ def cmd_characterise(args):
     strikes = specs.read_strikes(args.strikes, cells)
     for cell in sorted({cell.name for cell, _ in units if strikes.of(cell.name)}):
         try:
-            lines = kit.storage_map_lines(cell, next(c for c, _ in units if c.name == cell).storage_nodes)
+            chosen = next(c for c, _ in units if c.name == cell)
+            lines = kit.storage_map_lines(cell, chosen.storage_nodes, latches=dict(chosen.storage))
         except kit.CellMissing:
             # characterise lists a cell that the kit lacks, and the other cells go on
             continue
@@ -79,15 +80,24 @@ def cmd_qcrit(args):
     strikes = specs.read_strikes(args.strikes, cells)
     units = _select(cells, read_checked_corners(args.corners), args.cell, args.corner)
     build = Path(args.build)
+    workers = _workers(args.workers)
+    chosen = {(cell.name, corner.name): [entry for entry in strikes.of(cell.name)
+                                         if not args.node or entry.node in args.node] for cell, corner in units}
+    states = [state for cell, corner in units for state in qcrit.held_states(
+        cell, corner, [entry.node for entry in chosen[cell.name, corner.name]], strike.bench_load_ff(cell))]
+    snapshots = qcrit.take_snapshots(states, build, workers)
     decks = []
-    for cell, corner in units:
-        entries = [entry for entry in strikes.of(cell.name) if not args.node or entry.node in args.node]
-        decks += [qcrit.grid_deck(cell, corner, entry, build / "netlists", strikes.unseen_tau_fall_ps)
-                  for entry in entries]
+    try:
+        for cell, corner in units:
+            decks += [qcrit.grid_deck(cell, corner, entry, build / "netlists", strikes.unseen_tau_fall_ps, snapshots)
+                      for entry in chosen[cell.name, corner.name]]
+    except qcrit.IntegrityError as err:
+        print(f"ocf: stopped: {err}", file=sys.stderr)
+        return 3
     if not decks:
         print("ocf: no strike of the spec matches", file=sys.stderr)
         return 2
-    results = pool.run(decks, workers=_workers(args.workers), cache_dir=build / "cache", run_root=build / "runs")
+    results = pool.run(decks, workers=workers, cache_dir=build / "cache", run_root=build / "runs")
     stops = 0
     failed = 0
     for deck_item, result in zip(decks, results):
@@ -110,7 +120,7 @@ def cmd_nodemap(args):
     for cell in cells:
         if args.cell and cell.name not in args.cell:
             continue
-        for line in kit.storage_map_lines(cell.name, cell.storage_nodes):
+        for line in kit.storage_map_lines(cell.name, cell.storage_nodes, latches=dict(cell.storage)):
             print(line)
     return 0
 
@@ -204,7 +214,7 @@ def cmd_publish(args):
 def _check_timing_current(cell, corner, build, strikes, committed):
     """Refuse to write new critical charge beside committed timing whose decks or inputs have changed."""
     header_path = liberty.shipped_seq_library(corner.process)
-    decks = characterise.unit_decks(cell, corner, build, strikes)[2]
+    decks = characterise.unit_decks(cell, corner, build)[2]
 
     timing_decks = [deck for deck in decks if characterise.deck_kind(deck.name) not in ("qcrit", "timestep")]
     timing_files = {"header.lib"} | {name for deck in timing_decks for name, _ in deck.files}
@@ -231,13 +241,14 @@ def cmd_rewrite(args):
     rows = misses.read_pending(args.pending)
     build = Path(args.build)
     charged = {}
+    snapshots = {}
     if args.charge:
         strikes = specs.read_strikes(args.strikes, cells)
         for cell, corner in units:
             _check_timing_current(cell, corner, build, strikes, Path(args.committed, corner.name, f"{cell.name}.lib"))
         try:
-            for cell, corner, charge, grid_results, figures in characterise.charge_units(
-                    units, build, _workers(args.workers), strikes):
+            snapshots, found = characterise.charge_units(units, build, _workers(args.workers), strikes)
+            for cell, corner, charge, grid_results, figures in found:
                 charged[(cell.name, corner.name)] = (charge, grid_results, figures, strikes)
         except characterise.IntegrityStop as err:
             for line in str(err).splitlines():
@@ -259,7 +270,7 @@ def cmd_rewrite(args):
         if (cell.name, corner.name) in charged:
             (groups, charge_misses, _, record), grid_results, figures, strikes = charged[(cell.name, corner.name)]
             text = stale.rewritten_text(committed, cell, corner, header, unit[:3] + (groups,))
-            decks = characterise.unit_decks(cell, corner, build, strikes)[2]
+            decks = characterise.unit_decks(cell, corner, build, strikes, snapshots)[2]
             characterise.write_charged(cell, corner, build, text, decks, header_path, groups, grid_results)
             kept = {key: reason for key, reason in kept.items() if not key.startswith("qcrit:")}
             summary.update({"misses": {**kept, **charge_misses}, "qcrit": {**record, **figures}})

@@ -6,7 +6,7 @@ import hashlib
 import os
 import re
 import zlib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 PROCESS_CARDS = {"tt": "7nm_TT.pm", "ff": "7nm_FF.pm", "ss": "7nm_SS.pm"}
@@ -164,6 +164,17 @@ def extract_cell(cell, netlist=None):
     return "\n".join(l for l in out if l.strip()) + "\n"
 
 
+def write_cell(cell, folder):
+    """The cell's netlist written into folder as <cell>.sp, rewritten only where its text changed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell}.sp"
+    text = extract_cell(cell)
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
+    return path
+
+
 def cell_ports(cell, netlist=None):
     text = extract_cell(cell, netlist)
     for line in text.splitlines():
@@ -200,6 +211,9 @@ class StrikeSite:
     nfin: int
     fingers: tuple
     terminal: str
+    # the other node of the latch loop, and the extracted terminal where it is read
+    partner: str = ""
+    partner_terminal: str = ""
 
 
 @dataclass(frozen=True)
@@ -464,15 +478,38 @@ def device_map(cell, netlist=None, schematic=None):
     return _match(cell, netlist, schematic).devices()
 
 
-def storage_map(cell, nodes, netlist=None, schematic=None):
-    """Strike site of each storage node for both polarities, keyed by (node, polarity)."""
+def partner_of(cell, node, latches):
+    """The other storage node of the latch that holds node; latches maps each storage node to its latch."""
+    if node not in latches:
+        raise NodeMapError(f"{cell}: storage node {node} belongs to no latch")
+    others = [other for other, latch in latches.items() if latch == latches[node] and other != node]
+    if len(others) != 1:
+        raise NodeMapError(f"{cell}: the {latches[node]} latch of {node} has {len(others) + 1} storage nodes, "
+                           "not two")
+    return others[0]
+
+
+def storage_map(cell, nodes, netlist=None, schematic=None, latches=None):
+    """Strike site of each storage node for both polarities, keyed by (node, polarity); given latches (node to
+    its latch), each site also names the other node of its latch loop and a terminal on it."""
     match = _match(cell, netlist, schematic)
-    return {(node, polarity): match.site(node, polarity) for node in nodes for polarity in STRIKE_KINDS}
+    sites = {}
+    for node in nodes:
+        for polarity in STRIKE_KINDS:
+            site = match.site(node, polarity)
+            if latches is not None:
+                partner = partner_of(cell, node, latches)
+                site = replace(site, partner=partner, partner_terminal=match.site(partner, polarity).terminal)
+            sites[node, polarity] = site
+    return sites
 
 
-def storage_map_lines(cell, nodes, netlist=None, schematic=None):
+def storage_map_lines(cell, nodes, netlist=None, schematic=None, latches=None):
     lines = []
-    for site in storage_map(cell, nodes, netlist, schematic).values():
-        lines.append(f"{cell} {site.node} {site.polarity} {site.device} nfin={site.nfin} "
-                     f"fingers={','.join(site.fingers)} at {site.terminal}")
+    for site in storage_map(cell, nodes, netlist, schematic, latches).values():
+        line = (f"{cell} {site.node} {site.polarity} {site.device} nfin={site.nfin} "
+                f"fingers={','.join(site.fingers)} at {site.terminal}")
+        if site.partner:
+            line += f", partner {site.partner} at {site.partner_terminal}"
+        lines.append(line)
     return lines

@@ -21,8 +21,8 @@ TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 QCRIT_GROUP = "ocf_critical_charge"
 QCRIT_DEFINES = (
     ("ocf_storage_node", "string"), ("ocf_polarity", "string"), ("ocf_stored_state", "integer"),
-    ("ocf_tau_rise_ps", "float"), ("ocf_tau_fall_ps", "string"), ("ocf_qcrit_fc", "string"),
-    ("ocf_qcrit_rises_with_tau_fall", "boolean"),
+    ("ocf_tau_rise_ps", "float"), ("ocf_output_load_ff", "float"), ("ocf_tau_fall_ps", "string"),
+    ("ocf_qcrit_fc", "string"), ("ocf_qcrit_rises_with_tau_fall", "boolean"),
 )
 POLARITIES = ("101", "010")
 
@@ -134,6 +134,7 @@ def read_qcrit(path, cell_name):
         try:
             stored_state = int(found["ocf_stored_state"])
             tau_rise = _finite(found["ocf_tau_rise_ps"])
+            load = _finite(found["ocf_output_load_ff"])
             tau_fall = [_finite(value) for value in found["ocf_tau_fall_ps"].split(",")]
             charges = [_finite(value) for value in found["ocf_qcrit_fc"].split(",")]
         except ValueError as err:
@@ -144,8 +145,8 @@ def read_qcrit(path, cell_name):
         if rises not in ("true", "false"):
             raise LibertyError(f"{where}: ocf_qcrit_rises_with_tau_fall is {rises}, not true or false")
         groups.append({"node": found["ocf_storage_node"], "polarity": found["ocf_polarity"],
-                       "stored_state": stored_state, "tau_rise_ps": tau_rise, "tau_fall_ps": tau_fall,
-                       "qcrit_fc": charges, "rises": rises == "true"})
+                       "stored_state": stored_state, "tau_rise_ps": tau_rise, "output_load_ff": load,
+                       "tau_fall_ps": tau_fall, "qcrit_fc": charges, "rises": rises == "true"})
     return groups
 
 
@@ -456,6 +457,11 @@ def time_number(value):
     return _number(value)
 
 
+def load_number(value):
+    """The output load of a critical-charge group as both the Liberty and the critical-charge CSV write it."""
+    return _number(value)
+
+
 def _finite_positive(value):
     try:
         return math.isfinite(value) and value > 0
@@ -481,6 +487,10 @@ def _qcrit_lines(cell, qcrit):
         seen.add((node, polarity))
         if group["stored_state"] not in (0, 1):
             raise LibertyError(f"{where}: stored state {group['stored_state']} is not 0 or 1")
+        if "output_load_ff" not in group:
+            raise LibertyError(f"{where}: no output load")
+        if not _finite_positive(group["output_load_ff"]):
+            raise LibertyError(f"{where}: output load {group['output_load_ff']} is not finite and positive")
         tau_rise, tau_fall, charges = group["tau_rise_ps"], list(group["tau_fall_ps"]), list(group["qcrit_fc"])
         if len(tau_fall) != len(charges) or not charges:
             raise LibertyError(f"{where}: {len(tau_fall)} fall constants and {len(charges)} charges")
@@ -498,6 +508,7 @@ def _qcrit_lines(cell, qcrit):
                   f'      ocf_polarity : "{polarity}";',
                   f"      ocf_stored_state : {int(group['stored_state'])};",
                   f"      ocf_tau_rise_ps : {time_number(tau_rise)};",
+                  f"      ocf_output_load_ff : {load_number(group['output_load_ff'])};",
                   f'      ocf_tau_fall_ps : "{_index(tau_fall, time_number)}";',
                   f'      ocf_qcrit_fc : "{_index(charges, qcrit_number)}";']
         if group["rises"]:

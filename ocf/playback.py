@@ -42,13 +42,14 @@ def expected_groups(strikes, cells, corner, pending):
     return expected
 
 
-def plan(cells, corners, strikes, libraries, build, pending):
-    """The playback job of every written group and the claim job of every written claim, and the problems found
-    before any strike: a library without the groups that the spec and the pending list call for."""
+def plan(cells, corners, strikes, libraries, build, pending, workers):
+    """The playback job of every written group and the claim job of every written claim, on the snapshots of their
+    held states, and the problems found before any strike: a library without the groups that the spec and the
+    pending list call for, and a group whose snapshot breaks a rule."""
     by_name = {cell.name: cell for cell in cells}
-    decks = []
     problems = []
     at = max(strikes.unseen_tau_fall_ps)
+    written = []
     for corner in corners:
         found = written_groups(Path(libraries) / f"ocf_{corner.name}.lib", cells)
         for name, wanted in sorted(expected_groups(strikes, cells, corner.name, pending).items()):
@@ -56,12 +57,22 @@ def plan(cells, corners, strikes, libraries, build, pending):
             for node, polarity in sorted(wanted - have):
                 problems.append(f"{name} at {corner.name}: no group {node}_{polarity} in the library and no "
                                 f"pending row for it")
-        for name, groups in sorted(found.items()):
-            for group in groups:
-                folder = Path(build) / "netlists"
-                decks.append(qcrit.check_deck(by_name[name], corner, group, folder, "playback", at))
-                if group["rises"]:
-                    decks.append(qcrit.check_deck(by_name[name], corner, group, folder, "claim"))
+        written += [(by_name[name], corner, group) for name, groups in sorted(found.items()) for group in groups]
+
+    # the snapshots of every group's held state, then the strikes
+    snapshots = qcrit.take_snapshots([state for cell, corner, group in written
+                                      for state in qcrit.group_states(cell, corner, group)], build, workers)
+    decks = []
+    folder = Path(build) / "netlists"
+    for cell, corner, group in written:
+        try:
+            planned = [qcrit.check_deck(cell, corner, group, folder, "playback", snapshots, at)]
+            if group["rises"]:
+                planned.append(qcrit.check_deck(cell, corner, group, folder, "claim", snapshots))
+        except qcrit.IntegrityError as err:
+            problems.append(str(err))
+            continue
+        decks += planned
     return decks, problems
 
 
@@ -87,19 +98,21 @@ def verdicts(decks, results):
     return lines, failed
 
 
-def unseen_plan(cells, corners, strikes, committed, build):
-    """The direct bisections at the unseen fall constants of every committed group."""
+def unseen_plan(cells, corners, strikes, committed, build, workers):
+    """The direct bisections at the unseen fall constants of every committed group, on the snapshots of their held
+    states."""
     by_name = {cell.name: cell for cell in cells}
-    decks = []
+    written = []
     for corner in corners:
         for name, cell in by_name.items():
             path = Path(committed) / corner.name / f"{name}.lib"
             if not path.is_file() or not strikes.of(name):
                 continue
-            for group in liberty.read_qcrit(path, name):
-                decks.append(qcrit.unseen_deck(cell, corner, group, Path(build) / "netlists",
-                                               strikes.unseen_tau_fall_ps))
-    return decks
+            written += [(cell, corner, group) for group in liberty.read_qcrit(path, name)]
+    snapshots = qcrit.take_snapshots([state for cell, corner, group in written
+                                      for state in qcrit.group_states(cell, corner, group)], build, workers)
+    return [qcrit.unseen_deck(cell, corner, group, Path(build) / "netlists", strikes.unseen_tau_fall_ps, snapshots)
+            for cell, corner, group in written]
 
 
 def unseen_rows(decks, results):
@@ -151,8 +164,9 @@ def command(args):
     cells, strikes, corners = _read(args)
     pending = [key for key, _ in misses.read_pending(args.pending)]
     build = Path(args.build)
-    decks, problems = plan(cells, corners, strikes, args.libs, build / "playback", pending)
-    results = pool.run(decks, workers=_workers(args.workers), cache_dir=build / "cache", run_root=build / "runs")
+    workers = _workers(args.workers)
+    decks, problems = plan(cells, corners, strikes, args.libs, build, pending, workers)
+    results = pool.run(decks, workers=workers, cache_dir=build / "cache", run_root=build / "runs")
     lines, failed = verdicts(decks, results)
     for line in problems + lines:
         print(f"playback: {line}", file=sys.stderr)
@@ -170,8 +184,13 @@ def command(args):
 def unseen_command(args):
     cells, strikes, corners = _read(args)
     build = Path(args.build)
-    decks = unseen_plan(cells, corners, strikes, args.committed, build / "unseen")
-    results = pool.run(decks, workers=_workers(args.workers), cache_dir=build / "cache", run_root=build / "runs")
+    workers = _workers(args.workers)
+    try:
+        decks = unseen_plan(cells, corners, strikes, args.committed, build, workers)
+    except qcrit.IntegrityError as err:
+        print(f"unseen: stopped: {err}", file=sys.stderr)
+        return 3
+    results = pool.run(decks, workers=workers, cache_dir=build / "cache", run_root=build / "runs")
     rows, problems = unseen_rows(decks, results)
     out = build / "reports" / "unseen.json"
     out.parent.mkdir(parents=True, exist_ok=True)

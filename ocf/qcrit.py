@@ -1,6 +1,7 @@
 """Critical charge"""
 
 import math
+import sys
 from functools import partial
 from pathlib import Path
 
@@ -24,8 +25,9 @@ QCRIT_MODULES = (str(Path(__file__).resolve()), str(strike.STRIKE_MODULE), str(P
 RULE = (f"bracket by halving and doubling from peak_ua, at most {BRACKET_LIMIT} steps and {CHARGE_LIMIT_FC:g} fC, "
         f"geometric bisection to {WIDTH:.0%}, monotonic at {', '.join(f'{f:g}' for f in MONOTONIC)} times, "
         f"charge within {strike.CHARGE_TOLERANCE:.0%} of the closed form, first excursion away from the held rail, "
-        f"upset when output and node have flipped at the end, an end whose output is off its rails run again with "
-        f"{' and '.join(str(r) for r in strike.RECOVERY_EXTENSIONS)} settle windows of recovery")
+        f"from the snapshot of the held state, upset when node and partner have flipped at the end, an end whose node "
+        f"or partner is off its rails run again with {' and '.join(str(r) for r in strike.RECOVERY_EXTENSIONS)} "
+        f"settle windows of recovery")
 
 
 def start_fc(peak_ua, tau_rise_ps, tau_fall_ps):
@@ -56,12 +58,12 @@ def rises(points):
     return len(points) > 1 and all(later["low_fc"] > earlier["high_fc"] for earlier, later in zip(points, points[1:]))
 
 
-def search(striker, tau_fall_ps, first_fc, width=WIDTH, step_ps=strike.STEP_PS, bisect_limit=BISECT_LIMIT):
+def search(striker, tau_fall_ps, first_fc, width=WIDTH, bisect_limit=BISECT_LIMIT):
     """The critical charge at one fall constant: bracket, bisection and the monotonicity strikes."""
     trials = []
 
     def upsets(charge_fc):
-        upset = striker.upsets(charge_fc, tau_fall_ps, step_ps)
+        upset = striker.upsets(charge_fc, tau_fall_ps)
         trials.append((charge_fc, upset))
         return upset
 
@@ -112,26 +114,69 @@ def playback(striker, tau_fall_ps, value_fc):
     return {"tau_fall_ps": tau_fall_ps, "model_fc": value_fc, "passed": not reasons, "reason": "; ".join(reasons)}
 
 
-def _plan(strike_entry, site, extra=""):
+def _plan(strike_entry, bench, extra=""):
+    site = bench.site
     return (f"{strike_entry.node} {strike_entry.polarity} at {site.terminal} ({site.device}, nfin {site.nfin}), "
+            f"partner {site.partner} at {site.partner_terminal}, output load {bench.load_ff:g} fF, "
             f"tau_rise {strike_entry.tau_rise_ps:g} ps, tau_fall {', '.join(f'{t:g}' for t in strike_entry.tau_fall_ps)} "
             f"ps, peak {strike_entry.peak_ua:g} uA, {RULE}{extra}")
 
 
-def bench(cell, corner, strike_entry, folder, stored=1):
-    site = kit.storage_map(cell.name, cell.storage_nodes)[(strike_entry.node, strike_entry.polarity)]
+def held_states(cell, corner, nodes, load_ff, steps=(strike.STEP_PS,)):
+    """The held states that strikes on these nodes start from: both stored values at each node's holding clock."""
+    clocks = sorted({cell.holding_clock(node) for node in nodes})
+    return [strike.HeldState(cell, corner, load_ff, stored, clock, step)
+            for step in steps for clock in clocks for stored in (0, 1)]
+
+
+def unit_states(cell, corner, strikes):
+    """The held states of a unit's grid and of its timestep check, at the bench load."""
+    entries = strikes.of(cell.name) if strikes else ()
+    if not entries:
+        return []
+    load = strike.bench_load_ff(cell)
+    return (held_states(cell, corner, [entry.node for entry in entries], load)
+            + held_states(cell, corner, [entries[0].node], load, (strike.STEP_PS / 2,)))
+
+
+def take_snapshots(states, build, workers):
+    """The snapshot record of each held state by name, or the first line of its error, from one pool."""
+    unique = list({state.name: state for state in states}.values())
+    decks = [state.deck(kit.write_cell(state.cell.name, Path(build) / "netlists")) for state in unique]
+    if decks:
+        print(f"ocf: {len(decks)} snapshots of held states", file=sys.stderr)
+    results = pool.run(decks, workers=workers, cache_dir=Path(build) / "cache", run_root=Path(build) / "runs")
+    return {deck.name: result.values if not result.error else result.error.splitlines()[0]
+            for deck, result in zip(decks, results)}
+
+
+def bench(cell, corner, strike_entry, folder, snapshots, load_ff=None, step_ps=strike.STEP_PS, stored=None):
+    """The bench of one strike of the spec on the snapshot of its held state; every snapshot fault is an
+    integrity error."""
+    load = strike.bench_load_ff(cell) if load_ff is None else load_ff
+    site = kit.storage_map(cell.name, cell.storage_nodes, latches=dict(cell.storage))[
+        (strike_entry.node, strike_entry.polarity)]
     netlist = strike.strike_netlist(cell, site, folder)
-    return strike.Bench(cell, corner, strike_entry.node, strike_entry.polarity, site, str(netlist), stored,
-                        strike_entry.tau_rise_ps), site
+    clock = cell.holding_clock(strike_entry.node)
+    records = {}
+    for value in ((0, 1) if stored is None else (stored,)):
+        name = strike.HeldState(cell, corner, load, value, clock, step_ps).name
+        if name not in snapshots:
+            raise IntegrityError(f"{cell.name} at {corner.name}, node {strike_entry.node}, polarity "
+                                 f"{strike_entry.polarity}: no snapshot {name} was taken")
+        records[value] = snapshots[name]
+    return strike.held_bench(cell, corner, strike_entry.node, strike_entry.polarity, site, str(netlist),
+                             strike_entry.tau_rise_ps, load, records, step_ps, stored)
 
 
-def grid_deck(cell, corner, strike_entry, folder, unseen_tau_fall_ps):
+def grid_deck(cell, corner, strike_entry, folder, unseen_tau_fall_ps, snapshots):
     """One job: the critical charge of one node and polarity at every fall constant of its grid, each search
     started from the one before, then the playback strikes of the model at the last unseen fall constant."""
-    first, site = bench(cell, corner, strike_entry, folder)
+    first = bench(cell, corner, strike_entry, folder, snapshots)
     playback_at = max(unseen_tau_fall_ps)
-    plan = _plan(strike_entry, site, f", playback at {playback_at:g} ps within {TOLERANCE:.0%} or {TOLERANCE_FC:g} fC")
-    text = strike.probe_text(first, plan, strike_entry.tau_fall_ps[0])
+    plan = _plan(strike_entry, first, f", playback at {playback_at:g} ps within {TOLERANCE:.0%} or {TOLERANCE_FC:g} fC")
+    start = start_fc(strike_entry.peak_ua, strike_entry.tau_rise_ps, strike_entry.tau_fall_ps[0])
+    text = strike.Striker(first, plan, folder).first_strike(start, strike_entry.tau_fall_ps[0])
     measure = partial(measure_grid, bench=first, plan=plan, strike_entry=strike_entry, playback_at=playback_at)
     return pool.Deck(name=f"{cell.name}/{corner.name}/qcrit/{strike_entry.node}_{strike_entry.polarity}", text=text,
                      files=first.files(), measure=measure, measure_modules=QCRIT_MODULES,
@@ -139,9 +184,9 @@ def grid_deck(cell, corner, strike_entry, folder, unseen_tau_fall_ps):
 
 
 def measure_grid(run_dir, deck, *, bench, plan, strike_entry, playback_at):
+    striker = strike.Striker(bench, plan, run_dir)
+    striker.first_text = deck.text
     try:
-        struck, cpu_s, runs = strike.stored_state(bench, plan, run_dir, strike_entry.tau_fall_ps[0], deck.text)
-        striker = strike.Striker(struck, plan, run_dir)
         points = []
         first = start_fc(strike_entry.peak_ua, strike_entry.tau_rise_ps, strike_entry.tau_fall_ps[0])
         for tau_fall in strike_entry.tau_fall_ps:
@@ -157,21 +202,31 @@ def measure_grid(run_dir, deck, *, bench, plan, strike_entry, playback_at):
             check = playback(striker, playback_at, value)
     except IntegrityError as err:
         return {"integrity": str(err)}
-    return {"stored_state": struck.stored, "terminal": struck.site.terminal, "points": points, "playback": check,
-            "rises": rises(points) if check else False, "cpu_s": cpu_s + striker.cpu_s, "runs": runs + striker.runs}
+    return {"stored_state": bench.stored, "terminal": bench.site.terminal, "output_load_ff": bench.load_ff,
+            "points": points, "playback": check, "rises": rises(points) if check else False,
+            "cpu_s": striker.cpu_s, "runs": striker.runs}
 
 
-def timestep_deck(cell, corner, strike_entry, folder):
-    """One job: the critical charge at the grid's smallest fall constant with the largest step and with half of
-    it, each bisected to 0.1%."""
-    first, site = bench(cell, corner, strike_entry, folder)
+def timestep_deck(cell, corner, strike_entry, folder, snapshots):
+    """One job: the critical charge at the grid's smallest fall constant with the pulse step and every other step
+    limit as set and halved, each from its own snapshot, each bisected to 0.1%."""
+    full = bench(cell, corner, strike_entry, folder, snapshots)
+    half = bench(cell, corner, strike_entry, folder, snapshots, step_ps=strike.STEP_PS / 2, stored=full.stored)
     tau_fall = strike_entry.tau_fall_ps[0]
-    plan = _plan(strike_entry, site, f", timestep check at {tau_fall:g} ps: {strike.STEP_PS:g} ps and half of it, "
-                                     f"bisected to {FINE_WIDTH:.1%}, bound {TIMESTEP_BOUND:.0%} less {TIMESTEP_MARGIN:.1%}")
-    text = strike.probe_text(first, plan, tau_fall)
-    measure = partial(measure_timestep, bench=first, plan=plan, strike_entry=strike_entry)
+    plan = _plan(strike_entry, full, f", timestep check at {tau_fall:g} ps: every step limit as set and halved, "
+                                     f"bisected to {FINE_WIDTH:.1%}, bound {TIMESTEP_BOUND:.0%} less "
+                                     f"{TIMESTEP_MARGIN:.1%}")
+    start = start_fc(strike_entry.peak_ua, strike_entry.tau_rise_ps, tau_fall)
+    text = strike.Striker(full, plan, folder).first_strike(start, tau_fall)
+    points = {}
+    for step_bench in (full, half):
+        name = strike.HeldState(cell, corner, step_bench.load_ff, step_bench.stored, step_bench.clock,
+                                step_bench.step_ps).name
+        points[step_bench.step_ps] = snapshots[name].get("time_points")
+    measure = partial(measure_timestep, benches=(full, half), plan=plan, strike_entry=strike_entry,
+                      snapshot_points=tuple(sorted(points.items())))
     return pool.Deck(name=f"{cell.name}/{corner.name}/timestep/{strike_entry.node}_{strike_entry.polarity}",
-                     text=text, files=first.files(), measure=measure, measure_modules=QCRIT_MODULES, points=2)
+                     text=text, files=full.files(), measure=measure, measure_modules=QCRIT_MODULES, points=2)
 
 
 def timestep_verdict(full_fc, half_fc, full_points=None, half_points=None):
@@ -182,39 +237,50 @@ def timestep_verdict(full_fc, half_fc, full_points=None, half_points=None):
     return move, move + TIMESTEP_MARGIN < TIMESTEP_BOUND and tested
 
 
-def measure_timestep(run_dir, deck, *, bench, plan, strike_entry):
+def measure_timestep(run_dir, deck, *, benches, plan, strike_entry, snapshot_points):
     tau_fall = strike_entry.tau_fall_ps[0]
+    snapshot_points = dict(snapshot_points)
+    found = {}
+    cpu_s = runs = 0
     try:
-        struck, cpu_s, runs = strike.stored_state(bench, plan, run_dir, tau_fall, deck.text)
-        striker = strike.Striker(struck, plan, run_dir)
         first = start_fc(strike_entry.peak_ua, strike_entry.tau_rise_ps, tau_fall)
-        found = {}
-        for step in (strike.STEP_PS, strike.STEP_PS / 2):
-            point = search(striker, tau_fall, first, FINE_WIDTH, step, FINE_BISECT_LIMIT)
+        for step_bench in benches:
+            striker = strike.Striker(step_bench, plan, run_dir)
+            if step_bench is benches[0]:
+                striker.first_text = deck.text
+            point = search(striker, tau_fall, first, FINE_WIDTH, FINE_BISECT_LIMIT)
             # the accepted time points of the upsetting strike at the result
-            points = striker.run(strike.amplitude_of(point["qcrit_fc"] * 1e-15, struck.tau_rise_ps * 1e-12,
-                                                     tau_fall * 1e-12), tau_fall, step).points \
+            points = striker.run(strike.amplitude_of(point["qcrit_fc"] * 1e-15, step_bench.tau_rise_ps * 1e-12,
+                                                     tau_fall * 1e-12), tau_fall).points \
                 if point["status"] == "found" else None
-            found[step] = {**point, "time_points": points}
+            found[step_bench.step_ps] = {**point, "time_points": points,
+                                         "snapshot_points": snapshot_points[step_bench.step_ps]}
+            cpu_s += striker.cpu_s
+            runs += striker.runs
             if point["status"] == "found":
                 first = point["qcrit_fc"]
     except IntegrityError as err:
         return {"integrity": str(err)}
-    full, half = found[strike.STEP_PS], found[strike.STEP_PS / 2]
-    result = {"tau_fall_ps": tau_fall, "full": full, "half": half, "cpu_s": cpu_s + striker.cpu_s,
-              "runs": runs + striker.runs}
+    full, half = (found[step_bench.step_ps] for step_bench in benches)
+    result = {"tau_fall_ps": tau_fall, "full": full, "half": half, "cpu_s": cpu_s, "runs": runs}
     if full["status"] != "found" or half["status"] != "found":
         return {**result, "move": None, "passed": False}
     move, passed = timestep_verdict(full["qcrit_fc"], half["qcrit_fc"], full["time_points"], half["time_points"])
     return {**result, "move": move, "passed": passed}
 
 
-def check_deck(cell, corner, group, folder, kind, at=None):
-    """One job of written-model checks on one group: playback at a fall constant, or the strikes of a rise claim."""
+def group_states(cell, corner, group):
+    """The held states that the checks of one written group start from, at the group's own load."""
+    return held_states(cell, corner, [group["node"]], group["output_load_ff"])
+
+
+def check_deck(cell, corner, group, folder, kind, snapshots, at=None):
+    """One job of written-model checks on one group: playback at a fall constant, or the strikes of a rise claim,
+    at the group's own load."""
     entry = _entry(group)
-    first, site = bench(cell, corner, entry, folder, stored=group["stored_state"])
+    first = bench(cell, corner, entry, folder, snapshots, group["output_load_ff"], stored=group["stored_state"])
     qcrit = ", ".join(f"{q:.5g}" for q in group["qcrit_fc"])
-    plan = _plan(entry, site, f", {kind} of the written model ({qcrit} fC)" + (f" at {at:g} ps" if at else ""))
+    plan = _plan(entry, first, f", {kind} of the written model ({qcrit} fC)" + (f" at {at:g} ps" if at else ""))
     # the job's first run is its first strike: above the model for playback, the first claim strike otherwise,
     # never above the charge limit, since the pool runs it before the striker's own guard
     if kind == "playback":
@@ -223,8 +289,7 @@ def check_deck(cell, corner, group, folder, kind, at=None):
     else:
         k = claim_pair(group["tau_fall_ps"], group["qcrit_fc"])
         charge, tau_fall = min(group["qcrit_fc"][k], CHARGE_LIMIT_FC), group["tau_fall_ps"][k]
-    amplitude = strike.amplitude_of(charge * 1e-15, entry.tau_rise_ps * 1e-12, tau_fall * 1e-12)
-    striker_text = strike.trial_text(first.template(plan), first, amplitude, tau_fall)
+    striker_text = strike.Striker(first, plan, folder).first_strike(charge, tau_fall)
     measure = partial(measure_check, bench=first, plan=plan, group=_frozen(group), kind=kind, at=at)
     return pool.Deck(name=f"{cell.name}/{corner.name}/{kind}/{group['node']}_{group['polarity']}", text=striker_text,
                      files=first.files(), measure=measure, measure_modules=QCRIT_MODULES, points=1)
@@ -271,14 +336,16 @@ def claim(striker, tau_fall_ps, charges_fc):
     return {"passed": not reasons, "reason": "; ".join(reasons), "pair_ps": [smaller, larger]}
 
 
-def unseen_deck(cell, corner, group, folder, unseen_tau_fall_ps):
-    """One job: the critical charge by direct bisection at the unseen fall constants, against the written model."""
+def unseen_deck(cell, corner, group, folder, unseen_tau_fall_ps, snapshots):
+    """One job: the critical charge by direct bisection at the unseen fall constants, against the written model,
+    at the group's own load."""
     entry = _entry(group)
-    first, site = bench(cell, corner, entry, folder, stored=group["stored_state"])
+    first = bench(cell, corner, entry, folder, snapshots, group["output_load_ff"], stored=group["stored_state"])
     qcrit = ", ".join(f"{q:.5g}" for q in group["qcrit_fc"])
-    plan = _plan(entry, site, f", unseen points {', '.join(f'{t:g}' for t in unseen_tau_fall_ps)} ps bisected to "
-                              f"{FINE_WIDTH:.1%} against the written model ({qcrit} fC)")
-    text = strike.trial_text(first.template(plan), first, 0.0, entry.tau_fall_ps[0])
+    plan = _plan(entry, first, f", unseen points {', '.join(f'{t:g}' for t in unseen_tau_fall_ps)} ps bisected to "
+                               f"{FINE_WIDTH:.1%} against the written model ({qcrit} fC)")
+    first_model = model_value(group["tau_fall_ps"], group["qcrit_fc"], unseen_tau_fall_ps[0])
+    text = strike.Striker(first, plan, folder).first_strike(min(first_model, CHARGE_LIMIT_FC), unseen_tau_fall_ps[0])
     measure = partial(measure_unseen, bench=first, plan=plan, group=_frozen(group),
                       unseen=tuple(unseen_tau_fall_ps))
     return pool.Deck(name=f"{cell.name}/{corner.name}/unseen/{group['node']}_{group['polarity']}", text=text,
@@ -288,19 +355,46 @@ def unseen_deck(cell, corner, group, folder, unseen_tau_fall_ps):
 def measure_unseen(run_dir, deck, *, bench, plan, group, unseen):
     group = dict(group)
     striker = strike.Striker(bench, plan, run_dir)
+    striker.first_text = deck.text
     points = []
     try:
-        striker.run(0.0, group["tau_fall_ps"][0], text=deck.text)
         for tau_fall in unseen:
             # the error is read to the finer width, so that errors below 1% do not all read as none
             model = model_value(group["tau_fall_ps"], group["qcrit_fc"], tau_fall)
-            point = search(striker, tau_fall, model, FINE_WIDTH, bisect_limit=FINE_BISECT_LIMIT)
+            point = search(striker, tau_fall, min(model, CHARGE_LIMIT_FC), FINE_WIDTH, bisect_limit=FINE_BISECT_LIMIT)
             error = None if point["qcrit_fc"] is None else (model - point["qcrit_fc"]) / point["qcrit_fc"]
             points.append({**point, "model_fc": model, "error": error,
                            "within": None if error is None else abs(model - point["qcrit_fc"]) <= tolerance_fc(point["qcrit_fc"])})
     except IntegrityError as err:
         return {"integrity": str(err)}
     return {"points": points, "cpu_s": striker.cpu_s, "runs": striker.runs}
+
+
+def fine_deck(cell, corner, strike_entry, folder, snapshots, load_ff, starts, stored=None):
+    """One job of a study: the critical charge of one node and polarity at one load, bisected to 0.1% at each fall
+    constant of starts (fall constant to the charge its search starts from)."""
+    first = bench(cell, corner, strike_entry, folder, snapshots, load_ff, stored=stored)
+    falls = tuple(sorted(starts.items()))
+    plan = _plan(strike_entry, first, f", study points {', '.join(f'{t:g}' for t, _ in falls)} ps bisected to "
+                                      f"{FINE_WIDTH:.1%}")
+    tau_fall, charge = falls[0]
+    text = strike.Striker(first, plan, folder).first_strike(min(charge, CHARGE_LIMIT_FC), tau_fall)
+    measure = partial(measure_fine, bench=first, plan=plan, falls=falls)
+    return pool.Deck(name=f"{cell.name}/{corner.name}/fine/{strike_entry.node}_{strike_entry.polarity}_"
+                          f"load{load_ff:g}", text=text, files=first.files(), measure=measure,
+                     measure_modules=QCRIT_MODULES, points=len(falls))
+
+
+def measure_fine(run_dir, deck, *, bench, plan, falls):
+    striker = strike.Striker(bench, plan, run_dir)
+    striker.first_text = deck.text
+    try:
+        points = [search(striker, tau_fall, min(charge, CHARGE_LIMIT_FC), FINE_WIDTH, bisect_limit=FINE_BISECT_LIMIT)
+                  for tau_fall, charge in falls]
+    except IntegrityError as err:
+        return {"integrity": str(err)}
+    return {"stored_state": bench.stored, "output_load_ff": bench.load_ff, "points": points,
+            "cpu_s": striker.cpu_s, "runs": striker.runs}
 
 
 def key(cell, corner, node, polarity):
@@ -325,7 +419,9 @@ def assemble(cell, corner, strikes, grid_results, timestep_results):
         record["timestep"] = {"name": result.name, "move": values["move"], "passed": values["passed"],
                               "tau_fall_ps": values["tau_fall_ps"],
                               "full_fc": values["full"]["qcrit_fc"], "half_fc": values["half"]["qcrit_fc"],
-                              "full_points": values["full"]["time_points"], "half_points": values["half"]["time_points"]}
+                              "full_points": values["full"]["time_points"], "half_points": values["half"]["time_points"],
+                              "full_snapshot_points": values["full"]["snapshot_points"],
+                              "half_snapshot_points": values["half"]["snapshot_points"]}
         if not values["passed"]:
             move = "no result" if values["move"] is None else f"{values['move']:.2%}"
             step_problem = (f"halving the {strike.STEP_PS:g} ps step moved the critical charge of {result.name} by "
@@ -356,6 +452,6 @@ def assemble(cell, corner, strikes, grid_results, timestep_results):
             misses[name] = f"left out: {step_problem}"
         else:
             groups.append({"node": entry.node, "polarity": entry.polarity, "stored_state": values["stored_state"],
-                           "tau_rise_ps": entry.tau_rise_ps, "tau_fall_ps": list(entry.tau_fall_ps),
+                           "tau_rise_ps": entry.tau_rise_ps, "output_load_ff": values["output_load_ff"], "tau_fall_ps": list(entry.tau_fall_ps),
                            "qcrit_fc": [p["qcrit_fc"] for p in values["points"]], "rises": values["rises"]})
     return groups, misses, [], record

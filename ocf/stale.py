@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from ocf import characterise, constraints, kit, liberty, manifests, pool, timing
+from ocf import characterise, constraints, kit, liberty, manifests, pool, qcrit, timing
 from ocf.measure import MeasureError
 
 SPOT_SLEW_PS = 40
@@ -255,6 +255,11 @@ def check(cells, corners, committed, build, workers, pending=(), spot=True, stri
     plans = []
     decks = []
     checked = []
+
+    # the snapshots that the strike decks of every committed unit start from
+    known = [(cells[cell_name], corners[corner_name]) for corner_name, cell_name, _ in committed_units(committed)
+             if cell_name in cells and corner_name in corners]
+    snapshots = characterise.snapshots_of(known, build, workers, strikes)
     for corner_name, cell_name, lib_path in committed_units(committed):
         unit = f"{cell_name} at {corner_name}"
         if cell_name not in cells or corner_name not in corners:
@@ -265,8 +270,8 @@ def check(cells, corners, committed, build, workers, pending=(), spot=True, stri
 
         # compare the inputs, without simulating
         try:
-            header_path, header, unit_deck_list = characterise.unit_decks(cell, corner, build, strikes)
-        except (liberty.LibertyError, kit.KitError) as err:
+            header_path, header, unit_deck_list = characterise.unit_decks(cell, corner, build, strikes, snapshots)
+        except (liberty.LibertyError, kit.KitError, qcrit.IntegrityError) as err:
             inputs[unit] = [str(err)]
             continue
         unit_values = None

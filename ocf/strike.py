@@ -3,6 +3,7 @@
 import math
 import re
 from dataclasses import dataclass, field
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -12,14 +13,23 @@ from ocf.deck import PLACEHOLDER, fill, spice_number
 from ocf.measure import MeasureError, value_at
 from ocf.raw import read_raw
 
+# ngspice's truncation-error control picks the steps, as in the clock-to-output decks, under a largest step;
+# STEP_PS is the step that the timestep check halves, with every other limit
 STEP_PS = 1
+LARGEST_STEP_PS = 20
+TRUNCATION_TOLERANCE = 0.5
 CHARGE_LIMIT_FC = 50.0
 CHARGE_TOLERANCE = 0.01
 LEVEL_FRACTION = 0.10
+SETTLED_FRACTION = 0.01
 EXCURSION_FRACTION = 0.001
-TRIAL_KEYS = ("AMP", "TAU_FALL", "STOP", "STEP")
+# the strike comes this long after the loaded snapshot
+LEAD_PS = 10
+TRIAL_KEYS = ("AMP", "TAU_FALL", "STOP")
 # recovery of a run whose end is not settled, in settle windows, tried in turn
 RECOVERY_EXTENSIONS = (4, 16)
+SNAPSHOT_DIGITS = 6
+INITIAL_PER_LINE = 6
 STRIKE_MODULE = Path(__file__).resolve()
 
 
@@ -28,7 +38,7 @@ class IntegrityError(Exception):
 
 
 class Unsettled(MeasureError):
-    """A strike whose output has not reached a rail at the end of the run, or whose node disagrees with it."""
+    """A strike whose struck node or partner has not reached a rail at the end of the run, or that disagree."""
 
 
 def total_charge(amplitude, tau_rise, tau_fall):
@@ -45,23 +55,122 @@ def amplitude_of(charge, tau_rise, tau_fall):
     return charge / (tau_fall - tau_rise)
 
 
+def bench_load_ff(cell):
+    """The output load of every strike bench: the largest of the cell's delay index, where the charge is least."""
+    return timing.loads_ff(cell.drive)[-1]
+
+
+def step_limits(step_ps):
+    """The step limits of a strike or snapshot run whose pulse step is step_ps; a halved run halves them all."""
+    share = step_ps / STEP_PS
+    return {"STEP": spice_number(step_ps * 1e-12), "LARGEST": spice_number(LARGEST_STEP_PS * share * 1e-12),
+            "TRTOL": spice_number(TRUNCATION_TOLERANCE * share), "CHGTOL": spice_number(timing.CHARGE_TOLERANCE_C)}
+
+
 def strike_netlist(cell, site, folder):
-    """The cell's netlist with the struck terminal added to its ports, so that the deck can reach it."""
+    """The cell's netlist with the struck terminal and its partner's added to its ports, so that the deck can
+    reach them."""
     text = kit.extract_cell(cell.name)
     pattern = re.compile(rf"^(\.subckt\s+{re.escape(cell.name)}\s.*)$", re.M | re.I)
     if len(pattern.findall(text)) != 1:
         raise kit.KitError(f"{cell.name}: no single .subckt line to add the struck terminal to")
-    text = pattern.sub(lambda m: f"{m.group(1)} {site.terminal}", text)
+    text = pattern.sub(lambda m: f"{m.group(1)} {site.terminal} {site.partner_terminal}", text)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{cell.name}.strike.{site.terminal}.sp"
+    path = folder / f"{cell.name}.strike.{site.terminal}.{site.partner_terminal}.sp"
     if not path.is_file() or path.read_text() != text:
         path.write_text(text)
     return path
 
 
+def _pwl(points, vdd):
+    return " ".join(f"{spice_number(t * 1e-12)} {spice_number(level * vdd)}" for t, level in points)
+
+
+@dataclass(frozen=True)
+class HeldState:
+    """One state that strikes start from: the cell storing a value, the clock at one level, the data input at the
+    complement, the output loaded, written with one pulse step."""
+    cell: object
+    corner: object
+    load_ff: float
+    stored: int
+    clock: int
+    step_ps: float = STEP_PS
+
+    @property
+    def data(self):
+        return 1 - self.stored
+
+    @property
+    def settle(self):
+        """The clock-to-output deck's settle window at the bench load, which holds the output's delay and
+        transition there."""
+        return timing.settle_ps(self.corner, self.load_ff)
+
+    def events(self):
+        """The clock and data points, the time the data input turns over, and the end of the run."""
+        w, ramp = self.settle, timing.FAST_RAMP_PS
+        active = int(self.cell.active_edge == "rise")
+        idle = 1 - active
+        # the clock opens the latch at w / 4; a latch that holds at the idle level closes again at w / 2, and the
+        # data input turns over once the latch holds
+        clock = [(0, idle), (w / 4, idle), (w / 4 + ramp, active)]
+        turn = w / 2
+        if self.clock == idle:
+            clock += [(w / 2, active), (w / 2 + ramp, idle)]
+            turn = 0.625 * w
+        data = [(0, self.stored), (turn, self.stored), (turn + ramp, self.data)]
+        return clock, data, turn + ramp, turn + ramp + 2 * w
+
+    @property
+    def name(self):
+        return (f"{self.cell.name}/{self.corner.name}/snapshot/stored{self.stored}_clock{self.clock}_"
+                f"load{self.load_ff:g}_step{self.step_ps:g}")
+
+    def describe(self):
+        return (f"{self.cell.name} at {self.corner.name}, storing {self.stored}, {self.cell.clock} at "
+                f"{self.clock}, {self.cell.data} at {self.data}, {self.load_ff:g} fF, pulse step {self.step_ps:g} ps")
+
+    def ports(self):
+        renamed = timing.held_ports(self.cell, self.cell.data,
+                                    {self.cell.clock: "clk", self.cell.data: "d", self.cell.output: "out"})
+        return timing.instance_ports(self.cell.name, renamed)
+
+    def deck(self, netlist):
+        clock, data, turn, stop = self.events()
+        text = fill("snapshot", {
+            "CELL": self.cell.name, "HELD": self.describe(), "NETLIST": "cell.sp",
+            "TEMP": spice_number(self.corner.temp), "VDD": spice_number(self.corner.vdd),
+            "LOAD": spice_number(self.load_ff * 1e-15), "CLOCK": _pwl(clock, self.corner.vdd),
+            "DATA": _pwl(data, self.corner.vdd), "PORTS": self.ports(), "STOP": spice_number(stop * 1e-12),
+            **step_limits(self.step_ps)})
+        files = (("model.pm", str(kit.model_card(self.corner.process))), ("cell.sp", str(netlist)))
+        return pool.Deck(name=self.name, text=text, files=files,
+                         measure=partial(measure_snapshot, window_start_ps=stop - self.settle), points=1)
+
+
+def measure_snapshot(run_dir, deck, *, window_start_ps):
+    """Every node's voltage at the end of the snapshot run, and how far it moved over the last settle window."""
+    plot, = read_raw(Path(run_dir) / "snapshot.raw")
+    t = np.asarray(plot["time"], dtype=float)
+    last = t >= window_start_ps * 1e-12
+    values = {}
+    moves = {}
+    for name in plot.names[1:]:
+        match = re.fullmatch(r"v\((out|x1\.[^)]+)\)", name.lower())
+        if not match:
+            continue
+        voltage = np.asarray(plot[name], dtype=float)
+        values[match.group(1)] = round(float(voltage[-1]), SNAPSHOT_DIGITS)
+        moves[match.group(1)] = round(float(np.max(np.abs(voltage[last] - voltage[-1]))), SNAPSHOT_DIGITS)
+    if "out" not in values or len(values) < 2:
+        raise MeasureError(f"{deck.name}: the snapshot holds no output or no node of the cell")
+    return {"values": values, "moves": moves, "time_points": len(t), "stop_ps": round(float(t[-1]) * 1e12, 3)}
+
+
 @dataclass(frozen=True)
 class Bench:
-    """One storage node of one cell at one corner, struck in one polarity from one stored state."""
+    """One storage node of one cell at one corner, struck in one polarity from the snapshot of its held state."""
     cell: object
     corner: object
     node: str
@@ -71,6 +180,10 @@ class Bench:
     netlist: str = field(repr=False)
     stored: int = 1
     tau_rise_ps: float = 2.0
+    load_ff: float = 0.0
+    step_ps: float = STEP_PS
+    # every node's voltage in the snapshot, as (name, volts) pairs
+    snapshot: tuple = ()
 
     @property
     def held_level(self):
@@ -78,70 +191,69 @@ class Bench:
         return int(self.polarity == "101")
 
     @property
-    def settle(self):
+    def clock(self):
+        return self.cell.holding_clock(self.node)
+
+    @property
+    def recovery(self):
+        """The settle window of the cell's latch loop, at the smallest load, where the node and its partner
+        settle whatever the output does."""
         return timing.settle_ps(self.corner, timing.loads_ff(self.cell.drive)[0])
 
     @property
     def strike_ps(self):
-        return 1.5 * self.settle
+        return LEAD_PS
 
     def stop_ps(self, tau_fall_ps, recovery=1):
         """The strike, five fall constants and the recovery, in settle windows."""
-        return self.strike_ps + 5 * tau_fall_ps + recovery * self.settle
+        return self.strike_ps + 5 * tau_fall_ps + recovery * self.recovery
 
     def expected_output(self, stored):
         """The output's logic level while the cell stores stored, with the clock at its holding level."""
         if self.cell.kind == "clock-gate":
             # the gated clock shows the latch only while CLK is high
-            return stored if self.cell.holding_clock(self.node) else 0
+            return stored if self.clock else 0
         return stored ^ int(self.cell.output_inverted)
 
-    def waveforms(self):
-        """The clock and data sources: write the stored state, hold it, then turn the data input over."""
-        vdd, w, ramp = self.corner.vdd, self.settle, timing.FAST_RAMP_PS
-        active = int(self.cell.active_edge == "rise")
-        holding = self.cell.holding_clock(self.node)
-        idle = 1 - active
-        stored_data = self.stored
-        # the clock opens the latch at w / 4; a latch that holds at the idle level closes again at w / 2, and the
-        # data input turns over once the latch holds, a quarter of a settle window before the strike
-        clock = [(0, idle), (w / 4, idle), (w / 4 + ramp, active)]
-        turn = w / 2
-        if holding == idle:
-            clock += [(w / 2, active), (w / 2 + ramp, idle)]
-            turn = 0.625 * w
-        data = [(0, stored_data), (turn, stored_data), (turn + ramp, 1 - stored_data)]
+    def names(self):
+        """The snapshot's names of the struck node, its partner and the output."""
+        return f"x1.{self.site.terminal.lower()}", f"x1.{self.site.partner_terminal.lower()}", "out"
 
-        def text(points):
-            return " ".join(f"{spice_number(t * 1e-12)} {spice_number(level * vdd)}" for t, level in points)
-        return text(clock), text(data)
+    def initial_lines(self):
+        hit, partner, _ = self.names()
+        renamed = {hit: "hit", partner: "part"}
+        items = [f"v({renamed.get(name, name)})={value:.{SNAPSHOT_DIGITS}f}" for name, value in self.snapshot]
+        return "\n".join(".ic " + " ".join(items[k:k + INITIAL_PER_LINE])
+                         for k in range(0, len(items), INITIAL_PER_LINE))
 
     def template(self, plan):
         cell, corner = self.cell, self.corner
-        clock, data = self.waveforms()
-        renamed = timing.held_ports(cell, cell.data, {cell.clock: "clk", cell.data: "d", cell.output: "out"})
+        state = HeldState(cell, corner, self.load_ff, self.stored, self.clock, self.step_ps)
         source, sink = ("hit", "vss") if self.polarity == "101" else ("vdd", "hit")
         return fill("strike", {
             **{key: f"<<{key}>>" for key in TRIAL_KEYS},
+            **step_limits(self.step_ps),
             "PLAN": plan,
+            "HELD": state.describe(),
             "CELL": cell.name,
             "NETLIST": self.netlist_name,
             "TEMP": spice_number(corner.temp),
             "VDD": spice_number(corner.vdd),
-            "LOAD": spice_number(timing.loads_ff(cell.drive)[0] * 1e-15),
+            "LOAD": spice_number(self.load_ff * 1e-15),
             "TAU_RISE": spice_number(self.tau_rise_ps * 1e-12),
             "STRIKE": spice_number(self.strike_ps * 1e-12),
-            "CLOCK": clock,
-            "DATA": data,
-            "PORTS": f"{timing.instance_ports(cell.name, renamed)} hit",
+            "CLOCK": spice_number(state.clock * corner.vdd),
+            "DATA": spice_number(state.data * corner.vdd),
+            "PORTS": state.ports(),
             "SOURCE": source,
             "SINK": sink,
+            "INITIAL": self.initial_lines(),
         })
 
     @property
     def netlist_name(self):
         # each struck terminal has its own netlist, named apart from the timing decks' cell.sp
-        return f"strike_{self.site.terminal}.sp"
+        return f"strike_{self.site.terminal}_{self.site.partner_terminal}.sp"
 
     def files(self):
         return (("model.pm", str(kit.model_card(self.corner.process))), (self.netlist_name, str(self.netlist)))
@@ -150,9 +262,61 @@ class Bench:
         return f"{self.cell.name} at {self.corner.name}, node {self.node}, polarity {self.polarity}"
 
 
-def trial_text(template, bench, amplitude_a, tau_fall_ps, step_ps=STEP_PS, recovery=1):
+def held_bench(cell, corner, node, polarity, site, netlist, tau_rise_ps, load_ff, snapshots, step_ps=STEP_PS,
+               stored=None):
+    """The bench of one node and polarity on the snapshot of its held state. snapshots maps each stored value
+    to its snapshot record at the node's clock level, load and step; the stored value is the one where the node
+    holds the polarity's level, or the one given, and every snapshot fault is an integrity error."""
+    probe = Bench(cell, corner, node, polarity, site, netlist, 1, tau_rise_ps, load_ff, step_ps)
+    vdd = corner.vdd
+    where = f"{probe.where()}, load {load_ff:g} fF, pulse step {step_ps:g} ps"
+    hit, partner, out = probe.names()
+
+    # the node's level in each stored state
+    levels = {}
+    for value, record in sorted(snapshots.items()):
+        if isinstance(record, str):
+            raise IntegrityError(f"{where}: the snapshot storing {value} did not run ({record})")
+        if not isinstance(record, dict) or not all(isinstance(record.get(key), dict) for key in ("values", "moves")):
+            raise IntegrityError(f"{where}: the snapshot storing {value} is garbled, it has no node voltages")
+        for name in (hit, partner, out):
+            if name not in record["values"] or name not in record["moves"]:
+                raise IntegrityError(f"{where}: the snapshot storing {value} has no node {name}")
+        numbers = list(record["values"].values()) + [record["moves"][name] for name in (hit, partner, out)]
+        if not all(isinstance(number, (int, float)) and math.isfinite(number) for number in numbers):
+            raise IntegrityError(f"{where}: the snapshot storing {value} is garbled, a voltage is not a finite number")
+        levels[value] = record["values"][hit]
+    if stored is None:
+        held = [value for value, level in levels.items() if abs(level - vdd * probe.held_level) <= LEVEL_FRACTION * vdd]
+        if len(held) != 1:
+            shown = ", ".join(f"{level:.3f} V storing {value}" for value, level in sorted(levels.items()))
+            raise IntegrityError(f"{where}: the node is at {shown or 'no snapshot'}, so no single stored state "
+                                 "gives it the polarity's level")
+        stored = held[0]
+    if stored not in snapshots:
+        raise IntegrityError(f"{where}: no snapshot storing {stored}")
+
+    # the struck node, its partner and the output at their rails and settled
+    record = snapshots[stored]
+    bench = Bench(cell, corner, node, polarity, site, netlist, stored, tau_rise_ps, load_ff, step_ps,
+                  tuple(sorted(record["values"].items())))
+    expected = ((hit, "the node", bench.held_level), (partner, f"its partner {site.partner}", 1 - bench.held_level),
+                (out, "the output", bench.expected_output(stored)))
+    for name, what, level in expected:
+        value, move = record["values"][name], record["moves"][name]
+        if abs(value - level * vdd) > LEVEL_FRACTION * vdd:
+            raise IntegrityError(f"{where}: in the snapshot storing {stored}, {what} is at {value:.3f} V, not within "
+                                 f"{LEVEL_FRACTION:.0%} of VDD of {level * vdd:.3f} V")
+        if move >= SETTLED_FRACTION * vdd:
+            raise IntegrityError(f"{where}: in the snapshot storing {stored}, {what} still moves by "
+                                 f"{1e3 * move:.2f} mV over its last settle window, not less than "
+                                 f"{SETTLED_FRACTION:.0%} of VDD")
+    return bench
+
+
+def trial_text(template, bench, amplitude_a, tau_fall_ps, recovery=1):
     values = {"AMP": spice_number(amplitude_a), "TAU_FALL": spice_number(tau_fall_ps * 1e-12),
-              "STOP": spice_number(bench.stop_ps(tau_fall_ps, recovery) * 1e-12), "STEP": spice_number(step_ps * 1e-12)}
+              "STOP": spice_number(bench.stop_ps(tau_fall_ps, recovery) * 1e-12)}
     return PLACEHOLDER.sub(lambda m: values[m.group(1)], template)
 
 
@@ -163,18 +327,21 @@ class Verdict:
     points: int
 
 
-def judge(t, out, hit, current, *, bench, amplitude_a, tau_fall_ps):
+def judge(t, out, hit, partner, current, *, bench, amplitude_a, tau_fall_ps):
     """Whether one strike upset the cell, after the rules that guard the method."""
     vdd = bench.corner.vdd
     strike = bench.strike_ps * 1e-12
     where = bench.where()
-    t, out, hit, current = (np.asarray(x, dtype=float) for x in (t, out, hit, current))
+    t, out, hit, partner, current = (np.asarray(x, dtype=float) for x in (t, out, hit, partner, current))
 
     # the state before the strike
     before = value_at(t, hit, strike)
     held = vdd * bench.held_level
+    other = vdd - held
     if abs(before - held) > LEVEL_FRACTION * vdd:
         raise IntegrityError(f"{where}: the node is at {before:.3f} V before the strike, not at {held:.3f} V")
+    if abs(value_at(t, partner, strike) - other) > LEVEL_FRACTION * vdd:
+        raise IntegrityError(f"{where}: the partner {bench.site.partner} is not at {other:.3f} V before the strike")
     expected = vdd * bench.expected_output(bench.stored)
     if abs(value_at(t, out, strike) - expected) > LEVEL_FRACTION * vdd:
         raise IntegrityError(f"{where}: the output is not at {expected:.3f} V before the strike")
@@ -197,19 +364,20 @@ def judge(t, out, hit, current, *, bench, amplitude_a, tau_fall_ps):
             raise IntegrityError(f"{where}: integrated charge {measured * 1e15:.4g} fC differs from the closed "
                                  f"form {closed * 1e15:.4g} fC by more than {CHARGE_TOLERANCE:.0%}")
 
-    # a cell still resolving at the end of the run has no state yet
-    if min(abs(out[-1]), abs(out[-1] - vdd)) > LEVEL_FRACTION * vdd:
-        raise Unsettled(f"{where}: the output is at {out[-1]:.3f} V at the end of the run, not yet at a rail")
+    # a latch still resolving at the end of the run has no state yet
+    for what, wave in (("node", hit), (f"partner {bench.site.partner}", partner)):
+        if min(abs(wave[-1]), abs(wave[-1] - vdd)) > LEVEL_FRACTION * vdd:
+            raise Unsettled(f"{where}: the {what} is at {wave[-1]:.3f} V at the end of the run, not yet at a rail")
 
-    # upset: the state has flipped at the end, at the output and at the node
-    out_flipped = abs(out[-1] - expected) > vdd / 2
+    # upset: the state has flipped at the end, at the node and at its partner
     hit_flipped = abs(hit[-1] - held) > vdd / 2
-    if out_flipped != hit_flipped:
-        # the node can still be on its way where the output has settled
-        raise Unsettled(f"{where}: at the end of the run the output has {'' if out_flipped else 'not '}flipped "
-                        f"and the node has {'' if hit_flipped else 'not '}flipped ({out[-1]:.3f} V, {hit[-1]:.3f} V)")
+    partner_flipped = abs(partner[-1] - other) > vdd / 2
+    if hit_flipped != partner_flipped:
+        raise Unsettled(f"{where}: at the end of the run the node has {'' if hit_flipped else 'not '}flipped and "
+                        f"the partner has {'' if partner_flipped else 'not '}flipped ({hit[-1]:.3f} V, "
+                        f"{partner[-1]:.3f} V)")
     charge = total_charge(amplitude_a, bench.tau_rise_ps * 1e-12, tau_fall_ps * 1e-12)
-    return Verdict(out_flipped, charge * 1e15, len(t))
+    return Verdict(hit_flipped, charge * 1e15, len(t))
 
 
 class Striker:
@@ -225,10 +393,10 @@ class Striker:
         # the pool's own deck, already run, which serves the first strike of the same text
         self.first_text = None
 
-    def simulate(self, amplitude_a, tau_fall_ps, step_ps=STEP_PS, text=None, recovery=1):
+    def simulate(self, amplitude_a, tau_fall_ps, text=None, recovery=1):
         """The waveforms of one run; text is the pool's own deck, already run."""
         bench = self.bench
-        deck_text = trial_text(self.template, bench, amplitude_a, tau_fall_ps, step_ps, recovery)
+        deck_text = trial_text(self.template, bench, amplitude_a, tau_fall_ps, recovery)
         if text is None and self.first_text is not None:
             if deck_text == self.first_text:
                 text = self.first_text
@@ -254,54 +422,24 @@ class Striker:
         plot, = read_raw(self.run_dir / "strike.raw")
         return plot
 
-    def run(self, amplitude_a, tau_fall_ps, step_ps=STEP_PS, text=None):
+    def run(self, amplitude_a, tau_fall_ps, text=None):
         # a strike near the critical charge can leave the cell resolving for long, so an unsettled end runs
         # the same strike again with a longer recovery, a fixed number of times
         for recovery in (1,) + RECOVERY_EXTENSIONS:
-            plot = self.simulate(amplitude_a, tau_fall_ps, step_ps, text if recovery == 1 else None, recovery)
+            plot = self.simulate(amplitude_a, tau_fall_ps, text if recovery == 1 else None, recovery)
             try:
-                return judge(plot["time"], plot["v(out)"], plot["v(hit)"], plot["i(vsense)"], bench=self.bench,
-                             amplitude_a=amplitude_a, tau_fall_ps=tau_fall_ps)
+                return judge(plot["time"], plot["v(out)"], plot["v(hit)"], plot["v(part)"], plot["i(vsense)"],
+                             bench=self.bench, amplitude_a=amplitude_a, tau_fall_ps=tau_fall_ps)
             except Unsettled as err:
                 unsettled = err
         raise Unsettled(f"{unsettled} after {RECOVERY_EXTENSIONS[-1]} settle windows of recovery")
 
-    def upsets(self, charge_fc, tau_fall_ps, step_ps=STEP_PS):
+    def upsets(self, charge_fc, tau_fall_ps):
         """Whether a strike of this total charge upsets the cell."""
         amplitude = amplitude_of(charge_fc * 1e-15, self.bench.tau_rise_ps * 1e-12, tau_fall_ps * 1e-12)
-        return self.run(amplitude, tau_fall_ps, step_ps).upset
+        return self.run(amplitude, tau_fall_ps).upset
 
-
-def probe_text(bench, plan, tau_fall_ps):
-    """The first run of every strike job: the bench storing 1, with no pulse."""
-    probe = Bench(**{**bench.__dict__, "stored": 1})
-    return trial_text(probe.template(plan), probe, 0.0, tau_fall_ps)
-
-
-def stored_state(bench, plan, run_dir, tau_fall_ps, first_text):
-    """The bench in the stored state where the node holds the polarity's level, from two runs without a pulse,
-    with their ngspice CPU time and count."""
-    vdd = bench.corner.vdd
-    strike = bench.strike_ps * 1e-12
-    levels = {}
-    cpu_s = runs = 0
-    for stored in (1, 0):
-        striker = Striker(Bench(**{**bench.__dict__, "stored": stored}), plan, run_dir)
-        plot = striker.simulate(0.0, tau_fall_ps, text=first_text if stored == 1 else None)
-        levels[stored] = value_at(plot["time"], plot["v(hit)"], strike)
-        output = value_at(plot["time"], plot["v(out)"], strike)
-        expected = vdd * striker.bench.expected_output(stored)
-        if abs(output - expected) > LEVEL_FRACTION * vdd:
-            raise IntegrityError(f"{bench.where()}: storing {stored}, the output is at {output:.3f} V, "
-                                 f"not at {expected:.3f} V")
-        cpu_s += striker.cpu_s
-        runs += striker.runs
-
-    # the node must sit at opposite rails in the two states
-    high = [stored for stored, level in levels.items() if level > (1 - LEVEL_FRACTION) * vdd]
-    low = [stored for stored, level in levels.items() if level < LEVEL_FRACTION * vdd]
-    if len(high) != 1 or len(low) != 1:
-        raise IntegrityError(f"{bench.where()}: the node is at {levels[1]:.3f} V storing 1 and {levels[0]:.3f} V "
-                             "storing 0, so no stored state gives it the polarity's level")
-    stored = high[0] if bench.held_level else low[0]
-    return Bench(**{**bench.__dict__, "stored": stored}), cpu_s, runs
+    def first_strike(self, charge_fc, tau_fall_ps):
+        """The deck text of a strike of this total charge, which the pool runs as the job's own deck."""
+        amplitude = amplitude_of(charge_fc * 1e-15, self.bench.tau_rise_ps * 1e-12, tau_fall_ps * 1e-12)
+        return trial_text(self.template, self.bench, amplitude, tau_fall_ps)

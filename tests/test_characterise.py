@@ -1,12 +1,15 @@
 """Table and capacitance assembly tests"""
 
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from ocf import characterise, constraints, timing
+from ocf import characterise, constraints, kit, qcrit, specs, strike, timing
 from ocf.pool import Deck, Result
 from ocf.specs import Cell, Constrained, Corner
+
+ROOT = Path(__file__).resolve().parents[1]
 
 CORNER = Corner("tt_0p70v_25c", "tt", 0.70, 25.0, True)
 
@@ -248,3 +251,74 @@ def test_clock_gate_decks_have_no_clock_to_output_and_one_capacitance_deck_per_i
     assert kinds.count("clk2q") == 0 and kinds.count("comb") == 7 and kinds.count("pincap") == 3
     assert kinds.count("constraint") == 32
     assert len({deck.name for deck in decks}) == len(decks)
+
+
+# critical charge on the snapshots of the held states
+
+CELLS = specs.read_cells(ROOT / "cells.toml")
+STRIKES = specs.read_strikes(ROOT / "strikes" / "default.toml", CELLS)
+FLOP = next(cell for cell in CELLS if cell.name == DFFH.name)
+
+
+def snapshot_record(state):
+    """A snapshot written by hand: MH and SH at the stored value, MS and SS opposite, QN inverted."""
+    vdd = state.corner.vdd
+    sites = kit.storage_map(FLOP.name, FLOP.storage_nodes, latches=dict(FLOP.storage))
+    values = {f"x1.{site.terminal.lower()}": vdd * (state.stored if site.node in ("MH", "SH") else 1 - state.stored)
+              for site in sites.values()}
+    values["out"] = vdd * (1 - state.stored)
+    return {"values": values, "moves": {name: 0.0 for name in values}, "time_points": 900, "stop_ps": 1000.0}
+
+
+def test_qcrit_decks_start_from_the_snapshots_of_the_unit(tmp_path):
+    states = qcrit.unit_states(FLOP, CORNER, STRIKES)
+    snapshots = {state.name: snapshot_record(state) for state in states}
+    decks = characterise.qcrit_decks(FLOP, CORNER, tmp_path, STRIKES, snapshots)
+    kinds = [characterise.deck_kind(deck.name) for deck in decks]
+    print(len(states), "snapshots,", kinds.count("qcrit"), "grid decks")
+    assert kinds == ["qcrit"] * 8 + ["timestep"]
+
+    # each grid deck is struck from the snapshot where its node holds the polarity's level
+    for deck in decks[:-1]:
+        bench = deck.measure.keywords["bench"]
+        assert bench.stored == (bench.held_level if bench.node in ("MH", "SH") else 1 - bench.held_level)
+        name = strike.HeldState(FLOP, CORNER, 46.08, bench.stored, bench.clock).name
+        assert bench.snapshot == tuple(sorted(snapshots[name]["values"].items()))
+        assert deck.text.count("\n.ic ") >= 1
+    assert characterise.qcrit_decks(FLOP, CORNER, tmp_path, None, {}) == []
+
+
+def test_snapshots_skip_a_cell_the_kit_lacks(tmp_path, monkeypatch):
+    absent = Cell("nokit_DFF", "flip-flop", "CLK", "rise", "D", "QN", True, 1,
+                  storage=(("MH", "master"), ("MS", "master")))
+    entry = specs.Strike("", "MH", "101", 2.0, (10.0, 20.0), 40.0)
+    strikes = SimpleNamespace(of=lambda name: [entry], unseen_tau_fall_ps=(15.0,))
+    asked = []
+
+    def take(states, build, workers):
+        asked.extend(states)
+        return {}
+
+    monkeypatch.setattr(qcrit, "take_snapshots", take)
+    characterise.snapshots_of([(absent, CORNER), (FLOP, CORNER)], tmp_path, 1, strikes)
+    print(sorted({state.cell.name for state in asked}))
+    assert {state.cell.name for state in asked} == {FLOP.name} and len(asked) == 4
+
+
+@pytest.mark.parametrize("command", ["characterise", "charge_units"])
+def test_snapshot_fault_stops_before_any_strike(tmp_path, monkeypatch, command):
+    def run(*args, **keywords):
+        raise AssertionError("a deck ran after a snapshot fault")
+
+    monkeypatch.setattr(characterise.pool, "run", run)
+    monkeypatch.setattr(qcrit, "take_snapshots",
+                        lambda states, build, workers: {state.name: "ngspice exited 1" for state in states})
+    units = [(FLOP, CORNER)]
+    with pytest.raises(characterise.IntegrityStop, match="did not run") as err:
+        if command == "characterise":
+            characterise.characterise(units, tmp_path, 1, STRIKES)
+        else:
+            characterise.charge_units(units, tmp_path, 1, STRIKES)
+    print(err.value)
+    assert f"{FLOP.name} at {CORNER.name}, node MH, polarity 101" in str(err.value)
+    assert not (tmp_path / "lib").exists()

@@ -31,7 +31,9 @@ SDFH = Cell("SDFHx1_ASAP7_75t_R", "flip-flop", "CLK", "rise", "D", "QN", True, 1
 NEW_CELLS = (DHL, DLL, ICG, SDFH)
 CAPS = {pin: {"capacitance": 0.5, "rise_capacitance": 0.49, "fall_capacitance": 0.5}
         for pin in ("CLK", "D", "ENA", "SE", "SI")}
-QCRIT = json.loads((Path(__file__).parent / "cases" / "qcrit" / "groups.json").read_text())
+OUTPUT_LOADS_FF = {DFFH.name: 46.08, DFFL.name: 92.16}
+QCRIT = {name: [{**group, "output_load_ff": OUTPUT_LOADS_FF[name]} for group in groups] for name, groups in
+         json.loads((Path(__file__).parent / "cases" / "qcrit" / "groups.json").read_text()).items()}
 
 
 def header():
@@ -700,6 +702,7 @@ QCRIT_DEFINES = """  define_group (ocf_critical_charge, cell);
   define (ocf_polarity, ocf_critical_charge, string);
   define (ocf_stored_state, ocf_critical_charge, integer);
   define (ocf_tau_rise_ps, ocf_critical_charge, float);
+  define (ocf_output_load_ff, ocf_critical_charge, float);
   define (ocf_tau_fall_ps, ocf_critical_charge, string);
   define (ocf_qcrit_fc, ocf_critical_charge, string);
   define (ocf_qcrit_rises_with_tau_fall, ocf_critical_charge, boolean);
@@ -721,6 +724,7 @@ def test_critical_charge_is_written_after_the_output_pin(tmp_path):
       ocf_polarity : "101";
       ocf_stored_state : 1;
       ocf_tau_rise_ps : 2;
+      ocf_output_load_ff : 46.08;
       ocf_tau_fall_ps : "10, 20, 30, 40, 60";
       ocf_qcrit_fc : "0.81, 0.8625, 0.9031, 0.93872, 1.0044";
       ocf_qcrit_rises_with_tau_fall : true;
@@ -738,6 +742,14 @@ def test_critical_charge_reads_back_unchanged(tmp_path):
     print(f"{DFFH.name}: {len(QCRIT[DFFH.name])} groups read back as written")
 
 
+def test_output_load_is_written_and_read_back(tmp_path):
+    text = qcrit_unit(tmp_path, DFFL).read_text()
+    assert "      ocf_tau_rise_ps : 2.5;\n      ocf_output_load_ff : 92.16;\n" in text
+    assert [group["output_load_ff"] for group in liberty.read_qcrit(tmp_path / f"{DFFL.name}.lib", DFFL.name)] == [
+        92.16]
+    assert liberty.load_number(46.08) == "46.08"
+
+
 def test_charge_written_to_five_digits():
     assert [liberty.qcrit_number(value) for value in (0.8162449, 12.345678, 0.00123456, 1.0)] == [
         "0.81624", "12.346", "0.0012346", "1"]
@@ -753,13 +765,25 @@ def test_charge_written_to_five_digits():
     ("tau_fall_ps", [60, 40, 30, 20, 10], "do not rise strictly"),
     ("polarity", "100", "polarity is not 101 or 010"),
     ("stored_state", 2, "stored state 2 is not 0 or 1"),
-], ids=["count", "nan", "inf", "zero", "negative", "repeated_tau", "falling_tau", "polarity", "state"])
+    ("output_load_ff", 0.0, "output load 0.0 is not finite and positive"),
+    ("output_load_ff", -46.08, "output load -46.08 is not finite and positive"),
+    ("output_load_ff", math.nan, "output load nan is not finite and positive"),
+    ("output_load_ff", math.inf, "output load inf is not finite and positive"),
+], ids=["count", "nan", "inf", "zero", "negative", "repeated_tau", "falling_tau", "polarity", "state",
+        "zero_load", "negative_load", "nan_load", "inf_load"])
 def test_writer_refuses_a_bad_group(key, value, message):
     groups = copy.deepcopy(QCRIT[DFFH.name])
     groups[0][key] = value
     with pytest.raises(liberty.LibertyError, match=message) as err:
         cell_text(DFFH, qcrit=groups)
     print(err.value)
+
+
+def test_writer_refuses_a_group_without_an_output_load():
+    groups = copy.deepcopy(QCRIT[DFFH.name])
+    del groups[1]["output_load_ff"]
+    with pytest.raises(liberty.LibertyError, match=f"{DFFH.name}: critical charge of MH 010: no output load"):
+        cell_text(DFFH, qcrit=groups)
 
 
 def test_writer_refuses_two_groups_of_one_node_and_polarity():
@@ -774,10 +798,17 @@ def test_writer_refuses_two_groups_of_one_node_and_polarity():
     ('ocf_qcrit_fc : "1.207, 1.1893, 1.1766, 1.1702, 1.1698";', 'ocf_qcrit_fc : "1.207, 1.1893, 1.1766, 1.1702";',
      "5 fall constants and 4 charges"),
     ('ocf_qcrit_fc : "1.207, 1.1893,', 'ocf_qcrit_fc : "1.207, 1.18.93,', "a number cannot be read"),
-    ("ocf_tau_rise_ps : 2;\n      ocf_tau_fall_ps : \"10, 20, 30, 40, 60\";\n      ocf_qcrit_fc : \"1.207",
-     "ocf_tau_rise_ps : fast;\n      ocf_tau_fall_ps : \"10, 20, 30, 40, 60\";\n      ocf_qcrit_fc : \"1.207",
+    ("ocf_stored_state : 0;\n      ocf_tau_rise_ps : 2;", "ocf_stored_state : 0;\n      ocf_tau_rise_ps : fast;",
      "a number cannot be read"),
-], ids=["missing", "count", "charge", "tau_rise"])
+    ("      ocf_output_load_ff : 46.08;\n      ocf_tau_fall_ps : \"10, 20, 30, 40, 60\";\n      ocf_qcrit_fc : \"1.207",
+     "      ocf_tau_fall_ps : \"10, 20, 30, 40, 60\";\n      ocf_qcrit_fc : \"1.207", "no ocf_output_load_ff"),
+    ("ocf_output_load_ff : 46.08;\n      ocf_tau_fall_ps : \"10, 20, 30, 40, 60\";\n      ocf_qcrit_fc : \"1.207",
+     "ocf_output_load_ff : heavy;\n      ocf_tau_fall_ps : \"10, 20, 30, 40, 60\";\n      ocf_qcrit_fc : \"1.207",
+     "a number cannot be read"),
+    ("ocf_output_load_ff : 46.08;\n      ocf_tau_fall_ps : \"10, 20, 30, 40, 60\";\n      ocf_qcrit_fc : \"1.207",
+     "ocf_output_load_ff : inf;\n      ocf_tau_fall_ps : \"10, 20, 30, 40, 60\";\n      ocf_qcrit_fc : \"1.207",
+     "a number cannot be read"),
+], ids=["missing", "count", "charge", "tau_rise", "missing_load", "garbled_load", "infinite_load"])
 def test_garbled_critical_charge_fails(tmp_path, old, new, message):
     path = qcrit_unit(tmp_path, DFFH)
     text = path.read_text()
@@ -824,6 +855,7 @@ def test_every_critical_charge_attribute_is_declared_in_the_header(tmp_path):
     used = set(re.findall(r"^      (ocf_\w+) :", text, re.M))
     assert used and used <= set(declared)
     kinds = {"ocf_storage_node": "string", "ocf_polarity": "string", "ocf_stored_state": "integer",
-             "ocf_tau_rise_ps": "float", "ocf_tau_fall_ps": "string", "ocf_qcrit_fc": "string",
+             "ocf_tau_rise_ps": "float", "ocf_output_load_ff": "float", "ocf_tau_fall_ps": "string",
+             "ocf_qcrit_fc": "string",
              "ocf_qcrit_rises_with_tau_fall": "boolean"}
     assert declared == kinds

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ocf import kit
+from ocf import kit, specs
 
 CASES = Path(__file__).parent / "cases" / "nodemap"
 STORAGE = {
@@ -106,3 +106,44 @@ def test_garbled_or_missing_netlist_fails(tmp_path):
     (tmp_path / "binary.sp").write_bytes(b"\xff\xfe\x00\x81 nokit")
     with pytest.raises(kit.KitError, match="cannot be read"):
         kit.storage_map("nokit_LAT", ["M"], tmp_path / "binary.sp", CASES / "cells.cdl")
+
+
+LATCHES = {cell.name: dict(cell.storage) for cell in specs.read_cells(Path(__file__).resolve().parents[1] / "cells.toml")}
+
+
+def schematic_gates(cell):
+    """Each schematic device's gate net and its two diffusion nets."""
+    text = kit.schematic_path().read_text()
+    body = re.search(rf"^\.SUBCKT {cell} .*?^\.ENDS", text, re.M | re.S).group(0)
+    return [(line.split()[2], {line.split()[1], line.split()[3]}) for line in body.splitlines()[1:-1]]
+
+
+def drives(gates, source, target):
+    reached = set().union(*(diffusion for gate, diffusion in gates if gate == source)) - {"VDD", "VSS"}
+    return target in reached or any(target in diffusion and diffusion & reached for _, diffusion in gates)
+
+
+@pytest.mark.parametrize("cell", STORAGE)
+def test_every_node_has_the_other_node_of_its_loop(cell):
+    print(f"partners of {cell}")
+    sites = kit.storage_map(cell, STORAGE[cell], latches=LATCHES[cell])
+    gates = schematic_gates(cell)
+    extracted = kit.extract_cell(cell)
+    for (node, polarity), site in sites.items():
+        partner = site.partner
+        assert partner in STORAGE[cell] and partner != node and LATCHES[cell][partner] == LATCHES[cell][node]
+        assert sites[partner, polarity].partner == node
+        # each node drives the other through a device gated by it, at most one stacked device away
+        assert drives(gates, node, partner) and drives(gates, partner, node), (node, partner)
+        assert site.partner_terminal == sites[partner, polarity].terminal
+        assert re.search(rf"\s{re.escape(site.partner_terminal)}\s", extracted)
+
+
+def test_a_node_outside_a_two_node_loop_has_no_partner():
+    cell = "DFFHQNx1_ASAP7_75t_R"
+    with pytest.raises(kit.NodeMapError, match="MH belongs to no latch"):
+        kit.storage_map(cell, ["MH"], latches={"MS": "master"})
+    with pytest.raises(kit.NodeMapError, match="3 storage nodes"):
+        kit.storage_map(cell, ["MH"], latches={"MH": "master", "MS": "master", "SH": "master"})
+    with pytest.raises(kit.NodeMapError, match="1 storage nodes"):
+        kit.storage_map(cell, ["MH"], latches={"MH": "master", "MS": "slave"})

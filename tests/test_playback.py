@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from ocf import liberty, playback, specs
+from ocf import kit, liberty, playback, qcrit, specs
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = specs.read_cells(ROOT / "cells.toml")
@@ -38,7 +38,7 @@ def test_a_library_without_its_groups_fails_before_any_strike(tmp_path):
     print("a merged library whose flops carry no critical charge")
     (tmp_path / "ocf_tt_0p70v_25c.lib").write_text(f"library (x) {{\n  cell ({DFFH}) {{\n  }}\n}}\n")
     corner = next(c for c in specs.read_corner_files([ROOT / "corners" / "reference.toml"]))
-    decks, problems = playback.plan(CELLS, [corner], STRIKES, tmp_path, tmp_path / "build", [])
+    decks, problems = playback.plan(CELLS, [corner], STRIKES, tmp_path, tmp_path / "build", [], 1)
     assert decks == []
     assert len(problems) == 16
     assert any(f"{DFFH} at tt_0p70v_25c: no group MH_101" in problem for problem in problems)
@@ -47,7 +47,7 @@ def test_a_library_without_its_groups_fails_before_any_strike(tmp_path):
 def test_a_missing_library_fails(tmp_path):
     corner = next(c for c in specs.read_corner_files([ROOT / "corners" / "reference.toml"]))
     with pytest.raises(playback.PlaybackError, match="library is missing"):
-        playback.plan(CELLS, [corner], STRIKES, tmp_path, tmp_path / "build", [])
+        playback.plan(CELLS, [corner], STRIKES, tmp_path, tmp_path / "build", [], 1)
 
 
 def test_verdicts_fail_on_every_kind_of_trouble():
@@ -85,3 +85,77 @@ def test_unseen_rows_name_the_job_that_failed():
     rows, problems = playback.unseen_rows(decks, [result({"points": [point]}), result({"integrity": "stopped"})])
     assert rows[0]["group"] == "MH_101" and rows[0]["error"] == 0.0145
     assert problems == [f"{DFFH}/tt_0p70v_25c/unseen/MH_010: stopped"]
+
+
+# the snapshots of the written groups
+
+FLOP = next(cell for cell in CELLS if cell.name == DFFH)
+GRID = [10.0, 20.0, 30.0, 40.0, 60.0]
+
+
+def group(node, polarity, load, stored=1):
+    return {"node": node, "polarity": polarity, "stored_state": stored, "tau_rise_ps": 2.0, "output_load_ff": load,
+            "tau_fall_ps": GRID, "qcrit_fc": [1.0, 1.3, 1.5, 1.8, 2.4], "rises": True}
+
+
+def snapshot_record(state):
+    """A snapshot written by hand: MH and SH at the stored value, MS and SS opposite, QN inverted."""
+    vdd = state.corner.vdd
+    sites = kit.storage_map(FLOP.name, FLOP.storage_nodes, latches=dict(FLOP.storage))
+    values = {f"x1.{site.terminal.lower()}": vdd * (state.stored if site.node in ("MH", "SH") else 1 - state.stored)
+              for site in sites.values()}
+    values["out"] = vdd * (1 - state.stored)
+    return {"values": values, "moves": {name: 0.0 for name in values}, "time_points": 900, "stop_ps": 1000.0}
+
+
+@pytest.fixture
+def snapshots_taken(monkeypatch):
+    """Snapshots by hand in place of the pool; those at a clock level listed in failed did not run."""
+    asked = []
+
+    def take(states, build, workers):
+        asked.extend(states)
+        return {state.name: "ngspice exited 1" if state.clock in take.failed else snapshot_record(state)
+                for state in states}
+
+    take.failed = ()
+    monkeypatch.setattr(qcrit, "take_snapshots", take)
+    return asked, take
+
+
+def test_broken_snapshot_is_a_problem_and_other_groups_go_on(tmp_path, monkeypatch, snapshots_taken):
+    print("two written groups, the slave's snapshots failed")
+    asked, take = snapshots_taken
+    take.failed = (0,)
+    written = {DFFH: [group("MH", "101", 46.08), group("SH", "010", 23.04, stored=0)]}
+    monkeypatch.setattr(playback, "written_groups", lambda library, cells: written)
+    corner = next(c for c in specs.read_corner_files([ROOT / "corners" / "reference.toml"]))
+    decks, problems = playback.plan(CELLS, [corner], STRIKES, tmp_path, tmp_path / "build", [], 1)
+
+    # the snapshots are taken at each group's own load
+    assert sorted((s.clock, s.stored, s.load_ff) for s in asked) == [(0, 0, 23.04), (0, 1, 23.04), (1, 0, 46.08),
+                                                                   (1, 1, 46.08)]
+    assert [deck.name for deck in decks] == [f"{DFFH}/tt_0p70v_25c/playback/MH_101",
+                                             f"{DFFH}/tt_0p70v_25c/claim/MH_101"]
+    broken = [problem for problem in problems if "did not run" in problem]
+    print(broken)
+    assert len(broken) == 1
+    for part in (DFFH, "tt_0p70v_25c", "node SH", "polarity 010", "load 23.04 fF"):
+        assert part in broken[0]
+
+
+def test_unseen_plan_stops_on_a_broken_snapshot(tmp_path, monkeypatch, snapshots_taken):
+    asked, take = snapshots_taken
+    corner = next(c for c in specs.read_corner_files([ROOT / "corners" / "reference.toml"]))
+    (tmp_path / corner.name).mkdir()
+    (tmp_path / corner.name / f"{DFFH}.lib").write_text("")
+    monkeypatch.setattr(playback.liberty, "read_qcrit", lambda path, name: [group("MH", "101", 23.04)])
+    decks = playback.unseen_plan([FLOP], [corner], STRIKES, tmp_path, tmp_path / "build", 1)
+    assert [deck.measure.keywords["bench"].load_ff for deck in decks] == [23.04]
+    assert {s.load_ff for s in asked} == {23.04}
+
+    take.failed = (1,)
+    with pytest.raises(qcrit.IntegrityError, match="did not run") as err:
+        playback.unseen_plan([FLOP], [corner], STRIKES, tmp_path, tmp_path / "build", 1)
+    print(err.value)
+    assert f"{DFFH} at tt_0p70v_25c, node MH, polarity 101" in str(err.value)

@@ -1,14 +1,19 @@
 """Critical-charge search, fit and check tests"""
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from ocf import qcrit, specs, strike
+from ocf import kit, pool, qcrit, specs, strike
 
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = specs.read_cells(ROOT / "cells.toml")
+SPEC = specs.read_strikes(ROOT / "strikes" / "default.toml", CELLS)
+DFFH = next(cell for cell in CELLS if cell.name == "DFFHQNx1_ASAP7_75t_R")
 CELL = SimpleNamespace(name="DFFHQNx1_ASAP7_75t_R")
 CORNER = specs.Corner("tt_0p70v_25c", "tt", 0.70, 25.0, True)
 GRID = (10.0, 20.0, 30.0, 40.0, 60.0)
@@ -24,7 +29,7 @@ class Striker:
         self.turned = turned
         self.calls = []
 
-    def upsets(self, charge_fc, tau_fall_ps, step_ps=strike.STEP_PS):
+    def upsets(self, charge_fc, tau_fall_ps):
         self.calls.append((charge_fc, tau_fall_ps))
         threshold = self.threshold[tau_fall_ps] if isinstance(self.threshold, dict) else self.threshold
         upset = charge_fc >= threshold
@@ -265,13 +270,13 @@ def grid(node, statuses=("found",) * 5, passed=True):
              "reason": "" if passed else "a strike of 2.205 fC does not upset"}
     found = all(status == "found" for status in statuses)
     return Result(f"{CELL.name}/{CORNER.name}/qcrit/{node}", None,
-                  {"stored_state": 1, "terminal": node, "points": points, "playback": check if found else None,
-                   "rises": found, "cpu_s": 12.34, "runs": 80})
+                  {"stored_state": 1, "terminal": node, "output_load_ff": 46.08, "points": points,
+                   "playback": check if found else None, "rises": found, "cpu_s": 12.34, "runs": 80})
 
 
 def timestep(move=0.005, passed=True):
-    full = {"status": "found", "qcrit_fc": 1.0, "time_points": 600}
-    half = {"status": "found", "qcrit_fc": 1.0 + (move or 0), "time_points": 1100}
+    full = {"status": "found", "qcrit_fc": 1.0, "time_points": 600, "snapshot_points": 900}
+    half = {"status": "found", "qcrit_fc": 1.0 + (move or 0), "time_points": 1100, "snapshot_points": 1700}
     return Result(f"{CELL.name}/{CORNER.name}/timestep/MH_101", None,
                   {"tau_fall_ps": 10.0, "full": full, "half": half, "cpu_s": 3.0, "runs": 30, "move": move,
                    "passed": passed})
@@ -286,9 +291,11 @@ def test_assemble_writes_every_found_group():
     groups, misses, integrity, record = assemble([grid("MH_101"), grid("SH_010")])
     assert misses == {} and integrity == []
     assert groups[0] == {"node": "MH", "polarity": "101", "stored_state": 1, "tau_rise_ps": 2.0,
-                         "tau_fall_ps": list(GRID), "qcrit_fc": list(CHARGES), "rises": True}
+                         "output_load_ff": 46.08, "tau_fall_ps": list(GRID), "qcrit_fc": list(CHARGES),
+                         "rises": True}
     assert [(g["node"], g["polarity"]) for g in groups] == [("MH", "101"), ("SH", "010")]
     assert record["timestep"]["move"] == 0.005 and record["timestep"]["full_points"] == 600
+    assert (record["timestep"]["full_snapshot_points"], record["timestep"]["half_snapshot_points"]) == (900, 1700)
     assert record["groups"]["SH_010"]["runs"] == 80 and record["groups"]["SH_010"]["playback"]["passed"]
 
 
@@ -340,3 +347,190 @@ def test_cache_key_holds_the_strike_and_search_code():
     # a changed strike rule or search must make every critical-charge job new (review finding R10)
     names = {Path(path).name for path in qcrit.QCRIT_MODULES}
     assert {"qcrit.py", "strike.py", "bisect.py", "timing.py"} <= names
+
+
+# held states and their snapshots
+
+def snapshot_records(cell, corner, load, steps=(strike.STEP_PS,), inner=0.3):
+    """Snapshot records by held-state name, written by hand: the first node of each latch at the stored value,
+    its partner at the complement, the inverted output, and one inner node."""
+    sites = kit.storage_map(cell.name, cell.storage_nodes, latches=dict(cell.storage))
+    latches = dict(cell.storage)
+    first = {}
+    for node, latch in cell.storage:
+        first.setdefault(latch, node)
+    records = {}
+    for step in steps:
+        for clock in (0, 1):
+            for stored in (0, 1):
+                values = {f"x1.{site.terminal.lower()}": corner.vdd * (stored if first[latches[site.node]] == site.node
+                                                                       else 1 - stored) for site in sites.values()}
+                values["out"] = corner.vdd * (stored ^ int(cell.output_inverted))
+                values["x1.n_inner"] = inner
+                name = strike.HeldState(cell, corner, load, stored, clock, step).name
+                records[name] = {"values": values, "moves": {key: 0.0 for key in values},
+                                 "time_points": int(900 / step) + stored, "stop_ps": 1000.0}
+    return records
+
+
+def names_the_strike(text, node="MH", polarity="101"):
+    print(text)
+    for part in (DFFH.name, CORNER.name, f"node {node}", f"polarity {polarity}"):
+        assert part in text
+
+
+def test_held_states_are_both_stored_values_at_each_holding_clock():
+    states = qcrit.held_states(DFFH, CORNER, ["MH", "MS"], 46.08)
+    assert [(s.stored, s.clock, s.step_ps, s.load_ff) for s in states] == [(0, 1, 1, 46.08), (1, 1, 1, 46.08)]
+    states = qcrit.held_states(DFFH, CORNER, ["SH", "MH"], 23.04, (1, 0.5))
+    assert [(s.step_ps, s.clock, s.stored) for s in states] == [
+        (1, 0, 0), (1, 0, 1), (1, 1, 0), (1, 1, 1), (0.5, 0, 0), (0.5, 0, 1), (0.5, 1, 0), (0.5, 1, 1)]
+    assert {s.load_ff for s in states} == {23.04}
+
+
+def test_unit_states_hold_the_grid_and_the_halved_timestep_check():
+    states = qcrit.unit_states(DFFH, CORNER, SPEC)
+    print([state.name.split("/")[-1] for state in states])
+    full = [s for s in states if s.step_ps == strike.STEP_PS]
+    half = [s for s in states if s.step_ps == strike.STEP_PS / 2]
+    assert {(s.stored, s.clock) for s in full} == {(0, 0), (1, 0), (0, 1), (1, 1)}
+    # the timestep check strikes the first node of the spec, MH, a master that holds with the clock high
+    assert SPEC.of(DFFH.name)[0].node == "MH"
+    assert {(s.stored, s.clock) for s in half} == {(0, 1), (1, 1)} and len(states) == 6
+    assert {s.load_ff for s in states} == {strike.bench_load_ff(DFFH)} == {46.08}
+    assert qcrit.unit_states(DFFH, CORNER, None) == []
+
+
+def test_group_states_are_at_the_group_load():
+    group = {"node": "SH", "output_load_ff": 23.04}
+    states = qcrit.group_states(DFFH, CORNER, group)
+    assert [(s.stored, s.clock, s.load_ff) for s in states] == [(0, 0, 23.04), (1, 0, 23.04)]
+    assert all("load23.04_step1" in s.name for s in states)
+
+
+def test_take_snapshots_runs_each_state_once_and_keeps_an_error_line(tmp_path, monkeypatch):
+    states = qcrit.held_states(DFFH, CORNER, ["MH"], 46.08)
+    ran = []
+
+    def run(decks, workers, cache_dir, run_root):
+        ran.extend(decks)
+        return [SimpleNamespace(values={"values": {}, "moves": {}}, error=None),
+                SimpleNamespace(values=None, error="ngspice exited 1\n  | tail line")]
+
+    monkeypatch.setattr(qcrit.pool, "run", run)
+    taken = qcrit.take_snapshots(states + states[:1], tmp_path, 2)
+    print(taken)
+    assert [deck.name for deck in ran] == [state.name for state in states]
+    assert taken == {states[0].name: {"values": {}, "moves": {}}, states[1].name: "ngspice exited 1"}
+    assert dict(ran[0].files)["cell.sp"] == str(tmp_path / "netlists" / f"{DFFH.name}.sp")
+
+
+# the decks on the snapshots
+
+ENTRY = SPEC.of(DFFH.name)[0]
+HELD_NAME = strike.HeldState(DFFH, CORNER, 46.08, 1, 1).name
+
+
+def test_first_deck_is_the_first_strike_on_the_snapshot(tmp_path):
+    snapshots = snapshot_records(DFFH, CORNER, 46.08)
+    deck = qcrit.grid_deck(DFFH, CORNER, ENTRY, tmp_path, SPEC.unseen_tau_fall_ps, snapshots)
+    bench, plan = deck.measure.keywords["bench"], deck.measure.keywords["plan"]
+    start = qcrit.start_fc(ENTRY.peak_ua, ENTRY.tau_rise_ps, ENTRY.tau_fall_ps[0])
+    assert deck.text == strike.Striker(bench, plan, tmp_path).first_strike(start, ENTRY.tau_fall_ps[0])
+    amplitude = float(re.search(r"^\.param amp=(\S+)", deck.text, re.M).group(1))
+    # the first strike carries the spec's peak current
+    assert amplitude == pytest.approx(ENTRY.peak_ua * 1e-6, rel=1e-9)
+    assert bench.stored == 1 and bench.load_ff == 46.08
+    assert "partner MS at N_M6_d, output load 46.08 fF" in plan
+    initial = " ".join(line for line in deck.text.splitlines() if line.startswith(".ic "))
+    for item in ("v(out)=0.000000", "v(hit)=0.700000", "v(part)=0.000000", "v(x1.n_inner)=0.300000"):
+        assert item in initial.split()
+    print(plan)
+
+
+@pytest.mark.parametrize("name", ["x1.n_m3_d", "x1.n_m6_d", "out", "x1.n_inner"],
+                         ids=["node", "partner", "output", "inner"])
+def test_snapshot_value_enters_the_deck_and_its_cache_key(tmp_path, name):
+    snapshots = snapshot_records(DFFH, CORNER, 46.08)
+    first = qcrit.grid_deck(DFFH, CORNER, ENTRY, tmp_path, SPEC.unseen_tau_fall_ps, snapshots)
+    copied = snapshot_records(DFFH, CORNER, 46.08)
+    again = qcrit.grid_deck(DFFH, CORNER, ENTRY, tmp_path, SPEC.unseen_tau_fall_ps, copied)
+    assert again.text == first.text and pool.cache_key(again) == pool.cache_key(first)
+
+    # one value moved by the last digit that the snapshot keeps
+    snapshots[HELD_NAME]["values"][name] += 1e-6
+    moved = qcrit.grid_deck(DFFH, CORNER, ENTRY, tmp_path, SPEC.unseen_tau_fall_ps, snapshots)
+    changed = [line for line in moved.text.splitlines() if line not in first.text.splitlines()]
+    print(changed)
+    assert moved.text != first.text and len(changed) == 1 and changed[0].startswith(".ic ")
+    assert pool.cache_key(moved) != pool.cache_key(first)
+
+
+def test_timestep_check_halves_every_step_limit_on_its_own_snapshot(tmp_path):
+    snapshots = {**snapshot_records(DFFH, CORNER, 46.08),
+                 **snapshot_records(DFFH, CORNER, 46.08, (strike.STEP_PS / 2,), inner=0.31)}
+    deck = qcrit.timestep_deck(DFFH, CORNER, ENTRY, tmp_path, snapshots)
+    full, half = deck.measure.keywords["benches"]
+    assert (full.step_ps, half.step_ps) == (strike.STEP_PS, strike.STEP_PS / 2) and half.stored == full.stored == 1
+
+    # each bench is built on the snapshot of its own held state
+    full_name, half_name = (strike.HeldState(DFFH, CORNER, 46.08, b.stored, b.clock, b.step_ps).name
+                            for b in (full, half))
+    print(full_name, half_name)
+    assert full_name == HELD_NAME and half_name != full_name
+    assert full.snapshot == tuple(sorted(snapshots[full_name]["values"].items()))
+    assert half.snapshot == tuple(sorted(snapshots[half_name]["values"].items())) != full.snapshot
+    assert dict(deck.measure.keywords["snapshot_points"]) == {1: 901, 0.5: 1801}
+
+    # every limit halved, the charge tolerance kept
+    def limits(text):
+        options = re.search(r"^\.options chgtol=(\S+) trtol=(\S+)$", text, re.M)
+        tran = re.search(r"^tran (\S+) \S+ 0 (\S+)$", text, re.M)
+        return {"CHGTOL": float(options.group(1)), "TRTOL": float(options.group(2)), "STEP": float(tran.group(1)),
+                "LARGEST": float(tran.group(2))}
+
+    full_limits, half_limits = (limits(strike.Striker(b, "limits", tmp_path).template) for b in (full, half))
+    print(full_limits, half_limits)
+    for key in ("STEP", "LARGEST", "TRTOL"):
+        assert half_limits[key] == pytest.approx(full_limits[key] / 2, rel=1e-12)
+    assert half_limits["CHGTOL"] == full_limits["CHGTOL"]
+    assert full_limits == {"CHGTOL": 1e-18, "TRTOL": 0.5, "STEP": 1e-12, "LARGEST": 2e-11}
+    assert limits(deck.text) == full_limits
+
+    # no halved snapshot, no check
+    missing = {name: value for name, value in snapshots.items() if name != half_name}
+    with pytest.raises(strike.IntegrityError, match=f"no snapshot {re.escape(half_name)} was taken") as err:
+        qcrit.timestep_deck(DFFH, CORNER, ENTRY, tmp_path, missing)
+    names_the_strike(str(err.value))
+
+
+def written_group(load):
+    return {"node": "MH", "polarity": "101", "stored_state": 1, "tau_rise_ps": 2.0, "output_load_ff": load,
+            "tau_fall_ps": list(GRID), "qcrit_fc": list(CHARGES), "rises": True}
+
+
+@pytest.mark.parametrize("kind", ["playback", "claim", "unseen"])
+def test_written_group_is_struck_at_its_own_load(tmp_path, kind):
+    group = written_group(23.04)
+    snapshots = snapshot_records(DFFH, CORNER, 23.04)
+    if kind == "unseen":
+        deck = qcrit.unseen_deck(DFFH, CORNER, group, tmp_path, [15.0, 25.0, 50.0], snapshots)
+    else:
+        deck = qcrit.check_deck(DFFH, CORNER, group, tmp_path, kind, snapshots, 50.0 if kind == "playback" else None)
+    bench = deck.measure.keywords["bench"]
+    assert bench.load_ff == 23.04 and bench.stored == 1
+    assert re.search(r"^\.param vdd=0\.7 cl=2\.304e-14$", deck.text, re.M)
+    assert "output load 23.04 fF" in deck.measure.keywords["plan"]
+
+    # snapshots at the bench load do not serve a group written at another
+    with pytest.raises(strike.IntegrityError, match="load23.04") as err:
+        qcrit.check_deck(DFFH, CORNER, group, tmp_path, "playback", snapshot_records(DFFH, CORNER, 46.08), 50.0)
+    names_the_strike(str(err.value))
+
+
+def test_written_stored_state_is_checked_against_its_snapshot(tmp_path):
+    # a group written storing 0 while the snapshot holds MH low there cannot be struck 101
+    group = {**written_group(46.08), "stored_state": 0}
+    with pytest.raises(strike.IntegrityError, match="in the snapshot storing 0, the node is at 0.000 V") as err:
+        qcrit.check_deck(DFFH, CORNER, group, tmp_path, "playback", snapshot_records(DFFH, CORNER, 46.08), 50.0)
+    names_the_strike(str(err.value))

@@ -158,15 +158,20 @@ The storage nodes have names only in the schematic netlist. `python -m ocf nodem
 | SH | MM12, nfin 1, at N_M7_d | MM13, nfin 1, at N_M19_d |
 | SS | MM14, nfin 1, at N_M10_d | MM15, nfin 1, at N_M22_d |
 
-### The strike deck
+### The strike bench
 
-`decks/strike.sp` runs one strike. It writes the stored state from a `uic` start, with the clock opening the node's latch and closing it again where the latch holds at the idle level, and then turns the data input to the complement of the stored value. The clock stays at the level that makes the node's latch opaque: a master node and the clock gate's latch hold after the active edge, a slave node and a latch cell before it. The pulse starts 1.5 settle windows after the run starts (about 320 ps at `tt_0p70v_25c`), and the run ends five fall constants and one settle window after the strike. The pulse is a behavioural current source in series with a zero-volt source, so that its current is saved. The largest step is 1 ps, and ngspice's default truncation control is left as it is.
+Every strike starts from a snapshot of its held state: the cell, corner, output load, stored value, clock level and data level. `decks/snapshot.sp` writes the stored value from a `uic` start, with the clock opening the node's latch and closing it again where the latch holds at the idle level, and then turns the data input to the complement of the stored value. The clock stays at the level that makes the node's latch opaque: a master node and the clock gate's latch hold after the active edge, a slave node and a latch cell before it. The output drives the largest load of the cell's delay index (46.08 fF for x1 cells, 92.16 fF for x2 cells). The run is sized by the settle window of the clock-to-output deck at that load, which holds the output's delay and transition there, and it ends two settle windows after the data input turns over. The voltage of every node of the cell at the end is the snapshot. It is taken once per held state and serves every node, fall constant, playback, claim and spot strike of that state, so a flip-flop has four snapshots per corner.
 
-Every strike is judged by one rule, in the grid, the timestep check, playback and the claim tests. It is an upset when the stored state has flipped at the end of the run, read at the output and at the struck node. A strike near the critical charge can leave the cell resolving for long (at `tt_0p50v_25c` an output stood at 0.438 V of 0.5 V at the end of the first window), so an output more than 10% of VDD from either rail at the end, or a node still on the other side of half the supply from the output, has not settled, and the same strike runs again with 4 and then 16 settle windows of recovery. A strike still unsettled after that is an error of its point. Two runs without a pulse first find the stored state in which the node holds the polarity's level, and each strike is checked before it counts.
+A snapshot is checked for each strike that uses it. The struck node, the other node of its latch loop (its partner, which `python -m ocf nodemap` prints beside the site) and the output must each lie within 10% of VDD of their rails, and each must move by less than 1% of VDD over the snapshot's last settle window. Otherwise the run stops with a message naming the cell, corner, node and polarity.
+
+`decks/strike.sp` runs one strike. It writes the snapshot's voltages into the deck as `.ic` lines, so that they are part of the deck's text, its cache key and the unit's input manifest. The deck runs without `uic`, and ngspice's operating point holds every node at its snapshot value, which also sets the BSIM-CMG devices' own internal nodes (a `uic` start left those at 0 V and moved the struck node by 0.12 V in its first 5 ps). The clock and data inputs are held at their levels. The pulse starts 10 ps after the start, and the run ends five fall constants and one recovery window after the strike, the settle window at the cell's smallest load. The pulse is a behavioural current source in series with a zero-volt source, so that its current is saved. ngspice's truncation control picks the steps as in the clock-to-output decks (`chgtol` 1e-18, `trtol` 0.5, largest step 20 ps), with a time point on the strike.
+
+Every strike is judged by one rule, in the grid, the timestep check, playback and the claim tests. It is an upset when the stored state has flipped at the end of the run, read at the struck node and at its partner. The output follows the latch through a stage whose delay grows with the load, so it is read before the strike, where it must show the stored state, and not for the verdict. A strike near the critical charge can leave the latch resolving for long, so a node or partner more than 10% of VDD from either rail at the end, or a node and partner that disagree, has not settled, and the same strike runs again with 4 and then 16 recovery windows. A strike still unsettled after that is an error of its point. The stored state of a node and polarity is the one whose snapshot holds the node at the polarity's level, and each strike is checked before it counts.
 
 | rule | bound | on a violation |
 |---|---|---|
-| node and output at their levels before the strike | 10% of VDD | the run stops |
+| node, partner and output at their levels in the snapshot and before the strike | 10% of VDD | the run stops |
+| node, partner and output still in the snapshot's last settle window | moving by less than 1% of VDD | the run stops |
 | first excursion of the node, past 0.1% of VDD, away from the rail it holds | sign | the run stops |
 | integral of the saved current (trapezoid) against the closed form I0 (tau_fall (1 - exp(-T/tau_fall)) - tau_rise (1 - exp(-T/tau_rise))) over the same window T | 1% | the run stops |
 | no strike above 50 fC | exact | the run stops |
@@ -179,7 +184,7 @@ For each cell, corner, node and polarity one job runs the five fall constants in
 
 The written model is the table of charge against fall constant, read piecewise linear between grid points and never extrapolated. The job then plays it back at the unseen fall constant of the last interval (50 ps): a strike at the model value plus 5% (or 0.05 fC, whichever is larger) must upset, and one at the model value minus it must not. A node and polarity is written only when all five points are found and its playback passes. Otherwise it is left out of the library and listed in `signoff/pending` as `qcrit:<cell>/<corner>/<node>/<polarity>`, with the points that missed (out of reach: no upset up to 50 fC; non-monotonic; or the playback).
 
-The time step is checked on the first strike of each cell at each corner, at the smallest fall constant: the critical charge is bisected to 0.1% at the 1 ps largest step and again at 0.5 ps, and the check passes only when the move plus 0.2% is below 2%. The unit's summary records both results and the number of accepted time points of each run. A unit whose check fails writes no critical charge.
+The time step is checked on the first strike of each cell at each corner, at the smallest fall constant: the critical charge is bisected to 0.1% with the step limits as set and again with every one of them halved (the largest step, `trtol` and the time step of `tran`), from a snapshot of its own taken with the same halved limits. The check passes only when the move plus 0.2% is below 2% and the halved strike takes more time points than the other, since under step control a smaller limit alone may leave the steps as they were. The unit's summary records both results and the number of accepted time points of both strikes and both snapshots. A unit whose check fails writes no critical charge.
 
 ### Liberty and CSV
 
@@ -191,21 +196,22 @@ ocf_critical_charge (MH_101) {
   ocf_polarity : "101";
   ocf_stored_state : 0;
   ocf_tau_rise_ps : 2;
+  ocf_output_load_ff : 46.08;
   ocf_tau_fall_ps : "10, 20, 30, 40, 60";
   ocf_qcrit_fc : "0.69041, 0.87616, 1.0476, 1.2191, 1.5388";
   ocf_qcrit_rises_with_tau_fall : true;
 }
 ```
 
-`ocf_stored_state` is the value of IQ in which the node holds the polarity's level. `ocf_qcrit_rises_with_tau_fall : true` is written only where the bracket ends resolve the rise: the lower end at every fall constant lies above the upper end at the one before. OpenSTA and Yosys read the groups without a warning.
+`ocf_stored_state` is the value of IQ in which the node holds the polarity's level. `ocf_output_load_ff` is the load on the output while the charge was found, the largest of the cell's delay index. A slave node that drives the output stage loses critical charge as the load grows, and the loss levels off at large loads, so the written value holds for any load of the index (the load study in `reports/runs.md` gives the exceptions it found). `ocf_qcrit_rises_with_tau_fall : true` is written only where the bracket ends resolve the rise: the lower end at every fall constant lies above the upper end at the one before. OpenSTA and Yosys read the groups without a warning.
 
-The same values go into `build/qcrit/<corner>/<cell>.csv` for each unit, and `python -m ocf publish` copies them into `reports/qcrit_<corner>.csv`, one row per cell, node, polarity and fall constant, with the stored state, the peak current, the temperature flag and the hash of the job's deck. `python -m ocf qcrit-csv` (in `make check`) holds every committed row equal to the attribute in the committed Liberty, and every committed group to its rows.
+The same values go into `build/qcrit/<corner>/<cell>.csv` for each unit, and `python -m ocf publish` copies them into `reports/qcrit_<corner>.csv`, one row per cell, node, polarity and fall constant, with the stored state, the output load, the peak current, the temperature flag and the hash of the job's deck. `python -m ocf qcrit-csv` (in `make check`) holds every committed row equal to the attribute in the committed Liberty, and every committed group to its rows.
 
 ### Checks of the written model
 
 | check | what | where |
 |---|---|---|
-| playback | every written group of every merged library, at 50 ps: the model value plus the tolerance must upset, minus it must not | `make check` (`python -m ocf playback`), every corner |
+| playback | every written group of every merged library, at 50 ps and the group's own output load: the model value plus the tolerance must upset, minus it must not | `make check` (`python -m ocf playback`), every corner |
 | claims | every written claim, at the pair of neighbouring fall constants where the written charge rises least: the charge written at the smaller must upset there and must not at the larger | `make check`, with playback |
 | unseen points | the critical charge at 15, 25 and 50 ps by direct bisection to 0.1%, started from the model value, against the model (5% or 0.05 fC) | `make` (`python -m ocf unseen`), reported in `reports/runs.md` |
 | hand calculation | a strike on a bare 1 fF capacitor gives C VDD / 2 within 1%, at 0.7 and 0.5 V and at 10 and 60 ps, through the same deck, rule and bisection | `tests/test_strike.py` |
