@@ -4,7 +4,9 @@
 .include <<NETLIST>>
 .temp <<TEMP>>
 .param vdd=<<VDD>> cl=<<LOAD>>
-.options chgtol=<<CHGTOL>> trtol=<<TRTOL>>
+* ngspice's default abstol (1 pA) lies at the leakage of a 7 nm device, and at ss_0p63v_m40c a strike on
+* DFFLQNx2's MS ran on with steps of 1e-15 s where nothing switched; 0.1 nA lets it finish
+.options chgtol=<<CHGTOL>> trtol=<<TRTOL>> abstol=1e-10
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0

@@ -255,7 +255,8 @@ def characterise(units, build, workers, strikes=None):
     grouped = _run_units([(cell, corner, first, unit_deck_list) for cell, corner, _, _, unit_deck_list, first in plans],
                          decks, workers, build, strikes)
     for (cell, corner, header_path, header, unit_deck_list, _), (unit_results, charge) in zip(plans, grouped):
-        summaries.append(_write_unit(cell, corner, header_path, header, unit_deck_list, unit_results, build, charge))
+        summaries.append(_write_unit(cell, corner, header_path, header, unit_deck_list, unit_results, build, charge,
+                                     qcrit.snapshot_cpu(snapshots, cell, corner)))
     return summaries
 
 
@@ -292,7 +293,8 @@ def charge_units(units, build, workers, strikes):
         spans.append((cell, corner, len(decks), unit_list))
         decks += unit_list
     return snapshots, [(cell, corner, charge, grouped.get("qcrit", []),
-                        _charge_figures(grouped.get("qcrit", []) + grouped.get("timestep", [])))
+                        _charge_figures(grouped.get("qcrit", []) + grouped.get("timestep", []),
+                                        qcrit.snapshot_cpu(snapshots, cell, corner)))
                        for (cell, corner, _, _), (grouped, charge) in zip(spans, _run_units(spans, decks, workers, build,
                                                                                            strikes))]
 
@@ -322,11 +324,11 @@ def slowest_points(arc_results):
     }
 
 
-def _charge_figures(results):
-    """Strike runs and their ngspice CPU time, with the job's first run."""
+def _charge_figures(results, snapshot_cpu_s=0.0):
+    """Strike runs and their ngspice CPU time, with the job's first run and the unit's snapshots."""
     done = [r for r in results if not r.error]
-    return {"runs": sum(r.values.get("runs", 0) for r in done),
-            "cpu_s": round(sum(r.values.get("cpu_s", 0.0) + _deck_cpu(r) for r in done), 1)}
+    return {"runs": sum(r.values.get("runs", 0) for r in done), "snapshot_cpu_s": round(snapshot_cpu_s, 1),
+            "cpu_s": round(sum(r.values.get("cpu_s", 0.0) + _deck_cpu(r) for r in done) + snapshot_cpu_s, 1)}
 
 
 def _write_qcrit_rows(cell, corner, groups, grid_results, build):
@@ -373,7 +375,8 @@ def _deck_cpu(result):
     return result.cpu_s if not result.cached else (result.cpu_s_stored or 0.0)
 
 
-def _write_unit(cell, corner, header_path, header, unit_deck_list, grouped, build, charge=([], {}, [], {})):
+def _write_unit(cell, corner, header_path, header, unit_deck_list, grouped, build, charge=([], {}, [], {}),
+                snapshot_cpu_s=0.0):
     constraint_results = grouped.get("constraint", [])
     groups, charge_misses, _, charge_record = charge
     cap_results = grouped.get("pincap", [])
@@ -412,9 +415,10 @@ def _write_unit(cell, corner, header_path, header, unit_deck_list, grouped, buil
         "cell": cell.name, "corner": corner.name, "header_from": header_path.name,
         "slowest": slowest_points(grouped.get("clk2q", []) + grouped.get("comb", [])),
         "constraints": constraint_figures(constraint_results),
-        "qcrit": {**charge_record, **_charge_figures(grouped.get("qcrit", []) + grouped.get("timestep", []))},
+        "qcrit": {**charge_record, **_charge_figures(grouped.get("qcrit", []) + grouped.get("timestep", []),
+                                                     snapshot_cpu_s)},
         "decks": len(results), "cached": sum(r.cached for r in results),
-        "cpu_s": round(sum(_deck_cpu(r) for r in results)
+        "cpu_s": round(sum(_deck_cpu(r) for r in results) + snapshot_cpu_s
                        + sum(r.values.get("cpu_s", 0.0) for r in results
                              if not r.error and deck_kind(r.name) in ("constraint", "qcrit", "timestep")), 1),
         "misses": misses,

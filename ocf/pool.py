@@ -25,7 +25,10 @@ TAIL_LINES = 8
 # ngspice 45 exits 0 after a failed "run" when the control block ends in quit,
 # so the output is scanned as well as the exit code. Patterns are anchored at
 # the line start because ngspice echoes the deck title as "Circuit: <title>".
-FAILURE_LINE = re.compile(r"^\s*(error\b|doanalyses:|\w+ simulation\(s\) aborted|simulation interrupted)", re.I)
+# An initial condition on a node that the netlist lacks is only a warning to
+# ngspice, and would leave that node free.
+FAILURE_LINE = re.compile(r"^\s*(error\b|doanalyses:|\w+ simulation\(s\) aborted|simulation interrupted|"
+                          r"warning\s*:\s*ic on non-existent node)", re.I)
 
 
 @dataclass(frozen=True)

@@ -140,14 +140,31 @@ def unit_states(cell, corner, strikes):
 
 
 def take_snapshots(states, build, workers):
-    """The snapshot record of each held state by name, or the first line of its error, from one pool."""
+    """The snapshot record of each held state by name, with the ngspice CPU time of its run, or the first line of
+    its error, from one pool."""
     unique = list({state.name: state for state in states}.values())
     decks = [state.deck(kit.write_cell(state.cell.name, Path(build) / "netlists")) for state in unique]
     if decks:
         print(f"ocf: {len(decks)} snapshots of held states", file=sys.stderr)
     results = pool.run(decks, workers=workers, cache_dir=Path(build) / "cache", run_root=Path(build) / "runs")
-    return {deck.name: result.values if not result.error else result.error.splitlines()[0]
-            for deck, result in zip(decks, results)}
+    return {deck.name: {**result.values, "cpu_s": result.cpu_s if not result.cached else result.cpu_s_stored or 0.0}
+            if not result.error else result.error.splitlines()[0] for deck, result in zip(decks, results)}
+
+
+def snapshot_cpu(snapshots, cell, corner):
+    """ngspice CPU time of the snapshots of one unit."""
+    prefix = f"{cell.name}/{corner.name}/"
+    return sum(record.get("cpu_s", 0.0) for name, record in snapshots.items()
+               if name.startswith(prefix) and isinstance(record, dict))
+
+
+def group_load(cell, group):
+    """The output load of a written group, which must be a load of the cell's delay index."""
+    load = group["output_load_ff"]
+    if not any(math.isclose(load, index, rel_tol=1e-9) for index in timing.loads_ff(cell.drive)):
+        raise IntegrityError(f"{cell.name}: group {group['node']}_{group['polarity']} holds for {load:g} fF, which is "
+                             f"not a load of the cell's index ({', '.join(f'{x:g}' for x in timing.loads_ff(cell.drive))})")
+    return load
 
 
 def bench(cell, corner, strike_entry, folder, snapshots, load_ff=None, step_ps=strike.STEP_PS, stored=None):
@@ -208,8 +225,8 @@ def measure_grid(run_dir, deck, *, bench, plan, strike_entry, playback_at):
 
 
 def timestep_deck(cell, corner, strike_entry, folder, snapshots):
-    """One job: the critical charge at the grid's smallest fall constant with the pulse step and every other step
-    limit as set and halved, each from its own snapshot, each bisected to 0.1%."""
+    """One job: the critical charge at the grid's smallest fall constant with the step limits as set and halved,
+    each from its own snapshot, each bisected to 0.1%."""
     full = bench(cell, corner, strike_entry, folder, snapshots)
     half = bench(cell, corner, strike_entry, folder, snapshots, step_ps=strike.STEP_PS / 2, stored=full.stored)
     tau_fall = strike_entry.tau_fall_ps[0]
@@ -229,11 +246,14 @@ def timestep_deck(cell, corner, strike_entry, folder, snapshots):
                      text=text, files=full.files(), measure=measure, measure_modules=QCRIT_MODULES, points=2)
 
 
-def timestep_verdict(full_fc, half_fc, full_points=None, half_points=None):
-    """The move of the critical charge when the step is halved, and whether it passes with the margin; where the
-    time points are given, a halved run that takes no more of them has tested nothing and fails."""
+def timestep_verdict(full_fc, half_fc, full_points, half_points):
+    """The move of the critical charge when the step limits are halved, and whether it passes with the margin.
+    The points are the accepted time points of each run and of its pulse; a halved run that takes no more of either,
+    or whose counts are missing, has tested nothing and fails."""
     move = abs(half_fc - full_fc) / full_fc
-    tested = full_points is None or half_points is None or half_points > full_points
+    counts = (full_points or {}, half_points or {})
+    tested = all(isinstance(count.get(key), int) for count in counts for key in ("run", "pulse")) and all(
+        counts[1][key] > counts[0][key] for key in ("run", "pulse"))
     return move, move + TIMESTEP_MARGIN < TIMESTEP_BOUND and tested
 
 
@@ -250,9 +270,11 @@ def measure_timestep(run_dir, deck, *, benches, plan, strike_entry, snapshot_poi
                 striker.first_text = deck.text
             point = search(striker, tau_fall, first, FINE_WIDTH, FINE_BISECT_LIMIT)
             # the accepted time points of the upsetting strike at the result
-            points = striker.run(strike.amplitude_of(point["qcrit_fc"] * 1e-15, step_bench.tau_rise_ps * 1e-12,
-                                                     tau_fall * 1e-12), tau_fall).points \
-                if point["status"] == "found" else None
+            points = None
+            if point["status"] == "found":
+                verdict = striker.run(strike.amplitude_of(point["qcrit_fc"] * 1e-15, step_bench.tau_rise_ps * 1e-12,
+                                                          tau_fall * 1e-12), tau_fall)
+                points = {"run": verdict.points, "pulse": verdict.pulse_points}
             found[step_bench.step_ps] = {**point, "time_points": points,
                                          "snapshot_points": snapshot_points[step_bench.step_ps]}
             cpu_s += striker.cpu_s
@@ -271,14 +293,14 @@ def measure_timestep(run_dir, deck, *, benches, plan, strike_entry, snapshot_poi
 
 def group_states(cell, corner, group):
     """The held states that the checks of one written group start from, at the group's own load."""
-    return held_states(cell, corner, [group["node"]], group["output_load_ff"])
+    return held_states(cell, corner, [group["node"]], group_load(cell, group))
 
 
 def check_deck(cell, corner, group, folder, kind, snapshots, at=None):
     """One job of written-model checks on one group: playback at a fall constant, or the strikes of a rise claim,
     at the group's own load."""
     entry = _entry(group)
-    first = bench(cell, corner, entry, folder, snapshots, group["output_load_ff"], stored=group["stored_state"])
+    first = bench(cell, corner, entry, folder, snapshots, group_load(cell, group), stored=group["stored_state"])
     qcrit = ", ".join(f"{q:.5g}" for q in group["qcrit_fc"])
     plan = _plan(entry, first, f", {kind} of the written model ({qcrit} fC)" + (f" at {at:g} ps" if at else ""))
     # the job's first run is its first strike: above the model for playback, the first claim strike otherwise,
@@ -340,7 +362,7 @@ def unseen_deck(cell, corner, group, folder, unseen_tau_fall_ps, snapshots):
     """One job: the critical charge by direct bisection at the unseen fall constants, against the written model,
     at the group's own load."""
     entry = _entry(group)
-    first = bench(cell, corner, entry, folder, snapshots, group["output_load_ff"], stored=group["stored_state"])
+    first = bench(cell, corner, entry, folder, snapshots, group_load(cell, group), stored=group["stored_state"])
     qcrit = ", ".join(f"{q:.5g}" for q in group["qcrit_fc"])
     plan = _plan(entry, first, f", unseen points {', '.join(f'{t:g}' for t in unseen_tau_fall_ps)} ps bisected to "
                                f"{FINE_WIDTH:.1%} against the written model ({qcrit} fC)")
@@ -424,10 +446,11 @@ def assemble(cell, corner, strikes, grid_results, timestep_results):
                               "half_snapshot_points": values["half"]["snapshot_points"]}
         if not values["passed"]:
             move = "no result" if values["move"] is None else f"{values['move']:.2%}"
-            step_problem = (f"halving the {strike.STEP_PS:g} ps step moved the critical charge of {result.name} by "
-                            f"{move} (time points {values['full']['time_points']} and "
-                            f"{values['half']['time_points']}), not below {TIMESTEP_BOUND - TIMESTEP_MARGIN:.1%} "
-                            "with more points at half the step")
+            counts = [values[run]["time_points"] or {} for run in ("full", "half")]
+            step_problem = (f"halving the step limits moved the critical charge of {result.name} by {move} "
+                            f"(time points {counts[0].get('run')} and {counts[1].get('run')}, in the pulse "
+                            f"{counts[0].get('pulse')} and {counts[1].get('pulse')}), not below "
+                            f"{TIMESTEP_BOUND - TIMESTEP_MARGIN:.1%} with more points of both at the halved limits")
     if not timestep_results:
         step_problem = "no timestep check was run for the unit"
 

@@ -10,7 +10,7 @@ import numpy as np
 
 from ocf import kit, pool, timing
 from ocf.deck import PLACEHOLDER, fill, spice_number
-from ocf.measure import MeasureError, value_at
+from ocf.measure import EDGES, MeasureError, crossings, value_at
 from ocf.raw import read_raw
 
 # ngspice's truncation-error control picks the steps, as in the clock-to-output decks, under a largest step;
@@ -25,7 +25,9 @@ SETTLED_FRACTION = 0.01
 EXCURSION_FRACTION = 0.001
 # the strike comes this long after the loaded snapshot
 LEAD_PS = 10
-TRIAL_KEYS = ("AMP", "TAU_FALL", "STOP")
+TRIAL_KEYS = ("AMP", "TAU_FALL", "STOP", "MARKS")
+# breakpoints per fall constant over the pulse, at the step limits as set
+MARKS_PER_TAU = 5
 # recovery of a run whose end is not settled, in settle windows, tried in turn
 RECOVERY_EXTENSIONS = (4, 16)
 SNAPSHOT_DIGITS = 6
@@ -63,8 +65,10 @@ def bench_load_ff(cell):
 def step_limits(step_ps):
     """The step limits of a strike or snapshot run whose pulse step is step_ps; a halved run halves them all."""
     share = step_ps / STEP_PS
+    # the trapezoidal rule's step follows the square root of trtol, so trtol goes with the square of the share
     return {"STEP": spice_number(step_ps * 1e-12), "LARGEST": spice_number(LARGEST_STEP_PS * share * 1e-12),
-            "TRTOL": spice_number(TRUNCATION_TOLERANCE * share), "CHGTOL": spice_number(timing.CHARGE_TOLERANCE_C)}
+            "TRTOL": spice_number(TRUNCATION_TOLERANCE * share ** 2),
+            "CHGTOL": spice_number(timing.CHARGE_TOLERANCE_C)}
 
 
 def strike_netlist(cell, site, folder):
@@ -103,9 +107,9 @@ class HeldState:
 
     @property
     def settle(self):
-        """The clock-to-output deck's settle window at the bench load, which holds the output's delay and
-        transition there."""
-        return timing.settle_ps(self.corner, self.load_ff)
+        """The clock-to-output deck's settle window at the largest load of the cell's index, whatever the bench
+        load, so that every snapshot of a cell and corner waits as long and a load study compares loads alone."""
+        return timing.settle_ps(self.corner, timing.loads_ff(self.cell.drive)[-1])
 
     def events(self):
         """The clock and data points, the time the data input turns over, and the end of the run."""
@@ -145,12 +149,13 @@ class HeldState:
             "DATA": _pwl(data, self.corner.vdd), "PORTS": self.ports(), "STOP": spice_number(stop * 1e-12),
             **step_limits(self.step_ps)})
         files = (("model.pm", str(kit.model_card(self.corner.process))), ("cell.sp", str(netlist)))
-        return pool.Deck(name=self.name, text=text, files=files,
+        return pool.Deck(name=self.name, text=text, files=files, measure_modules=(str(STRIKE_MODULE),),
                          measure=partial(measure_snapshot, window_start_ps=stop - self.settle), points=1)
 
 
 def measure_snapshot(run_dir, deck, *, window_start_ps):
-    """Every node's voltage at the end of the snapshot run, and how far it moved over the last settle window."""
+    """Every node's voltage at the end of the snapshot run, how far it moved over the last settle window, and the
+    output's last turn: its last 50% crossing and the 10-90% time of that edge."""
     plot, = read_raw(Path(run_dir) / "snapshot.raw")
     t = np.asarray(plot["time"], dtype=float)
     last = t >= window_start_ps * 1e-12
@@ -165,7 +170,26 @@ def measure_snapshot(run_dir, deck, *, window_start_ps):
         moves[match.group(1)] = round(float(np.max(np.abs(voltage[last] - voltage[-1]))), SNAPSHOT_DIGITS)
     if "out" not in values or len(values) < 2:
         raise MeasureError(f"{deck.name}: the snapshot holds no output or no node of the cell")
-    return {"values": values, "moves": moves, "time_points": len(t), "stop_ps": round(float(t[-1]) * 1e12, 3)}
+
+    # the output's last edge, where it has one: its 50% crossing and the end of its 10-90% transition
+    out = np.asarray(plot["v(out)"], dtype=float)
+    vdd = float(np.max(np.asarray(plot["v(vdd)"], dtype=float)))
+    turn = None
+    last_edges = {edge: crossings(t, out, vdd / 2, edge) for edge in EDGES}
+    found = {edge: float(times[-1]) for edge, times in last_edges.items() if len(times)}
+    if found:
+        edge = max(found, key=found.get)
+        first, second = ((LEVEL_FRACTION, 1 - LEVEL_FRACTION) if edge == "rise"
+                         else (1 - LEVEL_FRACTION, LEVEL_FRACTION))
+        starts = crossings(t, out, first * vdd, edge, before=found[edge])
+        ends = crossings(t, out, second * vdd, edge, after=found[edge])
+        turn = {"edge": edge, "cross_ps": round(found[edge] * 1e12, 3),
+                "start_ps": round(float(starts[-1]) * 1e12, 3) if len(starts) else None,
+                "end_ps": round(float(ends[0]) * 1e12, 3) if len(ends) else None}
+    mover = max(moves, key=lambda name: (moves[name], name))
+    return {"values": values, "moves": moves, "time_points": len(t), "stop_ps": round(float(t[-1]) * 1e12, 3),
+            "window_start_ps": round(window_start_ps, 3), "output_turn": turn,
+            "largest_move": {"node": mover, "volts": moves[mover]}}
 
 
 @dataclass(frozen=True)
@@ -296,8 +320,16 @@ def held_bench(cell, corner, node, polarity, site, netlist, tau_rise_ps, load_ff
     if stored not in snapshots:
         raise IntegrityError(f"{where}: no snapshot storing {stored}")
 
-    # the struck node, its partner and the output at their rails and settled
+    # the output's last edge ends before the last settle window
     record = snapshots[stored]
+    turn = record.get("output_turn")
+    if turn is not None:
+        end, start = turn.get("end_ps") if isinstance(turn, dict) else None, record.get("window_start_ps")
+        if not isinstance(end, (int, float)) or not isinstance(start, (int, float)) or end > start:
+            raise IntegrityError(f"{where}: in the snapshot storing {stored}, the output's last edge ends at {end} ps, "
+                                 f"not before the last settle window from {start} ps")
+
+    # the struck node, its partner and the output at their rails and settled
     bench = Bench(cell, corner, node, polarity, site, netlist, stored, tau_rise_ps, load_ff, step_ps,
                   tuple(sorted(record["values"].items())))
     expected = ((hit, "the node", bench.held_level), (partner, f"its partner {site.partner}", 1 - bench.held_level),
@@ -314,9 +346,19 @@ def held_bench(cell, corner, node, polarity, site, netlist, tau_rise_ps, load_ff
     return bench
 
 
+def pulse_marks(bench, tau_fall_ps):
+    """The corners of the breakpoint source: the strike, then every fifth of a fall constant (every tenth at the
+    halved limits) up to five fall constants after it."""
+    count = round(5 * MARKS_PER_TAU * STEP_PS / bench.step_ps)
+    points = [(0.0, 0), (bench.strike_ps, 0)]
+    points += [(bench.strike_ps + 5 * tau_fall_ps * k / count, k % 2) for k in range(1, count + 1)]
+    return " ".join(f"{spice_number(t * 1e-12)} {level}" for t, level in points)
+
+
 def trial_text(template, bench, amplitude_a, tau_fall_ps, recovery=1):
     values = {"AMP": spice_number(amplitude_a), "TAU_FALL": spice_number(tau_fall_ps * 1e-12),
-              "STOP": spice_number(bench.stop_ps(tau_fall_ps, recovery) * 1e-12)}
+              "STOP": spice_number(bench.stop_ps(tau_fall_ps, recovery) * 1e-12),
+              "MARKS": pulse_marks(bench, tau_fall_ps)}
     return PLACEHOLDER.sub(lambda m: values[m.group(1)], template)
 
 
@@ -324,7 +366,9 @@ def trial_text(template, bench, amplitude_a, tau_fall_ps, recovery=1):
 class Verdict:
     upset: bool
     charge_fc: float
+    # accepted time points of the run, and of the pulse's five fall constants
     points: int
+    pulse_points: int
 
 
 def judge(t, out, hit, partner, current, *, bench, amplitude_a, tau_fall_ps):
@@ -377,7 +421,8 @@ def judge(t, out, hit, partner, current, *, bench, amplitude_a, tau_fall_ps):
                         f"the partner has {'' if partner_flipped else 'not '}flipped ({hit[-1]:.3f} V, "
                         f"{partner[-1]:.3f} V)")
     charge = total_charge(amplitude_a, bench.tau_rise_ps * 1e-12, tau_fall_ps * 1e-12)
-    return Verdict(hit_flipped, charge * 1e15, len(t))
+    pulse = int(np.count_nonzero((t >= strike) & (t <= strike + 5 * tau_fall_ps * 1e-12)))
+    return Verdict(hit_flipped, charge * 1e15, len(t), pulse)
 
 
 class Striker:

@@ -3,7 +3,9 @@
 
 import argparse
 import json
+import math
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -15,6 +17,8 @@ CELLS = ("DFFHQNx1_ASAP7_75t_R", "DFFLQNx2_ASAP7_75t_R")
 CORNERS = ("tt_0p70v_25c", "ss_0p63v_m40c")
 SPECS = ("corners/reference.toml", "corners/default.toml")
 UNSEEN_PS = (15, 50)
+RATIO_GOAL = 0.5
+CHANGE_BOUND = 0.005
 # the CI lines of the critical charge, by the kinds of deck that make them
 LINES = {"charge grid": ("qcrit", "timestep", "snapshot"), "playback": ("playback",), "claims": ("claim",)}
 
@@ -101,6 +105,8 @@ def main():
     args = parser.parse_args()
     workers = args.workers or len(os.sched_getaffinity(0))
     build = Path(args.build).resolve()
+    # every figure comes from this run's own caches
+    shutil.rmtree(build, ignore_errors=True)
 
     # today's decks at today's load, then the adopted decks at the largest load
     old_cpu, old_wall, old_unseen = side_runs("old", Path(args.old_tree).resolve(), build / "old", workers, False)
@@ -110,21 +116,30 @@ def main():
              "figure,cell,corner,what,old,new,ratio"]
     print("| corner | cell | CI line | old decks, CPU s | adopted decks, CPU s | new / old |")
     print("|---|---|---|---|---|---|")
+    problems = []
     for corner in CORNERS:
         for cell in CELLS:
             for line, kinds in LINES.items():
                 old = sum(old_cpu.get((cell, corner, kind), 0.0) for kind in kinds)
                 new = sum(new_cpu.get((cell, corner, kind), 0.0) for kind in kinds)
-                ratio = new / old if old else float("nan")
+                ratio = new / old if old else math.inf
+                if not ratio <= RATIO_GOAL:
+                    problems.append(f"{cell} at {corner}, {line}: new / old {ratio:.2f}, not at most {RATIO_GOAL:g}")
                 lines.append(f"cpu_s,{cell},{corner},{line},{old:.1f},{new:.1f},{ratio:.3f}")
                 print(f"| {corner} | {cell} | {line} | {old:.0f} | {new:.0f} | {ratio:.2f} |")
 
     # the same unseen points of the same committed values at the same load
     worst = 0.0
-    for key in sorted(old_unseen):
+    for key in sorted(set(old_unseen) | set(new_unseen)):
         cell, corner, group, tau = key
-        old, new = old_unseen[key], new_unseen.get(key)
+        old, new = old_unseen.get(key), new_unseen.get(key)
         change = None if old is None or new is None else new / old - 1
+        if change is None:
+            problems.append(f"{cell} at {corner}, {group} at {tau:g} ps: no charge found by the "
+                            f"{'old' if old is None else 'adopted'} decks")
+        elif abs(change) > CHANGE_BOUND:
+            problems.append(f"{cell} at {corner}, {group} at {tau:g} ps: {old:.5g} fC by the old decks, {new:.5g} fC "
+                            f"by the adopted ones ({change:+.2%})")
         worst = max(worst, abs(change)) if change is not None else worst
         lines.append(f"qcrit_fc,{cell},{corner},{group} at {tau:g} ps,{old},{new},"
                      f"{'' if change is None else f'{1 + change:.5f}'}")
@@ -134,7 +149,9 @@ def main():
           f"{json.dumps({k: round(v) for k, v in old_wall.items()})}, new "
           f"{json.dumps({k: round(v) for k, v in new_wall.items()})} s on {workers} workers; written to {args.out}",
           file=sys.stderr)
-    return 0
+    for problem in problems:
+        print(f"strike study: outside the goal: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":

@@ -140,10 +140,25 @@ quit
 .end
 """
 
+NO_SUCH_NODE = """initial condition on a node the netlist lacks
+v1 in 0 0.7
+r1 in out 1k
+c1 out 0 1f
+.ic v(out)=0.7 v(x1.nosuch)=0.3
+.tran 1p 10p
+.control
+run
+quit
+.endc
+.end
+"""
 
-# the timestep deck exits 0 because of its quit, so only the output shows the failure
-@pytest.mark.parametrize("text, first", [(MISSING_MODEL, "'Error on line 3"), (TIMESTEP, "'doAnalyses: TRAN:")],
-                         ids=["missing_model", "timestep"])
+
+# the timestep deck exits 0 because of its quit, so only the output shows the failure; ngspice only warns of an
+# initial condition on a node that the netlist lacks, which would leave that node free
+@pytest.mark.parametrize("text, first", [(MISSING_MODEL, "'Error on line 3"), (TIMESTEP, "'doAnalyses: TRAN:"),
+                                         (NO_SUCH_NODE, "'Warning : IC on non-existent node")],
+                         ids=["missing_model", "timestep", "no_such_node"])
 def test_failed_run_is_error(tmp_path, text, first):
     deck = rc_deck(tmp_path, text=text)
     result, = pool.run([deck], 1, tmp_path / "cache", tmp_path / "runs")

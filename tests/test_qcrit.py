@@ -159,14 +159,24 @@ def test_reported_rise_with_overlapping_brackets_is_not_claimed():
                                                 (10.0, 9.81, False)],
                          ids=["up_1.7", "down_1.7", "up_1.9", "down_1.9"])
 def test_timestep_verdict_adds_the_margin(full, half, passed):
-    move, verdict = qcrit.timestep_verdict(full, half)
+    move, verdict = qcrit.timestep_verdict(full, half, {"run": 120, "pulse": 60}, {"run": 150, "pulse": 110})
     assert move == pytest.approx(abs(half - full) / full, rel=1e-9)
     assert verdict is passed
 
 
-@pytest.mark.parametrize("full_points, half_points, passed", [(607, 1183, True), (607, 607, False), (700, 650, False)])
+@pytest.mark.parametrize("full_points, half_points, passed", [
+    ({"run": 122, "pulse": 66}, {"run": 150, "pulse": 130}, True),
+    ({"run": 122, "pulse": 66}, {"run": 122, "pulse": 130}, False),
+    ({"run": 122, "pulse": 66}, {"run": 150, "pulse": 66}, False),
+    ({"run": 150, "pulse": 130}, {"run": 122, "pulse": 66}, False),
+    (None, {"run": 150, "pulse": 130}, False),
+    ({"run": 122, "pulse": 66}, None, False),
+    ({"run": 122}, {"run": 150, "pulse": 130}, False)],
+    ids=["more_of_both", "same_run", "same_pulse", "fewer", "no_full", "no_half", "no_pulse_count"])
 def test_timestep_needs_more_time_points_at_half_the_step(full_points, half_points, passed):
-    # a halved run that takes no more time points than the full one has tested nothing (review finding U1)
+    # a halved run that takes no more time points than the full one, in the run or in the pulse, has tested
+    # nothing, and missing counts test nothing either (review finding U1)
+    print(f"{full_points} against {half_points}: {'passes' if passed else 'fails'}")
     assert qcrit.timestep_verdict(1.0, 1.001, full_points, half_points)[1] is passed
 
 
@@ -275,8 +285,9 @@ def grid(node, statuses=("found",) * 5, passed=True):
 
 
 def timestep(move=0.005, passed=True):
-    full = {"status": "found", "qcrit_fc": 1.0, "time_points": 600, "snapshot_points": 900}
-    half = {"status": "found", "qcrit_fc": 1.0 + (move or 0), "time_points": 1100, "snapshot_points": 1700}
+    full = {"status": "found", "qcrit_fc": 1.0, "time_points": {"run": 600, "pulse": 60}, "snapshot_points": 900}
+    half = {"status": "found", "qcrit_fc": 1.0 + (move or 0), "time_points": {"run": 1100, "pulse": 120},
+            "snapshot_points": 1700}
     return Result(f"{CELL.name}/{CORNER.name}/timestep/MH_101", None,
                   {"tau_fall_ps": 10.0, "full": full, "half": half, "cpu_s": 3.0, "runs": 30, "move": move,
                    "passed": passed})
@@ -294,7 +305,7 @@ def test_assemble_writes_every_found_group():
                          "output_load_ff": 46.08, "tau_fall_ps": list(GRID), "qcrit_fc": list(CHARGES),
                          "rises": True}
     assert [(g["node"], g["polarity"]) for g in groups] == [("MH", "101"), ("SH", "010")]
-    assert record["timestep"]["move"] == 0.005 and record["timestep"]["full_points"] == 600
+    assert record["timestep"]["move"] == 0.005 and record["timestep"]["full_points"] == {"run": 600, "pulse": 60}
     assert (record["timestep"]["full_snapshot_points"], record["timestep"]["half_snapshot_points"]) == (900, 1700)
     assert record["groups"]["SH_010"]["runs"] == 80 and record["groups"]["SH_010"]["playback"]["passed"]
 
@@ -314,11 +325,12 @@ def test_assemble_leaves_out_a_failed_playback():
 
 
 @pytest.mark.parametrize("timesteps, reason", [
-    ([timestep(0.025, False)], "halving the 1 ps step moved the critical charge of "
-                               f"{CELL.name}/{CORNER.name}/timestep/MH_101 by 2.50% (time points 600 and 1100), "
-                               "not below 1.8% with more points at half the step"),
-    ([timestep(None, False)], "by no result (time points 600 and 1100), not below 1.8% with more points at half "
-                              "the step"),
+    ([timestep(0.025, False)], "halving the step limits moved the critical charge of "
+                               f"{CELL.name}/{CORNER.name}/timestep/MH_101 by 2.50% (time points 600 and 1100, "
+                               "in the pulse 60 and 120), not below 1.8% with more points of both at the halved "
+                               "limits"),
+    ([timestep(None, False)], "by no result (time points 600 and 1100, in the pulse 60 and 120), not below 1.8% "
+                              "with more points of both at the halved limits"),
     ([Result("step", "ngspice exited 1\n  | nokit", None)], "the timestep check failed to run (ngspice exited 1)"),
     ([], "no timestep check was run for the unit"),
 ], ids=["moved", "no_result", "error", "none"])
@@ -414,14 +426,16 @@ def test_take_snapshots_runs_each_state_once_and_keeps_an_error_line(tmp_path, m
 
     def run(decks, workers, cache_dir, run_root):
         ran.extend(decks)
-        return [SimpleNamespace(values={"values": {}, "moves": {}}, error=None),
-                SimpleNamespace(values=None, error="ngspice exited 1\n  | tail line")]
+        return [SimpleNamespace(values={"values": {}, "moves": {}}, error=None, cached=False, cpu_s=1.5,
+                                cpu_s_stored=None),
+                SimpleNamespace(values=None, error="ngspice exited 1\n  | tail line", cached=False, cpu_s=0.5,
+                                cpu_s_stored=None)]
 
     monkeypatch.setattr(qcrit.pool, "run", run)
     taken = qcrit.take_snapshots(states + states[:1], tmp_path, 2)
     print(taken)
     assert [deck.name for deck in ran] == [state.name for state in states]
-    assert taken == {states[0].name: {"values": {}, "moves": {}}, states[1].name: "ngspice exited 1"}
+    assert taken == {states[0].name: {"values": {}, "moves": {}, "cpu_s": 1.5}, states[1].name: "ngspice exited 1"}
     assert dict(ran[0].files)["cell.sp"] == str(tmp_path / "netlists" / f"{DFFH.name}.sp")
 
 
@@ -484,18 +498,30 @@ def test_timestep_check_halves_every_step_limit_on_its_own_snapshot(tmp_path):
 
     # every limit halved, the charge tolerance kept
     def limits(text):
-        options = re.search(r"^\.options chgtol=(\S+) trtol=(\S+)$", text, re.M)
+        options = re.search(r"^\.options chgtol=(\S+) trtol=(\S+) abstol=1e-10$", text, re.M)
         tran = re.search(r"^tran (\S+) \S+ 0 (\S+)$", text, re.M)
         return {"CHGTOL": float(options.group(1)), "TRTOL": float(options.group(2)), "STEP": float(tran.group(1)),
                 "LARGEST": float(tran.group(2))}
 
     full_limits, half_limits = (limits(strike.Striker(b, "limits", tmp_path).template) for b in (full, half))
     print(full_limits, half_limits)
-    for key in ("STEP", "LARGEST", "TRTOL"):
+    for key in ("STEP", "LARGEST"):
         assert half_limits[key] == pytest.approx(full_limits[key] / 2, rel=1e-12)
+    # the trapezoidal step follows the square root of trtol, so halving the steps takes a quarter of it
+    assert half_limits["TRTOL"] == pytest.approx(full_limits["TRTOL"] / 4, rel=1e-12)
     assert half_limits["CHGTOL"] == full_limits["CHGTOL"]
     assert full_limits == {"CHGTOL": 1e-18, "TRTOL": 0.5, "STEP": 1e-12, "LARGEST": 2e-11}
     assert limits(deck.text) == full_limits
+
+    # the pulse's breakpoints every fifth of a fall constant, every tenth at the halved limits
+    def marks(bench):
+        text = strike.trial_text(strike.Striker(bench, "marks", tmp_path).template, bench, 1e-5, 10.0)
+        corners = [float(x) for x in re.search(r"^vmark mark 0 pwl\((.*)\)$", text, re.M).group(1).split()[::2]]
+        return corners[1], [b - a for a, b in zip(corners[1:], corners[2:])]
+    (full_start, full_gaps), (half_start, half_gaps) = marks(full), marks(half)
+    print(f"breakpoints from {full_start:g} s: {len(full_gaps)} and {len(half_gaps)} gaps")
+    assert full_start == half_start == pytest.approx(strike.LEAD_PS * 1e-12)
+    assert full_gaps == pytest.approx([2e-12] * 25) and half_gaps == pytest.approx([1e-12] * 50)
 
     # no halved snapshot, no check
     missing = {name: value for name, value in snapshots.items() if name != half_name}
@@ -534,3 +560,15 @@ def test_written_stored_state_is_checked_against_its_snapshot(tmp_path):
     with pytest.raises(strike.IntegrityError, match="in the snapshot storing 0, the node is at 0.000 V") as err:
         qcrit.check_deck(DFFH, CORNER, group, tmp_path, "playback", snapshot_records(DFFH, CORNER, 46.08), 50.0)
     names_the_strike(str(err.value))
+
+
+@pytest.mark.parametrize("load, passed", [(46.08, True), (0.72, True), (46.0, False), (-1.0, False), (92.16, False)],
+                         ids=["largest", "smallest", "off_the_index", "negative", "x2_index"])
+def test_written_load_must_be_a_load_of_the_index(load, passed):
+    group = {"node": "MH", "polarity": "101", "output_load_ff": load}
+    print(f"{DFFH.name} group at {load:g} fF: {'read' if passed else 'refused'}")
+    if passed:
+        assert qcrit.group_load(DFFH, group) == load
+        return
+    with pytest.raises(strike.IntegrityError, match="not a load of the cell's index"):
+        qcrit.group_states(DFFH, CORNER, group)

@@ -613,3 +613,42 @@ def test_loaded_output_has_not_turned_at_the_end_of_the_run(loaded_slave):
     if len(crossed):
         print(f"the output passed mid-rail at {t[crossed[0]]:.1f} ps")
     assert abs(out[-1] - out[0]) < vdd / 2
+
+
+# the output's last edge must end before the snapshot's last settle window
+
+@pytest.mark.parametrize("end_ps, passed", [(899.9, True), (900.1, False), (None, False)],
+                         ids=["ends_before", "ends_inside", "never_ends"])
+def test_output_turning_inside_the_last_window_stops(end_ps, passed):
+    snapshots = records()
+    snapshots[1] = {**snapshots[1], "window_start_ps": 900.0,
+                    "output_turn": {"edge": "fall", "cross_ps": 850.0, "start_ps": 820.0, "end_ps": end_ps}}
+    print(f"output's last edge ends at {end_ps} ps, window from 900 ps")
+    if passed:
+        assert held(snapshots).stored == 1
+        return
+    refused(snapshots, "the output's last edge ends at .* not before the last settle window")
+
+
+def test_snapshot_measures_the_output_edge_and_the_largest_mover(tmp_path, monkeypatch):
+    # a write at 100 ps: the output rises from 10% at 104 ps to 90% at 136 ps, a stack node drifts 3 mV a ns
+    t = np.linspace(0.0, 1e-9, 1001)
+    waves = {"time": t, "v(out)": np.interp(t, [0.0, 100e-12, 140e-12, 1e-9], [0.0, 0.0, VDD, VDD]),
+             "v(vdd)": np.full_like(t, VDD), "v(x1.mh)": np.zeros_like(t), "v(x1.n_drift)": 0.2 + 3e-3 * t / 1e-9,
+             "i(vvdd)": np.zeros_like(t)}
+
+    class Plot:
+        names = list(waves)
+
+        def __getitem__(self, name):
+            return waves[name]
+
+    monkeypatch.setattr(strike, "read_raw", lambda path: [Plot()])
+    record = strike.measure_snapshot(tmp_path, pool.Deck("nokit snapshot", "", (), None), window_start_ps=500.0)
+    print(record["output_turn"], record["largest_move"])
+    turn = record["output_turn"]
+    assert turn["edge"] == "rise" and turn["cross_ps"] == pytest.approx(120.0, abs=0.01)
+    assert turn["start_ps"] == pytest.approx(104.0, abs=0.01) and turn["end_ps"] == pytest.approx(136.0, abs=0.01)
+    assert record["largest_move"]["node"] == "x1.n_drift"
+    assert record["largest_move"]["volts"] == pytest.approx(1.5e-3, abs=2e-6)
+    assert set(record["values"]) == {"out", "x1.mh", "x1.n_drift"}
