@@ -14,8 +14,10 @@ the writer, spot points and constraint tightness), the push-out check, the
 Yosys mapping and the timed paths, judged by ``signoff run``, with the
 clock-to-output and constraint decks on ngspice's step control, and the
 critical charge of every storage node of DFFHQNx1 and DFFLQNx2 at all five
-corners with its playback, claims, unseen points and three planted faults
-(the cases found in that work are at the end). Where a fix is not built yet, the row
+corners with its playback, claims, unseen points and three planted faults, and
+the strike bench that starts every strike from a shared snapshot of its held
+state at the largest load of the cell's index (the cases found in that work
+are at the end). Where a fix is not built yet, the row
 names its row in the misses list, and you can follow that row until it is
 removed.
 
@@ -1175,15 +1177,22 @@ Finding of the third reading that binds the critical-charge part
        halved can take the same time points, and the timestep check then
        passes without testing anything.
      - Serious
-     - The strike deck leaves ngspice's default ``chgtol`` and ``trtol`` in
-       place, under which the 1 ps largest step sets the step: the halved
-       run takes about twice the time points (607 against 1183 for
-       DFFHQNx1's MH at ``tt_0p70v_25c``, and 1.9 to 4.2 times at every
-       unit of run AF). Each unit's summary records both counts, and a
-       check whose halved run takes no more time points than the full one
-       fails.
-     - The timestep records of run AF in ``reports/runs.md``, and
-       ``tests/test_qcrit.py::test_timestep_needs_more_time_points_at_half_the_step``.
+     - The strike and snapshot decks now run under step control
+       (``chgtol`` 1e-18, ``trtol`` 0.5, largest step 20 ps) with
+       breakpoints every fifth of a fall constant over the pulse. The
+       halved run halves the largest step, the time step of ``tran`` and
+       the breakpoint spacing, and divides ``trtol`` by four, because the
+       trapezoidal rule's step follows the square root of ``trtol``
+       (halving ``trtol`` alone shrank the steps in the pulse by 0.71 to
+       0.8 times, finding M4). Its snapshot is taken with the same halved
+       limits. The record gives the time points of both strikes, of their
+       pulses and of both snapshots, and a check whose halved strike takes
+       no more points in the run or in the pulse, or whose counts are
+       missing, fails.
+     - The timestep records of run AK in ``reports/runs.md`` (the halved
+       strikes took 1.7 to 1.8 times the points of the run and 1.9 to 2.0
+       times those of the pulse), ``tests/test_qcrit.py::test_timestep_needs_more_time_points_at_half_the_step``
+       and ``tests/test_qcrit.py::test_timestep_check_halves_every_step_limit_on_its_own_snapshot``.
 
 Review of the critical-charge part as built
 -------------------------------------------
@@ -1362,3 +1371,232 @@ Cases found while building the critical-charge part
        the threshold at C VDD / 2.
      - ``tests/test_strike.py::test_bare_capacitor_upsets_at_half_its_charge``
        (0.08% to 0.25% above C VDD / 2).
+
+Fourth reading: the strike bench
+--------------------------------
+
+Findings L1 to L9 of the design review bind the strike bench. L6 and L9
+belong to the timing rows of the next part and are given there. The rows
+B1 to B7 are cases found while building the bench, and M1 to M9 are the
+findings of one fresh reviewer who had only the architecture, the issue and
+the change, worked cases through it and ran small experiments of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1. The bench's output load was not stated
+     - DFFLQNx2's SH read 9 to 11% above the written model with QN
+       unloaded, and 2.93% below it with 5.76 fF.
+     - Serious
+     - The bench drives the largest load of the delay index (46.08 fF
+       for x1 cells, 92.16 fF for x2 cells). Every group and CSV row
+       carries ``ocf_output_load_ff``, the CSV check compares it, and
+       playback and the claims strike at the group's own load.
+     - Run AL (load study) and run AK (the ten units remade, SH 1.1% to
+       8.3% lower), ``tests/test_liberty.py::test_output_load_is_written_and_read_back``,
+       ``tests/test_qcrit_csv.py::test_a_row_of_another_output_load_is_a_problem``,
+       ``tests/test_qcrit.py::test_written_group_is_struck_at_its_own_load``.
+   * - L2. A slow output cannot give the verdict
+     - At ``ss_0p63v_m40c`` with 92.16 fF QN turns hundreds of
+       picoseconds after SH has flipped.
+     - Serious
+     - The verdict reads the struck node and its partner, both within 10%
+       of VDD of a rail at the end; the output is read only before the
+       strike. The storage map names each node's partner, tested on all
+       six cells. The case written to show QN short of mid-rail at the end
+       found it had crossed 166 ps after the strike, and stays as a listed
+       miss (B6).
+     - ``tests/test_strike.py::test_upset_of_a_loaded_slave_is_read_at_node_and_partner``,
+       ``tests/test_strike.py::test_output_is_not_read_at_the_end``,
+       ``tests/test_nodemap.py::test_every_node_has_the_other_node_of_its_loop``.
+   * - L3. A snapshot per bench saves little in CI
+     - Playback and claims strike each group only two or three times.
+     - Serious
+     - The snapshot is keyed by the held state (cell, corner, load, stored
+       value, clock level, data level, step limits) and shared by every
+       node, fall constant, playback, claim and unseen point of that state,
+       four per flip-flop and corner. The gain is measured per CI line.
+     - Run AM (speed study) in ``reports/runs.md``,
+       ``tests/test_qcrit.py::test_take_snapshots_runs_each_state_once_and_keeps_an_error_line``.
+   * - L4. The timestep check would not halve the steps before the strike
+     - A halved strike reading the full-step snapshot moves only the part
+       after the strike, and an unsettled snapshot passes.
+     - Serious
+     - The halved run makes its own snapshot with every limit halved. A
+       snapshot must hold the struck node, its partner and the output
+       within 10% of VDD of their rails and moving by less than 1% of VDD
+       over its last settle window, and the output's last edge must end
+       before that window.
+     - Run AK's timestep records, ``tests/test_strike.py::test_snapshot_still_moving_stops``,
+       ``tests/test_strike.py::test_snapshot_off_its_rail_stops``,
+       ``tests/test_strike.py::test_output_turning_inside_the_last_window_stops``,
+       ``tests/test_strike.py::test_garbled_snapshot_stops``.
+   * - L5. The cache key would not contain the snapshot
+     - A deck that named a snapshot file keeps its text when the file
+       changes.
+     - Serious
+     - The snapshot's voltages are written into the filled strike deck as
+       ``.ic`` lines, so that they are part of its cache key and of the
+       unit's manifest.
+     - ``tests/test_qcrit.py::test_snapshot_value_enters_the_deck_and_its_cache_key``
+       (the node, its partner, the output and an inner node, each moved by
+       1 uV).
+   * - L7. The load study cost 3 to 7 CPU hours as first written
+     - Every node at every load adds six loads to the grid.
+     - Minor
+     - Every node at 10 and 60 ps with the smallest and the largest load,
+       and the whole index only for nodes that move by more than the 1%
+       bisection width (the slave nodes SH), each bisected to 0.1%.
+     - Run AL: 104 bisections in 371 s of ngspice CPU.
+   * - L8. One load per group cannot hold a least found elsewhere
+     - A group whose least charge lies at another load.
+     - Minor
+     - The group is written at the largest load. The study's rule applies
+       to every node at both ends of the index and to every swept load,
+       and a least more than one 0.1% step below the largest load's is
+       listed with both values in the row ``spec:qcrit-least-load`` of
+       ``signoff/pending``, four rows of run AL, 0.14% to 0.20% below.
+       Those groups stay written, because the build does not run the study
+       and their value lies within the 1% width of the written model.
+     - Run AL, ``tests/test_studies.py::test_least_charge_must_lie_at_the_largest_load``.
+   * - B1. A ``uic`` start leaves the devices' own nodes at 0 V
+     - With every node of a snapshot given by ``.ic`` and ``uic``, the
+       BSIM-CMG devices' internal nodes (``#di``, ``#t``), which ``.ic``
+       cannot name, started at 0 V: DFFHQNx1's struck node moved by 0.12 V
+       in the first 5 ps, and a stack node stayed 45 mV off for more than
+       20 ps.
+     - Serious
+     - The strike deck runs without ``uic``. ngspice's operating point
+       holds every named node at its ``.ic`` value, which sets the
+       internal nodes, and releases them at the start: every node then
+       starts within 11 mV of its snapshot value (the largest was a device's
+       internal node), the struck node within 0.06 mV. This departs from the architecture's words (``.ic`` and
+       ``uic``) for the reason given.
+     - Run AI in ``reports/runs.md``.
+   * - B2. Step control stepped over the pulse on a linear node
+     - On the bare 1 fF capacitor the truncation control, which does not
+       see the behavioural source's own current, took 6 to 13 ps steps over
+       a 10 ps pulse, and the charge rule stopped the run.
+     - Serious
+     - The breakpoint source puts a corner on the strike and every fifth
+       of a fall constant over the next five fall constants, so the steps
+       inside the pulse are at most 2 ps at 10 ps.
+     - ``tests/test_strike.py::test_bare_capacitor_upsets_at_half_its_charge``.
+   * - B3. A strike at ``ss_0p63v_m40c`` ran on with steps of 1e-15 s
+     - DFFLQNx2's MS 101 at 10 ps, 80 uA: with a capacitor following the
+       pulse's shape, and again with the breakpoints of B2, the step
+       collapsed about 400 ps into the run where nothing switched, and the
+       run had not ended after 120 s (0.76 s without either).
+     - Serious
+     - ``abstol`` 1e-10 in the strike and snapshot decks, as in the
+       capacitance deck: the same run ends in 0.20 s (1e-11 gave 0.30 s,
+       Gear 0.54 s). The shape capacitor was dropped.
+     - Run AK (every unit whole), run AM (charges against today's decks at
+       the same load).
+   * - B4. The snapshot's wait moves the charge a little
+     - Stack nodes between off devices still drift 15 to 17 mV over the
+       snapshot's last settle window. Twice the wait raised every charge of
+       both flops at ``tt_0p70v_25c`` by 0.07% to 0.27%.
+     - Minor
+     - Every snapshot of a cell and corner waits as long, two settle
+       windows at the largest load, whatever its load, so that the load
+       study compares loads alone (M2). Each snapshot records its largest
+       mover. The written values lie at most 0.27% below those of the
+       longer wait, on the safe side.
+     - Run AP in ``reports/runs.md``.
+   * - B5. The halved snapshot took fewer time points
+     - Before ``trtol`` was quartered, the halved snapshot of DFFLQNx2 at
+       ``ss_0p63v_m40c`` took 1335 points against 1445.
+     - Minor
+     - With every limit halved and ``trtol`` quartered, every halved
+       snapshot of run AK took 1.6 to 1.9 times the points. Snapshot
+       counts are recorded, not judged; the strike's counts are.
+     - Run AK's timestep records.
+   * - B6. The loaded output had crossed by the end (shown)
+     - The case meant to show QN still short of mid-rail at the end of a
+       strike on DFFLQNx2's SH at ``ss_0p63v_m40c`` with 92.16 fF found QN
+       past mid-rail 166 ps after the strike.
+     - Minor
+     - None. The case stays as a listed miss (a strict ``xfail``); the
+       verdict's reason is the architecture's, and the run shows the
+       verdict read at the node and partner.
+     - ``tests/test_strike.py::test_loaded_output_has_not_turned_at_the_end_of_the_run``.
+   * - B7. Master and storage nodes whose least is at the smallest load
+     - Run AL: DFFHQNx1's SS 101, DFFLQNx2's MS 010, SS 101 and SS 010 at
+       10 ps lie 0.14% to 0.20% lower at the smallest load than at the
+       largest.
+     - Minor
+     - Listed as L8 says, in ``spec:qcrit-least-load``.
+     - Run AL.
+   * - M1. The committed units were half migrated (shown)
+     - The flop units carried ``ocf_output_load_ff`` without its
+       ``define``, so ``merge`` refused the headers, and the CSVs lacked
+       the column.
+     - Serious
+     - The ten flop units were remade with ``rewrite --charge`` and
+       published, and the other twenty written again by ``rewrite`` for
+       the new header line.
+     - Run AK, and ``make check`` in run AO.
+   * - M2. The snapshot's wait was sized by the load (shown)
+     - DFFHQNx1's MH 101 at 10 ps read 0.68947 fC with the wait of
+       0.72 fF, 0.69134 fC with that of 46.08 fF, both at 0.72 fF.
+     - Serious
+     - One wait per cell and corner (B4).
+     - Run AL.
+   * - M3. The load study's misses reached no list (shown)
+     - The script printed its misses and exited 1; a point without a
+       result crashed it.
+     - Serious
+     - The rule applies to every node; a missing point is a miss; the
+       misses are listed in ``spec:qcrit-least-load``, and the script's
+       rule has its own tests.
+     - ``tests/test_studies.py``.
+   * - M4. The halved run did not halve the pulse's steps (shown)
+     - With ``trtol`` halved the steps inside the pulse shrank by 0.71 to
+       0.8 times, and the run's time points grew through the tail alone.
+     - Serious
+     - See U1 above: ``trtol`` quartered, breakpoints halved, the pulse's
+       points counted and required to grow.
+     - As U1.
+   * - M5. The snapshot's key left out its measuring code (shown)
+     - A changed node filter in ``measure_snapshot`` kept the same key.
+     - Minor
+     - The snapshot deck names ``strike.py`` among its measuring modules.
+     - ``tests/test_qcrit.py::test_take_snapshots_runs_each_state_once_and_keeps_an_error_line``.
+   * - M6. ``.ic`` on a missing node only warned (shown)
+     - ngspice printed "IC on non-existent node" and ran on with that node
+       free.
+     - Minor
+     - The pool treats that warning as a failed run.
+     - ``tests/test_pool.py::test_failed_run_is_error``.
+   * - M7. The speed study could not fail
+     - It returned 0 whatever the ratios and changes, and added up every
+       cache entry of its folder.
+     - Minor
+     - It empties its folder first, and exits 1 on a line over half of
+       today's cost, a charge changed by more than 0.5% or a point not
+       found.
+     - ``tests/test_studies.py``, run AM.
+   * - M8. The reader took any finite load
+     - ``ocf_output_load_ff : -1`` was read, and playback built a snapshot
+       with it.
+     - Minor
+     - A written load must be a load of the cell's index, else the group's
+       checks stop with a message naming it.
+     - ``tests/test_qcrit.py::test_written_load_must_be_a_load_of_the_index``.
+   * - M9. Smaller gaps
+     - No time-point limit in the strike and snapshot decks; the window is
+       sized by formula; snapshot CPU left out of the figures.
+     - Minor
+     - The window is the clock-to-output deck's settle window at the
+       largest load, and the snapshot measures the output's last edge at
+       the bench load and stops if it ends inside the last settle window.
+       Snapshot CPU enters each unit's charge figures and the studies. The
+       time-point limit is L6, given with the next part.
+     - ``tests/test_strike.py::test_snapshot_measures_the_output_edge_and_the_largest_mover``.

@@ -21,6 +21,12 @@ from ocf import kit
 BUILTIN_MODULES = ("raw.py", "measure.py", "pool.py")
 ENTRY_FIELDS = ("key", "name", "values", "cpu_s")
 TAIL_LINES = 8
+# accepted time points of one analysis, past which ngspice stops it and the run fails: about six times the
+# largest count of the project's runs, 3168 (run AR of reports/runs.md)
+TIME_POINT_LIMIT = 20_000
+ANALYSIS_LINE = re.compile(r"^([ \t]*)(tran|run)\b", re.I | re.M)
+STOPPED_LINE = re.compile(r"^\s*\d+\s*:\s*condition met:\s*stop\s+after\s+(\d+)", re.I)
+ROWS_LINE = re.compile(r"^\s*No\. of Data Rows\s*:\s*(\d+)", re.I)
 
 # ngspice 45 exits 0 after a failed "run" when the control block ends in quit,
 # so the output is scanned as well as the exit code. Patterns are anchored at
@@ -52,6 +58,8 @@ class Result:
     cpu_s: float
     cpu_s_stored: float | None = None
     peak_mb: float = 0.0
+    # the largest count of accepted time points of any analysis the job ran, where it ran
+    time_points: int | None = None
 
 
 @functools.cache
@@ -173,13 +181,36 @@ def _stage(run_dir, deck, osdi):
     (run_dir / "deck.sp").write_text(deck.text)
 
 
+def bounded(text):
+    """The deck with a limit on accepted time points armed before every analysis of its control block, since
+    ngspice clears the limit when a loop resets the circuit."""
+    return ANALYSIS_LINE.sub(lambda m: f"{m.group(1)}stop after {TIME_POINT_LIMIT}\n{m.group(0)}", text)
+
+
+def time_points(output):
+    """The largest count of accepted time points of any analysis in a run's output, an analysis stopped at its
+    limit counting as the limit, or None."""
+    counts = [int(match.group(1)) for line in output if (match := ROWS_LINE.match(line) or STOPPED_LINE.match(line))]
+    return max(counts) if counts else None
+
+
+_largest_points = {}
+
+
 def _simulate(run_dir):
+    """One ngspice run of the folder's deck.sp, under the time-point limit, with its CPU time and peak memory."""
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    (run_dir / "bounded.sp").write_text(bounded((run_dir / "deck.sp").read_text()))
     with open(run_dir / "ngspice.out", "wb") as log:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=environment,
+        process = subprocess.Popen(["ngspice", "-b", "bounded.sp"], cwd=run_dir, env=environment,
                                    stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
+
+    # the job's largest count of time points so far
+    points = time_points((run_dir / "ngspice.out").read_text(errors="replace").splitlines())
+    if points is not None:
+        _largest_points[run_dir] = max(points, _largest_points.get(run_dir, 0))
     return process.returncode, usage.ru_utime + usage.ru_stime, usage.ru_maxrss / 1024
 
 
@@ -191,6 +222,9 @@ def _tail(lines):
 def _failure(output, returncode, expected):
     allowed = [re.compile(pattern) for pattern in expected]
     for line in output:
+        stopped = STOPPED_LINE.match(line)
+        if stopped:
+            return f"ngspice stopped the run at its limit of {stopped.group(1)} accepted time points"
         if FAILURE_LINE.search(line) and not any(pattern.search(line) for pattern in allowed):
             return f"ngspice reported '{line.strip()}' (exit {returncode})"
     if returncode != 0:
@@ -201,13 +235,15 @@ def _failure(output, returncode, expected):
 def _run_one(index, deck, key, cache_dir, run_root, osdi):
     run_dir = run_root / f"w{os.getpid()}"
     _stage(run_dir, deck, osdi)
+    _largest_points.pop(run_dir, None)
     returncode, cpu_s, peak_mb = _simulate(run_dir)
     output = (run_dir / "ngspice.out").read_text(errors="replace").splitlines()
 
     # check the run
     problem = _failure(output, returncode, deck.expected_errors)
     if problem:
-        return index, Result(deck.name, key, None, f"{problem}\n{_tail(output)}", False, cpu_s, peak_mb=peak_mb)
+        return index, Result(deck.name, key, None, f"{problem}\n{_tail(output)}", False, cpu_s, peak_mb=peak_mb,
+                             time_points=_largest_points.get(run_dir))
 
     # measure the run
     try:
@@ -218,10 +254,12 @@ def _run_one(index, deck, key, cache_dir, run_root, osdi):
     except Exception as exc:
         function = getattr(deck.measure, "func", deck.measure)
         error = f"measure {function.__qualname__} failed: {type(exc).__name__}: {exc}\n{_tail(output)}"
-        return index, Result(deck.name, key, None, error, False, cpu_s, peak_mb=peak_mb)
+        return index, Result(deck.name, key, None, error, False, cpu_s, peak_mb=peak_mb,
+                             time_points=_largest_points.get(run_dir))
 
     _store(cache_dir, key, deck.name, values, cpu_s)
-    return index, Result(deck.name, key, values, None, False, cpu_s, peak_mb=peak_mb)
+    return index, Result(deck.name, key, values, None, False, cpu_s, peak_mb=peak_mb,
+                         time_points=_largest_points.get(run_dir))
 
 
 class _DeckCount:
@@ -270,8 +308,13 @@ def run(decks, workers, cache_dir, run_root, progress=None) -> list[Result]:
     if misses:
         parallel = Parallel(n_jobs=workers, backend="loky", return_as="generator_unordered")
         jobs = (delayed(_run_one)(index, deck, key, cache_dir, run_root, osdi) for index, deck, key in misses)
+        record = cache_dir.parent / "reports" / "time_points.jsonl"
+        record.parent.mkdir(parents=True, exist_ok=True)
         for index, result in parallel(jobs):
             results[index] = result
+            with open(record, "a") as stream:
+                stream.write(json.dumps({"name": result.name, "time_points": result.time_points,
+                                         "failed": bool(result.error)}) + "\n")
             if result.error:
                 first = result.error.splitlines()[0]
                 print(f"pool: {result.name} failed: {first}", file=sys.stderr)

@@ -48,6 +48,19 @@ def fine_runs(cells, corner, strikes, loads_of, build, workers):
     return found, cpu_s
 
 
+def least_problem(values, largest, where):
+    """The miss of one strike at one fall constant, given its charge by load: a charge not found, or a least that
+    lies below the largest load's by more than one step of the 0.1% bisection; None where the least is there."""
+    if not values or largest not in values or None in values.values():
+        missing = ", ".join(f"{load:g} fF" for load, value in sorted(values.items()) if value is None)
+        return f"{where}: no critical charge found at {missing or f'the largest load {largest:g} fF'}"
+    least = min(values, key=lambda load: (values[load], -load))
+    if values[least] < values[largest] * (1 - qcrit.FINE_WIDTH):
+        return (f"{where}: least {values[least]:.5g} fC at {least:g} fF, {values[largest]:.5g} fC at the largest "
+                f"load {largest:g} fF")
+    return None
+
+
 def moved(found, cell, node, polarity, small, large):
     """The largest relative move between the two loads over the study's fall constants; a point without a result
     moves without bound, so that its node is swept and listed."""
@@ -122,21 +135,17 @@ def main():
                 values = {load: point["qcrit_fc"] for (c, n, p, load, t), point in found.items()
                           if (c, n, p, t) == (cell.name, entry.node, entry.polarity, tau)}
                 where = f"{cell.name} {entry.node} {entry.polarity} at {tau:g} ps"
+                problem = least_problem(values, loads[-1], where)
+                if problem:
+                    misses.append(problem)
                 if None in values.values():
-                    missing = ", ".join(f"{load:g} fF" for load, value in sorted(values.items()) if value is None)
-                    misses.append(f"{where}: no critical charge found at {missing}")
-                    print(f"| {cell.name} | {entry.node} | {entry.polarity} | {tau:g} | | | | | miss: not found at "
-                          f"{missing} |")
+                    print(f"| {cell.name} | {entry.node} | {entry.polarity} | {tau:g} | | | | | miss |")
                     continue
                 least = min(values, key=lambda load: (values[load], -load))
                 largest = values[loads[-1]]
-                short = values[least] < largest * (1 - qcrit.FINE_WIDTH)
-                if short:
-                    misses.append(f"{where}: least {values[least]:.5g} fC at {least:g} fF, {largest:.5g} fC at the "
-                                  f"largest load {loads[-1]:g} fF")
                 print(f"| {cell.name} | {entry.node} | {entry.polarity} | {tau:g} | {values[loads[0]]:.5g} fC | "
                       f"{largest:.5g} fC | {largest / values[loads[0]] - 1:+.2%} | {values[least]:.5g} fC at "
-                      f"{least:g} fF | {'miss' if short else 'least at the largest load'} |")
+                      f"{least:g} fF | {'miss' if problem else 'least at the largest load'} |")
     for miss in misses:
         print(f"load study: miss: {miss}", file=sys.stderr)
     print(f"load study: {len(found)} bisections, {len(misses)} misses, {cpu_s:.0f} s of ngspice CPU, "

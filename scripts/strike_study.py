@@ -51,6 +51,22 @@ def cache_cpu(build):
     return totals
 
 
+def line_problem(old, new, where):
+    """A CI line whose adopted decks cost more than the goal's share of today's, or that has no CPU time today."""
+    ratio = new / old if old else math.inf
+    return None if ratio <= RATIO_GOAL else f"{where}: new / old {ratio:.2f}, not at most {RATIO_GOAL:g}"
+
+
+def charge_problem(old, new, where):
+    """An unseen point whose charges by today's and the adopted decks differ by more than the bound, or that one
+    of them did not find."""
+    if old is None or new is None:
+        return f"{where}: no charge found by the {'old' if old is None else 'adopted'} decks"
+    if abs(new / old - 1) > CHANGE_BOUND:
+        return f"{where}: {old:.5g} fC by the old decks, {new:.5g} fC by the adopted ones ({new / old - 1:+.2%})"
+    return None
+
+
 def unseen_charges(build):
     rows = json.loads(Path(build, "reports", "unseen.json").read_text())["rows"]
     return {(row["cell"], row["corner"], row["group"], row["tau_fall_ps"]): row["qcrit_fc"] for row in rows}
@@ -123,8 +139,9 @@ def main():
                 old = sum(old_cpu.get((cell, corner, kind), 0.0) for kind in kinds)
                 new = sum(new_cpu.get((cell, corner, kind), 0.0) for kind in kinds)
                 ratio = new / old if old else math.inf
-                if not ratio <= RATIO_GOAL:
-                    problems.append(f"{cell} at {corner}, {line}: new / old {ratio:.2f}, not at most {RATIO_GOAL:g}")
+                problem = line_problem(old, new, f"{cell} at {corner}, {line}")
+                if problem:
+                    problems.append(problem)
                 lines.append(f"cpu_s,{cell},{corner},{line},{old:.1f},{new:.1f},{ratio:.3f}")
                 print(f"| {corner} | {cell} | {line} | {old:.0f} | {new:.0f} | {ratio:.2f} |")
 
@@ -134,12 +151,9 @@ def main():
         cell, corner, group, tau = key
         old, new = old_unseen.get(key), new_unseen.get(key)
         change = None if old is None or new is None else new / old - 1
-        if change is None:
-            problems.append(f"{cell} at {corner}, {group} at {tau:g} ps: no charge found by the "
-                            f"{'old' if old is None else 'adopted'} decks")
-        elif abs(change) > CHANGE_BOUND:
-            problems.append(f"{cell} at {corner}, {group} at {tau:g} ps: {old:.5g} fC by the old decks, {new:.5g} fC "
-                            f"by the adopted ones ({change:+.2%})")
+        problem = charge_problem(old, new, f"{cell} at {corner}, {group} at {tau:g} ps")
+        if problem:
+            problems.append(problem)
         worst = max(worst, abs(change)) if change is not None else worst
         lines.append(f"qcrit_fc,{cell},{corner},{group} at {tau:g} ps,{old},{new},"
                      f"{'' if change is None else f'{1 + change:.5f}'}")

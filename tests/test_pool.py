@@ -185,3 +185,58 @@ def test_two_workers_own_folders(tmp_path):
     for result in results:
         assert Path(result.values["run_dir"]).name == f"w{result.values['pid']}"
         assert (Path(result.values["run_dir"]) / ".spiceinit").read_text().startswith("osdi /")
+
+
+# every analysis runs under the time-point limit
+
+def test_limit_is_armed_before_every_analysis():
+    text = "* title\n.control\nforeach load 1 2\n  tran 1p 1n\n  reset\nend\nrun\n.endc\n.tran 1p 1n\n"
+    bounded = pool.bounded(text)
+    print(bounded)
+    lines = bounded.splitlines()
+    assert lines.count(f"  stop after {pool.TIME_POINT_LIMIT}") == 1 and lines.count(f"stop after {pool.TIME_POINT_LIMIT}") == 1
+    assert lines[lines.index("  tran 1p 1n") - 1] == f"  stop after {pool.TIME_POINT_LIMIT}"
+    assert lines[lines.index("run") - 1] == f"stop after {pool.TIME_POINT_LIMIT}"
+    assert ".tran 1p 1n" in lines and lines[lines.index(".tran 1p 1n") - 1] != f"stop after {pool.TIME_POINT_LIMIT}"
+
+
+LONG_RUN = """a run past the limit
+v1 in 0 pulse(0 1 0 1p 1p 1p 2p)
+r1 in out 1k
+c1 out 0 1f
+.control
+set filetype=binary
+tran 1e-15 1n 0 1e-15
+write long.raw v(out)
+quit 0
+.endc
+.end
+"""
+
+
+def test_run_past_the_limit_fails_and_is_not_cached(tmp_path):
+    # a 1 fs step over 1 ns asks for a million time points
+    deck = rc_deck(tmp_path, "past the limit", text=LONG_RUN)
+    result, = pool.run([deck], 1, tmp_path / "cache", tmp_path / "runs")
+    print(result.error)
+    assert result.values is None and result.name == "past the limit"
+    assert result.error.startswith(f"ngspice stopped the run at its limit of {pool.TIME_POINT_LIMIT} accepted "
+                                   "time points")
+    assert result.time_points == pool.TIME_POINT_LIMIT
+    assert not list((tmp_path / "cache").glob("*.json"))
+    record = [json.loads(line) for line in (tmp_path / "reports" / "time_points.jsonl").read_text().splitlines()]
+    assert record == [{"name": "past the limit", "time_points": pool.TIME_POINT_LIMIT, "failed": True}]
+
+
+def test_run_inside_the_limit_records_its_time_points(tmp_path):
+    result, = pool.run([rc_deck(tmp_path)], 1, tmp_path / "cache", tmp_path / "runs")
+    print(result.time_points)
+    assert result.error is None and 0 < result.time_points < pool.TIME_POINT_LIMIT
+
+
+@pytest.mark.parametrize("output, points", [(["No. of Data Rows : 120", "No. of Data Rows : 3000"], 3000),
+                                            (["No. of Data Rows : 3000", "No. of Data Rows : 120"], 3000),
+                                            (["No. of Data Rows : 120", "1 : condition met: stop  after 5000"], 5000),
+                                            (["no rows here"], None)])
+def test_time_points_are_the_largest_analysis(output, points):
+    assert pool.time_points(output) == points

@@ -26,7 +26,8 @@ def check(*args, **keywords):
 
 
 def current_manifest(cell, corner, build):
-    header_path, _, decks = characterise.unit_decks(cell, corner, build, STRIKES)
+    snapshots = characterise.snapshots_of([(cell, corner)], build, 2, STRIKES)
+    header_path, _, decks = characterise.unit_decks(cell, corner, build, STRIKES, snapshots)
     return manifests.manifest(cell, corner, decks, characterise.GENERATOR, header_path)
 
 
@@ -64,7 +65,8 @@ def test_manifest_names_generator_and_every_deck(tmp_path):
     assert sum("/constraint/" in name for name in document["decks"]) == 16
     assert sum("/qcrit/" in name for name in document["decks"]) == strikes == 8
     assert sum("/timestep/" in name for name in document["decks"]) == 1
-    netlists = {f"strike_{site.terminal}.sp" for site in kit.storage_map(DFFH.name, DFFH.storage_nodes).values()}
+    sites = kit.storage_map(DFFH.name, DFFH.storage_nodes, latches=dict(DFFH.storage)).values()
+    netlists = {f"strike_{site.terminal}_{site.partner_terminal}.sp" for site in sites}
     assert set(document["files"]) == {"model.pm", "cell.sp", "header.lib"} | netlists
     assert all(re.fullmatch(r"[0-9a-f]{64}", value) for value in document["decks"].values())
 
@@ -385,7 +387,7 @@ def test_missing_combinational_arc_needs_its_pending_row(tmp_path):
 def test_committed_text_that_the_writer_would_not_make_fails(tmp_path, cell_name, old, new):
     from test_liberty import constraint_tables, write_unit
     cell, corner = CELLS[cell_name], CORNERS["tt_0p70v_25c"]
-    header_path, header, _ = characterise.unit_decks(cell, corner, tmp_path / "build", STRIKES)
+    header_path, header, _ = characterise.unit_decks(cell, corner, tmp_path / "build")
     lib = tmp_path / f"{cell.name}.lib"
     arc = {"slews": list(timing.SLEWS_PS), "loads": list(timing.loads_ff(cell.drive)),
            **{name: [[10.0 + i + 0.5 * j + k for j in range(7)] for i in range(7)]
@@ -408,7 +410,7 @@ def test_committed_text_that_the_writer_would_not_make_fails(tmp_path, cell_name
 def unit_with_critical_charge(tmp_path, cell_name):
     from test_liberty import QCRIT, constraint_tables
     cell, corner = CELLS[cell_name], CORNERS["tt_0p70v_25c"]
-    _, header, _ = characterise.unit_decks(cell, corner, tmp_path / "build", STRIKES)
+    _, header, _ = characterise.unit_decks(cell, corner, tmp_path / "build")
     arc = {"slews": list(timing.SLEWS_PS), "loads": list(timing.loads_ff(cell.drive)),
            **{name: [[10.0 + i + 0.5 * j + k for j in range(7)] for i in range(7)]
               for k, name in enumerate(liberty.TABLES)}}

@@ -61,7 +61,10 @@ You also need `signoff`, the sign-off command of the machine. It is the project'
 | `python -m ocf --build build/sample rewrite --corner tt_0p70v_25c --cell DFFLQNx2_ASAP7_75t_R` | writes a committed unit again from its values with the current writer, without simulating, as a built unit of the build folder (the planted fault's build) |
 | `python -m ocf --build build/charge rewrite --charge --corner <corners> --cell <cells>` | the same, with the critical charge found again in ngspice and written with the committed timing, the manifest over every deck of the unit and the CSV rows; `publish` then copies them |
 | `python -m ocf qcrit --corner tt_0p70v_25c --cell DFFHQNx1_ASAP7_75t_R --node MH` | the critical-charge jobs of some units alone, printing the charges, with exit code 3 on a broken method rule (the planted faults' own check) |
-| `python -m ocf nodemap` | the strike site of every storage node: schematic device, merged `nfin`, fingers and extracted terminal |
+| `python -m ocf nodemap` | the strike site of every storage node: schematic device, merged `nfin`, fingers and extracted terminal, and the other node of its latch loop |
+| `python scripts/load_study.py` | the load study of the critical charge at `tt_0p70v_25c`: every strike of the flops at 10 and 60 ps with the smallest and the largest load, and the whole index where it moves, into `reports/load_study.csv` (run AL of `reports/runs.md`) |
+| `python scripts/point_study.py [records]` | every clock-to-output and combinational deck of every unit, and the largest count of accepted time points by kind of deck over those runs and the records named (run AR) |
+| `python scripts/strike_study.py --old-tree <checkout> --old-commit <commit>` | the CPU time per CI line of the strike bench against the decks of an earlier commit, and the charges of both at the same load, into `reports/strike_study.csv` (run AM) |
 | `make playback`, `python -m ocf qcrit-csv` | playback and claim tests of every merged library, and the committed CSV against the committed Liberty |
 | `make memory` | peak memory and CPU time of one 49-point clock-to-output deck |
 | `python -m ocf summary --corner ss_0p63v_m40c` | decks, CPU time (all of it, and that of the constraint tables), runs per constraint point and slowest points of the units of the last run |
@@ -87,6 +90,8 @@ Each cell is taken from the kit's `asap7sc7p5t_28_R.sp` together with its `PM_` 
 Where a cell has several entries, each entry's setup and hold groups carry a `when` condition that names every held input, so that a table claims only the side state it was measured at. The logic leaves SI free while D is measured, but the scan mux's stacks do not: with SI's groups under `when : "SE"`, signoff tried D high and found SI's setup 2 ps short (19.38 ps written, the cell still failing at 21.38 ps, at `tt_0p70v_25c`). SDFHx1's D therefore carries `!SE & !SI` and SI `!D & SE`, and the tables of D with SI high and of SI with D high are not built yet (`spec:sdfhx1-side-states` in `signoff/pending`). Its two SE entries carry `!D & SI` and `D & !SI`, and ICGx2's ENA and SE `!SE` and `!ENA`. Table labels and deck names of a pin measured twice carry the held levels, as in `SE_D1_SI0_setup_rising_rise_constraint`.
 
 The decks in `decks/` are templates. One deck reads the model card once and loops over its points in a `.control` block. Each point sets its parameters with `alterparam`, rebuilds the circuit from the parsed deck with `reset` (which processes the model parameters again, but does not read the file again), runs a transient from a `uic` start, writes only the measured vectors to a binary raw file and destroys the plot. A clock-to-output deck holds one slew row of seven loads, so that the decks of a corner spread over the cores.
+
+Every ngspice run of the project has a limit on the accepted time points of each analysis. The job pool arms it before every `tran` and `run` of the deck that ngspice reads (`stop after 20000`, armed again inside a loop, because `reset` clears it), so the limit is job control like the thread count and leaves the filled deck, its cache key and the units' manifests as they are. A run that passes the limit fails with "ngspice stopped the run at its limit of 20000 accepted time points", naming its deck, and is never cached. The limit is about six times the largest count of the project's runs (3168, a push-out deck of SDFHx1, run AR of `reports/runs.md`); `python scripts/point_study.py` runs every delay deck of every unit and gives the largest count by kind of deck from the records `build/*/reports/time_points.jsonl` that every pool writes.
 
 | deck | per point | measured |
 |---|---|---|
@@ -164,7 +169,7 @@ Every strike starts from a snapshot of its held state: the cell, corner, output 
 
 A snapshot is checked for each strike that uses it. The struck node, the other node of its latch loop (its partner, which `python -m ocf nodemap` prints beside the site) and the output must each lie within 10% of VDD of their rails, and each must move by less than 1% of VDD over the snapshot's last settle window. Otherwise the run stops with a message naming the cell, corner, node and polarity.
 
-`decks/strike.sp` runs one strike. It writes the snapshot's voltages into the deck as `.ic` lines, so that they are part of the deck's text, its cache key and the unit's input manifest. The deck runs without `uic`, and ngspice's operating point holds every node at its snapshot value, which also sets the BSIM-CMG devices' own internal nodes (a `uic` start left those at 0 V and moved the struck node by 0.12 V in its first 5 ps). The clock and data inputs are held at their levels. The pulse starts 10 ps after the start, and the run ends five fall constants and one recovery window after the strike, the settle window at the cell's smallest load. The pulse is a behavioural current source in series with a zero-volt source, so that its current is saved. ngspice's truncation control picks the steps as in the clock-to-output decks (`chgtol` 1e-18, `trtol` 0.5, largest step 20 ps), with a time point on the strike.
+`decks/strike.sp` runs one strike. It writes the snapshot's voltages into the deck as `.ic` lines, so that they are part of the deck's text, its cache key and the unit's input manifest. The deck runs without `uic`, and ngspice's operating point holds every node at its snapshot value, which also sets the BSIM-CMG devices' own internal nodes (a `uic` start left those at 0 V and moved the struck node by 0.12 V in its first 5 ps, run AI of `reports/runs.md`). The clock and data inputs are held at their levels. The pulse starts 10 ps after the start, and the run ends five fall constants and one recovery window after the strike, the settle window at the cell's smallest load. The pulse is a behavioural current source in series with a zero-volt source, so that its current is saved. ngspice's truncation control picks the steps as in the clock-to-output decks (`chgtol` 1e-18, `trtol` 0.5, largest step 20 ps). It does not see the source's own current, so a breakpoint source puts a time point on the strike and breaks the steps over the next five fall constants into pieces of a fifth of a fall constant or less. `abstol` is 1e-10 A, because at ngspice's default (1 pA, the leakage of a 7 nm device) a strike on DFFLQNx2 at `ss_0p63v_m40c` ran on with steps of 1e-15 s where nothing switched.
 
 Every strike is judged by one rule, in the grid, the timestep check, playback and the claim tests. It is an upset when the stored state has flipped at the end of the run, read at the struck node and at its partner. The output follows the latch through a stage whose delay grows with the load, so it is read before the strike, where it must show the stored state, and not for the verdict. A strike near the critical charge can leave the latch resolving for long, so a node or partner more than 10% of VDD from either rail at the end, or a node and partner that disagree, has not settled, and the same strike runs again with 4 and then 16 recovery windows. A strike still unsettled after that is an error of its point. The stored state of a node and polarity is the one whose snapshot holds the node at the polarity's level, and each strike is checked before it counts.
 
@@ -184,7 +189,7 @@ For each cell, corner, node and polarity one job runs the five fall constants in
 
 The written model is the table of charge against fall constant, read piecewise linear between grid points and never extrapolated. The job then plays it back at the unseen fall constant of the last interval (50 ps): a strike at the model value plus 5% (or 0.05 fC, whichever is larger) must upset, and one at the model value minus it must not. A node and polarity is written only when all five points are found and its playback passes. Otherwise it is left out of the library and listed in `signoff/pending` as `qcrit:<cell>/<corner>/<node>/<polarity>`, with the points that missed (out of reach: no upset up to 50 fC; non-monotonic; or the playback).
 
-The time step is checked on the first strike of each cell at each corner, at the smallest fall constant: the critical charge is bisected to 0.1% with the step limits as set and again with every one of them halved (the largest step, `trtol` and the time step of `tran`), from a snapshot of its own taken with the same halved limits. The check passes only when the move plus 0.2% is below 2% and the halved strike takes more time points than the other, since under step control a smaller limit alone may leave the steps as they were. The unit's summary records both results and the number of accepted time points of both strikes and both snapshots. A unit whose check fails writes no critical charge.
+The time step is checked on the first strike of each cell at each corner, at the smallest fall constant: the critical charge is bisected to 0.1% with the step limits as set and again with every one of them halved (the largest step, the time step of `tran` and the spacing of the pulse's breakpoints) and `trtol` divided by four, since the trapezoidal rule's step follows its square root, from a snapshot of its own taken with the same halved limits. The check passes only when the move plus 0.2% is below 2% and the halved strike takes more time points than the other, over the whole run and over the pulse's five fall constants, since under step control a smaller limit alone may leave the steps as they were. The unit's summary records both results and the number of accepted time points of both strikes, of their pulses and of both snapshots. A unit whose check fails writes no critical charge.
 
 ### Liberty and CSV
 

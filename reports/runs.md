@@ -510,6 +510,127 @@ By fall constant, the worst errors are +2.12% at 15 ps (DFFLQNx2 SS 101 at `ss_0
 
 The hand calculation of `tests/test_strike.py` (a bare 1 fF capacitor read through a comparator at half the supply) gave 0.3509 and 0.3503 fC against 0.35 fC at 0.7 V, and 0.2506 and 0.2502 fC against 0.25 fC at 0.5 V, at 10 and 60 ps (bound 1%).
 
+## Strike bench (runs AI to AQ)
+
+The strike bench starts every strike from a snapshot of its held state at the largest load of the cell's index, reads the verdict at the struck node and its partner, and runs under step control with breakpoints over the pulse (the README, "The strike bench"). These runs chose its form, remade the ten flop units with it and measured it against the decks of commit 1562f12 ("today's decks" below).
+
+| run | command | source | cores | wall time | CPU time |
+|---|---|---|---|---|---|
+| AI | an ad hoc script (not kept) that took a snapshot of DFFHQNx1 at `tt_0p70v_25c` with every node saved, loaded it into a strike deck with `.ic` and ran 100 ps without a pulse, with and without `uic` | this change before review | 1 | seconds | under 1 s a run |
+| AJ | an ad hoc script (not kept) that bisected DFFHQNx1's MH and SH, both polarities, at 10 and 60 ps and 0.72 fF to 0.1%, with the largest step at 1 ps (fixed) and at 20 ps (step control) | this change before review, without breakpoints over the pulse or `abstol` | 8 | 2 min | per run below |
+| AK | `python -m ocf --build build/remake rewrite --charge --corner <all five> --cell DFFHQNx1_ASAP7_75t_R DFFLQNx2_ASAP7_75t_R --workers 6`, then `publish` at each corner | this change as committed, less the time-point limit of `pool.py`, which runs no strike differently | 6, with a helper's ngspice runs on two more | 3 min 52 s | 1,274 s of ngspice CPU in 5,469 strike runs (below) |
+| AL | `python scripts/load_study.py --workers 7` | this change as committed, less the time-point limit | 7 | 67 s | 371 s of ngspice CPU in 104 bisections, the snapshots included |
+| AM | `python scripts/strike_study.py --old-tree <checkout of 1562f12> --old-commit 1562f12 --workers 7` | today's decks of commit 1562f12 against this change | 7, with a helper's ngspice runs on two more | 28 min | per CI line below |
+| AN | `python -m ocf --build build/unseen unseen --workers 7` on the committed units of run AK | this change as committed | 7 | 2 min 39 s | 861 s of ngspice CPU, the snapshots included (run AG2 took 31 min 57 s on 6 cores) |
+| AP | an ad hoc script (not kept) that bisected every strike of both flops at `tt_0p70v_25c` to 0.1% at 10 and 60 ps at the largest load, with the snapshot waiting two and four settle windows after the data input turns | this change as committed, less the time-point limit | 8 | 2 min | not kept |
+| AQ | an ad hoc script (not kept) that ran the unseen points of run AM at `tt_0p70v_25c` and 0.72 fF with the adopted decks three ways: as committed, with the snapshot timed as today's decks time their strike (1.5 settle windows of the smallest load), and with ngspice's default `abstol` | this change as committed, less the time-point limit | 8 | 1 min | not kept |
+
+Run AI: with `uic`, the BSIM-CMG devices' own internal nodes, which `.ic` cannot name, started at 0 V; the struck node moved by 0.12 V in the first 5 ps and a stack node stayed 45 mV off for more than 20 ps. Without `uic`, the operating point held every named node at its `.ic` value, and every node started within 11 mV of the snapshot (the largest a device's internal node), the struck node within 0.06 mV (review B1).
+
+Run AJ: step control agreed with the fixed 1 ps step within one step of the 0.1% bisection (0.068%) at every point, at 0.10 to 0.35 s a run against 0.19 to 1.66 s. On the bare capacitor of the hand calculation it then stepped over the 10 ps pulse (review B2), so the deck gained breakpoints every fifth of a fall constant over the pulse; a capacitor following the pulse's shape, tried first, made a strike at `ss_0p63v_m40c` run on with 1e-15 s steps, which `abstol` 1e-10 ends (review B3).
+
+### Remade flop units (run AK)
+
+Every unit was written whole: 80 groups of eight nodes and polarities per unit, each with its claim, every in-job playback passed, and no `qcrit:` row. The strike runs count the searches, the monotonicity strikes, the in-job playback and the timestep check's two bisections; the CPU time includes the unit's snapshots (four, and two more at the halved limits).
+
+| corner | cell | strike runs | ngspice CPU (s) | of it snapshots (s) | timestep: charge as set / halved (fC), move | time points as set / halved | snapshot points as set / halved |
+|---|---|---|---|---|---|---|---|
+| `ff_0p77v_125c` | DFFHQNx1 | 552 | 117 | 3.4 | 0.85681 / 0.85681, 0.000% | 202 / 352 (pulse 128 / 246) | 373 / 622 |
+| `ff_0p77v_125c` | DFFLQNx2 | 553 | 127 | 3.9 | 0.8845 / 0.8845, 0.000% | 203 / 357 (pulse 129 / 249) | 455 / 781 |
+| `ss_0p63v_125c` | DFFHQNx1 | 547 | 117 | 4.0 | 0.527 / 0.527, 0.000% | 209 / 369 (pulse 124 / 237) | 547 / 953 |
+| `ss_0p63v_125c` | DFFLQNx2 | 541 | 128 | 6.1 | 0.54514 / 0.54477, 0.068% | 211 / 373 (pulse 127 / 242) | 757 / 1390 |
+| `ss_0p63v_m40c` | DFFHQNx1 | 547 | 132 | 4.1 | 0.54699 / 0.54699, 0.000% | 221 / 389 (pulse 127 / 242) | 557 / 978 |
+| `ss_0p63v_m40c` | DFFLQNx2 | 543 | 138 | 6.3 | 0.55897 / 0.55859, 0.068% | 225 / 389 (pulse 129 / 240) | 775 / 1419 |
+| `tt_0p50v_25c` | DFFHQNx1 | 538 | 122 | 4.1 | 0.39982 / 0.39982, 0.000% | 210 / 371 (pulse 125 / 237) | 534 / 947 |
+| `tt_0p50v_25c` | DFFLQNx2 | 548 | 140 | 6.0 | 0.40858 / 0.4083, 0.068% | 207 / 372 (pulse 121 / 239) | 747 / 1374 |
+| `tt_0p70v_25c` | DFFHQNx1 | 552 | 121 | 3.5 | 0.69181 / 0.69181, 0.000% | 203 / 358 (pulse 126 / 248) | 381 / 623 |
+| `tt_0p70v_25c` | DFFLQNx2 | 548 | 133 | 4.1 | 0.71128 / 0.71128, 0.000% | 203 / 361 (pulse 126 / 249) | 456 / 778 |
+
+Run AF made the same units with today's decks in 15,461 s of ngspice CPU over 5,655 strike runs, so the bench costs 12 times less per unit.
+
+### Charges before and after (runs AF and AK)
+
+Each group's charge of run AK (at the largest load) against run AF (today's decks at the smallest load), at the five fall constants. The slave node SH loses charge with the load, as the load study shows: -1.1% to -8.3%, the most at 10 ps and at the x2 cell. The other nodes moved by -1.1% to +2.2%, within one step of each run's 1% bisection added to the longer wait of the snapshot (run AQ).
+
+| corner | SH, both flops, both polarities | MH, MS and SS |
+|---|---|---|
+| `tt_0p70v_25c` | -6.8% to -2.1% | +0.0% to +1.1% |
+| `ss_0p63v_m40c` | -5.8% to -1.1% | +0.0% to +1.1% |
+| `ss_0p63v_125c` | -8.3% to -2.7% | -1.1% to +1.1% |
+| `ff_0p77v_125c` | -8.3% to -2.1% | -0.5% to +1.1% |
+| `tt_0p50v_25c` | -5.3% to -1.1% | +0.0% to +2.2% |
+
+### Load study (run AL)
+
+`scripts/load_study.py` bisects every strike of both flops at `tt_0p70v_25c` to 0.1% at 10 and 60 ps with the smallest and the largest load, and at every load of the index where the two ends differ by more than the grid's 1% width. It writes every bisection to `reports/load_study.csv`. SH of both flops, and only SH, moved by more than 1% and was swept over the index. Its charge falls with the load and levels off at the largest loads, so its least is at the largest load everywhere:
+
+| cell | SH 101, 10 ps | SH 010, 10 ps | SH 101, 60 ps | SH 010, 60 ps |
+|---|---|---|---|---|
+| DFFHQNx1 (0.72 to 46.08 fF) | 0.8166 to 0.77776 fC (-4.76%) | 0.90694 to 0.86731 fC (-4.37%) | 1.6924 to 1.6494 fC (-2.54%) | 2.0819 to 2.0331 fC (-2.34%) |
+| DFFLQNx2 (1.44 to 92.16 fF) | 1.0511 to 0.97111 fC (-7.61%) | 1.1494 to 1.0669 fC (-7.18%) | 1.9681 to 1.886 fC (-4.17%) | 2.374 to 2.2826 fC (-3.85%) |
+
+The master nodes moved by -0.67% to +0.14% between the two ends, and SS by 0.00% to +0.20%. Four rows have their least at the smallest load by more than one 0.1% step: DFFHQNx1's SS 101 at 10 ps (0.93816 fC at 0.72 fF, 0.94006 fC at 46.08 fF), and DFFLQNx2's MS 010 (1.4537 against 1.4557 fC), SS 101 (1.0321 against 1.0342 fC) and SS 010 (1.0476 against 1.049 fC), all at 10 ps. They stand in `signoff/pending` as `spec:qcrit-least-load`. Only `tt_0p70v_25c` was studied.
+
+Run AP: a snapshot that waits four settle windows instead of two raised every charge by +0.07% to +0.27% and halved the largest mover (from 15 to 17 mV to 7 mV over the last settle window, a stack node between two off devices). The written values therefore lie up to 0.27% below those of the longer wait (review B4).
+
+### Unseen points (run AN)
+
+Each committed group's model against the critical charge found by direct bisection to 0.1% at 15, 25 and 50 ps at the group's own load, the search started from the model value; a positive error is a model that claims more charge than the cell needs. Bound 5% or 0.05 fC.
+
+| corner | points | worst error | median of the errors' size | outside the bound |
+|---|---|---|---|---|
+| `tt_0p70v_25c` | 48 | +1.16% | 0.14% | 0 |
+| `ss_0p63v_m40c` | 48 | +1.43% | 0.14% | 0 |
+| `ss_0p63v_125c` | 48 | +1.84% | 0.14% | 0 |
+| `ff_0p77v_125c` | 48 | +1.02% | 0.14% | 0 |
+| `tt_0p50v_25c` | 48 | +1.71% | 0.20% | 0 |
+
+By fall constant the worst errors are +1.84% at 15 ps (DFFLQNx2 SS 101 at `ss_0p63v_125c`, 0.8888 fC modelled against 0.8727 fC found), +0.68% at 25 ps and +0.34% at 50 ps, each with a median of 0.14%. 184 of the 240 errors are positive, 29 negative and 27 read zero at the 0.1% width; the straight line between 10 and 20 ps lies above a charge that bends downward there, as in run AG2.
+
+### Speed study (run AM)
+
+`scripts/strike_study.py` ran today's decks (a checkout of commit 1562f12) and then the adopted ones, each from an empty cache, on both flops at `tt_0p70v_25c` and `ss_0p63v_m40c`, and wrote `reports/strike_study.csv`. The CI lines are a unit's charge grid with its timestep check (and, for the adopted decks, its snapshots), the playback of its eight groups at 50 ps, and its claims; today's decks ran at today's load (the smallest), the adopted ones at the largest. A helper's ngspice runs used up to two more cores during the run.
+
+| corner | cell | CI line | today's decks, CPU s | adopted decks, CPU s | adopted / today |
+|---|---|---|---|---|---|
+| `tt_0p70v_25c` | DFFHQNx1 | charge grid | 794 | 109 | 0.14 |
+| `tt_0p70v_25c` | DFFHQNx1 | playback | 28 | 5 | 0.19 |
+| `tt_0p70v_25c` | DFFHQNx1 | claims | 24 | 3 | 0.11 |
+| `tt_0p70v_25c` | DFFLQNx2 | charge grid | 643 | 118 | 0.18 |
+| `tt_0p70v_25c` | DFFLQNx2 | playback | 20 | 6 | 0.28 |
+| `tt_0p70v_25c` | DFFLQNx2 | claims | 17 | 3 | 0.17 |
+| `ss_0p63v_m40c` | DFFHQNx1 | charge grid | 2398 | 107 | 0.04 |
+| `ss_0p63v_m40c` | DFFHQNx1 | playback | 86 | 6 | 0.07 |
+| `ss_0p63v_m40c` | DFFHQNx1 | claims | 68 | 3 | 0.04 |
+| `ss_0p63v_m40c` | DFFLQNx2 | charge grid | 1972 | 119 | 0.06 |
+| `ss_0p63v_m40c` | DFFLQNx2 | playback | 59 | 7 | 0.12 |
+| `ss_0p63v_m40c` | DFFLQNx2 | claims | 54 | 3 | 0.06 |
+
+Every line costs at most 0.28 of today's, below the goal of a half and the aim of a third. Wall time on 7 workers: today's decks 968 s for the grids, 65 s for playback and claims and 495 s for the unseen points, the adopted ones 90, 10 and 41 s.
+
+Both sides then found the critical charge of the same committed groups at 15 and 50 ps by direct bisection to 0.1%, at the same load (the smallest, where today's decks found the committed values): 64 points. The adopted decks read +0.20% to +1.09% higher (median +0.48%), and 32 points lie more than 0.5% above, so the script exits 1. Run AQ names the reason: with the snapshot timed as today's decks time their strike, the adopted decks agree with today's within -0.14% to +0.05% (median -0.05%) at all 32 points of `tt_0p70v_25c`, and ngspice's default `abstol` changes no point. The difference is the longer wait before the strike, over which stack nodes between off devices settle further (run AP), not the snapshot, the verdict or the step control.
+
+## Time-point limit (run AR)
+
+| run | command | source | cores | wall time | CPU time |
+|---|---|---|---|---|---|
+| AR | `python scripts/point_study.py` (every clock-to-output and combinational deck of every unit of the cell list and corner specs), then `python -m ocf stale`, `python -m ocf pushout` (every cell at `tt_0p70v_25c` from `lib/`) and `python -m ocf paths` (every corner), and the records of runs AM and AN | this change, with the limit at 200,000 | 6 to 8 | 6 min 33 s, 2 min 12 s, 1 min and 26 s | 2,215 s user for the point study |
+
+The largest count of accepted time points in one analysis, by kind of deck (each pool's record `reports/time_points.jsonl`):
+
+| kind of deck | largest count | job |
+|---|---|---|
+| push-out check | 3168 | SDFHx1 at `tt_0p70v_25c`, D hold of the rising edge |
+| capacitance | 2879 | DFFHQNx1 at `ss_0p63v_125c`, CLK |
+| clock-to-output | 2447 | DLLx2 at `ss_0p63v_m40c`, clock slew 160 ps |
+| timed path | 2156 | `gate_dffl_sdfh` at `tt_0p70v_25c` |
+| D to Q, CLK to GCLK | 1882 | DLLx2 at `ss_0p63v_m40c`, slew 160 ps |
+| snapshot | 1474 | DFFLQNx2 at `ss_0p63v_m40c`, halved limits |
+| constraint trials (spot points and tightness) | 899 | SDFHx1 at `ss_0p63v_m40c` |
+| strikes (timestep, unseen, grid, playback, claims) | 428, 299, 286, 234 and 221 | DFFLQNx2 and DFFHQNx1 at `ss_0p63v_m40c` and `tt_0p50v_25c` |
+
+The limit is 20,000, about six times the largest count. The constraint rows of a full characterisation were not run here.
+
 ## Figures
 
 | figure | value | bound | run |
