@@ -1600,3 +1600,63 @@ the change, worked cases through it and ran small experiments of its own.
        Snapshot CPU enters each unit's charge figures and the studies. The
        time-point limit is L6, given with the next part.
      - ``tests/test_strike.py::test_snapshot_measures_the_output_edge_and_the_largest_mover``.
+
+Timing rows: L6 and L9
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L6. A remedy for the collapsing step covered the timing trials only
+     - DLLx2's trials that capture 0 at ``ss_0p63v_m40c`` took about 35 s
+       each, one SDFHx1 trial ran 40 minutes, and the path through DLLx2,
+       the push-out deck, the spot points and the strikes reach the same
+       states.
+     - Serious
+     - Every ngspice run is bounded: the pool arms ``stop after 20000``
+       before every analysis of the deck that ngspice reads, and a run that
+       passes it fails with a message naming its deck and is never cached.
+       The limit is armed by the pool, not written into the templates, so
+       that the filled decks and the units' manifests stay as they are; it
+       is about six times the largest count of the project's runs. The
+       remedy, ``abstol=1e-11``, is a cell's ``options`` at a corner in
+       ``cells.toml``, which every deck of that cell at that corner sets
+       (delay, capacitance, constraint and clock-gate trials, push-out
+       check, snapshot and strike, and the timed paths through the cell).
+     - ``tests/test_pool.py::test_run_past_the_limit_fails_and_is_not_cached``,
+       ``tests/test_deck.py::test_options_follow_the_title_and_none_leave_the_text``,
+       ``tests/test_paths.py::test_path_sets_the_options_of_its_cells``,
+       runs AR, AS and AU in ``reports/runs.md``.
+   * - L9. A 0.5 ps bound on remade tables equals the bisection width
+     - A remedy that moves the boundary by 0.05 ps can move the passing
+       end by a whole step.
+     - Minor
+     - SDFHx1 at ``ss_0p63v_m40c`` was remade with the remedy, its rows
+       bisected from the same starts as before. 238 of its 240 committed
+       constraint values came out the same, two moved by 0.43 ps, less
+       than one step (D's setup of the falling edge at data and clock slew
+       320 ps, 3.0007 to 2.5721 ps, and SE's hold of the rising edge with
+       D low and SI high at 80 ps, -14.5747 to -14.146 ps); delays and
+       slews moved by at most 0.029% and the capacitances not at all.
+     - Run AU in ``reports/runs.md``.
+   * - N1. The kit note names the wrong drifting node of DLLx2
+     - The note names the node between MM9 and MM8, which MM8 holds at
+       1 nV; the node that drifts is pu1 (``N_13_1``), between MM3 and MM1,
+       and pd2 sits between two off devices.
+     - Minor
+     - The run record names the nodes; the note lies outside the project.
+     - Run AS.
+   * - N2. SDFHx1's side states are not built
+     - D is measured with SI low only and SI with D low only.
+     - Serious
+     - Not built in this part: the tables of D with SI high and SI with D
+       high at five corners, with their ``sdf_cond``, need SDFHx1 made again
+       at every corner. ``spec:sdfhx1-side-states`` stays in
+       ``signoff/pending``.
+     - ``signoff/pending``.

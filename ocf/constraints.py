@@ -101,6 +101,8 @@ class Bench:
     captured: int
     pin: str | None = None
     held: tuple | None = None
+    # the output load, the smallest of the index where none is given
+    load: float | None = None
 
     @property
     def data(self):
@@ -117,7 +119,7 @@ class Bench:
 
     @property
     def load_ff(self):
-        return timing.loads_ff(self.cell.drive)[0]
+        return timing.loads_ff(self.cell.drive)[0] if self.load is None else self.load
 
     @property
     def settle(self):
@@ -164,7 +166,7 @@ class Bench:
         clock_levels = {} if self.gate else {"CLOCK_IDLE": spice_number(idle), "CLOCK_ACTIVE": spice_number(active)}
         renamed = timing.held_ports(cell, self.data, {cell.clock: "clk", self.data: "d", cell.output: "out"},
                                     self.entry.held)
-        return fill("gate" if self.gate else "constraint", {
+        return fill("gate" if self.gate else "constraint", options=cell.deck_options(corner.name), values={
             **keep,
             **clock_levels,
             "PLAN": plan,
@@ -312,12 +314,13 @@ def _reference(trials, text=None):
         trials.reference_ps = verdict.delay_ps
 
 
-def row_deck(cell, corner, netlist, thresholds, table, clock_slew, data_slews=SLEWS_PS, start=0.0):
-    """One job: the points of one table row, each bracket started from the one before."""
+def row_deck(cell, corner, netlist, thresholds, table, clock_slew, data_slews=SLEWS_PS, start=0.0, load=None):
+    """One job: the points of one table row, each bracket started from the one before, at the smallest load of
+    the index or the load given."""
     if {thresholds.input_rise, thresholds.input_fall} != {50.0}:
         raise MeasureError("the constraint deck places its edges by their 50% crossings, "
                            f"not the library's {thresholds.input_rise}/{thresholds.input_fall}%")
-    benches = [Bench(cell, corner, thresholds, s, clock_slew, table.captured, table.pin, table.held)
+    benches = [Bench(cell, corner, thresholds, s, clock_slew, table.captured, table.pin, table.held, load)
                for s in data_slews]
     what = "data" if len(cell.constrained_pins) == 1 else table.data(cell)
     if cell.pin_label(table.entry(cell)) != table.data(cell):
@@ -328,7 +331,8 @@ def row_deck(cell, corner, netlist, thresholds, table, clock_slew, data_slews=SL
     first = benches[0]
     text, _ = trial_text(first.template(plan), first, first.generous_ps())
     measure = partial(measure_row, benches=tuple(benches), table=table, plan=plan, start=start)
-    return pool.Deck(name=f"{cell.name}/{corner.name}/constraint/{table.deck_label(cell)}_clock{clock_slew:g}",
+    at = "" if load is None else f"_load{load:g}"
+    return pool.Deck(name=f"{cell.name}/{corner.name}/constraint/{table.deck_label(cell)}_clock{clock_slew:g}{at}",
                      text=text, files=timing._deck_files(netlist, corner), measure=measure,
                      measure_modules=CONSTRAINTS_MODULES, points=len(benches))
 

@@ -15,8 +15,18 @@ def template_path(name):
     return DECK_DIR / f"{name}.sp"
 
 
-def fill(name, values):
-    """The template with every <<KEY>> replaced; a missing or unused key is an error."""
+def with_options(text, options):
+    """The deck with the cell's own ngspice options right after its title line, where a setting the deck makes
+    for itself later in its text still wins; no options leave the text as it is."""
+    if not options:
+        return text
+    title, _, rest = text.partition("\n")
+    return f"{title}\n* this cell's own options at this corner\n.options {options}\n{rest}"
+
+
+def fill(name, values, options=""):
+    """The template with every <<KEY>> replaced, and the cell's own options; a missing or unused key is an
+    error."""
     path = template_path(name)
     if not path.is_file():
         raise DeckError(f"deck template not found: {path}")
@@ -28,7 +38,7 @@ def fill(name, values):
     unused = set(values) - wanted
     if unused:
         raise DeckError(f"{path.name}: no placeholder for {', '.join(sorted(unused))}")
-    return PLACEHOLDER.sub(lambda m: str(values[m.group(1)]), text)
+    return with_options(PLACEHOLDER.sub(lambda m: str(values[m.group(1)]), text), options)
 
 
 def spice_number(value):

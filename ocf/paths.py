@@ -25,6 +25,7 @@ PATH_DIR = ROOT / "paths"
 STA_TEMPLATE = PATH_DIR / "sta.tcl"
 PATHS_MODULE = Path(__file__).resolve()
 CORNER_SPECS = (ROOT / "corners" / "reference.toml", ROOT / "corners" / "default.toml")
+CELLS_FILE = ROOT / "cells.toml"
 
 BOUND = 0.10
 # the project's own bound on one stage's delay, loose enough for the tables' 5% and tight enough that a stage
@@ -413,11 +414,25 @@ def watched(spec):
     return nets
 
 
-def spice_deck(spec, corner, thresholds, cells_file):
+def path_options(spec, cells, corner_name):
+    """The ngspice options that the path's cells set for their decks at a corner, which its own deck sets too;
+    two cells that set one option to different values are an error."""
+    settings = {}
+    for name in spec.cells:
+        cell = cells.get(name)
+        for item in (cell.deck_options(corner_name).split() if cell else ()):
+            option, value = item.split("=", 1)
+            if settings.setdefault(option, value) != value:
+                raise PathError(f"{spec.source}: its cells set {option} to {settings[option]} and {value} at "
+                                f"{corner_name}")
+    return " ".join(f"{option}={value}" for option, value in sorted(settings.items()))
+
+
+def spice_deck(spec, corner, thresholds, cells_file, options=""):
     """The ngspice deck of the path at a corner, measured by measure_path."""
     times = schedule(spec)
     vectors = " ".join(f"v({node(net)})" for net in watched(spec))
-    text = deck.fill("path", {
+    text = deck.fill("path", options=options, values={
         "PATH": spec.name,
         "CORNER": corner.name,
         "TEMP": deck.spice_number(corner.temp),
@@ -920,7 +935,7 @@ def corner_library(libs, corner_name):
     return Path(libs) / f"ocf_{corner_name}.lib"
 
 
-def plan_corner(corner, path_specs, libs, build, cells_files):
+def plan_corner(corner, path_specs, libs, build, cells_files, cells=None):
     """Time every path at one corner in OpenSTA, and the ngspice deck of each path, by path name."""
     lib_path = corner_library(libs, corner.name)
     if not lib_path.is_file():
@@ -946,7 +961,8 @@ def plan_corner(corner, path_specs, libs, build, cells_files):
         run_sta(script, log)
 
         # and plan the same netlist of the kit's cells in ngspice
-        plans[spec.name] = (read_report(log), spice_deck(spec, corner, thresholds, cells_files[spec.name]))
+        plans[spec.name] = (read_report(log), spice_deck(spec, corner, thresholds, cells_files[spec.name],
+                                                         path_options(spec, cells or {}, corner.name)))
     return lib_path, plans
 
 
@@ -1040,7 +1056,7 @@ def verdict(corner_name, rows, stages=()):
     return passed, f"paths: {corner_name}: worst whole-path error {', '.join(parts)}: {status}"
 
 
-def check(corners, path_specs, libs, build, workers=0):
+def check(corners, path_specs, libs, build, workers=0, cells=None):
     """Every path at every corner; prints the figures and returns whether all corners passed."""
     build = Path(build)
     netlists = build / "paths" / "netlists"
@@ -1058,7 +1074,7 @@ def check(corners, path_specs, libs, build, workers=0):
     for corner in corners:
         print(f"paths: {corner.name}: timing {', '.join(spec.name for spec in path_specs)}", file=sys.stderr)
         try:
-            lib_path, plans = plan_corner(corner, path_specs, libs, build, cells_files)
+            lib_path, plans = plan_corner(corner, path_specs, libs, build, cells_files, cells)
         except (PathError, kit.KitError, liberty.LibertyError, deck.DeckError, OSError) as err:
             errors[corner.name] = str(err)
             continue
@@ -1119,7 +1135,8 @@ def command(args):
         chosen = [corner for corner in corners if not args.corner or corner.name in args.corner]
         path_specs = read_paths(args.paths or default_paths())
         libs = args.libs or Path(args.build) / "lib"
-        passed = check(chosen, path_specs, libs, args.build, args.workers)
+        cells = {cell.name: cell for cell in specs.read_cells(CELLS_FILE)}
+        passed = check(chosen, path_specs, libs, args.build, args.workers, cells)
     except (PathError, specs.SpecError, kit.KitError, liberty.LibertyError, OSError) as err:
         print(f"paths: error: {err}", file=sys.stderr)
         return 1

@@ -92,7 +92,7 @@ def deck(cell, corner, netlist, table, offset_ps, label):
     idle, active = (0.0, vdd) if cell.constraint_edge == "rise" else (vdd, 0.0)
     rail = vdd if out_edge == "rise" else 0.0
     near = rail - NEAR_FRACTION * vdd if out_edge == "rise" else rail + NEAR_FRACTION * vdd
-    text = fill("pushout", {
+    text = fill("pushout", options=cell.deck_options(corner.name), values={
         **_common(cell, corner, table, old, new, times),
         "CLOCK_IDLE": spice_number(idle),
         "CLOCK_ACTIVE": spice_number(active),
@@ -116,7 +116,7 @@ def _gate_deck(cell, corner, netlist, table, offset_ps, label):
     vdd = corner.vdd
     times = _times(cell, corner, offset_ps, late)
     ramp_clock = CLOCK_SLEW_PS / 0.8
-    text = fill("pushout_gate", {
+    text = fill("pushout_gate", options=cell.deck_options(corner.name), values={
         **_common(cell, corner, table, old, new, times),
         "FALL_AT": spice_number(times["fall"] * 1e-12),
         "FALL_START": spice_number((times["fall"] - ramp_clock / 2) * 1e-12),

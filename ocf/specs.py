@@ -135,6 +135,12 @@ class Cell:
     next_state: str = ""
     # (node, latch) pairs: the schematic's storage nodes, each with the latch that holds it
     storage: tuple = ()
+    # (corner, ngspice options) pairs: options that every deck of the cell at that corner sets
+    options: tuple = ()
+
+    def deck_options(self, corner_name):
+        """The ngspice options of every deck of the cell at a corner, or an empty string."""
+        return dict(self.options).get(corner_name, "")
 
     @property
     def constrained_pins(self):
@@ -355,7 +361,7 @@ def read_cells(path):
     for index, table in enumerate(tables):
         try:
             cell = Cell(**{**table, "constrained": _constrained(path, index, table.get("constrained", [])),
-                           "storage": _storage(path, index, table)})
+                           "storage": _storage(path, index, table), "options": _options(path, index, table)})
         except TypeError as err:
             raise SpecError(f"{path}: cell {index + 1}: {err}") from None
         if cell.kind not in KINDS:
@@ -399,6 +405,19 @@ def read_cells(path):
 
 
 LATCHES = {"flip-flop": ("master", "slave"), "latch": ("latch",), "clock-gate": ("latch",)}
+OPTION = re.compile(r"[a-z]+=[0-9.eE+-]+")
+
+
+def _options(path, index, table):
+    """The cell's ngspice options by corner name, each a list of name=number settings."""
+    options = table.get("options", {})
+    if not isinstance(options, dict):
+        raise SpecError(f"{path}: cell {index + 1}, key 'options' must be a table of corner names")
+    for corner, text in options.items():
+        if not isinstance(text, str) or not text.split() or not all(OPTION.fullmatch(item) for item in text.split()):
+            raise SpecError(f"{path}: cell {index + 1}, key 'options', corner {corner}: {text!r} is not a list of "
+                            "name=number ngspice options")
+    return tuple(sorted(options.items()))
 
 
 def _storage(path, index, table):

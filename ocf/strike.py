@@ -142,7 +142,7 @@ class HeldState:
 
     def deck(self, netlist):
         clock, data, turn, stop = self.events()
-        text = fill("snapshot", {
+        text = fill("snapshot", options=self.cell.deck_options(self.corner.name), values={
             "CELL": self.cell.name, "HELD": self.describe(), "NETLIST": "cell.sp",
             "TEMP": spice_number(self.corner.temp), "VDD": spice_number(self.corner.vdd),
             "LOAD": spice_number(self.load_ff * 1e-15), "CLOCK": _pwl(clock, self.corner.vdd),
@@ -254,7 +254,7 @@ class Bench:
         cell, corner = self.cell, self.corner
         state = HeldState(cell, corner, self.load_ff, self.stored, self.clock, self.step_ps)
         source, sink = ("hit", "vss") if self.polarity == "101" else ("vdd", "hit")
-        return fill("strike", {
+        return fill("strike", options=cell.deck_options(corner.name), values={
             **{key: f"<<{key}>>" for key in TRIAL_KEYS},
             **step_limits(self.step_ps),
             "PLAN": plan,

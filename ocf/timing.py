@@ -117,7 +117,7 @@ def _deck_files(cell_netlist, corner):
 def clk2q_deck(cell, corner, cell_netlist, thresholds, slews, loads, label):
     scale = settle_scale(corner)
     idle, active = (0.0, corner.vdd) if cell.active_edge == "rise" else (corner.vdd, 0.0)
-    text = fill("clk2q", {
+    text = fill("clk2q", options=cell.deck_options(corner.name), values={
         "CELL": cell.name,
         "TEMP": spice_number(corner.temp),
         "VDD": spice_number(corner.vdd),
@@ -235,7 +235,7 @@ def comb_deck(cell, corner, cell_netlist, thresholds, slews, loads, label):
     pin, held = comb_arc(cell)
     scale = settle_scale(corner)
     renamed = {other: rail(level) for other, level in held.items()}
-    text = fill("comb", {
+    text = fill("comb", options=cell.deck_options(corner.name), values={
         "CELL": cell.name,
         "TEMP": spice_number(corner.temp),
         "VDD": spice_number(corner.vdd),
@@ -293,7 +293,7 @@ def measure_comb(run_dir, deck, *, points, settles, vdd, thresholds):
 def pincap_deck(cell, corner, cell_netlist, pin, side_pin, load):
     settle = settle_ps(corner)
     stop = pincap_times(settle)["stop"]
-    text = fill("pincap", {
+    text = fill("pincap", options=cell.deck_options(corner.name), values={
         "CELL": cell.name,
         "PIN": pin,
         "TEMP": spice_number(corner.temp),

@@ -1,8 +1,10 @@
 """Timed paths against ngspice"""
 
+import dataclasses
 import re
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -14,7 +16,7 @@ from ocf.specs import read_corner_files
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "paths"
 SPEC = ROOT / "paths" / "gate_dffh_dhl_dffl.toml"
-SECOND = CASES / "gate_dffl_dll_dffh.toml"
+SECOND = ROOT / "paths" / "gate_dffl_dll_dffh.toml"
 TT = {c.name: c for c in read_corner_files(paths.CORNER_SPECS)}["tt_0p70v_25c"]
 LAUNCH = "DFFHQNx1_ASAP7_75t_R"
 
@@ -360,3 +362,17 @@ def test_stage_gate_refuses_what_it_cannot_judge():
         paths.stage_gate([stage(0.0, 10.0)])
     with pytest.raises(paths.PathError, match="cannot be compared"):
         paths.stage_gate([{**stage(20.0, 10.0), "sta_stage_ps": float("nan")}])
+
+
+# the ngspice options of a path's cells
+
+def test_path_sets_the_options_of_its_cells(tmp_path):
+    from ocf import specs
+    cells = {cell.name: cell for cell in specs.read_cells(paths.CELLS_FILE)}
+    spec = SimpleNamespace(source="nokit.toml", cells=["DFFHQNx1_ASAP7_75t_R", "DLLx2_ASAP7_75t_R"])
+    assert paths.path_options(spec, cells, "ss_0p63v_m40c") == "abstol=1e-11"
+    assert paths.path_options(spec, cells, "tt_0p70v_25c") == ""
+    clash = {**cells, "DFFHQNx1_ASAP7_75t_R": dataclasses.replace(cells["DFFHQNx1_ASAP7_75t_R"],
+                                                                   options=(("ss_0p63v_m40c", "abstol=1e-10"),))}
+    with pytest.raises(paths.PathError, match="abstol to"):
+        paths.path_options(spec, clash, "ss_0p63v_m40c")

@@ -462,7 +462,8 @@ SCAN_KIND = 'kind = "flip-flop"\n' + FLOP_STORAGE
 
 def test_scan_flop_reads_as_listed(tmp_path):
     flop, scan = specs.read_cells(write(tmp_path, FLOP + "\n" + SCAN, "cells.toml"))
-    assert scan == listed("SDFHx1_ASAP7_75t_R")
+    # the listed cell also sets its own options at one corner, which the test's copy leaves out
+    assert scan == dataclasses.replace(listed("SDFHx1_ASAP7_75t_R"), options=())
     assert flop.next_state == ""
 
 
@@ -687,3 +688,22 @@ def test_unparsable_or_missing_strike_spec_fails(tmp_path, cells):
     with pytest.raises(specs.SpecError, match="file not found") as err:
         specs.read_strikes(tmp_path / "nokit.toml", cells)
     assert str(tmp_path / "nokit.toml") in str(err.value)
+
+
+# a cell's own ngspice options at a corner
+
+def test_cell_options_are_read_by_corner():
+    cells = {cell.name: cell for cell in specs.read_cells(ROOT / "cells.toml")}
+    print({name: cell.options for name, cell in cells.items() if cell.options})
+    assert cells["DLLx2_ASAP7_75t_R"].deck_options("ss_0p63v_m40c") == "abstol=1e-11"
+    assert cells["DLLx2_ASAP7_75t_R"].deck_options("tt_0p70v_25c") == ""
+    assert cells["DFFHQNx1_ASAP7_75t_R"].deck_options("ss_0p63v_m40c") == ""
+
+
+@pytest.mark.parametrize("options", ['"abstol=1e-11"', '["abstol=1e-11"]', '{nokit = ""}', '{nokit = "abstol"}',
+                                     '{nokit = "abstol=1e-11; trtol=7"}', '{nokit = 3}'],
+                         ids=["not_a_table", "a_list", "empty", "no_value", "garbled", "not_text"])
+def test_garbled_cell_options_fail(tmp_path, options):
+    text = FLOP + f"options = {options}\n"
+    with pytest.raises(specs.SpecError, match="key 'options'"):
+        specs.read_cells(write(tmp_path, text, "cells.toml"))

@@ -1,6 +1,7 @@
 """Study script tests"""
 
 import importlib.util
+import json
 from pathlib import Path
 
 import pytest
@@ -63,3 +64,29 @@ def test_an_unseen_point_that_moves_past_half_a_percent_misses(old, new, missed)
     problem = STRIKE_STUDY.charge_problem(old, new, "nokit point")
     print(f"{old} fC against {new} fC: {problem}")
     assert (problem is not None) is missed
+
+
+# the point study's largest count by kind of deck
+
+POINT_STUDY = load("point_study")
+
+
+@pytest.mark.parametrize("counts", [(120, 3168), (3168, 120)], ids=["larger_last", "larger_first"])
+def test_largest_count_is_kept_by_kind(tmp_path, counts):
+    record = tmp_path / "time_points.jsonl"
+    lines = [{"name": f"nokit/tt/clk2q/slew{k}", "time_points": points, "failed": False} for k, points in enumerate(counts)]
+    lines.append({"name": "nokit/tt/pincap/D", "time_points": None, "failed": True})
+    record.write_text("".join(json.dumps(line) + "\n" for line in lines))
+    found = POINT_STUDY.largest([record])
+    print(found)
+    assert found == {"clk2q": (3168, f"nokit/tt/clk2q/slew{counts.index(3168)}", str(record))}
+
+
+@pytest.mark.parametrize("text", ["not json\n", '{"name": "nokit/tt/clk2q/slew5"}\n'], ids=["garbled", "no_count"])
+def test_garbled_or_missing_point_record_fails(tmp_path, text):
+    record = tmp_path / "time_points.jsonl"
+    record.write_text(text)
+    with pytest.raises(SystemExit, match="cannot be read"):
+        POINT_STUDY.largest([record])
+    with pytest.raises(SystemExit, match="no record"):
+        POINT_STUDY.largest([tmp_path / "nokit.jsonl"])

@@ -63,6 +63,7 @@ You also need `signoff`, the sign-off command of the machine. It is the project'
 | `python -m ocf qcrit --corner tt_0p70v_25c --cell DFFHQNx1_ASAP7_75t_R --node MH` | the critical-charge jobs of some units alone, printing the charges, with exit code 3 on a broken method rule (the planted faults' own check) |
 | `python -m ocf nodemap` | the strike site of every storage node: schematic device, merged `nfin`, fingers and extracted terminal, and the other node of its latch loop |
 | `python scripts/load_study.py` | the load study of the critical charge at `tt_0p70v_25c`: every strike of the flops at 10 and 60 ps with the smallest and the largest load, and the whole index where it moves, into `reports/load_study.csv` (run AL of `reports/runs.md`) |
+| `python scripts/constraint_load_study.py` | one grid point of every constraint table at `tt_0p70v_25c` with the smallest and the largest load, into `reports/constraint_load.csv` (run AT) |
 | `python scripts/point_study.py [records]` | every clock-to-output and combinational deck of every unit, and the largest count of accepted time points by kind of deck over those runs and the records named (run AR) |
 | `python scripts/strike_study.py --old-tree <checkout> --old-commit <commit>` | the CPU time per CI line of the strike bench against the decks of an earlier commit, and the charges of both at the same load, into `reports/strike_study.csv` (run AM) |
 | `make playback`, `python -m ocf qcrit-csv` | playback and claim tests of every merged library, and the committed CSV against the committed Liberty |
@@ -77,7 +78,7 @@ While it runs, `make` prints the points done of the points planned for each cell
 
 The flip-flops have no reset, and signoff's benches start from an operating point. At `ss_0p63v_m40c` that operating point converges only from a given power-up state, so `signoff/ocf.toml` sets `start` on one latch node of each flop (the state that Liberty calls 0). DFFLQNx2 still does not converge there, so its logic and arcs items at that corner stand in `signoff/pending` as `tool:` rows, and `tests/test_standin.py` checks its logic and tables at that corner with a `uic` run measured by ngspice `.measure` (5% or 2 ps at a grid point and between grid points). Its setup and hold there are held by the tightness check of `python -m ocf stale` alone.
 
-ICGx2 at `ss_0p63v_m40c` has the same trouble (the operating point of signoff's bench does not converge), so its logic and arcs items are `tool:` rows too, with the spot points and the tightness check of `python -m ocf stale` in their place. DLLx2 at `ss_0p63v_m40c` is not characterised yet (its row in `signoff/pending` gives the reason), so the library of that corner holds five cells.
+ICGx2 at `ss_0p63v_m40c` has the same trouble (the operating point of signoff's bench does not converge), so its logic and arcs items are `tool:` rows too, with the spot points and the tightness check of `python -m ocf stale` in their place. DLLx2 at `ss_0p63v_m40c`, characterised with its own `abstol` (see the cell list below), passes signoff's liberty, logic and arcs items there (run AV of `reports/runs.md`).
 
 The locked specification file `signoff/ocf.limits.toml` is a copy of the shared lock. `scripts/copy-lock.sh` copies it again, and `signoff run` fails its lock check when the two differ.
 
@@ -85,7 +86,7 @@ The locked specification file `signoff/ocf.limits.toml` is a copy of the shared 
 
 Each cell is taken from the kit's `asap7sc7p5t_28_R.sp` together with its `PM_` parasitic subcircuits. Devices are renamed with an `N` prefix and lose their `W` parameter, because the BSIM-CMG model is loaded through OSDI (`bsimcmg.osdi`) and takes `nfin`.
 
-`cells.toml` lists the cells. A cell names its clock, its active edge (for a latch the opening edge, whose clock-to-output arc is written), its data and output pins and its drive. A flip-flop whose stored state is not its data pin gives it as `next_state`, a Liberty expression (SDFHx1: `(SE & SI) | (!SE & D)`). A cell with more than one constrained input lists them under `constrained`, each with the inputs held while it is measured. ICGx2 holds SE low while ENA is measured and ENA low while SE is measured, because SE matters only while ENA is low. SDFHx1 holds SE low and SI low while D is measured, SE high and D low while SI is measured, and measures SE twice, once with D low and SI high and once with D high and SI low, because SE matters only where D and SI differ. In the second pair a rising SE stores 0, so the trial expects the output edge of the stored state, not of the pin's level. A held input is tied to its rail in every deck of that pin, capacitance included (the first entry of a pin measured twice). An entry whose pin does not change the stored state under its held levels, an entry named twice, or a `next_state` on another kind of cell stops the run with a message naming the file and cell.
+`cells.toml` lists the cells. A cell names its clock, its active edge (for a latch the opening edge, whose clock-to-output arc is written), its data and output pins and its drive. A flip-flop whose stored state is not its data pin gives it as `next_state`, a Liberty expression (SDFHx1: `(SE & SI) | (!SE & D)`). A cell with more than one constrained input lists them under `constrained`, each with the inputs held while it is measured. ICGx2 holds SE low while ENA is measured and ENA low while SE is measured, because SE matters only while ENA is low. SDFHx1 holds SE low and SI low while D is measured, SE high and D low while SI is measured, and measures SE twice, once with D low and SI high and once with D high and SI low, because SE matters only where D and SI differ. In the second pair a rising SE stores 0, so the trial expects the output edge of the stored state, not of the pin's level. A held input is tied to its rail in every deck of that pin, capacitance included (the first entry of a pin measured twice). A cell may give ngspice options for a corner under `options`; every deck of the cell at that corner sets them after its title line, so a setting the deck makes for itself later still wins, and a timed path sets those of its cells. DLLx2 and SDFHx1 set `abstol=1e-11` at `ss_0p63v_m40c`, where at ngspice's default (1 pA) Newton kept failing while a node between two off devices drifted and the steps fell to 2e-17 s (run AS of `reports/runs.md`). An entry whose pin does not change the stored state under its held levels, an entry named twice, or a `next_state` on another kind of cell stops the run with a message naming the file and cell.
 
 Where a cell has several entries, each entry's setup and hold groups carry a `when` condition that names every held input, so that a table claims only the side state it was measured at. The logic leaves SI free while D is measured, but the scan mux's stacks do not: with SI's groups under `when : "SE"`, signoff tried D high and found SI's setup 2 ps short (19.38 ps written, the cell still failing at 21.38 ps, at `tt_0p70v_25c`). SDFHx1's D therefore carries `!SE & !SI` and SI `!D & SE`, and the tables of D with SI high and of SI with D high are not built yet (`spec:sdfhx1-side-states` in `signoff/pending`). Its two SE entries carry `!D & SI` and `D & !SI`, and ICGx2's ENA and SE `!SE` and `!ENA`. Table labels and deck names of a pin measured twice carry the held levels, as in `SE_D1_SI0_setup_rising_rise_constraint`.
 
@@ -128,7 +129,7 @@ This push-out rule keeps a written setup away from the edge of capture failure, 
 
 `signoff run` judges the written setup and hold at one grid point of each table: the cell must work just past the written value (signoff tries it 2 to 5 ps on the safe side) and be disturbed about 30% short of it. Every such item passed at every corner where signoff can simulate (36 items in runs H and L of `reports/runs.md`), so `signoff/ocf.toml` needs no `[models] differs`, and the project's tightness check still runs the two trials at the written value and 1 ps short of it. signoff compares constraints with the kit's tables only roughly and reports their median difference at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_constraints_pct`, 14.7% in run L) without judging it, because the kit's definition of setup and hold is not known.
 
-The tables are 4x4, `index_1` the data slew (`constrained_pin_transition`) and `index_2` the clock slew (`related_pin_transition`), both 5, 20, 80 and 320 ps, at the smallest load of the cell's index. `rise_constraint` belongs to the rising data edge. A setup trial of the rising edge captures 1 from a stored 0, and a hold trial of the rising edge captures 0 from a stored 1 while the late rising edge must not get through. One job runs a row of four data slews at one clock slew. Its first bracket starts at 0 ps, each later one at the result of the point before, and the bracket grows in steps of 10 ps (scaled with the settle window of the corner) in either direction, at most 12 steps, then halves at most 10 times to 0.5 ps. The written value is the passing end. After the bisection, one trial a step above the passing end must pass and one a step below the failing end must fail, otherwise the point is reported as non-monotonic. A bracket that does not close, a bisection that does not reach 0.5 ps, a non-monotonic point or a trial that ngspice cannot run leaves its table out of the library with a row in `signoff/pending` that names both ends or the error, and the rest of the row goes on. Written values are rounded up to 0.1 fs, so that a written value never lies below the passing end. So does a grid point where setup plus hold of the same data edge is negative, which leaves out both tables of that edge.
+The tables are 4x4, `index_1` the data slew (`constrained_pin_transition`) and `index_2` the clock slew (`related_pin_transition`), both 5, 20, 80 and 320 ps. Constraint trials drive the smallest load of the cell's delay index, and Liberty's constraint tables have no load axis, so the written values hold for that load: the criterion's reference delay grows with the load, and a setup or hold found at the largest load can differ by several picoseconds (`reports/constraint_load.csv`, run AT of `reports/runs.md`). `rise_constraint` belongs to the rising data edge. A setup trial of the rising edge captures 1 from a stored 0, and a hold trial of the rising edge captures 0 from a stored 1 while the late rising edge must not get through. One job runs a row of four data slews at one clock slew. Its first bracket starts at 0 ps, each later one at the result of the point before, and the bracket grows in steps of 10 ps (scaled with the settle window of the corner) in either direction, at most 12 steps, then halves at most 10 times to 0.5 ps. The written value is the passing end. After the bisection, one trial a step above the passing end must pass and one a step below the failing end must fail, otherwise the point is reported as non-monotonic. A bracket that does not close, a bisection that does not reach 0.5 ps, a non-monotonic point or a trial that ngspice cannot run leaves its table out of the library with a row in `signoff/pending` that names both ends or the error, and the rest of the row goes on. Written values are rounded up to 0.1 fs, so that a written value never lies below the passing end. So does a grid point where setup plus hold of the same data edge is negative, which leaves out both tables of that edge.
 
 The job pool runs the decks with joblib, one ngspice thread per run and one run folder per worker. Results are cached under `build/cache/` by the SHA-256 of the filled deck, the contents of the model card, the cell netlist and `bsimcmg.osdi`, the ngspice version and the measuring modules, so a changed measurement reruns its decks.
 

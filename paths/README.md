@@ -1,6 +1,6 @@
 # Timed paths
 
-A timed path is a small netlist of written cells that OpenSTA times from the merged library of a corner and ngspice simulates from the kit's extracted cells. `gate_dffh_dhl_dffl.toml` and `gate_dffl_sdfh.toml` are the paths that CI checks at every corner. CLK drives ICGx2 with ENA tied high and SE tied low, and GCLK clocks DFFHQNx1, DHLx1 and DFFLQNx2. DFFHQNx1 launches on the rising edge, its QN passes through DHLx1 while the latch is transparent in the same high phase, and DFFLQNx2 captures the latch's Q on the falling edge. `gate_dffl_sdfh.toml` is the second: DFFLQNx2 launches on the falling edge of GCLK and SDFHx1, with SE and SI tied low, captures its QN on the next rising edge.
+A timed path is a small netlist of written cells that OpenSTA times from the merged library of a corner and ngspice simulates from the kit's extracted cells. `gate_dffh_dhl_dffl.toml`, `gate_dffl_dll_dffh.toml` and `gate_dffl_sdfh.toml` are the paths that CI checks at every corner. CLK drives ICGx2 with ENA tied high and SE tied low, and GCLK clocks DFFHQNx1, DHLx1 and DFFLQNx2. DFFHQNx1 launches on the rising edge, its QN passes through DHLx1 while the latch is transparent in the same high phase, and DFFLQNx2 captures the latch's Q on the falling edge. `gate_dffl_dll_dffh.toml` is its falling-edge twin through the latch transparent while the clock is low: DFFLQNx2 launches on the falling edge, its QN passes through DLLx2 in the same low phase, and DFFHQNx1 captures on the rising edge. `gate_dffl_sdfh.toml` is the third: DFFLQNx2 launches on the falling edge of GCLK and SDFHx1, with SE and SI tied low, captures its QN on the next rising edge.
 
 You run the check with `python -m ocf paths --corner tt_0p70v_25c` (or a list of corners). It reads `build/lib/ocf_<corner>.lib`, so the corner must be merged first. Every `*.toml` in this folder is a path of the check, and `--paths` names other spec files.
 
@@ -34,4 +34,4 @@ The stage arrivals, their errors and the endpoint slack are printed beside the j
 | `[[instance]]` | `name`, `cell`, `pins` | one cell, its pins mapped to nets, or to `"0"` and `"1"` to tie them |
 | `[[endpoint]]` | `pin`, `output` | the capturing flop's data pin, on the net of the last stage, and its output, which must switch after the capture edge |
 
-Every cell of a path must be in the library of every corner checked. `tests/cases/paths/gate_dffl_dll_dffh.toml` is the falling-edge twin of the checked path through DLLx2, and it can join this folder once DLLx2 is written at every corner.
+Every cell of a path must be in the library of every corner checked.

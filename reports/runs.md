@@ -210,6 +210,25 @@ Two further levers were measured and not adopted.
 
 A constraint trial is therefore not five times cheaper at every corner. At the typical and fast corners the 2 ps step of run G already cost about 1 s per trial, and what remains is ngspice's start-up and the four edges of the trial (the write pulse, the data and clock ramps and the output), which the step control resolves finely. At the slow and low-supply corners the long settle windows dominated the 2 ps runs, and there the trial is 2.5 to 6 times cheaper.
 
+## CI on 2 cores (run AO)
+
+`env HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a fresh clone of commit 5021fc9 (the strike bench, the remade flop units and the time-point limit), with run AU and signoff and study runs on cores 2 to 7 for most of it. It exited 0, and `make check` took 1622 s (27 min 2 s).
+
+| step | wall time | user time |
+|---|---|---|
+| install (venv) | 29 s | 25 s |
+| tests (956 passed, 2 expected failures) | 217 s | 218 s |
+| sample DFFHQNx1, whole (timing, constraints, six snapshots, critical charge of 8 groups, timestep check) | 303 s | 583 s |
+| stale, 29 units (manifests with the snapshots and strike decks, text, spot points, tightness) | 344 s | 635 s |
+| push-out, DFFHQNx1 from the sample | 11 s | 18 s |
+| push-out, DFFLQNx2, DHLx1, DLLx2, ICGx2 and SDFHx1 from `lib/` at `tt_0p70v_25c` | 193 s | 379 s |
+| Yosys mapping, five corners | 8 s | 6 s |
+| timed paths, five corners | 63 s | 119 s |
+| playback and claims, 80 groups and 80 claims at five corners (160 jobs) | 58 s | 106 s |
+| `signoff run`, with four planted faults | 386 s | 741 s |
+
+Against run AH, the sample fell from 927 s to 303 s and playback and claims from 483 s to 58 s, and the whole of `make check` from 3160 s to 1622 s. `signoff run` ended SIGNOFF OPEN: rebuilt passed (the sample's Liberty, critical charge and output load included, equals the committed one), faults passed 4 of 4, and liberty, logic and arcs failed only on their rows in `signoff/pending`. The misses of the sample equal its committed rows, playback and every claim passed at every corner, the stale check passed all 29 units, and the CSV check found no difference.
+
 ## CI on 2 cores (run AH)
 
 `env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone of commit e51c4c7 (this part before the disagreement rule of review Q12 and the 0.1% width of the unseen points), with run AG on cores 2 to 7 for most of it. It exited 0, and `make check` took 3160 s (52 min 40 s).
@@ -630,6 +649,91 @@ The largest count of accepted time points in one analysis, by kind of deck (each
 | strikes (timestep, unseen, grid, playback, claims) | 428, 299, 286, 234 and 221 | DFFLQNx2 and DFFHQNx1 at `ss_0p63v_m40c` and `tt_0p50v_25c` |
 
 The limit is 20,000, about six times the largest count. The constraint rows of a full characterisation were not run here.
+
+## Slow trials at `ss_0p63v_m40c` (run AS)
+
+| run | command | source | cores | wall time | CPU time |
+|---|---|---|---|---|---|
+| AS | ad hoc scripts (not kept) that filled single trials of DLLx2's and SDFHx1's constraint rows at `ss_0p63v_m40c` with the project's code, ran them with and without ngspice options, at most two at a time and each stopped at 600 s, and ran one full row of each through `row_deck` and `measure_row` | this change before the per-cell options | 2 | about 40 min | not kept |
+
+The trials of DLLx2 that capture 0 share a quiet stretch with CLK low before the measured edge. In one (hold of the rising data edge, clock slew 80 ps) ngspice took 3,067 of its 3,745 time points between 1,720 and 1,824 ps, with a median step of 1.2 fs and the smallest 1.9e-17 s, against 9 points at a 10 ps median for a trial that captures 1; it cost 16.5 s and 119,389 Newton iterations against 0.4 s. Three quarters of those steps were exactly twice the one before and the rest a quarter, a 32nd or a 256th of it: the step doubles until Newton fails and is then cut, and about 1,020 failed solutions of 100 iterations each made up 86% of the iterations. The truncation error never limited the step. At -40 C the supply and input currents are a few pA and move by 1 to 7 pA from step to step, the size of ngspice's default `abstol` (1 pA). The node that drifts is pu1 (extracted `N_13_1`, 0.199 V falling to 0.1876 V), between MM3 (gate D, off) and MM1 (gate clkb); pd2 (`N_11_1`, 0.1636 V) sits between two off devices. In SDFHx1's SE row at clock slew 80 ps the trial at 59.585048011 ps was still running at 600 s, and a copy cut at 2.3 ns took 124 s with 8,687 points between 2.2 and 2.3 ns (median step 1.15 fs); the floating nodes there are net0167 and net0141 of the scan input stage.
+
+| option | DLLx2 crawling trial, CPU s / points / iterations | 29 DLLx2 capture-0 trials: CPU s, largest delay change | SDFHx1 crawling trial, CPU s | 20 SDFHx1 trials: largest delay change, changed verdicts |
+|---|---|---|---|---|
+| none | 16.5 / 3,745 / 119,389 | 581 | over 600 (stopped) | one ran 81 s |
+| `abstol=1e-11` | 0.27 / 527 / 1,788 | 11.2, 0.015 ps | 0.77 | 0.003 ps, none |
+| `abstol=1e-10` | 0.26 / 521 / 1,721 | 11.2, 0.012 ps | 0.84 | 0.368 ps, none |
+| `vntol=1e-4` | 1.00 / 622 / 5,710 | 33.3, 0.020 ps | 2.4 | 0.015 ps, none |
+| `rshunt=1e12` | 0.95 / 624 / 6,014 | 37.4, 0.004 ps | 1.9 | 0.033 ps, none; one trial took 43 s |
+| Gear, `maxord=2` | 1.08 / 778 / 7,744 | 45.2, 0.070 ps | not run | 0.037 ps; two trials stopped at 300 s |
+| `trtol=7` | 0.16 / 319 / 1,022 | 6.8, 0.41 ps | 0.49 | 1.81 ps, three |
+| `chgtol=1e-16` | 0.13 / 259 / 804 | 4.8, 0.35 ps | 0.38 | 0.31 ps, two |
+
+`abstol=1e-11` was adopted, for every deck of DLLx2 and SDFHx1 at `ss_0p63v_m40c` (`options` in `cells.toml`). In the full DLLx2 row all four values stayed the same and the references moved by at most 0.015 ps, while its CPU time fell from 969 s to 17.9 s. Two committed SDFHx1 columns at clock slew 80 ps came out the same to 1e-4 ps. Normal trials moved by at most 0.003 ps, and the clock-to-output and D-to-Q decks at slews 80 and 320 ps by at most 0.041 ps (0.036%).
+
+## DLLx2 and SDFHx1 at `ss_0p63v_m40c` (runs AU and AV)
+
+| run | command | source | cores | wall time | CPU time |
+|---|---|---|---|---|---|
+| AV | `signoff run signoff/ocf.toml --only liberty,logic,arcs -v` under `taskset -c 2-7`, on the libraries merged from `lib/` after run AU | this change | 6 | 2 min 35 s | 746 s user |
+| AU | `python -m ocf --build build/finish characterise --corner ss_0p63v_m40c --cell DLLx2_ASAP7_75t_R SDFHx1_ASAP7_75t_R --workers 6` under `taskset -c 2-7`, then `publish` and `misses --write` | this change, with `abstol=1e-11` in every deck of both cells at that corner | 6 | 8 min 59 s | DLLx2 347 s of ngspice CPU (283 s constraints, 11.36 runs a point), SDFHx1 2,778 s (2,669 s constraints, 11.45 runs a point) |
+
+In run AV DLLx2 at `ss_0p63v_m40c` passed all 26 of its liberty, logic and arcs items, its four setup and hold items among them (for example its setup of the falling edge: 36.87 ps written at clock slew 5 ps and data slew 80 ps, the cell working at 38.97 ps and disturbed at 25.81 ps), and liberty, logic and arcs failed only on the `tool:` rows of DFFLQNx2, ICGx2 and SDFHx1 there.
+
+Both units were written whole, with no miss: DLLx2 at `ss_0p63v_m40c` for the first time, and SDFHx1 with the row `SE_D1_SI0_setup_rising_fall_constraint` that run W could not finish. The trial of that row at 59.585 ps, which ran over 40 minutes in run W, took under a second. Against the committed SDFHx1 unit of run W, bisected from the same starts, 238 of the 240 constraint values are the same, and two moved by 0.43 ps, less than one 0.5 ps step: D's setup of the falling edge at data and clock slew 320 ps (3.0007 to 2.5721 ps) and SE's hold of the rising edge with D low and SI high at 80 ps (-14.5747 to -14.146 ps). The clock-to-output tables moved by at most 0.029% (a fall transition, 73.7384 to 73.7171 ps) and the capacitances not at all, since the capacitance deck sets its own `abstol` of 1e-10 after the cell's.
+
+## Load of the constraint trials (run AT)
+
+| run | command | source | cores | wall time | CPU time |
+|---|---|---|---|---|---|
+| AT | `python scripts/constraint_load_study.py --workers 6` under `taskset -c 2-7` | this change | 6 | 3 min 23 s | 1,021 s user |
+
+Constraint trials drive the smallest load of the cell's delay index, and the written tables hold for that load. `scripts/constraint_load_study.py` bisects one grid point (data and clock slew 20 ps) of every constraint table at `tt_0p70v_25c` with the smallest and with the largest load, each from a start of 0 ps, and writes `reports/constraint_load.csv`:
+
+| cell | table | smallest load (ps) | largest load (ps) | change (ps) |
+|---|---|---|---|---|
+| DFFHQNx1 | D_setup_rising_rise_constraint | 9.6875 | 7.8125 | -1.88 |
+| DFFHQNx1 | D_setup_rising_fall_constraint | 1.25 | -2.1875 | -3.44 |
+| DFFHQNx1 | D_hold_rising_rise_constraint | -4.375 | -5.0 | -0.62 |
+| DFFHQNx1 | D_hold_rising_fall_constraint | 12.5 | 9.6875 | -2.81 |
+| DFFLQNx2 | D_setup_falling_rise_constraint | -4.375 | -6.25 | -1.88 |
+| DFFLQNx2 | D_setup_falling_fall_constraint | 9.6875 | 8.75 | -0.94 |
+| DFFLQNx2 | D_hold_falling_rise_constraint | 12.5 | 10.9375 | -1.56 |
+| DFFLQNx2 | D_hold_falling_fall_constraint | -4.375 | -5.0 | -0.62 |
+| DHLx1 | D_setup_falling_rise_constraint | -0.9375 | -1.5625 | -0.62 |
+| DHLx1 | D_setup_falling_fall_constraint | 14.0625 | 15.3125 | +1.25 |
+| DHLx1 | D_hold_falling_rise_constraint | 4.6875 | 2.8125 | -1.88 |
+| DHLx1 | D_hold_falling_fall_constraint | -8.125 | -12.1875 | -4.06 |
+| DLLx2 | D_setup_rising_rise_constraint | 15.0 | 16.5625 | +1.56 |
+| DLLx2 | D_setup_rising_fall_constraint | 9.0625 | 10.625 | +1.56 |
+| DLLx2 | D_hold_rising_rise_constraint | -10.0 | -13.125 | -3.12 |
+| DLLx2 | D_hold_rising_fall_constraint | -1.25 | -4.6875 | -3.44 |
+| ICGx2 | ENA_setup_rising_rise_constraint | 44.6875 | 39.375 | -5.31 |
+| ICGx2 | ENA_setup_rising_fall_constraint | 34.375 | 34.6875 | +0.31 |
+| ICGx2 | ENA_hold_rising_rise_constraint | -36.5625 | -36.875 | -0.31 |
+| ICGx2 | ENA_hold_rising_fall_constraint | -24.375 | -30.3125 | -5.94 |
+| ICGx2 | SE_setup_rising_rise_constraint | 45.3125 | 39.6875 | -5.62 |
+| ICGx2 | SE_setup_rising_fall_constraint | 34.375 | 34.6875 | +0.31 |
+| ICGx2 | SE_hold_rising_rise_constraint | -37.1875 | -37.5 | -0.31 |
+| ICGx2 | SE_hold_rising_fall_constraint | -24.375 | -30.625 | -6.25 |
+| SDFHx1 | D_setup_rising_rise_constraint | 21.25 | 17.5 | -3.75 |
+| SDFHx1 | D_setup_rising_fall_constraint | 9.0625 | 5.625 | -3.44 |
+| SDFHx1 | D_hold_rising_rise_constraint | -12.5 | -13.4375 | -0.94 |
+| SDFHx1 | D_hold_rising_fall_constraint | 4.375 | 1.875 | -2.50 |
+| SDFHx1 | SI_setup_rising_rise_constraint | 16.25 | 13.4375 | -2.81 |
+| SDFHx1 | SI_setup_rising_fall_constraint | 6.875 | 3.4375 | -3.44 |
+| SDFHx1 | SI_hold_rising_rise_constraint | -8.75 | -9.6875 | -0.94 |
+| SDFHx1 | SI_hold_rising_fall_constraint | 6.5625 | 3.75 | -2.81 |
+| SDFHx1 | SE_D0_SI1_setup_rising_rise_constraint | 16.25 | 13.4375 | -2.81 |
+| SDFHx1 | SE_D0_SI1_setup_rising_fall_constraint | 10.3125 | 5.0 | -5.31 |
+| SDFHx1 | SE_D0_SI1_hold_rising_rise_constraint | -8.75 | -9.6875 | -0.94 |
+| SDFHx1 | SE_D0_SI1_hold_rising_fall_constraint | 7.5 | 4.6875 | -2.81 |
+| SDFHx1 | SE_D1_SI0_setup_rising_rise_constraint | 27.1875 | 22.5 | -4.69 |
+| SDFHx1 | SE_D1_SI0_setup_rising_fall_constraint | 37.8125 | 34.375 | -3.44 |
+| SDFHx1 | SE_D1_SI0_hold_rising_rise_constraint | -8.125 | -11.875 | -3.75 |
+| SDFHx1 | SE_D1_SI0_hold_rising_fall_constraint | -29.0625 | -30.0 | -0.94 |
+
+From the smallest load to the largest, the values moved by -6.25 to +1.56 ps. Most fall, because the push-out criterion's reference delay grows with the load and allows the later capture; DHLx1's setup of the falling edge and DLLx2's setup of both edges rise, by 1.25 to 1.56 ps, so a latch driving a large load needs that much more setup than its table gives.
 
 ## Figures
 
