@@ -1604,6 +1604,9 @@ the change, worked cases through it and ran small experiments of its own.
 Timing rows: L6 and L9
 ----------------------
 
+Rows P1 to P7 are the findings of one fresh reviewer who had only the
+architecture, the issue and this change, and worked cases through it.
+
 .. list-table::
    :header-rows: 1
    :widths: 16 30 8 26 20
@@ -1628,7 +1631,9 @@ Timing rows: L6 and L9
        remedy, ``abstol=1e-11``, is a cell's ``options`` at a corner in
        ``cells.toml``, which every deck of that cell at that corner sets
        (delay, capacitance, constraint and clock-gate trials, push-out
-       check, snapshot and strike, and the timed paths through the cell).
+       check, snapshot and strike, and the timed paths through the cell)
+       right after its title; a deck that sets the same option itself later
+       keeps its own (the capacitance, snapshot and strike decks, at 1e-10).
      - ``tests/test_pool.py::test_run_past_the_limit_fails_and_is_not_cached``,
        ``tests/test_deck.py::test_options_follow_the_title_and_none_leave_the_text``,
        ``tests/test_paths.py::test_path_sets_the_options_of_its_cells``,
@@ -1660,3 +1665,58 @@ Timing rows: L6 and L9
        at every corner. ``spec:sdfhx1-side-states`` stays in
        ``signoff/pending``.
      - ``signoff/pending``.
+   * - P1. A trial stopped at the limit was cached with its row (shown)
+     - With the limit lowered to 50 from the second run on, a constraint
+       row's first trial stopped, ``measure_row`` turned the
+       ``MeasureError`` into a point with status "error", and the row was
+       cached.
+     - Serious
+     - A trial stopped at the limit raises ``Stopped``, as one stopped by a
+       signal does, so the whole row fails and is not cached. A strike
+       stopped at the limit already failed its job.
+     - ``tests/test_constraints.py::test_a_trial_stopped_at_the_time_point_limit_fails_the_row``.
+   * - P2. The tests ran ngspice without the limit
+     - ``tests/test_standin.py`` ran DFFLQNx2 at
+       ``ss_0p63v_m40c`` with a plain ``ngspice -b``, as did five more
+       test files.
+     - Serious
+     - Every test runs its deck through ``pool.run_bounded``, and a test
+       holds the pool's two calls the only ones that start ngspice.
+     - ``tests/test_pool.py::test_every_ngspice_run_goes_through_the_limit``.
+   * - P3. The limit's basis left out the constraint rows
+     - Run AT's own record held 4,111 points against the 3,168 quoted, and
+       DLLx2's crawling trials took 3,745.
+     - Minor
+     - Run AR now counts runs AT and AU; the limit is about five times
+       4,111, and the README says that a slow run can stay under it.
+     - Run AR in ``reports/runs.md``.
+   * - P4. Snapshot and strike decks keep abstol 1e-10 (shown)
+     - The cell's ``abstol=1e-11`` comes first, and the template's own
+       ``abstol=1e-10`` later wins, while the records said every deck ran
+       at 1e-11.
+     - Minor
+     - By design a deck's own later setting wins, which keeps the
+       capacitance deck's and the strike bench's tested settings; the
+       README, L6 and runs AS and AU now say which decks keep their own.
+     - ``tests/test_deck.py::test_options_follow_the_title_and_none_leave_the_text``.
+   * - P5. A misspelt corner or value in ``options`` was dropped (shown)
+     - ``options = {ss_0p63v_m40C = "abstol=-"}`` was read, and the option
+       never reached a deck.
+     - Minor
+     - Every value must read as a number, and a corner that no corner spec
+       holds stops ``characterise``, ``qcrit``, ``rewrite`` and ``stale``.
+     - ``tests/test_specs.py::test_garbled_cell_options_fail``,
+       ``tests/test_specs.py::test_options_for_a_corner_no_spec_holds_fail``.
+   * - P6. CI was not measured on this change's commit
+     - Run AO ran before DLLx2 at ``ss_0p63v_m40c``, its path and the
+       latch register at that corner joined CI.
+     - Serious
+     - CI ran again on the final commit, 2 cores, and is recorded.
+     - Run AW in ``reports/runs.md``.
+   * - P7. Stale lines in the run record
+     - "Not measured yet" still listed DLLx2 at ``ss_0p63v_m40c``; run AT
+       left out ICGx2's moves; run AS's scripts were not kept.
+     - Minor
+     - The lines were mended. Run AS's ad hoc scripts stay out of the
+       project, and its record says so.
+     - ``reports/runs.md``.

@@ -19,6 +19,7 @@ def _workers(value):
 
 
 def _select(cells, corners, only_cells, only_corners):
+    specs.check_options(cells, corners)
     chosen_cells = [c for c in cells if not only_cells or c.name in only_cells]
     chosen_corners = [c for c in corners if not only_corners or c.name in only_corners]
     unknown = set(only_cells or ()) - {c.name for c in cells}
@@ -344,6 +345,7 @@ def cmd_summary(args):
 def cmd_stale(args):
     cells = specs.read_cells(args.cells)
     corners = read_checked_corners(args.corners)
+    specs.check_options(cells, corners)
     pending = [key for key, _ in misses.read_pending(args.pending)]
     record = stale.check(cells, corners, args.committed, Path(args.build) / "stale", _workers(args.workers),
                          pending, spot=not args.no_spot, strikes=specs.read_strikes(args.strikes, cells))

@@ -262,6 +262,9 @@ class Trials:
         self.runs += 1
         output = (self.run_dir / "ngspice.out").read_text(errors="replace").splitlines()
         problem = pool._failure(output, returncode, ())
+        if problem and pool.limit_reached(output):
+            # a run stopped at the time-point limit says nothing of the point either
+            raise Stopped(f"trial at {early:g}/{late} ps: {problem}")
         if problem:
             raise MeasureError(f"trial at {early:g}/{late} ps: {problem}")
         plot, = read_raw(self.run_dir / "constraint.raw")

@@ -21,8 +21,8 @@ from ocf import kit
 BUILTIN_MODULES = ("raw.py", "measure.py", "pool.py")
 ENTRY_FIELDS = ("key", "name", "values", "cpu_s")
 TAIL_LINES = 8
-# accepted time points of one analysis, past which ngspice stops it and the run fails: about six times the
-# largest count of the project's runs, 3168 (run AR of reports/runs.md)
+# accepted time points of one analysis, past which ngspice stops it and the run fails: about five times the
+# largest count of the project's runs, 4111 (run AR of reports/runs.md)
 TIME_POINT_LIMIT = 20_000
 ANALYSIS_LINE = re.compile(r"^([ \t]*)(tran|run)\b", re.I | re.M)
 STOPPED_LINE = re.compile(r"^\s*\d+\s*:\s*condition met:\s*stop\s+after\s+(\d+)", re.I)
@@ -187,6 +187,11 @@ def bounded(text):
     return ANALYSIS_LINE.sub(lambda m: f"{m.group(1)}stop after {TIME_POINT_LIMIT}\n{m.group(0)}", text)
 
 
+def limit_reached(output):
+    """Whether ngspice stopped an analysis of the run at the time-point limit."""
+    return any(STOPPED_LINE.match(line) for line in output)
+
+
 def time_points(output):
     """The largest count of accepted time points of any analysis in a run's output, an analysis stopped at its
     limit counting as the limit, or None."""
@@ -195,6 +200,16 @@ def time_points(output):
 
 
 _largest_points = {}
+
+
+def run_bounded(folder, deck_file):
+    """One ngspice run of a deck in a folder under the time-point limit, its output captured; for decks that are
+    run outside a job, such as the tests' own."""
+    folder = Path(folder)
+    (folder / "bounded.sp").write_text(bounded((folder / deck_file).read_text()))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    return subprocess.run(["ngspice", "-b", "bounded.sp"], cwd=folder, env=environment, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
 
 
 def _simulate(run_dir):

@@ -414,10 +414,28 @@ def _options(path, index, table):
     if not isinstance(options, dict):
         raise SpecError(f"{path}: cell {index + 1}, key 'options' must be a table of corner names")
     for corner, text in options.items():
-        if not isinstance(text, str) or not text.split() or not all(OPTION.fullmatch(item) for item in text.split()):
+        if not isinstance(text, str) or not text.split() or not all(OPTION.fullmatch(item) and _is_number(
+                item.split("=", 1)[1]) for item in text.split()):
             raise SpecError(f"{path}: cell {index + 1}, key 'options', corner {corner}: {text!r} is not a list of "
                             "name=number ngspice options")
     return tuple(sorted(options.items()))
+
+
+def _is_number(text):
+    try:
+        return math.isfinite(float(text))
+    except ValueError:
+        return False
+
+
+def check_options(cells, corners):
+    """Refuse a cell option for a corner that the corner specs do not hold, which would drop the option silently."""
+    names = sorted(corner.name for corner in corners)
+    for cell in cells:
+        for corner, _ in cell.options:
+            if corner not in names:
+                raise SpecError(f"cell {cell.name}: key 'options' names corner {corner}, which no corner spec holds "
+                                f"({', '.join(names)})")
 
 
 def _storage(path, index, table):

@@ -192,6 +192,23 @@ def test_a_trial_stopped_by_a_signal_fails_the_row_instead_of_its_point(monkeypa
     assert not issubclass(constraints.Stopped, constraints.MeasureError)
 
 
+def test_a_trial_stopped_at_the_time_point_limit_fails_the_row(monkeypatch, tmp_path):
+    class Thresholds:
+        input_rise = input_fall = output_rise = output_fall = 50.0
+
+    def stopped(run_dir):
+        (run_dir / "ngspice.out").write_text("1 : condition met: stop  after 20000\ndoAnalyses: pause requested\n"
+                                             "tran simulation interrupted\n")
+        return 0, 0.1, 0.0
+
+    monkeypatch.setattr(constraints.pool, "_simulate", stopped)
+    monkeypatch.setattr(constraints.Bench, "template", lambda self, plan: "* deck <<EARLY>> <<LATE>> <<STOP>>")
+    bench = constraints.Bench(Cell("rise"), Corner(), Thresholds(), 20, 20, 1)
+    trials = constraints.Trials(bench, bench.template("p"), tmp_path, Thresholds())
+    with pytest.raises(constraints.Stopped, match="limit of 20000 accepted time points"):
+        trials.run(30.0)
+
+
 # the scan flop, whose SE is measured twice
 
 SCAN, = [c for c in specs.read_cells(ROOT / "cells.toml") if c.name == "SDFHx1_ASAP7_75t_R"]

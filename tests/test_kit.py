@@ -1,11 +1,10 @@
 """Kit netlist tests"""
 
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from ocf import kit
+from ocf import kit, pool
 
 CASES = Path(__file__).parent / "cases"
 CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -57,7 +56,7 @@ def test_inverter_switches_both_ways(tmp_path):
     (tmp_path / "cell.sp").write_text(kit.extract_cell("INVx1_ASAP7_75t_R"))
     deck = (CASES / "invx1_levels.sp").read_text().format(card=kit.model_card("tt"))
     (tmp_path / "deck.sp").write_text(deck)
-    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    out = pool.run_bounded(tmp_path, "deck.sp").stdout
     levels = dict(line.split()[1:3] for line in out.splitlines() if line.startswith("LEVEL"))
     print(f"Y for A low: {levels.get('low')} V, for A high: {levels.get('high')} V")
     assert float(levels["low"]) > 0.69

@@ -1,12 +1,11 @@
 """Measurements against ngspice .measure on the kit's INVx1"""
 
 import itertools
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from ocf import kit
+from ocf import kit, pool
 from ocf.measure import crossing, integrate, slew
 from ocf.raw import read_raw
 
@@ -53,9 +52,7 @@ def inverter_run(tmp_path_factory):
 
     # run every point in one ngspice process
     print(f"running {len(SLEWS) * len(LOADS)} points of {CELL} in {folder}")
-    result = subprocess.run(
-        ["ngspice", "-b", "inv.sp"], cwd=folder, capture_output=True, text=True
-    )
+    result = pool.run_bounded(folder, "inv.sp")
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
     rows = [line.split() for line in result.stdout.splitlines() if line.startswith("result ")]
     expected = list(itertools.product(SLEWS, LOADS))

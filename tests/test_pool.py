@@ -3,6 +3,7 @@
 import functools
 import json
 import os
+import re
 import shutil
 import time
 from pathlib import Path
@@ -240,3 +241,17 @@ def test_run_inside_the_limit_records_its_time_points(tmp_path):
                                             (["no rows here"], None)])
 def test_time_points_are_the_largest_analysis(output, points):
     assert pool.time_points(output) == points
+
+
+def test_every_ngspice_run_goes_through_the_limit():
+    # the pool's own runs and run_bounded are the only places that start a simulation
+    root = Path(__file__).resolve().parents[1]
+    found = []
+    for path in sorted(list((root / "ocf").glob("*.py")) + list((root / "tests").glob("*.py"))
+                       + list((root / "scripts").glob("*.py"))):
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            if re.search(r"""["']ngspice["']\s*,\s*["']-b["']""", line) and "re.search" not in line:
+                found.append((str(path.relative_to(root)), line.strip()))
+    print(found)
+    assert [where for where, _ in found] == ["ocf/pool.py", "ocf/pool.py"]
+    assert all("bounded.sp" in line for _, line in found)

@@ -1,11 +1,11 @@
 """Raw file reader against ngspice output"""
 
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from ocf import pool
 from ocf.raw import RawError, read_raw
 
 CASES = Path(__file__).parent / "cases"
@@ -20,9 +20,7 @@ DECK = (CASES / "rc_plots.sp").read_text()
 def rc_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rc")
     (folder / "rc.sp").write_text(DECK)
-    result = subprocess.run(
-        ["ngspice", "-b", "rc.sp"], cwd=folder, capture_output=True, text=True
-    )
+    result = pool.run_bounded(folder, "rc.sp")
     assert result.returncode == 0, result.stdout + result.stderr
     probes = [float(line.split()[1]) for line in result.stdout.splitlines() if line.startswith("probe ")]
     print(f"ran RC deck, {len(probes)} transient plots and one AC plot")
@@ -147,9 +145,7 @@ SHORT_DECK = (CASES / "rc_short_vectors.sp").read_text()
 
 def test_short_vectors(tmp_path):
     (tmp_path / "short.sp").write_text(SHORT_DECK)
-    result = subprocess.run(
-        ["ngspice", "-b", "short.sp"], cwd=tmp_path, capture_output=True, text=True
-    )
+    result = pool.run_bounded(tmp_path, "short.sp")
     assert result.returncode == 0, result.stdout + result.stderr
 
     # read the padded and the unpadded layout alike

@@ -701,9 +701,21 @@ def test_cell_options_are_read_by_corner():
 
 
 @pytest.mark.parametrize("options", ['"abstol=1e-11"', '["abstol=1e-11"]', '{nokit = ""}', '{nokit = "abstol"}',
-                                     '{nokit = "abstol=1e-11; trtol=7"}', '{nokit = 3}'],
-                         ids=["not_a_table", "a_list", "empty", "no_value", "garbled", "not_text"])
+                                     '{nokit = "abstol=1e-11; trtol=7"}', '{nokit = 3}', '{nokit = "abstol=-"}',
+                                     '{nokit = "abstol=1e-11e"}'],
+                         ids=["not_a_table", "a_list", "empty", "no_value", "garbled", "not_text", "sign_only",
+                              "not_a_number"])
 def test_garbled_cell_options_fail(tmp_path, options):
     text = FLOP + f"options = {options}\n"
     with pytest.raises(specs.SpecError, match="key 'options'"):
         specs.read_cells(write(tmp_path, text, "cells.toml"))
+
+
+def test_options_for_a_corner_no_spec_holds_fail():
+    cells = specs.read_cells(ROOT / "cells.toml")
+    corners = specs.read_corner_files([ROOT / "corners" / "reference.toml", ROOT / "corners" / "default.toml"])
+    specs.check_options(cells, corners)
+    misspelt = [dataclasses.replace(cell, options=(("ss_0p63v_m40C", "abstol=1e-11"),)) if cell.options else cell
+                for cell in cells]
+    with pytest.raises(specs.SpecError, match="names corner ss_0p63v_m40C, which no corner spec holds"):
+        specs.check_options(misspelt, corners)

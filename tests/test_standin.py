@@ -4,13 +4,12 @@
 # DFFLQNx2 at ss_0p63v_m40c even with a power-up state, so this check stands in
 # for its logic and arcs items there: a uic run measured by ngspice .measure
 
-import subprocess
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from ocf import characterise, kit, liberty, timing
+from ocf import characterise, kit, liberty, pool, timing
 from ocf.specs import read_cells, read_corner_files
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -62,7 +61,7 @@ def run_point(tmp_path, slew, load):
     (folder / "model.pm").symlink_to(kit.model_card(CORNER.process))
     (folder / "cell.sp").symlink_to(netlist)
     (folder / "deck.sp").write_text(deck.text.replace("    write clk2q.raw v(clk) v(out)", measure_lines(slew, load)))
-    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
+    out = pool.run_bounded(folder, "deck.sp").stdout
     lines = [line.split()[1:] for line in out.splitlines() if line.startswith("MEAS")]
     assert len(lines) == 1, out[-2000:]
     values = [float(v) for v in lines[0]]

@@ -2,7 +2,6 @@
 
 import dataclasses
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -169,7 +168,7 @@ def test_table_point_against_ngspice_measure(tmp_path, cell, slew, load):
     (folder / "cell.sp").symlink_to(netlist)
     text = deck.text.replace("    write clk2q.raw v(clk) v(out)", measure_lines(cell, slew, load))
     (folder / "deck.sp").write_text(text)
-    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
+    out = pool.run_bounded(folder, "deck.sp").stdout
     lines = [line.split()[1:] for line in out.splitlines() if line.startswith("MEAS")]
     assert len(lines) == 1, out[-2000:]
     values = [float(v) * 1e12 for v in lines[0]]

@@ -86,13 +86,13 @@ The locked specification file `signoff/ocf.limits.toml` is a copy of the shared 
 
 Each cell is taken from the kit's `asap7sc7p5t_28_R.sp` together with its `PM_` parasitic subcircuits. Devices are renamed with an `N` prefix and lose their `W` parameter, because the BSIM-CMG model is loaded through OSDI (`bsimcmg.osdi`) and takes `nfin`.
 
-`cells.toml` lists the cells. A cell names its clock, its active edge (for a latch the opening edge, whose clock-to-output arc is written), its data and output pins and its drive. A flip-flop whose stored state is not its data pin gives it as `next_state`, a Liberty expression (SDFHx1: `(SE & SI) | (!SE & D)`). A cell with more than one constrained input lists them under `constrained`, each with the inputs held while it is measured. ICGx2 holds SE low while ENA is measured and ENA low while SE is measured, because SE matters only while ENA is low. SDFHx1 holds SE low and SI low while D is measured, SE high and D low while SI is measured, and measures SE twice, once with D low and SI high and once with D high and SI low, because SE matters only where D and SI differ. In the second pair a rising SE stores 0, so the trial expects the output edge of the stored state, not of the pin's level. A held input is tied to its rail in every deck of that pin, capacitance included (the first entry of a pin measured twice). A cell may give ngspice options for a corner under `options`; every deck of the cell at that corner sets them after its title line, so a setting the deck makes for itself later still wins, and a timed path sets those of its cells. DLLx2 and SDFHx1 set `abstol=1e-11` at `ss_0p63v_m40c`, where at ngspice's default (1 pA) Newton kept failing while a node between two off devices drifted and the steps fell to 2e-17 s (run AS of `reports/runs.md`). An entry whose pin does not change the stored state under its held levels, an entry named twice, or a `next_state` on another kind of cell stops the run with a message naming the file and cell.
+`cells.toml` lists the cells. A cell names its clock, its active edge (for a latch the opening edge, whose clock-to-output arc is written), its data and output pins and its drive. A flip-flop whose stored state is not its data pin gives it as `next_state`, a Liberty expression (SDFHx1: `(SE & SI) | (!SE & D)`). A cell with more than one constrained input lists them under `constrained`, each with the inputs held while it is measured. ICGx2 holds SE low while ENA is measured and ENA low while SE is measured, because SE matters only while ENA is low. SDFHx1 holds SE low and SI low while D is measured, SE high and D low while SI is measured, and measures SE twice, once with D low and SI high and once with D high and SI low, because SE matters only where D and SI differ. In the second pair a rising SE stores 0, so the trial expects the output edge of the stored state, not of the pin's level. A held input is tied to its rail in every deck of that pin, capacitance included (the first entry of a pin measured twice). A cell may give ngspice options for a corner under `options`; every deck of the cell at that corner sets them after its title line, and a timed path sets those of its cells. A setting that a deck makes for itself later in its text still wins: the capacitance, snapshot and strike decks keep their own `abstol` of 1e-10. A cell option for a corner that no corner spec holds stops the run. DLLx2 and SDFHx1 set `abstol=1e-11` at `ss_0p63v_m40c`, where at ngspice's default (1 pA) Newton kept failing while a node between two off devices drifted and the steps fell to 2e-17 s (run AS of `reports/runs.md`). An entry whose pin does not change the stored state under its held levels, an entry named twice, or a `next_state` on another kind of cell stops the run with a message naming the file and cell.
 
 Where a cell has several entries, each entry's setup and hold groups carry a `when` condition that names every held input, so that a table claims only the side state it was measured at. The logic leaves SI free while D is measured, but the scan mux's stacks do not: with SI's groups under `when : "SE"`, signoff tried D high and found SI's setup 2 ps short (19.38 ps written, the cell still failing at 21.38 ps, at `tt_0p70v_25c`). SDFHx1's D therefore carries `!SE & !SI` and SI `!D & SE`, and the tables of D with SI high and of SI with D high are not built yet (`spec:sdfhx1-side-states` in `signoff/pending`). Its two SE entries carry `!D & SI` and `D & !SI`, and ICGx2's ENA and SE `!SE` and `!ENA`. Table labels and deck names of a pin measured twice carry the held levels, as in `SE_D1_SI0_setup_rising_rise_constraint`.
 
 The decks in `decks/` are templates. One deck reads the model card once and loops over its points in a `.control` block. Each point sets its parameters with `alterparam`, rebuilds the circuit from the parsed deck with `reset` (which processes the model parameters again, but does not read the file again), runs a transient from a `uic` start, writes only the measured vectors to a binary raw file and destroys the plot. A clock-to-output deck holds one slew row of seven loads, so that the decks of a corner spread over the cores.
 
-Every ngspice run of the project has a limit on the accepted time points of each analysis. The job pool arms it before every `tran` and `run` of the deck that ngspice reads (`stop after 20000`, armed again inside a loop, because `reset` clears it), so the limit is job control like the thread count and leaves the filled deck, its cache key and the units' manifests as they are. A run that passes the limit fails with "ngspice stopped the run at its limit of 20000 accepted time points", naming its deck, and is never cached. The limit is about six times the largest count of the project's runs (3168, a push-out deck of SDFHx1, run AR of `reports/runs.md`); `python scripts/point_study.py` runs every delay deck of every unit and gives the largest count by kind of deck from the records `build/*/reports/time_points.jsonl` that every pool writes.
+Every ngspice run of the project has a limit on the accepted time points of each analysis. The job pool arms it before every `tran` and `run` of the deck that ngspice reads (`stop after 20000`, armed again inside a loop, because `reset` clears it), so the limit is job control like the thread count and leaves the filled deck, its cache key and the units' manifests as they are. A run that passes the limit fails with "ngspice stopped the run at its limit of 20000 accepted time points", naming its deck, and is never cached. The limit is about five times the largest count of the project's runs (4111, a constraint trial of SDFHx1 at the largest load, run AR of `reports/runs.md`). It bounds a run that has lost its way, and a slow one can stay under it: DLLx2's trials that crawled at `ss_0p63v_m40c` took 3,745 time points in 16.5 s (run AS), which a cell's own options mend (below). `python scripts/point_study.py` runs every delay deck of every unit and gives the largest count by kind of deck from the records `build/*/reports/time_points.jsonl` that every pool writes. The tests run their own decks through the same limit (`pool.run_bounded`), and a trial stopped at the limit fails its whole constraint row, which is then not cached.
 
 | deck | per point | measured |
 |---|---|---|

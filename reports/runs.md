@@ -633,22 +633,22 @@ Both sides then found the critical charge of the same committed groups at 15 and
 
 | run | command | source | cores | wall time | CPU time |
 |---|---|---|---|---|---|
-| AR | `python scripts/point_study.py` (every clock-to-output and combinational deck of every unit of the cell list and corner specs), then `python -m ocf stale`, `python -m ocf pushout` (every cell at `tt_0p70v_25c` from `lib/`) and `python -m ocf paths` (every corner), and the records of runs AM and AN | this change, with the limit at 200,000 | 6 to 8 | 6 min 33 s, 2 min 12 s, 1 min and 26 s | 2,215 s user for the point study |
+| AR | `python scripts/point_study.py` (every clock-to-output and combinational deck of every unit of the cell list and corner specs), then `python -m ocf stale`, `python -m ocf pushout` (every cell at `tt_0p70v_25c` from `lib/`) and `python -m ocf paths` (every corner), and the records of runs AM, AN, AT and AU | this change, with the limit at 200,000 for the first four and 20,000 for AT and AU | 6 to 8 | 6 min 33 s, 2 min 12 s, 1 min and 26 s | 2,215 s user for the point study |
 
 The largest count of accepted time points in one analysis, by kind of deck (each pool's record `reports/time_points.jsonl`):
 
 | kind of deck | largest count | job |
 |---|---|---|
+| constraint trials | 4111 | SDFHx1 at `tt_0p70v_25c`, SE hold of the falling edge with D low and SI high, at 46.08 fF (run AT); the full rows of DLLx2 and SDFHx1 at `ss_0p63v_m40c` (run AU) stayed below it |
 | push-out check | 3168 | SDFHx1 at `tt_0p70v_25c`, D hold of the rising edge |
-| capacitance | 2879 | DFFHQNx1 at `ss_0p63v_125c`, CLK |
+| capacitance | 2879 | DFFHQNx1 at `ss_0p63v_125c`, CLK, and SDFHx1 at `ss_0p63v_m40c`, SE (run AU) |
 | clock-to-output | 2447 | DLLx2 at `ss_0p63v_m40c`, clock slew 160 ps |
 | timed path | 2156 | `gate_dffl_sdfh` at `tt_0p70v_25c` |
 | D to Q, CLK to GCLK | 1882 | DLLx2 at `ss_0p63v_m40c`, slew 160 ps |
 | snapshot | 1474 | DFFLQNx2 at `ss_0p63v_m40c`, halved limits |
-| constraint trials (spot points and tightness) | 899 | SDFHx1 at `ss_0p63v_m40c` |
 | strikes (timestep, unseen, grid, playback, claims) | 428, 299, 286, 234 and 221 | DFFLQNx2 and DFFHQNx1 at `ss_0p63v_m40c` and `tt_0p50v_25c` |
 
-The limit is 20,000, about six times the largest count. The constraint rows of a full characterisation were not run here.
+The limit is 20,000, about five times the largest count. The constraint rows of a full characterisation were run only for DLLx2 and SDFHx1 at `ss_0p63v_m40c` (run AU). The limit bounds a run that has lost its way; a slow run can stay under it, as DLLx2's crawling trials did with 3,745 points in 16.5 s (run AS).
 
 ## Slow trials at `ss_0p63v_m40c` (run AS)
 
@@ -669,14 +669,14 @@ The trials of DLLx2 that capture 0 share a quiet stretch with CLK low before the
 | `trtol=7` | 0.16 / 319 / 1,022 | 6.8, 0.41 ps | 0.49 | 1.81 ps, three |
 | `chgtol=1e-16` | 0.13 / 259 / 804 | 4.8, 0.35 ps | 0.38 | 0.31 ps, two |
 
-`abstol=1e-11` was adopted, for every deck of DLLx2 and SDFHx1 at `ss_0p63v_m40c` (`options` in `cells.toml`). In the full DLLx2 row all four values stayed the same and the references moved by at most 0.015 ps, while its CPU time fell from 969 s to 17.9 s. Two committed SDFHx1 columns at clock slew 80 ps came out the same to 1e-4 ps. Normal trials moved by at most 0.003 ps, and the clock-to-output and D-to-Q decks at slews 80 and 320 ps by at most 0.041 ps (0.036%).
+`abstol=1e-11` was adopted as DLLx2's and SDFHx1's `options` at `ss_0p63v_m40c` in `cells.toml`, which every deck of those cells there sets; the capacitance, snapshot and strike decks set their own `abstol` of 1e-10 after it, which wins. In the full DLLx2 row all four values stayed the same and the references moved by at most 0.015 ps, while its CPU time fell from 969 s to 17.9 s. Two committed SDFHx1 columns at clock slew 80 ps came out the same to 1e-4 ps. Normal trials moved by at most 0.003 ps, and the clock-to-output and D-to-Q decks at slews 80 and 320 ps by at most 0.041 ps (0.036%).
 
 ## DLLx2 and SDFHx1 at `ss_0p63v_m40c` (runs AU and AV)
 
 | run | command | source | cores | wall time | CPU time |
 |---|---|---|---|---|---|
 | AV | `signoff run signoff/ocf.toml --only liberty,logic,arcs -v` under `taskset -c 2-7`, on the libraries merged from `lib/` after run AU | this change | 6 | 2 min 35 s | 746 s user |
-| AU | `python -m ocf --build build/finish characterise --corner ss_0p63v_m40c --cell DLLx2_ASAP7_75t_R SDFHx1_ASAP7_75t_R --workers 6` under `taskset -c 2-7`, then `publish` and `misses --write` | this change, with `abstol=1e-11` in every deck of both cells at that corner | 6 | 8 min 59 s | DLLx2 347 s of ngspice CPU (283 s constraints, 11.36 runs a point), SDFHx1 2,778 s (2,669 s constraints, 11.45 runs a point) |
+| AU | `python -m ocf --build build/finish characterise --corner ss_0p63v_m40c --cell DLLx2_ASAP7_75t_R SDFHx1_ASAP7_75t_R --workers 6` under `taskset -c 2-7`, then `publish` and `misses --write` | this change, with `abstol=1e-11` set by every deck of both cells at that corner (the capacitance deck's own 1e-10 after it) | 6 | 8 min 59 s | DLLx2 347 s of ngspice CPU (283 s constraints, 11.36 runs a point), SDFHx1 2,778 s (2,669 s constraints, 11.45 runs a point) |
 
 In run AV DLLx2 at `ss_0p63v_m40c` passed all 26 of its liberty, logic and arcs items, its four setup and hold items among them (for example its setup of the falling edge: 36.87 ps written at clock slew 5 ps and data slew 80 ps, the cell working at 38.97 ps and disturbed at 25.81 ps), and liberty, logic and arcs failed only on the `tool:` rows of DFFLQNx2, ICGx2 and SDFHx1 there.
 
@@ -733,7 +733,7 @@ Constraint trials drive the smallest load of the cell's delay index, and the wri
 | SDFHx1 | SE_D1_SI0_hold_rising_rise_constraint | -8.125 | -11.875 | -3.75 |
 | SDFHx1 | SE_D1_SI0_hold_rising_fall_constraint | -29.0625 | -30.0 | -0.94 |
 
-From the smallest load to the largest, the values moved by -6.25 to +1.56 ps. Most fall, because the push-out criterion's reference delay grows with the load and allows the later capture; DHLx1's setup of the falling edge and DLLx2's setup of both edges rise, by 1.25 to 1.56 ps, so a latch driving a large load needs that much more setup than its table gives.
+From the smallest load to the largest, the values moved by -6.25 to +1.56 ps. Most fall, because the push-out criterion's reference delay grows with the load and allows the later capture. DHLx1's setup of the falling edge and DLLx2's setup of both edges rise by 1.25 to 1.56 ps, and ICGx2's setup of the falling ENA and SE edges and hold of the rising ones move by +0.31 and -0.31 ps, so a cell driving a large load can need up to 1.56 ps more setup than its table gives.
 
 ## Figures
 
@@ -773,4 +773,4 @@ No grid point was added. Every item of signoff's arcs check between grid points 
 
 ## Not measured yet
 
-DLLx2 at `ss_0p63v_m40c`, the tables of SDFHx1 at its other side states and one table of SDFHx1 at `ss_0p63v_m40c` are listed in `signoff/pending`, and so are the window profiles and the critical charge of the latches, the clock gate and the scan flop.
+The tables of SDFHx1 at its other side states are listed in `signoff/pending`, and so are the window profiles, the error histograms, the critical charge of the latches, the clock gate and the scan flop, and the groups whose least charge lies below the largest load.
