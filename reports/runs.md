@@ -210,6 +210,25 @@ Two further levers were measured and not adopted.
 
 A constraint trial is therefore not five times cheaper at every corner. At the typical and fast corners the 2 ps step of run G already cost about 1 s per trial, and what remains is ngspice's start-up and the four edges of the trial (the write pulse, the data and clock ramps and the output), which the step control resolves finely. At the slow and low-supply corners the long settle windows dominated the 2 ps runs, and there the trial is 2.5 to 6 times cheaper.
 
+## CI on 2 cores (run AW)
+
+`env HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a fresh clone of commit f676e34 (the strike bench, DLLx2 and SDFHx1 at `ss_0p63v_m40c` with their own options, the DLLx2 path, and the time-point limit with the fixes of review P1 to P7), with nothing else running. It exited 0, and `make check` took 1618 s (26 min 58 s).
+
+| step | wall time | user time |
+|---|---|---|
+| install (venv) | 24 s | 22 s |
+| tests (974 passed, 2 expected failures) | 202 s | 203 s |
+| sample DFFHQNx1, whole | 299 s | 574 s |
+| stale, 30 units | 334 s | 615 s |
+| push-out, DFFHQNx1 from the sample | 11 s | 20 s |
+| push-out, DFFLQNx2, DHLx1, DLLx2, ICGx2 and SDFHx1 from `lib/` at `tt_0p70v_25c` | 180 s | 352 s |
+| Yosys mapping, five corners | 8 s | 5 s |
+| timed paths, three paths at five corners | 93 s | 180 s |
+| playback and claims, 160 jobs | 51 s | 91 s |
+| `signoff run`, with four planted faults | 405 s | 774 s |
+
+The mapping passed 20 designs at five corners with no listed miss, the latch register transparent while the clock is low now mapped onto DLLx2 at `ss_0p63v_m40c` too. The path through DLLx2 passed at every corner, its whole-path errors between -0.44% (`tt_0p50v_25c`) and +0.57% (`ff_0p77v_125c`). The stale check passed all 30 units. `signoff run` ended SIGNOFF OPEN: lock, rebuilt, liberty, reference and faults (4 of 4) passed, and logic and arcs failed only on the `tool:` rows of DFFLQNx2, ICGx2 and SDFHx1 at `ss_0p63v_m40c`.
+
 ## CI on 2 cores (run AO)
 
 `env HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a fresh clone of commit 5021fc9 (the strike bench, the remade flop units and the time-point limit), with run AU and signoff and study runs on cores 2 to 7 for most of it. It exited 0, and `make check` took 1622 s (27 min 2 s).
