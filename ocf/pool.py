@@ -202,20 +202,24 @@ def time_points(output):
 _largest_points = {}
 
 
+def _prepare(folder, deck_file):
+    """The environment of an ngspice run, one thread, with the bounded copy of the deck written beside it."""
+    (folder / "bounded.sp").write_text(bounded((folder / deck_file).read_text()))
+    return dict(os.environ, OMP_NUM_THREADS="1")
+
+
 def run_bounded(folder, deck_file):
     """One ngspice run of a deck in a folder under the time-point limit, its output captured; for decks that are
     run outside a job, such as the tests' own."""
     folder = Path(folder)
-    (folder / "bounded.sp").write_text(bounded((folder / deck_file).read_text()))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment = _prepare(folder, deck_file)
     return subprocess.run(["ngspice", "-b", "bounded.sp"], cwd=folder, env=environment, capture_output=True,
                           text=True, stdin=subprocess.DEVNULL)
 
 
 def _simulate(run_dir):
     """One ngspice run of the folder's deck.sp, under the time-point limit, with its CPU time and peak memory."""
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    (run_dir / "bounded.sp").write_text(bounded((run_dir / "deck.sp").read_text()))
+    environment = _prepare(run_dir, "deck.sp")
     with open(run_dir / "ngspice.out", "wb") as log:
         process = subprocess.Popen(["ngspice", "-b", "bounded.sp"], cwd=run_dir, env=environment,
                                    stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)

@@ -374,21 +374,29 @@ def unseen_deck(cell, corner, group, folder, unseen_tau_fall_ps, snapshots):
                      files=first.files(), measure=measure, measure_modules=QCRIT_MODULES, points=len(unseen_tau_fall_ps))
 
 
-def measure_unseen(run_dir, deck, *, bench, plan, group, unseen):
-    group = dict(group)
+def fine_points(run_dir, deck, bench, plan, falls):
+    """The searches of one job at the finer width, each at a fall constant from the charge given with it, and the
+    striker that ran them; the job's own deck is its first strike."""
     striker = strike.Striker(bench, plan, run_dir)
     striker.first_text = deck.text
-    points = []
+    points = [search(striker, tau_fall, min(charge, CHARGE_LIMIT_FC), FINE_WIDTH, bisect_limit=FINE_BISECT_LIMIT)
+              for tau_fall, charge in falls]
+    return points, striker
+
+
+def measure_unseen(run_dir, deck, *, bench, plan, group, unseen):
+    group = dict(group)
+    # the error is read to the finer width, so that errors below 1% do not all read as none
+    models = [model_value(group["tau_fall_ps"], group["qcrit_fc"], tau_fall) for tau_fall in unseen]
     try:
-        for tau_fall in unseen:
-            # the error is read to the finer width, so that errors below 1% do not all read as none
-            model = model_value(group["tau_fall_ps"], group["qcrit_fc"], tau_fall)
-            point = search(striker, tau_fall, min(model, CHARGE_LIMIT_FC), FINE_WIDTH, bisect_limit=FINE_BISECT_LIMIT)
-            error = None if point["qcrit_fc"] is None else (model - point["qcrit_fc"]) / point["qcrit_fc"]
-            points.append({**point, "model_fc": model, "error": error,
-                           "within": None if error is None else abs(model - point["qcrit_fc"]) <= tolerance_fc(point["qcrit_fc"])})
+        found, striker = fine_points(run_dir, deck, bench, plan, list(zip(unseen, models)))
     except IntegrityError as err:
         return {"integrity": str(err)}
+    points = []
+    for model, point in zip(models, found):
+        error = None if point["qcrit_fc"] is None else (model - point["qcrit_fc"]) / point["qcrit_fc"]
+        points.append({**point, "model_fc": model, "error": error,
+                       "within": None if error is None else abs(model - point["qcrit_fc"]) <= tolerance_fc(point["qcrit_fc"])})
     return {"points": points, "cpu_s": striker.cpu_s, "runs": striker.runs}
 
 
@@ -408,11 +416,8 @@ def fine_deck(cell, corner, strike_entry, folder, snapshots, load_ff, starts, st
 
 
 def measure_fine(run_dir, deck, *, bench, plan, falls):
-    striker = strike.Striker(bench, plan, run_dir)
-    striker.first_text = deck.text
     try:
-        points = [search(striker, tau_fall, min(charge, CHARGE_LIMIT_FC), FINE_WIDTH, bisect_limit=FINE_BISECT_LIMIT)
-                  for tau_fall, charge in falls]
+        points, striker = fine_points(run_dir, deck, bench, plan, falls)
     except IntegrityError as err:
         return {"integrity": str(err)}
     return {"stored_state": bench.stored, "output_load_ff": bench.load_ff, "points": points,

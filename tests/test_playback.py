@@ -6,6 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from ocf import kit, liberty, playback, qcrit, specs
+from test_characterise import snapshot_record
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = specs.read_cells(ROOT / "cells.toml")
@@ -96,16 +97,6 @@ GRID = [10.0, 20.0, 30.0, 40.0, 60.0]
 def group(node, polarity, load, stored=1):
     return {"node": node, "polarity": polarity, "stored_state": stored, "tau_rise_ps": 2.0, "output_load_ff": load,
             "tau_fall_ps": GRID, "qcrit_fc": [1.0, 1.3, 1.5, 1.8, 2.4], "rises": True}
-
-
-def snapshot_record(state):
-    """A snapshot written by hand: MH and SH at the stored value, MS and SS opposite, QN inverted."""
-    vdd = state.corner.vdd
-    sites = kit.storage_map(FLOP.name, FLOP.storage_nodes, latches=dict(FLOP.storage))
-    values = {f"x1.{site.terminal.lower()}": vdd * (state.stored if site.node in ("MH", "SH") else 1 - state.stored)
-              for site in sites.values()}
-    values["out"] = vdd * (1 - state.stored)
-    return {"values": values, "moves": {name: 0.0 for name in values}, "time_points": 900, "stop_ps": 1000.0}
 
 
 @pytest.fixture
