@@ -1720,3 +1720,167 @@ architecture, the issue and this change, and worked cases through it.
      - The lines were mended. Run AS's ad hoc scripts stay out of the
        project, and its record says so.
      - ``reports/runs.md``.
+
+
+Side states of the scan flop and the critical charge of every cell
+------------------------------------------------------------------
+
+This part measures SDFHx1's D at both levels of SI and its SI at both
+levels of D, writes each entry's ``sdf_cond``, and finds the critical charge
+of the latches, the clock gate and the scan flop. It departs from the
+architecture in three places, each written down in the README: a held state
+also names the inputs tied to their rails (the scan flop is struck with SE
+low and with SE high, and its D and SI both follow the data input), a group
+of such a strike carries them as ``ocf_when``, declared in every library
+header, and the critical-charge CSV and the misses key carry them too (a
+``when`` column, and a last part of the key as in ``.../MH/101/SE1``).
+Findings R3, R6, R7 and T6 bind it. Rows E1 to E8 are the findings of one
+fresh reviewer who had only the architecture, the two issues and the
+change, and worked cases through it by reading and running unit tests; rows
+F1 to F4 are cases found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R3. Bisection too coarse for the timestep rule and rise claims
+     - The four new cells run the same grid, timestep check and claims as
+       the flops.
+     - Serious
+     - The same code: the timestep pair is bisected to 0.1% on the first
+       strike of each cell and corner (MH 101 of the latches and the clock
+       gate, MH 101 with SE low of the scan flop), and a claim is written
+       only where the bracket ends resolve the rise.
+     - Runs AY, AZ and BA in ``reports/runs.md`` (every timestep move and
+       its time points); ``make playback`` runs every claim at every corner.
+   * - R6. Node map on finger-split cells
+     - DLLx2 and ICGx2 split devices into fingers.
+     - Serious
+     - The map of the two-flop part; run AX prints the map of the four
+       cells (node, extracted terminal, struck device, nfin, partner).
+     - ``tests/test_nodemap.py`` on all six cells; run AX.
+   * - R7. Planted faults not caught
+     - A strike rule broken on a new cell.
+     - Serious
+     - The direction, charge and limit rules stop every cell's jobs
+       alike; the planted polarity fault stays on DFFHQNx1's MH.
+     - signoff's faults check in ``make check``.
+   * - T6. Stale critical-charge CSVs
+     - A changed, missing or extra row, now also for a group under held
+       levels, whose rows are keyed by their ``when``.
+     - Serious
+     - ``python -m ocf qcrit-csv`` compares every committed row with the
+       committed Liberty by cell, node, polarity, ``when`` and fall
+       constant, and every group with its rows.
+     - ``tests/test_qcrit_csv.py`` (changed, missing and extra rows, and
+       ``test_groups_under_held_levels_have_rows_of_their_own``).
+   * - E1. The scan flop's committed units stopped merging
+     - The new header define reached 25 of the 30 units; SDFHx1's old
+       header made ``merge`` stop at every corner.
+     - Serious
+     - The change lands with SDFHx1 made again at every corner (its six
+       entries, its new header, then its critical charge).
+     - Runs AX and BA; ``make sample-merge`` in CI merges every corner and
+       stops on a differing header.
+   * - E2. The load study parsed a job name by splitting at underscores
+     - ``MH_101_SE0_load46.08`` broke the unpacking, and two modes of one
+       node would have shared a key.
+     - Moderate
+     - The study keys its results by the strike's label, read by
+       ``strike_of``, which refuses a name that is not a study job's.
+     - ``tests/test_studies.py::test_study_jobs_name_their_strike`` and
+       ``test_garbled_study_job_name_fails``.
+   * - E3. A held set whose following inputs select the stored input
+     - ``held = {D = 0}`` left SE and SI both following the data input, so
+       the state was written through one mux input and held through the
+       other.
+     - Minor
+     - The state function with the held levels must follow exactly one of
+       the free inputs.
+     - ``tests/test_specs.py::test_bad_held_levels_of_a_strike_name_file_and_key``
+       (``select_d``, ``select_si``).
+   * - E4. A strike without ``held`` hid the inputs it tied
+     - ICGx2's groups tied SE low with no ``ocf_when``, and ``MH_101`` and
+       ``MH_101_SE0`` could name one state twice.
+     - Minor
+     - A strike of a cell with more than one input must name its held
+       inputs; ICGx2's strikes give ``held = {SE = 0}`` and its groups carry
+       ``ocf_when : "!SE"``.
+     - ``tests/test_specs.py::test_a_strike_of_a_cell_with_several_inputs_names_its_held_inputs``;
+       run AZ.
+   * - E5. ``sdf_cond`` was not checked against its ``when``
+     - Swapping ``adacond0`` and ``adacond1`` passed every check.
+     - Minor
+     - A test reads the kit's own library and requires, for each entry, the
+       ``sdf_cond`` of the kit's group of the same pin with the same
+       condition.
+     - ``tests/test_specs.py::test_each_sdf_cond_is_the_kits_for_the_same_when``
+       and ``test_a_swapped_sdf_cond_is_not_the_kits``.
+   * - E6. The planted polarity fault applied only with fuzz
+     - The change edited a context line of
+       ``tests/faults/mh_polarity_inverted.patch``.
+     - Minor
+     - The patch was made again against the new ``strike.py``; it applies
+       with ``git apply --check``.
+     - signoff's faults check in ``make check``.
+   * - E7. The held levels sat inside the polarity part of the misses key
+     - ``qcrit:.../SH/101_SE1``.
+     - Minor
+     - The held levels are a part of their own, ``qcrit:.../SH/101/SE1``.
+     - ``tests/test_specs.py::test_held_levels_of_a_strike_name_its_group``.
+   * - E8. The architecture's words no longer cover the held state
+     - Its held state lacks the held inputs, its define list lacks
+       ``ocf_when``, its CSV and misses key have no held levels, and its
+       SDFHx1 row reads "D when !SE, SI when SE".
+     - Minor
+     - The architecture is the shared design and is not edited here; the
+       README describes the held inputs, ``ocf_when``, the ``when`` column,
+       the key and the six constrained entries, and this section records the
+       departure.
+     - README, "Critical charge" and "How the cells are characterised".
+   * - F1. SI's setup 2 ps short with D high (row N2)
+     - D was measured with SI low only and SI with D low only, while the
+       scan mux's stacks load the cell differently at the other level.
+     - Serious
+     - Six entries: D at both levels of SI, SI at both levels of D, SE
+       twice, each group with its ``when`` and the kit's ``sdf_cond``.
+       The stale check and the push-out check at ``tt_0p70v_25c`` read the
+       new tables as they read the others.
+     - Run AX (SDFHx1 at every corner), run BC (signoff's setup and hold
+       items); ``tests/test_pushout.py::test_written_values_and_bounds_of_the_scan_flop``.
+   * - F2. Grid runs were matched to groups by splitting the job name
+     - ``characterise`` read node and polarity as the last two parts of
+       the job's name, which a held label breaks.
+     - Moderate
+     - Runs are given by the group's label.
+     - ``tests/test_qcrit_csv.py::test_rows_of_a_cell_follow_its_groups``.
+   * - F3. A local name hid the held levels in ``held_bench`` (shown)
+     - The first scan-flop strike stopped with a TypeError.
+     - Minor
+     - The local was renamed.
+     - ``tests/test_strike.py::test_held_inputs_are_tied_and_the_others_follow_the_data_input``.
+   * - F4. A test whose edit stopped matching read the good cell list
+     - ``test_two_entries_of_a_pin_under_one_condition_fail`` replaced a
+       text that ``sdf_cond`` had changed, so it read the listed cell and
+       failed with "did not raise" rather than on the case it is for.
+     - Minor
+     - The test first asserts that the text it edits is there.
+     - ``tests/test_specs.py::test_two_entries_of_a_pin_under_one_condition_fail``.
+   * - F5. SE's setup with D high and SI low also crawled at 0.5 V (shown)
+     - Remade at ``tt_0p50v_25c``, two trials of
+       ``SE_D1_SI0_setup_rising_fall_constraint`` (clock slew 20 and 320 ps)
+       passed the limit of 20,000 accepted time points, the row that ran 40
+       minutes at ``ss_0p63v_m40c`` in run W; the committed table had been
+       made before the limit existed.
+     - Serious
+     - The cell's option ``abstol=1e-11`` now holds at ``tt_0p50v_25c`` too,
+       and SDFHx1 was made again whole there. Against the unit made at the
+       default, bisected from the same starts, no constraint value moved by
+       more than 0.43 ps (one step is 0.5 ps), no delay or slew by more than
+       0.034%, and no capacitance.
+     - Runs AX and AX2 in ``reports/runs.md``; the stale check's manifests.

@@ -337,8 +337,8 @@ def _write_qcrit_rows(cell, corner, groups, grid_results, build):
     path.parent.mkdir(parents=True, exist_ok=True)
     runs = {}
     for result in grid_results:
-        node, polarity = result.name.split("/")[-1].rsplit("_", 1)
-        runs[(node, polarity)] = f"deck {result.key[:16]}"
+        # a grid job is named by its group's label
+        runs[result.name.split("/")[-1]] = f"deck {result.key[:16]}"
     rows = report.qcrit_rows(cell.name, groups, specs.extrapolated(corner), runs)
     report.write_qcrit_csv(path, rows, GENERATOR)
 

@@ -84,8 +84,8 @@ def cmd_qcrit(args):
     workers = _workers(args.workers)
     chosen = {(cell.name, corner.name): [entry for entry in strikes.of(cell.name)
                                          if not args.node or entry.node in args.node] for cell, corner in units}
-    states = [state for cell, corner in units for state in qcrit.held_states(
-        cell, corner, [entry.node for entry in chosen[cell.name, corner.name]], strike.bench_load_ff(cell))]
+    states = [state for cell, corner in units for state in qcrit.entry_states(
+        cell, corner, chosen[cell.name, corner.name], strike.bench_load_ff(cell))]
     snapshots = qcrit.take_snapshots(states, build, workers)
     decks = []
     try:

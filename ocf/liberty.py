@@ -20,7 +20,7 @@ QUOTED = {"time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 QCRIT_GROUP = "ocf_critical_charge"
 QCRIT_DEFINES = (
-    ("ocf_storage_node", "string"), ("ocf_polarity", "string"), ("ocf_stored_state", "integer"),
+    ("ocf_storage_node", "string"), ("ocf_polarity", "string"), ("ocf_when", "string"), ("ocf_stored_state", "integer"),
     ("ocf_tau_rise_ps", "float"), ("ocf_output_load_ff", "float"), ("ocf_tau_fall_ps", "string"),
     ("ocf_qcrit_fc", "string"), ("ocf_qcrit_rises_with_tau_fall", "boolean"),
 )
@@ -127,7 +127,7 @@ def read_qcrit(path, cell_name):
                 raise LibertyError(f"{where}: two {name} attributes")
             if values:
                 found[name] = str(values[0]).strip('"').strip()
-            elif name != "ocf_qcrit_rises_with_tau_fall":
+            elif name not in ("ocf_qcrit_rises_with_tau_fall", "ocf_when"):
                 raise LibertyError(f"{where}: no {name}")
 
         # read the numbers
@@ -139,12 +139,18 @@ def read_qcrit(path, cell_name):
             charges = [_finite(value) for value in found["ocf_qcrit_fc"].split(",")]
         except ValueError as err:
             raise LibertyError(f"{where}: a number cannot be read ({err})") from None
+        try:
+            held = specs.read_condition(found.get("ocf_when", ""))
+        except specs.SpecError as err:
+            raise LibertyError(f"{where}: ocf_when: {err}") from None
+        if "ocf_when" in found and not held:
+            raise LibertyError(f"{where}: ocf_when is empty")
         if len(tau_fall) != len(charges):
             raise LibertyError(f"{where}: {len(tau_fall)} fall constants and {len(charges)} charges")
         rises = found.get("ocf_qcrit_rises_with_tau_fall", "false")
         if rises not in ("true", "false"):
             raise LibertyError(f"{where}: ocf_qcrit_rises_with_tau_fall is {rises}, not true or false")
-        groups.append({"node": found["ocf_storage_node"], "polarity": found["ocf_polarity"],
+        groups.append({"node": found["ocf_storage_node"], "polarity": found["ocf_polarity"], "held": held,
                        "stored_state": stored_state, "tau_rise_ps": tau_rise, "output_load_ff": load,
                        "tau_fall_ps": tau_fall, "qcrit_fc": charges, "rises": rises == "true"})
     return groups
@@ -403,6 +409,8 @@ def _constraint_lines(cell, constraints, pin):
             ]
             if when:
                 lines.append(f'        when : "{when}";')
+            if constrained.sdf_cond:
+                lines.append(f'        sdf_cond : "{constrained.sdf_cond}";')
             for entry in sorted(by_type[timing_type], key=lambda e: e["group"] != "rise_constraint"):
                 lines += _table(entry["group"], entry["data_slews"], entry["clock_slews"], entry["values"],
                                 "constraint_template_4x4", _passing_number)
@@ -475,16 +483,21 @@ def _qcrit_lines(cell, qcrit):
     seen = set()
     for group in qcrit:
         node, polarity = group["node"], group["polarity"]
-        where = f"{cell.name}: critical charge of {node} {polarity}"
+        held = tuple(map(tuple, group.get("held", ())))
+        name = specs.strike_label(node, polarity, held)
+        where = f"{cell.name}: critical charge of {name}"
 
         # refuse a malformed group
         if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", str(node)):
             raise LibertyError(f"{where}: node is not a Liberty name")
         if polarity not in POLARITIES:
             raise LibertyError(f"{where}: polarity is not {' or '.join(POLARITIES)}")
-        if (node, polarity) in seen:
-            raise LibertyError(f"{where}: two groups of the same node and polarity")
-        seen.add((node, polarity))
+        if any(pin not in cell.inputs[1:] or level not in (0, 1) for pin, level in held) or \
+                len(dict(held)) != len(held):
+            raise LibertyError(f"{where}: held levels {held} are not levels of the cell's inputs")
+        if name in seen:
+            raise LibertyError(f"{where}: two groups of the same node, polarity and held levels")
+        seen.add(name)
         if group["stored_state"] not in (0, 1):
             raise LibertyError(f"{where}: stored state {group['stored_state']} is not 0 or 1")
         if "output_load_ff" not in group:
@@ -503,9 +516,12 @@ def _qcrit_lines(cell, qcrit):
                                f"from the rise constant {_number(tau_rise)}")
 
         # write the group
-        lines += [f"    {QCRIT_GROUP} ({node}_{polarity}) {{",
+        lines += [f"    {QCRIT_GROUP} ({name}) {{",
                   f'      ocf_storage_node : "{node}";',
-                  f'      ocf_polarity : "{polarity}";',
+                  f'      ocf_polarity : "{polarity}";']
+        if held:
+            lines.append(f'      ocf_when : "{specs.held_condition(held)}";')
+        lines += [
                   f"      ocf_stored_state : {int(group['stored_state'])};",
                   f"      ocf_tau_rise_ps : {time_number(tau_rise)};",
                   f"      ocf_output_load_ff : {load_number(group['output_load_ff'])};",

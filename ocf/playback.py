@@ -37,8 +37,8 @@ def expected_groups(strikes, cells, corner, pending):
         if f"ocf:liberty:{cell.name}/{corner}/present" in listed:
             continue
         for entry in strikes.of(cell.name):
-            if f"qcrit:{cell.name}/{corner}/{entry.node}/{entry.polarity}" not in listed:
-                expected.setdefault(cell.name, set()).add((entry.node, entry.polarity))
+            if specs.qcrit_key(cell.name, corner, entry.node, entry.polarity, entry.held) not in listed:
+                expected.setdefault(cell.name, set()).add(entry.label)
     return expected
 
 
@@ -53,9 +53,10 @@ def plan(cells, corners, strikes, libraries, build, pending, workers):
     for corner in corners:
         found = written_groups(Path(libraries) / f"ocf_{corner.name}.lib", cells)
         for name, wanted in sorted(expected_groups(strikes, cells, corner.name, pending).items()):
-            have = {(group["node"], group["polarity"]) for group in found.get(name, [])}
-            for node, polarity in sorted(wanted - have):
-                problems.append(f"{name} at {corner.name}: no group {node}_{polarity} in the library and no "
+            have = {specs.strike_label(group["node"], group["polarity"], group["held"])
+                    for group in found.get(name, [])}
+            for label in sorted(wanted - have):
+                problems.append(f"{name} at {corner.name}: no group {label} in the library and no "
                                 f"pending row for it")
         written += [(by_name[name], corner, group) for name, groups in sorted(found.items()) for group in groups]
 

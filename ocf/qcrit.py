@@ -6,7 +6,7 @@ from functools import partial
 from pathlib import Path
 
 from ocf import bisect, kit, pool, strike, timing
-from ocf.specs import Strike
+from ocf.specs import Strike, qcrit_key, strike_label
 from ocf.strike import CHARGE_LIMIT_FC, IntegrityError
 
 WIDTH = 0.01
@@ -116,17 +116,29 @@ def playback(striker, tau_fall_ps, value_fc):
 
 def _plan(strike_entry, bench, extra=""):
     site = bench.site
-    return (f"{strike_entry.node} {strike_entry.polarity} at {site.terminal} ({site.device}, nfin {site.nfin}), "
+    held = "".join(f", {pin} held at {level}" for pin, level in strike_entry.held)
+    return (f"{strike_entry.node} {strike_entry.polarity}{held} at {site.terminal} ({site.device}, "
+            f"nfin {site.nfin}), "
             f"partner {site.partner} at {site.partner_terminal}, output load {bench.load_ff:g} fF, "
             f"tau_rise {strike_entry.tau_rise_ps:g} ps, tau_fall {', '.join(f'{t:g}' for t in strike_entry.tau_fall_ps)} "
             f"ps, peak {strike_entry.peak_ua:g} uA, {RULE}{extra}")
 
 
-def held_states(cell, corner, nodes, load_ff, steps=(strike.STEP_PS,)):
-    """The held states that strikes on these nodes start from: both stored values at each node's holding clock."""
+def held_states(cell, corner, nodes, load_ff, steps=(strike.STEP_PS,), held=((),)):
+    """The held states that strikes on these nodes start from: both stored values at each node's holding clock,
+    under each set of held inputs."""
     clocks = sorted({cell.holding_clock(node) for node in nodes})
-    return [strike.HeldState(cell, corner, load_ff, stored, clock, step)
-            for step in steps for clock in clocks for stored in (0, 1)]
+    return [strike.HeldState(cell, corner, load_ff, stored, clock, step, levels)
+            for step in steps for levels in held for clock in clocks for stored in (0, 1)]
+
+
+def entry_states(cell, corner, entries, load_ff, steps=(strike.STEP_PS,)):
+    """The held states of these strikes of the spec: each strike's node under its own held inputs."""
+    states = {}
+    for entry in entries:
+        for state in held_states(cell, corner, [entry.node], load_ff, steps, (entry.held,)):
+            states.setdefault(state.name, state)
+    return list(states.values())
 
 
 def unit_states(cell, corner, strikes):
@@ -135,8 +147,8 @@ def unit_states(cell, corner, strikes):
     if not entries:
         return []
     load = strike.bench_load_ff(cell)
-    return (held_states(cell, corner, [entry.node for entry in entries], load)
-            + held_states(cell, corner, [entries[0].node], load, (strike.STEP_PS / 2,)))
+    return (entry_states(cell, corner, entries, load)
+            + entry_states(cell, corner, entries[:1], load, (strike.STEP_PS / 2,)))
 
 
 def take_snapshots(states, build, workers):
@@ -162,7 +174,8 @@ def group_load(cell, group):
     """The output load of a written group, which must be a load of the cell's delay index."""
     load = group["output_load_ff"]
     if not any(math.isclose(load, index, rel_tol=1e-9) for index in timing.loads_ff(cell.drive)):
-        raise IntegrityError(f"{cell.name}: group {group['node']}_{group['polarity']} holds for {load:g} fF, which is "
+        name = strike_label(group["node"], group["polarity"], group.get("held", ()))
+        raise IntegrityError(f"{cell.name}: group {name} holds for {load:g} fF, which is "
                              f"not a load of the cell's index ({', '.join(f'{x:g}' for x in timing.loads_ff(cell.drive))})")
     return load
 
@@ -177,13 +190,14 @@ def bench(cell, corner, strike_entry, folder, snapshots, load_ff=None, step_ps=s
     clock = cell.holding_clock(strike_entry.node)
     records = {}
     for value in ((0, 1) if stored is None else (stored,)):
-        name = strike.HeldState(cell, corner, load, value, clock, step_ps).name
+        name = strike.HeldState(cell, corner, load, value, clock, step_ps, strike_entry.held).name
         if name not in snapshots:
             raise IntegrityError(f"{cell.name} at {corner.name}, node {strike_entry.node}, polarity "
                                  f"{strike_entry.polarity}: no snapshot {name} was taken")
         records[value] = snapshots[name]
     return strike.held_bench(cell, corner, strike_entry.node, strike_entry.polarity, site, str(netlist),
-                             strike_entry.tau_rise_ps, load, records, step_ps, stored)
+                             strike_entry.tau_rise_ps, load, records, step_ps, stored, strike_entry.held,
+                             strike_entry.origin)
 
 
 def grid_deck(cell, corner, strike_entry, folder, unseen_tau_fall_ps, snapshots):
@@ -195,7 +209,7 @@ def grid_deck(cell, corner, strike_entry, folder, unseen_tau_fall_ps, snapshots)
     start = start_fc(strike_entry.peak_ua, strike_entry.tau_rise_ps, strike_entry.tau_fall_ps[0])
     text = strike.Striker(first, plan, folder).first_strike(start, strike_entry.tau_fall_ps[0])
     measure = partial(measure_grid, bench=first, plan=plan, strike_entry=strike_entry, playback_at=playback_at)
-    return pool.Deck(name=f"{cell.name}/{corner.name}/qcrit/{strike_entry.node}_{strike_entry.polarity}", text=text,
+    return pool.Deck(name=f"{cell.name}/{corner.name}/qcrit/{strike_entry.label}", text=text,
                      files=first.files(), measure=measure, measure_modules=QCRIT_MODULES,
                      points=len(strike_entry.tau_fall_ps))
 
@@ -238,11 +252,11 @@ def timestep_deck(cell, corner, strike_entry, folder, snapshots):
     points = {}
     for step_bench in (full, half):
         name = strike.HeldState(cell, corner, step_bench.load_ff, step_bench.stored, step_bench.clock,
-                                step_bench.step_ps).name
+                                step_bench.step_ps, step_bench.held).name
         points[step_bench.step_ps] = snapshots[name].get("time_points")
     measure = partial(measure_timestep, benches=(full, half), plan=plan, strike_entry=strike_entry,
                       snapshot_points=tuple(sorted(points.items())))
-    return pool.Deck(name=f"{cell.name}/{corner.name}/timestep/{strike_entry.node}_{strike_entry.polarity}",
+    return pool.Deck(name=f"{cell.name}/{corner.name}/timestep/{strike_entry.label}",
                      text=text, files=full.files(), measure=measure, measure_modules=QCRIT_MODULES, points=2)
 
 
@@ -293,7 +307,8 @@ def measure_timestep(run_dir, deck, *, benches, plan, strike_entry, snapshot_poi
 
 def group_states(cell, corner, group):
     """The held states that the checks of one written group start from, at the group's own load."""
-    return held_states(cell, corner, [group["node"]], group_load(cell, group))
+    return held_states(cell, corner, [group["node"]], group_load(cell, group),
+                       held=(tuple(map(tuple, group.get("held", ()))),))
 
 
 def check_deck(cell, corner, group, folder, kind, snapshots, at=None):
@@ -313,12 +328,13 @@ def check_deck(cell, corner, group, folder, kind, snapshots, at=None):
         charge, tau_fall = min(group["qcrit_fc"][k], CHARGE_LIMIT_FC), group["tau_fall_ps"][k]
     striker_text = strike.Striker(first, plan, folder).first_strike(charge, tau_fall)
     measure = partial(measure_check, bench=first, plan=plan, group=_frozen(group), kind=kind, at=at)
-    return pool.Deck(name=f"{cell.name}/{corner.name}/{kind}/{group['node']}_{group['polarity']}", text=striker_text,
+    return pool.Deck(name=f"{cell.name}/{corner.name}/{kind}/{entry.label}", text=striker_text,
                      files=first.files(), measure=measure, measure_modules=QCRIT_MODULES, points=1)
 
 
 def _entry(group):
-    return Strike("", group["node"], group["polarity"], group["tau_rise_ps"], tuple(group["tau_fall_ps"]), 0.0)
+    return Strike("", group["node"], group["polarity"], group["tau_rise_ps"], tuple(group["tau_fall_ps"]), 0.0,
+                  tuple(map(tuple, group.get("held", ()))))
 
 
 def _frozen(group):
@@ -370,7 +386,7 @@ def unseen_deck(cell, corner, group, folder, unseen_tau_fall_ps, snapshots):
     text = strike.Striker(first, plan, folder).first_strike(min(first_model, CHARGE_LIMIT_FC), unseen_tau_fall_ps[0])
     measure = partial(measure_unseen, bench=first, plan=plan, group=_frozen(group),
                       unseen=tuple(unseen_tau_fall_ps))
-    return pool.Deck(name=f"{cell.name}/{corner.name}/unseen/{group['node']}_{group['polarity']}", text=text,
+    return pool.Deck(name=f"{cell.name}/{corner.name}/unseen/{entry.label}", text=text,
                      files=first.files(), measure=measure, measure_modules=QCRIT_MODULES, points=len(unseen_tau_fall_ps))
 
 
@@ -410,7 +426,7 @@ def fine_deck(cell, corner, strike_entry, folder, snapshots, load_ff, starts, st
     tau_fall, charge = falls[0]
     text = strike.Striker(first, plan, folder).first_strike(min(charge, CHARGE_LIMIT_FC), tau_fall)
     measure = partial(measure_fine, bench=first, plan=plan, falls=falls)
-    return pool.Deck(name=f"{cell.name}/{corner.name}/fine/{strike_entry.node}_{strike_entry.polarity}_"
+    return pool.Deck(name=f"{cell.name}/{corner.name}/fine/{strike_entry.label}_"
                           f"load{load_ff:g}", text=text, files=first.files(), measure=measure,
                      measure_modules=QCRIT_MODULES, points=len(falls))
 
@@ -424,8 +440,8 @@ def measure_fine(run_dir, deck, *, bench, plan, falls):
             "cpu_s": striker.cpu_s, "runs": striker.runs}
 
 
-def key(cell, corner, node, polarity):
-    return f"qcrit:{cell.name}/{corner.name}/{node}/{polarity}"
+def key(cell, corner, node, polarity, held=()):
+    return qcrit_key(cell.name, corner.name, node, polarity, held)
 
 
 def assemble(cell, corner, strikes, grid_results, timestep_results):
@@ -461,7 +477,7 @@ def assemble(cell, corner, strikes, grid_results, timestep_results):
 
     groups = []
     for entry, result in zip(strikes, grid_results):
-        name = key(cell, corner, entry.node, entry.polarity)
+        name = key(cell, corner, entry.node, entry.polarity, entry.held)
         if result.error:
             misses[name] = f"{result.name}: {result.error.splitlines()[0]}"
             continue
@@ -469,7 +485,7 @@ def assemble(cell, corner, strikes, grid_results, timestep_results):
         failed = [f"{p['tau_fall_ps']:g} ps {p['status']} ({p['reason']})" for p in values["points"]
                   if p["status"] != "found"]
         check = values["playback"]
-        record["groups"][f"{entry.node}_{entry.polarity}"] = {"runs": values["runs"], "cpu_s": round(values["cpu_s"], 1),
+        record["groups"][entry.label] = {"runs": values["runs"], "cpu_s": round(values["cpu_s"], 1),
                                                                "playback": check}
         if failed:
             misses[name] = "left out: " + "; ".join(failed)
@@ -479,7 +495,8 @@ def assemble(cell, corner, strikes, grid_results, timestep_results):
         elif step_problem:
             misses[name] = f"left out: {step_problem}"
         else:
-            groups.append({"node": entry.node, "polarity": entry.polarity, "stored_state": values["stored_state"],
+            groups.append({"node": entry.node, "polarity": entry.polarity, "held": entry.held,
+                           "stored_state": values["stored_state"],
                            "tau_rise_ps": entry.tau_rise_ps, "output_load_ff": values["output_load_ff"], "tau_fall_ps": list(entry.tau_fall_ps),
                            "qcrit_fc": [p["qcrit_fc"] for p in values["points"]], "rises": values["rises"]})
     return groups, misses, [], record

@@ -3,7 +3,7 @@
 import math
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ocf import kit
@@ -41,9 +41,13 @@ KINDS = ("flip-flop", "latch", "clock-gate")
 
 @dataclass(frozen=True)
 class Constrained:
-    """An input with setup and hold to the clock, and the other inputs held while it is measured."""
+    """An input with setup and hold to the clock, and the other inputs held while it is measured.
+
+    sdf_cond names the condition of the entry's when in the cell's Verilog model, as the kit's own library
+    pairs them; the entry is the same entry without it."""
     pin: str
     held: tuple = ()
+    sdf_cond: str = field(default="", compare=False)
 
 
 def same_condition(first, second, pins):
@@ -400,6 +404,16 @@ def read_cells(path):
                                                              cell.inputs[1:]):
                     raise SpecError(f"{path}: cell {index + 1}, pin {entry.pin}: two entries share the condition "
                                     f"'{cell.when(entry)}', so their tables could not be told apart")
+        named = {}
+        for entry in entries:
+            if not entry.sdf_cond:
+                continue
+            if cell.when(entry) is None:
+                raise SpecError(f"{path}: cell {index + 1}, pin {entry.pin}: 'sdf_cond' names the condition of a "
+                                "when, and a cell with one constrained entry writes none")
+            if named.setdefault(entry.sdf_cond, cell.when(entry)) != cell.when(entry):
+                raise SpecError(f"{path}: cell {index + 1}, pin {entry.pin}: 'sdf_cond' {entry.sdf_cond} names both "
+                                f"'{named[entry.sdf_cond]}' and '{cell.when(entry)}'")
         cells.append(cell)
     return cells
 
@@ -459,29 +473,79 @@ def _constrained(path, index, entries):
         raise SpecError(f"{path}: cell {index + 1}, key 'constrained' must be a list of tables")
     found = []
     for entry in entries:
-        if not isinstance(entry, dict) or set(entry) - {"pin", "held"} or not isinstance(entry.get("pin"), str):
-            raise SpecError(f"{path}: cell {index + 1}, key 'constrained' takes tables of pin and held")
+        if not isinstance(entry, dict) or set(entry) - {"pin", "held", "sdf_cond"} or \
+                not isinstance(entry.get("pin"), str):
+            raise SpecError(f"{path}: cell {index + 1}, key 'constrained' takes tables of pin, held and sdf_cond")
         held = entry.get("held", {})
         if not isinstance(held, dict) or any(type(level) is not int or level not in (0, 1)
                                              for level in held.values()):
             raise SpecError(f"{path}: cell {index + 1}, pin {entry['pin']}: 'held' maps pins to 0 or 1")
-        found.append(Constrained(entry["pin"], tuple(sorted(held.items()))))
+        sdf_cond = entry.get("sdf_cond", "")
+        if not isinstance(sdf_cond, str) or (sdf_cond and not SDF_COND.fullmatch(sdf_cond)):
+            raise SpecError(f"{path}: cell {index + 1}, pin {entry['pin']}: 'sdf_cond' must be an SDF condition, "
+                            f"a name or an expression of pins with ~ ! & | and brackets, not {sdf_cond!r}")
+        found.append(Constrained(entry["pin"], tuple(sorted(held.items())), sdf_cond))
     return tuple(found)
 
 
+# an SDF condition: a name of the cell's Verilog model or an expression of its pins
+SDF_COND = re.compile(r"[A-Za-z0-9_ ~!&|()]*[A-Za-z0-9_][A-Za-z0-9_ ~!&|()]*")
 POLARITIES = ("101", "010")
 STRIKE_KEYS = ("tau_rise_ps", "tau_fall_ps", "peak_ua")
 
 
 @dataclass(frozen=True)
 class Strike:
-    """One storage node struck with one polarity, and the pulse constants of its critical-charge grid."""
+    """One storage node struck with one polarity, and the pulse constants of its critical-charge grid.
+
+    held gives the levels of inputs tied to their rails while the cell holds its state; every other input
+    follows the data input. A cell with more than one input must give it, and a cell with one has none.
+    origin names the spec file and table, for messages."""
     cell: str
     node: str
     polarity: str
     tau_rise_ps: float
     tau_fall_ps: tuple
     peak_ua: float
+    held: tuple = ()
+    origin: str = field(default="", compare=False)
+
+    @property
+    def label(self):
+        """The name of the strike's group and jobs: node and polarity, with the held levels where it gives them."""
+        return strike_label(self.node, self.polarity, self.held)
+
+    @property
+    def when(self):
+        """The held levels as a Liberty condition, empty where the strike gives none."""
+        return held_condition(self.held)
+
+
+def strike_label(node, polarity, held=()):
+    return "_".join([str(node), str(polarity)] + [f"{pin}{level}" for pin, level in held])
+
+
+def qcrit_key(cell_name, corner_name, node, polarity, held=()):
+    """The misses key of a critical-charge group, with a last part for the held levels where it has them."""
+    key = f"qcrit:{cell_name}/{corner_name}/{node}/{polarity}"
+    return key + "/" + "_".join(f"{pin}{level}" for pin, level in held) if held else key
+
+
+def held_condition(held):
+    return " & ".join(pin if level else f"!{pin}" for pin, level in held)
+
+
+def read_condition(text):
+    """The held levels of a condition written by held_condition: pins joined by &, each perhaps negated."""
+    held = []
+    for term in (text.split("&") if text.strip() else []):
+        match = re.fullmatch(r"\s*(!?)([A-Za-z_][A-Za-z0-9_]*)\s*", term)
+        if not match:
+            raise SpecError(f"condition '{text}' is not pins joined by &, each perhaps negated")
+        held.append((match.group(2), 0 if match.group(1) else 1))
+    if len({pin for pin, _ in held}) != len(held):
+        raise SpecError(f"condition '{text}' names a pin twice")
+    return tuple(sorted(held))
 
 
 @dataclass(frozen=True)
@@ -530,7 +594,7 @@ def read_strikes(path, cells):
         where = f"strike {index + 1}"
         if not isinstance(entry, dict):
             raise SpecError(f"{path}: {where} is not a table")
-        extra = set(entry) - {"cell", "node", "polarity"} - set(STRIKE_KEYS)
+        extra = set(entry) - {"cell", "node", "polarity", "held"} - set(STRIKE_KEYS)
         if extra:
             raise SpecError(f"{path}: {where}, unknown key '{sorted(extra)[0]}'")
         for key in ("cell", "node", "polarity"):
@@ -555,8 +619,49 @@ def read_strikes(path, cells):
         if not unseen[-1] > falls[-2]:
             raise SpecError(f"{path}: {where}, key 'tau_fall_ps': no unseen fall constant in the last interval")
         strike = Strike(cell.name, entry["node"], entry["polarity"], rise, falls,
-                        _positive(path, where, "peak_ua", entry.get("peak_ua", defaults["peak_ua"])))
-        if any((s.cell, s.node, s.polarity) == (strike.cell, strike.node, strike.polarity) for s in strikes):
-            raise SpecError(f"{path}: {where} repeats {strike.cell} {strike.node} {strike.polarity}")
+                        _positive(path, where, "peak_ua", entry.get("peak_ua", defaults["peak_ua"])),
+                        _strike_held(path, where, cell, entry.get("held", {})), f"{path}, {where}")
+        if any((s.cell, s.label) == (strike.cell, strike.label) for s in strikes):
+            raise SpecError(f"{path}: {where} repeats {strike.cell} {strike.node} {strike.polarity}"
+                            + (f" with {strike.when}" if strike.held else ""))
         strikes.append(strike)
     return StrikeSpec(str(path), tuple(strikes), unseen)
+
+
+def _strike_held(path, where, cell, held):
+    """The levels of the inputs that a strike's held state ties to their rails; the others follow the data
+    input, so at each stored value they must store it, and exactly one of them must set the state. A cell with
+    more than one input must name them, so that every group says which inputs were tied."""
+    if not isinstance(held, dict) or any(type(level) is not int or level not in (0, 1) for level in held.values()):
+        raise SpecError(f"{path}: {where}, key 'held' maps input pins to 0 or 1")
+    inputs = cell.inputs[1:]
+    if not held:
+        if len(inputs) > 1:
+            raise SpecError(f"{path}: {where}, key 'held' is missing: {cell.name} has the inputs "
+                            f"{', '.join(inputs)}, so a strike names those held at their rails")
+        return ()
+    if set(held) - set(inputs):
+        raise SpecError(f"{path}: {where}, key 'held': {sorted(set(held) - set(inputs))[0]} is not a constrained "
+                        f"input of {cell.name} ({', '.join(inputs)})")
+    free = [pin for pin in inputs if pin not in held]
+    condition = held_condition(tuple(sorted(held.items())))
+    for value in (0, 1):
+        if not free or logic_value(cell.state_function, {**held, **{pin: value for pin in free}}) != value:
+            raise SpecError(f"{path}: {where}, key 'held': with {condition}, "
+                            f"{', '.join(free) or 'no input'} at {value} does not store {value} "
+                            f"in {cell.state_function}")
+
+    # an input that follows the data input and also selects which input is stored would change the path mid-run
+    setting = [pin for pin in free if any(
+        logic_value(cell.state_function, {**held, **levels, pin: 0})
+        != logic_value(cell.state_function, {**held, **levels, pin: 1})
+        for levels in _levels([other for other in free if other != pin]))]
+    if len(setting) != 1:
+        raise SpecError(f"{path}: {where}, key 'held': with {condition}, the state follows "
+                        f"{', '.join(setting) or 'no input'} in {cell.state_function}, not one input alone")
+    return tuple(sorted(held.items()))
+
+
+def _levels(pins):
+    """Every assignment of logic levels to the pins."""
+    return [{pin: (state >> k) & 1 for k, pin in enumerate(pins)} for state in range(2 ** len(pins))]

@@ -100,6 +100,9 @@ class HeldState:
     stored: int
     clock: int
     step_ps: float = STEP_PS
+    # inputs tied to their rails, as (pin, level) pairs, while every other input follows the data input; empty
+    # ties those that the data pin's first constrained entry holds
+    held: tuple = ()
 
     @property
     def data(self):
@@ -128,16 +131,25 @@ class HeldState:
 
     @property
     def name(self):
+        held = "".join(f"_{pin}{level}" for pin, level in self.held)
         return (f"{self.cell.name}/{self.corner.name}/snapshot/stored{self.stored}_clock{self.clock}_"
-                f"load{self.load_ff:g}_step{self.step_ps:g}")
+                f"load{self.load_ff:g}_step{self.step_ps:g}{held}")
+
+    def followers(self):
+        """The inputs that follow the data input: its own pin, and every input not held where held is given."""
+        if not self.held:
+            return (self.cell.data,)
+        return tuple(pin for pin in self.cell.inputs[1:] if pin not in dict(self.held))
 
     def describe(self):
+        tied = "".join(f", {pin} at {level}" for pin, level in self.held)
         return (f"{self.cell.name} at {self.corner.name}, storing {self.stored}, {self.cell.clock} at "
-                f"{self.clock}, {self.cell.data} at {self.data}, {self.load_ff:g} fF, pulse step {self.step_ps:g} ps")
+                f"{self.clock}, {' and '.join(self.followers())} at {self.data}{tied}, {self.load_ff:g} fF, "
+                f"pulse step {self.step_ps:g} ps")
 
     def ports(self):
-        renamed = timing.held_ports(self.cell, self.cell.data,
-                                    {self.cell.clock: "clk", self.cell.data: "d", self.cell.output: "out"})
+        renamed = {self.cell.clock: "clk", self.cell.output: "out", **{pin: "d" for pin in self.followers()}}
+        renamed = timing.held_ports(self.cell, self.cell.data, renamed, self.held or None)
         return timing.instance_ports(self.cell.name, renamed)
 
     def deck(self, netlist):
@@ -208,6 +220,7 @@ class Bench:
     step_ps: float = STEP_PS
     # every node's voltage in the snapshot, as (name, volts) pairs
     snapshot: tuple = ()
+    held: tuple = ()
 
     @property
     def held_level(self):
@@ -252,7 +265,7 @@ class Bench:
 
     def template(self, plan):
         cell, corner = self.cell, self.corner
-        state = HeldState(cell, corner, self.load_ff, self.stored, self.clock, self.step_ps)
+        state = HeldState(cell, corner, self.load_ff, self.stored, self.clock, self.step_ps, self.held)
         source, sink = ("hit", "vss") if self.polarity == "101" else ("vdd", "hit")
         return fill("strike", options=cell.deck_options(corner.name), values={
             **{key: f"<<{key}>>" for key in TRIAL_KEYS},
@@ -283,15 +296,17 @@ class Bench:
         return (("model.pm", str(kit.model_card(self.corner.process))), (self.netlist_name, str(self.netlist)))
 
     def where(self):
-        return f"{self.cell.name} at {self.corner.name}, node {self.node}, polarity {self.polarity}"
+        held = "".join(f", {pin} at {level}" for pin, level in self.held)
+        return f"{self.cell.name} at {self.corner.name}, node {self.node}, polarity {self.polarity}{held}"
 
 
 def held_bench(cell, corner, node, polarity, site, netlist, tau_rise_ps, load_ff, snapshots, step_ps=STEP_PS,
-               stored=None):
+               stored=None, held=(), origin=""):
     """The bench of one node and polarity on the snapshot of its held state. snapshots maps each stored value
-    to its snapshot record at the node's clock level, load and step; the stored value is the one where the node
-    holds the polarity's level, or the one given, and every snapshot fault is an integrity error."""
-    probe = Bench(cell, corner, node, polarity, site, netlist, 1, tau_rise_ps, load_ff, step_ps)
+    to its snapshot record at the node's clock level, load, step and held inputs; the stored value is the one
+    where the node holds the polarity's level, or the one given, and every snapshot fault is an integrity error.
+    origin names the spec table of the strike, for a polarity that no stored state allows."""
+    probe = Bench(cell, corner, node, polarity, site, netlist, 1, tau_rise_ps, load_ff, step_ps, held=held)
     vdd = corner.vdd
     where = f"{probe.where()}, load {load_ff:g} fF, pulse step {step_ps:g} ps"
     hit, partner, out = probe.names()
@@ -311,12 +326,13 @@ def held_bench(cell, corner, node, polarity, site, netlist, tau_rise_ps, load_ff
             raise IntegrityError(f"{where}: the snapshot storing {value} is garbled, a voltage is not a finite number")
         levels[value] = record["values"][hit]
     if stored is None:
-        held = [value for value, level in levels.items() if abs(level - vdd * probe.held_level) <= LEVEL_FRACTION * vdd]
-        if len(held) != 1:
+        holding = [value for value, level in levels.items()
+                   if abs(level - vdd * probe.held_level) <= LEVEL_FRACTION * vdd]
+        if len(holding) != 1:
             shown = ", ".join(f"{level:.3f} V storing {value}" for value, level in sorted(levels.items()))
             raise IntegrityError(f"{where}: the node is at {shown or 'no snapshot'}, so no single stored state "
-                                 "gives it the polarity's level")
-        stored = held[0]
+                                 "gives it the polarity's level" + (f" ({origin}, key 'polarity')" if origin else ""))
+        stored = holding[0]
     if stored not in snapshots:
         raise IntegrityError(f"{where}: no snapshot storing {stored}")
 
@@ -331,7 +347,7 @@ def held_bench(cell, corner, node, polarity, site, netlist, tau_rise_ps, load_ff
 
     # the struck node, its partner and the output at their rails and settled
     bench = Bench(cell, corner, node, polarity, site, netlist, stored, tau_rise_ps, load_ff, step_ps,
-                  tuple(sorted(record["values"].items())))
+                  tuple(sorted(record["values"].items())), held)
     expected = ((hit, "the node", bench.held_level), (partner, f"its partner {site.partner}", 1 - bench.held_level),
                 (out, "the output", bench.expected_output(stored)))
     for name, what, level in expected:

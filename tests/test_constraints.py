@@ -216,17 +216,20 @@ SE_POSITIVE = (("D", 0), ("SI", 1))
 SE_NEGATIVE = (("D", 1), ("SI", 0))
 
 
+SCAN_PREFIXES = ("D_SE0_SI0", "D_SE0_SI1", "SI_D0_SE1", "SI_D1_SE1", "SE_D0_SI1", "SE_D1_SI0")
+
+
 def test_scan_flop_has_four_tables_per_entry_named_by_its_held_levels():
     found = constraints.tables(SCAN)
     labels = [table.label(SCAN) for table in found]
     print(labels)
-    assert labels == [f"{prefix}_{check}_rising_{edge}_constraint"
-                      for prefix in ("D", "SI", "SE_D0_SI1", "SE_D1_SI0")
+    assert labels == [f"{prefix}_{check}_rising_{edge}_constraint" for prefix in SCAN_PREFIXES
                       for check in constraints.CHECKS for edge in constraints.EDGES]
-    assert [table.deck_label(SCAN) for table in found][::4] == [
-        "D_setup_rise", "SI_setup_rise", "SE_D0_SI1_setup_rise", "SE_D1_SI0_setup_rise"]
-    assert found[15].deck_label(SCAN) == "SE_D1_SI0_hold_fall"
-    assert [table.held for table in found][::4] == [None, None, SE_POSITIVE, SE_NEGATIVE]
+    assert [table.deck_label(SCAN) for table in found][::4] == [f"{prefix}_setup_rise" for prefix in SCAN_PREFIXES]
+    assert found[23].deck_label(SCAN) == "SE_D1_SI0_hold_fall"
+    assert [table.held for table in found][::4] == [(("SE", 0), ("SI", 0)), (("SE", 0), ("SI", 1)),
+                                                    (("D", 0), ("SE", 1)), (("D", 1), ("SE", 1)),
+                                                    SE_POSITIVE, SE_NEGATIVE]
     assert [table.entry(SCAN) for table in found][::4] == list(SCAN.constrained)
 
 
@@ -246,11 +249,13 @@ def test_scan_enable_output_edge_follows_the_stored_state(held, check, edge, sto
 
 
 @pytest.mark.parametrize("pin, held, ports", [
-    ("D", None, "vss vdd clk vss d vss out"),
-    ("SI", None, "vss vdd clk vdd vss d out"),
+    ("D", (("SE", 0), ("SI", 0)), "vss vdd clk vss d vss out"),
+    ("D", (("SE", 0), ("SI", 1)), "vss vdd clk vss d vdd out"),
+    ("SI", (("D", 0), ("SE", 1)), "vss vdd clk vdd vss d out"),
+    ("SI", (("D", 1), ("SE", 1)), "vss vdd clk vdd vdd d out"),
     ("SE", SE_POSITIVE, "vss vdd clk d vss vdd out"),
     ("SE", SE_NEGATIVE, "vss vdd clk d vdd vss out"),
-], ids=["D", "SI", "SE_D0_SI1", "SE_D1_SI0"])
+], ids=SCAN_PREFIXES)
 def test_scan_flop_deck_ties_the_held_pins_to_their_rails(pin, held, ports):
     # the kit orders the ports VSS VDD CLK SE D SI QN
     bench = constraints.Bench(SCAN, Corner(), None, 20, 20, 1, pin, held)

@@ -8,6 +8,7 @@ import math
 import re
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -32,7 +33,7 @@ NEW_CELLS = (DHL, DLL, ICG, SDFH)
 CAPS = {pin: {"capacitance": 0.5, "rise_capacitance": 0.49, "fall_capacitance": 0.5}
         for pin in ("CLK", "D", "ENA", "SE", "SI")}
 OUTPUT_LOADS_FF = {DFFH.name: 46.08, DFFL.name: 92.16}
-QCRIT = {name: [{**group, "output_load_ff": OUTPUT_LOADS_FF[name]} for group in groups] for name, groups in
+QCRIT = {name: [{**group, "held": (), "output_load_ff": OUTPUT_LOADS_FF[name]} for group in groups] for name, groups in
          json.loads((Path(__file__).parent / "cases" / "qcrit" / "groups.json").read_text()).items()}
 
 
@@ -700,6 +701,7 @@ def test_a_table_left_out_of_a_group_reads_as_absent(tmp_path):
 QCRIT_DEFINES = """  define_group (ocf_critical_charge, cell);
   define (ocf_storage_node, ocf_critical_charge, string);
   define (ocf_polarity, ocf_critical_charge, string);
+  define (ocf_when, ocf_critical_charge, string);
   define (ocf_stored_state, ocf_critical_charge, integer);
   define (ocf_tau_rise_ps, ocf_critical_charge, float);
   define (ocf_output_load_ff, ocf_critical_charge, float);
@@ -709,8 +711,8 @@ QCRIT_DEFINES = """  define_group (ocf_critical_charge, cell);
 """
 
 
-def qcrit_unit(folder, cell):
-    return write_unit(folder, cell, tables=constraint_tables(cell), qcrit=QCRIT[cell.name])
+def qcrit_unit(folder, cell, groups=None):
+    return write_unit(folder, cell, tables=constraint_tables(cell), qcrit=(groups or QCRIT)[cell.name])
 
 
 def test_critical_charge_is_written_after_the_output_pin(tmp_path):
@@ -782,14 +784,14 @@ def test_writer_refuses_a_bad_group(key, value, message):
 def test_writer_refuses_a_group_without_an_output_load():
     groups = copy.deepcopy(QCRIT[DFFH.name])
     del groups[1]["output_load_ff"]
-    with pytest.raises(liberty.LibertyError, match=f"{DFFH.name}: critical charge of MH 010: no output load"):
+    with pytest.raises(liberty.LibertyError, match=f"{DFFH.name}: critical charge of MH_010: no output load"):
         cell_text(DFFH, qcrit=groups)
 
 
 def test_writer_refuses_two_groups_of_one_node_and_polarity():
     groups = copy.deepcopy(QCRIT[DFFH.name])
     groups[2]["node"] = "MH"
-    with pytest.raises(liberty.LibertyError, match="MH 101: two groups of the same node and polarity"):
+    with pytest.raises(liberty.LibertyError, match="MH_101: two groups of the same node, polarity and held levels"):
         cell_text(DFFH, qcrit=groups)
 
 
@@ -854,8 +856,50 @@ def test_every_critical_charge_attribute_is_declared_in_the_header(tmp_path):
     declared = dict(re.findall(r"^  define \((ocf_\w+), ocf_critical_charge, (\w+)\);$", text, re.M))
     used = set(re.findall(r"^      (ocf_\w+) :", text, re.M))
     assert used and used <= set(declared)
-    kinds = {"ocf_storage_node": "string", "ocf_polarity": "string", "ocf_stored_state": "integer",
+    kinds = {"ocf_storage_node": "string", "ocf_polarity": "string", "ocf_when": "string", "ocf_stored_state": "integer",
              "ocf_tau_rise_ps": "float", "ocf_output_load_ff": "float", "ocf_tau_fall_ps": "string",
              "ocf_qcrit_fc": "string",
              "ocf_qcrit_rises_with_tau_fall": "boolean"}
     assert declared == kinds
+
+
+def test_groups_under_held_levels_carry_them_and_read_back(tmp_path):
+    low, high = ({**QCRIT[DFFH.name][2], "held": (("SE", level),)} for level in (0, 1))
+    path = qcrit_unit(tmp_path, SDFH, {SDFH.name: [low, high]})
+    text = path.read_text()
+    assert '    ocf_critical_charge (SH_101_SE0) {\n      ocf_storage_node : "SH";\n      ocf_polarity : "101";\n' \
+           '      ocf_when : "!SE";\n      ocf_stored_state :' in text
+    assert 'ocf_critical_charge (SH_101_SE1) {' in text and 'ocf_when : "SE";' in text
+    assert liberty.read_qcrit(path, SDFH.name) == [low, high]
+    print("SH 101 written under !SE and SE, read back with its held levels")
+
+
+@pytest.mark.parametrize("held, message", [
+    ((("SE", 0), ("SE", 1)), "held levels"), ((("QN", 1),), "held levels"), ((("SE", 2),), "held levels")],
+    ids=["twice", "output", "level"])
+def test_writer_refuses_bad_held_levels(tmp_path, held, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        qcrit_unit(tmp_path, SDFH, {SDFH.name: [{**QCRIT[DFFH.name][2], "held": held}]})
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('ocf_when : "SE";', 'ocf_when : "SE | D";', "ocf_when: condition 'SE | D' is not pins"),
+    ('ocf_when : "SE";', 'ocf_when : "";', "ocf_when is empty"),
+    ('ocf_when : "SE";', 'ocf_when : "SE";\n      ocf_when : "!SE";', "two ocf_when attributes"),
+], ids=["garbled", "empty", "twice"])
+def test_garbled_held_levels_fail_to_read(tmp_path, old, new, message):
+    path = qcrit_unit(tmp_path, SDFH, {SDFH.name: [{**QCRIT[DFFH.name][2], "held": (("SE", 1),)}]})
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(liberty.LibertyError, match=re.escape(message)):
+        liberty.read_qcrit(path, SDFH.name)
+
+
+def test_sdf_cond_follows_the_when_of_its_entry(tmp_path):
+    entries = tuple(replace(entry, sdf_cond=f"adacond{k}") for k, entry in enumerate(SDFH.constrained))
+    path = write_unit(tmp_path, replace(SDFH, constrained=entries), tables=constraint_tables(SDFH))
+    found = re.findall(r'when : "([^"]*)";\n\s*sdf_cond : "([^"]*)";', path.read_text())
+    print(found)
+    # each entry's setup and hold groups, in the order of the pins
+    assert found == [("!SE & !SI", "adacond0")] * 2 + [("!D & SE", "adacond1")] * 2 + \
+        [("!D & SI", "adacond2")] * 2 + [("D & !SI", "adacond3")] * 2
+    assert "sdf_cond" not in write_unit(tmp_path / "bare", SDFH, tables=constraint_tables(SDFH)).read_text()

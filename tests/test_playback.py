@@ -13,6 +13,7 @@ CELLS = specs.read_cells(ROOT / "cells.toml")
 STRIKES = specs.read_strikes(ROOT / "strikes" / "default.toml", CELLS)
 DFFH = "DFFHQNx1_ASAP7_75t_R"
 DFFL = "DFFLQNx2_ASAP7_75t_R"
+SDFH = "SDFHx1_ASAP7_75t_R"
 
 
 def result(values=None, error=None):
@@ -24,14 +25,17 @@ def deck(name):
 
 
 def test_expected_groups_follow_the_spec_less_the_pending_rows():
-    print("groups asked of each flop at one corner")
+    print("groups asked of each cell at one corner")
     every = playback.expected_groups(STRIKES, CELLS, "tt_0p70v_25c", [])
-    assert set(every) == {DFFH, DFFL}
-    assert len(every[DFFH]) == 8 and ("MH", "101") in every[DFFH]
+    assert set(every) == {cell.name for cell in CELLS}
+    assert len(every[DFFH]) == 8 and "MH_101" in every[DFFH]
+    assert len(every[SDFH]) == 16 and {"MH_101_SE0", "MH_101_SE1"} <= every[SDFH]
 
     fewer = playback.expected_groups(STRIKES, CELLS, "tt_0p70v_25c",
-                                     [f"qcrit:{DFFH}/tt_0p70v_25c/MH/101", f"ocf:liberty:{DFFL}/tt_0p70v_25c/present"])
-    assert ("MH", "101") not in fewer[DFFH] and len(fewer[DFFH]) == 7
+                                     [f"qcrit:{DFFH}/tt_0p70v_25c/MH/101", f"ocf:liberty:{DFFL}/tt_0p70v_25c/present",
+                                      f"qcrit:{SDFH}/tt_0p70v_25c/MH/101/SE1"])
+    assert "MH_101" not in fewer[DFFH] and len(fewer[DFFH]) == 7
+    assert "MH_101_SE1" not in fewer[SDFH] and "MH_101_SE0" in fewer[SDFH] and len(fewer[SDFH]) == 15
     assert DFFL not in fewer
 
 
@@ -41,8 +45,10 @@ def test_a_library_without_its_groups_fails_before_any_strike(tmp_path):
     corner = next(c for c in specs.read_corner_files([ROOT / "corners" / "reference.toml"]))
     decks, problems = playback.plan(CELLS, [corner], STRIKES, tmp_path, tmp_path / "build", [], 1)
     assert decks == []
-    assert len(problems) == 16
-    assert any(f"{DFFH} at tt_0p70v_25c: no group MH_101" in problem for problem in problems)
+    # every group of the spec: eight of each flop, four of each latch and of the clock gate, sixteen of the scan flop
+    assert len(problems) == 44
+    assert any(f"{DFFH} at tt_0p70v_25c: no group MH_101 in the library" in problem for problem in problems)
+    assert any(f"{SDFH} at tt_0p70v_25c: no group SS_010_SE1 in the library" in problem for problem in problems)
 
 
 def test_a_missing_library_fails(tmp_path):
@@ -95,7 +101,8 @@ GRID = [10.0, 20.0, 30.0, 40.0, 60.0]
 
 
 def group(node, polarity, load, stored=1):
-    return {"node": node, "polarity": polarity, "stored_state": stored, "tau_rise_ps": 2.0, "output_load_ff": load,
+    return {"node": node, "polarity": polarity, "held": (), "stored_state": stored, "tau_rise_ps": 2.0,
+            "output_load_ff": load,
             "tau_fall_ps": GRID, "qcrit_fc": [1.0, 1.3, 1.5, 1.8, 2.4], "rises": True}
 
 

@@ -343,13 +343,15 @@ def test_written_values_and_bounds_of_the_scan_flop(tmp_path):
 
     # bound each check by the delay of the edge that its stored state makes
     checks = {label: (value, bound) for label, value, bound, _, _ in pushout.plan(SDFH, TT, lib, tmp_path / "cell.sp")}
-    assert list(checks)[:4] == ["D_hold_rising_fall_constraint", "D_hold_rising_rise_constraint",
-                                "D_setup_rising_fall_constraint", "D_setup_rising_rise_constraint"]
-    assert list(checks)[-1] == "SE_D1_SI0_setup_rising_rise_constraint"
-    assert checks["SE_D0_SI1_setup_rising_rise_constraint"] == (38.0, pytest.approx(55.0))
-    assert checks["SE_D1_SI0_setup_rising_rise_constraint"] == (42.0, pytest.approx(44.0))
-    assert checks["SE_D1_SI0_hold_rising_rise_constraint"] == (44.0, pytest.approx(55.0))
-    assert checks["SI_setup_rising_fall_constraint"] == (35.0, pytest.approx(44.0))
+    assert list(checks)[:4] == ["D_SE0_SI0_hold_rising_fall_constraint", "D_SE0_SI0_hold_rising_rise_constraint",
+                                "D_SE0_SI0_setup_rising_fall_constraint", "D_SE0_SI0_setup_rising_rise_constraint"]
+    assert len(checks) == 24 and list(checks)[-1] == "SE_D1_SI0_setup_rising_rise_constraint"
+    assert checks["D_SE0_SI1_setup_rising_rise_constraint"] == (34.0, pytest.approx(55.0))
+    assert checks["SE_D0_SI1_setup_rising_rise_constraint"] == (46.0, pytest.approx(55.0))
+    assert checks["SE_D1_SI0_setup_rising_rise_constraint"] == (50.0, pytest.approx(44.0))
+    assert checks["SE_D1_SI0_hold_rising_rise_constraint"] == (52.0, pytest.approx(55.0))
+    assert checks["SI_D0_SE1_setup_rising_fall_constraint"] == (39.0, pytest.approx(44.0))
+    assert checks["SI_D1_SE1_setup_rising_fall_constraint"] == (43.0, pytest.approx(44.0))
     print(f"{len(checks)} checks, SE_D1_SI0 setup rise bounded by cell_rise")
 
 

@@ -301,7 +301,7 @@ def assemble(grid_results, timestep_results=None):
 def test_assemble_writes_every_found_group():
     groups, misses, integrity, record = assemble([grid("MH_101"), grid("SH_010")])
     assert misses == {} and integrity == []
-    assert groups[0] == {"node": "MH", "polarity": "101", "stored_state": 1, "tau_rise_ps": 2.0,
+    assert groups[0] == {"node": "MH", "polarity": "101", "held": (), "stored_state": 1, "tau_rise_ps": 2.0,
                          "output_load_ff": 46.08, "tau_fall_ps": list(GRID), "qcrit_fc": list(CHARGES),
                          "rises": True}
     assert [(g["node"], g["polarity"]) for g in groups] == [("MH", "101"), ("SH", "010")]
@@ -572,3 +572,29 @@ def test_written_load_must_be_a_load_of_the_index(load, passed):
         return
     with pytest.raises(strike.IntegrityError, match="not a load of the cell's index"):
         qcrit.group_states(DFFH, CORNER, group)
+
+
+SCAN = next(cell for cell in CELLS if cell.name == "SDFHx1_ASAP7_75t_R")
+
+
+def test_the_scan_flop_is_struck_from_the_states_of_both_modes():
+    states = qcrit.unit_states(SCAN, CORNER, SPEC)
+    names = [state.name.split("/")[-1] for state in states]
+    print(names)
+    full = [s for s in states if s.step_ps == strike.STEP_PS]
+    # master and slave nodes at both clock levels, both stored values, in each mode of the scan mux
+    assert {(s.held, s.clock, s.stored) for s in full} == {
+        (held, clock, stored) for held in ((("SE", 0),), (("SE", 1),)) for clock in (0, 1) for stored in (0, 1)}
+    assert len(set(names)) == len(names) == 10
+    # the timestep check strikes the spec's first strike of the cell, MH with SE low
+    first = SPEC.of(SCAN.name)[0]
+    assert (first.node, first.held) == ("MH", (("SE", 0),))
+    assert {(s.held, s.clock) for s in states if s.step_ps != strike.STEP_PS} == {((("SE", 0),), 1)}
+
+
+def test_written_group_under_held_levels_starts_from_their_states():
+    group = {"node": "SH", "output_load_ff": 46.08, "held": [["SE", 1]], "polarity": "101"}
+    states = qcrit.group_states(SCAN, CORNER, group)
+    assert [(s.stored, s.clock, s.held) for s in states] == [(0, 0, (("SE", 1),)), (1, 0, (("SE", 1),))]
+    assert all(s.name.endswith("_step1_SE1") for s in states)
+    assert qcrit.key(SCAN, CORNER, "SH", "101", (("SE", 1),)) == f"qcrit:{SCAN.name}/{CORNER.name}/SH/101/SE1"

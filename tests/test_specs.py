@@ -247,7 +247,10 @@ def test_cell_list_reads_and_checks():
     assert [c.constrained for c in cells[:4]] == [()] * 4
     assert cells[4].constrained == (specs.Constrained("ENA", (("SE", 0),)), specs.Constrained("SE", (("ENA", 0),)))
     assert cells[5].inputs == ("CLK", "D", "SI", "SE")
-    assert [entry.pin for entry in cells[5].constrained] == ["D", "SI", "SE", "SE"]
+    assert [entry.pin for entry in cells[5].constrained] == ["D", "D", "SI", "SI", "SE", "SE"]
+    # each entry names its when's condition as the kit's library does
+    assert [entry.sdf_cond for entry in cells[4].constrained] == ["~SE", "~ENA"]
+    assert [entry.sdf_cond for entry in cells[5].constrained] == [f"adacond{k}" for k in (1, 0, 5, 4, 3, 2)]
     print(", ".join(f"{c.name} {c.kind}" for c in cells))
 
 
@@ -314,11 +317,18 @@ def test_constrained_pins_are_read(tmp_path):
     ('kind = "clock-gate"', 'kind = "icg"', "key 'kind' must be one of flip-flop, latch, clock-gate"),
     (GATE_LIST, 'constrained = "ENA"', "key 'constrained' must be a list of tables"),
     (GATE_LIST, 'constrained = {pin = "ENA"}', "key 'constrained' must be a list of tables"),
-    (GATE_LIST, 'constrained = ["ENA", "SE"]', "key 'constrained' takes tables of pin and held"),
-    (GATE_LIST, 'constrained = [{pin = "ENA", hold = {SE = 0}}]', "key 'constrained' takes tables of pin and held"),
+    (GATE_LIST, 'constrained = ["ENA", "SE"]', "key 'constrained' takes tables of pin, held and sdf_cond"),
+    (GATE_LIST, 'constrained = [{pin = "ENA", hold = {SE = 0}}]',
+     "key 'constrained' takes tables of pin, held and sdf_cond"),
+    ("held = {SE = 0}}", 'held = {SE = 0}, sdf_cond = "a;b"}', "'sdf_cond' must be an SDF condition"),
+    ("held = {SE = 0}}", 'held = {SE = 0}, sdf_cond = "~ SE\\""}', "'sdf_cond' must be an SDF condition"),
+    ("held = {SE = 0}}", 'held = {SE = 0}, sdf_cond = " "}', "'sdf_cond' must be an SDF condition"),
+    ("held = {SE = 0}}", 'held = {SE = 0}, sdf_cond = 1}', "'sdf_cond' must be an SDF condition"),
+    (GATE_LIST, 'constrained = [{pin = "ENA", held = {SE = 0}, sdf_cond = "c0"}, '
+                '{pin = "SE", held = {ENA = 0}, sdf_cond = "c0"}]', "'sdf_cond' c0 names both '!SE' and '!ENA'"),
 ], ids=["level_2", "level_true", "level_string", "held_not_table", "held_unknown_pin", "held_clock", "held_itself",
         "pin_twice", "entry_twice", "pin_is_clock", "pin_is_output", "unknown_kind", "string", "table",
-        "list_of_strings", "unknown_key"])
+        "list_of_strings", "unknown_key", "sdf_semicolon", "sdf_quote", "sdf_blank", "sdf_number", "sdf_twice"])
 def test_bad_constrained_entry_names_file_and_cell(tmp_path, old, new, message):
     assert old in GATE
     path = write(tmp_path, FLOP + "\n" + GATE.replace(old, new), "cells.toml")
@@ -327,6 +337,18 @@ def test_bad_constrained_entry_names_file_and_cell(tmp_path, old, new, message):
     print(err.value)
     # the reader names a cell by its place in the list, the clock gate being the second
     assert str(err.value).startswith(f"{path}: cell 2")
+
+
+def test_sdf_cond_needs_a_when(tmp_path):
+    # a cell with one constrained entry writes no when, so an sdf_cond would pair with nothing
+    text = FLOP.rstrip("\n") + '\nconstrained = [{pin = "D", sdf_cond = "c0"}]\n'
+    with pytest.raises(specs.SpecError, match="'sdf_cond' names the condition of a when") as err:
+        specs.read_cells(write(tmp_path, text, "cells.toml"))
+    print(err.value)
+
+
+def test_sdf_cond_is_not_part_of_the_entry():
+    assert specs.Constrained("ENA", (("SE", 0),), "~SE") == specs.Constrained("ENA", (("SE", 0),))
 
 
 def test_constrained_list_without_the_data_pin_fails(tmp_path):
@@ -414,8 +436,10 @@ def listed(name):
 
 # each entry of the scan flop: stored state at pin levels 0 and 1, when condition and table name
 SCAN_ENTRIES = [
-    (specs.Constrained("D", (("SE", 0), ("SI", 0))), (0, 1), "!SE & !SI", "D"),
-    (specs.Constrained("SI", (("D", 0), ("SE", 1))), (0, 1), "!D & SE", "SI"),
+    (specs.Constrained("D", (("SE", 0), ("SI", 0))), (0, 1), "!SE & !SI", "D_SE0_SI0"),
+    (specs.Constrained("D", (("SE", 0), ("SI", 1))), (0, 1), "!SE & SI", "D_SE0_SI1"),
+    (specs.Constrained("SI", (("D", 0), ("SE", 1))), (0, 1), "!D & SE", "SI_D0_SE1"),
+    (specs.Constrained("SI", (("D", 1), ("SE", 1))), (0, 1), "D & SE", "SI_D1_SE1"),
     (specs.Constrained("SE", (("D", 0), ("SI", 1))), (0, 1), "!D & SI", "SE_D0_SI1"),
     (specs.Constrained("SE", (("D", 1), ("SI", 0))), (1, 0), "D & !SI", "SE_D1_SI0"),
 ]
@@ -453,8 +477,12 @@ output = "QN"
 output_inverted = true
 drive = 1
 next_state = "(SE & SI) | (!SE & D)"
-constrained = [{pin = "D", held = {SE = 0, SI = 0}}, {pin = "SI", held = {SE = 1, D = 0}},
-               {pin = "SE", held = {D = 0, SI = 1}}, {pin = "SE", held = {D = 1, SI = 0}}]
+constrained = [{pin = "D", held = {SE = 0, SI = 0}, sdf_cond = "adacond1"},
+               {pin = "D", held = {SE = 0, SI = 1}, sdf_cond = "adacond0"},
+               {pin = "SI", held = {SE = 1, D = 0}, sdf_cond = "adacond5"},
+               {pin = "SI", held = {SE = 1, D = 1}, sdf_cond = "adacond4"},
+               {pin = "SE", held = {D = 0, SI = 1}, sdf_cond = "adacond3"},
+               {pin = "SE", held = {D = 1, SI = 0}, sdf_cond = "adacond2"}]
 """
 SCAN_STATE = 'next_state = "(SE & SI) | (!SE & D)"'
 SCAN_KIND = 'kind = "flip-flop"\n' + FLOP_STORAGE
@@ -470,7 +498,7 @@ def test_scan_flop_reads_as_listed(tmp_path):
 @pytest.mark.parametrize("text, old, new, message", [
     (SCAN, SCAN_KIND, 'kind = "latch"\nstorage = {MH = "latch"}\n', "key 'next_state' is for a flip-flop only"),
     (SCAN, SCAN_STATE, "next_state = 1", "key 'next_state' must be a string"),
-    (SCAN, "{pin = \"SE\", held = {D = 1, SI = 0}}", "{pin = \"SE\", held = {D = 1, SI = 1}}",
+    (SCAN, "{pin = \"SE\", held = {D = 1, SI = 0}", "{pin = \"SE\", held = {D = 1, SI = 1}",
      "key 'next_state': pin SE does not change the stored state (SE & SI) | (!SE & D) with {'D': 1, 'SI': 1} held"),
     (SCAN, SCAN_STATE, 'next_state = "(SE & SI) | (!SE & DN)"', "key 'next_state': expression "
      "'(SE & SI) | (!SE & DN)': pin DN has no level"),
@@ -490,8 +518,9 @@ def test_bad_next_state_names_file_and_cell(tmp_path, text, old, new, message):
 
 def test_two_entries_of_a_pin_under_one_condition_fail(tmp_path):
     # two entries of D with the same held levels in another order read alike
-    text = SCAN.replace('{pin = "D", held = {SE = 0, SI = 0}}',
-                        '{pin = "D", held = {SE = 0, SI = 0}}, {pin = "D", held = {SI = 0, SE = 0}}')
+    old = '{pin = "D", held = {SE = 0, SI = 0}, sdf_cond = "adacond1"}'
+    assert old in SCAN
+    text = SCAN.replace(old, old + ', {pin = "D", held = {SI = 0, SE = 0}}')
     with pytest.raises(specs.SpecError, match="a pin is named twice"):
         specs.read_cells(write(tmp_path, FLOP + "\n" + text, "cells.toml"))
 
@@ -609,9 +638,14 @@ def test_project_strike_spec_reads(cells):
     assert {(s.tau_rise_ps, s.tau_fall_ps, s.peak_ua) for s in spec.strikes} == {(2.0, (10.0, 20.0, 30.0, 40.0, 60.0),
                                                                                   40.0)}
     struck = {strike.cell for strike in spec.strikes}
+    assert struck == {cell.name for cell in cells}
     for cell in cells:
-        if cell.name in struck:
-            found = sorted((s.node, s.polarity) for s in spec.of(cell.name))
+        # every node in both polarities, under each set of held inputs; the scan flop in each mode of its mux
+        sets = sorted({s.held for s in spec.of(cell.name)})
+        assert sets == {"SDFHx1_ASAP7_75t_R": [(("SE", 0),), (("SE", 1),)],
+                        "ICGx2_ASAP7_75t_R": [(("SE", 0),)]}.get(cell.name, [()])
+        for held in sets:
+            found = sorted((s.node, s.polarity) for s in spec.of(cell.name) if s.held == held)
             assert found == sorted((node, polarity) for node in cell.storage_nodes for polarity in ("101", "010"))
     print(f"{len(spec.strikes)} strikes on {', '.join(sorted(struck))}")
 
@@ -719,3 +753,123 @@ def test_options_for_a_corner_no_spec_holds_fail():
                 for cell in cells]
     with pytest.raises(specs.SpecError, match="names corner ss_0p63v_m40C, which no corner spec holds"):
         specs.check_options(misspelt, corners)
+
+
+SCAN_STRIKES = STRIKES + """
+[[strike]]
+cell = "SDFHx1_ASAP7_75t_R"
+node = "SH"
+polarity = "101"
+held = {SE = 0}
+
+[[strike]]
+cell = "SDFHx1_ASAP7_75t_R"
+node = "SH"
+polarity = "101"
+held = {SE = 1}
+"""
+
+
+def test_held_levels_of_a_strike_name_its_group(tmp_path, cells):
+    spec = specs.read_strikes(write(tmp_path, SCAN_STRIKES, "strikes.toml"), cells)
+    plain, _, low, high = spec.strikes
+    assert (plain.held, plain.label, plain.when) == ((), "MH_101", "")
+    assert (low.held, low.label, low.when) == ((("SE", 0),), "SH_101_SE0", "!SE")
+    assert (high.held, high.label, high.when) == ((("SE", 1),), "SH_101_SE1", "SE")
+    assert high.origin == f"{tmp_path / 'strikes.toml'}, strike 4"
+    assert specs.qcrit_key("SDFHx1_ASAP7_75t_R", "tt_0p70v_25c", "SH", "101", high.held) == \
+        "qcrit:SDFHx1_ASAP7_75t_R/tt_0p70v_25c/SH/101/SE1"
+    assert specs.qcrit_key("DFFHQNx1_ASAP7_75t_R", "tt_0p70v_25c", "MH", "101") == \
+        "qcrit:DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/MH/101"
+
+
+@pytest.mark.parametrize("held, message", [
+    ("{SE = 2}", "key 'held' maps input pins to 0 or 1"),
+    ('{SE = "H"}', "key 'held' maps input pins to 0 or 1"),
+    ("1", "key 'held' maps input pins to 0 or 1"),
+    ("{CLK = 0}", "key 'held': CLK is not a constrained input of SDFHx1_ASAP7_75t_R"),
+    ("{QN = 0}", "key 'held': QN is not a constrained input"),
+    # with SE low and D held, SI alone follows the data input and stores nothing
+    ("{SE = 0, D = 0}", "key 'held': with !D & !SE, SI at 1 does not store 1"),
+    ("{SE = 1, SI = 1}", "key 'held': with SE & SI, D at 0 does not store 0"),
+    ("{SE = 1, SI = 1, D = 1}", "key 'held': with D & SE & SI, no input at 0 does not store 0"),
+    # SE and SI would both follow the data input, so the state would be written through one mux input and held
+    # through the other
+    ("{D = 0}", "key 'held': with !D, the state follows SI, SE in (SE & SI) | (!SE & D), not one input alone"),
+    ("{SI = 1}", "key 'held': with SI, the state follows D, SE in (SE & SI) | (!SE & D), not one input alone"),
+    ("{}", "key 'held' is missing: SDFHx1_ASAP7_75t_R has the inputs D, SI, SE"),
+], ids=["level_2", "level_string", "not_table", "clock", "output", "si_alone", "d_alone", "all_held", "select_d",
+        "select_si", "empty"])
+def test_bad_held_levels_of_a_strike_name_file_and_key(tmp_path, cells, held, message):
+    path = write(tmp_path, SCAN_STRIKES.replace("held = {SE = 1}", f"held = {held}"), "strikes.toml")
+    with pytest.raises(specs.SpecError, match=re.escape(message)) as err:
+        specs.read_strikes(path, cells)
+    print(err.value)
+    assert str(err.value).startswith(f"{path}: strike 4, key 'held'")
+
+
+def test_a_strike_repeated_with_its_held_levels_fails(tmp_path, cells):
+    path = write(tmp_path, SCAN_STRIKES.replace("held = {SE = 1}", "held = {SE = 0}"), "strikes.toml")
+    with pytest.raises(specs.SpecError, match=re.escape("strike 4 repeats SDFHx1_ASAP7_75t_R SH 101 with !SE")):
+        specs.read_strikes(path, cells)
+
+
+@pytest.mark.parametrize("text, held", [
+    ("", ()), ("SE", (("SE", 1),)), ("!SE", (("SE", 0),)), (" D & !SI ", (("D", 1), ("SI", 0))),
+    ("!SI & D", (("D", 1), ("SI", 0)))])
+def test_condition_reads_back(text, held):
+    assert specs.read_condition(text) == held
+    assert specs.read_condition(specs.held_condition(held)) == held
+
+
+@pytest.mark.parametrize("text", ["SE | D", "!!SE", "SE &", "SE & !SE", "(SE)"])
+def test_garbled_condition_fails(text):
+    with pytest.raises(specs.SpecError, match="condition"):
+        specs.read_condition(text)
+
+
+def test_a_strike_of_a_cell_with_several_inputs_names_its_held_inputs(tmp_path, cells):
+    text = STRIKES + '\n[[strike]]\ncell = "ICGx2_ASAP7_75t_R"\nnode = "MH"\npolarity = "101"\n'
+    path = write(tmp_path, text, "strikes.toml")
+    with pytest.raises(specs.SpecError, match=re.escape("strike 3, key 'held' is missing: ICGx2_ASAP7_75t_R has "
+                                                        "the inputs ENA, SE")):
+        specs.read_strikes(path, cells)
+    spec = specs.read_strikes(write(tmp_path, text + "held = {SE = 0}\n", "strikes.toml"), cells)
+    assert spec.strikes[-1].label == "MH_101_SE0"
+
+
+def kit_conditions(cell_name):
+    """The sdf_cond of each setup_rising group of the cell in the kit's typical SEQ library, by pin and when."""
+    from ocf import liberty
+    path = liberty.shipped_seq_library("tt")
+    text = path.read_text()
+    start = text.index(f"cell ({cell_name})")
+    end = text.find("\n  cell (", start + 1)
+    found = []
+    for pin, body in re.findall(r"\n    pin \((\w+)\) \{(.*?)\n    \}", text[start:end], re.S):
+        for group in re.findall(r"timing \(\) \{(.*?)\n      \}", body, re.S):
+            fields = dict(re.findall(r"(\w+) : \"?([^\";]*)\"?;", group))
+            if fields.get("timing_type") == "setup_rising" and "sdf_cond" in fields:
+                found.append((pin, fields["when"], fields["sdf_cond"]))
+    return found
+
+
+@pytest.mark.parametrize("name", ["ICGx2_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"])
+def test_each_sdf_cond_is_the_kits_for_the_same_when(name):
+    cell = listed(name)
+    kit = kit_conditions(name)
+    print(kit)
+    assert len(kit) == len(cell.constrained)
+    for entry in cell.constrained:
+        matches = [sdf for pin, when, sdf in kit
+                   if pin == entry.pin and specs.same_condition(when, cell.when(entry), cell.inputs[1:])]
+        assert matches == [entry.sdf_cond], (entry, matches)
+
+
+def test_a_swapped_sdf_cond_is_not_the_kits():
+    cell = listed("SDFHx1_ASAP7_75t_R")
+    kit = kit_conditions(cell.name)
+    first, second = cell.constrained[:2]
+    # D with SI low carries the name of D with SI high
+    assert not any(pin == first.pin and specs.same_condition(when, cell.when(first), cell.inputs[1:])
+                   and sdf == second.sdf_cond for pin, when, sdf in kit)

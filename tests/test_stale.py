@@ -282,7 +282,9 @@ def test_scan_flop_tables_are_read_by_entry(tmp_path):
     _, _, tables, qcrit = stale.read_unit(lib, scan)
     assert qcrit == []
     assert list(tables) == [table.label(scan) for table in constraints.tables(scan)]
-    assert tables["D_setup_rising_rise_constraint"]["held"] == (("SE", 0), ("SI", 0))
+    assert tables["D_SE0_SI0_setup_rising_rise_constraint"]["held"] == (("SE", 0), ("SI", 0))
+    assert tables["D_SE0_SI1_setup_rising_rise_constraint"]["held"] == (("SE", 0), ("SI", 1))
+    assert tables["SI_D1_SE1_hold_rising_fall_constraint"]["held"] == (("D", 1), ("SE", 1))
     assert tables["SE_D0_SI1_hold_rising_rise_constraint"]["held"] == (("D", 0), ("SI", 1))
     assert tables["SE_D1_SI0_setup_rising_fall_constraint"]["held"] == (("D", 1), ("SI", 0))
     values = stale.committed_constraint_values(lib, scan)
@@ -356,20 +358,22 @@ def test_spot_values_of_a_latch_keep_its_two_arcs_apart(tmp_path):
 
 
 def test_missing_combinational_arc_needs_its_pending_row(tmp_path):
-    from test_liberty import DHL, constraint_tables, write_unit
+    from test_liberty import constraint_tables, write_unit
+    # the listed latch, whose storage nodes the strike spec names
+    latch = CELLS["DHLx1_ASAP7_75t_R"]
     root = tmp_path / "lib"
-    lib = write_unit(root / "tt_0p70v_25c", DHL, CORNERS["tt_0p70v_25c"], constraint_tables(DHL))
+    lib = write_unit(root / "tt_0p70v_25c", latch, CORNERS["tt_0p70v_25c"], constraint_tables(latch))
     text = lib.read_text()
     start = text.index('        related_pin : "D";')
     start = text.rindex("      timing () {", 0, start)
     end = text.index("\n      }\n", start) + len("\n      }\n")
     lib.write_text(text[:start] + text[end:])
-    values, arcs = stale.committed_spot_values(lib, DHL)
+    values, arcs = stale.committed_spot_values(lib, latch)
     assert arcs == {"clk2q"}
-    manifests.write_manifest(lib, current_manifest(DHL, CORNERS["tt_0p70v_25c"], tmp_path / "build"))
-    record = check([DHL], CORNERS.values(), root, tmp_path / "build", 1, spot=True,
-                         pending=[f"arc:{DHL.name}/tt_0p70v_25c/{t.label(DHL)}" for t in constraints.tables(DHL)])
-    unit = f"{DHL.name} at tt_0p70v_25c"
+    manifests.write_manifest(lib, current_manifest(latch, CORNERS["tt_0p70v_25c"], tmp_path / "build"))
+    record = check([latch], CORNERS.values(), root, tmp_path / "build", 1, spot=True,
+                         pending=[f"arc:{latch.name}/tt_0p70v_25c/{t.label(latch)}" for t in constraints.tables(latch)])
+    unit = f"{latch.name} at tt_0p70v_25c"
     print(record["spot_failed"])
     assert "no D to Q arc and no pending row arc:DHLx1_ASAP7_75t_R/tt_0p70v_25c/D_to_Q" in record["spot_failed"][unit][0]
 

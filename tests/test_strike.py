@@ -652,3 +652,39 @@ def test_snapshot_measures_the_output_edge_and_the_largest_mover(tmp_path, monke
     assert record["largest_move"]["node"] == "x1.n_drift"
     assert record["largest_move"]["volts"] == pytest.approx(1.5e-3, abs=2e-6)
     assert set(record["values"]) == {"out", "x1.mh", "x1.n_drift"}
+
+
+# the scan flop's held states: SE tied, D and SI both follow the data input
+
+SCAN = CELLS["SDFHx1_ASAP7_75t_R"]
+
+
+@pytest.mark.parametrize("held, ports", [
+    # the kit orders the ports VSS VDD CLK SE D SI QN
+    ((), "vss vdd clk vss d vss out"),
+    ((("SE", 0),), "vss vdd clk vss d d out"),
+    ((("SE", 1),), "vss vdd clk vdd d d out"),
+], ids=["first_entry", "scan_low", "scan_high"])
+def test_held_inputs_are_tied_and_the_others_follow_the_data_input(tmp_path, held, ports):
+    state = strike.HeldState(SCAN, CORNER, strike.bench_load_ff(SCAN), 1, 1, strike.STEP_PS, held)
+    text = state.deck(tmp_path / "cell.sp").text
+    instance = re.search(r"^x1 .*$", text, re.M).group(0)
+    print(instance, "|", state.describe())
+    assert instance == f"x1 {ports} SDFHx1_ASAP7_75t_R"
+    assert state.followers() == (("D",) if not held else ("D", "SI"))
+    assert ("D and SI at 0" in state.describe()) == bool(held)
+
+
+def test_held_states_of_the_two_scan_modes_are_named_apart():
+    names = [strike.HeldState(SCAN, CORNER, 46.08, 1, 1, 1, held).name for held in ((), (("SE", 0),), (("SE", 1),))]
+    assert names[0].endswith("_step1") and names[1].endswith("_step1_SE0") and names[2].endswith("_step1_SE1")
+
+
+def test_polarity_that_no_state_allows_names_the_spec_table():
+    # a node at the same level in both stored states
+    snapshots = {0: record(0), 1: {**record(1), "values": {**record(1)["values"], "x1.mh": 0.0}}}
+    with pytest.raises(strike.IntegrityError, match=re.escape("(strikes.toml, strike 3, key 'polarity')")) as err:
+        strike.held_bench(DFFH, CORNER, "MH", "101", SITE, "nokit.sp", TAU_RISE_PS, LOAD_FF, snapshots,
+                          origin="strikes.toml, strike 3")
+    print(err.value)
+    assert "no single stored state gives it the polarity's level" in str(err.value)

@@ -90,3 +90,19 @@ def test_garbled_or_missing_point_record_fails(tmp_path, text):
         POINT_STUDY.largest([record])
     with pytest.raises(SystemExit, match="no record"):
         POINT_STUDY.largest([tmp_path / "nokit.jsonl"])
+
+
+@pytest.mark.parametrize("name, found", [
+    ("DFFHQNx1_ASAP7_75t_R/tt_0p70v_25c/fine/MH_101_load0.72", ("DFFHQNx1_ASAP7_75t_R", "MH_101")),
+    ("SDFHx1_ASAP7_75t_R/tt_0p70v_25c/fine/MH_101_SE1_load46.08", ("SDFHx1_ASAP7_75t_R", "MH_101_SE1")),
+], ids=["flop", "scan_mode"])
+def test_study_jobs_name_their_strike(name, found):
+    assert LOAD_STUDY.strike_of(name) == found
+
+
+@pytest.mark.parametrize("name", ["SDFHx1_ASAP7_75t_R/tt_0p70v_25c/fine/MH_101_SE1",
+                                  "SDFHx1_ASAP7_75t_R/tt_0p70v_25c/unseen/MH_101_load46.08",
+                                  "SDFHx1_ASAP7_75t_R/fine/MH_101_load46.08"], ids=["no_load", "other_job", "short"])
+def test_garbled_study_job_name_fails(name):
+    with pytest.raises(ValueError):
+        LOAD_STUDY.strike_of(name)

@@ -2,7 +2,7 @@
 
 OpenCornerFlops re-characterises sequential cells of the ASAP7 kit at operating corners that the kit's Liberty files do not ship. It simulates the kit's extracted transistor netlists in ngspice 45 and writes Liberty timing for each cell and corner, so that you can sign off flip-flops at a supply or temperature that the kit lacks. Every number in the written libraries comes from the project's own ngspice runs.
 
-The project is built in parts. This release characterises six cells at the reference corner `tt_0p70v_25c` and at the four product corners, with delay and slew tables, setup and hold tables and pin capacitance, and finds the soft-error critical charge of every storage node of the two flip-flops DFFHQNx1 and DFFLQNx2 at the same corners. Everything that is not built yet stands in `signoff/pending`.
+The project is built in parts. This release characterises six cells at the reference corner `tt_0p70v_25c` and at the four product corners, with delay and slew tables, setup and hold tables and pin capacitance, and finds the soft-error critical charge of every storage node of the six cells at the same corners. Everything that is not built yet stands in `signoff/pending`.
 
 | cell | kind | state group | arcs | setup and hold |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ You also need `signoff`, the sign-off command of the machine. It is the project'
 | `python -m ocf --build build/charge rewrite --charge --corner <corners> --cell <cells>` | the same, with the critical charge found again in ngspice and written with the committed timing, the manifest over every deck of the unit and the CSV rows; `publish` then copies them |
 | `python -m ocf qcrit --corner tt_0p70v_25c --cell DFFHQNx1_ASAP7_75t_R --node MH` | the critical-charge jobs of some units alone, printing the charges, with exit code 3 on a broken method rule (the planted faults' own check) |
 | `python -m ocf nodemap` | the strike site of every storage node: schematic device, merged `nfin`, fingers and extracted terminal, and the other node of its latch loop |
-| `python scripts/load_study.py` | the load study of the critical charge at `tt_0p70v_25c`: every strike of the flops at 10 and 60 ps with the smallest and the largest load, and the whole index where it moves, into `reports/load_study.csv` (run AL of `reports/runs.md`) |
+| `python scripts/load_study.py` | the load study of the critical charge at `tt_0p70v_25c`: every strike of the six cells at 10 and 60 ps with the smallest and the largest load, and the whole index where it moves, into `reports/load_study.csv` (runs AL and BE of `reports/runs.md`) |
 | `python scripts/constraint_load_study.py` | one grid point of every constraint table at `tt_0p70v_25c` with the smallest and the largest load, into `reports/constraint_load.csv` (run AT) |
 | `python scripts/point_study.py [records]` | every clock-to-output and combinational deck of every unit, and the largest count of accepted time points by kind of deck over those runs and the records named (run AR) |
 | `python scripts/strike_study.py --old-tree <checkout> --old-commit <commit>` | the CPU time per CI line of the strike bench against the decks of an earlier commit, and the charges of both at the same load, into `reports/strike_study.csv` (run AM) |
@@ -86,9 +86,9 @@ The locked specification file `signoff/ocf.limits.toml` is a copy of the shared 
 
 Each cell is taken from the kit's `asap7sc7p5t_28_R.sp` together with its `PM_` parasitic subcircuits. Devices are renamed with an `N` prefix and lose their `W` parameter, because the BSIM-CMG model is loaded through OSDI (`bsimcmg.osdi`) and takes `nfin`.
 
-`cells.toml` lists the cells. A cell names its clock, its active edge (for a latch the opening edge, whose clock-to-output arc is written), its data and output pins and its drive. A flip-flop whose stored state is not its data pin gives it as `next_state`, a Liberty expression (SDFHx1: `(SE & SI) | (!SE & D)`). A cell with more than one constrained input lists them under `constrained`, each with the inputs held while it is measured. ICGx2 holds SE low while ENA is measured and ENA low while SE is measured, because SE matters only while ENA is low. SDFHx1 holds SE low and SI low while D is measured, SE high and D low while SI is measured, and measures SE twice, once with D low and SI high and once with D high and SI low, because SE matters only where D and SI differ. In the second pair a rising SE stores 0, so the trial expects the output edge of the stored state, not of the pin's level. A held input is tied to its rail in every deck of that pin, capacitance included (the first entry of a pin measured twice). A cell may give ngspice options for a corner under `options`; every deck of the cell at that corner sets them after its title line, and a timed path sets those of its cells. A setting that a deck makes for itself later in its text still wins: the capacitance, snapshot and strike decks keep their own `abstol` of 1e-10. A cell option for a corner that no corner spec holds stops the run. DLLx2 and SDFHx1 set `abstol=1e-11` at `ss_0p63v_m40c`, where at ngspice's default (1 pA) Newton kept failing while a node between two off devices drifted and the steps fell to 2e-17 s (run AS of `reports/runs.md`). An entry whose pin does not change the stored state under its held levels, an entry named twice, or a `next_state` on another kind of cell stops the run with a message naming the file and cell.
+`cells.toml` lists the cells. A cell names its clock, its active edge (for a latch the opening edge, whose clock-to-output arc is written), its data and output pins and its drive. A flip-flop whose stored state is not its data pin gives it as `next_state`, a Liberty expression (SDFHx1: `(SE & SI) | (!SE & D)`). A cell with more than one constrained input lists them under `constrained`, each with the inputs held while it is measured. ICGx2 holds SE low while ENA is measured and ENA low while SE is measured, because SE matters only while ENA is low. SDFHx1 measures D with SE low at both levels of SI and SI with SE high at both levels of D, because the logic leaves the other scan input free but the scan mux's stacks do not, and measures SE twice, once with D low and SI high and once with D high and SI low, because SE matters only where D and SI differ. In the second pair a rising SE stores 0, so the trial expects the output edge of the stored state, not of the pin's level. A held input is tied to its rail in every deck of that pin, capacitance included (the first entry of a pin measured twice). A cell may give ngspice options for a corner under `options`; every deck of the cell at that corner sets them after its title line, and a timed path sets those of its cells. A setting that a deck makes for itself later in its text still wins: the capacitance, snapshot and strike decks keep their own `abstol` of 1e-10. A cell option for a corner that no corner spec holds stops the run. DLLx2 and SDFHx1 set `abstol=1e-11` at `ss_0p63v_m40c`, where at ngspice's default (1 pA) Newton kept failing while a node between two off devices drifted and the steps fell to 2e-17 s (run AS of `reports/runs.md`). SDFHx1 sets it at `tt_0p50v_25c` as well, where two trials of SE's setup with D high and SI low passed the limit of accepted time points at the default (run AX). An entry whose pin does not change the stored state under its held levels, an entry named twice, or a `next_state` on another kind of cell stops the run with a message naming the file and cell.
 
-Where a cell has several entries, each entry's setup and hold groups carry a `when` condition that names every held input, so that a table claims only the side state it was measured at. The logic leaves SI free while D is measured, but the scan mux's stacks do not: with SI's groups under `when : "SE"`, signoff tried D high and found SI's setup 2 ps short (19.38 ps written, the cell still failing at 21.38 ps, at `tt_0p70v_25c`). SDFHx1's D therefore carries `!SE & !SI` and SI `!D & SE`, and the tables of D with SI high and of SI with D high are not built yet (`spec:sdfhx1-side-states` in `signoff/pending`). Its two SE entries carry `!D & SI` and `D & !SI`, and ICGx2's ENA and SE `!SE` and `!ENA`. Table labels and deck names of a pin measured twice carry the held levels, as in `SE_D1_SI0_setup_rising_rise_constraint`.
+Where a cell has several entries, each entry's setup and hold groups carry a `when` condition that names every held input, so that a table claims only the side state it was measured at. With SI's groups under `when : "SE"` alone, signoff tried D high and found SI's setup 2 ps short (19.38 ps written, the cell still failing at 21.38 ps, at `tt_0p70v_25c`). SDFHx1's D therefore carries `!SE & !SI` and `!SE & SI`, its SI `!D & SE` and `D & SE`, and its two SE entries `!D & SI` and `D & !SI`; ICGx2's ENA and SE carry `!SE` and `!ENA`. An entry may name its `sdf_cond`, which is written after its `when`: SDFHx1's entries carry the names of the kit's Verilog model of the cell (`adacond1`, `adacond0`, `adacond5`, `adacond4`, `adacond3` and `adacond2`, in that order), and ICGx2's the expressions `~SE` and `~ENA`, each paired with the same condition as in the kit's own library. An `sdf_cond` on a cell with one entry, which writes no `when`, or one name for two conditions stops the run. Table labels and deck names of a pin measured twice carry the held levels, as in `SE_D1_SI0_setup_rising_rise_constraint` and `D_SE0_SI1_setup_rising_rise_constraint`.
 
 The decks in `decks/` are templates. One deck reads the model card once and loops over its points in a `.control` block. Each point sets its parameters with `alterparam`, rebuilds the circuit from the parsed deck with `reset` (which processes the model parameters again, but does not read the file again), runs a transient from a `uic` start, writes only the measured vectors to a binary raw file and destroys the plot. A clock-to-output deck holds one slew row of seven loads, so that the decks of a corner spread over the cores.
 
@@ -135,7 +135,7 @@ The job pool runs the decks with joblib, one ngspice thread per run and one run 
 
 ## Critical charge
 
-The critical charge of a storage node is the smallest collected charge of a particle strike that flips the cell's stored state. It is found by striking the kit's extracted netlist in ngspice with Messenger's double-exponential current, I(t) = I0 (exp(-t/tau_fall) - exp(-t/tau_rise)) after the strike time, as in Impact of Radiation on CMOS Sequential Circuits (sections 3.1.1 and 3.1.2). The collected charge is I0 (tau_fall - tau_rise). This release finds it for every storage node of DFFHQNx1 and DFFLQNx2, in both polarities, at five fall constants and all five corners.
+The critical charge of a storage node is the smallest collected charge of a particle strike that flips the cell's stored state. It is found by striking the kit's extracted netlist in ngspice with Messenger's double-exponential current, I(t) = I0 (exp(-t/tau_fall) - exp(-t/tau_rise)) after the strike time, as in Impact of Radiation on CMOS Sequential Circuits (sections 3.1.1 and 3.1.2). The collected charge is I0 (tau_fall - tau_rise). This release finds it for every storage node of the six cells, in both polarities, at five fall constants and all five corners, and for the scan flop in each mode of its scan mux.
 
 ### Strike spec
 
@@ -150,12 +150,15 @@ The critical charge of a storage node is the smallest collected charge of a part
 | `tau_fall_ps` | fall constants of the grid, 10, 20, 30, 40 and 60 ps, rising |
 | `unseen_tau_fall_ps` | fall constants between grid points where the written model is checked, 15, 25 and 50 ps (`[defaults]` only); one must lie in the last interval |
 | `peak_ua` | the amplitude I0 of the first strike of a search, 40 uA |
+| `held` | inputs tied to their rails while the cell holds its state, as `{SE = 1}`; every other input follows the data input. A cell with more than one input must give it; a cell with one has nothing to hold |
 
-An unknown cell or node, a polarity other than `101` or `010`, a zero or negative constant, fall constants that do not rise or do not exceed the rise constant, an unseen fall constant on or outside the grid, a repeated strike, an unknown key or a file that is not TOML stops the run with a message naming the file and the key. A node that holds the same level in both stored states, so that no state gives it the polarity's level, stops the run when its strike job starts.
+An unknown cell or node, a polarity other than `101` or `010`, a zero or negative constant, fall constants that do not rise or do not exceed the rise constant, an unseen fall constant on or outside the grid, a repeated strike, an unknown key or a file that is not TOML stops the run with a message naming the file and the key. So does a `held` that names a pin other than a constrained input, that leaves inputs which do not store the value they carry, or under which the state follows more than one of the inputs left free (so that the state would be written through one scan input and held through the other), and a strike of a cell with more than one input that gives no `held`. A node that holds the same level in both stored states, so that no state gives it the polarity's level, stops the run when its strike job starts, with a message naming the file and the strike table.
+
+`strikes/default.toml` lists both polarities of every storage node of every cell. The latches and the clock gate are struck as the flops are, with the data input (ENA for the clock gate, whose strikes hold SE low) at the complement of the stored value. SDFHx1 is struck twice: with SE low, where D and SI both turn to the complement of the stored value, and with SE high, where they do the same and the scan path holds the state.
 
 ### Strike sites
 
-The storage nodes have names only in the schematic netlist. `python -m ocf nodemap` matches the schematic's devices with the extracted ones: each `PM_` resistor network is collapsed into one net, parallel fingers on the same nets are merged by summing `nfin`, and the device graphs are matched from the cell's ports inward. A storage node that matches no net, or more than one, stops the run. The strike goes to the drain of the widest device of the polarity's type on the node's net (ties go to the lower schematic device name), and its extracted terminal is added to the cell's port list in a netlist of its own. `make` prints the sites. For DFFHQNx1 they are:
+The storage nodes have names only in the schematic netlist. `python -m ocf nodemap` matches the schematic's devices with the extracted ones: each `PM_` resistor network is collapsed into one net, parallel fingers on the same nets are merged by summing `nfin`, and the device graphs are matched from the cell's ports inward. A storage node that matches no net, or more than one, stops the run. The strike goes to the drain of the widest device of the polarity's type on the node's net (ties go to the lower schematic device name), and its extracted terminal is added to the cell's port list in a netlist of its own. `make` prints the sites, and run AX of `reports/runs.md` gives them for the latches, the clock gate and the scan flop. For DFFHQNx1 they are:
 
 | node | 101 (NMOS) | 010 (PMOS) |
 |---|---|---|
@@ -166,7 +169,7 @@ The storage nodes have names only in the schematic netlist. `python -m ocf nodem
 
 ### The strike bench
 
-Every strike starts from a snapshot of its held state: the cell, corner, output load, stored value, clock level and data level. `decks/snapshot.sp` writes the stored value from a `uic` start, with the clock opening the node's latch and closing it again where the latch holds at the idle level, and then turns the data input to the complement of the stored value. The clock stays at the level that makes the node's latch opaque: a master node and the clock gate's latch hold after the active edge, a slave node and a latch cell before it. The output drives the largest load of the cell's delay index (46.08 fF for x1 cells, 92.16 fF for x2 cells). The run is sized by the settle window of the clock-to-output deck at that load, which holds the output's delay and transition there, and it ends two settle windows after the data input turns over. The voltage of every node of the cell at the end is the snapshot. It is taken once per held state and serves every node, fall constant, playback, claim and spot strike of that state, so a flip-flop has four snapshots per corner.
+Every strike starts from a snapshot of its held state: the cell, corner, output load, stored value, clock level, data level and the inputs held at their rails. `decks/snapshot.sp` writes the stored value from a `uic` start, with the clock opening the node's latch and closing it again where the latch holds at the idle level, and then turns the data input to the complement of the stored value. The clock stays at the level that makes the node's latch opaque: a master node and the clock gate's latch hold after the active edge, a slave node and a latch cell before it. The output drives the largest load of the cell's delay index (46.08 fF for x1 cells, 92.16 fF for x2 cells). The run is sized by the settle window of the clock-to-output deck at that load, which holds the output's delay and transition there, and it ends two settle windows after the data input turns over. The voltage of every node of the cell at the end is the snapshot. It is taken once per held state and serves every node, fall constant, playback, claim and spot strike of that state, so a flip-flop has four snapshots per corner and the scan flop eight.
 
 A snapshot is checked for each strike that uses it. The struck node, the other node of its latch loop (its partner, which `python -m ocf nodemap` prints beside the site) and the output must each lie within 10% of VDD of their rails, and each must move by less than 1% of VDD over the snapshot's last settle window. Otherwise the run stops with a message naming the cell, corner, node and polarity.
 
@@ -188,13 +191,13 @@ A stop ends `python -m ocf characterise`, `rewrite --charge` and `qcrit` with ex
 
 For each cell, corner, node and polarity one job runs the five fall constants in turn. Each search starts from `peak_ua` (the first) or from the charge found at the fall constant before, halves or doubles at most 12 times and never above 50 fC, and then bisects geometrically on I0 to 1%, at most 20 steps. The reported value is the upper end, the smallest upsetting charge. Strikes at 0.5, 2 and 4 times it must not upset, upset and upset. The strikes at 0.98 and 1.02 times are left out where the bisection's own trials already lie between them and the result on the right side, and a strike that would lie above 50 fC is left out and named in the record.
 
-The written model is the table of charge against fall constant, read piecewise linear between grid points and never extrapolated. The job then plays it back at the unseen fall constant of the last interval (50 ps): a strike at the model value plus 5% (or 0.05 fC, whichever is larger) must upset, and one at the model value minus it must not. A node and polarity is written only when all five points are found and its playback passes. Otherwise it is left out of the library and listed in `signoff/pending` as `qcrit:<cell>/<corner>/<node>/<polarity>`, with the points that missed (out of reach: no upset up to 50 fC; non-monotonic; or the playback).
+The written model is the table of charge against fall constant, read piecewise linear between grid points and never extrapolated. The job then plays it back at the unseen fall constant of the last interval (50 ps): a strike at the model value plus 5% (or 0.05 fC, whichever is larger) must upset, and one at the model value minus it must not. A node and polarity is written only when all five points are found and its playback passes. Otherwise it is left out of the library and listed in `signoff/pending` as `qcrit:<cell>/<corner>/<node>/<polarity>` (with the held levels as a last part, as in `qcrit:SDFHx1_ASAP7_75t_R/tt_0p70v_25c/MH/101/SE1`, for a strike that gives them), with the points that missed (out of reach: no upset up to 50 fC; non-monotonic; or the playback).
 
 The time step is checked on the first strike of each cell at each corner, at the smallest fall constant: the critical charge is bisected to 0.1% with the step limits as set and again with every one of them halved (the largest step, the time step of `tran` and the spacing of the pulse's breakpoints) and `trtol` divided by four, since the trapezoidal rule's step follows its square root, from a snapshot of its own taken with the same halved limits. The check passes only when the move plus 0.2% is below 2% and the halved strike takes more time points than the other, over the whole run and over the pulse's five fall constants, since under step control a smaller limit alone may leave the steps as they were. The unit's summary records both results and the number of accepted time points of both strikes, of their pulses and of both snapshots. A unit whose check fails writes no critical charge.
 
 ### Liberty and CSV
 
-Each cell carries one group per node and polarity, declared in every library header:
+Each cell carries one group per node and polarity, and per set of held inputs where its strikes give them, declared in every library header:
 
 ```
 ocf_critical_charge (MH_101) {
@@ -209,9 +212,9 @@ ocf_critical_charge (MH_101) {
 }
 ```
 
-`ocf_stored_state` is the value of IQ in which the node holds the polarity's level. `ocf_output_load_ff` is the load on the output while the charge was found, the largest of the cell's delay index. A slave node that drives the output stage loses critical charge as the load grows, and the loss levels off at large loads, so the written value holds for any load of the index (the load study in `reports/runs.md` gives the exceptions it found). `ocf_qcrit_rises_with_tau_fall : true` is written only where the bracket ends resolve the rise: the lower end at every fall constant lies above the upper end at the one before. OpenSTA and Yosys read the groups without a warning.
+`ocf_stored_state` is the value of IQ in which the node holds the polarity's level. A group of a strike with held inputs is named after them, as `MH_101_SE1`, and carries them as `ocf_when : "SE"`, in the form of Liberty's `when`; the other groups have no `ocf_when`. `ocf_output_load_ff` is the load on the output while the charge was found, the largest of the cell's delay index. A slave node that drives the output stage loses critical charge as the load grows, and the loss levels off at large loads, so the written value holds for any load of the index (the load study in `reports/runs.md` gives the exceptions it found). `ocf_qcrit_rises_with_tau_fall : true` is written only where the bracket ends resolve the rise: the lower end at every fall constant lies above the upper end at the one before. OpenSTA and Yosys read the groups without a warning.
 
-The same values go into `build/qcrit/<corner>/<cell>.csv` for each unit, and `python -m ocf publish` copies them into `reports/qcrit_<corner>.csv`, one row per cell, node, polarity and fall constant, with the stored state, the output load, the peak current, the temperature flag and the hash of the job's deck. `python -m ocf qcrit-csv` (in `make check`) holds every committed row equal to the attribute in the committed Liberty, and every committed group to its rows.
+The same values go into `build/qcrit/<corner>/<cell>.csv` for each unit, and `python -m ocf publish` copies them into `reports/qcrit_<corner>.csv`, one row per cell, node, polarity, held inputs (the `when` column, empty where the strike gives none) and fall constant, with the stored state, the output load, the peak current, the temperature flag and the hash of the job's deck. `python -m ocf qcrit-csv` (in `make check`) holds every committed row equal to the attribute in the committed Liberty, and every committed group to its rows.
 
 ### Checks of the written model
 
@@ -221,6 +224,7 @@ The same values go into `build/qcrit/<corner>/<cell>.csv` for each unit, and `py
 | claims | every written claim, at the pair of neighbouring fall constants where the written charge rises least: the charge written at the smaller must upset there and must not at the larger | `make check`, with playback |
 | unseen points | the critical charge at 15, 25 and 50 ps by direct bisection to 0.1%, started from the model value, against the model (5% or 0.05 fC) | `make` (`python -m ocf unseen`), reported in `reports/runs.md` |
 | hand calculation | a strike on a bare 1 fF capacitor gives C VDD / 2 within 1%, at 0.7 and 0.5 V and at 10 and 60 ps, through the same deck, rule and bisection | `tests/test_strike.py` |
+| second simulation | DHLx1's MH, 101, at `tt_0p70v_25c` and 20 ps, struck in a deck of its own (`tests/cases/dhlx1_mh_strike.sp`, which writes the state with its own clock and data waveforms and none of the project's templates) with the written charge plus and minus 3%: the first must upset, the second must not | `tests/test_second_strike.py`, in `make check` |
 
 Playback is an accuracy gate. A missed playback fails `make check`, and it is never listed in `signoff/pending`. A merged library that lacks a group which the strike spec asks for, with no `qcrit:` row for it, fails playback too.
 

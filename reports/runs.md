@@ -754,6 +754,77 @@ Constraint trials drive the smallest load of the cell's delay index, and the wri
 
 From the smallest load to the largest, the values moved by -6.25 to +1.56 ps. Most fall, because the push-out criterion's reference delay grows with the load and allows the later capture. DHLx1's setup of the falling edge and DLLx2's setup of both edges rise by 1.25 to 1.56 ps, and ICGx2's setup of the falling ENA and SE edges and hold of the rising ones move by +0.31 and -0.31 ps, so a cell driving a large load can need up to 1.56 ps more setup than its table gives.
 
+## Side states of SDFHx1 and the critical charge of every cell (runs AX to BE)
+
+| run | command | source | cores | wall time | CPU time |
+|---|---|---|---|---|---|
+| AX | `python -m ocf --build build/side characterise --cell SDFHx1_ASAP7_75t_R --workers 6`, then `misses --write` and `publish` of four corners | this change, before the strike spec named the scan flop's nodes and before `ocf_when`; SDFHx1 with its six constrained entries | 6 | 51 min 36 s, beside other work on 2 cores | ngspice CPU 3,587 s at `tt_0p70v_25c`, 3,409 s at `ss_0p63v_m40c`, 3,261 s at `ss_0p63v_125c`, 3,007 s at `ff_0p77v_125c`, 4,106 s at `tt_0p50v_25c` (not kept, see below) |
+| AX2 | `python -m ocf --build build/side2 characterise --cell SDFHx1_ASAP7_75t_R --corner tt_0p50v_25c --workers 7`, then `misses --write` and `publish` | this change, with the cell's option `abstol=1e-11` at `tt_0p50v_25c` | 7 | 10 min 34 s | 4,288 s of ngspice CPU, of which 341 s the critical charge (1,038 strike runs) |
+| AY | `python -m ocf --build build/q17 rewrite --charge --corner <all five> --cell DHLx1_ASAP7_75t_R DLLx2_ASAP7_75t_R ICGx2_ASAP7_75t_R --workers 2`, then `misses --write` and `publish` | this change, ICGx2's strikes still without `held` | 2 | 5 min 39 s | 664 s of ngspice CPU in 4,360 strike runs, 32 s of it the snapshots |
+| AZ | the same for ICGx2 alone, in `build/q17b` | this change, ICGx2's strikes with `held = {SE = 0}` | 2 | 2 min 36 s | 288 s |
+| BA | the same for SDFHx1 at the four corners of run AX, in `build/q17c` | this change | 8 | 2 min 16 s | 968 s in 4,228 strike runs |
+| BB | `python -m ocf --build build/unseen unseen --workers 8` on the committed units | this change | 8 | 1 min 55 s | 830 s user |
+| BC | `python -m ocf merge` of every corner from `lib/`, then `signoff run signoff/ocf.toml --only liberty,logic,arcs -v` | this change | 8 | 3 min 9 s | 965 s user |
+| BD | `python -m ocf nodemap --cell DHLx1_ASAP7_75t_R DLLx2_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFHx1_ASAP7_75t_R` | this change | 1 | seconds | |
+| BE | `python scripts/load_study.py --workers 8` | this change | 8 | 1 min 38 s | 691 s of ngspice CPU in 296 bisections |
+
+### SDFHx1 at both levels of the other scan input (runs AX and AX2)
+
+SDFHx1 now measures D with SE low and SI low and high, SI with SE high and D low and high, and SE twice, 24 constraint tables a corner against 16, each group with its `when` and the `sdf_cond` of the kit's library. At the four corners of run AX every value of the 16 tables of the earlier unit (run W) and of the clock-to-output tables came out the same, 452 of 452, since their decks did not change. The new tables differ from their siblings by up to 13 ps, the largest move of each table from the other level of the free scan input:
+
+| corner | D setup, fall, SI high against low | SI setup, fall, D high against low | SI hold, fall |
+|---|---|---|---|
+| `tt_0p70v_25c` | +5.62 ps (10.31 to 15.94) | +10.31 ps (50.31 to 60.62) | -5.31 ps |
+| `ss_0p63v_m40c` | +7.29 ps (12.00 to 19.29) | +11.57 ps (80.16 to 91.74) | -4.29 ps |
+| `ss_0p63v_125c` | +9.00 ps (19.72 to 28.72) | +13.29 ps (56.16 to 69.44) | -6.43 ps |
+| `ff_0p77v_125c` | +4.69 ps (9.69 to 14.38) | +10.62 ps (33.44 to 44.06) | -7.81 ps |
+
+At `tt_0p50v_25c`, run AX left out `SE_D1_SI0_setup_rising_fall_constraint`: two of its trials (clock slew 20 ps at 164.211 ps, and 320 ps at 69.4575 ps) passed the limit of 20,000 accepted time points. It is the row that crawled at `ss_0p63v_m40c` in run W, and the committed unit of run W had been made before the limit existed. With `abstol=1e-11` at that corner as well (run AX2), the unit was written whole. Against run W's unit, bisected from the same starts, 271 of 452 values are equal, four constraint values moved by at most 0.43 ps (less than the 0.5 ps step), the delays and slews by at most 0.034% (a fall transition, 104.721 to 104.685 ps) and the capacitances not at all, since the capacitance deck keeps its own `abstol`.
+
+In run BC signoff's 96 setup and hold items of SDFHx1 at `tt_0p70v_25c`, `ss_0p63v_125c`, `ff_0p77v_125c` and `tt_0p50v_25c`, one grid point of each of the 24 tables, all passed (for example SI's setup with D high and SE high, falling, at `tt_0p70v_25c`: 9.688 ps written, the cell working at 11.69 ps and disturbed at 4.635 ps). Liberty, logic and arcs failed only on the `tool:` rows of DFFLQNx2, ICGx2 and SDFHx1 at `ss_0p63v_m40c`, where the tightness check of `python -m ocf stale` stands in for all 24 tables.
+
+### Strike sites of the four cells (run BD)
+
+| cell | node | 101 (NMOS) | 010 (PMOS) | partner |
+|---|---|---|---|---|
+| DHLx1 | MH | MM4, nfin 3, at N_M3_d | MM1, nfin 3, at N_M11_d | net088 |
+| DHLx1 | net088 | MM6, nfin 1, at N_M6_d | MM7, nfin 1, at N_M14_d | MH |
+| DLLx2 | MH | MM4, nfin 3, at N_M3_d | MM1, nfin 3, at N_M12_d | net085 |
+| DLLx2 | net085 | MM6, nfin 1, at N_M6_d | MM7, nfin 1, at N_M15_d | MH |
+| ICGx2 | MH | MM4, nfin 3, at N_M3_d | MM1, nfin 3, at N_M17_d | MS |
+| ICGx2 | MS | MM6, nfin 1, at N_M6_d | MM7, nfin 1, at N_M20_d | MH |
+| SDFHx1 | MH | MM4, nfin 3, at N_M6_d | MM1, nfin 3, at N_M22_d | MS |
+| SDFHx1 | MS | MM6, nfin 1, at N_M9_d | MM7, nfin 1, at N_M25_d | MH |
+| SDFHx1 | SH | MM12, nfin 1, at N_M10_d | MM13, nfin 1, at N_M26_d | SS |
+| SDFHx1 | SS | MM14, nfin 1, at N_M13_d | MM15, nfin 1, at N_M29_d | SH |
+
+### Critical charge (runs AY, AZ, AX2 and BA)
+
+Every group of the four cells was written at every corner: 4 for each latch and for the clock gate, 16 for the scan flop (8 with SE low, 8 with SE high), 140 groups in all, with no miss. The timestep check, on MH 101 of each cell (with SE low for ICGx2 and SDFHx1) at each corner, moved the charge by 0.000% or 0.068% (one step of the 0.1% bisection), and the halved run took more time points in every case (for example DHLx1 at `tt_0p70v_25c`: 182 and 329 in the run, 126 and 250 in the pulse). Run AZ gave ICGx2's groups the values of run AY to every digit, under their new names. The scan flop's two modes gave the same written charge in 199 of 200 values (39 of 40 pairs of groups), the latches being opaque to the scan mux; the one value apart is SS 010 at 30 ps at `ff_0p77v_125c` (2.248 fC with SE low, 2.2359 fC with SE high, -0.54%).
+
+### Unseen points (run BB)
+
+Direct bisection to 0.1% at 15, 25 and 50 ps against every written model, 660 points over the six cells: none outside the tolerance and none not found.
+
+| cell | `tt_0p70v_25c` | `ss_0p63v_m40c` | `ss_0p63v_125c` | `ff_0p77v_125c` | `tt_0p50v_25c` |
+|---|---|---|---|---|---|
+| DFFHQNx1 | +0.75%, 0.14% | +1.02%, 0.14% | +1.16%, 0.17% | +0.82%, 0.14% | +1.36%, 0.20% |
+| DFFLQNx2 | +1.16%, 0.14% | +1.43%, 0.14% | +1.84%, 0.14% | +1.02%, 0.14% | +1.71%, 0.20% |
+| DHLx1 | +0.68%, 0.20% | +0.95%, 0.17% | +1.16%, 0.17% | +0.75%, 0.10% | +1.23%, 0.20% |
+| DLLx2 | +1.29%, 0.20% | +1.50%, 0.17% | +3.37%, 0.27% | +1.43%, 0.14% | +1.43%, 0.20% |
+| ICGx2 | +1.09%, 0.20% | +1.29%, 0.17% | +1.91%, 0.34% | +1.02%, 0.20% | +1.43%, 0.24% |
+| SDFHx1 | +0.82%, 0.14% | +1.16%, 0.14% | +1.23%, 0.20% | +0.82%, 0.07% | +1.29%, 0.14% |
+
+Each cell gives the worst error of the written model and the median of the errors' size. Every worst lies at 15 ps, in the first interval, where the charge bends most: SS 101 of the flops, net088 101 of DHLx1, net085 of DLLx2 (101, and 010 at `tt_0p70v_25c`), MS 101 of ICGx2 and SS 101 with SE low of SDFHx1.
+
+### Load study of every cell (run BE)
+
+Run BE struck every node of the six cells at `tt_0p70v_25c` at 10 and 60 ps with the smallest and the largest load, and over the whole index for the twelve strikes that moved by more than 1%. The flops gave run AL's values to every digit, with the same four groups whose least lies at the smallest load. Eight more do: net088 101 of DHLx1, net085 101 and 010 of DLLx2, MH 010 of ICGx2, and SS 101 and 010 of SDFHx1 in both modes, all at 10 ps and 0.14% to 0.20% below the largest load's value. They stand with their values in the row `spec:qcrit-least-load` of `signoff/pending`.
+
+### Second simulation of a latch
+
+`tests/test_second_strike.py` strikes DHLx1's MH, 101, at `tt_0p70v_25c` and 20 ps in a deck of its own (`tests/cases/dhlx1_mh_strike.sp`) with the written 1.0196 fC plus and minus 3%. With 1.0502 fC MH ended at 7.5e-5 V and net088 at 0.700 V (an upset), with 0.98901 fC they stayed at 0.700 V and 3.2e-6 V. A scratch bisection with the same deck, not kept, put its own threshold between 1.0151 and 1.0162 fC, 0.3% to 0.4% below the written value.
+
 ## Figures
 
 | figure | value | bound | run |
@@ -792,4 +863,4 @@ No grid point was added. Every item of signoff's arcs check between grid points 
 
 ## Not measured yet
 
-The tables of SDFHx1 at its other side states are listed in `signoff/pending`, and so are the window profiles, the error histograms, the critical charge of the latches, the clock gate and the scan flop, and the groups whose least charge lies below the largest load.
+The window profiles, the error histograms and the groups whose least charge lies below the largest load are listed in `signoff/pending`.
