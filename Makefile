@@ -20,7 +20,7 @@ PUSHOUT_CELLS = DFFLQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx2_ASAP7_75t_R ICGx2_A
 WORKERS ?= 0
 
 .PHONY: all venv characterise merge unseen check test sample sample-merge fault-unit fault-qcrit fault-playback misses \
-	stale pushout mapping paths playback qcrit-csv signoff units pending memory report clean
+	stale pushout mapping paths playback qcrit-csv window-check window-plot signoff units pending memory report clean
 
 # full run: characterise, commit-ready copies in lib/, merged libraries, the critical charge at the unseen
 # fall constants
@@ -50,7 +50,8 @@ unseen: venv
 # every test, the CI sample, stale units, sign-off and the open items; the list is printed whatever failed
 check: venv
 	rm -rf build/reports
-	status=0; $(MAKE) -k test sample sample-merge misses stale qcrit-csv pushout mapping paths playback signoff \
+	status=0; $(MAKE) -k test sample sample-merge misses stale qcrit-csv pushout mapping paths playback window-check \
+	  signoff \
 	  || status=$$?; \
 	$(MAKE) --no-print-directory units || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
@@ -66,8 +67,10 @@ sample:
 	    --corner $(SAMPLE_CORNER) --cell $$cell --workers $(WORKERS) || exit 1; \
 	done
 
-# the sample corner takes its rebuilt units from the sample, every other unit comes from lib/
+# the sample corner takes its rebuilt units from the sample, every other unit comes from lib/; the sample's
+# window rows must come out as committed
 sample-merge:
+	$(OCF) --build build/sample window-rebuilt --corner $(SAMPLE_CORNER)
 	for corner in $(ALL_CORNERS); do \
 	  if [ $$corner = $(SAMPLE_CORNER) ]; then rebuilt="--rebuilt build/sample"; else rebuilt=""; fi; \
 	  $(OCF) merge --corner $$corner $$rebuilt || exit 1; \
@@ -112,6 +115,15 @@ paths:
 # every written critical-charge model struck at its unseen fall constant, and every rise claim, at every corner
 playback:
 	time $(OCF) playback --corners $(CORNER_SPECS) --workers $(WORKERS)
+
+# direct strikes at the smallest critical charge of committed window profiles: one slave profile of every
+# flip-flop at the sample corner, and of the first flip-flop at every other corner
+window-check:
+	time $(OCF) window-check --corner $(ALL_CORNERS) --all-flops $(SAMPLE_CORNER) --workers $(WORKERS)
+
+# a PNG of each cell's window profiles at the reference corner, under build/window/
+window-plot:
+	$(OCF) window-plot --corner $(SAMPLE_CORNER)
 
 # every row of the committed critical-charge CSVs against the committed Liberty
 qcrit-csv:

@@ -1,4 +1,4 @@
-* snapshot of <<CELL>>: a write of the stored state, the clock at its holding level, the data input turned over
+* snapshot of <<CELL>>: a write of the stored state, then the clock and data levels of the held state
 * held state: <<HELD>>
 .include model.pm
 .include <<NETLIST>>

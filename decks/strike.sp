@@ -28,12 +28,12 @@ vmark mark 0 pwl(<<MARKS>>)
 
 * every node of the snapshot; the operating point holds them there, which sets the devices' own internal nodes
 <<INITIAL>>
-.save v(out) v(hit) v(part) i(vsense)
+.save v(out) v(hit) v(part) i(vsense) v(clk)
 
 .control
 set filetype=binary
 tran <<STEP>> <<STOP>> 0 <<LARGEST>>
-write strike.raw v(out) v(hit) v(part) i(vsense)
+write strike.raw v(out) v(hit) v(part) i(vsense) v(clk)
 quit 0
 .endc
 .end

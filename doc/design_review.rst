@@ -137,7 +137,7 @@ removed.
      - Serious
      - One upset rule decides every strike, and the window is where Qcrit(t)
        falls below the node's own opaque-phase value.
-     - Not built yet, pending row ``spec:window-profile``.
+     - Built in "Strike-window profiles" below (rows S3, T1 and T2 there).
    * - R10. Cache key without the measuring code
      - A corrected crossing interpolation keeps every cached result, so the
        committed library goes stale. A fault planted in the measuring code
@@ -230,7 +230,7 @@ for them. Each fix is the rule that the part must follow when it is built.
      - Each node is swept around the closing edge of its own latch, that
        edge is named in the CSV, and one slave point is checked by a direct
        strike.
-     - Not built yet, pending row ``spec:window-profile``.
+     - Built in "Strike-window profiles" below.
    * - S4. CI passes with stale committed files
      - CI rebuilds only DFFHQNx1 at the reference corner. A change
        to another cell's deck, or anything that moves a product corner,
@@ -437,8 +437,9 @@ window profile, which is not built yet.
        add them there. Capacitance has its spot runs. The strike decks of a
        unit are in its manifest, playback is the critical charge's spot
        point, and ``python -m ocf qcrit-csv`` holds every committed CSV row
-       equal to the committed Liberty. The window spot point comes with
-       ``spec:window-profile``.
+       equal to the committed Liberty. The window decks are in the unit's
+       manifest, and its spot points are the direct strikes of
+       ``make window-check`` (see "Strike-window profiles").
      - ``tests/test_stale.py::test_manifest_names_generator_and_every_deck``
        and ``test_one_character_of_a_deck_outside_the_sample_fails`` (a
        capacitance deck); ``tests/test_qcrit_csv.py::test_a_changed_row_is_a_problem``
@@ -1825,9 +1826,11 @@ F1 to F4 are cases found while building.
      - The change edited a context line of
        ``tests/faults/mh_polarity_inverted.patch``.
      - Minor
-     - The patch was made again against the new ``strike.py``; it applies
-       with ``git apply --check``.
-     - signoff's faults check in ``make check``.
+     - The patch was made again against the new ``strike.py`` (and again
+       after the window bench changed the same lines); a test applies every
+       planted fault without fuzz.
+     - ``tests/test_fault_patches.py``; signoff's faults check in
+       ``make check``.
    * - E7. The held levels sat inside the polarity part of the misses key
      - ``qcrit:.../SH/101_SE1``.
      - Minor
@@ -1884,3 +1887,176 @@ F1 to F4 are cases found while building.
        more than 0.43 ps (one step is 0.5 ps), no delay or slew by more than
        0.034%, and no capacitance.
      - Runs AX and AX2 in ``reports/runs.md``; the stale check's manifests.
+
+
+Strike-window profiles
+----------------------
+
+The profiles follow "Strike-window profile" in the architecture, with four
+departures that the README describes: a latch cell's nodes also get an
+``inactive`` profile at their closing edge (the architecture names slave
+nodes only); a reference before the edge is struck on a bench whose clock
+stays at its level before the edge, since the opening edge would rewrite
+it; sweep points are searched up to eight times the reference rather than
+50 fC; and the direction rule of a window strike takes out a run of the same
+bench without a strike. Findings S3, T1 and T2 bind the part. Rows G1 to G5
+are cases found while building it, and rows H1 to H10 the findings of one
+fresh reviewer who had only the architecture, the design review, the issue
+and the change, and worked cases through it by reading and running small
+snippets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S3. Zero window on slave nodes
+     - A slave struck before the active edge is rewritten when it opens.
+     - Serious
+     - Every slave node has a second, labelled profile around the inactive
+       edge, where its latch closes, and one slave profile of each
+       flip-flop is checked by direct strikes.
+     - ``tests/test_window.py::test_every_node_is_swept_at_the_active_edge_and_a_slave_at_its_own_too``;
+       ``make window-check``; run BH in ``reports/runs.md``.
+   * - T1. The window's threshold was the profile's own limit
+     - A reference from the grid, at the other data level, and a 1%
+       bisection would count a profile 0.5% under it as vulnerable.
+     - Serious
+     - Each profile's reference comes from its own bench at the same data
+       level, at least 200 ps (and the settle window at the bench's load)
+       from the edge; a time counts only more than 5% below it, and a width
+       reaching either end is clipped.
+     - ``tests/test_window.py`` (the dip crossing between points, 4.9% and
+       5.1% below, a dip at either end, no dip, both orders around the
+       minimum) and ``test_reference_lies_in_the_opaque_phase``.
+   * - T2. Slave nodes swept only around the inactive edge
+     - A strike on SH just after the active edge can write back into the
+       master through the open slave gate.
+     - Serious
+     - Every node is swept around the active edge and written even at
+       zero width; the inactive-edge profile is a second, labelled one.
+     - The window CSV, whose ``edge`` column names each profile's edge;
+       run BH.
+   * - G1. The clock edge moved the node toward its rail (shown)
+     - DFFHQNx1's MH at ``tt_0p70v_25c``, 10 ps after the edge: "first
+       excursion +0.9 mV moves toward the rail the node holds", before the
+       strike's own move.
+     - Serious
+     - The direction rule of a window strike takes out a run of the same
+       bench without a strike, which must leave the state as it was.
+     - ``tests/test_strike.py::test_baseline_takes_the_edges_own_move_out_of_the_direction_rule``
+       (a real wrong-way pulse is still stopped) and
+       ``test_a_state_that_flips_without_a_strike_stops``.
+   * - G2. A state read at the strike caught the edge's own overshoot (shown)
+     - ICGx2's MH at 0.774 V at the strike on the edge, read as "not at
+       0.700 V before the strike".
+     - Serious
+     - The node, partner and output are read at the bench's lead, before
+       the edge; on a bench without an edge that is the strike's time, as
+       before.
+     - ``tests/test_strike.py::test_state_is_read_before_the_edge``.
+   * - G3. A reference before the edge was rewritten by the edge (shown)
+     - DFFHQNx1's SH 101 at the active edge: the reference struck 210 ps
+       before it was out of reach, since the slave opened within its run.
+     - Serious
+     - That reference is struck on a bench whose clock stays at its level
+       before the edge.
+     - ``tests/test_window.py::test_reference_lies_in_the_opaque_phase``;
+       run BF.
+   * - G4. Strikes far above the window failed in ngspice (shown)
+     - Open latches near 20 fC: "timestep too small" on DFFHQNx1's MS 010
+       from -60 to -20 ps, and SS 101 at 4 times 4.7 fC did not upset.
+     - Serious
+     - A sweep point is searched up to eight times the reference, and a
+       failed run is its point's error and makes the profile a listed miss.
+     - ``tests/test_qcrit.py::test_search_under_a_lower_ceiling_strikes_nothing_above_it``;
+       run BF.
+   * - G5. A local name hid the data level in ``held_bench`` (shown)
+     - The output's last edge was kept as ``turn``, the name of the new
+       argument, so every window snapshot turned its data input over.
+     - Serious
+     - The local was renamed.
+     - ``tests/test_strike.py::test_snapshot_of_a_window_state_keeps_the_data_input``.
+   * - H1. Latch cells swept only at the edge where they open
+     - DHLx1 and DLLx2 would read width zero in all 40 profiles, the S3
+       case again.
+     - Serious
+     - Latch-cell nodes get an ``inactive`` profile at their closing edge,
+       with the reference after it.
+     - ``tests/test_window.py::test_every_node_is_swept_at_the_active_edge_and_a_slave_at_its_own_too``;
+       run BH.
+   * - H2. The direct-strike check could pass for a wrong profile
+     - A mirrored offset or a lost edge would be reproduced by the check's
+       own bench; a reference taken on the wrong side went unchecked.
+     - Serious
+     - Every strike deck saves the clock; a window strike's clock must
+       cross once, in the edge's direction, within 0.5 ps of the edge, and
+       its pulse must start within 1 ps of the strike. The check strikes
+       the profile with the deepest dip and also its reference. Its
+       tolerance stays the issue's (5% or 0.05 fC), and the README says
+       that the floor is 10% at 0.5 fC.
+     - ``tests/test_strike.py::test_window_clock_must_cross_once_at_its_edge``,
+       ``test_pulse_must_start_at_the_strike``,
+       ``tests/test_window.py::test_direct_check_strikes_the_deepest_slave_profile_of_each_flop``.
+   * - H3. ICGx2's reference struck while GCLK still rose
+     - The reference lay 220 ps after the edge, GCLK's transition at the
+       bench's 92.16 fF takes 415 ps at ``tt_0p70v_25c``.
+     - Moderate
+     - The reference lies the larger of 200 ps and the settle window at the
+       bench's load from the edge.
+     - ``tests/test_window.py::test_reference_lies_in_the_opaque_phase``.
+   * - H4. The sample rebuilt windows that nothing compared
+     - ``build/sample`` made DFFHQNx1's profiles, and no check held them
+       to the committed ones.
+     - Moderate
+     - ``python -m ocf window-rebuilt`` in ``make sample-merge`` holds every
+       rebuilt row equal to the committed one, text for text.
+     - ``tests/test_window.py::test_rebuilt_rows_must_equal_the_committed_ones``;
+       CI run BJ.
+   * - H5. ``make window-plot`` failed on a profile out of reach everywhere
+     - DFFHQNx1's SS 101 at the active edge has no found point.
+     - Moderate
+     - Points out of reach are drawn at their bound; the command's errors
+       end with a message, not a traceback.
+     - ``tests/test_window.py::test_a_profile_out_of_reach_everywhere_is_drawn_at_its_bounds``.
+   * - H6. A master upset that the slave captures is not seen
+     - DFFHQNx1 with CLK high, MH struck 30 ps before CLK falls: the
+       transparent slave takes the wrong value, CLK falls, the master
+       reopens and is restored, and the rule reads MH and MS only.
+     - Moderate
+     - Not built: the architecture asks for no such profile. The README
+       names the gap.
+     - README, "Strike-window profile".
+   * - H7. Errors of the new commands ended in a traceback
+     - A missing CSV or snapshot raised ``WindowError`` or
+       ``IntegrityError`` uncaught; the check needed every flip-flop's
+       profile where it strikes only the first.
+     - Minor
+     - Both errors are caught by the command line; the check asks only for
+       the flip-flops it strikes.
+     - ``tests/test_window.py::test_direct_check_strikes_the_deepest_slave_profile_of_each_flop``.
+   * - H8. The CSV lacked the stored state, load and peak charge
+     - ``peak_upsets`` could not be read from the file alone.
+     - Minor
+     - Columns ``stored_state``, ``output_load_ff`` and ``peak_fc``; the
+       window CPU is recorded apart from the grid's on every path.
+     - ``tests/test_window.py::test_csv_refusals_name_the_line``.
+   * - H9. Changes of the edge's timing did not reach every manifest
+     - A profile whose reference lies before the edge names no clock
+       waveform in its first deck.
+     - Minor
+     - Every window deck's plan names the edge's time, direction and ramp
+       and the reference's time; the snapshot deck's title no longer says
+       that the data input turns over.
+     - The stale check's manifests.
+   * - H10. Documents that had to change
+     - Run BF cited before it was recorded; S3, T1 and T2 said "not
+       built"; ``spec:window-profile`` still pending.
+     - Minor
+     - This section, the README and ``reports/runs.md``; the pending row is
+       removed.
+     - ``reports/runs.md``.

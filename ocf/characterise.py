@@ -4,7 +4,7 @@ import json
 import sys
 from pathlib import Path
 
-from ocf import constraints, kit, liberty, manifests, pool, qa, qcrit, report, specs, timing
+from ocf import constraints, kit, liberty, manifests, pool, qa, qcrit, report, specs, timing, window
 
 GENERATOR = "python -m ocf characterise"
 
@@ -161,7 +161,8 @@ def qcrit_decks(cell, corner, build, strikes, snapshots):
         return []
     folder = build / "netlists"
     return ([qcrit.grid_deck(cell, corner, entry, folder, strikes.unseen_tau_fall_ps, snapshots) for entry in entries]
-            + [qcrit.timestep_deck(cell, corner, entries[0], folder, snapshots)])
+            + [qcrit.timestep_deck(cell, corner, entries[0], folder, snapshots)]
+            + window.window_decks(cell, corner, strikes, folder, snapshots))
 
 
 def snapshots_of(units, build, workers, strikes):
@@ -173,6 +174,7 @@ def snapshots_of(units, build, workers, strikes):
         except kit.CellMissing:
             continue
         states += qcrit.unit_states(cell, corner, strikes)
+        states += window.window_states(cell, corner, strikes.of(cell.name) if strikes else ())
     return qcrit.take_snapshots(states, build, workers)
 
 
@@ -271,8 +273,12 @@ def _run_units(spans, decks, workers, build, strikes):
         grouped = {}
         for deck, result in zip(unit_list, results[first:first + len(unit_list)]):
             grouped.setdefault(deck_kind(deck.name), []).append(result)
-        found.append((grouped, qcrit.assemble(cell, corner, strikes.of(cell.name) if strikes else (),
-                                              grouped.get("qcrit", []), grouped.get("timestep", []))))
+        groups, charge_misses, integrity, record = qcrit.assemble(
+            cell, corner, strikes.of(cell.name) if strikes else (), grouped.get("qcrit", []),
+            grouped.get("timestep", []))
+        profiles, window_misses, window_integrity = window.assemble(cell, corner, strikes, grouped.get("window", []))
+        grouped["profiles"] = profiles
+        found.append((grouped, (groups, {**charge_misses, **window_misses}, integrity + window_integrity, record)))
     stops = [message for _, (_, _, integrity, _) in found for message in integrity]
     if stops:
         raise IntegrityStop("\n".join(stops))
@@ -292,19 +298,21 @@ def charge_units(units, build, workers, strikes):
             raise IntegrityStop(str(err)) from None
         spans.append((cell, corner, len(decks), unit_list))
         decks += unit_list
-    return snapshots, [(cell, corner, charge, grouped.get("qcrit", []),
-                        _charge_figures(grouped.get("qcrit", []) + grouped.get("timestep", []),
+    return snapshots, [(cell, corner, charge, grouped,
+                        charge_figures(grouped.get("qcrit", []) + grouped.get("timestep", []),
                                         qcrit.snapshot_cpu(snapshots, cell, corner)))
                        for (cell, corner, _, _), (grouped, charge) in zip(spans, _run_units(spans, decks, workers, build,
                                                                                            strikes))]
 
 
-def write_charged(cell, corner, build, text, unit_decks_list, header_path, groups, grid_results):
-    """A unit written with new critical charge: its Liberty text, its manifest over every deck, its CSV rows."""
+def write_charged(cell, corner, build, text, unit_decks_list, header_path, groups, grouped):
+    """A unit written with new critical charge: its Liberty text, its manifest over every deck, its CSV rows and
+    its window profiles."""
     lib_path = build / "lib" / corner.name / f"{cell.name}.lib"
     lib_path.parent.mkdir(parents=True, exist_ok=True)
     lib_path.write_text(text)
-    _write_qcrit_rows(cell, corner, groups, grid_results, build)
+    _write_qcrit_rows(cell, corner, groups, grouped.get("qcrit", []), build)
+    _write_window_rows(cell, corner, grouped.get("profiles", []), build)
     manifests.write_manifest(lib_path, manifests.manifest(cell, corner, unit_decks_list, GENERATOR, header_path))
     return lib_path
 
@@ -324,7 +332,7 @@ def slowest_points(arc_results):
     }
 
 
-def _charge_figures(results, snapshot_cpu_s=0.0):
+def charge_figures(results, snapshot_cpu_s=0.0):
     """Strike runs and their ngspice CPU time, with the job's first run and the unit's snapshots."""
     done = [r for r in results if not r.error]
     return {"runs": sum(r.values.get("runs", 0) for r in done), "snapshot_cpu_s": round(snapshot_cpu_s, 1),
@@ -341,6 +349,13 @@ def _write_qcrit_rows(cell, corner, groups, grid_results, build):
         runs[result.name.split("/")[-1]] = f"deck {result.key[:16]}"
     rows = report.qcrit_rows(cell.name, groups, specs.extrapolated(corner), runs)
     report.write_qcrit_csv(path, rows, GENERATOR)
+
+
+def _write_window_rows(cell, corner, profiles, build):
+    """The unit's rows of the window CSV; a unit without strikes writes none."""
+    path = build / "window" / corner.name / f"{cell.name}.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    window.write_window_csv(path, profiles, GENERATOR)
 
 
 def _write_summary(build, summary):
@@ -382,7 +397,7 @@ def _write_unit(cell, corner, header_path, header, unit_deck_list, grouped, buil
     cap_results = grouped.get("pincap", [])
     capacitance, cap_errors = assemble_capacitance(cell, cap_results)
     tables, constraint_misses = assemble_constraints(cell, constraint_results)
-    results = [result for group in grouped.values() for result in group]
+    results = [result for kind, group in grouped.items() if kind != "profiles" for result in group]
 
     # each delay arc, or the reasons it misses
     misses = {}
@@ -409,18 +424,21 @@ def _write_unit(cell, corner, header_path, header, unit_deck_list, grouped, buil
                               arcs.get("comb"), qcrit=groups)], GENERATOR, cell.name)
         lib_path.write_text(text)
         _write_qcrit_rows(cell, corner, groups, grouped.get("qcrit", []), build)
+        _write_window_rows(cell, corner, grouped.get("profiles", []), build)
         manifests.write_manifest(lib_path, manifests.manifest(cell, corner, unit_deck_list, GENERATOR, header_path))
 
     summary = {
         "cell": cell.name, "corner": corner.name, "header_from": header_path.name,
         "slowest": slowest_points(grouped.get("clk2q", []) + grouped.get("comb", [])),
         "constraints": constraint_figures(constraint_results),
-        "qcrit": {**charge_record, **_charge_figures(grouped.get("qcrit", []) + grouped.get("timestep", []),
+        "qcrit": {**charge_record, **charge_figures(grouped.get("qcrit", []) + grouped.get("timestep", []),
                                                      snapshot_cpu_s)},
+        "window": charge_figures(grouped.get("window", [])),
         "decks": len(results), "cached": sum(r.cached for r in results),
         "cpu_s": round(sum(_deck_cpu(r) for r in results) + snapshot_cpu_s
                        + sum(r.values.get("cpu_s", 0.0) for r in results
-                             if not r.error and deck_kind(r.name) in ("constraint", "qcrit", "timestep")), 1),
+                             if not r.error and deck_kind(r.name) in ("constraint", "qcrit", "timestep", "window")),
+                       1),
         "misses": misses,
     }
     return _write_summary(build, summary)

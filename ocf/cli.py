@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from ocf import (characterise, compare, deck, kit, liberty, manifests, mapping, misses, playback, pool, pushout,
-                 qcrit, report, specs, stale, strike, timing)
+                 qcrit, report, specs, stale, strike, timing, window)
 from ocf import paths as timed_paths
 
 
@@ -142,6 +142,73 @@ def cmd_qcrit_csv(args):
     return 1 if problems else 0
 
 
+def cmd_window_check(args):
+    """Direct strikes at the smallest critical charge of committed profiles: at the sample corner one slave profile
+    of each flip-flop, and at every other committed corner that of the first flip-flop."""
+    cells = specs.read_cells(args.cells)
+    strikes = specs.read_strikes(args.strikes, cells)
+    corners = {corner.name: corner for corner in read_checked_corners(args.corners)}
+    by_name = {cell.name: cell for cell in cells}
+    build = Path(args.build)
+    chosen = []
+    flops = [cell.name for cell in cells if cell.kind == "flip-flop"]
+    for name in args.corner:
+        profiles = window.profiles_of(window.read_window_csv(Path(args.reports) / f"window_{name}.csv"))
+        found = window.checked_profiles(cells, profiles, flops if name == args.all_flops else flops[:1])
+        chosen += [(corners[name], profile) for profile in found]
+    states = []
+    for corner, profile in chosen:
+        cell = by_name[profile["cell"]]
+        states += window.check_states(cell, corner, window.entry_of(strikes, profile), profile)[0]
+    snapshots = qcrit.take_snapshots(states, build, _workers(args.workers))
+    decks = [window.check_deck(by_name[profile["cell"]], corner, window.entry_of(strikes, profile), profile,
+                               build / "netlists", snapshots) for corner, profile in chosen]
+    results = pool.run(decks, workers=_workers(args.workers), cache_dir=build / "cache", run_root=build / "runs")
+    failed = 0
+    for deck_item, result in zip(decks, results):
+        values = result.values or {}
+        if result.error or "integrity" in values or not values.get("passed"):
+            failed += 1
+            reason = result.error.splitlines()[0] if result.error else values.get("integrity") or values["reason"]
+            print(f"ocf: window-check: {deck_item.name}: failed: {reason}", file=sys.stderr)
+        else:
+            print(f"ocf: window-check: {deck_item.name}: {values['model_fc']:.5g} fC and the reference "
+                  f"{values['reference']['model_fc']:.5g} fC, each plus its tolerance upsets, minus it does not",
+                  file=sys.stderr)
+    print(f"ocf: window-check: {len(decks)} profiles struck, {failed} failed", file=sys.stderr)
+    return 1 if failed or not decks else 0
+
+
+def cmd_window_rebuilt(args):
+    """The window rows of the units rebuilt in a build folder against the committed rows of their cells."""
+    folder = Path(args.build) / "window" / args.corner
+    built = sorted(folder.glob("*.csv"))
+    if not built:
+        print(f"ocf: window-rebuilt: no rebuilt window rows in {folder}", file=sys.stderr)
+        return 1
+    committed = window.read_window_csv(Path(args.reports) / f"window_{args.corner}.csv")
+    problems = []
+    for path in built:
+        found = window.rebuilt_differences(window.read_window_csv(path), committed, path.stem)
+        problems += found
+        print(f"ocf: window-rebuilt: {path}: {len(found)} differences", file=sys.stderr)
+    for problem in problems:
+        print(f"ocf: window-rebuilt: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+def cmd_window_plot(args):
+    """One PNG of each cell's profiles at a corner, from the committed window CSV."""
+    path = Path(args.reports) / f"window_{args.corner}.csv"
+    profiles = window.profiles_of(window.read_window_csv(path))
+    folder = Path(args.build) / "window"
+    for name in dict.fromkeys(profile["cell"] for profile in profiles):
+        out = window.plot_profiles([p for p in profiles if p["cell"] == name], folder / f"{name}_{args.corner}.png",
+                                   f"{name} at {args.corner}, from {path}")
+        print(f"ocf: window-plot: {out}", file=sys.stderr)
+    return 0
+
+
 def cmd_merge(args):
     rebuilt = _unit_files(args.rebuilt, args.corner) if args.rebuilt else {}
     chosen = {cell: path for cell, path in rebuilt.items() if path}
@@ -198,6 +265,14 @@ def cmd_publish(args):
             rows = report.read_qcrit_csv(rows_path) if path is not None else []
             if rows or csv_path.is_file():
                 report.replace_cell_rows(csv_path, cell, rows, characterise.GENERATOR)
+
+        # so do its window profiles
+        profiles_path = Path(args.build) / "window" / args.corner / f"{cell}.csv"
+        window_path = Path(args.reports) / f"window_{args.corner}.csv"
+        if path is None or profiles_path.is_file():
+            rows = window.read_window_csv(profiles_path) if path is not None else []
+            if rows or window_path.is_file():
+                window.replace_cell_rows(window_path, cell, rows, characterise.GENERATOR)
         if path is None:
             lib_path.unlink(missing_ok=True)
             manifests.manifest_path(lib_path).unlink(missing_ok=True)
@@ -217,13 +292,14 @@ def _check_timing_current(cell, corner, build, strikes, committed):
     header_path = liberty.shipped_seq_library(corner.process)
     decks = characterise.unit_decks(cell, corner, build)[2]
 
-    timing_decks = [deck for deck in decks if characterise.deck_kind(deck.name) not in ("qcrit", "timestep")]
+    strike_kinds = ("qcrit", "timestep", "window")
+    timing_decks = [deck for deck in decks if characterise.deck_kind(deck.name) not in strike_kinds]
     timing_files = {"header.lib"} | {name for deck in timing_decks for name, _ in deck.files}
 
     def timing_part(document):
         return {**document,
                 "decks": {name: digest for name, digest in document["decks"].items()
-                          if characterise.deck_kind(name) not in ("qcrit", "timestep")},
+                          if characterise.deck_kind(name) not in strike_kinds},
                 "files": {name: digest for name, digest in document["files"].items() if name in timing_files}}
 
     current = manifests.manifest(cell, corner, decks, characterise.GENERATOR, header_path)
@@ -249,8 +325,8 @@ def cmd_rewrite(args):
             _check_timing_current(cell, corner, build, strikes, Path(args.committed, corner.name, f"{cell.name}.lib"))
         try:
             snapshots, found = characterise.charge_units(units, build, _workers(args.workers), strikes)
-            for cell, corner, charge, grid_results, figures in found:
-                charged[(cell.name, corner.name)] = (charge, grid_results, figures, strikes)
+            for cell, corner, charge, grouped, figures in found:
+                charged[(cell.name, corner.name)] = (charge, grouped, figures, strikes)
         except characterise.IntegrityStop as err:
             for line in str(err).splitlines():
                 print(f"ocf: stopped: {line}", file=sys.stderr)
@@ -269,12 +345,13 @@ def cmd_rewrite(args):
         kept = {key: reason for key, reason in rows if misses.belongs(key, summary)}
         out = Path(args.build) / "lib" / corner.name / f"{cell.name}.lib"
         if (cell.name, corner.name) in charged:
-            (groups, charge_misses, _, record), grid_results, figures, strikes = charged[(cell.name, corner.name)]
+            (groups, charge_misses, _, record), grouped, figures, strikes = charged[(cell.name, corner.name)]
             text = stale.rewritten_text(committed, cell, corner, header, unit[:3] + (groups,))
             decks = characterise.unit_decks(cell, corner, build, strikes, snapshots)[2]
-            characterise.write_charged(cell, corner, build, text, decks, header_path, groups, grid_results)
-            kept = {key: reason for key, reason in kept.items() if not key.startswith("qcrit:")}
-            summary.update({"misses": {**kept, **charge_misses}, "qcrit": {**record, **figures}})
+            characterise.write_charged(cell, corner, build, text, decks, header_path, groups, grouped)
+            kept = {key: reason for key, reason in kept.items() if not key.startswith(("qcrit:", "window:"))}
+            summary.update({"misses": {**kept, **charge_misses}, "qcrit": {**record, **figures},
+                            "window": characterise.charge_figures(grouped.get("window", []))})
             print(f"ocf: {out} written with its committed timing and new critical charge", file=sys.stderr)
         else:
             out.parent.mkdir(parents=True, exist_ok=True)
@@ -429,6 +506,28 @@ def main(argv=None):
     nodes.add_argument("--cell", nargs="*", help="only these cells")
     nodes.set_defaults(func=cmd_nodemap)
 
+    check_windows = sub.add_parser("window-check", help="direct strikes at the smallest critical charge of one slave "
+                                                        "profile per flip-flop, from the committed window CSVs")
+    check_windows.add_argument("--cells", default="cells.toml")
+    check_windows.add_argument("--strikes", default="strikes/default.toml")
+    check_windows.add_argument("--corners", nargs="+", default=["corners/reference.toml", "corners/default.toml"])
+    check_windows.add_argument("--corner", nargs="+", required=True, help="committed corners to check")
+    check_windows.add_argument("--all-flops", default="tt_0p70v_25c",
+                               help="the corner where every flip-flop is struck; elsewhere the first one only")
+    check_windows.add_argument("--reports", default="reports")
+    check_windows.add_argument("--workers", type=int, default=0)
+    check_windows.set_defaults(func=cmd_window_check)
+
+    rebuilt_windows = sub.add_parser("window-rebuilt", help="rebuilt units' window rows against the committed ones")
+    rebuilt_windows.add_argument("--corner", required=True)
+    rebuilt_windows.add_argument("--reports", default="reports")
+    rebuilt_windows.set_defaults(func=cmd_window_rebuilt)
+
+    plot_windows = sub.add_parser("window-plot", help="a PNG of every cell's window profiles at one corner")
+    plot_windows.add_argument("--corner", default="tt_0p70v_25c")
+    plot_windows.add_argument("--reports", default="reports")
+    plot_windows.set_defaults(func=cmd_window_plot)
+
     rows = sub.add_parser("qcrit-csv", help="every committed critical-charge CSV row against the committed Liberty")
     rows.add_argument("--committed", default="lib")
     rows.add_argument("--reports", default="reports")
@@ -522,6 +621,6 @@ def main(argv=None):
         return args.func(args)
     except (specs.SpecError, liberty.LibertyError, misses.MissesError, report.ReportError,
             kit.KitError, deck.DeckError, stale.StaleError, manifests.ManifestError, pushout.PushoutError,
-            compare.CompareError, playback.PlaybackError, OSError) as err:
+            compare.CompareError, playback.PlaybackError, window.WindowError, strike.IntegrityError, OSError) as err:
         print(f"ocf: error: {err}", file=sys.stderr)
         return 2

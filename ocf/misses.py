@@ -43,11 +43,11 @@ def unit_summaries(build, corners):
 
 
 def belongs(key, summary):
-    """Whether the unit's build writes this key: its arcs, its critical charge, its presence, or its cell's absence
-    from the kit."""
+    """Whether the unit's build writes this key: its arcs, its critical charge, its window profiles, its presence,
+    or its cell's absence from the kit."""
     unit = f"{summary['cell']}/{summary['corner']}/"
-    return (key.startswith(f"arc:{unit}") or key.startswith(f"qcrit:{unit}") or key == f"ocf:liberty:{unit}present"
-            or key == f"cell:{summary['cell']}")
+    return (key.startswith(f"arc:{unit}") or key.startswith(f"qcrit:{unit}") or key.startswith(f"window:{unit}")
+            or key == f"ocf:liberty:{unit}present" or key == f"cell:{summary['cell']}")
 
 
 def compare(summaries, rows):

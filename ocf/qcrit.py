@@ -58,8 +58,9 @@ def rises(points):
     return len(points) > 1 and all(later["low_fc"] > earlier["high_fc"] for earlier, later in zip(points, points[1:]))
 
 
-def search(striker, tau_fall_ps, first_fc, width=WIDTH, bisect_limit=BISECT_LIMIT):
-    """The critical charge at one fall constant: bracket, bisection and the monotonicity strikes."""
+def search(striker, tau_fall_ps, first_fc, width=WIDTH, bisect_limit=BISECT_LIMIT, ceiling=CHARGE_LIMIT_FC):
+    """The critical charge at one fall constant: bracket, bisection and the monotonicity strikes, none above the
+    ceiling, which is the charge limit unless a lower one is given."""
     trials = []
 
     def upsets(charge_fc):
@@ -67,12 +68,12 @@ def search(striker, tau_fall_ps, first_fc, width=WIDTH, bisect_limit=BISECT_LIMI
         trials.append((charge_fc, upset))
         return upset
 
-    outcome = bisect.amplitude(upsets, first_fc, width, BRACKET_LIMIT, bisect_limit, ceiling=CHARGE_LIMIT_FC)
+    outcome = bisect.amplitude(upsets, first_fc, width, BRACKET_LIMIT, bisect_limit, ceiling=ceiling)
     point = {"tau_fall_ps": tau_fall_ps, "low_fc": outcome.low, "high_fc": outcome.high, "qcrit_fc": None,
              "unstruck": []}
     if outcome.status == "open" and outcome.low is not None:
-        # only a bracket that reached the limit shows the node out of reach
-        reached = outcome.low >= CHARGE_LIMIT_FC * (1 - 1e-9)
+        # only a bracket that reached the ceiling shows the node out of reach
+        reached = outcome.low >= ceiling * (1 - 1e-9)
         return {**point, "status": "out of reach" if reached else "open",
                 "reason": f"no upset up to {outcome.low:.4g} fC"
                           + ("" if reached else f" after {BRACKET_LIMIT} doublings")}
@@ -83,8 +84,8 @@ def search(striker, tau_fall_ps, first_fc, width=WIDTH, bisect_limit=BISECT_LIMI
     value = outcome.value
     for factor in MONOTONIC:
         charge = factor * value
-        if charge > CHARGE_LIMIT_FC:
-            # no strike goes above the limit, and the record says which were left out
+        if charge > ceiling:
+            # no strike goes above the ceiling, and the record says which were left out
             point["unstruck"].append(factor)
             continue
         near = [(x, upset) for x, upset in trials if min(charge, value) <= x <= max(charge, value) and x != value]
@@ -114,7 +115,7 @@ def playback(striker, tau_fall_ps, value_fc):
     return {"tau_fall_ps": tau_fall_ps, "model_fc": value_fc, "passed": not reasons, "reason": "; ".join(reasons)}
 
 
-def _plan(strike_entry, bench, extra=""):
+def plan_text(strike_entry, bench, extra=""):
     site = bench.site
     held = "".join(f", {pin} held at {level}" for pin, level in strike_entry.held)
     return (f"{strike_entry.node} {strike_entry.polarity}{held} at {site.terminal} ({site.device}, "
@@ -205,7 +206,7 @@ def grid_deck(cell, corner, strike_entry, folder, unseen_tau_fall_ps, snapshots)
     started from the one before, then the playback strikes of the model at the last unseen fall constant."""
     first = bench(cell, corner, strike_entry, folder, snapshots)
     playback_at = max(unseen_tau_fall_ps)
-    plan = _plan(strike_entry, first, f", playback at {playback_at:g} ps within {TOLERANCE:.0%} or {TOLERANCE_FC:g} fC")
+    plan = plan_text(strike_entry, first, f", playback at {playback_at:g} ps within {TOLERANCE:.0%} or {TOLERANCE_FC:g} fC")
     start = start_fc(strike_entry.peak_ua, strike_entry.tau_rise_ps, strike_entry.tau_fall_ps[0])
     text = strike.Striker(first, plan, folder).first_strike(start, strike_entry.tau_fall_ps[0])
     measure = partial(measure_grid, bench=first, plan=plan, strike_entry=strike_entry, playback_at=playback_at)
@@ -244,7 +245,7 @@ def timestep_deck(cell, corner, strike_entry, folder, snapshots):
     full = bench(cell, corner, strike_entry, folder, snapshots)
     half = bench(cell, corner, strike_entry, folder, snapshots, step_ps=strike.STEP_PS / 2, stored=full.stored)
     tau_fall = strike_entry.tau_fall_ps[0]
-    plan = _plan(strike_entry, full, f", timestep check at {tau_fall:g} ps: every step limit as set and halved, "
+    plan = plan_text(strike_entry, full, f", timestep check at {tau_fall:g} ps: every step limit as set and halved, "
                                      f"bisected to {FINE_WIDTH:.1%}, bound {TIMESTEP_BOUND:.0%} less "
                                      f"{TIMESTEP_MARGIN:.1%}")
     start = start_fc(strike_entry.peak_ua, strike_entry.tau_rise_ps, tau_fall)
@@ -317,7 +318,7 @@ def check_deck(cell, corner, group, folder, kind, snapshots, at=None):
     entry = _entry(group)
     first = bench(cell, corner, entry, folder, snapshots, group_load(cell, group), stored=group["stored_state"])
     qcrit = ", ".join(f"{q:.5g}" for q in group["qcrit_fc"])
-    plan = _plan(entry, first, f", {kind} of the written model ({qcrit} fC)" + (f" at {at:g} ps" if at else ""))
+    plan = plan_text(entry, first, f", {kind} of the written model ({qcrit} fC)" + (f" at {at:g} ps" if at else ""))
     # the job's first run is its first strike: above the model for playback, the first claim strike otherwise,
     # never above the charge limit, since the pool runs it before the striker's own guard
     if kind == "playback":
@@ -380,7 +381,7 @@ def unseen_deck(cell, corner, group, folder, unseen_tau_fall_ps, snapshots):
     entry = _entry(group)
     first = bench(cell, corner, entry, folder, snapshots, group_load(cell, group), stored=group["stored_state"])
     qcrit = ", ".join(f"{q:.5g}" for q in group["qcrit_fc"])
-    plan = _plan(entry, first, f", unseen points {', '.join(f'{t:g}' for t in unseen_tau_fall_ps)} ps bisected to "
+    plan = plan_text(entry, first, f", unseen points {', '.join(f'{t:g}' for t in unseen_tau_fall_ps)} ps bisected to "
                                f"{FINE_WIDTH:.1%} against the written model ({qcrit} fC)")
     first_model = model_value(group["tau_fall_ps"], group["qcrit_fc"], unseen_tau_fall_ps[0])
     text = strike.Striker(first, plan, folder).first_strike(min(first_model, CHARGE_LIMIT_FC), unseen_tau_fall_ps[0])
@@ -421,7 +422,7 @@ def fine_deck(cell, corner, strike_entry, folder, snapshots, load_ff, starts, st
     constant of starts (fall constant to the charge its search starts from)."""
     first = bench(cell, corner, strike_entry, folder, snapshots, load_ff, stored=stored)
     falls = tuple(sorted(starts.items()))
-    plan = _plan(strike_entry, first, f", study points {', '.join(f'{t:g}' for t, _ in falls)} ps bisected to "
+    plan = plan_text(strike_entry, first, f", study points {', '.join(f'{t:g}' for t, _ in falls)} ps bisected to "
                                       f"{FINE_WIDTH:.1%}")
     tau_fall, charge = falls[0]
     text = strike.Striker(first, plan, folder).first_strike(min(charge, CHARGE_LIMIT_FC), tau_fall)

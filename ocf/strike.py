@@ -25,6 +25,9 @@ SETTLED_FRACTION = 0.01
 EXCURSION_FRACTION = 0.001
 # the strike comes this long after the loaded snapshot
 LEAD_PS = 10
+# a window bench's clock crosses 50% at its edge within this, and a pulse starts within this of its strike
+EDGE_TOLERANCE_PS = 0.5
+PULSE_START_PS = 1.0
 TRIAL_KEYS = ("AMP", "TAU_FALL", "STOP", "MARKS")
 # breakpoints per fall constant over the pulse, at the step limits as set
 MARKS_PER_TAU = 5
@@ -103,10 +106,13 @@ class HeldState:
     # inputs tied to their rails, as (pin, level) pairs, while every other input follows the data input; empty
     # ties those that the data pin's first constrained entry holds
     held: tuple = ()
+    # the data input turns to the complement of the stored value once the latch holds; a window bench keeps it
+    # at the stored value, so that the state after a clock edge is the state before it
+    turn: bool = True
 
     @property
     def data(self):
-        return 1 - self.stored
+        return 1 - self.stored if self.turn else self.stored
 
     @property
     def settle(self):
@@ -132,8 +138,9 @@ class HeldState:
     @property
     def name(self):
         held = "".join(f"_{pin}{level}" for pin, level in self.held)
+        kept = "" if self.turn else "_kept"
         return (f"{self.cell.name}/{self.corner.name}/snapshot/stored{self.stored}_clock{self.clock}_"
-                f"load{self.load_ff:g}_step{self.step_ps:g}{held}")
+                f"load{self.load_ff:g}_step{self.step_ps:g}{held}{kept}")
 
     def followers(self):
         """The inputs that follow the data input: its own pin, and every input not held where held is given."""
@@ -221,6 +228,7 @@ class Bench:
     # every node's voltage in the snapshot, as (name, volts) pairs
     snapshot: tuple = ()
     held: tuple = ()
+    turn: bool = True
 
     @property
     def held_level(self):
@@ -240,6 +248,21 @@ class Bench:
     @property
     def strike_ps(self):
         return LEAD_PS
+
+    @property
+    def state_check_ps(self):
+        """When the node, its partner and the output are read for the stored state: at the bench's lead, which is
+        the strike's time on a bench without a clock edge and lies before the edge on one with it."""
+        return LEAD_PS
+
+    def clock_source(self, vdd):
+        """The clock source's value: held at the snapshot's level."""
+        return spice_number(self.clock * vdd)
+
+    def state(self):
+        """The held state that the bench's snapshot was taken from."""
+        return HeldState(self.cell, self.corner, self.load_ff, self.stored, self.clock, self.step_ps, self.held,
+                         self.turn)
 
     def stop_ps(self, tau_fall_ps, recovery=1):
         """The strike, five fall constants and the recovery, in settle windows."""
@@ -265,7 +288,7 @@ class Bench:
 
     def template(self, plan):
         cell, corner = self.cell, self.corner
-        state = HeldState(cell, corner, self.load_ff, self.stored, self.clock, self.step_ps, self.held)
+        state = self.state()
         source, sink = ("hit", "vss") if self.polarity == "101" else ("vdd", "hit")
         return fill("strike", options=cell.deck_options(corner.name), values={
             **{key: f"<<{key}>>" for key in TRIAL_KEYS},
@@ -279,7 +302,7 @@ class Bench:
             "LOAD": spice_number(self.load_ff * 1e-15),
             "TAU_RISE": spice_number(self.tau_rise_ps * 1e-12),
             "STRIKE": spice_number(self.strike_ps * 1e-12),
-            "CLOCK": spice_number(state.clock * corner.vdd),
+            "CLOCK": self.clock_source(corner.vdd),
             "DATA": spice_number(state.data * corner.vdd),
             "PORTS": state.ports(),
             "SOURCE": source,
@@ -300,13 +323,43 @@ class Bench:
         return f"{self.cell.name} at {self.corner.name}, node {self.node}, polarity {self.polarity}{held}"
 
 
+@dataclass(frozen=True)
+class EdgeBench(Bench):
+    """A strike near a clock edge: the held state before the edge with the data input kept at the stored value,
+    the clock turning at edge_ps with the fast ramp, and the strike offset_ps after the edge (before it where
+    negative)."""
+    edge_ps: float = 0.0
+    before: int = 0
+    offset_ps: float = 0.0
+
+    @property
+    def clock(self):
+        return self.before
+
+    @property
+    def strike_ps(self):
+        return self.edge_ps + self.offset_ps
+
+    def clock_source(self, vdd):
+        start = self.edge_ps - timing.FAST_RAMP_PS / 2
+        points = [(0, self.before), (start, self.before), (start + timing.FAST_RAMP_PS, 1 - self.before)]
+        return f"pwl({_pwl(points, vdd)})"
+
+    def where(self):
+        edge = "rising" if self.before == 0 else "falling"
+        return f"{super().where()}, {self.offset_ps:+g} ps from the {edge} clock edge"
+
+
 def held_bench(cell, corner, node, polarity, site, netlist, tau_rise_ps, load_ff, snapshots, step_ps=STEP_PS,
-               stored=None, held=(), origin=""):
+               stored=None, held=(), origin="", turn=True, edge=None):
     """The bench of one node and polarity on the snapshot of its held state. snapshots maps each stored value
     to its snapshot record at the node's clock level, load, step and held inputs; the stored value is the one
     where the node holds the polarity's level, or the one given, and every snapshot fault is an integrity error.
-    origin names the spec table of the strike, for a polarity that no stored state allows."""
-    probe = Bench(cell, corner, node, polarity, site, netlist, 1, tau_rise_ps, load_ff, step_ps, held=held)
+    origin names the spec table of the strike, for a polarity that no stored state allows. edge gives the
+    edge_ps, before and offset_ps of an EdgeBench, whose snapshots keep the data input at the stored value."""
+    kind, extra = (Bench, {}) if edge is None else (EdgeBench, dict(edge))
+    probe = kind(cell, corner, node, polarity, site, netlist, 1, tau_rise_ps, load_ff, step_ps, held=held, turn=turn,
+                 **extra)
     vdd = corner.vdd
     where = f"{probe.where()}, load {load_ff:g} fF, pulse step {step_ps:g} ps"
     hit, partner, out = probe.names()
@@ -338,16 +391,16 @@ def held_bench(cell, corner, node, polarity, site, netlist, tau_rise_ps, load_ff
 
     # the output's last edge ends before the last settle window
     record = snapshots[stored]
-    turn = record.get("output_turn")
-    if turn is not None:
-        end, start = turn.get("end_ps") if isinstance(turn, dict) else None, record.get("window_start_ps")
+    last_edge = record.get("output_turn")
+    if last_edge is not None:
+        end, start = last_edge.get("end_ps") if isinstance(last_edge, dict) else None, record.get("window_start_ps")
         if not isinstance(end, (int, float)) or not isinstance(start, (int, float)) or end > start:
             raise IntegrityError(f"{where}: in the snapshot storing {stored}, the output's last edge ends at {end} ps, "
                                  f"not before the last settle window from {start} ps")
 
     # the struck node, its partner and the output at their rails and settled
-    bench = Bench(cell, corner, node, polarity, site, netlist, stored, tau_rise_ps, load_ff, step_ps,
-                  tuple(sorted(record["values"].items())), held)
+    bench = kind(cell, corner, node, polarity, site, netlist, stored, tau_rise_ps, load_ff, step_ps,
+                 tuple(sorted(record["values"].items())), held, turn, **extra)
     expected = ((hit, "the node", bench.held_level), (partner, f"its partner {site.partner}", 1 - bench.held_level),
                 (out, "the output", bench.expected_output(stored)))
     for name, what, level in expected:
@@ -378,6 +431,24 @@ def trial_text(template, bench, amplitude_a, tau_fall_ps, recovery=1):
     return PLACEHOLDER.sub(lambda m: values[m.group(1)], template)
 
 
+def clock_problem(t, clock, bench):
+    """Stop a strike whose clock is not what the bench says: held at its level throughout, or crossing 50% once,
+    in the edge's direction, at the window bench's edge."""
+    vdd = bench.corner.vdd
+    if isinstance(bench, EdgeBench):
+        edge = "rise" if bench.before == 0 else "fall"
+        found = crossings(t, clock, vdd / 2, edge)
+        other = crossings(t, clock, vdd / 2, "fall" if edge == "rise" else "rise")
+        if len(found) != 1 or len(other) or abs(found[0] * 1e12 - bench.edge_ps) > EDGE_TOLERANCE_PS:
+            seen = ", ".join(f"{x * 1e12:.2f} ps" for x in found) or "none"
+            raise IntegrityError(f"{bench.where()}: the clock's {edge} crossings are {seen}, not one at "
+                                 f"{bench.edge_ps:g} ps")
+        return
+    level = vdd * bench.clock
+    if np.max(np.abs(clock - level)) > LEVEL_FRACTION * vdd:
+        raise IntegrityError(f"{bench.where()}: the clock leaves its level {level:.3f} V during the run")
+
+
 @dataclass(frozen=True)
 class Verdict:
     upset: bool
@@ -387,32 +458,48 @@ class Verdict:
     pulse_points: int
 
 
-def judge(t, out, hit, partner, current, *, bench, amplitude_a, tau_fall_ps):
+def judge(t, out, hit, partner, current, *, bench, amplitude_a, tau_fall_ps, baseline=None, clock=None):
     """Whether one strike upset the cell, after the rules that guard the method."""
     vdd = bench.corner.vdd
     strike = bench.strike_ps * 1e-12
     where = bench.where()
     t, out, hit, partner, current = (np.asarray(x, dtype=float) for x in (t, out, hit, partner, current))
 
-    # the state before the strike
+    # the clock as the bench gives it: at its level, or on a window bench turning at the edge in its direction,
+    # and the pulse starting at the strike
+    if clock is not None:
+        clock_problem(t, np.asarray(clock, dtype=float), bench)
+    if amplitude_a > 0:
+        flowing = np.flatnonzero(np.abs(current) > 1e-3 * abs(amplitude_a))
+        if not len(flowing) or not strike - 1e-15 <= t[flowing[0]] <= strike + PULSE_START_PS * 1e-12:
+            first = "never" if not len(flowing) else f"at {t[flowing[0]] * 1e12:.3f} ps"
+            raise IntegrityError(f"{where}: the pulse starts {first}, not at the strike at {bench.strike_ps:g} ps")
+
+    # the state before the strike, read before anything moves
+    checked = bench.state_check_ps * 1e-12
     before = value_at(t, hit, strike)
     held = vdd * bench.held_level
     other = vdd - held
-    if abs(before - held) > LEVEL_FRACTION * vdd:
-        raise IntegrityError(f"{where}: the node is at {before:.3f} V before the strike, not at {held:.3f} V")
-    if abs(value_at(t, partner, strike) - other) > LEVEL_FRACTION * vdd:
+    if abs(value_at(t, hit, checked) - held) > LEVEL_FRACTION * vdd:
+        raise IntegrityError(f"{where}: the node is at {value_at(t, hit, checked):.3f} V before the strike, not at "
+                             f"{held:.3f} V")
+    if abs(value_at(t, partner, checked) - other) > LEVEL_FRACTION * vdd:
         raise IntegrityError(f"{where}: the partner {bench.site.partner} is not at {other:.3f} V before the strike")
     expected = vdd * bench.expected_output(bench.stored)
-    if abs(value_at(t, out, strike) - expected) > LEVEL_FRACTION * vdd:
+    if abs(value_at(t, out, checked) - expected) > LEVEL_FRACTION * vdd:
         raise IntegrityError(f"{where}: the output is not at {expected:.3f} V before the strike")
 
-    # the first excursion moves toward the opposite rail
+    # the first excursion moves toward the opposite rail; near a clock edge the node's own move without a strike,
+    # the baseline (times and voltages), is taken out first
     if amplitude_a > 0:
         after = t > strike
-        moved = np.flatnonzero(np.abs(hit[after] - before) > EXCURSION_FRACTION * vdd)
+        moved_by = hit - before
+        if baseline is not None:
+            moved_by = hit - np.interp(t, *baseline)
+        moved = np.flatnonzero(np.abs(moved_by[after]) > EXCURSION_FRACTION * vdd)
         if not len(moved):
             raise IntegrityError(f"{where}: the node never moves by {EXCURSION_FRACTION:.1%} of VDD after the strike")
-        step = hit[after][moved[0]] - before
+        step = moved_by[after][moved[0]]
         if (step > 0) == bool(bench.held_level):
             raise IntegrityError(f"{where}: first excursion {1e3 * step:+.1f} mV moves toward the rail "
                                  f"the node holds, not away from it")
@@ -453,6 +540,7 @@ class Striker:
         self.runs = 0
         # the pool's own deck, already run, which serves the first strike of the same text
         self.first_text = None
+        self.baselines = {}
 
     def simulate(self, amplitude_a, tau_fall_ps, text=None, recovery=1):
         """The waveforms of one run; text is the pool's own deck, already run."""
@@ -486,14 +574,30 @@ class Striker:
     def run(self, amplitude_a, tau_fall_ps, text=None):
         # a strike near the critical charge can leave the cell resolving for long, so an unsettled end runs
         # the same strike again with a longer recovery, a fixed number of times
+        baseline = self.baseline(tau_fall_ps) if amplitude_a > 0 and isinstance(self.bench, EdgeBench) else None
         for recovery in (1,) + RECOVERY_EXTENSIONS:
             plot = self.simulate(amplitude_a, tau_fall_ps, text if recovery == 1 else None, recovery)
             try:
                 return judge(plot["time"], plot["v(out)"], plot["v(hit)"], plot["v(part)"], plot["i(vsense)"],
-                             bench=self.bench, amplitude_a=amplitude_a, tau_fall_ps=tau_fall_ps)
+                             bench=self.bench, amplitude_a=amplitude_a, tau_fall_ps=tau_fall_ps, baseline=baseline,
+                             clock=plot["v(clk)"])
             except Unsettled as err:
                 unsettled = err
         raise Unsettled(f"{unsettled} after {RECOVERY_EXTENSIONS[-1]} settle windows of recovery")
+
+    def baseline(self, tau_fall_ps):
+        """The struck node's waveform without a strike, once per fall constant, whose moves near a clock edge are
+        the edge's own."""
+        if tau_fall_ps not in self.baselines:
+            plot = self.simulate(0.0, tau_fall_ps)
+            verdict = judge(plot["time"], plot["v(out)"], plot["v(hit)"], plot["v(part)"], plot["i(vsense)"],
+                            bench=self.bench, amplitude_a=0.0, tau_fall_ps=tau_fall_ps, clock=plot["v(clk)"])
+            # the clock edge alone must leave the state as it was
+            if verdict.upset:
+                raise IntegrityError(f"{self.bench.where()}: the state flips without a strike")
+            self.baselines[tau_fall_ps] = (np.asarray(plot["time"], dtype=float),
+                                           np.asarray(plot["v(hit)"], dtype=float))
+        return self.baselines[tau_fall_ps]
 
     def upsets(self, charge_fc, tau_fall_ps):
         """Whether a strike of this total charge upsets the cell."""

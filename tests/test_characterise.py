@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from ocf import characterise, constraints, kit, qcrit, specs, strike, timing
+from ocf import characterise, constraints, kit, qcrit, specs, strike, timing, window
 from ocf.pool import Deck, Result
 from ocf.specs import Cell, Constrained, Corner
 
@@ -271,15 +271,16 @@ def snapshot_record(state):
 
 
 def test_qcrit_decks_start_from_the_snapshots_of_the_unit(tmp_path):
-    states = qcrit.unit_states(FLOP, CORNER, STRIKES)
+    states = qcrit.unit_states(FLOP, CORNER, STRIKES) + window.window_states(FLOP, CORNER, STRIKES.of(FLOP.name))
     snapshots = {state.name: snapshot_record(state) for state in states}
     decks = characterise.qcrit_decks(FLOP, CORNER, tmp_path, STRIKES, snapshots)
     kinds = [characterise.deck_kind(deck.name) for deck in decks]
-    print(len(states), "snapshots,", kinds.count("qcrit"), "grid decks")
-    assert kinds == ["qcrit"] * 8 + ["timestep"]
+    print(len(states), "snapshots,", kinds.count("qcrit"), "grid decks,", kinds.count("window"), "profiles")
+    # a profile around the active edge for each strike, and one around the inactive edge for each slave strike
+    assert kinds == ["qcrit"] * 8 + ["timestep"] + ["window"] * 12
 
     # each grid deck is struck from the snapshot where its node holds the polarity's level
-    for deck in decks[:-1]:
+    for deck in decks[:8]:
         bench = deck.measure.keywords["bench"]
         assert bench.stored == (bench.held_level if bench.node in ("MH", "SH") else 1 - bench.held_level)
         name = strike.HeldState(FLOP, CORNER, 46.08, bench.stored, bench.clock).name
@@ -302,7 +303,8 @@ def test_snapshots_skip_a_cell_the_kit_lacks(tmp_path, monkeypatch):
     monkeypatch.setattr(qcrit, "take_snapshots", take)
     characterise.snapshots_of([(absent, CORNER), (FLOP, CORNER)], tmp_path, 1, strikes)
     print(sorted({state.cell.name for state in asked}))
-    assert {state.cell.name for state in asked} == {FLOP.name} and len(asked) == 4
+    # the grid's two stored values at the master's clock and the halved check's two, and the window's two
+    assert {state.cell.name for state in asked} == {FLOP.name} and len(asked) == 6
 
 
 @pytest.mark.parametrize("command", ["characterise", "charge_units"])

@@ -598,3 +598,17 @@ def test_written_group_under_held_levels_starts_from_their_states():
     assert [(s.stored, s.clock, s.held) for s in states] == [(0, 0, (("SE", 1),)), (1, 0, (("SE", 1),))]
     assert all(s.name.endswith("_step1_SE1") for s in states)
     assert qcrit.key(SCAN, CORNER, "SH", "101", (("SE", 1),)) == f"qcrit:{SCAN.name}/{CORNER.name}/SH/101/SE1"
+
+
+@pytest.mark.parametrize("threshold, status", [(7.9, "found"), (8.1, "out of reach")],
+                         ids=["under_the_ceiling", "over_the_ceiling"])
+def test_search_under_a_lower_ceiling_strikes_nothing_above_it(threshold, status):
+    striker = Striker(threshold)
+    point = qcrit.search(striker, 10.0, 1.0, ceiling=8.0)
+    print(point, max(striker.charges))
+    assert point["status"] == status and max(striker.charges) == 8.0
+    if status == "out of reach":
+        assert point["low_fc"] == 8.0 and point["reason"] == "no upset up to 8 fC"
+    else:
+        # the monotonicity strikes at 1.02, 2 and 4 times lie above the ceiling and are named
+        assert 7.9 <= point["qcrit_fc"] < 8.0 and point["unstruck"] == [1.02, 2.0, 4.0]

@@ -211,7 +211,9 @@ class Resolving(strike.Striker):
         self.recoveries.append(recovery)
         fraction = 0.0 if recovery >= self.resolved_at else 0.3
         t, out, hit, partner, current = ending_at(self.bench, **{self.which: fraction})
-        return {"time": t, "v(out)": out, "v(hit)": hit, "v(part)": partner, "i(vsense)": current}
+        # the clock held at the bench's level, as the deck holds it
+        return {"time": t, "v(out)": out, "v(hit)": hit, "v(part)": partner, "i(vsense)": current,
+                "v(clk)": np.full_like(t, VDD * self.bench.clock)}
 
 
 @pytest.mark.parametrize("which", ["node", "partner"])
@@ -688,3 +690,120 @@ def test_polarity_that_no_state_allows_names_the_spec_table():
                           origin="strikes.toml, strike 3")
     print(err.value)
     assert "no single stored state gives it the polarity's level" in str(err.value)
+
+
+# the window bench: a clock edge in the run, the strike around it, the state read before the edge
+
+def edge_bench(offset_ps=20.0, polarity="101", stored=1, node="MH"):
+    return strike.EdgeBench(DFFH, CORNER, node, polarity, SITE, "nokit.sp", stored, TAU_RISE_PS, LOAD_FF,
+                            turn=False, edge_ps=300.0, before=0, offset_ps=offset_ps)
+
+
+def test_edge_bench_turns_the_clock_at_its_edge_and_strikes_around_it(tmp_path):
+    bench = edge_bench(-40.0)
+    assert bench.strike_ps == 260.0 and bench.state_check_ps == strike.LEAD_PS < bench.strike_ps
+    assert bench.clock == 0 and bench.state().data == bench.stored == 1
+    points = levels(re.search(r"pwl\((.*)\)", bench.clock_source(VDD)).group(1))
+    # the clock's 50% point lies on the edge, with the fast ramp around it
+    assert points[0] == (0.0, 0.0) and points[-1][1] == pytest.approx(1.0)
+    assert (points[1][0] + points[2][0]) / 2 == pytest.approx(300.0)
+    assert points[2][0] - points[1][0] == pytest.approx(timing.FAST_RAMP_PS)
+    text = strike.Striker(bench, "edge", tmp_path).template
+    assert re.search(r"^vclk clk 0 pwl\(", text, re.M) and re.search(r"^vd d 0 0\.7$", text, re.M)
+    assert "-40 ps from the rising clock edge" in bench.where()
+    print(bench.where())
+
+
+def feedthrough(bench, bump=0.004, **shape):
+    """A strike's waveforms with the clock edge's own bump on the node, toward the rail it holds, just before the
+    strike's effect, and the same bump alone as the baseline."""
+    t, out, hit, partner, current = run(bench, **shape)
+    toward = 1 if bench.held_level else -1
+    edge = bench.strike_ps * 1e-12
+    bumped = toward * bump * VDD * np.interp(t, [edge, edge + 2e-12, edge + 4e-12], [0, 1, 0])
+    baseline = (t, np.full_like(t, VDD * bench.held_level) + bumped)
+    return (t, out, hit + bumped, partner, current), baseline
+
+
+@pytest.mark.parametrize("polarity", ["101", "010"])
+def test_baseline_takes_the_edges_own_move_out_of_the_direction_rule(polarity):
+    bench = edge_bench(polarity=polarity, stored=1 if polarity == "101" else 0)
+    waves, baseline = feedthrough(bench)
+    with pytest.raises(strike.IntegrityError, match="moves toward the rail"):
+        strike.judge(*waves, bench=bench, amplitude_a=AMPLITUDE_A, tau_fall_ps=TAU_FALL_PS)
+    verdict = strike.judge(*waves, bench=bench, amplitude_a=AMPLITUDE_A, tau_fall_ps=TAU_FALL_PS, baseline=baseline)
+    assert not verdict.upset
+
+    # a pulse that really pushes the wrong way is still caught with the baseline taken out
+    waves, baseline = feedthrough(bench, wrong_way=0.01)
+    with pytest.raises(strike.IntegrityError, match="moves toward the rail"):
+        strike.judge(*waves, bench=bench, amplitude_a=AMPLITUDE_A, tau_fall_ps=TAU_FALL_PS, baseline=baseline)
+
+
+def test_state_is_read_before_the_edge(monkeypatch):
+    # the node off its level at the strike, after the edge, but at it at the lead: the state holds
+    bench = edge_bench(20.0)
+    t, out, hit, partner, current = run(bench)
+    hit = np.where(t > 100e-12, np.where(t < bench.strike_ps * 1e-12, hit - 0.2 * VDD, hit), hit)
+    strike.judge(t, out, hit, partner, current, bench=bench, amplitude_a=0.0, tau_fall_ps=TAU_FALL_PS)
+    # off its level at the lead: stopped
+    with pytest.raises(strike.IntegrityError, match="before the strike"):
+        strike.judge(t, out, hit - 0.2 * VDD, partner, current, bench=bench, amplitude_a=0.0,
+                     tau_fall_ps=TAU_FALL_PS)
+
+
+def test_a_state_that_flips_without_a_strike_stops(tmp_path, monkeypatch):
+    bench = edge_bench()
+    striker = strike.Striker(bench, "edge", tmp_path)
+    t, out, hit, partner, current = run(bench, node_flips=True)
+    clock = np.where(t < bench.edge_ps * 1e-12, 0.0, VDD)
+    plot = {"time": t, "v(out)": out, "v(hit)": hit, "v(part)": partner, "i(vsense)": 0 * current, "v(clk)": clock}
+    monkeypatch.setattr(striker, "simulate", lambda *args, **keywords: plot)
+    with pytest.raises(strike.IntegrityError, match="the state flips without a strike"):
+        striker.baseline(TAU_FALL_PS)
+
+
+def test_snapshot_of_a_window_state_keeps_the_data_input(tmp_path):
+    kept = strike.HeldState(DFFH, CORNER, LOAD_FF, 1, 0, strike.STEP_PS, (), False)
+    turned = strike.HeldState(DFFH, CORNER, LOAD_FF, 1, 0)
+    clock, data, _, _ = kept.events()
+    assert all(level == 1 for _, level in data) and kept.data == 1 and turned.data == 0
+    assert kept.name == turned.name + "_kept"
+    assert kept.events()[0] == turned.events()[0] and kept.events()[2:] == turned.events()[2:]
+
+
+
+@pytest.mark.parametrize("edge_at, crossings, message", [
+    (300.0, 1, None), (300.4, 1, None), (300.6, 1, "not one at 300 ps"), (300.0, 2, "not one at 300 ps")],
+    ids=["on_time", "just_inside", "just_past", "twice"])
+def test_window_clock_must_cross_once_at_its_edge(edge_at, crossings, message):
+    bench = edge_bench()
+    t = np.linspace(0.0, 600e-12, 60001)
+    clock = np.where(t < edge_at * 1e-12, 0.0, VDD)
+    if crossings == 2:
+        clock = np.where((t > 400e-12) & (t < 450e-12), 0.0, clock)
+    if message is None:
+        strike.clock_problem(t, clock, bench)
+        return
+    with pytest.raises(strike.IntegrityError, match=message):
+        strike.clock_problem(t, clock, bench)
+
+
+def test_held_clock_must_stay_at_its_level():
+    held = bench()
+    t = np.linspace(0.0, 600e-12, 601)
+    strike.clock_problem(t, np.full_like(t, VDD * held.clock), held)
+    with pytest.raises(strike.IntegrityError, match="the clock leaves its level"):
+        strike.clock_problem(t, np.where(t > 300e-12, VDD * (1 - held.clock), VDD * held.clock), held)
+
+
+@pytest.mark.parametrize("late_ps, passed", [(0.0, True), (0.9, True), (1.2, False)], ids=["on", "inside", "past"])
+def test_pulse_must_start_at_the_strike(late_ps, passed):
+    b = bench()
+    t, out, hit, partner, current = run(b)
+    current = np.interp(t - late_ps * 1e-12, t, current, left=0.0)
+    if passed:
+        strike.judge(t, out, hit, partner, current, bench=b, amplitude_a=AMPLITUDE_A, tau_fall_ps=TAU_FALL_PS)
+        return
+    with pytest.raises(strike.IntegrityError, match="the pulse starts at"):
+        strike.judge(t, out, hit, partner, current, bench=b, amplitude_a=AMPLITUDE_A, tau_fall_ps=TAU_FALL_PS)

@@ -55,7 +55,7 @@ You also need `signoff`, the sign-off command of the machine. It is the project'
 |---|---|
 | `make` | characterises every cell of `cells.toml` at every corner of the two spec files, with the critical charge of every strike in `strikes/default.toml`, rewrites the misses of those units in `signoff/pending`, copies each cell's Liberty and input manifest to `lib/<corner>/` and its critical-charge rows to `reports/qcrit_<corner>.csv` (and removes the files of a cell that missed), merges one library per corner, and finds the critical charge at the unseen fall constants (`python -m ocf unseen`) |
 | `make CORNERS=ss_0p63v_m40c WORKERS=4` | the same for one corner (or a list), on four worker processes (default: every core the process may use) |
-| `make check` | runs every test, the CI sample from an empty cache, the merges, the misses comparison, the stale-unit check, the critical-charge CSV check, the push-out check, the Yosys mapping, the timed paths, playback and claim tests, and `signoff run signoff/ocf.toml` with its planted faults, then prints where each unit came from and `signoff/pending`, whatever failed |
+| `make check` | runs every test, the CI sample from an empty cache, the merges, the misses comparison, the stale-unit check, the critical-charge CSV check, the sample's window rows against the committed ones, the push-out check, the Yosys mapping, the timed paths, playback and claim tests, the direct strikes of the window check, and `signoff run signoff/ocf.toml` with its planted faults, then prints where each unit came from and `signoff/pending`, whatever failed |
 | `make report` | the worst delay and slew errors, overall and per corner, and the kit median from the last `signoff run` |
 | `make mapping` | Yosys maps two counters and two latch registers onto each merged library (`python -m ocf mapping --corner ...`) |
 | `python -m ocf --build build/sample rewrite --corner tt_0p70v_25c --cell DFFLQNx2_ASAP7_75t_R` | writes a committed unit again from its values with the current writer, without simulating, as a built unit of the build folder (the planted fault's build) |
@@ -169,11 +169,11 @@ The storage nodes have names only in the schematic netlist. `python -m ocf nodem
 
 ### The strike bench
 
-Every strike starts from a snapshot of its held state: the cell, corner, output load, stored value, clock level, data level and the inputs held at their rails. `decks/snapshot.sp` writes the stored value from a `uic` start, with the clock opening the node's latch and closing it again where the latch holds at the idle level, and then turns the data input to the complement of the stored value. The clock stays at the level that makes the node's latch opaque: a master node and the clock gate's latch hold after the active edge, a slave node and a latch cell before it. The output drives the largest load of the cell's delay index (46.08 fF for x1 cells, 92.16 fF for x2 cells). The run is sized by the settle window of the clock-to-output deck at that load, which holds the output's delay and transition there, and it ends two settle windows after the data input turns over. The voltage of every node of the cell at the end is the snapshot. It is taken once per held state and serves every node, fall constant, playback, claim and spot strike of that state, so a flip-flop has four snapshots per corner and the scan flop eight.
+Every strike starts from a snapshot of its held state: the cell, corner, output load, stored value, clock level, data level and the inputs held at their rails. `decks/snapshot.sp` writes the stored value from a `uic` start, with the clock opening the node's latch and closing it again where the latch holds at the idle level, and then turns the data input to the complement of the stored value (a window profile's snapshot keeps it at the stored value, below). The clock stays at the level that makes the node's latch opaque: a master node and the clock gate's latch hold after the active edge, a slave node and a latch cell before it. The output drives the largest load of the cell's delay index (46.08 fF for x1 cells, 92.16 fF for x2 cells). The run is sized by the settle window of the clock-to-output deck at that load, which holds the output's delay and transition there, and it ends two settle windows after the data input turns over. The voltage of every node of the cell at the end is the snapshot. It is taken once per held state and serves every node, fall constant, playback, claim and spot strike of that state, so a flip-flop has four snapshots per corner and the scan flop eight.
 
 A snapshot is checked for each strike that uses it. The struck node, the other node of its latch loop (its partner, which `python -m ocf nodemap` prints beside the site) and the output must each lie within 10% of VDD of their rails, and each must move by less than 1% of VDD over the snapshot's last settle window. Otherwise the run stops with a message naming the cell, corner, node and polarity.
 
-`decks/strike.sp` runs one strike. It writes the snapshot's voltages into the deck as `.ic` lines, so that they are part of the deck's text, its cache key and the unit's input manifest. The deck runs without `uic`, and ngspice's operating point holds every node at its snapshot value, which also sets the BSIM-CMG devices' own internal nodes (a `uic` start left those at 0 V and moved the struck node by 0.12 V in its first 5 ps, run AI of `reports/runs.md`). The clock and data inputs are held at their levels. The pulse starts 10 ps after the start, and the run ends five fall constants and one recovery window after the strike, the settle window at the cell's smallest load. The pulse is a behavioural current source in series with a zero-volt source, so that its current is saved. ngspice's truncation control picks the steps as in the clock-to-output decks (`chgtol` 1e-18, `trtol` 0.5, largest step 20 ps). It does not see the source's own current, so a breakpoint source puts a time point on the strike and breaks the steps over the next five fall constants into pieces of a fifth of a fall constant or less. `abstol` is 1e-10 A, because at ngspice's default (1 pA, the leakage of a 7 nm device) a strike on DFFLQNx2 at `ss_0p63v_m40c` ran on with steps of 1e-15 s where nothing switched.
+`decks/strike.sp` runs one strike. It writes the snapshot's voltages into the deck as `.ic` lines, so that they are part of the deck's text, its cache key and the unit's input manifest. The deck runs without `uic`, and ngspice's operating point holds every node at its snapshot value, which also sets the BSIM-CMG devices' own internal nodes (a `uic` start left those at 0 V and moved the struck node by 0.12 V in its first 5 ps, run AI of `reports/runs.md`). The clock and data inputs are held at their levels (a window profile's clock turns at its edge, below). The pulse starts 10 ps after the start, and the run ends five fall constants and one recovery window after the strike, the settle window at the cell's smallest load. The pulse is a behavioural current source in series with a zero-volt source, so that its current is saved. ngspice's truncation control picks the steps as in the clock-to-output decks (`chgtol` 1e-18, `trtol` 0.5, largest step 20 ps). It does not see the source's own current, so a breakpoint source puts a time point on the strike and breaks the steps over the next five fall constants into pieces of a fifth of a fall constant or less. `abstol` is 1e-10 A, because at ngspice's default (1 pA, the leakage of a 7 nm device) a strike on DFFLQNx2 at `ss_0p63v_m40c` ran on with steps of 1e-15 s where nothing switched.
 
 Every strike is judged by one rule, in the grid, the timestep check, playback and the claim tests. It is an upset when the stored state has flipped at the end of the run, read at the struck node and at its partner. The output follows the latch through a stage whose delay grows with the load, so it is read before the strike, where it must show the stored state, and not for the verdict. A strike near the critical charge can leave the latch resolving for long, so a node or partner more than 10% of VDD from either rail at the end, or a node and partner that disagree, has not settled, and the same strike runs again with 4 and then 16 recovery windows. A strike still unsettled after that is an error of its point. The stored state of a node and polarity is the one whose snapshot holds the node at the polarity's level, and each strike is checked before it counts.
 
@@ -228,6 +228,22 @@ The same values go into `build/qcrit/<corner>/<cell>.csv` for each unit, and `py
 
 Playback is an accuracy gate. A missed playback fails `make check`, and it is never listed in `signoff/pending`. A merged library that lacks a group which the strike spec asks for, with no `qcrit:` row for it, fails playback too.
 
+### Strike-window profile
+
+The critical charge of the grid holds while the node's latch is opaque. Near a clock edge it can be lower, and the strike-window profile shows where: for every strike of the spec, the critical charge Qcrit(t) of a strike t ps from the cell's active clock edge, for t from -60 to +60 ps in 10 ps steps, at the grid's first fall constant (10 ps), as in Analysis of the Impact of a Single Event Transient on a D Flip-Flop (section 2). A node whose latch closes at the other edge has a second profile around that edge, labelled `inactive`: the slave nodes of the flip-flops (SH and SS) and the nodes of the two latch cells, whose active edge is their opening edge. Around the edge where its latch opens, a node struck while opaque is rewritten when the latch opens, so the end-of-run rule hides that upset, and a zero width there does not mean the node is immune. The clock gate's latch closes at the active edge.
+
+A profile's bench starts from a snapshot of its held state before the edge, with the data input kept at the stored value (so that the state after the edge is the state before it) and the clock at its level before the edge. The clock turns with the fast ramp (6.25 ps) 80 ps after the snapshot, and the strike comes t ps after the clock's 50% point. The upset rule is the project's one rule. Three more rules hold on this bench: the node, its partner and the output are read for the stored state at the bench's lead (10 ps), before the edge; the saved clock must cross 50% once, in the edge's direction, within 0.5 ps of the edge, and the pulse's current must start within 1 ps of the strike (on every strike bench, the clock must also stay at its level where the bench holds it); and the direction rule takes out the node's own move in a run of the same bench without a strike, because the clock edge alone moved a node by about 1 mV toward the rail it holds (DFFHQNx1's MH at `tt_0p70v_25c`, run BF of `reports/runs.md`). That run must leave the state as it was. At each time the charge is bisected to 1% by the grid's search, and a strike of the spec's `peak_ua` (0.32 fC at 10 ps) is recorded as upsetting or not.
+
+Each profile takes its reference from its own bench, at the larger of 200 ps and the settle window of the clock-to-output deck at the bench's load from the edge, where the output has finished any turn that the edge started. Where the node's latch holds after the edge (a master node, the clock gate's latch, and every `inactive` profile), the reference strike comes that far after the edge in the same run. Where it holds before the edge (a slave or a latch node at the edge where its latch opens), a strike before the edge would be rewritten when the latch opens, so the reference is struck on a bench whose clock stays at its level before the edge for the whole run, at its lead, more than two settle windows after the snapshot's last clock edge; the CSV gives its time as minus that distance. The window is where Qcrit(t) lies more than 5% below the reference, with crossings interpolated linearly between points. Its width is the sum of the intervals where that holds (start and end span them all), zero where there is none, and it is marked clipped where it reaches either end of the sweep, as is the span where the peak strike upsets. Where a crossing lies between two points whose charges differ by more than 10%, the interval is halved, at most three times.
+
+A sweep point is searched up to eight times its profile's reference, not up to 50 fC: the window lies below the reference, and at open latches near 20 fC ngspice stopped with "timestep too small", and a strike four times a 4.7 fC result did not upset (DFFHQNx1's MS and SS at `tt_0p70v_25c`, run BF). A point with no upset up to that ceiling is out of reach and counts in the width at the largest charge struck. As in the grid, no strike goes above the ceiling, so a point above a quarter of it (twice the reference) is not struck at four times its value, and one above half of it not at twice. A point whose run fails is the point's error, never a value; the sweep goes on, and the profile is left out of the CSV and listed in `signoff/pending` as `window:<cell>/<corner>/<node>/<polarity>/<edge>` (with the held levels before the edge where the strike gives them), with the points that missed.
+
+The profiles are jobs of their unit, so `make` and `rewrite --charge` run them, the unit's manifest holds their decks (whose text names the edge's time, direction and ramp and the reference's time) and the stale check compares them. Each unit writes `build/window/<corner>/<cell>.csv`, and `publish` copies its rows into `reports/window_<corner>.csv`, one row per point: cell, node, polarity, held inputs (`when`), swept edge (`active` or `inactive`) and its direction, stored state, output load, fall constant, time, critical charge and both bracket ends (the charge empty where out of reach, with the status), the peak strike's charge and whether it upsets, the reference and its time from the edge, the window's width, start and end and its clipped mark, the peak strike's span and its clipped mark, and the hash of the job's deck. `make window-plot` draws Qcrit(t) of every profile of each cell at `tt_0p70v_25c` into `build/window/<cell>_tt_0p70v_25c.png`, on a logarithmic axis, with each reference dashed, its 95% line dotted and the points out of reach as triangles at their bound.
+
+`make window-check` (in `make check`) strikes, for each flip-flop at `tt_0p70v_25c` and for DFFHQNx1 at every other committed corner, the slave profile around the inactive edge with the deepest dip below its reference: at the time of its smallest Qcrit(t), the written value plus 5% or 0.05 fC (whichever is larger) must upset and minus it must not, and so at the reference. At a smallest value near 0.5 fC the 0.05 fC floor is 10% of it, twice the window's margin. The CI sample rebuilds DFFHQNx1's profiles at `tt_0p70v_25c`, and `python -m ocf window-rebuilt` (in `make sample-merge`) holds every rebuilt row equal to the committed one.
+
+The end-of-run rule reads the struck node and its partner, so a master node struck while its latch is opaque and the slave transparent, just before the slave closes, can leave the master restored by its reopened input and the slave holding the wrong value; the profiles do not show that upset (row H6 of `doc/design_review.rst`).
+
 ## Yosys mapping
 
 `python -m ocf mapping` checks that Yosys can build designs from each merged library `build/lib/ocf_<corner>.lib`. It maps four small designs in `designs/`: a 4-bit counter on the rising edge, one on the falling edge, and two 4-bit registers of latches, one transparent while the clock is high and one while it is low. The script `designs/map.ys` maps the flip-flops and latches with `dfflibmap -liberty` onto the written library. It maps the logic with `abc` onto the kit's SIMPLE and INVBUF RVT libraries of the corner's process, because SIMPLE alone has no inverter. It then runs `check -assert` and writes the netlist as JSON.
@@ -279,7 +295,7 @@ Read a timing group as the kit's are read. `index_1` is the clock slew in ps and
 
 ## The CI sample
 
-CI cannot afford the whole library. It rebuilds DFFHQNx1 at `tt_0p70v_25c`, with its timing, capacitance, constraints, critical charge and its timestep check, from an empty cache in `build/sample/`. DFFLQNx2 was in the sample too until CI on 2 cores passed 45 minutes (44 min 20 s in run V of `reports/runs.md`, before the scan flop and the new checks), and the architecture takes it out first; its committed units are now held by their manifests, text, spot points and tightness like every other unit outside the sample, and by the push-out check at `tt_0p70v_25c`. The merge of that corner takes the rebuilt units from the sample only (and leaves out a unit that missed), and every other unit of the five corners enters its merged library from the committed `lib/`. `signoff run` judges all five merged libraries. `[[rebuilt]]` in `signoff/ocf.toml` holds the rebuilt files equal to the committed ones, and `python -m ocf misses` fails when the sample's misses differ from the rows of `signoff/pending` for those units. The sample never rewrites the misses list.
+CI cannot afford the whole library. It rebuilds DFFHQNx1 at `tt_0p70v_25c`, with its timing, capacitance, constraints, critical charge and its timestep check, and its window profiles, from an empty cache in `build/sample/`. DFFLQNx2 was in the sample too until CI on 2 cores passed 45 minutes (44 min 20 s in run V of `reports/runs.md`, before the scan flop and the new checks), and the architecture takes it out first; its committed units are now held by their manifests, text, spot points and tightness like every other unit outside the sample, and by the push-out check at `tt_0p70v_25c`. The merge of that corner takes the rebuilt units from the sample only (and leaves out a unit that missed), and every other unit of the five corners enters its merged library from the committed `lib/`. `signoff run` judges all five merged libraries. `[[rebuilt]]` in `signoff/ocf.toml` holds the rebuilt files equal to the committed ones, `python -m ocf window-rebuilt` does the same for the rebuilt window rows, and `python -m ocf misses` fails when the sample's misses differ from the rows of `signoff/pending` for those units. The sample never rewrites the misses list.
 
 The sample alone would let a stale committed unit pass, so `python -m ocf stale` checks every committed unit in two ways.
 

@@ -210,6 +210,10 @@ Two further levers were measured and not adopted.
 
 A constraint trial is therefore not five times cheaper at every corner. At the typical and fast corners the 2 ps step of run G already cost about 1 s per trial, and what remains is ngspice's start-up and the four edges of the trial (the write pulse, the data and clock ramps and the output), which the step control resolves finely. At the slow and low-supply corners the long settle windows dominated the 2 ps runs, and there the trial is 2.5 to 6 times cheaper.
 
+## CI on 2 cores (run BG)
+
+`env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone of commit 5a5fb31 (the side states of SDFHx1 and the critical charge of every cell), with run BF and the first window runs on cores 2 to 7 for most of it. It exited 0, and `make check` took 1948 s (32 min 28 s): tests 295 s, sample 237 s, stale 433 s (30 units, 30 spot-checked), push-out 11 and 267 s, mapping 10 s, paths 122 s, playback and claims 173 s (440 jobs, none failed), signoff 368 s (SIGNOFF OPEN, only the `tool:` rows open).
+
 ## CI on 2 cores (run AW)
 
 `env HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a fresh clone of commit f676e34 (the strike bench, DLLx2 and SDFHx1 at `ss_0p63v_m40c` with their own options, the DLLx2 path, and the time-point limit with the fixes of review P1 to P7), with nothing else running. It exited 0, and `make check` took 1618 s (26 min 58 s).
@@ -825,6 +829,30 @@ Run BE struck every node of the six cells at `tt_0p70v_25c` at 10 and 60 ps with
 
 `tests/test_second_strike.py` strikes DHLx1's MH, 101, at `tt_0p70v_25c` and 20 ps in a deck of its own (`tests/cases/dhlx1_mh_strike.sp`) with the written 1.0196 fC plus and minus 3%. With 1.0502 fC MH ended at 7.5e-5 V and net088 at 0.700 V (an upset), with 0.98901 fC they stayed at 0.700 V and 3.2e-6 V. A scratch bisection with the same deck, not kept, put its own threshold between 1.0151 and 1.0162 fC, 0.3% to 0.4% below the written value.
 
+## Strike-window profiles (runs BF, BH and BI)
+
+| run | command | source | cores | wall time | CPU time |
+|---|---|---|---|---|---|
+| BF | `python -m ocf --build build/wtest rewrite --charge --corner tt_0p70v_25c --cell DFFHQNx1_ASAP7_75t_R --workers 6`, twice, and ad hoc scripts (not kept) that ran single profiles of DFFHQNx1, DHLx1 and ICGx2 through `window.window_deck` and `pool.run` | the first window bench of this change: the edge 220 ps into the run, every reference on the edge bench, then a search ceiling of 50 fC and later of eight times the reference | 4 to 6 | 2 min 41 s and 2 min 29 s for the unit | 865 s and 800 s of ngspice CPU for the unit |
+| BH | `python -m ocf --build build/wfull rewrite --charge --corner <all five> --cell <all six> --workers 8`, then `misses --write` and `publish` of every corner | this change as committed | 8 | 42 min 7 s | 15,781 s of ngspice CPU in the window jobs, 3,074 s in the grids and timestep checks (per corner below) |
+| BI | `python -m ocf --build build/wcheck window-check --corner <all five> --workers 8`, then `python -m ocf window-plot` | this change as committed | 8 | 6 s | 26 s user |
+
+Run BF found what shaped the bench (rows G1 to G4 of `doc/design_review.rst`): the clock edge alone moved DFFHQNx1's MH by +0.9 mV toward its rail 10 ps after the edge, before the strike's own move; ICGx2's MH stood at 0.774 V at a strike on the edge; SH 101's reference struck before the active edge was out of reach up to 50 fC, since the slave opened within its run; and strikes on open latches near 20 fC stopped ngspice with "timestep too small" (DFFHQNx1's MS 010 from -60 to -20 ps) while SS 101 at four times 4.7 fC did not upset. Its second run, with the ceiling, wrote all twelve profiles of the unit.
+
+Run BH wrote all 340 profiles of the 30 units, with no miss: per corner 68 profiles (12 for each of the two flops, 8 for each latch, 4 for the clock gate, 24 for the scan flop). The grids ran again with the clock saved in every strike deck and reproduced every committed critical charge to the digit (every `lib/` file unchanged, every CSV row unchanged but for the hash of its deck).
+
+| corner | window CPU | grid and timestep CPU | profiles with a window | clipped | widest window |
+|---|---|---|---|---|---|
+| `tt_0p70v_25c` | 2,942 s | 547 s | 21 of 68 | 0 | 59.5 ps, SDFHx1 SH 101 with SE low, inactive edge |
+| `ss_0p63v_m40c` | 2,799 s | 561 s | 21 | 4 | 72.9 ps, DFFHQNx1 SH 101, inactive edge |
+| `ss_0p63v_125c` | 3,352 s | 686 s | 22 | 8 | 75.2 ps, SDFHx1 SH 101 with SE high, inactive edge (clipped) |
+| `ff_0p77v_125c` | 3,216 s | 617 s | 21 | 0 | 49.3 ps, SDFHx1 SH 101 with SE high, inactive edge |
+| `tt_0p50v_25c` | 3,472 s | 663 s | 21 | 13 | 76.9 ps, SDFHx1 SH 101 with SE low, inactive edge (clipped) |
+
+The widest window of each cell at `tt_0p70v_25c`: DFFHQNx1 57.4 ps (SH 101, inactive edge), DFFLQNx2 34.7 ps (SH 010, inactive), DHLx1 18.5 ps (MH 101, closing edge), DLLx2 17.4 ps (MH 010, closing edge), ICGx2 36.9 ps (MS 010 with SE low, active edge, where its latch closes), SDFHx1 59.5 ps (SH 101 with SE low, inactive). Every slave profile around the active edge and every latch profile around its opening edge has width zero: there the opening latch rewrites the strike, as rows S3 and H1 say, and the `inactive` profiles carry the window. A clipped width reaches the sweep's end at -60 or +60 ps; all of them lie at the slow corners.
+
+In run BI the direct strikes passed at every profile struck: at `tt_0p70v_25c` DFFHQNx1's SH 101 (0.49351 fC at its smallest, reference 0.77776 fC), DFFLQNx2's SH 010 (0.76938 and 1.0705 fC) and SDFHx1's SH 101 with SE low (0.50981 and 0.79479 fC), all around the inactive edge, and DFFHQNx1's SH 101 at `ss_0p63v_m40c` (0.38888 fC), `ss_0p63v_125c` (0.37645 fC), `ff_0p77v_125c` (0.64348 fC) and `tt_0p50v_25c` (0.29825 fC): each value plus 5% or 0.05 fC upset and minus it did not, and so at each reference. `python -m ocf window-plot` drew the six cells' profiles at `tt_0p70v_25c` under `build/window/`.
+
 ## Figures
 
 | figure | value | bound | run |
@@ -863,4 +891,4 @@ No grid point was added. Every item of signoff's arcs check between grid points 
 
 ## Not measured yet
 
-The window profiles, the error histograms and the groups whose least charge lies below the largest load are listed in `signoff/pending`.
+The error histograms and the groups whose least charge lies below the largest load are listed in `signoff/pending`. A master upset that the slave captures before it closes is not shown by any profile (row H6 of `doc/design_review.rst`).
