@@ -19,8 +19,13 @@ SAMPLE_CELLS = DFFHQNx1_ASAP7_75t_R
 PUSHOUT_CELLS = DFFLQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx2_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFHx1_ASAP7_75t_R
 WORKERS ?= 0
 
-.PHONY: all venv characterise merge unseen check test sample sample-merge fault-unit fault-qcrit fault-playback misses \
+.PHONY: help all venv corner characterise merge unseen check test sample sample-merge fault-unit fault-qcrit fault-playback misses \
 	stale pushout mapping paths playback qcrit-csv window-check window-plot signoff units pending memory report clean
+
+# every target with the first line of the comment above it
+help:
+	@awk '/^# /{if (!c) c = substr($$0, 3)} /^[a-z][a-z-]*:/{split($$1, t, ":"); printf "%-14s %s\n", t[1], c} \
+	  /^$$/{c = ""}' Makefile
 
 # full run: characterise, commit-ready copies in lib/, merged libraries, the critical charge at the unseen
 # fall constants
@@ -35,17 +40,43 @@ $(VENV)/installed: pyproject.toml
 	  $(VENV)/bin/pip install --quiet $$(python3 -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))') )
 	touch $@
 
+# every cell at every corner of the spec files, its misses written and its files copied to lib/ and reports/
 characterise: venv
 	$(OCF) characterise --corners $(CORNER_SPECS) --corner $(CORNERS) --workers $(WORKERS)
 	$(OCF) misses --write --corner $(CORNERS)
 	for corner in $(CORNERS); do $(OCF) publish --corner $$corner || exit 1; done
 
+# one library per corner from the units just built
 merge: venv
 	for corner in $(CORNERS); do $(OCF) merge --corner $$corner --rebuilt build || exit 1; done
 
 # direct bisection at the fall constants between grid points, against every committed model
 unseen: venv
 	time $(OCF) unseen --corners $(CORNER_SPECS) --corner $(CORNERS) --workers $(WORKERS)
+
+# a corner of your own: CELLS at every corner of SPEC characterised into build/corner/, merged, played back with
+# their claims and checked at the unseen fall constants; it writes nothing that is committed
+SPEC ?=
+CELLS ?= DFFHQNx1_ASAP7_75t_R
+CORNER_BUILD = build/corner
+corner: venv
+	@test -n "$(SPEC)" || { echo "make corner needs SPEC=<corner spec file>; see Getting started in README.md" >&2; exit 2; }
+	names=$$($(PYTHON) -c 'import sys; from ocf import specs; print(" ".join(c.name for c in specs.read_corners(sys.argv[1])))' $(SPEC)) && \
+	$(OCF) --build $(CORNER_BUILD) characterise --corners $(CORNER_SPECS) $(SPEC) --corner $$names --cell $(CELLS) \
+	  --workers $(WORKERS) && \
+	printf '# Open items of the units built in $(CORNER_BUILD), a row each\n' > $(CORNER_BUILD)/pending && \
+	for corner in $$names; do \
+	  $(OCF) --build $(CORNER_BUILD) misses --write --corner $$corner --pending $(CORNER_BUILD)/pending && \
+	  $(OCF) --build $(CORNER_BUILD) merge --corner $$corner --rebuilt $(CORNER_BUILD) --committed $(CORNER_BUILD)/lib \
+	  || exit 1; \
+	done && \
+	$(OCF) --build $(CORNER_BUILD) playback --corners $(CORNER_SPECS) $(SPEC) --corner $$names --cell $(CELLS) \
+	  --libs $(CORNER_BUILD)/lib --pending $(CORNER_BUILD)/pending --workers $(WORKERS) && \
+	$(OCF) --build $(CORNER_BUILD) unseen --corners $(CORNER_SPECS) $(SPEC) --corner $$names --cell $(CELLS) \
+	  --committed $(CORNER_BUILD)/lib --workers $(WORKERS) && \
+	echo "corner: per-cell libraries in $(CORNER_BUILD)/lib/<corner>/, merged ones in $(CORNER_BUILD)/lib/," \
+	  "critical-charge rows in $(CORNER_BUILD)/qcrit/, window profiles in $(CORNER_BUILD)/window/, open items in" \
+	  "$(CORNER_BUILD)/pending, records in $(CORNER_BUILD)/units/ and $(CORNER_BUILD)/reports/"
 
 # every test, the CI sample, stale units, sign-off and the open items; the list is printed whatever failed
 check: venv
@@ -56,6 +87,7 @@ check: venv
 	$(MAKE) --no-print-directory units || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
+# the unit tests
 test:
 	time $(PYTHON) -m pytest -q
 
@@ -91,9 +123,11 @@ fault-qcrit:
 fault-playback:
 	$(OCF) playback --corners $(CORNER_SPECS) --corner $(SAMPLE_CORNER) --workers $(WORKERS)
 
+# the sample's misses against the rows of signoff/pending
 misses:
 	$(OCF) --build build/sample misses --corner $(SAMPLE_CORNER)
 
+# every committed unit's manifest against the current decks, and its spot points
 stale:
 	time $(OCF) stale --corners $(CORNER_SPECS) --workers $(WORKERS)
 
@@ -129,21 +163,27 @@ window-plot:
 qcrit-csv:
 	$(OCF) qcrit-csv
 
+# signoff run on what was just built, whole
 signoff:
 	time signoff run signoff/ocf.toml
 
+# where each unit of the merged libraries came from
 units:
 	@$(OCF) units --corner $(ALL_CORNERS)
 
+# the open items
 pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending || echo "  none"
 
+# peak memory of one clock-to-output deck
 memory: venv
 	$(OCF) memory
 
+# worst arc errors and figures from signoff's report
 report: venv
 	$(OCF) report --corner $(ALL_CORNERS)
 
+# remove what the build made
 clean:
 	rm -rf build

@@ -219,15 +219,17 @@ class Progress:
                 self.unit_of[index] = label
         self.total = sum(self.points)
         self.finished = 0
+        self.pace = pool.Pace(self.total)
 
     def __call__(self, index, result):
         label = self.unit_of[index]
         self.done[label] += self.points[index]
         self.finished += self.points[index]
+        self.pace.add(self.points[index], result.cached)
         source = "cached" if result.cached else ("failed" if result.error else "run")
         print(f"ocf: {label}: {self.done[label]}/{self.planned[label]} points "
-              f"({'/'.join(result.name.split('/')[-2:])} {source}); all units {self.finished}/{self.total}",
-              file=sys.stderr)
+              f"({'/'.join(result.name.split('/')[-2:])} {source}); all units {self.finished}/{self.total}, "
+              f"{self.pace.text()}", file=sys.stderr)
 
 
 class IntegrityStop(Exception):

@@ -18,14 +18,20 @@ def _workers(value):
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def _select(cells, corners, only_cells, only_corners):
+def _select(cells, corners, only_cells, only_corners, cells_path="cells.toml", corner_paths=()):
+    """The units of the chosen cells at the chosen corners; a name that no file lists names the files and the
+    names they do list."""
     specs.check_options(cells, corners)
     chosen_cells = [c for c in cells if not only_cells or c.name in only_cells]
     chosen_corners = [c for c in corners if not only_corners or c.name in only_corners]
-    unknown = set(only_cells or ()) - {c.name for c in cells}
-    unknown |= set(only_corners or ()) - {c.name for c in corners}
-    if unknown:
-        raise specs.SpecError(f"not in the spec: {', '.join(sorted(unknown))}")
+    unknown_cells = sorted(set(only_cells or ()) - {c.name for c in cells})
+    if unknown_cells:
+        raise specs.SpecError(f"{cells_path} lists no cell {', '.join(unknown_cells)}; its cells are "
+                              f"{', '.join(c.name for c in cells)}")
+    unknown_corners = sorted(set(only_corners or ()) - {c.name for c in corners})
+    if unknown_corners:
+        raise specs.SpecError(f"{', '.join(str(p) for p in corner_paths) or 'the corner spec'} list no corner "
+                              f"{', '.join(unknown_corners)}; their corners are {', '.join(c.name for c in corners)}")
     return [(cell, corner) for corner in chosen_corners for cell in chosen_cells]
 
 
@@ -39,7 +45,7 @@ def read_checked_corners(paths):
 def cmd_characterise(args):
     cells = specs.read_cells(args.cells)
     corners = read_checked_corners(args.corners)
-    units = _select(cells, corners, args.cell, args.corner)
+    units = _select(cells, corners, args.cell, args.corner, args.cells, args.corners)
     for corner in sorted({corner for _, corner in units}, key=lambda c: c.name):
         if specs.extrapolated(corner):
             low, high = specs.TEMP_RANGE_C
@@ -62,7 +68,9 @@ def cmd_characterise(args):
             print(f"ocf: stopped: {line}", file=sys.stderr)
         return 3
     missed = sum(len(s["misses"]) for s in summaries)
-    print(f"ocf: {len(summaries)} units written, {missed} misses", file=sys.stderr)
+    cpu_s = sum(s.get("cpu_s", 0.0) for s in summaries)
+    print(f"ocf: {len(summaries)} units written into {Path(args.build) / 'lib'}, their records in "
+          f"{Path(args.build) / 'units'}, {missed} misses, {cpu_s:.0f} s of ngspice CPU", file=sys.stderr)
     return 0
 
 
@@ -79,7 +87,7 @@ def cmd_qcrit(args):
     """The critical-charge jobs of some units alone, with their rules; nothing is written but a record."""
     cells = specs.read_cells(args.cells)
     strikes = specs.read_strikes(args.strikes, cells)
-    units = _select(cells, read_checked_corners(args.corners), args.cell, args.corner)
+    units = _select(cells, read_checked_corners(args.corners), args.cell, args.corner, args.cells, args.corners)
     build = Path(args.build)
     workers = _workers(args.workers)
     chosen = {(cell.name, corner.name): [entry for entry in strikes.of(cell.name)
@@ -314,7 +322,7 @@ def cmd_rewrite(args):
     """Write committed units again from their values with the current writer, as built units of the build folder;
     with --charge, their critical charge is found again and written with the committed timing."""
     cells = specs.read_cells(args.cells)
-    units = _select(cells, read_checked_corners(args.corners), args.cell, args.corner)
+    units = _select(cells, read_checked_corners(args.corners), args.cell, args.corner, args.cells, args.corners)
     rows = misses.read_pending(args.pending)
     build = Path(args.build)
     charged = {}
@@ -434,7 +442,8 @@ def cmd_stale(args):
 
 
 def cmd_pushout(args):
-    chosen = _select(specs.read_cells(args.cells), read_checked_corners(args.corners), args.cell, [args.corner])
+    chosen = _select(specs.read_cells(args.cells), read_checked_corners(args.corners), args.cell, [args.corner],
+                     args.cells, args.corners)
     build = Path(args.build) / "pushout"
     units = []
     for cell, corner in chosen:
@@ -475,6 +484,33 @@ def cmd_report(args):
     for name in args.figure:
         print(f"| {name} | {report.figure(data, name):.3f} | |")
     return 0
+
+
+# the help of the options that several commands share, where a command gives none of its own
+OPTION_HELP = {
+    "--build": "folder of the runs, the cache and everything built",
+    "--cells": "cell list",
+    "--corners": "corner spec files",
+    "--corner": "corners to work on, by name",
+    "--cell": "cells to work on, by name",
+    "--strikes": "strike spec",
+    "--workers": "parallel ngspice runs, 0 for every core",
+    "--committed": "folder of the committed per-cell libraries, one folder per corner",
+    "--reports": "folder of the committed CSVs",
+    "--pending": "the list of open items",
+    "--libs": "folder of the per-cell libraries, one folder per corner",
+    "--signoff": "signoff's report of its last run",
+    "--figure": "figures of signoff's report to print",
+}
+
+
+def describe(parser, sub):
+    """Every option of every command with its help and its default."""
+    for command in [parser] + list(sub.choices.values()):
+        command.formatter_class = argparse.ArgumentDefaultsHelpFormatter
+        for action in command._actions:
+            if action.option_strings and action.help is None:
+                action.help = OPTION_HELP.get(action.option_strings[-1])
 
 
 def main(argv=None):
@@ -616,6 +652,7 @@ def main(argv=None):
     timed_paths.add_parser(sub)
     playback.add_parser(sub)
 
+    describe(parser, sub)
     args = parser.parse_args(argv)
     try:
         return args.func(args)

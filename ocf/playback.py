@@ -150,10 +150,17 @@ def _read(args):
     strikes = specs.read_strikes(args.strikes, cells)
     corners = specs.read_corner_files(args.corners)
     if args.corner:
-        unknown = set(args.corner) - {corner.name for corner in corners}
+        unknown = sorted(set(args.corner) - {corner.name for corner in corners})
         if unknown:
-            raise specs.SpecError(f"not in the spec: {', '.join(sorted(unknown))}")
+            raise specs.SpecError(f"{', '.join(args.corners)} list no corner {', '.join(unknown)}; their corners are "
+                                  f"{', '.join(corner.name for corner in corners)}")
         corners = [corner for corner in corners if corner.name in args.corner]
+    if args.cell:
+        unknown = sorted(set(args.cell) - {cell.name for cell in cells})
+        if unknown:
+            raise specs.SpecError(f"{args.cells} lists no cell {', '.join(unknown)}; its cells are "
+                                  f"{', '.join(cell.name for cell in cells)}")
+        cells = [cell for cell in cells if cell.name in args.cell]
     return cells, strikes, corners
 
 
@@ -175,7 +182,8 @@ def command(args):
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text(json.dumps({"problems": problems, "lines": lines}, indent=1) + "\n")
     total = failed + len(problems)
-    print(f"playback: {len(decks)} jobs, {total} failed" + (" (playback failed)" if total else ""), file=sys.stderr)
+    print(f"playback: {len(decks)} jobs, {failed} failed, {len(problems)} problems before any strike"
+          + (" (playback failed)" if total else ""), file=sys.stderr)
     if not decks and not problems:
         print("playback: no written model to play back", file=sys.stderr)
         return 1
@@ -213,6 +221,7 @@ def _common(parser):
     parser.add_argument("--strikes", default="strikes/default.toml")
     parser.add_argument("--corners", nargs="+", default=["corners/reference.toml", "corners/default.toml"])
     parser.add_argument("--corner", nargs="*", help="only these corners")
+    parser.add_argument("--cell", nargs="*", help="only these cells")
     parser.add_argument("--workers", type=int, default=0, help="0 for every core")
 
 
@@ -226,5 +235,6 @@ def add_parser(subparsers):
     unseen = subparsers.add_parser("unseen", help="critical charge at the unseen fall constants by direct "
                                                   "bisection, against the committed model")
     _common(unseen)
-    unseen.add_argument("--committed", default="lib")
+    unseen.add_argument("--committed", default="lib", help="folder of the per-cell libraries to check, one folder "
+                                                           "per corner, a build folder's lib/ for a corner of your own")
     unseen.set_defaults(func=unseen_command)

@@ -281,21 +281,61 @@ def _run_one(index, deck, key, cache_dir, run_root, osdi):
                          time_points=_largest_points.get(run_dir))
 
 
-class _DeckCount:
-    """Default progress: decks done of decks planned, at most once a second."""
+def duration(seconds):
+    seconds = round(seconds)
+    return f"{seconds // 60} min {seconds % 60} s" if seconds >= 60 else f"{seconds} s"
 
-    def __init__(self, total):
-        self.total = total
+
+class Pace:
+    """Elapsed time, and the time left estimated from the points run so far and the time they took; points taken
+    from the cache cost nothing and are left out of the estimate."""
+
+    def __init__(self, total_points):
+        self.started = time.monotonic()
+        self.total = total_points
+        self.run = 0
+        self.cached = 0
+
+    def add(self, points, cached):
+        if cached:
+            self.cached += points
+        else:
+            self.run += points
+
+    def text(self):
+        elapsed = time.monotonic() - self.started
+        left = self.total - self.run - self.cached
+        if left <= 0:
+            return f"{duration(elapsed)} elapsed"
+        if not self.run:
+            return f"{duration(elapsed)} elapsed, no estimate yet"
+        return f"{duration(elapsed)} elapsed, about {duration(elapsed / self.run * left)} left"
+
+
+class _DeckCount:
+    """Default progress: decks done of decks planned, with the time elapsed and left and the last deck done, at
+    most once a second."""
+
+    def __init__(self, decks):
+        self.total = len(decks)
+        self.points = [deck.points for deck in decks]
+        self.pace = Pace(sum(self.points))
         self.done = 0
         self.cached = 0
+        self.cpu_s = 0.0
         self.last = 0.0
 
     def __call__(self, index, result):
         self.done += 1
         self.cached += result.cached
+        self.cpu_s += 0.0 if result.cached else result.cpu_s
+        self.pace.add(self.points[index], result.cached)
         now = time.monotonic()
         if self.done == self.total or now - self.last >= 1.0:
-            print(f"pool: {self.done}/{self.total} decks done ({self.cached} cached)", file=sys.stderr)
+            self.last = now
+            print(f"pool: {self.done}/{self.total} decks done ({self.cached} cached), {self.pace.text()}; "
+                  f"last {result.name}" + (f"; {self.cpu_s:.0f} s of ngspice CPU" if self.done == self.total else ""),
+                  file=sys.stderr)
             self.last = now
 
 
@@ -320,7 +360,7 @@ def run(decks, workers, cache_dir, run_root, progress=None) -> list[Result]:
             misses.append((index, deck, key))
 
     # report cache hits, then runs as they come in
-    report = progress or _DeckCount(len(decks))
+    report = progress or _DeckCount(decks)
     for index, result in enumerate(results):
         if result is not None:
             report(index, result)

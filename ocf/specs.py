@@ -241,12 +241,15 @@ def read_corners(path):
     for index, table in enumerate(tables):
         if not isinstance(table, dict):
             raise SpecError(f"{path}: corner {index + 1} is not a table")
-        for key in ("name", "process", "vdd", "temp"):
+        unknown = sorted(set(table) - set(CORNER_KEYS))
+        for key in CORNER_KEYS[:4]:
             if key not in table:
-                raise SpecError(f"{path}: corner {index + 1}, key '{key}' is missing")
-        unknown = set(table) - {"name", "process", "vdd", "temp", "reference"}
+                # a misspelt key is named beside the missing one
+                beside = f" (the table has '{unknown[0]}')" if unknown else ""
+                raise SpecError(f"{path}: corner {index + 1}, key '{key}' is missing{beside}")
         if unknown:
-            raise SpecError(f"{path}: corner {index + 1}, unknown key '{sorted(unknown)[0]}'")
+            raise SpecError(f"{path}: corner {index + 1}, unknown key '{unknown[0]}', not one of "
+                            f"{', '.join(CORNER_KEYS)}")
         if not isinstance(table["name"], str) or not re.fullmatch(r"[A-Za-z0-9_]+", table["name"]):
             raise SpecError(f"{path}: corner {index + 1}, key 'name' must be a string of letters, digits and _")
         if not isinstance(table["process"], str) or table["process"] not in PROCESS_CARDS:
@@ -260,10 +263,24 @@ def read_corners(path):
         if vdd <= 0:
             raise SpecError(f"{path}: corner {index + 1}, key 'vdd' must be positive")
         corner = Corner(table["name"], table["process"], vdd, _number(path, index, table, "temp"), reference)
+        expected = corner_name(corner.process, corner.vdd, corner.temp)
+        if corner.name != expected:
+            raise SpecError(f"{path}: corner {index + 1}, key 'name' is '{corner.name}', but its process, vdd and "
+                            f"temp make it '{expected}' (<process>_<volts>v_<temp>c)")
         if any(c.name == corner.name for c in corners):
             raise SpecError(f"{path}: corner {index + 1}, key 'name' repeats '{corner.name}'")
         corners.append(corner)
     return corners
+
+
+CORNER_KEYS = ("name", "process", "vdd", "temp", "reference")
+
+
+def corner_name(process, vdd, temp):
+    """A corner's name from its process, supply and temperature: tt_0p70v_25c, ss_0p63v_m40c."""
+    volts = f"{vdd:.2f}".replace(".", "p")
+    degrees = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+    return f"{process}_{volts}v_{degrees}c"
 
 
 def read_corner_files(paths):

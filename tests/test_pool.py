@@ -255,3 +255,18 @@ def test_every_ngspice_run_goes_through_the_limit():
     print(found)
     assert [where for where, _ in found] == ["ocf/pool.py", "ocf/pool.py"]
     assert all("bounded.sp" in line for _, line in found)
+
+
+def test_pace_estimates_the_time_left_from_the_points_run(monkeypatch):
+    clock = iter([100.0, 160.0, 220.0, 400.0])
+    monkeypatch.setattr(pool.time, "monotonic", lambda: next(clock))
+    pace = pool.Pace(40)
+    pace.add(20, True)
+    # points from the cache cost nothing, so they give no estimate
+    assert pace.text() == "1 min 0 s elapsed, no estimate yet"
+    pace.add(5, False)
+    # 5 points run in 120 s, 15 left
+    assert pace.text() == "2 min 0 s elapsed, about 6 min 0 s left"
+    pace.add(15, False)
+    assert pace.text() == "5 min 0 s elapsed"
+    assert pool.duration(59.4) == "59 s" and pool.duration(61) == "1 min 1 s"

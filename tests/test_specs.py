@@ -73,6 +73,11 @@ def test_reference_spec_reads():
     ("reference = false", 'reference = "yes"', "key 'reference'"),
     ("reference = false", "reference = true", "key 'reference' is allowed only in"),
     ("vdd = 0.70", "vdd = 0.0", "key 'vdd' must be positive"),
+    ("temp = 25\n", "tmep = 25\n", r"key 'temp' is missing \(the table has 'tmep'\)"),
+    ("temp = 25\n", "temp = 25\ntmep = 25\n", "unknown key 'tmep', not one of name, process, vdd, temp, reference"),
+    ("vdd = 0.70", "vdd = 0.60", "key 'name' is 'tt_0p70v_25c', but its process, vdd and temp make it 'tt_0p60v_25c'"),
+    ("temp = 25", "temp = -40", "make it 'tt_0p70v_m40c'"),
+    ('process = "tt"', 'process = "ss"', "make it 'ss_0p70v_25c'"),
 ])
 def test_bad_corner_names_file_and_key(tmp_path, old, new, message):
     path = write(tmp_path, GOOD.replace(old, new))
@@ -873,3 +878,16 @@ def test_a_swapped_sdf_cond_is_not_the_kits():
     # D with SI low carries the name of D with SI high
     assert not any(pin == first.pin and specs.same_condition(when, cell.when(first), cell.inputs[1:])
                    and sdf == second.sdf_cond for pin, when, sdf in kit)
+
+
+
+@pytest.mark.parametrize("process, vdd, temp, name", [
+    ("tt", 0.7, 25.0, "tt_0p70v_25c"), ("ss", 0.63, -40.0, "ss_0p63v_m40c"), ("ff", 0.77, 125.0, "ff_0p77v_125c"),
+    ("tt", 0.6, 85.0, "tt_0p60v_85c"), ("tt", 0.5, 0.0, "tt_0p50v_0c")])
+def test_corner_name_follows_process_supply_and_temperature(process, vdd, temp, name):
+    assert specs.corner_name(process, vdd, temp) == name
+
+
+def test_project_corners_follow_their_pattern():
+    for corner in specs.read_corner_files([ROOT / "corners" / "reference.toml", ROOT / "corners" / "default.toml"]):
+        assert corner.name == specs.corner_name(corner.process, corner.vdd, corner.temp)

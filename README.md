@@ -15,6 +15,36 @@ The project is built in parts. This release characterises six cells at the refer
 
 The clock arcs of the flip-flops and latches are `non_unate`, and the D-to-Q and CLK-to-GCLK arcs are `positive_unate`. GCLK carries `clock_gate_out_pin` and `state_function : "CLK & IQ"`, CLK, ENA and SE carry `clock_gate_clock_pin`, `clock_gate_enable_pin` and `clock_gate_test_pin`, and the internal pin IQ is the latch node of the statetable.
 
+## Getting started
+
+You need the machine's tools on your PATH (ngspice 45, OpenSTA's `sta`, Yosys, `signoff`, GNU make and Python 3.11 or later) and the kit under `$PDK_ROOT` and `$FLOW_HOME` (by default `/opt/pdk` and `/opt/orfs/flow`).
+
+```
+git clone <this repository> opencornerflops && cd opencornerflops
+make venv          # the Python packages of pyproject.toml, in .venv
+make help          # every target, one line each
+```
+
+To characterise a corner of your own, write a spec file with one `[[corner]]` table (see Corners below), for example `my_corner.toml`:
+
+```
+[[corner]]
+name = "tt_0p60v_85c"
+process = "tt"
+vdd = 0.60
+temp = 85
+```
+
+and run
+
+```
+make corner SPEC=my_corner.toml CELLS="DFFHQNx1_ASAP7_75t_R" WORKERS=4
+```
+
+It characterises the cells at every corner of the file into `build/corner/` (timing, capacitance, setup and hold, critical charge and window profiles), merges one library per corner, plays every written critical-charge model back with its rise claims, and finds the critical charge at the unseen fall constants. While it runs it prints the points done, the time elapsed and an estimate of the time left; at the end it prints where everything is: the per-cell libraries in `build/corner/lib/<corner>/`, the merged library `build/corner/lib/ocf_<corner>.lib`, the critical-charge rows in `build/corner/qcrit/`, the window profiles in `build/corner/window/`, the open items of those units in `build/corner/pending` and the records in `build/corner/units/` and `build/corner/reports/`. Run BK of `reports/runs.md` gives the time of this command for DFFHQNx1 at `tt_0p60v_85c`. `CELLS` takes any cells of `cells.toml` (by default DFFHQNx1 alone), and `python -m ocf <command> --help` gives every option with its default.
+
+`make corner` writes nothing that is committed: only `make` (the product run, which also copies the units into `lib/` and `reports/` and rewrites their rows in `signoff/pending`), `python -m ocf publish` and `python -m ocf misses --write` do. The project's sign-off is `signoff run signoff/ocf.toml` on the five corners of the locked configuration, and only its last line of SIGNOFF PASS is signed off. To judge a corner of your own with signoff, write a configuration of your own beside it, for example `signoff/my_corner.toml` with the same keys as `signoff/ocf.toml` and your corner's merged library; it signs off your corner, not the project.
+
 ## Corners
 
 You name the corners in a spec file, one `[[corner]]` table each. `corners/default.toml` holds the four product corners and `corners/reference.toml` the kit's typical corner, which is characterised only to compare the method with the kit's own tables.
