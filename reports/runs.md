@@ -853,6 +853,14 @@ The widest window of each cell at `tt_0p70v_25c`: DFFHQNx1 57.4 ps (SH 101, inac
 
 In run BI the direct strikes passed at every profile struck: at `tt_0p70v_25c` DFFHQNx1's SH 101 (0.49351 fC at its smallest, reference 0.77776 fC), DFFLQNx2's SH 010 (0.76938 and 1.0705 fC) and SDFHx1's SH 101 with SE low (0.50981 and 0.79479 fC), all around the inactive edge, and DFFHQNx1's SH 101 at `ss_0p63v_m40c` (0.38888 fC), `ss_0p63v_125c` (0.37645 fC), `ff_0p77v_125c` (0.64348 fC) and `tt_0p50v_25c` (0.29825 fC): each value plus 5% or 0.05 fC upset and minus it did not, and so at each reference. `python -m ocf window-plot` drew the six cells' profiles at `tt_0p70v_25c` under `build/window/`.
 
+## A corner of your own, as the README's Getting started runs it (run BK)
+
+| run | command | source | cores | wall time | CPU time |
+|---|---|---|---|---|---|
+| BK | in a fresh clone with an empty HOME, under `taskset -c 2-7`: `make venv && make corner SPEC=../my_corner.toml CELLS=DFFHQNx1_ASAP7_75t_R WORKERS=6`, the spec file holding `tt_0p60v_85c` (tt, 0.60 V, 85 C), which the kit does not ship | commit 234095b | 6 | 3 min 28 s, of which `make venv` 29 s | 901 s of ngspice CPU for the unit (timing, capacitance, constraints, critical charge, timestep check and twelve window profiles) |
+
+The unit was written whole, with no miss, so `build/corner/pending` holds its header alone. Playback and the claim tests passed in all 16 jobs, and the unseen points at 15, 25 and 50 ps gave a worst error of +1.16% and a median of 0.14% over 24 points. `git status` in the clone showed no change after the run. The progress lines gave the time elapsed and an estimate of the time left from the second deck on, and the last line where the files are.
+
 ## Figures
 
 | figure | value | bound | run |
