@@ -328,7 +328,9 @@ class _DeckCount:
     def __call__(self, index, result):
         self.done += 1
         self.cached += result.cached
-        self.cpu_s += 0.0 if result.cached else result.cpu_s
+        # a job that runs more strikes or trials after its own deck counts their time in its values
+        if not result.cached:
+            self.cpu_s += result.cpu_s + ((result.values or {}).get("cpu_s") or 0.0)
         self.pace.add(self.points[index], result.cached)
         now = time.monotonic()
         if self.done == self.total or now - self.last >= 1.0:
