@@ -85,6 +85,8 @@ You also need `signoff`, the sign-off command of the machine. It is the project'
 |---|---|
 | `make` | characterises every cell of `cells.toml` at every corner of the two spec files, with the critical charge of every strike in `strikes/default.toml`, rewrites the misses of those units in `signoff/pending`, copies each cell's Liberty and input manifest to `lib/<corner>/` and its critical-charge rows to `reports/qcrit_<corner>.csv` (and removes the files of a cell that missed), merges one library per corner, and finds the critical charge at the unseen fall constants (`python -m ocf unseen`) |
 | `make CORNERS=ss_0p63v_m40c WORKERS=4` | the same for one corner (or a list), on four worker processes (default: every core the process may use) |
+| `make corner SPEC=<file> CELLS="<cells>" WORKERS=<n>` | a corner of your own into `build/corner/`, with playback, claims and unseen points; nothing committed is written (Getting started) |
+| `make help` | every target, one line each; `python -m ocf <command> --help` gives every option with its default |
 | `make check` | runs every test, the CI sample from an empty cache, the merges, the misses comparison, the stale-unit check, the critical-charge CSV check, the sample's window rows against the committed ones, the push-out check, the Yosys mapping, the timed paths, playback and claim tests, the direct strikes of the window check, and `signoff run signoff/ocf.toml` with its planted faults, then prints where each unit came from and `signoff/pending`, whatever failed |
 | `make report` | the worst delay and slew errors, overall and per corner, and the kit median from the last `signoff run` |
 | `make mapping` | Yosys maps two counters and two latch registers onto each merged library (`python -m ocf mapping --corner ...`) |
@@ -97,12 +99,13 @@ You also need `signoff`, the sign-off command of the machine. It is the project'
 | `python scripts/point_study.py [records]` | every clock-to-output and combinational deck of every unit, and the largest count of accepted time points by kind of deck over those runs and the records named (run AR) |
 | `python scripts/strike_study.py --old-tree <checkout> --old-commit <commit>` | the CPU time per CI line of the strike bench against the decks of an earlier commit, and the charges of both at the same load, into `reports/strike_study.csv` (run AM) |
 | `make playback`, `python -m ocf qcrit-csv` | playback and claim tests of every merged library, and the committed CSV against the committed Liberty |
+| `make window-check`, `make window-plot`, `python -m ocf --build build/sample window-rebuilt --corner tt_0p70v_25c` | the direct strikes of the window profiles, their PNGs at `tt_0p70v_25c`, and the rebuilt window rows against the committed ones |
 | `make memory` | peak memory and CPU time of one 49-point clock-to-output deck |
 | `python -m ocf summary --corner ss_0p63v_m40c` | decks, CPU time (all of it, and that of the constraint tables), runs per constraint point and slowest points of the units of the last run |
 | `python -m ocf compare --reference <folder> --corner tt_0p70v_25c --cell DFFHQNx1_ASAP7_75t_R` | the largest delay, slew and constraint difference of each unit in `lib/` from the unit of the same name in a reference folder of per-cell libraries (for example a checkout of an earlier commit's `lib/`) |
 | `python scripts/deck_study.py grid --reference <folder>` | the study of the decks' time step: the clock-to-output grid of both flops at `tt_0p70v_25c` and `ss_0p63v_m40c` for each setting, against reference libraries (also `profile`, `trials`, `snapshot` and `bracket`, see `reports/runs.md`) |
 
-While it runs, `make` prints the points done of the points planned for each cell and corner.
+While it runs, `make` prints the points done of the points planned for each cell and corner, with the time elapsed and an estimate of the time left from the points run so far, and at the end the folders it wrote and the ngspice CPU time. Every other long command prints its jobs done, the time elapsed and left and the last job done.
 
 `make check` is the test command, and CI (`.ci/run`) checks the machine's tools and calls it. Run `signoff run signoff/ocf.toml` by itself only after `make check`, because its `[[rebuilt]]` check compares the committed libraries with the sample in `build/sample/`.
 
