@@ -22,16 +22,9 @@ def _select(cells, corners, only_cells, only_corners, cells_path="cells.toml", c
     """The units of the chosen cells at the chosen corners; a name that no file lists names the files and the
     names they do list."""
     specs.check_options(cells, corners)
-    chosen_cells = [c for c in cells if not only_cells or c.name in only_cells]
-    chosen_corners = [c for c in corners if not only_corners or c.name in only_corners]
-    unknown_cells = sorted(set(only_cells or ()) - {c.name for c in cells})
-    if unknown_cells:
-        raise specs.SpecError(f"{cells_path} lists no cell {', '.join(unknown_cells)}; its cells are "
-                              f"{', '.join(c.name for c in cells)}")
-    unknown_corners = sorted(set(only_corners or ()) - {c.name for c in corners})
-    if unknown_corners:
-        raise specs.SpecError(f"{', '.join(str(p) for p in corner_paths) or 'the corner spec'} list no corner "
-                              f"{', '.join(unknown_corners)}; their corners are {', '.join(c.name for c in corners)}")
+    chosen_cells = specs.choose(cells, only_cells, cells_path, "cell")
+    chosen_corners = specs.choose(corners, only_corners, ", ".join(str(p) for p in corner_paths) or "the corner spec",
+                                  "corner")
     return [(cell, corner) for corner in chosen_corners for cell in chosen_cells]
 
 

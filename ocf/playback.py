@@ -148,20 +148,8 @@ def unseen_summary(rows):
 def _read(args):
     cells = specs.read_cells(args.cells)
     strikes = specs.read_strikes(args.strikes, cells)
-    corners = specs.read_corner_files(args.corners)
-    if args.corner:
-        unknown = sorted(set(args.corner) - {corner.name for corner in corners})
-        if unknown:
-            raise specs.SpecError(f"{', '.join(args.corners)} list no corner {', '.join(unknown)}; their corners are "
-                                  f"{', '.join(corner.name for corner in corners)}")
-        corners = [corner for corner in corners if corner.name in args.corner]
-    if args.cell:
-        unknown = sorted(set(args.cell) - {cell.name for cell in cells})
-        if unknown:
-            raise specs.SpecError(f"{args.cells} lists no cell {', '.join(unknown)}; its cells are "
-                                  f"{', '.join(cell.name for cell in cells)}")
-        cells = [cell for cell in cells if cell.name in args.cell]
-    return cells, strikes, corners
+    corners = specs.choose(specs.read_corner_files(args.corners), args.corner, ", ".join(args.corners), "corner")
+    return specs.choose(cells, args.cell, args.cells, "cell"), strikes, corners
 
 
 def _workers(value):

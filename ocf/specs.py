@@ -276,6 +276,16 @@ def read_corners(path):
 CORNER_KEYS = ("name", "process", "vdd", "temp", "reference")
 
 
+def choose(found, names, where, kind):
+    """The cells or corners of found named in names (all where names is empty); a name that where does not list
+    names where and the names it does list."""
+    unknown = sorted(set(names or ()) - {item.name for item in found})
+    if unknown:
+        raise SpecError(f"{where} list{'s' if kind == 'cell' else ''} no {kind} {', '.join(unknown)}; "
+                        f"{'its' if kind == 'cell' else 'their'} {kind}s are {', '.join(item.name for item in found)}")
+    return [item for item in found if not names or item.name in names]
+
+
 def corner_name(process, vdd, temp):
     """A corner's name from its process, supply and temperature: tt_0p70v_25c, ss_0p63v_m40c."""
     volts = f"{vdd:.2f}".replace(".", "p")

@@ -891,3 +891,13 @@ def test_corner_name_follows_process_supply_and_temperature(process, vdd, temp, 
 def test_project_corners_follow_their_pattern():
     for corner in specs.read_corner_files([ROOT / "corners" / "reference.toml", ROOT / "corners" / "default.toml"]):
         assert corner.name == specs.corner_name(corner.process, corner.vdd, corner.temp)
+
+
+def test_choose_names_the_file_and_what_it_lists(cells):
+    assert specs.choose(cells, None, "cells.toml", "cell") == cells
+    assert [c.name for c in specs.choose(cells, ["DHLx1_ASAP7_75t_R"], "cells.toml", "cell")] == ["DHLx1_ASAP7_75t_R"]
+    with pytest.raises(specs.SpecError, match="cells.toml lists no cell nokit_DFF; its cells are DFFHQNx1"):
+        specs.choose(cells, ["nokit_DFF", "DHLx1_ASAP7_75t_R"], "cells.toml", "cell")
+    corners = specs.read_corners(ROOT / "corners" / "default.toml")
+    with pytest.raises(specs.SpecError, match="a.toml list no corner tt_0p65v_85c; their corners are ss_0p63v_m40c"):
+        specs.choose(corners, ["tt_0p65v_85c"], "a.toml", "corner")
