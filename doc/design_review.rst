@@ -2014,7 +2014,8 @@ snippets.
        to the committed ones.
      - Moderate
      - ``python -m ocf window-rebuilt`` in ``make sample-merge`` holds every
-       rebuilt row equal to the committed one, text for text.
+       rebuilt row equal to the committed one, text for text but for the
+       run, whose cache key covers the measuring code.
      - ``tests/test_window.py::test_rebuilt_rows_must_equal_the_committed_ones``;
        CI run BJ.
    * - H5. ``make window-plot`` failed on a profile out of reach everywhere

@@ -651,7 +651,8 @@ def measure_check(run_dir, deck, *, bench, reference, plan, charge_fc, reference
 
 def rebuilt_differences(built, committed, cell_name):
     """Where a rebuilt unit's window rows differ from the committed rows of its cell: every row must come out the
-    same, text for text, since the decks are the same."""
+    same, text for text, since the decks are the same, but for the run, whose cache key covers the measuring code
+    too."""
     mine = [row for row in committed if row["cell"] == cell_name]
     if any(row["cell"] != cell_name for row in built):
         return [f"rebuilt rows of another cell than {cell_name}"]
@@ -659,7 +660,8 @@ def rebuilt_differences(built, committed, cell_name):
         return [f"{cell_name} has no committed window rows"]
     problems = []
     for number, (new, old) in enumerate(zip(built, mine), 1):
-        changed = [f"{column} {old[column]!r} -> {new[column]!r}" for column in COLUMNS if new[column] != old[column]]
+        changed = [f"{column} {old[column]!r} -> {new[column]!r}" for column in COLUMNS
+                   if column != "run" and new[column] != old[column]]
         if changed:
             problems.append(f"{cell_name} row {number} ({new['node']} {new['polarity']} {new['edge']} at "
                             f"{new['time_ps']} ps): {', '.join(changed)}")

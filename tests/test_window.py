@@ -322,3 +322,5 @@ def test_rebuilt_rows_must_equal_the_committed_ones(tmp_path):
     assert "rebuilt rows against" in window.rebuilt_differences(cell_rows[:-1], committed, CELL)[-1]
     assert "rebuilt rows against" in window.rebuilt_differences(cell_rows + cell_rows[-1:], committed, CELL)[-1]
     assert window.rebuilt_differences(cell_rows, [], CELL) == [f"{CELL} has no committed window rows"]
+    # the run names the job's cache key, which changes with the measuring code
+    assert window.rebuilt_differences([dict(row, run="deck other") for row in cell_rows], committed, CELL) == []

@@ -273,7 +273,7 @@ A sweep point is searched up to eight times its profile's reference, not up to 5
 
 The profiles are jobs of their unit, so `make` and `rewrite --charge` run them, the unit's manifest holds their decks (whose text names the edge's time, direction and ramp and the reference's time) and the stale check compares them. Each unit writes `build/window/<corner>/<cell>.csv`, and `publish` copies its rows into `reports/window_<corner>.csv`, one row per point: cell, node, polarity, held inputs (`when`), swept edge (`active` or `inactive`) and its direction, stored state, output load, fall constant, time, critical charge and both bracket ends (the charge empty where out of reach, with the status), the peak strike's charge and whether it upsets, the reference and its time from the edge, the window's width, start and end and its clipped mark, the peak strike's span and its clipped mark, and the hash of the job's deck. `make window-plot` draws Qcrit(t) of every profile of each cell at `tt_0p70v_25c` into `build/window/<cell>_tt_0p70v_25c.png`, on a logarithmic axis, with each reference dashed, its 95% line dotted and the points out of reach as triangles at their bound.
 
-`make window-check` (in `make check`) strikes, for each flip-flop at `tt_0p70v_25c` and for DFFHQNx1 at every other committed corner, the slave profile around the inactive edge with the deepest dip below its reference: at the time of its smallest Qcrit(t), the written value plus 5% or 0.05 fC (whichever is larger) must upset and minus it must not, and so at the reference. At a smallest value near 0.5 fC the 0.05 fC floor is 10% of it, twice the window's margin. The CI sample rebuilds DFFHQNx1's profiles at `tt_0p70v_25c`, and `python -m ocf window-rebuilt` (in `make sample-merge`) holds every rebuilt row equal to the committed one.
+`make window-check` (in `make check`) strikes, for each flip-flop at `tt_0p70v_25c` and for DFFHQNx1 at every other committed corner, the slave profile around the inactive edge with the deepest dip below its reference: at the time of its smallest Qcrit(t), the written value plus 5% or 0.05 fC (whichever is larger) must upset and minus it must not, and so at the reference. At a smallest value near 0.5 fC the 0.05 fC floor is 10% of it, twice the window's margin. The CI sample rebuilds DFFHQNx1's profiles at `tt_0p70v_25c`, and `python -m ocf window-rebuilt` (in `make sample-merge`) holds every rebuilt row equal to the committed one but for the `run` column, whose cache key covers the measuring code too.
 
 The end-of-run rule reads the struck node and its partner, so a master node struck while its latch is opaque and the slave transparent, just before the slave closes, can leave the master restored by its reopened input and the slave holding the wrong value; the profiles do not show that upset (row H6 of `doc/design_review.rst`).
 
