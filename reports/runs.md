@@ -210,6 +210,10 @@ Two further levers were measured and not adopted.
 
 A constraint trial is therefore not five times cheaper at every corner. At the typical and fast corners the 2 ps step of run G already cost about 1 s per trial, and what remains is ngspice's start-up and the four edges of the trial (the write pulse, the data and clock ramps and the output), which the step control resolves finely. At the slow and low-supply corners the long settle windows dominated the 2 ps runs, and there the trial is 2.5 to 6 times cheaper.
 
+## CI on 2 cores (run BJ)
+
+`env HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` in a fresh clone of commit 22f0762 (the window profiles and a corner of your own), with nothing else running on those cores. It exited 0, and `make check` took 1801 s (30 min 1 s): tests 334 s, sample 429 s (DFFHQNx1 at `tt_0p70v_25c` with its twelve window profiles, 327 points, whose rebuilt window rows matched the committed ones with no difference), stale 330 s (30 units, 30 spot-checked), push-out 8 and 167 s, mapping 5 s, paths 60 s, playback and claims 101 s (440 jobs, none failed), window check 12 s (7 profiles struck, none failed), signoff 323 s (SIGNOFF OPEN, only the `tool:` rows open).
+
 ## CI on 2 cores (run BG)
 
 `env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone of commit 5a5fb31 (the side states of SDFHx1 and the critical charge of every cell), with run BF and the first window runs on cores 2 to 7 for most of it. It exited 0, and `make check` took 1948 s (32 min 28 s): tests 295 s, sample 237 s, stale 433 s (30 units, 30 spot-checked), push-out 11 and 267 s, mapping 10 s, paths 122 s, playback and claims 173 s (440 jobs, none failed), signoff 368 s (SIGNOFF OPEN, only the `tool:` rows open).
