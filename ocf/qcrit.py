@@ -181,24 +181,26 @@ def group_load(cell, group):
     return load
 
 
-def bench(cell, corner, strike_entry, folder, snapshots, load_ff=None, step_ps=strike.STEP_PS, stored=None):
+def bench(cell, corner, strike_entry, folder, snapshots, load_ff=None, step_ps=strike.STEP_PS, stored=None,
+          clock=None, turn=True, edge=None):
     """The bench of one strike of the spec on the snapshot of its held state; every snapshot fault is an
-    integrity error."""
+    integrity error. The snapshot's clock is the node's holding level unless given, and turn and edge are those
+    of a window bench (strike.held_bench)."""
     load = strike.bench_load_ff(cell) if load_ff is None else load_ff
     site = kit.storage_map(cell.name, cell.storage_nodes, latches=dict(cell.storage))[
         (strike_entry.node, strike_entry.polarity)]
     netlist = strike.strike_netlist(cell, site, folder)
-    clock = cell.holding_clock(strike_entry.node)
+    clock = cell.holding_clock(strike_entry.node) if clock is None else clock
     records = {}
     for value in ((0, 1) if stored is None else (stored,)):
-        name = strike.HeldState(cell, corner, load, value, clock, step_ps, strike_entry.held).name
+        name = strike.HeldState(cell, corner, load, value, clock, step_ps, strike_entry.held, turn).name
         if name not in snapshots:
             raise IntegrityError(f"{cell.name} at {corner.name}, node {strike_entry.node}, polarity "
                                  f"{strike_entry.polarity}: no snapshot {name} was taken")
         records[value] = snapshots[name]
     return strike.held_bench(cell, corner, strike_entry.node, strike_entry.polarity, site, str(netlist),
                              strike_entry.tau_rise_ps, load, records, step_ps, stored, strike_entry.held,
-                             strike_entry.origin)
+                             strike_entry.origin, turn, edge)
 
 
 def grid_deck(cell, corner, strike_entry, folder, unseen_tau_fall_ps, snapshots):

@@ -397,19 +397,8 @@ def window_states(cell, corner, entries):
 def edge_bench(cell, corner, entry, folder, snapshots, before, offset_ps, edge=True):
     """The bench of one strike time of a profile, on the snapshots of its held state; without the edge, the clock
     stays at its level before the edge for the whole run and the strike comes at the bench's lead."""
-    load = strike.bench_load_ff(cell)
-    site = kit.storage_map(cell.name, cell.storage_nodes, latches=dict(cell.storage))[(entry.node, entry.polarity)]
-    netlist = strike.strike_netlist(cell, site, folder)
-    records = {}
-    for stored in (0, 1):
-        name = strike.HeldState(cell, corner, load, stored, before, strike.STEP_PS, entry.held, False).name
-        if name not in snapshots:
-            raise IntegrityError(f"{cell.name} at {corner.name}, node {entry.node}, polarity {entry.polarity}: "
-                                 f"no snapshot {name} was taken")
-        records[stored] = snapshots[name]
     edge = {"edge_ps": edge_time_ps(cell, corner), "before": before, "offset_ps": offset_ps} if edge else None
-    return strike.held_bench(cell, corner, entry.node, entry.polarity, site, str(netlist), entry.tau_rise_ps, load,
-                             records, held=entry.held, origin=entry.origin, turn=False, edge=edge)
+    return qcrit.bench(cell, corner, entry, folder, snapshots, clock=before, turn=False, edge=edge)
 
 
 def reference_bench(cell, corner, entry, folder, snapshots, before):
