@@ -17,10 +17,12 @@ SAMPLE_CORNER = tt_0p70v_25c
 SAMPLE_CELLS = DFFHQNx1_ASAP7_75t_R
 # cells outside the sample whose committed constraint tables the push-out check covers at the sample corner
 PUSHOUT_CELLS = DFFLQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx2_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFHx1_ASAP7_75t_R
+# committed units whose setup and hold CI bisects between grid points at the sample corner
+BETWEEN_CELLS = ICGx2_ASAP7_75t_R DHLx1_ASAP7_75t_R
 WORKERS ?= 0
 
 .PHONY: help all venv corner characterise merge unseen check test sample sample-merge fault-unit fault-qcrit fault-playback misses \
-	stale pushout mapping paths playback qcrit-csv window-check window-plot signoff units pending memory report clean
+	stale pushout between mapping paths playback qcrit-csv window-check window-plot signoff units pending memory report clean
 
 # every target with the first line of the comment above it
 help:
@@ -81,8 +83,8 @@ corner: venv
 # every test, the CI sample, stale units, sign-off and the open items; the list is printed whatever failed
 check: venv
 	rm -rf build/reports
-	status=0; $(MAKE) -k test sample sample-merge misses stale qcrit-csv pushout mapping paths playback window-check \
-	  signoff \
+	status=0; $(MAKE) -k test sample sample-merge misses stale qcrit-csv pushout between mapping paths playback \
+	  window-check signoff \
 	  || status=$$?; \
 	$(MAKE) --no-print-directory units || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
@@ -137,6 +139,12 @@ pushout:
 	time $(OCF) pushout --corners $(CORNER_SPECS) --corner $(SAMPLE_CORNER) --cell $(SAMPLE_CELLS) --workers $(WORKERS)
 	time $(OCF) pushout --corners $(CORNER_SPECS) --corner $(SAMPLE_CORNER) --cell $(PUSHOUT_CELLS) --libs lib \
 	  --workers $(WORKERS)
+
+# setup and hold bisected between grid points against the committed tables of the clock gate and a latch at the
+# sample corner; the sample flop's own check points run with its rebuild
+between:
+	time $(OCF) --build build/between between --corners $(CORNER_SPECS) --corner $(SAMPLE_CORNER) \
+	  --cell $(BETWEEN_CELLS) --workers $(WORKERS)
 
 # the merged libraries under Yosys: two counters and a latch register at every corner
 mapping:

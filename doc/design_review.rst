@@ -1650,7 +1650,9 @@ architecture, the issue and this change, and worked cases through it.
        320 ps, 3.0007 to 2.5721 ps, and SE's hold of the rising edge with
        D low and SI high at 80 ps, -14.5747 to -14.146 ps); delays and
        slews moved by at most 0.029% and the capacitances not at all.
-     - Run AU in ``reports/runs.md``.
+       On the 6x6 index (run BN) all 3,824 values at the old grid points
+       came out the same.
+     - Runs AU and BN in ``reports/runs.md``.
    * - N1. The kit note names the wrong drifting node of DLLx2
      - The note names the node between MM9 and MM8, which MM8 holds at
        1 nV; the node that drifts is pu1 (``N_13_1``), between MM3 and MM1,
@@ -2061,3 +2063,23 @@ snippets.
      - This section, the README and ``reports/runs.md``; the pending row is
        removed.
      - ``reports/runs.md``.
+
+Setup and hold between grid points
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1. Setup and hold missed between grid points
+     - DHLx1 D setup, fall, ``tt_0p50v_25c``, (160, 160) ps: 68.55
+       read, 61.31 bisected.
+     - Serious
+     - Index gains 40 and 160 ps; every unit checks its tables between
+       them.
+     - ``ocf/between.py``; runs BL to BN.

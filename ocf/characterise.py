@@ -4,7 +4,7 @@ import json
 import sys
 from pathlib import Path
 
-from ocf import constraints, kit, liberty, manifests, pool, qa, qcrit, report, specs, timing, window
+from ocf import between, constraints, kit, liberty, manifests, pool, qa, qcrit, report, specs, timing, window
 
 GENERATOR = "python -m ocf characterise"
 
@@ -81,7 +81,7 @@ def assemble_arc(cell, results):
 
 
 def assemble_constraints(cell, results):
-    """The 4x4 tables by label, and the misses by label."""
+    """The setup and hold tables by label, data slews by clock slews, and the misses by label."""
     tables = {}
     misses = {}
     rows = len(constraints.SLEWS_PS)
@@ -179,8 +179,8 @@ def snapshots_of(units, build, workers, strikes):
 
 
 def unit_decks(cell, corner, build, strikes=None, snapshots=None):
-    """Header source, header and every deck of one unit: clock-to-output, capacitance, constraint rows, then
-    critical charge on the snapshots given."""
+    """Header source, header and every deck of one unit: clock-to-output, capacitance, constraint rows, the
+    constraint check between grid points, then critical charge on the snapshots given."""
     header_path = liberty.shipped_seq_library(corner.process)
     header = liberty.read_header(header_path)
     thresholds = liberty.thresholds_from_header(header)
@@ -188,6 +188,7 @@ def unit_decks(cell, corner, build, strikes=None, snapshots=None):
     decks = (clk2q_decks(cell, corner, netlist, thresholds) + pincap_decks(cell, corner, netlist)
              + comb_decks(cell, corner, netlist, thresholds))
     return header_path, header, (decks + constraints.row_decks(cell, corner, netlist, thresholds)
+                                 + between.decks(cell, corner, netlist, thresholds)
                                  + qcrit_decks(cell, corner, build, strikes, snapshots or {}))
 
 
@@ -307,6 +308,32 @@ def charge_units(units, build, workers, strikes):
                                                                                            strikes))]
 
 
+def constraint_units(units, build, workers):
+    """The setup and hold tables of units alone, with their check between grid points, in one pool: for each unit
+    its tables, its misses by key, its results by deck kind and the check's rows."""
+    decks = []
+    spans = []
+    for cell, corner in units:
+        header_path = liberty.shipped_seq_library(corner.process)
+        thresholds = liberty.thresholds_from_header(liberty.read_header(header_path))
+        netlist = write_netlist(cell, build / "netlists")
+        unit_list = (constraints.row_decks(cell, corner, netlist, thresholds)
+                     + between.decks(cell, corner, netlist, thresholds))
+        spans.append((cell, corner, len(decks), unit_list))
+        decks += unit_list
+    progress = Progress(decks, [(f"{cell.name} at {corner.name}", first, len(unit_list))
+                                for cell, corner, first, unit_list in spans])
+    results = run_longest_first(decks, workers, build, progress)
+    found = {}
+    for cell, corner, first, unit_list in spans:
+        grouped = {}
+        for deck, result in zip(unit_list, results[first:first + len(unit_list)]):
+            grouped.setdefault(deck_kind(deck.name), []).append(result)
+        tables, misses, rows = checked_constraints(cell, corner, grouped, build)
+        found[(cell.name, corner.name)] = (tables, misses, grouped, rows)
+    return found
+
+
 def write_charged(cell, corner, build, text, unit_decks_list, header_path, groups, grouped):
     """A unit written with new critical charge: its Liberty text, its manifest over every deck, its CSV rows and
     its window profiles."""
@@ -378,6 +405,18 @@ def _write_absent(cell, corner, reason, build):
                                   "misses": {f"cell:{cell.name}": reason}})
 
 
+def checked_constraints(cell, corner, grouped, build):
+    """The setup and hold tables of a unit with those that miss between grid points left out, the misses of both
+    kinds by key, and the check's rows, written to the unit's CSV."""
+    tables, found_misses = assemble_constraints(cell, grouped.get("constraint", []))
+    rows = between.rows(cell, corner, tables, grouped.get("between", []))
+    missed = {**found_misses, **between.misses(rows, tables)}
+    for label in missed:
+        tables.pop(label, None)
+    between.write_rows(build / "between" / corner.name / f"{cell.name}.csv", rows, GENERATOR)
+    return tables, {f"arc:{cell.name}/{corner.name}/{label}": reason for label, reason in missed.items()}, rows
+
+
 def constraint_figures(results):
     """Trials and ngspice CPU time of the constraint rows, with the runs per point."""
     done = [r for r in results if not r.error]
@@ -385,6 +424,14 @@ def constraint_figures(results):
     points = sum(len(r.values["points"]) for r in done)
     return {"points": points, "runs": runs, "runs_per_point": round(runs / points, 2) if points else None,
             "cpu_s": round(sum(r.values["cpu_s"] + _deck_cpu(r) for r in done), 1)}
+
+
+def between_figures(rows, results):
+    """Points of the constraint check between grid points, those outside or not found, the worst, and the CPU."""
+    figures = between.summary(rows)
+    mine = next(iter(figures.values()), {"points": 0, "worst": None, "median_ps": None, "outside": 0,
+                                         "not found": 0})
+    return {**mine, "cpu_s": constraint_figures(results)["cpu_s"]}
 
 
 def _deck_cpu(result):
@@ -398,7 +445,7 @@ def _write_unit(cell, corner, header_path, header, unit_deck_list, grouped, buil
     groups, charge_misses, _, charge_record = charge
     cap_results = grouped.get("pincap", [])
     capacitance, cap_errors = assemble_capacitance(cell, cap_results)
-    tables, constraint_misses = assemble_constraints(cell, constraint_results)
+    tables, constraint_misses, between_rows = checked_constraints(cell, corner, grouped, build)
     results = [result for kind, group in grouped.items() if kind != "profiles" for result in group]
 
     # each delay arc, or the reasons it misses
@@ -408,8 +455,7 @@ def _write_unit(cell, corner, header_path, header, unit_deck_list, grouped, buil
         arcs[kind], arc_misses = assemble_arc(cell, grouped.get(kind, []))
         if arc_misses:
             misses[f"arc:{cell.name}/{corner.name}/{name}"] = "; ".join(arc_misses)
-    for label, reason in constraint_misses.items():
-        misses[f"arc:{cell.name}/{corner.name}/{label}"] = reason
+    misses.update(constraint_misses)
     if cap_errors:
         misses[f"ocf:liberty:{cell.name}/{corner.name}/present"] = "; ".join(cap_errors)
     misses.update(charge_misses)
@@ -433,13 +479,15 @@ def _write_unit(cell, corner, header_path, header, unit_deck_list, grouped, buil
         "cell": cell.name, "corner": corner.name, "header_from": header_path.name,
         "slowest": slowest_points(grouped.get("clk2q", []) + grouped.get("comb", [])),
         "constraints": constraint_figures(constraint_results),
+        "between": between_figures(between_rows, grouped.get("between", [])),
         "qcrit": {**charge_record, **charge_figures(grouped.get("qcrit", []) + grouped.get("timestep", []),
                                                      snapshot_cpu_s)},
         "window": charge_figures(grouped.get("window", [])),
         "decks": len(results), "cached": sum(r.cached for r in results),
         "cpu_s": round(sum(_deck_cpu(r) for r in results) + snapshot_cpu_s
                        + sum(r.values.get("cpu_s", 0.0) for r in results
-                             if not r.error and deck_kind(r.name) in ("constraint", "qcrit", "timestep", "window")),
+                             if not r.error and deck_kind(r.name) in ("constraint", "between", "qcrit", "timestep",
+                                                                         "window")),
                        1),
         "misses": misses,
     }

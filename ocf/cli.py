@@ -7,7 +7,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from ocf import (characterise, compare, deck, kit, liberty, manifests, mapping, misses, playback, pool, pushout,
+from ocf import (between, characterise, compare, constraints, deck, kit, liberty, manifests, mapping, misses, playback, pool, pushout,
                  qcrit, report, specs, stale, strike, timing, window)
 from ocf import paths as timed_paths
 
@@ -274,6 +274,14 @@ def cmd_publish(args):
             rows = window.read_window_csv(profiles_path) if path is not None else []
             if rows or window_path.is_file():
                 window.replace_cell_rows(window_path, cell, rows, characterise.GENERATOR)
+        # and its rows of the constraint check between grid points
+        between_path = Path(args.build) / "between" / args.corner / f"{cell}.csv"
+        committed_rows = Path(args.reports) / f"between_{args.corner}.csv"
+        if path is None or between_path.is_file():
+            rows = between.read_rows(between_path) if path is not None else []
+            if rows or committed_rows.is_file():
+                between.replace_cell_rows(committed_rows, cell, [{key: row[key] for key in between.COLUMNS}
+                                                                  for row in rows], characterise.GENERATOR)
         if path is None:
             lib_path.unlink(missing_ok=True)
             manifests.manifest_path(lib_path).unlink(missing_ok=True)
@@ -288,42 +296,67 @@ def cmd_publish(args):
     return 0
 
 
-def _check_timing_current(cell, corner, build, strikes, committed):
-    """Refuse to write new critical charge beside committed timing whose decks or inputs have changed."""
+STRIKE_KINDS = ("qcrit", "timestep", "window")
+
+
+def _check_kept_current(cell, corner, build, committed, redone, strikes=None, snapshots=None):
+    """Refuse to write new values of the deck kinds redone beside committed values whose decks or inputs have
+    changed."""
     header_path = liberty.shipped_seq_library(corner.process)
-    decks = characterise.unit_decks(cell, corner, build)[2]
+    decks = characterise.unit_decks(cell, corner, build, strikes, snapshots)[2]
+    kept_decks = [deck for deck in decks if characterise.deck_kind(deck.name) not in redone]
+    kept_files = {"header.lib"} | {name for deck in kept_decks for name, _ in deck.files}
 
-    strike_kinds = ("qcrit", "timestep", "window")
-    timing_decks = [deck for deck in decks if characterise.deck_kind(deck.name) not in strike_kinds]
-    timing_files = {"header.lib"} | {name for deck in timing_decks for name, _ in deck.files}
-
-    def timing_part(document):
+    def kept_part(document):
         return {**document,
                 "decks": {name: digest for name, digest in document["decks"].items()
-                          if characterise.deck_kind(name) not in strike_kinds},
-                "files": {name: digest for name, digest in document["files"].items() if name in timing_files}}
+                          if characterise.deck_kind(name) not in redone},
+                "files": {name: digest for name, digest in document["files"].items() if name in kept_files}}
 
     current = manifests.manifest(cell, corner, decks, characterise.GENERATOR, header_path)
-    problems = stale.manifest_differences(timing_part(stale.read_manifest(manifests.manifest_path(committed))),
-                                          timing_part(current))
+    problems = stale.manifest_differences(kept_part(stale.read_manifest(manifests.manifest_path(committed))),
+                                          kept_part(current))
     if problems:
-        raise stale.StaleError(f"{committed}: its timing is not that of the current decks, so characterise the unit "
-                               f"whole ({problems[0]})")
+        if "constraint" in redone and "qcrit" in redone:
+            kept = "delays and capacitance are not those"
+        elif "qcrit" in redone:
+            kept = "timing is not that"
+        else:
+            kept = "timing and critical charge are not those"
+        raise stale.StaleError(f"{committed}: its {kept} of the current decks, so characterise the unit whole "
+                               f"({problems[0]})")
 
 
 def cmd_rewrite(args):
     """Write committed units again from their values with the current writer, as built units of the build folder;
-    with --charge, their critical charge is found again and written with the committed timing."""
+    with --charge, their critical charge is found again and written with the committed timing; with
+    --constraints, their setup and hold tables are found again and written with the committed delays,
+    capacitance and critical charge."""
     cells = specs.read_cells(args.cells)
     units = _select(cells, read_checked_corners(args.corners), args.cell, args.corner, args.cells, args.corners)
     rows = misses.read_pending(args.pending)
     build = Path(args.build)
     charged = {}
     snapshots = {}
+    constrained = {}
+    if args.charge and args.constraints:
+        raise stale.StaleError("rewrite takes --charge or --constraints, not both")
+    if args.constraints:
+        strikes = specs.read_strikes(args.strikes, cells)
+        # the timing first, which needs no simulation, then the critical charge on the snapshots of its decks
+        for cell, corner in units:
+            _check_kept_current(cell, corner, build, Path(args.committed, corner.name, f"{cell.name}.lib"),
+                                ("constraint", "between") + STRIKE_KINDS)
+        snapshots = characterise.snapshots_of(units, build, _workers(args.workers), strikes)
+        for cell, corner in units:
+            _check_kept_current(cell, corner, build, Path(args.committed, corner.name, f"{cell.name}.lib"),
+                                ("constraint", "between"), strikes, snapshots)
+        constrained = characterise.constraint_units(units, build, _workers(args.workers))
     if args.charge:
         strikes = specs.read_strikes(args.strikes, cells)
         for cell, corner in units:
-            _check_timing_current(cell, corner, build, strikes, Path(args.committed, corner.name, f"{cell.name}.lib"))
+            _check_kept_current(cell, corner, build, Path(args.committed, corner.name, f"{cell.name}.lib"),
+                                STRIKE_KINDS)
         try:
             snapshots, found = characterise.charge_units(units, build, _workers(args.workers), strikes)
             for cell, corner, charge, grouped, figures in found:
@@ -354,6 +387,20 @@ def cmd_rewrite(args):
             summary.update({"misses": {**kept, **charge_misses}, "qcrit": {**record, **figures},
                             "window": characterise.charge_figures(grouped.get("window", []))})
             print(f"ocf: {out} written with its committed timing and new critical charge", file=sys.stderr)
+        elif (cell.name, corner.name) in constrained:
+            tables, constraint_misses, grouped, checked = constrained[(cell.name, corner.name)]
+            text = stale.rewritten_text(committed, cell, corner, header, unit[:2] + (tables,) + unit[3:])
+            decks = characterise.unit_decks(cell, corner, build, strikes, snapshots)[2]
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(text)
+            manifests.write_manifest(out, manifests.manifest(cell, corner, decks, characterise.GENERATOR, header_path))
+            labels = {f"arc:{cell.name}/{corner.name}/{table.label(cell)}" for table in constraints.tables(cell)}
+            kept = {key: reason for key, reason in kept.items() if key not in labels}
+            summary.update({"misses": {**kept, **constraint_misses},
+                            "constraints": characterise.constraint_figures(grouped.get("constraint", [])),
+                            "between": characterise.between_figures(checked, grouped.get("between", []))})
+            print(f"ocf: {out} written with its committed delays, capacitance and critical charge and new setup and "
+                  "hold", file=sys.stderr)
         else:
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(stale.rewritten_text(committed, cell, corner, header, unit))
@@ -363,6 +410,51 @@ def cmd_rewrite(args):
         record_path.parent.mkdir(parents=True, exist_ok=True)
         record_path.write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
     return 0
+
+
+def cmd_between(args):
+    """The check points of every committed setup and hold table, bisected again and compared with the table."""
+    cells = specs.choose(specs.read_cells(args.cells), args.cell, args.cells, "cell")
+    corners = specs.choose(specs.read_corner_files(args.corners), args.corner, ", ".join(args.corners), "corner")
+    build = Path(args.build)
+    planned = []
+    for corner in corners:
+        thresholds = liberty.thresholds_from_header(liberty.read_header(liberty.shipped_seq_library(corner.process)))
+        for cell in cells:
+            lib_path = Path(args.committed, corner.name, f"{cell.name}.lib")
+            if not lib_path.is_file():
+                raise stale.StaleError(f"{lib_path}: no committed unit to check")
+            tables = stale.read_unit(lib_path, cell)[2]
+            if not tables:
+                raise between.BetweenError(f"{lib_path}: no setup or hold table to check")
+            indexes = {(tuple(t["data_slews"]), tuple(t["clock_slews"])) for t in tables.values()}
+            if len(indexes) > 1 or any(data != clock for data, clock in indexes):
+                raise between.BetweenError(f"{lib_path}: its setup and hold tables do not share one index")
+            netlist = characterise.write_netlist(cell, build / "netlists")
+            for data, _ in indexes:
+                planned.append((cell, corner, tables, between.decks(cell, corner, netlist, thresholds, set(tables),
+                                                                   data)))
+    decks = [deck for *_, unit_decks in planned for deck in unit_decks]
+    if not decks:
+        print("between: no setup or hold table to check", file=sys.stderr)
+        return 1
+    results = pool.run(decks, workers=_workers(args.workers), cache_dir=build / "cache", run_root=build / "runs")
+    found = []
+    missed = 0
+    for cell, corner, tables, unit_decks in planned:
+        mine, results = results[:len(unit_decks)], results[len(unit_decks):]
+        unit_rows = between.rows(cell, corner, tables, mine)
+        for label, reason in between.misses(unit_rows, tables).items():
+            print(f"between: {cell.name}/{corner.name}/{label}: {reason}", file=sys.stderr)
+            missed += 1
+        found += unit_rows
+    path = between.write_rows(build / "reports" / "between.csv", found, "python -m ocf between")
+    figures = between.summary(found)
+    between.report(figures)
+    print(f"between: {len(found)} points of {sum(len(t) for _, _, t, _ in planned)} tables written to {path}, "
+          f"{missed} tables outside the bound or not wholly found" + (" (between-point check failed)" if missed else ""),
+          file=sys.stderr)
+    return 1 if missed else 0
 
 
 def cmd_memory(args):
@@ -583,6 +675,8 @@ def main(argv=None):
     again.add_argument("--corner", nargs="+", required=True)
     again.add_argument("--cell", nargs="+", required=True)
     again.add_argument("--charge", action="store_true", help="find the critical charge again and write it")
+    again.add_argument("--constraints", action="store_true", help="find the setup and hold tables again and write "
+                                                                   "them")
     again.add_argument("--strikes", default="strikes/default.toml")
     again.add_argument("--workers", type=int, default=0)
     again.set_defaults(func=cmd_rewrite)
@@ -644,6 +738,16 @@ def main(argv=None):
     mapping.add_parser(sub)
     timed_paths.add_parser(sub)
     playback.add_parser(sub)
+    check_between = sub.add_parser("between", help="setup and hold by direct bisection between grid points, "
+                                                   "against the committed tables read bilinearly")
+    check_between.add_argument("--cells", default="cells.toml")
+    check_between.add_argument("--corners", nargs="+", default=["corners/reference.toml", "corners/default.toml"])
+    check_between.add_argument("--corner", nargs="*", help="only these corners")
+    check_between.add_argument("--cell", nargs="*", help="only these cells")
+    check_between.add_argument("--committed", default="lib", help="folder of the per-cell libraries, one folder "
+                                                                  "per corner")
+    check_between.add_argument("--workers", type=int, default=0)
+    check_between.set_defaults(func=cmd_between)
 
     describe(parser, sub)
     args = parser.parse_args(argv)
@@ -651,6 +755,6 @@ def main(argv=None):
         return args.func(args)
     except (specs.SpecError, liberty.LibertyError, misses.MissesError, report.ReportError,
             kit.KitError, deck.DeckError, stale.StaleError, manifests.ManifestError, pushout.PushoutError,
-            compare.CompareError, playback.PlaybackError, window.WindowError, strike.IntegrityError, OSError) as err:
+            compare.CompareError, playback.PlaybackError, between.BetweenError, window.WindowError, strike.IntegrityError, OSError) as err:
         print(f"ocf: error: {err}", file=sys.stderr)
         return 2

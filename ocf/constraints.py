@@ -12,7 +12,9 @@ from ocf.measure import MeasureError, crossing, crossings, value_at
 from ocf.raw import read_raw
 from ocf.specs import Constrained
 
-SLEWS_PS = (5, 20, 80, 320)
+# data and clock slews of the setup and hold tables: 40 and 160 ps bound the error between grid points at every
+# corner (python -m ocf between, scripts/grid_study.py)
+SLEWS_PS = (5, 20, 40, 80, 160, 320)
 CHECKS = ("setup", "hold")
 EDGES = ("rise", "fall")
 PUSH_OUT = 0.10

@@ -148,8 +148,9 @@ def test_constraint_tables_are_indexed_by_data_then_clock_slew():
     assert misses == {}
     setup = tables["D_setup_rising_rise_constraint"]
     assert setup["timing_type"] == "setup_rising" and setup["group"] == "rise_constraint"
-    assert setup["values"][1][2] == distinct(constraints.Table("setup", "rise"), 20, 80)
-    assert setup["values"][2][1] == distinct(constraints.Table("setup", "rise"), 80, 20)
+    data, clock = constraints.SLEWS_PS.index(20), constraints.SLEWS_PS.index(80)
+    assert setup["values"][data][clock] == distinct(constraints.Table("setup", "rise"), 20, 80)
+    assert setup["values"][clock][data] == distinct(constraints.Table("setup", "rise"), 80, 20)
 
 
 def test_open_bracket_leaves_only_its_table_out():
@@ -225,9 +226,10 @@ def test_clock_gate_tables_of_both_pins_are_kept_apart():
     print(sorted(tables))
     assert misses == {} and len(tables) == 8
     assert tables["SE_setup_rising_rise_constraint"]["pin"] == "SE"
-    assert tables["SE_setup_rising_rise_constraint"]["values"][1][2] == 100.0 + distinct(
+    data, clock = constraints.SLEWS_PS.index(20), constraints.SLEWS_PS.index(80)
+    assert tables["SE_setup_rising_rise_constraint"]["values"][data][clock] == 100.0 + distinct(
         constraints.Table("setup", "rise"), 20, 80)
-    assert tables["ENA_hold_rising_fall_constraint"]["values"][1][2] == distinct(
+    assert tables["ENA_hold_rising_fall_constraint"]["values"][data][clock] == distinct(
         constraints.Table("hold", "fall"), 20, 80)
 
 
@@ -249,7 +251,8 @@ def test_clock_gate_decks_have_no_clock_to_output_and_one_capacitance_deck_per_i
     kinds = [characterise.deck_kind(deck.name) for deck in decks]
     print(sorted(set(kinds)), len(decks))
     assert kinds.count("clk2q") == 0 and kinds.count("comb") == 7 and kinds.count("pincap") == 3
-    assert kinds.count("constraint") == 32
+    # eight tables, a row per clock slew of the index, and two rows of check points each between grid points
+    assert kinds.count("constraint") == 8 * len(constraints.SLEWS_PS) and kinds.count("between") == 16
     assert len({deck.name for deck in decks}) == len(decks)
 
 

@@ -164,6 +164,51 @@ def test_rewrite_with_charge_refuses_stale_timing(tmp_path, capsys):
     assert not (tmp_path / "build" / "cache").exists()
 
 
+def test_rewrite_with_constraints_refuses_stale_timing_and_runs_no_constraint_row(tmp_path, capsys, monkeypatch):
+    # the same stale clock-to-output deck keeps no new setup and hold either, refused before any simulation
+    committed = tmp_path / "lib" / "tt_0p70v_25c"
+    committed.mkdir(parents=True)
+    source = Path(__file__).resolve().parent.parent / "lib" / "tt_0p70v_25c" / "DFFHQNx1_ASAP7_75t_R.lib"
+    (committed / source.name).write_text(source.read_text())
+    manifest = json.loads(source.with_name(source.stem + ".inputs.json").read_text())
+    name = next(deck for deck in manifest["decks"] if "/clk2q/" in deck)
+    manifest["decks"][name] = "0" * 64
+    (committed / (source.stem + ".inputs.json")).write_text(json.dumps(manifest))
+    from ocf import characterise
+    monkeypatch.setattr(characterise, "constraint_units", lambda *args: pytest.fail("a constraint row ran"))
+    code = main(["--build", str(tmp_path / "build"), "rewrite", "--constraints", "--corner", "tt_0p70v_25c",
+                 "--cell", "DFFHQNx1_ASAP7_75t_R", "--committed", str(tmp_path / "lib"), "--workers", "2"])
+    assert code == 2
+    error = capsys.readouterr().err
+    assert "its delays and capacitance are not those of the current decks" in error and name in error
+    assert not (tmp_path / "build" / "lib").exists() and not (tmp_path / "build" / "cache").exists()
+
+
+def test_rewrite_takes_charge_or_constraints_not_both(tmp_path, capsys):
+    code = main(["--build", str(tmp_path / "build"), "rewrite", "--charge", "--constraints", "--corner",
+                 "tt_0p70v_25c", "--cell", "DFFHQNx1_ASAP7_75t_R"])
+    assert code == 2
+    assert "--charge or --constraints, not both" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_between_on_a_unit_without_setup_and_hold_fails(tmp_path, capsys):
+    # a committed clock gate whose every setup and hold table was left out has nothing to check, which fails
+    committed = tmp_path / "lib" / "tt_0p70v_25c"
+    committed.mkdir(parents=True)
+    source = Path(__file__).resolve().parent.parent / "lib" / "tt_0p70v_25c" / "DHLx1_ASAP7_75t_R.lib"
+    text = source.read_text()
+    start = text.index("      timing () {\n        related_pin : \"CLK\";\n        timing_type : setup_")
+    end = text.index("\n    }\n", start) + 1
+    (committed / source.name).write_text(text[:start] + text[end:])
+    code = main(["--build", str(tmp_path / "build"), "between", "--corner", "tt_0p70v_25c", "--cell",
+                 "DHLx1_ASAP7_75t_R", "--committed", str(tmp_path / "lib")])
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 2 and "no setup or hold table to check" in error
+    assert not (tmp_path / "build" / "cache").exists()
+
+
 def test_every_option_of_every_command_has_help(capsys):
     import argparse
     from ocf import cli

@@ -61,7 +61,7 @@ def test_largest_difference_is_picked_in_either_order(tmp_path, first, second):
 
 
 def test_constraint_difference_is_in_ps(tmp_path):
-    text = edited(LIB.read_text(), "rise_constraint", 2, 1, lambda v: v + 0.4)
+    text = edited(LIB.read_text(), "rise_constraint", 3, 1, lambda v: v + 0.4)
     row = compare.worst_by_kind(compare.differences(LIB, write(tmp_path, "new.lib", text), CELL))["constraint"]
     print(f"{row['table']}: {row['difference']:+.3f} ps")
     assert row["unit"] == "ps"

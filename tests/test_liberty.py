@@ -307,7 +307,8 @@ def constraint_tables(cell):
     """All four tables of every constrained pin, every entry different, as characterise assembles them."""
     tables = {}
     for k, table in enumerate(constraints.tables(cell)):
-        values = [[k * 100 + 10 * i + j - 5.5 for j in range(4)] for i in range(4)]
+        size = len(constraints.SLEWS_PS)
+        values = [[k * 100 + 10 * i + j - 5.5 for j in range(size)] for i in range(size)]
         tables[table.label(cell)] = {"timing_type": table.timing_type(cell), "group": table.group,
                                      "pin": table.data(cell), "held": table.entry(cell).held,
                                      "data_slews": list(constraints.SLEWS_PS),
@@ -329,9 +330,19 @@ def test_constraint_groups_are_written_and_read_quietly(tmp_path, cell):
     assert kinds == [f"setup_{edge}", f"hold_{edge}"]
     hold = pin.get_groups("timing")[1]
     fall = hold.get_group("fall_constraint")
-    assert [float(v) for v in fall.get_array("index_1")[0]] == [5, 20, 80, 320]
+    assert [float(v) for v in fall.get_array("index_1")[0]] == [5, 20, 40, 80, 160, 320]
+    assert str(fall.args[0]).strip('"') == "constraint_template_6x6"
     assert float(fall.get_array("values")[1][2]) == 300 + 10 + 2 - 5.5
     assert_quiet(opensta(tmp_path, [path]))
+
+
+def test_a_constraint_table_of_another_size_than_the_index_is_refused():
+    tables = constraint_tables(DFFH)
+    label = next(iter(tables))
+    tables[label] = {**tables[label], "data_slews": [5, 20, 80, 320], "clock_slews": [5, 20, 80, 320],
+                     "values": [[1.0, 2.0, 3.0, 4.0]] * 4}
+    with pytest.raises(liberty.LibertyError, match="is 4x4, not 6x6 as the constraint index"):
+        liberty.cell_text(DFFH, 0.3, CAPS, timing.loads_ff(1), arc(DFFH), tables)
 
 
 @pytest.mark.parametrize("value, written", [
@@ -348,9 +359,9 @@ def test_constraint_values_are_read_at_a_grid_point_and_refuse_a_foreign_group(t
     path = tmp_path / "unit.lib"
     path.write_text(text)
     values = liberty.constraint_values(path, liberty.read_pins(path, DFFH), DFFH, 320, 5)
-    assert values[("hold_rising", "rise_constraint")] == 200 + 30 + 0 - 5.5
-    with pytest.raises(liberty.LibertyError, match="has no index entry 40"):
-        liberty.constraint_values(path, liberty.read_pins(path, DFFH), DFFH, 40, 5)
+    assert values[("hold_rising", "rise_constraint")] == 200 + 50 + 0 - 5.5
+    with pytest.raises(liberty.LibertyError, match="has no index entry 56.6"):
+        liberty.constraint_values(path, liberty.read_pins(path, DFFH), DFFH, 56.6, 5)
     path.write_text(text.replace('related_pin : "CLK";\n        timing_type : hold_rising;',
                                  'related_pin : "D";\n        timing_type : hold_rising;'))
     with pytest.raises(liberty.LibertyError, match="related to another pin"):
@@ -583,7 +594,8 @@ def test_scan_flop_tables_are_read_back_by_when(tmp_path):
             label = f"{SDFH.pin_label(entry)}_{timing_type}_{name}"
             assert liberty.read_table(table, label)[2] == tables[label]["values"], label
         values = liberty.constraint_values(path, pins, SDFH, 20, 80, entry.pin, when)
-        assert values == {key: tables[f"{SDFH.pin_label(entry)}_{key[0]}_{key[1]}"]["values"][1][2]
+        data, clock = constraints.SLEWS_PS.index(20), constraints.SLEWS_PS.index(80)
+        assert values == {key: tables[f"{SDFH.pin_label(entry)}_{key[0]}_{key[1]}"]["values"][data][clock]
                           for key in found}, when
         print(f"{entry.pin} when {when}: {values}")
 

@@ -294,7 +294,8 @@ def write_unit(folder, cell, value, delays):
                                   "pin": table.data(cell), "held": table.entry(cell).held,
                                   "data_slews": list(constraints.SLEWS_PS),
                                   "clock_slews": list(constraints.SLEWS_PS),
-                                  "values": [[value + index] * 4 for _ in range(4)]}
+                                  "values": [[value + index] * len(constraints.SLEWS_PS)
+                                             for _ in constraints.SLEWS_PS]}
               for index, table in enumerate(constraints.tables(cell))}
     text = liberty.library_text(TT, header, [liberty.cell_text(cell, 0.3, caps, loads, clock, tables, comb)],
                                 "pytest", cell.name)

@@ -83,11 +83,11 @@ You also need `signoff`, the sign-off command of the machine. It is the project'
 
 | command | what it does |
 |---|---|
-| `make` | characterises every cell of `cells.toml` at every corner of the two spec files, with the critical charge of every strike in `strikes/default.toml`, rewrites the misses of those units in `signoff/pending`, copies each cell's Liberty and input manifest to `lib/<corner>/` and its critical-charge rows to `reports/qcrit_<corner>.csv` (and removes the files of a cell that missed), merges one library per corner, and finds the critical charge at the unseen fall constants (`python -m ocf unseen`) |
+| `make` | characterises every cell of `cells.toml` at every corner of the two spec files, with the critical charge of every strike in `strikes/default.toml`, rewrites the misses of those units in `signoff/pending`, copies each cell's Liberty and input manifest to `lib/<corner>/`, its critical-charge rows to `reports/qcrit_<corner>.csv`, its window profiles to `reports/window_<corner>.csv` and the rows of its setup and hold check between grid points to `reports/between_<corner>.csv` (and removes the files of a cell that missed), merges one library per corner, and finds the critical charge at the unseen fall constants (`python -m ocf unseen`) |
 | `make CORNERS=ss_0p63v_m40c WORKERS=4` | the same for one corner (or a list), on four worker processes (default: every core the process may use) |
 | `make corner SPEC=<file> CELLS="<cells>" WORKERS=<n>` | a corner of your own into `build/corner/`, with playback, claims and unseen points; nothing committed is written (Getting started) |
 | `make help` | every target, one line each; `python -m ocf <command> --help` gives every option with its default |
-| `make check` | runs every test, the CI sample from an empty cache, the merges, the misses comparison, the stale-unit check, the critical-charge CSV check, the sample's window rows against the committed ones, the push-out check, the Yosys mapping, the timed paths, playback and claim tests, the direct strikes of the window check, and `signoff run signoff/ocf.toml` with its planted faults, then prints where each unit came from and `signoff/pending`, whatever failed |
+| `make check` | runs every test, the CI sample from an empty cache, the merges, the misses comparison, the stale-unit check, the critical-charge CSV check, the sample's window rows against the committed ones, the push-out check, the setup and hold check between grid points of the committed clock gate and DHLx1 at `tt_0p70v_25c`, the Yosys mapping, the timed paths, playback and claim tests, the direct strikes of the window check, and `signoff run signoff/ocf.toml` with its planted faults, then prints where each unit came from and `signoff/pending`, whatever failed |
 | `make report` | the worst delay and slew errors, overall and per corner, and the kit median from the last `signoff run` |
 | `make mapping` | Yosys maps two counters and two latch registers onto each merged library (`python -m ocf mapping --corner ...`) |
 | `python -m ocf --build build/sample rewrite --corner tt_0p70v_25c --cell DFFLQNx2_ASAP7_75t_R` | writes a committed unit again from its values with the current writer, without simulating, as a built unit of the build folder (the planted fault's build) |
@@ -98,6 +98,9 @@ You also need `signoff`, the sign-off command of the machine. It is the project'
 | `python scripts/constraint_load_study.py` | one grid point of every constraint table at `tt_0p70v_25c` with the smallest and the largest load, into `reports/constraint_load.csv` (run AT) |
 | `python scripts/point_study.py [records]` | every clock-to-output and combinational deck of every unit, and the largest count of accepted time points by kind of deck over those runs and the records named (run AR) |
 | `python scripts/strike_study.py --old-tree <checkout> --old-commit <commit>` | the CPU time per CI line of the strike bench against the decks of an earlier commit, and the charges of both at the same load, into `reports/strike_study.csv` (run AM) |
+| `python -m ocf between --corner tt_0p70v_25c --cell ICGx2_ASAP7_75t_R` | the setup and hold check between grid points of committed units: each table bisected at its check points and compared with the table read bilinearly, into `build/reports/between.csv` (`make between` runs it for ICGx2 and DHLx1 into `build/between/`) |
+| `python -m ocf --build build/rebuild rewrite --constraints --corner <corners> --cell <cells>` | the setup and hold tables of committed units characterised again, with their check between grid points, and written with the committed delays, capacitance and critical charge and a manifest over every deck; `publish` then copies them |
+| `python scripts/grid_study.py <cell>/<corner>/<table> ...` | the grid study: tables bisected on a dense grid of slews, and the check's error of each candidate index (run BM) |
 | `make playback`, `python -m ocf qcrit-csv` | playback and claim tests of every merged library, and the committed CSV against the committed Liberty |
 | `make window-check`, `make window-plot`, `python -m ocf --build build/sample window-rebuilt --corner tt_0p70v_25c` | the direct strikes of the window profiles, their PNGs at `tt_0p70v_25c`, and the rebuilt window rows against the committed ones |
 | `make memory` | peak memory and CPU time of one 49-point clock-to-output deck |
@@ -160,9 +163,11 @@ The clock gate's trials follow their own rule, because its final value alone can
 
 This push-out rule keeps a written setup away from the edge of capture failure, where the flop resolves slowly and its clock-to-output exceeds the table by any amount. Setup is found with the hold generous (the data never returns). Hold is found with the setup generous: the early edge ends a settle window before the clock ramp starts, and also a settle window before the late ramp starts, so that a very negative hold still sees the captured level.
 
-`signoff run` judges the written setup and hold at one grid point of each table: the cell must work just past the written value (signoff tries it 2 to 5 ps on the safe side) and be disturbed about 30% short of it. Every such item passed at every corner where signoff can simulate (36 items in runs H and L of `reports/runs.md`), so `signoff/ocf.toml` needs no `[models] differs`, and the project's tightness check still runs the two trials at the written value and 1 ps short of it. signoff compares constraints with the kit's tables only roughly and reports their median difference at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_constraints_pct`, 14.7% in run L) without judging it, because the kit's definition of setup and hold is not known.
+`signoff run` judges the written setup and hold at one grid point of each table: the cell must work just past the written value (signoff tries it 2 to 5 ps on the safe side) and be disturbed about 30% short of it. Every such item passed at every corner where signoff can simulate (36 items in runs H and L of `reports/runs.md`), so `signoff/ocf.toml` needs no `[models] differs`, and the project's tightness check still runs the two trials at the written value and 1 ps short of it. signoff compares constraints with the kit's tables only roughly and reports their median difference at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_constraints_pct`, 13.4% in run BN) without judging it, because the kit's definition of setup and hold is not known.
 
-The tables are 4x4, `index_1` the data slew (`constrained_pin_transition`) and `index_2` the clock slew (`related_pin_transition`), both 5, 20, 80 and 320 ps. Constraint trials drive the smallest load of the cell's delay index, and Liberty's constraint tables have no load axis, so the written values hold for that load: the criterion's reference delay grows with the load, and a setup or hold found at the largest load can differ by several picoseconds (`reports/constraint_load.csv`, run AT of `reports/runs.md`). `rise_constraint` belongs to the rising data edge. A setup trial of the rising edge captures 1 from a stored 0, and a hold trial of the rising edge captures 0 from a stored 1 while the late rising edge must not get through. One job runs a row of four data slews at one clock slew. Its first bracket starts at 0 ps, each later one at the result of the point before, and the bracket grows in steps of 10 ps (scaled with the settle window of the corner) in either direction, at most 12 steps, then halves at most 10 times to 0.5 ps. The written value is the passing end. After the bisection, one trial a step above the passing end must pass and one a step below the failing end must fail, otherwise the point is reported as non-monotonic. A bracket that does not close, a bisection that does not reach 0.5 ps, a non-monotonic point or a trial that ngspice cannot run leaves its table out of the library with a row in `signoff/pending` that names both ends or the error, and the rest of the row goes on. Written values are rounded up to 0.1 fs, so that a written value never lies below the passing end. So does a grid point where setup plus hold of the same data edge is negative, which leaves out both tables of that edge.
+The tables are 6x6, `index_1` the data slew (`constrained_pin_transition`) and `index_2` the clock slew (`related_pin_transition`), both 5, 20, 40, 80, 160 and 320 ps. Constraint trials drive the smallest load of the cell's delay index, and Liberty's constraint tables have no load axis, so the written values hold for that load: the criterion's reference delay grows with the load, and a setup or hold found at the largest load can differ by several picoseconds (`reports/constraint_load.csv`, run AT of `reports/runs.md`). `rise_constraint` belongs to the rising data edge. A setup trial of the rising edge captures 1 from a stored 0, and a hold trial of the rising edge captures 0 from a stored 1 while the late rising edge must not get through. One job runs a row of six data slews at one clock slew. Its first bracket starts at 0 ps, each later one at the result of the point before, and the bracket grows in steps of 10 ps (scaled with the settle window of the corner) in either direction, at most 12 steps, then halves at most 10 times to 0.5 ps. The written value is the passing end. After the bisection, one trial a step above the passing end must pass and one a step below the failing end must fail, otherwise the point is reported as non-monotonic. A bracket that does not close, a bisection that does not reach 0.5 ps, a non-monotonic point or a trial that ngspice cannot run leaves its table out of the library with a row in `signoff/pending` that names both ends or the error, and the rest of the row goes on. Written values are rounded up to 0.1 fs, so that a written value never lies below the passing end. So does a grid point where setup plus hold of the same data edge is negative, which leaves out both tables of that edge.
+
+An STA tool reads a constraint table bilinearly between its grid points, so every unit also bisects each of its setup and hold tables between them, with the same row job and rule as the table's own rows, and compares the table read bilinearly with the bisection (`ocf/between.py`). On each axis the check takes the geometric middle of the index's middle interval and of its last interval, 56.6 and 226.3 ps, so that one of its four points lies in the last interval of both axes. The bound is that of the delay tables between grid points, 5% of the bisection or 2 ps, whichever is larger. A table with a point outside it, a point not found or fewer than its four points is left out of the library with a row in `signoff/pending` that names the worst point with both values and the error, or the point not found, and the rows of every point go to `reports/between_<corner>.csv`. `python -m ocf between` runs the same check on committed libraries (by default `lib/`) whose tables share one index for both slews, at that index's check points, into `reports/between.csv` of its build folder, and fails on a unit with no setup or hold table. The index holds 40 and 160 ps because the check needs both: without them the points between 80 and 320 ps lie outside the bound at every corner, and with 160 ps alone points at 40 ps lie outside it at `tt_0p50v_25c` (runs BL and BM of `reports/runs.md`, the second by `python scripts/grid_study.py`, which bisects tables on a dense grid of slews).
 
 The job pool runs the decks with joblib, one ngspice thread per run and one run folder per worker. Results are cached under `build/cache/` by the SHA-256 of the filled deck, the contents of the model card, the cell netlist and `bsimcmg.osdi`, the ngspice version and the measuring modules, so a changed measurement reruns its decks.
 
@@ -318,6 +323,7 @@ The architecture names DLLx2 for the latch. The check uses DHLx1 instead, becaus
 | `build/lib/ocf_<corner>.lib` | the merged library `ocf_<corner>` of a corner, read by `signoff` |
 | `build/units/<corner>/<cell>.json` | decks run, CPU time and misses of one unit |
 | `build/qcrit/<corner>/<cell>.csv`, `reports/qcrit_<corner>.csv` | the critical charge of one unit, and the committed rows of every unit of a corner |
+| `build/between/<corner>/<cell>.csv`, `reports/between_<corner>.csv` | the setup and hold check between grid points of one unit, and the committed rows of every unit of a corner |
 | `build/reports/playback.json`, `build/reports/unseen.json` | the verdict of each playback and claim job, and each unseen point with its error |
 | `signoff/pending` | every open item, a row each |
 | `reports/runs.md` | the runs that made the committed files and the measured figures |
@@ -328,7 +334,7 @@ Read a timing group as the kit's are read. `index_1` is the clock slew in ps and
 
 ## The CI sample
 
-CI cannot afford the whole library. It rebuilds DFFHQNx1 at `tt_0p70v_25c`, with its timing, capacitance, constraints, critical charge and its timestep check, and its window profiles, from an empty cache in `build/sample/`. DFFLQNx2 was in the sample too until CI on 2 cores passed 45 minutes (44 min 20 s in run V of `reports/runs.md`, before the scan flop and the new checks), and the architecture takes it out first; its committed units are now held by their manifests, text, spot points and tightness like every other unit outside the sample, and by the push-out check at `tt_0p70v_25c`. The merge of that corner takes the rebuilt units from the sample only (and leaves out a unit that missed), and every other unit of the five corners enters its merged library from the committed `lib/`. `signoff run` judges all five merged libraries. `[[rebuilt]]` in `signoff/ocf.toml` holds the rebuilt files equal to the committed ones, `python -m ocf window-rebuilt` does the same for the rebuilt window rows, and `python -m ocf misses` fails when the sample's misses differ from the rows of `signoff/pending` for those units. The sample never rewrites the misses list.
+CI cannot afford the whole library. It rebuilds DFFHQNx1 at `tt_0p70v_25c`, with its timing, capacitance, constraints and their check between grid points, critical charge and its timestep check, and its window profiles, from an empty cache in `build/sample/`, and `make between` bisects the committed setup and hold tables of ICGx2 and DHLx1 at that corner between grid points, as every unit's own check does (48 points). DFFLQNx2 was in the sample too until CI on 2 cores passed 45 minutes (44 min 20 s in run V of `reports/runs.md`, before the scan flop and the new checks), and the architecture takes it out first; its committed units are now held by their manifests, text, spot points and tightness like every other unit outside the sample, and by the push-out check at `tt_0p70v_25c`. The merge of that corner takes the rebuilt units from the sample only (and leaves out a unit that missed), and every other unit of the five corners enters its merged library from the committed `lib/`. `signoff run` judges all five merged libraries. `[[rebuilt]]` in `signoff/ocf.toml` holds the rebuilt files equal to the committed ones, `python -m ocf window-rebuilt` does the same for the rebuilt window rows, and `python -m ocf misses` fails when the sample's misses differ from the rows of `signoff/pending` for those units. The sample never rewrites the misses list.
 
 The sample alone would let a stale committed unit pass, so `python -m ocf stale` checks every committed unit in two ways.
 

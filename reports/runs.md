@@ -865,6 +865,58 @@ In run BI the direct strikes passed at every profile struck: at `tt_0p70v_25c` D
 
 The unit was written whole, with no miss, so `build/corner/pending` holds its header alone. Playback and the claim tests passed in all 16 jobs, and the unseen points at 15, 25 and 50 ps gave a worst error of +1.16% and a median of 0.14% over 24 points. `git status` in the clone showed no change after the run. The progress lines gave the time elapsed and an estimate of the time left from the second deck on, and the last line where the files are.
 
+## Setup and hold between grid points (runs BL to BN)
+
+| run | command | source | cores | wall time | CPU time |
+|---|---|---|---|---|---|
+| BL | `python -m ocf --build build/between_old between --corner tt_0p70v_25c --workers 8`, then the same for the four product corners | this change's check (an earlier form of its command, with the same row jobs) on the committed 4x4 libraries of commit 89fb660 | 8 | 2 min 23 s and 7 min 57 s | 17 min 23 s and 60 min 30 s user |
+| BM | `python scripts/grid_study.py --workers 8` on the eight tables below | this change before the index changed | 8 | 3 min 33 s | 25 min 41 s user |
+| BN | `taskset -c 1-7 python -m ocf --build build/rebuild rewrite --constraints --corner <all five> --cell <all six> --workers 7`, then `misses --write` and `publish` of every corner | this change as committed | 7, and 8 for the second pass | 112 min 53 s, then 17 s | 766 min 57 s user; 41,608 s of ngspice CPU in the 8,640 table points and 4,986 s in the 960 check points |
+
+### The check on the 4x4 index (run BL)
+
+Every setup and hold table of the six cells at every corner, bisected at data and clock slews of 40 and 160 ps (the geometric middles of the middle and the last interval of 5, 20, 80 and 320 ps) and compared with the table read bilinearly. The bound is 5% of the bisection or 2 ps, whichever is larger. The worst is the point farthest outside its bound.
+
+| corner | points | outside the bound at (40, 40), (40, 160), (160, 40), (160, 160) | worst error (bound) | at | median of the errors' size |
+|---|---|---|---|---|---|
+| `tt_0p70v_25c` | 192 | 28: 0, 18, 1, 9 | -3.47 ps (2.00 ps) | DFFLQNx2 D `hold_falling` `rise_constraint` at (160, 160), 30.28 ps read against 33.75 ps bisected | 0.80 ps |
+| `ss_0p63v_m40c` | 192 | 43: 0, 22, 17, 4 | +4.00 ps (2.00 ps) | DHLx1 D `setup_falling` `rise_constraint` at (40, 160), -32.01 ps against -36.01 ps | 1.33 ps |
+| `ss_0p63v_125c` | 192 | 40: 0, 20, 11, 9 | -4.33 ps (2.00 ps) | DFFLQNx2 D `hold_falling` `rise_constraint` at (160, 160), 35.53 ps against 39.87 ps | 1.00 ps |
+| `ff_0p77v_125c` | 192 | 19: 0, 9, 0, 10 | +4.31 ps (2.95 ps) | ICGx2 ENA `hold_rising` `rise_constraint` at (160, 160), -54.76 ps against -59.06 ps | 0.64 ps |
+| `tt_0p50v_25c` | 192 | 54: 3, 29, 13, 9 | +7.24 ps (3.07 ps) | DHLx1 D `setup_falling` `fall_constraint` at (160, 160), 68.55 ps against 61.31 ps | 1.71 ps |
+
+184 of the 960 points lay outside the bound, every one of them but three with a slew of 160 ps, in the last interval of one axis or both. The three at (40, 40) lay at `tt_0p50v_25c` (DHLx1 D setup, fall, +2.91 ps; DFFHQNx1 D hold, fall, +2.48 ps; DLLx2 D setup, rise, +2.33 ps). The points of the issue's table came out the same (for example ICGx2 ENA setup, rise, at `tt_0p70v_25c`: 91.60 ps read against 97.19 ps bisected).
+
+### Grid study (run BM)
+
+`python scripts/grid_study.py` bisects tables on a dense grid of data and clock slews (20, 40, 56.6, 80, 160, 226.3 and 320 ps, each row carried on from the point before as the table rows are) and reads each candidate index, made of those values, at its own check points. Of the eight tables that run BL found farthest outside the bound, at 32 check points per index:
+
+| index (ps) | points outside the bound | farthest (error, bound) |
+|---|---|---|
+| 5, 20, 80, 320 | 15 of 32 | DHLx1 D setup, fall, `tt_0p50v_25c`, at (160, 160): +7.24 ps (3.07 ps) |
+| 5, 20, 80, 160, 320 | 3 of 32 | the three points at (40, 40) of run BL, +2.91, +2.48 and +2.33 ps (2.00 ps) |
+| 5, 20, 40, 80, 160, 320 | 0 of 32 | DHLx1 D setup, fall, `tt_0p50v_25c`, at (226.3, 226.3): +2.35 ps (3.52 ps); SDFHx1 SE hold, rise, with D high and SI low, `tt_0p50v_25c`, at (56.6, 226.3): -1.55 ps (2.40 ps) |
+
+The tables are DHLx1 D setup, fall, and DLLx2 D setup, rise, DFFHQNx1 D hold, fall, and SDFHx1 D hold, fall (SE and SI low) and SE hold, rise (D high, SI low), all at `tt_0p50v_25c`; DFFLQNx2 D hold, rise, at `ss_0p63v_125c`; ICGx2 ENA hold, rise, at `ff_0p77v_125c`; and DHLx1 D setup, rise, at `ss_0p63v_m40c`. Its values at the grid points of the 4x4 index came out the same as the committed tables, and its dense values are in `reports/grid_study.csv`. A dense row starts at 20 ps where the check's own row starts at 56.6 ps, so a dense value can differ from the check's by one final bracket of its bisection (0.5 ps, scaled with the corner).
+
+### The remade tables (run BN)
+
+`rewrite --constraints` ran every setup and hold row of the 30 units on the 6x6 index, with the check's rows, in one pool. Its first pass stopped after the pool, when it wrote the second unit (a name reused in the command, mended before the second pass); the second pass took every result from the first pass's cache (no ngspice run) and wrote the 30 units. Each kept its delays, capacitance and critical charge, and its manifest names every deck. A constraint point took 10.84 runs.
+
+Against the committed 4x4 tables, all 3,824 values at the old grid points came out the same: the rows start as before, and the bracket's trial offsets did not move. The 16 values of SDFHx1's `SE_D1_SI0_setup_rising_fall_constraint` at `ss_0p63v_m40c` have no new twin, because that table is now left out (below).
+
+| corner | check points | worst error (bound) | at | median of the errors' size | outside | not found | ngspice CPU, tables and check |
+|---|---|---|---|---|---|---|---|
+| `tt_0p70v_25c` | 192 | +1.33 ps (2.00 ps) | DHLx1 D `setup_falling` `fall_constraint` at (226.3, 226.3), 25.08 ps read against 23.75 ps bisected | 0.28 ps | 0 | 0 | 9,592 s and 1,296 s |
+| `ss_0p63v_m40c` | 192 | +1.42 ps (2.00 ps) | SDFHx1 SE `setup_rising` `rise_constraint` with D high and SI low at (56.6, 226.3), -11.87 ps against -13.29 ps | 0.46 ps | 0 | 1 | 8,918 s and 1,013 s |
+| `ss_0p63v_125c` | 192 | -1.24 ps (2.00 ps) | DHLx1 D `hold_falling` `rise_constraint` at (56.6, 226.3), 37.77 ps against 39.01 ps | 0.33 ps | 0 | 0 | 8,025 s and 898 s |
+| `ff_0p77v_125c` | 192 | +1.27 ps (2.88 ps) | ICGx2 ENA `hold_rising` `rise_constraint` at (56.6, 226.3), -56.23 ps against -57.50 ps | 0.23 ps | 0 | 0 | 6,933 s and 809 s |
+| `tt_0p50v_25c` | 192 | +1.66 ps (2.00 ps) | SDFHx1 SE `setup_rising` `rise_constraint` with D high and SI low at (56.6, 226.3), -7.77 ps against -9.43 ps | 0.63 ps | 0 | 0 | 8,141 s and 969 s |
+
+`signoff run signoff/ocf.toml --only reference` on the libraries merged from the remade units reports the median difference of the constraints from the kit's tables at `tt_0p70v_25c` as 13.45% (14.68% in run L), which it does not judge, and that of the delays and slews as 3.42% (25% allowed), which the remake did not touch.
+
+The point not found is SDFHx1's SE setup of the falling edge with D high and SI low at `ss_0p63v_m40c`, at (226.3, 226.3): one trial of its bisection, at 107.596 ps, stopped with "Timestep too small" on node `n_m0_g`. It is the row that crawled at that corner in run W. The table is left out of the library and stands in `signoff/pending` with the message; the other 23 tables of the unit are written. The rows of every point are in `reports/between_<corner>.csv`.
+
 ## Figures
 
 | figure | value | bound | run |
@@ -877,7 +929,7 @@ The unit was written whole, with no miss, so `build/corner/pending` holds its he
 | worst delay and slew error at `ff_0p77v_125c` | -0.92% (-0.65 ps), DFFHQNx1 falling; -1.25% (-0.33 ps), DFFHQNx1 falling; both between grid points (before: -0.89% and -1.08%) | 5% or 2 ps | L (before: E and H) |
 | worst delay and slew error at `tt_0p50v_25c` | -0.61% (-1.62 ps), DFFLQNx2 falling; -1.12% (-0.86 ps), DFFLQNx2 falling; both between grid points (before: -0.59% and -1.22%) | 5% or 2 ps | L (before: E and H) |
 | kit median at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_plain_pct`) | 3.85% (before: 3.80%) | 25% | L (before: E and H) |
-| kit median of constraints at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_constraints_pct`) | 14.68% (before: 15.56%) | none, signoff reports it without judging it | L (before: H) |
+| kit median of constraints at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_constraints_pct`) | 13.45% on the 6x6 index (14.68% on the 4x4 index in run L, 15.56% in run H) | none, signoff reports it without judging it | BN (before: L and H) |
 | signoff's setup and hold items, one grid point per table | 36 of 36 pass: the cell works just past each written value and is disturbed about 30% short of it (DFFLQNx2 at `ss_0p63v_m40c` is not simulated, see below) | | H and L |
 | push-out check, 8 tables of the sample units at data slew 20 ps and clock slew 80 ps | every table within its bound at the written value (closest: DFFHQNx1 setup of the falling data edge, 74.44 ps against 74.56 ps; in run H DFFLQNx2 setup of the falling edge, 87.52 ps against 87.95 ps) and outside it or not captured 1 ps short | 1.1 times the delay table | L (and H) |
 | planted fault, DFFLQNx2 written as a rising-edge flop | caught by signoff's logic item of DFFLQNx2 at `tt_0p70v_25c` (54 of 153 steps differ) | | H and L |
@@ -899,7 +951,9 @@ DFFLQNx2's setup and hold at that corner are held by the tightness check of `pyt
 
 ## Grid points
 
-No grid point was added. Every item of signoff's arcs check between grid points passed at every corner where signoff could simulate (worst 1.52% in run E), so the 7x7 index of the kit is kept.
+No grid point was added to the delay and slew tables. Every item of signoff's arcs check between grid points passed at every corner where signoff could simulate (worst 1.52% in run E), so the 7x7 index of the kit is kept.
+
+The setup and hold tables gained 40 and 160 ps on both axes, from 5, 20, 80 and 320 ps to 5, 20, 40, 80, 160 and 320 ps, because the check between grid points needs them: on the 4x4 index 184 of its 960 points lay outside the bound at every corner (run BL), with 160 ps alone three points at 40 ps still did (run BM), and with both every check point of the remade tables lies within it but one, which ngspice could not run (run BN).
 
 ## Not measured yet
 
