@@ -145,27 +145,12 @@ def test_rewrite_without_a_committed_unit_fails(tmp_path, capsys):
     assert not (tmp_path / "build" / "lib").exists()
 
 
-def test_rewrite_with_charge_refuses_stale_timing(tmp_path, capsys):
-    # a committed unit whose clock-to-output deck hash is not the current one keeps no new charge
-    print("a manifest with one timing deck changed, before any strike runs")
-    committed = tmp_path / "lib" / "tt_0p70v_25c"
-    committed.mkdir(parents=True)
-    source = Path(__file__).resolve().parent.parent / "lib" / "tt_0p70v_25c" / "DFFHQNx1_ASAP7_75t_R.lib"
-    (committed / source.name).write_text(source.read_text())
-    manifest = json.loads(source.with_name(source.stem + ".inputs.json").read_text())
-    name = next(deck for deck in manifest["decks"] if "/clk2q/" in deck)
-    manifest["decks"][name] = "0" * 64
-    (committed / (source.stem + ".inputs.json")).write_text(json.dumps(manifest))
-    code = main(["--build", str(tmp_path / "build"), "rewrite", "--charge", "--corner", "tt_0p70v_25c",
-                 "--cell", "DFFHQNx1_ASAP7_75t_R", "--committed", str(tmp_path / "lib")])
-    assert code == 2
-    error = capsys.readouterr().err
-    assert "its timing is not that of the current decks" in error and name in error
-    assert not (tmp_path / "build" / "cache").exists()
-
-
-def test_rewrite_with_constraints_refuses_stale_timing_and_runs_no_constraint_row(tmp_path, capsys, monkeypatch):
-    # the same stale clock-to-output deck keeps no new setup and hold either, refused before any simulation
+@pytest.mark.parametrize("option, says", [
+    ("--charge", "its timing is not that of the current decks"),
+    ("--constraints", "its delays and capacitance are not those of the current decks")])
+def test_rewrite_refuses_stale_timing_before_any_simulation(tmp_path, capsys, monkeypatch, option, says):
+    # a committed unit whose clock-to-output deck hash is not the current one keeps no new charge, and no new setup
+    # and hold either
     committed = tmp_path / "lib" / "tt_0p70v_25c"
     committed.mkdir(parents=True)
     source = Path(__file__).resolve().parent.parent / "lib" / "tt_0p70v_25c" / "DFFHQNx1_ASAP7_75t_R.lib"
@@ -176,11 +161,12 @@ def test_rewrite_with_constraints_refuses_stale_timing_and_runs_no_constraint_ro
     (committed / (source.stem + ".inputs.json")).write_text(json.dumps(manifest))
     from ocf import characterise
     monkeypatch.setattr(characterise, "constraint_units", lambda *args: pytest.fail("a constraint row ran"))
-    code = main(["--build", str(tmp_path / "build"), "rewrite", "--constraints", "--corner", "tt_0p70v_25c",
+    monkeypatch.setattr(characterise, "charge_units", lambda *args: pytest.fail("a strike ran"))
+    code = main(["--build", str(tmp_path / "build"), "rewrite", option, "--corner", "tt_0p70v_25c",
                  "--cell", "DFFHQNx1_ASAP7_75t_R", "--committed", str(tmp_path / "lib"), "--workers", "2"])
     assert code == 2
     error = capsys.readouterr().err
-    assert "its delays and capacitance are not those of the current decks" in error and name in error
+    assert says in error and name in error
     assert not (tmp_path / "build" / "lib").exists() and not (tmp_path / "build" / "cache").exists()
 
 

@@ -210,6 +210,10 @@ Two further levers were measured and not adopted.
 
 A constraint trial is therefore not five times cheaper at every corner. At the typical and fast corners the 2 ps step of run G already cost about 1 s per trial, and what remains is ngspice's start-up and the four edges of the trial (the write pulse, the data and clock ramps and the output), which the step control resolves finely. At the slow and low-supply corners the long settle windows dominated the 2 ps runs, and there the trial is 2.5 to 6 times cheaper.
 
+## CI on 2 cores (run BP)
+
+`env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone of commit 6b8220b (setup and hold on the 6x6 index with the check between grid points), with run BO on cores 2 to 7 for its first 20 minutes. It exited 0, and `make check` took 1934 s (32 min 14 s): tests 320 s, sample 575 s (DFFHQNx1 at `tt_0p70v_25c`, its 160 constraint points and 16 check points among them), stale 315 s, push-out 7 and 150 s, the check between grid points of ICGx2 and DHLx1 109 s (48 points of 12 tables, none outside the bound, worst +1.33 ps against 2.00 ps), mapping 8 s, paths 49 s, playback and claims 94 s (440 jobs, none failed), window check 11 s, signoff 268 s (SIGNOFF OPEN: lock, rebuilt, liberty, reference and faults passed, and logic and arcs failed only on the `tool:` rows at `ss_0p63v_m40c`).
+
 ## CI on 2 cores (run BJ)
 
 `env HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` in a fresh clone of commit 22f0762 (the window profiles and a corner of your own), with nothing else running on those cores. It exited 0, and `make check` took 1801 s (30 min 1 s): tests 334 s, sample 429 s (DFFHQNx1 at `tt_0p70v_25c` with its twelve window profiles, 327 points, whose rebuilt window rows matched the committed ones with no difference), stale 330 s (30 units, 30 spot-checked), push-out 8 and 167 s, mapping 5 s, paths 60 s, playback and claims 101 s (440 jobs, none failed), window check 12 s (7 profiles struck, none failed), signoff 323 s (SIGNOFF OPEN, only the `tool:` rows open).
@@ -865,13 +869,14 @@ In run BI the direct strikes passed at every profile struck: at `tt_0p70v_25c` D
 
 The unit was written whole, with no miss, so `build/corner/pending` holds its header alone. Playback and the claim tests passed in all 16 jobs, and the unseen points at 15, 25 and 50 ps gave a worst error of +1.16% and a median of 0.14% over 24 points. `git status` in the clone showed no change after the run. The progress lines gave the time elapsed and an estimate of the time left from the second deck on, and the last line where the files are.
 
-## Setup and hold between grid points (runs BL to BN)
+## Setup and hold between grid points (runs BL to BO)
 
 | run | command | source | cores | wall time | CPU time |
 |---|---|---|---|---|---|
 | BL | `python -m ocf --build build/between_old between --corner tt_0p70v_25c --workers 8`, then the same for the four product corners | this change's check (an earlier form of its command, with the same row jobs) on the committed 4x4 libraries of commit 89fb660 | 8 | 2 min 23 s and 7 min 57 s | 17 min 23 s and 60 min 30 s user |
 | BM | `python scripts/grid_study.py --workers 8` on the eight tables below | this change before the index changed | 8 | 3 min 33 s | 25 min 41 s user |
 | BN | `taskset -c 1-7 python -m ocf --build build/rebuild rewrite --constraints --corner <all five> --cell <all six> --workers 7`, then `misses --write` and `publish` of every corner | this change as committed | 7, and 8 for the second pass | 112 min 53 s, then 17 s | 766 min 57 s user; 41,608 s of ngspice CPU in the 8,640 table points and 4,986 s in the 960 check points |
+| BO | with SDFHx1's `options` at `ss_0p63v_m40c` set to `abstol=1e-10` in a copy of `cells.toml`, `taskset -c 2-7 python -m ocf --build build/sdfh_m40c characterise --corner ss_0p63v_m40c --cell SDFHx1_ASAP7_75t_R --workers 6` | this change, but for that option | 6 | 21 min 14 s | 7,364 s of ngspice CPU (not kept) |
 
 ### The check on the 4x4 index (run BL)
 
@@ -915,7 +920,7 @@ Against the committed 4x4 tables, all 3,824 values at the old grid points came o
 
 `signoff run signoff/ocf.toml --only reference` on the libraries merged from the remade units reports the median difference of the constraints from the kit's tables at `tt_0p70v_25c` as 13.45% (14.68% in run L), which it does not judge, and that of the delays and slews as 3.42% (25% allowed), which the remake did not touch.
 
-The point not found is SDFHx1's SE setup of the falling edge with D high and SI low at `ss_0p63v_m40c`, at (226.3, 226.3): one trial of its bisection, at 107.596 ps, stopped with "Timestep too small" on node `n_m0_g`. It is the row that crawled at that corner in run W. The table is left out of the library and stands in `signoff/pending` with the message; the other 23 tables of the unit are written. The rows of every point are in `reports/between_<corner>.csv`.
+The point not found is SDFHx1's SE setup of the falling edge with D high and SI low at `ss_0p63v_m40c`, at (226.3, 226.3): one trial of its bisection, at 107.596 ps, stopped with "Timestep too small" on node `n_m0_g`. It is the row that crawled at that corner in run W. The table is left out of the library and stands in `signoff/pending` with the message; the other 23 tables of the unit are written. With the cell's `abstol` at 1e-10 there instead, which run AS had found as good as 1e-11 on its trials, the whole unit made again (run BO) lost two tables: trials of SE's setup and hold of the falling edge with D high and SI low at data slew 320 ps stopped the same way on the same node. The cell therefore keeps 1e-11. The rows of every point are in `reports/between_<corner>.csv`.
 
 ## Figures
 
@@ -933,7 +938,7 @@ The point not found is SDFHx1's SE setup of the falling edge with D high and SI 
 | signoff's setup and hold items, one grid point per table | 36 of 36 pass: the cell works just past each written value and is disturbed about 30% short of it (DFFLQNx2 at `ss_0p63v_m40c` is not simulated, see below) | | H and L |
 | push-out check, 8 tables of the sample units at data slew 20 ps and clock slew 80 ps | every table within its bound at the written value (closest: DFFHQNx1 setup of the falling data edge, 74.44 ps against 74.56 ps; in run H DFFLQNx2 setup of the falling edge, 87.52 ps against 87.95 ps) and outside it or not captured 1 ps short | 1.1 times the delay table | L (and H) |
 | planted fault, DFFLQNx2 written as a rising-edge flop | caught by signoff's logic item of DFFLQNx2 at `tt_0p70v_25c` (54 of 153 steps differ) | | H and L |
-| CI wall time on 2 cores | 28 min 37 s (before: 36 min 25 s in run H) | 60 min | L |
+| CI wall time on 2 cores | 32 min 14 s (28 min 37 s in run L, 36 min 25 s in run H) | 60 min | BP (before: L and H) |
 | peak memory of one 49-point clock-to-output deck (DFFHQNx1, every slew and load of the index) | 76 MB | | C |
 | `signoff run`, whole | SIGNOFF OPEN. liberty (50 items), reference, rebuilt and faults pass, logic passes 9 of 10 items and arcs 126 of 127, and the two open items are DFFLQNx2 at `ss_0p63v_m40c` (see below). The lock check is N/A in a clone, which has no `../shared` | | H and L |
 
