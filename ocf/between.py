@@ -85,9 +85,8 @@ def rows(cell, corner, tables, results):
                    "data_slew_ps": point["data_slew_ps"], "clock_slew_ps": point["clock_slew_ps"],
                    "table_ps": None, "direct_ps": point["value_ps"], "error_ps": None, "bound_ps": None,
                    "within": None, "status": point["status"], "reason": point["reason"]}
-            if point["data_slew_ps"] is not None and point["clock_slew_ps"] is not None:
-                row["table_ps"] = liberty.interpolate(found["data_slews"], found["clock_slews"], found["values"],
-                                                      point["data_slew_ps"], point["clock_slew_ps"])
+            row["table_ps"] = liberty.interpolate(found["data_slews"], found["clock_slews"], found["values"],
+                                                  point["data_slew_ps"], point["clock_slew_ps"])
             if point["status"] == "found" and point["value_ps"] is not None:
                 row["error_ps"], row["bound_ps"], row["within"] = judge(row["table_ps"], point["value_ps"])
             out.append(row)
@@ -98,18 +97,18 @@ def _at(row):
     return f"data slew {row['data_slew_ps']:g} ps, clock slew {row['clock_slew_ps']:g} ps"
 
 
-def points_per_table(index):
-    """The check points of one table of the index, data slews by clock slews."""
-    return len(check_slews(index)) ** 2
+def points_per_table(table):
+    """The check points of one written table, data slews by clock slews."""
+    return len(check_slews(table["data_slews"])) * len(check_slews(table["clock_slews"]))
 
 
-def misses(found_rows, tables=None):
+def misses(found_rows, tables):
     """The reason of every table with a point outside the bound or not found, by label: its worst point. Every
-    table of tables, by label with its index, must have all its check points in the rows."""
+    written table of tables, by label with its indexes, must have all its check points in the rows."""
     out = {}
-    for label, found in (tables or {}).items():
+    for label, found in tables.items():
         count = sum(1 for row in found_rows if row["table"] == label)
-        expected = points_per_table(found["data_slews"])
+        expected = points_per_table(found)
         if count != expected:
             out[label] = f"between grid points: {count} of its {expected} check points were run"
     for label in dict.fromkeys(row["table"] for row in found_rows):

@@ -7,8 +7,8 @@ import shutil
 import sys
 from pathlib import Path
 
-from ocf import (between, characterise, compare, constraints, deck, kit, liberty, manifests, mapping, misses, playback, pool, pushout,
-                 qcrit, report, specs, stale, strike, timing, window)
+from ocf import (between, characterise, compare, constraints, deck, kit, liberty, manifests, mapping, misses,
+                 playback, pool, pushout, qcrit, report, specs, stale, strike, timing, window)
 from ocf import paths as timed_paths
 
 
@@ -280,8 +280,7 @@ def cmd_publish(args):
         if path is None or between_path.is_file():
             rows = between.read_rows(between_path) if path is not None else []
             if rows or committed_rows.is_file():
-                between.replace_cell_rows(committed_rows, cell, [{key: row[key] for key in between.COLUMNS}
-                                                                  for row in rows], characterise.GENERATOR)
+                between.replace_cell_rows(committed_rows, cell, rows, characterise.GENERATOR)
         if path is None:
             lib_path.unlink(missing_ok=True)
             manifests.manifest_path(lib_path).unlink(missing_ok=True)
@@ -299,9 +298,9 @@ def cmd_publish(args):
 STRIKE_KINDS = ("qcrit", "timestep", "window")
 
 
-def _check_kept_current(cell, corner, build, committed, redone, strikes=None, snapshots=None):
+def _check_kept_current(cell, corner, build, committed, redone, kept, strikes=None, snapshots=None):
     """Refuse to write new values of the deck kinds redone beside committed values whose decks or inputs have
-    changed."""
+    changed; kept names those values in the message."""
     header_path = liberty.shipped_seq_library(corner.process)
     decks = characterise.unit_decks(cell, corner, build, strikes, snapshots)[2]
     kept_decks = [deck for deck in decks if characterise.deck_kind(deck.name) not in redone]
@@ -317,12 +316,6 @@ def _check_kept_current(cell, corner, build, committed, redone, strikes=None, sn
     problems = stale.manifest_differences(kept_part(stale.read_manifest(manifests.manifest_path(committed))),
                                           kept_part(current))
     if problems:
-        if "constraint" in redone and "qcrit" in redone:
-            kept = "delays and capacitance are not those"
-        elif "qcrit" in redone:
-            kept = "timing is not that"
-        else:
-            kept = "timing and critical charge are not those"
         raise stale.StaleError(f"{committed}: its {kept} of the current decks, so characterise the unit whole "
                                f"({problems[0]})")
 
@@ -346,17 +339,18 @@ def cmd_rewrite(args):
         # the timing first, which needs no simulation, then the critical charge on the snapshots of its decks
         for cell, corner in units:
             _check_kept_current(cell, corner, build, Path(args.committed, corner.name, f"{cell.name}.lib"),
-                                ("constraint", "between") + STRIKE_KINDS)
+                                ("constraint", "between") + STRIKE_KINDS, "delays and capacitance are not those")
         snapshots = characterise.snapshots_of(units, build, _workers(args.workers), strikes)
         for cell, corner in units:
             _check_kept_current(cell, corner, build, Path(args.committed, corner.name, f"{cell.name}.lib"),
-                                ("constraint", "between"), strikes, snapshots)
+                                ("constraint", "between"), "timing and critical charge are not those", strikes,
+                                snapshots)
         constrained = characterise.constraint_units(units, build, _workers(args.workers))
     if args.charge:
         strikes = specs.read_strikes(args.strikes, cells)
         for cell, corner in units:
             _check_kept_current(cell, corner, build, Path(args.committed, corner.name, f"{cell.name}.lib"),
-                                STRIKE_KINDS)
+                                STRIKE_KINDS, "timing is not that")
         try:
             snapshots, found = characterise.charge_units(units, build, _workers(args.workers), strikes)
             for cell, corner, charge, grouped, figures in found:
@@ -435,9 +429,6 @@ def cmd_between(args):
                 planned.append((cell, corner, tables, between.decks(cell, corner, netlist, thresholds, set(tables),
                                                                    data)))
     decks = [deck for *_, unit_decks in planned for deck in unit_decks]
-    if not decks:
-        print("between: no setup or hold table to check", file=sys.stderr)
-        return 1
     results = pool.run(decks, workers=_workers(args.workers), cache_dir=build / "cache", run_root=build / "runs")
     found = []
     missed = 0
@@ -755,6 +746,7 @@ def main(argv=None):
         return args.func(args)
     except (specs.SpecError, liberty.LibertyError, misses.MissesError, report.ReportError,
             kit.KitError, deck.DeckError, stale.StaleError, manifests.ManifestError, pushout.PushoutError,
-            compare.CompareError, playback.PlaybackError, between.BetweenError, window.WindowError, strike.IntegrityError, OSError) as err:
+            compare.CompareError, playback.PlaybackError, between.BetweenError, window.WindowError,
+            strike.IntegrityError, OSError) as err:
         print(f"ocf: error: {err}", file=sys.stderr)
         return 2

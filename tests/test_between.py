@@ -88,14 +88,19 @@ def test_rows_read_the_table_bilinearly_off_the_grid_in_both_axes_and_the_last_i
 
 def test_a_failed_row_or_an_open_point_gives_rows_without_an_error_and_a_miss():
     tables = {SETUP_RISE.label(DFFH): written(), HOLD_FALL.label(DFFH): written()}
+    # each table's other row, at clock slew 10 ps, finds the table's own values
+    table = written()
+    exact = [(d, liberty.interpolate(table["data_slews"], table["clock_slews"], table["values"], d, 10.0), "found", "")
+             for d in (10.0, 40.0)]
     results = [row_result(SETUP_RISE, 50.0, [], error="ngspice stopped the run at its limit\nmore"),
-               row_result(HOLD_FALL, 50.0, [(40.0, None, "open", "all 13 trials low"), (10.0, 4.0, "found", "")])]
+               row_result(HOLD_FALL, 50.0, [(40.0, None, "open", "all 13 trials low"), (10.0, 4.0, "found", "")]),
+               row_result(SETUP_RISE, 10.0, exact), row_result(HOLD_FALL, 10.0, exact)]
     rows = between.rows(DFFH, CORNER, tables, results)
     # the failed job stood for both data slews of its row, so it gives two rows, read at their points
-    assert [row["within"] for row in rows] == [None, None, None, True]
+    assert [row["within"] for row in rows] == [None, None, None, True, True, True, True, True]
     assert [(row["data_slew_ps"], row["clock_slew_ps"]) for row in rows[:2]] == [(10.0, 50.0), (40.0, 50.0)]
     assert rows[1]["table_ps"] == pytest.approx(41 / 3) and rows[0]["status"] == "error"
-    missed = between.misses(rows)
+    missed = between.misses(rows, tables)
     assert set(missed) == {"D_setup_rising_rise_constraint", "D_hold_rising_fall_constraint"}
     assert "ngspice stopped the run at its limit" in missed["D_setup_rising_rise_constraint"]
     assert "not found at data slew 40 ps, clock slew 50 ps (open, all 13 trials low)" in missed[
@@ -107,7 +112,7 @@ def test_a_written_table_with_fewer_check_points_than_its_index_gives_is_a_miss(
     whole = [row_result(SETUP_RISE, clock, [(10.0, 4.0, "found", ""), (40.0, 20.0, "found", "")])
              for clock in (10.0, 40.0)]
     rows = between.rows(DFFH, CORNER, tables, whole + whole[:1])
-    assert between.points_per_table(written()["data_slews"]) == 4
+    assert between.points_per_table(written()) == 4
     missed = between.misses(rows, tables)
     # the hold table has no row at all, the setup table one row too many
     assert missed[HOLD_FALL.label(DFFH)] == "between grid points: 0 of its 4 check points were run"
@@ -147,8 +152,9 @@ def test_worst_is_the_farthest_outside_its_bound_in_both_orders(order):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_misses_name_the_worst_point_of_each_table_in_both_orders(order):
-    rows = [judged("A", "t1", -2.5), judged("A", "t1", 3.5), judged("A", "t2", 1.0)][::order]
-    missed = between.misses(rows)
+    rows = ([judged("A", "t1", -2.5), judged("A", "t1", 3.5), judged("A", "t2", 1.0)]
+            + [judged("A", "t1", 0.0)] * 2 + [judged("A", "t2", 0.0)] * 3)[::order]
+    missed = between.misses(rows, {"t1": written(), "t2": written()})
     assert list(missed) == ["t1"]
     assert "error +3.50 ps, bound 2.00 ps" in missed["t1"] and "reads 13.50 ps" in missed["t1"]
     assert "bisection 10.00 ps" in missed["t1"]
