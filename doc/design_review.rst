@@ -2083,3 +2083,9 @@ Setup and hold between grid points
      - Index gains 40 and 160 ps; every unit checks its tables between
        them.
      - ``ocf/between.py``; runs BL to BN.
+   * - I2. A stopped trial left a table out
+     - SDFHx1 SE setup, fall, D high, SI low, ``ss_0p63v_m40c``, (226.3,
+       226.3) ps: "Timestep too small" at 107.596 ps.
+     - Minor
+     - A trial so stopped runs once more under Gear's rule.
+     - ``tests/test_constraints.py``; run BQ.

@@ -418,20 +418,24 @@ def checked_constraints(cell, corner, grouped, build):
 
 
 def constraint_figures(results):
-    """Trials and ngspice CPU time of the constraint rows, with the runs per point."""
+    """Trials and ngspice CPU time of the constraint rows, with the runs per point and the trials run again with
+    Gear's integration."""
     done = [r for r in results if not r.error]
     runs = sum(r.values["runs"] for r in done)
     points = sum(len(r.values["points"]) for r in done)
     return {"points": points, "runs": runs, "runs_per_point": round(runs / points, 2) if points else None,
+            "retries": sum(r.values["retries"] for r in done),
             "cpu_s": round(sum(r.values["cpu_s"] + _deck_cpu(r) for r in done), 1)}
 
 
 def between_figures(rows, results):
-    """Points of the constraint check between grid points, those outside or not found, the worst, and the CPU."""
+    """Points of the constraint check between grid points, those outside or not found, the worst, the CPU and the
+    trials run again with Gear's integration."""
     figures = between.summary(rows)
     mine = next(iter(figures.values()), {"points": 0, "worst": None, "median_ps": None, "outside": 0,
                                          "not found": 0})
-    return {**mine, "cpu_s": constraint_figures(results)["cpu_s"]}
+    run = constraint_figures(results)
+    return {**mine, "cpu_s": run["cpu_s"], "retries": run["retries"]}
 
 
 def _deck_cpu(result):

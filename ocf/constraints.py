@@ -1,5 +1,6 @@
 """Setup and hold"""
 
+import re
 from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
@@ -27,6 +28,11 @@ TRUNCATION_TOLERANCE = 1
 BRACKET_LIMIT = 12
 BISECT_LIMIT = 10
 TRIAL_KEYS = ("EARLY", "LATE", "STOP")
+# a trial that ngspice stops with its time step too small runs once more with Gear's integration in place of the
+# trapezoidal rule; the pool lets its own first run of a row through to that rule with these two lines
+RETRY_OPTIONS = "method=gear"
+RETRIED_ERRORS = (r"(?i)\bdoAnalyses:.*\btimestep too small\b", r"(?i)^\s*tran simulation\(s\) aborted\s*$")
+TIMESTEP_TOO_SMALL = re.compile(RETRIED_ERRORS[0])
 RULE = (f"push-out {PUSH_OUT:g}, hold glitch {GLITCH_FRACTION:g} of VDD, final level within {FINAL_FRACTION:g} "
         f"of VDD, hold early edge a settle window before the late one")
 CONSTRAINTS_MODULES = (str(Path(__file__).resolve()), str(Path(bisect.__file__).resolve()),
@@ -187,6 +193,14 @@ class Bench:
         })
 
 
+def retry_text(text):
+    """A trial deck with Gear's integration, for the run again of a trial that ngspice stopped with its time step
+    too small."""
+    title, _, rest = text.partition("\n")
+    return (f"{title}\n* run again: ngspice stopped this trial with its time step too small under the trapezoidal "
+            f"rule\n.options {RETRY_OPTIONS}\n{rest}")
+
+
 def trial_text(template, bench, early, late=None):
     # a missing late edge is placed a second after the stop, outside the run, and tran
     # takes its stop with six digits, so the run goes on 1 ps past the stop
@@ -245,28 +259,46 @@ class Trials:
         self.thresholds = thresholds
         self.cpu_s = 0.0
         self.runs = 0
+        self.retries = 0
         self.reference_ps = None
 
-    def run(self, early, late=None, reference_ps=None, text=None):
-        bench, th = self.bench, self.thresholds
-        returncode = 0
-        if text is None:
-            text, times = trial_text(self.template, bench, early, late)
-            (self.run_dir / "constraint.raw").unlink(missing_ok=True)
-            (self.run_dir / "deck.sp").write_text(text)
-            returncode, cpu_s, _ = pool._simulate(self.run_dir)
-            self.cpu_s += cpu_s
-            if returncode < 0:
-                # a run stopped by a signal says nothing of the point, so the whole row fails and is not cached
-                raise Stopped(f"trial at {early:g}/{late} ps: ngspice stopped by signal {-returncode}")
-        else:
-            times = bench.times(early, late)
-        self.runs += 1
+    def _simulate(self, text, early, late):
+        (self.run_dir / "constraint.raw").unlink(missing_ok=True)
+        (self.run_dir / "deck.sp").write_text(text)
+        returncode, cpu_s, _ = pool._simulate(self.run_dir)
+        self.cpu_s += cpu_s
+        if returncode < 0:
+            # a run stopped by a signal says nothing of the point, so the whole row fails and is not cached
+            raise Stopped(f"trial at {early:g}/{late} ps: ngspice stopped by signal {-returncode}")
+        return returncode
+
+    def _problem(self, returncode, early, late):
+        """What went wrong in the run in the folder, or None, and whether ngspice stopped it with its time step
+        too small."""
         output = (self.run_dir / "ngspice.out").read_text(errors="replace").splitlines()
         problem = pool._failure(output, returncode, ())
         if problem and pool.limit_reached(output):
             # a run stopped at the time-point limit says nothing of the point either
             raise Stopped(f"trial at {early:g}/{late} ps: {problem}")
+        return problem, bool(problem) and any(TIMESTEP_TOO_SMALL.search(line) for line in output)
+
+    def run(self, early, late=None, reference_ps=None, text=None):
+        """One trial's verdict; text is the deck that the pool has run already in the folder, where it is that
+        trial's."""
+        bench, th = self.bench, self.thresholds
+        if text is None:
+            text, times = trial_text(self.template, bench, early, late)
+            returncode = self._simulate(text, early, late)
+        else:
+            times = bench.times(early, late)
+            returncode = 0
+        self.runs += 1
+        problem, too_small = self._problem(returncode, early, late)
+        if too_small:
+            self.retries += 1
+            returncode = self._simulate(retry_text(text), early, late)
+            problem, _ = self._problem(returncode, early, late)
+            problem = problem and f"{problem}, run again with {RETRY_OPTIONS}"
         if problem:
             raise MeasureError(f"trial at {early:g}/{late} ps: {problem}")
         plot, = read_raw(self.run_dir / "constraint.raw")
@@ -339,13 +371,15 @@ def row_deck(cell, corner, netlist, thresholds, table, clock_slew, data_slews=SL
     at = "" if load is None else f"_load{load:g}"
     return pool.Deck(name=f"{cell.name}/{corner.name}/constraint/{table.deck_label(cell)}_clock{clock_slew:g}{at}",
                      text=text, files=timing._deck_files(netlist, corner), measure=measure,
-                     measure_modules=CONSTRAINTS_MODULES, points=len(benches))
+                     measure_modules=CONSTRAINTS_MODULES, expected_errors=RETRIED_ERRORS,
+                     points=len(benches))
 
 
 def measure_row(run_dir, deck, *, benches, table, plan, start):
     results = []
     cpu_s = 0.0
     runs = 0
+    retries = 0
     for index, bench in enumerate(benches):
         trials = Trials(bench, bench.template(plan), run_dir, bench.thresholds)
         point = {"data_slew_ps": bench.data_slew_ps, "clock_slew_ps": bench.clock_slew_ps}
@@ -365,10 +399,12 @@ def measure_row(run_dir, deck, *, benches, table, plan, start):
             if outcome.found:
                 start = outcome.high
         point["runs"] = trials.runs
+        point["retries"] = trials.retries
         cpu_s += trials.cpu_s
         runs += trials.runs
+        retries += trials.retries
         results.append(point)
-    return {"points": results, "cpu_s": cpu_s, "runs": runs}
+    return {"points": results, "cpu_s": cpu_s, "runs": runs, "retries": retries}
 
 
 def rule(cell):
@@ -394,7 +430,8 @@ def tightness_deck(cell, corner, netlist, thresholds, written, data_slew, clock_
                       written=tuple(sorted(written.items())))
     return pool.Deck(name=f"{cell.name}/{corner.name}/constraint/tightness", text=text,
                      files=timing._deck_files(netlist, corner), measure=measure,
-                     measure_modules=CONSTRAINTS_MODULES, points=len(chosen))
+                     measure_modules=CONSTRAINTS_MODULES, expected_errors=RETRIED_ERRORS,
+                     points=len(chosen))
 
 
 def measure_tightness(run_dir, deck, *, benches, tables, plan, written):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ocf import constraints, qa, specs
+from ocf import characterise, constraints, deck, kit, liberty, pool, qa, specs, timing
 from ocf.constraints import Table, judge
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -209,6 +209,76 @@ def test_a_trial_stopped_at_the_time_point_limit_fails_the_row(monkeypatch, tmp_
         trials.run(30.0)
 
 
+TOO_SMALL = ("doAnalyses: TRAN:  Timestep too small; time = 1.95451e-09, timestep = 2.5e-23: trouble with node "
+             "\"x1.n_m0_g\"\n\ntran simulation(s) aborted\n")
+SINGULAR = "doAnalyses: TRAN:  Singular matrix\n\ntran simulation(s) aborted\n"
+
+
+def scripted_trials(monkeypatch, tmp_path, outputs):
+    """Trials whose ngspice runs print the outputs given in turn, with every run that finishes judged a pass;
+    the texts of the runs are kept."""
+    class Thresholds:
+        input_rise = input_fall = output_rise = output_fall = 50.0
+
+    texts = []
+
+    def simulate(run_dir):
+        texts.append((run_dir / "deck.sp").read_text())
+        (run_dir / "ngspice.out").write_text(outputs[len(texts) - 1])
+        return 0, 0.25, 0.0
+
+    monkeypatch.setattr(constraints.pool, "_simulate", simulate)
+    monkeypatch.setattr(constraints, "read_raw", lambda path: [{"time": None, "v(clk)": None, "v(out)": None}])
+    monkeypatch.setattr(constraints, "judge", lambda *args, **kwargs: constraints.Verdict(True, 42.0, ""))
+    bench = constraints.Bench(Cell("rise"), Corner(), Thresholds(), 20, 20, 1)
+    template = "* trial\n.options chgtol=1e-18 trtol=1\n* <<EARLY>> <<LATE>> <<STOP>>\n"
+    return constraints.Trials(bench, template, tmp_path, Thresholds()), texts
+
+
+def test_a_trial_stopped_with_its_time_step_too_small_runs_again_with_gear(monkeypatch, tmp_path):
+    trials, texts = scripted_trials(monkeypatch, tmp_path, [TOO_SMALL, "No. of Data Rows : 663\n"])
+    found = trials.run(30.0)
+    print(texts[1])
+    assert found.passed and found.delay_ps == 42.0
+    assert len(texts) == 2 and (trials.runs, trials.retries, trials.cpu_s) == (1, 1, 0.5)
+    assert "method" not in texts[0]
+    # the same trial, with Gear's integration set after the title and nothing else changed
+    title, comment, options, rest = texts[1].split("\n", 3)
+    assert (title, options) == ("* trial", ".options method=gear") and comment.startswith("* run again")
+    assert "\n".join((title, rest)) == texts[0]
+
+
+def test_a_trial_stopped_again_under_gear_is_an_error_of_its_point(monkeypatch, tmp_path):
+    trials, texts = scripted_trials(monkeypatch, tmp_path, [TOO_SMALL, TOO_SMALL, "unused"])
+    with pytest.raises(constraints.MeasureError, match="Timestep too small.*run again with method=gear"):
+        trials.run(30.0)
+    assert len(texts) == 2 and trials.retries == 1
+
+
+def test_a_trial_that_fails_otherwise_is_not_run_again(monkeypatch, tmp_path):
+    trials, texts = scripted_trials(monkeypatch, tmp_path, [SINGULAR, "unused"])
+    with pytest.raises(constraints.MeasureError, match="Singular matrix") as error:
+        trials.run(30.0)
+    assert len(texts) == 1 and trials.retries == 0 and "method=gear" not in str(error.value)
+
+
+def test_the_pools_own_run_stopped_with_its_time_step_too_small_runs_again(monkeypatch, tmp_path):
+    # the pool lets through a first run that stopped with its time step too small, and no other failure
+    for name in (constraints.RETRIED_ERRORS, ()):
+        print(name, constraints.pool._failure(TOO_SMALL.splitlines(), 0, name))
+    assert constraints.pool._failure(TOO_SMALL.splitlines(), 0, constraints.RETRIED_ERRORS) is None
+    assert constraints.pool._failure(TOO_SMALL.splitlines(), 0, ()) is not None
+    assert constraints.pool._failure(SINGULAR.splitlines(), 0, constraints.RETRIED_ERRORS) is not None
+    assert constraints.pool._failure(TOO_SMALL.splitlines(), 1, constraints.RETRIED_ERRORS) == "ngspice exited 1"
+
+    trials, texts = scripted_trials(monkeypatch, tmp_path, ["No. of Data Rows : 663\n"])
+    (tmp_path / "ngspice.out").write_text(TOO_SMALL)
+    found = trials.run(30.0, text="* trial\n* the pool's deck\n")
+    assert found.passed and trials.retries == 1 and trials.runs == 1
+    assert texts == ["* trial\n* run again: ngspice stopped this trial with its time step too small under the "
+                     "trapezoidal rule\n.options method=gear\n* the pool's deck\n"]
+
+
 # the scan flop, whose SE is measured twice
 
 SCAN, = [c for c in specs.read_cells(ROOT / "cells.toml") if c.name == "SDFHx1_ASAP7_75t_R"]
@@ -266,3 +336,40 @@ def test_scan_flop_deck_ties_the_held_pins_to_their_rails(pin, held, ports):
 
     # the measured pin rises in a setup rise trial, whatever the output does
     assert re.search(r" d0=0 d1=0\.7\b", text), text
+
+
+def test_the_scan_flops_stopped_trial_finishes_under_gear_as_under_a_tighter_trapezoidal_rule(tmp_path):
+    # SE's setup of the falling edge with D high and SI low at ss_0p63v_m40c, data and clock slews 226.3 ps: the
+    # trapezoidal trial at 107.596 ps stops with its time step too small, and the bisection gives 80 to 81 ps
+    corner, = [c for c in specs.read_corner_files([ROOT / "corners/reference.toml", ROOT / "corners/default.toml"])
+               if c.name == "ss_0p63v_m40c"]
+    thresholds = liberty.thresholds_from_header(liberty.read_header(liberty.shipped_seq_library(corner.process)))
+    table = Table("setup", "fall", "SE", SE_NEGATIVE)
+    bench = constraints.Bench(SCAN, corner, thresholds, 226.3, 226.3, table.captured, "SE", SE_NEGATIVE)
+    netlist = characterise.write_netlist(SCAN, tmp_path / "netlists")
+    template = bench.template("retry test")
+
+    def trials_in(name, text):
+        run = tmp_path / name
+        pool._stage(run, pool.Deck(name, "* unused\n", timing._deck_files(netlist, corner), None),
+                   kit.osdi_path().resolve())
+        found = constraints.Trials(bench, text, run, thresholds)
+        constraints._reference(found)
+        return found
+
+    # the trapezoidal run alone stops
+    alone = trials_in("alone", template)
+    text, _ = constraints.trial_text(template, bench, 107.596)
+    (alone.run_dir / "deck.sp").write_text(text)
+    pool._simulate(alone.run_dir)
+    assert constraints.TIMESTEP_TOO_SMALL.search((alone.run_dir / "ngspice.out").read_text())
+
+    retried = trials_in("retried", template)
+    found = constraints.trial(retried, table, 107.596)
+    # a second simulation: the trapezoidal rule at a tenth of ngspice's default reltol finishes the same trial
+    tighter = trials_in("tighter", deck.with_options(template, "reltol=1e-4"))
+    second = constraints.trial(tighter, table, 107.596)
+    print(found, retried.reference_ps, second, tighter.reference_ps)
+    assert retried.retries == 1 and tighter.retries == 0
+    assert found.passed and second.passed
+    assert found.delay_ps == pytest.approx(second.delay_ps, abs=0.5)

@@ -869,7 +869,7 @@ In run BI the direct strikes passed at every profile struck: at `tt_0p70v_25c` D
 
 The unit was written whole, with no miss, so `build/corner/pending` holds its header alone. Playback and the claim tests passed in all 16 jobs, and the unseen points at 15, 25 and 50 ps gave a worst error of +1.16% and a median of 0.14% over 24 points. `git status` in the clone showed no change after the run. The progress lines gave the time elapsed and an estimate of the time left from the second deck on, and the last line where the files are.
 
-## Setup and hold between grid points (runs BL to BO)
+## Setup and hold between grid points (runs BL to BO and BQ)
 
 | run | command | source | cores | wall time | CPU time |
 |---|---|---|---|---|---|
@@ -877,6 +877,7 @@ The unit was written whole, with no miss, so `build/corner/pending` holds its he
 | BM | `python scripts/grid_study.py --workers 8` on the eight tables below | this change before the index changed | 8 | 3 min 33 s | 25 min 41 s user |
 | BN | `taskset -c 1-7 python -m ocf --build build/rebuild rewrite --constraints --corner <all five> --cell <all six> --workers 7`, then `misses --write` and `publish` of every corner | this change as committed | 7, and 8 for the second pass | 112 min 53 s, then 17 s | 766 min 57 s user; 41,608 s of ngspice CPU in the 8,640 table points and 4,986 s in the 960 check points |
 | BO | with SDFHx1's `options` at `ss_0p63v_m40c` set to `abstol=1e-10` in a copy of `cells.toml`, `taskset -c 2-7 python -m ocf --build build/sdfh_m40c characterise --corner ss_0p63v_m40c --cell SDFHx1_ASAP7_75t_R --workers 6` | this change, but for that option | 6 | 21 min 14 s | 7,364 s of ngspice CPU (not kept) |
+| BQ | `python -m ocf --build build/rebuild rewrite --constraints --corner ss_0p63v_m40c --cell SDFHx1_ASAP7_75t_R --workers 7`, then `misses --write` and `publish` of that corner | this change as committed | 7 | 17 min 21 s | 116 min 10 s user; 6,204 s of ngspice CPU in the 864 table points and 794 s in the 96 check points |
 
 ### The check on the 4x4 index (run BL)
 
@@ -920,7 +921,11 @@ Against the committed 4x4 tables, all 3,824 values at the old grid points came o
 
 `signoff run signoff/ocf.toml --only reference` on the libraries merged from the remade units reports the median difference of the constraints from the kit's tables at `tt_0p70v_25c` as 13.45% (14.68% in run L), which it does not judge, and that of the delays and slews as 3.42% (25% allowed), which the remake did not touch.
 
-The point not found is SDFHx1's SE setup of the falling edge with D high and SI low at `ss_0p63v_m40c`, at (226.3, 226.3): one trial of its bisection, at 107.596 ps, stopped with "Timestep too small" on node `n_m0_g`. It is the row that crawled at that corner in run W. The table is left out of the library and stands in `signoff/pending` with the message; the other 23 tables of the unit are written. With the cell's `abstol` at 1e-10 there instead, which run AS had found as good as 1e-11 on its trials, the whole unit made again (run BO) lost two tables: trials of SE's setup and hold of the falling edge with D high and SI low at data slew 320 ps stopped the same way on the same node. The cell therefore keeps 1e-11. The rows of every point are in `reports/between_<corner>.csv`.
+The point not found was SDFHx1's SE setup of the falling edge with D high and SI low at `ss_0p63v_m40c`, at (226.3, 226.3): one trial of its bisection, at 107.596 ps, stopped with "Timestep too small" on node `n_m0_g`. It is the row that crawled at that corner in run W. Run BN left the table out, with its row in `signoff/pending`, and wrote the other 23 tables of the unit. With the cell's `abstol` at 1e-10 there instead, which run AS had found as good as 1e-11 on its trials, the whole unit made again (run BO) lost two tables: trials of SE's setup and hold of the falling edge with D high and SI low at data slew 320 ps stopped the same way on the same node. The cell therefore keeps 1e-11. The rows of every point are in `reports/between_<corner>.csv`.
+
+### The stopped trial run again (run BQ)
+
+A trial that ngspice stops with its time step too small now runs once more with `.options method=gear`. Run BQ made SDFHx1's setup and hold tables at `ss_0p63v_m40c` again with that rule, with their check between grid points. One trial of the unit's 864 table points and 96 check points ran again, the check's trial at 107.596 ps above, and it passed. The check point came out at 80.16 ps against 79.76 ps read from the table, an error of -0.40 ps within its bound of 4.01 ps, and the table is written. Its other three check points and the other 92 check points of the unit came out as in run BN, and all 828 values of the 23 tables that run BN wrote came out the same. The unit's manifest is unchanged, since the first trial of every job is the same deck. With this run, all 960 check points of the five corners lie within the bound.
 
 ## Figures
 
@@ -958,7 +963,7 @@ DFFLQNx2's setup and hold at that corner are held by the tightness check of `pyt
 
 No grid point was added to the delay and slew tables. Every item of signoff's arcs check between grid points passed at every corner where signoff could simulate (worst 1.52% in run E), so the 7x7 index of the kit is kept.
 
-The setup and hold tables gained 40 and 160 ps on both axes, from 5, 20, 80 and 320 ps to 5, 20, 40, 80, 160 and 320 ps, because the check between grid points needs them: on the 4x4 index 184 of its 960 points lay outside the bound at every corner (run BL), with 160 ps alone three points at 40 ps still did (run BM), and with both every check point of the remade tables lies within it but one, which ngspice could not run (run BN).
+The setup and hold tables gained 40 and 160 ps on both axes, from 5, 20, 80 and 320 ps to 5, 20, 40, 80, 160 and 320 ps, because the check between grid points needs them: on the 4x4 index 184 of its 960 points lay outside the bound at every corner (run BL), with 160 ps alone three points at 40 ps still did (run BM), and with both every check point of the remade tables lies within it (runs BN and BQ).
 
 ## Not measured yet
 
