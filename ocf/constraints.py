@@ -28,8 +28,8 @@ TRUNCATION_TOLERANCE = 1
 BRACKET_LIMIT = 12
 BISECT_LIMIT = 10
 TRIAL_KEYS = ("EARLY", "LATE", "STOP")
-# a trial that ngspice stops with its time step too small runs once more with Gear's integration in place of the
-# trapezoidal rule; the pool lets its own first run of a row through to that rule with these two lines
+# A trial that ngspice stops with its time step too small runs once more with Gear's integration in place of the
+# trapezoidal rule. The pool lets a job's own first trial through to that rule with these two lines.
 RETRY_OPTIONS = "method=gear"
 RETRIED_ERRORS = (r"(?i)\bdoAnalyses:.*\btimestep too small\b", r"(?i)^\s*tran simulation\(s\) aborted\s*$")
 TIMESTEP_TOO_SMALL = re.compile(RETRIED_ERRORS[0])
@@ -280,7 +280,10 @@ class Trials:
         if problem and pool.limit_reached(output):
             # a run stopped at the time-point limit says nothing of the point either
             raise Stopped(f"trial at {early:g}/{late} ps: {problem}")
-        return problem, bool(problem) and any(TIMESTEP_TOO_SMALL.search(line) for line in output)
+        # the rule that the pool applies to a job's first trial
+        too_small = (bool(problem) and pool._failure(output, returncode, RETRIED_ERRORS) is None
+                     and any(TIMESTEP_TOO_SMALL.search(line) for line in output))
+        return problem, too_small
 
     def run(self, early, late=None, reference_ps=None, text=None):
         """One trial's verdict; text is the deck that the pool has run already in the folder, where it is that
@@ -297,7 +300,10 @@ class Trials:
         if too_small:
             self.retries += 1
             returncode = self._simulate(retry_text(text), early, late)
-            problem, _ = self._problem(returncode, early, late)
+            try:
+                problem, _ = self._problem(returncode, early, late)
+            except Stopped as stopped:
+                raise Stopped(f"{stopped}, run again with {RETRY_OPTIONS}") from None
             problem = problem and f"{problem}, run again with {RETRY_OPTIONS}"
         if problem:
             raise MeasureError(f"trial at {early:g}/{late} ps: {problem}")
@@ -438,6 +444,7 @@ def measure_tightness(run_dir, deck, *, benches, tables, plan, written):
     written = dict(written)
     found = {}
     cpu_s = 0.0
+    retries = 0
     for index, bench in enumerate(benches):
         trials = Trials(bench, bench.template(plan), run_dir, bench.thresholds)
         _reference(trials, deck.text if index == 0 else None)
@@ -451,7 +458,8 @@ def measure_tightness(run_dir, deck, *, benches, tables, plan, written):
                 "at": _figures(at), "short": _figures(short),
             }
         cpu_s += trials.cpu_s
-    return {"tables": found, "cpu_s": cpu_s}
+        retries += trials.retries
+    return {"tables": found, "cpu_s": cpu_s, "retries": retries}
 
 
 def _figures(verdict):

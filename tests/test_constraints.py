@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ocf import characterise, constraints, deck, kit, liberty, pool, qa, specs, timing
+from ocf import between, characterise, constraints, deck, kit, liberty, pool, qa, specs, timing
 from ocf.constraints import Table, judge
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -262,10 +262,26 @@ def test_a_trial_that_fails_otherwise_is_not_run_again(monkeypatch, tmp_path):
     assert len(texts) == 1 and trials.retries == 0 and "method=gear" not in str(error.value)
 
 
+def test_a_trial_stopped_with_another_failure_beside_its_time_step_is_not_run_again(monkeypatch, tmp_path):
+    # the pool would fail such a first trial, so a later trial is not run again either
+    trials, texts = scripted_trials(monkeypatch, tmp_path, ["Error: no such vector v(out)\n" + TOO_SMALL, "unused"])
+    with pytest.raises(constraints.MeasureError, match="no such vector") as error:
+        trials.run(30.0)
+    assert len(texts) == 1 and trials.retries == 0 and "method=gear" not in str(error.value)
+
+
+def test_a_trial_run_again_that_reaches_the_time_point_limit_fails_the_row(monkeypatch, tmp_path):
+    stopped = "1 : condition met: stop  after 20000\ndoAnalyses: pause requested\ntran simulation interrupted\n"
+    trials, texts = scripted_trials(monkeypatch, tmp_path, [TOO_SMALL, stopped])
+    with pytest.raises(constraints.Stopped, match="limit of 20000 accepted time points, run again with method=gear"):
+        trials.run(30.0)
+    assert len(texts) == 2
+
+
 def test_the_pools_own_run_stopped_with_its_time_step_too_small_runs_again(monkeypatch, tmp_path):
     # the pool lets through a first run that stopped with its time step too small, and no other failure
-    for name in (constraints.RETRIED_ERRORS, ()):
-        print(name, constraints.pool._failure(TOO_SMALL.splitlines(), 0, name))
+    for allowed in (constraints.RETRIED_ERRORS, ()):
+        print(allowed, constraints.pool._failure(TOO_SMALL.splitlines(), 0, allowed))
     assert constraints.pool._failure(TOO_SMALL.splitlines(), 0, constraints.RETRIED_ERRORS) is None
     assert constraints.pool._failure(TOO_SMALL.splitlines(), 0, ()) is not None
     assert constraints.pool._failure(SINGULAR.splitlines(), 0, constraints.RETRIED_ERRORS) is not None
@@ -357,12 +373,21 @@ def test_the_scan_flops_stopped_trial_finishes_under_gear_as_under_a_tighter_tra
         constraints._reference(found)
         return found
 
-    # the trapezoidal run alone stops
+    # the trapezoidal run alone stops, and the pool would let it through as a row job's first trial
     alone = trials_in("alone", template)
     text, _ = constraints.trial_text(template, bench, 107.596)
     (alone.run_dir / "deck.sp").write_text(text)
-    pool._simulate(alone.run_dir)
-    assert constraints.TIMESTEP_TOO_SMALL.search((alone.run_dir / "ngspice.out").read_text())
+    returncode, _, _ = pool._simulate(alone.run_dir)
+    output = (alone.run_dir / "ngspice.out").read_text(errors="replace").splitlines()
+    assert any(constraints.TIMESTEP_TOO_SMALL.search(line) for line in output)
+    assert pool._failure(output, returncode, ()) is not None
+    assert pool._failure(output, returncode, constraints.RETRIED_ERRORS) is None
+
+    # every job of the table's rows, its check between grid points and the tightness check lets it through
+    jobs = [constraints.row_deck(SCAN, corner, netlist, thresholds, table, 226.3),
+            *between.decks(SCAN, corner, netlist, thresholds, {table.label(SCAN)}),
+            constraints.tightness_deck(SCAN, corner, netlist, thresholds, {table.label(SCAN): 37.723}, 20, 80)]
+    assert [job.expected_errors for job in jobs] == [constraints.RETRIED_ERRORS] * 4
 
     retried = trials_in("retried", template)
     found = constraints.trial(retried, table, 107.596)

@@ -165,7 +165,7 @@ This push-out rule keeps a written setup away from the edge of capture failure, 
 
 `signoff run` judges the written setup and hold at one grid point of each table: the cell must work just past the written value (signoff tries it 2 to 5 ps on the safe side) and be disturbed about 30% short of it. Every such item passed at every corner where signoff can simulate (36 items in runs H and L of `reports/runs.md`), so `signoff/ocf.toml` needs no `[models] differs`, and the project's tightness check still runs the two trials at the written value and 1 ps short of it. signoff compares constraints with the kit's tables only roughly and reports their median difference at `tt_0p70v_25c` (`kit_median_error_tt_0p70v_25c_constraints_pct`, 13.4% in run BN) without judging it, because the kit's definition of setup and hold is not known.
 
-The tables are 6x6, `index_1` the data slew (`constrained_pin_transition`) and `index_2` the clock slew (`related_pin_transition`), both 5, 20, 40, 80, 160 and 320 ps. Constraint trials drive the smallest load of the cell's delay index, and Liberty's constraint tables have no load axis, so the written values hold for that load: the criterion's reference delay grows with the load, and a setup or hold found at the largest load can differ by several picoseconds (`reports/constraint_load.csv`, run AT of `reports/runs.md`). `rise_constraint` belongs to the rising data edge. A setup trial of the rising edge captures 1 from a stored 0, and a hold trial of the rising edge captures 0 from a stored 1 while the late rising edge must not get through. One job runs a row of six data slews at one clock slew. Its first bracket starts at 0 ps, each later one at the result of the point before, and the bracket grows in steps of 10 ps (scaled with the settle window of the corner) in either direction, at most 12 steps, then halves at most 10 times to 0.5 ps. The written value is the passing end. After the bisection, one trial a step above the passing end must pass and one a step below the failing end must fail, otherwise the point is reported as non-monotonic. A trial that ngspice stops with its time step too small runs once more with Gear's integration (`.options method=gear`) in place of the trapezoidal rule, and only that trial; the rule holds for every trial of the table's rows, of the check between grid points and of the tightness check, the first trial of a row job included. Of the committed units, it has run one trial again: SE's setup of the falling edge of SDFHx1 with D high and SI low at `ss_0p63v_m40c`, at 107.596 ps with both slews 226.3 ps, in the check between grid points (run BQ of `reports/runs.md`). There the delay under Gear's rule is 133.24 ps, and 133.18 ps under the trapezoidal rule at a tenth of ngspice's default `reltol` (`tests/test_constraints.py`). A bracket that does not close, a bisection that does not reach 0.5 ps, a non-monotonic point or a trial that ngspice cannot run under either rule leaves its table out of the library with a row in `signoff/pending` that names both ends or the error, and the rest of the row goes on. Written values are rounded up to 0.1 fs, so that a written value never lies below the passing end. So does a grid point where setup plus hold of the same data edge is negative, which leaves out both tables of that edge.
+The tables are 6x6, `index_1` the data slew (`constrained_pin_transition`) and `index_2` the clock slew (`related_pin_transition`), both 5, 20, 40, 80, 160 and 320 ps. Constraint trials drive the smallest load of the cell's delay index, and Liberty's constraint tables have no load axis, so the written values hold for that load: the criterion's reference delay grows with the load, and a setup or hold found at the largest load can differ by several picoseconds (`reports/constraint_load.csv`, run AT of `reports/runs.md`). `rise_constraint` belongs to the rising data edge. A setup trial of the rising edge captures 1 from a stored 0, and a hold trial of the rising edge captures 0 from a stored 1 while the late rising edge must not get through. One job runs a row of six data slews at one clock slew. Its first bracket starts at 0 ps, each later one at the result of the point before, and the bracket grows in steps of 10 ps (scaled with the settle window of the corner) in either direction, at most 12 steps, then halves at most 10 times to 0.5 ps. The written value is the passing end. After the bisection, one trial a step above the passing end must pass and one a step below the failing end must fail, otherwise the point is reported as non-monotonic. A trial that ngspice stops with its time step too small, and with no other failure, runs once more with Gear's integration (`.options method=gear`) in place of the trapezoidal rule. The rule holds for every trial of the table's rows, of the check between grid points and of the tightness check, the first trial of each job included. `tests/test_constraints.py` runs one such trial of SDFHx1 at `ss_0p63v_m40c` again and compares its delay with that of the trapezoidal rule at a tenth of ngspice's default `reltol` (within 0.5 ps; run BQ of `reports/runs.md` gives the figures). A bracket that does not close, a bisection that does not reach 0.5 ps, a non-monotonic point or a trial that ngspice cannot run leaves its table out of the library with a row in `signoff/pending` that names both ends or the error, and the rest of the row goes on. Written values are rounded up to 0.1 fs, so that a written value never lies below the passing end. So does a grid point where setup plus hold of the same data edge is negative, which leaves out both tables of that edge.
 
 An STA tool reads a constraint table bilinearly between its grid points, so every unit also bisects each of its setup and hold tables between them, with the same row job and rule as the table's own rows, and compares the table read bilinearly with the bisection (`ocf/between.py`). On each axis the check takes the geometric middle of the index's middle interval and of its last interval, 56.6 and 226.3 ps, so that one of its four points lies in the last interval of both axes. The bound is that of the delay tables between grid points, 5% of the bisection or 2 ps, whichever is larger. A table with a point outside it, a point not found or fewer than its four points is left out of the library with a row in `signoff/pending` that names the worst point with both values and the error, or the point not found, and the rows of every point go to `reports/between_<corner>.csv`. `python -m ocf between` runs the same check on committed libraries (by default `lib/`) whose tables share one index for both slews, at that index's check points, into `reports/between.csv` of its build folder, and fails on a unit with no setup or hold table. The index holds 40 and 160 ps because the check needs both: without them the points between 80 and 320 ps lie outside the bound at every corner, and with 160 ps alone points at 40 ps lie outside it at `tt_0p50v_25c` (runs BL and BM of `reports/runs.md`, the second by `python scripts/grid_study.py`, which bisects tables on a dense grid of slews).
 

@@ -877,7 +877,7 @@ The unit was written whole, with no miss, so `build/corner/pending` holds its he
 | BM | `python scripts/grid_study.py --workers 8` on the eight tables below | this change before the index changed | 8 | 3 min 33 s | 25 min 41 s user |
 | BN | `taskset -c 1-7 python -m ocf --build build/rebuild rewrite --constraints --corner <all five> --cell <all six> --workers 7`, then `misses --write` and `publish` of every corner | this change as committed | 7, and 8 for the second pass | 112 min 53 s, then 17 s | 766 min 57 s user; 41,608 s of ngspice CPU in the 8,640 table points and 4,986 s in the 960 check points |
 | BO | with SDFHx1's `options` at `ss_0p63v_m40c` set to `abstol=1e-10` in a copy of `cells.toml`, `taskset -c 2-7 python -m ocf --build build/sdfh_m40c characterise --corner ss_0p63v_m40c --cell SDFHx1_ASAP7_75t_R --workers 6` | this change, but for that option | 6 | 21 min 14 s | 7,364 s of ngspice CPU (not kept) |
-| BQ | `python -m ocf --build build/rebuild rewrite --constraints --corner ss_0p63v_m40c --cell SDFHx1_ASAP7_75t_R --workers 7`, then `misses --write` and `publish` of that corner | this change as committed | 7 | 17 min 21 s | 116 min 10 s user; 6,204 s of ngspice CPU in the 864 table points and 794 s in the 96 check points |
+| BQ | `python -m ocf --build build/rebuild rewrite --constraints --corner ss_0p63v_m40c --cell SDFHx1_ASAP7_75t_R --workers 7`, then `misses --write` and `publish` of that corner | commit f03210d, whose rule also ran again a trial stopped with its time step too small and another failure beside it; the one trial run again had no other failure | 7 | 17 min 21 s | 116 min 10 s user; 6,204 s of ngspice CPU in the 864 table points and 794 s in the 96 check points |
 
 ### The check on the 4x4 index (run BL)
 
@@ -909,7 +909,7 @@ The tables are DHLx1 D setup, fall, and DLLx2 D setup, rise, DFFHQNx1 D hold, fa
 
 `rewrite --constraints` ran every setup and hold row of the 30 units on the 6x6 index, with the check's rows, in one pool. Its first pass stopped after the pool, when it wrote the second unit (a name reused in the command, mended before the second pass); the second pass took every result from the first pass's cache (no ngspice run) and wrote the 30 units. Each kept its delays, capacitance and critical charge, and its manifest names every deck. A constraint point took 10.84 runs.
 
-Against the committed 4x4 tables, all 3,824 values at the old grid points came out the same: the rows start as before, and the bracket's trial offsets did not move. The 16 values of SDFHx1's `SE_D1_SI0_setup_rising_fall_constraint` at `ss_0p63v_m40c` have no new twin, because that table is now left out (below).
+Against the committed 4x4 tables, all 3,824 values at the old grid points of the tables written came out the same: the rows start as before, and the bracket's trial offsets did not move. The 16 of SDFHx1's `SE_D1_SI0_setup_rising_fall_constraint` at `ss_0p63v_m40c`, the table left out (below), came out the same in run BQ.
 
 | corner | check points | worst error (bound) | at | median of the errors' size | outside | not found | ngspice CPU, tables and check |
 |---|---|---|---|---|---|---|---|
@@ -925,7 +925,7 @@ The point not found was SDFHx1's SE setup of the falling edge with D high and SI
 
 ### The stopped trial run again (run BQ)
 
-A trial that ngspice stops with its time step too small now runs once more with `.options method=gear`. Run BQ made SDFHx1's setup and hold tables at `ss_0p63v_m40c` again with that rule, with their check between grid points. One trial of the unit's 864 table points and 96 check points ran again, the check's trial at 107.596 ps above, and it passed. The check point came out at 80.16 ps against 79.76 ps read from the table, an error of -0.40 ps within its bound of 4.01 ps, and the table is written. Its other three check points and the other 92 check points of the unit came out as in run BN, and all 828 values of the 23 tables that run BN wrote came out the same. The unit's manifest is unchanged, since the first trial of every job is the same deck. With this run, all 960 check points of the five corners lie within the bound.
+Run BQ made SDFHx1's setup and hold tables at `ss_0p63v_m40c` again, with their check between grid points, under the README's rule for a trial stopped with its time step too small. One trial of the unit's 864 table points and 96 check points ran again under Gear's rule, the check's trial at 107.596 ps above, and it passed with a delay of 133.24 ps (133.18 ps under the trapezoidal rule at a `reltol` of 1e-4; both printed by `tests/test_constraints.py` run with `-s`). The check point came out at 80.16 ps against 79.76 ps read from the table, an error of -0.40 ps within its bound of 4.01 ps, and the table is written. Its other three check points and the other 92 check points of the unit came out as in run BN, and all 828 values of the 23 tables that run BN wrote came out the same. The unit's manifest is unchanged, since the first trial of every job is the same deck. With this run, all 960 check points of the five corners lie within the bound.
 
 ## Figures
 
