@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from ocf import bisect, gate, pool, timing
-from ocf.deck import PLACEHOLDER, fill, spice_number
+from ocf.deck import PLACEHOLDER, fill, spice_number, with_options
 from ocf.measure import MeasureError, crossing, crossings, value_at
 from ocf.raw import read_raw
 from ocf.specs import Constrained
@@ -31,6 +31,7 @@ TRIAL_KEYS = ("EARLY", "LATE", "STOP")
 # A trial that ngspice stops with its time step too small runs once more with Gear's integration in place of the
 # trapezoidal rule. The pool lets a job's own first trial through to that rule with these two lines.
 RETRY_OPTIONS = "method=gear"
+RETRY_WHY = "run again: ngspice stopped this trial with its time step too small under the trapezoidal rule"
 RETRIED_ERRORS = (r"(?i)\bdoAnalyses:.*\btimestep too small\b", r"(?i)^\s*tran simulation\(s\) aborted\s*$")
 TIMESTEP_TOO_SMALL = re.compile(RETRIED_ERRORS[0])
 RULE = (f"push-out {PUSH_OUT:g}, hold glitch {GLITCH_FRACTION:g} of VDD, final level within {FINAL_FRACTION:g} "
@@ -193,14 +194,6 @@ class Bench:
         })
 
 
-def retry_text(text):
-    """A trial deck with Gear's integration, for the run again of a trial that ngspice stopped with its time step
-    too small."""
-    title, _, rest = text.partition("\n")
-    return (f"{title}\n* run again: ngspice stopped this trial with its time step too small under the trapezoidal "
-            f"rule\n.options {RETRY_OPTIONS}\n{rest}")
-
-
 def trial_text(template, bench, early, late=None):
     # a missing late edge is placed a second after the stop, outside the run, and tran
     # takes its stop with six digits, so the run goes on 1 ps past the stop
@@ -272,18 +265,18 @@ class Trials:
             raise Stopped(f"trial at {early:g}/{late} ps: ngspice stopped by signal {-returncode}")
         return returncode
 
-    def _problem(self, returncode, early, late):
+    def _problem(self, returncode, early, late, again=""):
         """What went wrong in the run in the folder, or None, and whether ngspice stopped it with its time step
-        too small."""
+        too small; again follows the message of a trial run again."""
         output = (self.run_dir / "ngspice.out").read_text(errors="replace").splitlines()
         problem = pool._failure(output, returncode, ())
         if problem and pool.limit_reached(output):
             # a run stopped at the time-point limit says nothing of the point either
-            raise Stopped(f"trial at {early:g}/{late} ps: {problem}")
+            raise Stopped(f"trial at {early:g}/{late} ps: {problem}{again}")
         # the rule that the pool applies to a job's first trial
         too_small = (bool(problem) and pool._failure(output, returncode, RETRIED_ERRORS) is None
                      and any(TIMESTEP_TOO_SMALL.search(line) for line in output))
-        return problem, too_small
+        return problem and f"{problem}{again}", too_small
 
     def run(self, early, late=None, reference_ps=None, text=None):
         """One trial's verdict; text is the deck that the pool has run already in the folder, where it is that
@@ -299,12 +292,8 @@ class Trials:
         problem, too_small = self._problem(returncode, early, late)
         if too_small:
             self.retries += 1
-            returncode = self._simulate(retry_text(text), early, late)
-            try:
-                problem, _ = self._problem(returncode, early, late)
-            except Stopped as stopped:
-                raise Stopped(f"{stopped}, run again with {RETRY_OPTIONS}") from None
-            problem = problem and f"{problem}, run again with {RETRY_OPTIONS}"
+            returncode = self._simulate(with_options(text, RETRY_OPTIONS, RETRY_WHY), early, late)
+            problem, _ = self._problem(returncode, early, late, f", run again with {RETRY_OPTIONS}")
         if problem:
             raise MeasureError(f"trial at {early:g}/{late} ps: {problem}")
         plot, = read_raw(self.run_dir / "constraint.raw")

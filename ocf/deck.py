@@ -15,13 +15,13 @@ def template_path(name):
     return DECK_DIR / f"{name}.sp"
 
 
-def with_options(text, options):
-    """The deck with the cell's own ngspice options right after its title line, where a setting the deck makes
-    for itself later in its text still wins; no options leave the text as it is."""
+def with_options(text, options, why="this cell's own options at this corner"):
+    """The deck with ngspice options right after its title line and a comment that says why, where a setting the
+    deck makes for itself later in its text still wins; no options leave the text as it is."""
     if not options:
         return text
     title, _, rest = text.partition("\n")
-    return f"{title}\n* this cell's own options at this corner\n.options {options}\n{rest}"
+    return f"{title}\n* {why}\n.options {options}\n{rest}"
 
 
 def fill(name, values, options=""):

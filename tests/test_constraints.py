@@ -280,8 +280,6 @@ def test_a_trial_run_again_that_reaches_the_time_point_limit_fails_the_row(monke
 
 def test_the_pools_own_run_stopped_with_its_time_step_too_small_runs_again(monkeypatch, tmp_path):
     # the pool lets through a first run that stopped with its time step too small, and no other failure
-    for allowed in (constraints.RETRIED_ERRORS, ()):
-        print(allowed, constraints.pool._failure(TOO_SMALL.splitlines(), 0, allowed))
     assert constraints.pool._failure(TOO_SMALL.splitlines(), 0, constraints.RETRIED_ERRORS) is None
     assert constraints.pool._failure(TOO_SMALL.splitlines(), 0, ()) is not None
     assert constraints.pool._failure(SINGULAR.splitlines(), 0, constraints.RETRIED_ERRORS) is not None
